@@ -1,0 +1,46 @@
+# Sourced by the bench scripts. Each bench runs in $SIGNOFF_DIR, one ngspice
+# job at a time with one thread, because signoff runs benches side by side.
+
+set -eu
+
+: "${SIGNOFF_HEADER:?run the bench through signoff}"
+: "${SIGNOFF_NETLIST:?run the bench through signoff}"
+: "${SIGNOFF_DIR:?run the bench through signoff}"
+: "${SIGNOFF_CORNER:?run the bench through signoff}"
+
+ROOT=$(pwd)
+MEAS="$ROOT/build/bin/aboc_meas"
+cd "$SIGNOFF_DIR"
+
+# Same front-end settings signoff gives its own decks
+cat > .spiceinit <<'INIT'
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+INIT
+
+# Deck header: corner models first, then the cells under test
+cat "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" > cells_and_corner.spice
+
+# run_spice DECK: batch run; any error, or a measure that failed, stops the bench
+run_spice() {
+  deck=$1
+  log=${deck%.*}.log
+  if ! ngspice -b "$deck" > "$log" 2>&1; then
+    echo "ngspice failed on $deck, see $SIGNOFF_DIR/$log" >&2
+    tail -20 "$log" >&2
+    exit 1
+  fi
+  if grep -qiE '^(error|.*fatal)|measure.*failed|failed to meas|no such vector|simulation interrupted|timestep too small' "$log"; then
+    echo "ngspice reported an error in $deck, see $SIGNOFF_DIR/$log" >&2
+    grep -iE 'error|fatal|failed|no such vector|interrupted|timestep too small' "$log" | head -10 >&2
+    exit 1
+  fi
+}
+
+# figure NAME VALUE: one line that signoff reads
+figure() {
+  printf '%s = %s\n' "$1" "$2"
+}

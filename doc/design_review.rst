@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading the specification and the
+plan and working concrete cases by hand. Each finding below has its failing case, its
+severity, the fix taken into the plan (or the reason for none) and the test or run that covers
+it. Where the covering part is not built yet, the entry names the part that will bring it and
+the case stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - In fallback an idle core B left at all-on resonates 3 to 8% below 4 GHz while still
+       coupled to core A. The two modes split, core A lands at 4.12 to 4.21 GHz at ff_cold and
+       no code reaches the band, so the single-core range fails.
+     - high
+     - Core B's bank goes all-off and a differential switch in ``mode_sw`` shorts its tank,
+       which turns core B's winding into a shorted turn. An equal switch that is always off
+       sits across core A for symmetry.
+     - ``osc`` bench: ``mode_step_pct`` with the short closed, and the single-core range and
+       overlap rows at every corner.
+   * - DR-2
+     - The bank search can end one code past a code misjudged by one count, leaving up to an
+       LSB plus 15.6 MHz for the varactor. At ss_hot with a 15 MHz LSB vctrl must reach 1.52 V
+       and the loop does not lock, while the count check still passes.
+     - high
+     - A fine step counts the chosen code for 512 cycles and moves one code when needed. The
+       varactor reaches one LSB plus one fine count each way from park at the worst corner. An
+       acquisition timeout restarts the search.
+     - ``osc`` bench Kvco and range figures give the reach now. The cold-lock and relock rows
+       come with the model, and the search cases with the logic bench (pending).
+   * - DR-3
+     - The CMOS path from tank to pin has about 0.75 ns of delay at ss with a supply
+       sensitivity near 1.4/V, so a 10 mV tone adds 10 to 20 ps by itself.
+     - high
+     - The CML-to-CMOS converter, every TSPC stage and the inner buffer stages run from
+       ``vddclk``, a regulated rail that rejects 20 dB from 100 kHz to 50 MHz. Level shifters
+       carry fb and TAP back to ``vdd``.
+     - ``clkpath`` bench: delay pushing of the ``vddclk`` path and of the final ``vdd`` stage.
+       ``rail`` bench: ``psrr_min_db``. The tone rows come with the model (pending).
+   * - DR-4
+     - At the low end of the loop-gain window (unity gain 1.07 MHz) 10 MHz/V of oscillator
+       pushing gives 8.8 ps at a 0.75 MHz tone, over the limit once the delays are added.
+     - high
+     - Oscillator pushing is held to 5 MHz/V at every corner in both modes, and the tone is
+       budgeted at the lowest loop gain.
+     - ``osc`` bench: ``push_dual_mhz_v`` and ``push_single_mhz_v`` at every corner.
+   * - DR-5
+     - Pump current, filter resistor and varactor gain spreads multiply to 3.9x or more, so
+       bandwidth and phase margin fail at the extremes.
+     - high
+     - Icp·R comes from a weak-inversion beta multiplier whose resistor is the filter's type,
+       so only absolute temperature is left. The pump has a current setting per mode and the
+       varactor is staggered.
+     - ``pump`` bench: ``icp_r_v`` at every corner. ``bias`` bench: ``icp_r_v`` of the
+       reference. Bandwidth and phase margin rows come with the model (pending).
+   * - DR-6
+     - C2 was sized without the varactor gates, pump output and park switch on vctrl, which
+       add 0.3 to 0.6 pF and cut the phase margin to 39 to 48°.
+     - high
+     - C1/(C2 + C_vctrl) of 20 or more with the zero at a fifth of the bandwidth, counting the
+       measured vctrl load.
+     - ``pump`` bench: ``cvctrl_pf``. The transistor loop in ``loop`` runs with the real load.
+   * - DR-7
+     - An amplitude threshold formed as a bias current times a resistor moves by 25%. At
+       ss_hot it asks for a 1.63 V swing that a core cannot make at 1.71 V, so calibration
+       fails in both modes.
+     - high
+     - The threshold is a kit-resistor divider of VDD seen through a replica rectifier, near
+       0.74·VDD differential peak.
+     - ``peak`` bench: ``trip_vpk`` and ``trip_ratio`` at every corner. ``osc`` bench: device
+       voltage at the trimmed amplitude.
+   * - DR-8
+     - A tail trimmed at the search's starting code is wrong after the search, because R_p of a
+       fixed-Q coil follows f².
+     - medium
+     - A second trim runs after the search, before acquisition.
+     - Logic bench (pending). ``osc`` bench device voltage at the trimmed amplitude.
+   * - DR-9
+     - A 256-run oscillator sweep per corner and a 400-device loop need more CPU time than CI
+       has.
+     - medium
+     - The oscillator bench measures only the codes that span the band. The full sweep is a
+       make target. The measured loop time decides between the whole transistor loop and the
+       two-run form.
+     - Wall times of every bench in the CI log, and the loop's wall time in the README.
+   * - DR-10
+     - Trap at 50 steps a cycle lowers an LC tank's frequency by about 1.3e-3, which makes the
+       low range rows optimistic and offsets the model from a loop run at another step.
+     - medium
+     - Range rows at 200 steps a cycle. Model tables taken at the loop run's step.
+     - ``make test-dr10``: an ideal tank at 50 and 200 steps against the trap warping.
+       ``osc`` bench: ``f50_vs_200_ppm`` on one oscillator code.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. Each was checked against the
+design as built, by the shortest run that shows it where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2-1
+     - The ``vddclk`` reference filter has a corner under 10 kHz, so its time constant is at
+       least 16 µs. When the bank search starts at 8 µs the rail is only part way up, the TSPC
+       stages miss edges, TAP reads low and the search ends at a wrong code.
+     - high
+     - ``reg_clk`` has a ``settle`` input that bypasses the filter resistor with a kit switch
+       during reset, so the rail settles within 2 µs. The logic opens it before the search.
+     - ``rail`` bench: ``settle_us`` at every corner. The model's TAP valid time comes with
+       the model (pending).
+   * - R2-2
+     - Lock is four count windows within ±1 count and loss is more than 2 counts. A loop
+       stuck 10 MHz off at the pump's limit reads 0 or 1 count each window, so it is reported
+       locked while it slips cycles.
+     - high
+     - Lock must also see no up or dn pulse longer than about 1 ns during the windows, and
+       repeated long pulses count as loss of lock.
+     - Logic and its bench (pending), with a case of a frequency offset at the pump's limit.
+   * - R2-3
+     - The first search trial at code 32 can put a low-capacitance part in fallback near
+       4.8 GHz, above the dividers' guaranteed 4.6 GHz. Missed edges read as a slow
+       oscillator and the search runs to the wrong end.
+     - high
+     - The divider chain must count correctly at the highest search-trial frequency in either
+       mode with slow transistors. The model gets the measured divider limit.
+     - ``clkpath`` bench: ``div_max_ghz`` at every corner, against the highest trial
+       frequency from the ``osc`` bench. The model and the search come later (pending).
+   * - R2-4
+     - One bandwidth figure at a single "worst" gain cannot check both the 1 MHz and the
+       3 MHz bounds when Kvco moves 1.5x over the lock window.
+     - medium
+     - The model evaluates both ends of the Kvco window, reports the bandwidth that violates
+       a bound or lies proportionally nearest one, and the least phase margin over the window.
+     - Model (pending).
+   * - R2-5
+     - The output buffer runs from ``vddclk``, so the pin swings only to about 0.85·VDD. A
+       converter that expects a full-swing CMOS clock loses gate drive and sees a shifted duty
+       cycle.
+     - medium
+     - ``outbuf`` ends with a level shift to ``vdd`` and a final driver on ``vdd``, so the pin
+       swings rail to rail. Its delay pushing is counted in the supply-tone budget.
+     - ``clkpath`` bench: ``out_voh_v`` and ``out_vol_v`` at every corner, and the delay
+       pushing of the final stage.

@@ -1,0 +1,248 @@
+#include "measure.hpp"
+#include "waveform.hpp"
+
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <limits>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+using namespace aboc;
+
+namespace {
+
+const char* usage =
+    "usage:\n"
+    "  aboc_meas freq  FILE --signal S [--minus S] [--from T] [--to T] [--level V]\n"
+    "  aboc_meas amp   FILE --signal S [--minus S] [--from T] [--to T]\n"
+    "  aboc_meas edges FILE --signal S --level V [--minus S] [--from T] [--to T] [--falling]\n"
+    "  aboc_meas delay FILE --from-signal A --to-signal B --level V [--level-to V]\n"
+    "                       [--from T] [--to T]\n"
+    "  aboc_meas power FILE --voltage S --current S [--from T] [--to T]\n"
+    "  aboc_meas lock  FILE --ref S --fb S --level V --osc S [--osc-minus S] [--osc-level V]\n"
+    "                       [--cycles N] [--ratio N] [--from T] [--to T]\n";
+
+class Options {
+public:
+    Options(int argc, char** argv, const std::set<std::string>& allowed)
+    {
+        for (int k = 3; k < argc; ++k) {
+            const std::string key = argv[k];
+            if (allowed.count(key) == 0)
+                throw MeasureError("unknown option '" + key + "'");
+            if (key == "--falling") {
+                values_[key] = "";
+                continue;
+            }
+            if (k + 1 >= argc)
+                throw MeasureError("option " + key + " needs a value");
+            values_[key] = argv[++k];
+        }
+    }
+
+    bool has(const std::string& key) const { return values_.count(key) != 0; }
+
+    std::string text(const std::string& key) const
+    {
+        if (!has(key))
+            throw MeasureError("option " + key + " is required");
+        return values_.at(key);
+    }
+
+    // Takes the SPICE scale suffixes as well (5n, 2.5u, 1meg)
+    double number(const std::string& key) const
+    {
+        static const std::map<std::string, double> scales = {
+            {"", 1},      {"t", 1e12},  {"g", 1e9},   {"meg", 1e6}, {"k", 1e3},
+            {"m", 1e-3},  {"u", 1e-6},  {"n", 1e-9},  {"p", 1e-12}, {"f", 1e-15}};
+
+        const std::string value = text(key);
+        char* end = nullptr;
+        errno = 0;
+        const double mantissa = std::strtod(value.c_str(), &end);
+        std::string suffix = end;
+        for (auto& c : suffix)
+            c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+        const auto scale = scales.find(suffix);
+        if (end == value.c_str() || scale == scales.end() || errno == ERANGE ||
+            !std::isfinite(mantissa))
+            throw MeasureError("option " + key + ": cannot read number '" + value + "'");
+        return mantissa * scale->second;
+    }
+
+    double number(const std::string& key, double fallback) const
+    {
+        return has(key) ? number(key) : fallback;
+    }
+
+    int count(const std::string& key, int fallback) const
+    {
+        if (!has(key))
+            return fallback;
+        const double value = number(key);
+        if (value < 1 || value != std::floor(value) || value > 1e9)
+            throw MeasureError("option " + key + " must be a positive whole number");
+        return static_cast<int>(value);
+    }
+
+    Window window() const
+    {
+        Window result;
+        result.from = number("--from", result.from);
+        result.to = number("--to", result.to);
+        if (!(result.to > result.from))
+            throw MeasureError("--to must be later than --from");
+        return result;
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+void print(const char* name, double value)
+{
+    std::printf("%s = %.9g\n", name, value);
+}
+
+// Signal, less the minus signal when one is given
+Samples signal(const Waveform& wave, const Options& options, const std::string& key,
+               const std::string& minus_key)
+{
+    const Samples& plus = wave.column(options.text(key));
+    if (!options.has(minus_key))
+        return plus;
+    return difference(plus, wave.column(options.text(minus_key)));
+}
+
+std::vector<std::string> wanted(const Options& options, const std::vector<std::string>& keys)
+{
+    std::vector<std::string> names;
+    for (const auto& key : keys)
+        if (options.has(key))
+            names.push_back(options.text(key));
+    return names;
+}
+
+int run(int argc, char** argv)
+{
+    if (argc < 3)
+        throw MeasureError("too few arguments");
+    const std::string command = argv[1];
+    const std::string path = argv[2];
+    const std::set<std::string> window_keys = {"--from", "--to"};
+
+    auto allow = [&](std::set<std::string> keys) {
+        keys.insert(window_keys.begin(), window_keys.end());
+        return Options(argc, argv, keys);
+    };
+
+    if (command == "freq") {
+        const Options options = allow({"--signal", "--minus", "--level"});
+        const Waveform wave = read_waveform(path, wanted(options, {"--signal", "--minus"}));
+        const Samples value = signal(wave, options, "--signal", "--minus");
+        print("freq_hz",
+              frequency(wave.time(), value, options.number("--level", 0.0), options.window()));
+        return 0;
+    }
+
+    if (command == "amp") {
+        const Options options = allow({"--signal", "--minus"});
+        const Waveform wave = read_waveform(path, wanted(options, {"--signal", "--minus"}));
+        const Samples value = signal(wave, options, "--signal", "--minus");
+        const Amplitude result = amplitude(wave.time(), value, options.window());
+        print("amp_pk", result.peak);
+        print("amp_min", result.cycle_min);
+        print("amp_max", result.cycle_max);
+        print("mean", result.mean);
+        return 0;
+    }
+
+    if (command == "edges") {
+        const Options options = allow({"--signal", "--minus", "--level", "--falling"});
+        const Waveform wave = read_waveform(path, wanted(options, {"--signal", "--minus"}));
+        const Samples value = signal(wave, options, "--signal", "--minus");
+        const Slope slope = options.has("--falling") ? Slope::falling : Slope::rising;
+        const EdgeStats result =
+            edge_stats(wave.time(), value, options.number("--level"), slope, options.window());
+        print("count", static_cast<double>(result.count));
+        print("first_s", result.first);
+        print("last_s", result.last);
+        print("period_s", result.period);
+        print("duty", result.duty);
+        return 0;
+    }
+
+    if (command == "delay") {
+        const Options options = allow({"--from-signal", "--to-signal", "--level", "--level-to"});
+        const Waveform wave = read_waveform(path, wanted(options, {"--from-signal", "--to-signal"}));
+        const double level = options.number("--level");
+        const Window window = options.window();
+        const Samples start = crossings(wave.time(), wave.column(options.text("--from-signal")),
+                                        level, Slope::rising, window);
+        // End edges may fall after the window, so a late start edge still finds its end
+        const Window open_end{window.from, std::numeric_limits<double>::infinity()};
+        const Samples end = crossings(wave.time(), wave.column(options.text("--to-signal")),
+                                      options.number("--level-to", level), Slope::rising,
+                                      open_end);
+        const DelayStats result = delay_between(start, end);
+        print("delay_s", result.mean);
+        print("delay_min_s", result.min);
+        print("delay_max_s", result.max);
+        return 0;
+    }
+
+    if (command == "power") {
+        const Options options = allow({"--voltage", "--current"});
+        const Waveform wave = read_waveform(path, wanted(options, {"--voltage", "--current"}));
+        print("power_w", average_power(wave.time(), wave.column(options.text("--voltage")),
+                                       wave.column(options.text("--current")), options.window()));
+        return 0;
+    }
+
+    if (command == "lock") {
+        const Options options = allow({"--ref", "--fb", "--level", "--osc", "--osc-minus",
+                                       "--osc-level", "--cycles", "--ratio"});
+        const Waveform wave =
+            read_waveform(path, wanted(options, {"--ref", "--fb", "--osc", "--osc-minus"}));
+        const Samples& time = wave.time();
+        const double level = options.number("--level");
+        const Window window = options.window();
+
+        const Samples ref = crossings(time, wave.column(options.text("--ref")), level,
+                                      Slope::rising, window);
+        const Samples fb = crossings(time, wave.column(options.text("--fb")), level, Slope::rising);
+        const Samples osc = crossings(time, signal(wave, options, "--osc", "--osc-minus"),
+                                      options.number("--osc-level", 0.0), Slope::rising);
+
+        LockSettings settings;
+        settings.cycles = options.count("--cycles", settings.cycles);
+        settings.ratio = options.count("--ratio", settings.ratio);
+        const LockFigures result = lock_figures(ref, fb, osc, time.front(), time.back(), settings);
+        print("lock_pp_ps", result.phase_pp * 1e12);
+        print("phase_last_ps", result.phase_last * 1e12);
+        print("phase_worst_ps", result.phase_worst * 1e12);
+        print("count_err", result.count_error);
+        return 0;
+    }
+
+    throw MeasureError("unknown command '" + command + "'");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "aboc_meas: %s\n", error.what());
+        if (argc < 3)
+            std::fputs(usage, stderr);
+        return 1;
+    }
+}

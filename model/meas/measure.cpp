@@ -1,0 +1,269 @@
+#include "measure.hpp"
+
+#include "waveform.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <utility>
+
+namespace aboc {
+
+namespace {
+
+void check_lengths(const Samples& time, const Samples& value)
+{
+    if (time.size() != value.size())
+        throw MeasureError("time and value lengths differ");
+    if (time.size() < 2)
+        throw MeasureError("fewer than two samples");
+}
+
+std::string seconds(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g s", value);
+    return text;
+}
+
+// Window clipped to the record
+Window clip(const Samples& time, Window window)
+{
+    Window clipped{std::max(window.from, time.front()), std::min(window.to, time.back())};
+    if (!(clipped.to > clipped.from))
+        throw MeasureError("window from " + seconds(window.from) + " to " + seconds(window.to) +
+                           " holds no data");
+    return clipped;
+}
+
+double interpolate(double t0, double v0, double t1, double v1, double t)
+{
+    return v0 + (v1 - v0) * (t - t0) / (t1 - t0);
+}
+
+// Index range of samples inside the window
+std::pair<std::size_t, std::size_t> inside(const Samples& time, Window window)
+{
+    auto begin = std::lower_bound(time.begin(), time.end(), window.from);
+    auto end = std::upper_bound(time.begin(), time.end(), window.to);
+    return {static_cast<std::size_t>(begin - time.begin()),
+            static_cast<std::size_t>(end - time.begin())};
+}
+
+}  // namespace
+
+// BASIC OPERATIONS
+
+Samples difference(const Samples& plus, const Samples& minus)
+{
+    if (plus.size() != minus.size())
+        throw MeasureError("signal and minus lengths differ");
+    Samples result(plus.size());
+    for (std::size_t k = 0; k < plus.size(); ++k)
+        result[k] = plus[k] - minus[k];
+    return result;
+}
+
+// A sample at or above the level counts as high, so a sample exactly on the level
+// gives one crossing, not two.
+Samples crossings(const Samples& time, const Samples& value, double level, Slope slope,
+                  Window window)
+{
+    check_lengths(time, value);
+    Samples result;
+    for (std::size_t k = 1; k < time.size(); ++k) {
+        const bool was_high = value[k - 1] >= level;
+        const bool is_high = value[k] >= level;
+        if (was_high == is_high || is_high != (slope == Slope::rising))
+            continue;
+        const double t = time[k - 1] + (level - value[k - 1]) * (time[k] - time[k - 1]) /
+                                           (value[k] - value[k - 1]);
+        if (t >= window.from && t <= window.to)
+            result.push_back(t);
+    }
+    return result;
+}
+
+double time_average(const Samples& time, const Samples& value, Window window)
+{
+    check_lengths(time, value);
+    const Window span = clip(time, window);
+
+    double area = 0;
+    for (std::size_t k = 1; k < time.size(); ++k) {
+        const double t0 = std::max(time[k - 1], span.from);
+        const double t1 = std::min(time[k], span.to);
+        if (t1 <= t0)
+            continue;
+        const double v0 = interpolate(time[k - 1], value[k - 1], time[k], value[k], t0);
+        const double v1 = interpolate(time[k - 1], value[k - 1], time[k], value[k], t1);
+        area += 0.5 * (v0 + v1) * (t1 - t0);
+    }
+    return area / (span.to - span.from);
+}
+
+// MEASUREMENTS
+
+double frequency(const Samples& time, const Samples& value, double level, Window window)
+{
+    const Samples rising = crossings(time, value, level, Slope::rising, window);
+    if (rising.size() < 3)
+        throw MeasureError("frequency needs at least 3 rising crossings, found " +
+                           std::to_string(rising.size()));
+    return static_cast<double>(rising.size() - 1) / (rising.back() - rising.front());
+}
+
+// Cycles run between rising crossings of the mean. With less than one whole cycle
+// in the window, the window counts as one cycle.
+Amplitude amplitude(const Samples& time, const Samples& value, Window window)
+{
+    check_lengths(time, value);
+    const Window span = clip(time, window);
+    const auto [begin, end] = inside(time, span);
+    if (end - begin < 2)
+        throw MeasureError("fewer than two samples in the window");
+
+    const auto [low, high] = std::minmax_element(value.begin() + begin, value.begin() + end);
+    Amplitude result{};
+    result.peak = 0.5 * (*high - *low);
+    result.mean = time_average(time, value, span);
+    result.cycle_min = result.peak;
+    result.cycle_max = result.peak;
+
+    const Samples starts = crossings(time, value, result.mean, Slope::rising, span);
+    std::size_t whole_cycles = 0;
+    for (std::size_t k = 1; k < starts.size(); ++k) {
+        const auto [first, last] = inside(time, {starts[k - 1], starts[k]});
+        if (last <= first)
+            continue;
+        const auto [cycle_low, cycle_high] =
+            std::minmax_element(value.begin() + first, value.begin() + last);
+        const double swing = 0.5 * (*cycle_high - *cycle_low);
+        result.cycle_min = whole_cycles == 0 ? swing : std::min(result.cycle_min, swing);
+        result.cycle_max = whole_cycles == 0 ? swing : std::max(result.cycle_max, swing);
+        ++whole_cycles;
+    }
+    return result;
+}
+
+EdgeStats edge_stats(const Samples& time, const Samples& value, double level, Slope slope,
+                     Window window)
+{
+    const Samples edges = crossings(time, value, level, slope, window);
+    if (edges.size() < 2)
+        throw MeasureError("edges needs at least 2 crossings, found " +
+                           std::to_string(edges.size()));
+
+    // High time of each period, from the opposite crossing inside it
+    const Slope other = slope == Slope::rising ? Slope::falling : Slope::rising;
+    const Samples opposite = crossings(time, value, level, other, window);
+    double duty_sum = 0;
+    for (std::size_t k = 1; k < edges.size(); ++k) {
+        auto middle = std::upper_bound(opposite.begin(), opposite.end(), edges[k - 1]);
+        if (middle == opposite.end() || *middle >= edges[k])
+            throw MeasureError("no opposite crossing inside a period");
+        const double period = edges[k] - edges[k - 1];
+        const double high = slope == Slope::rising ? *middle - edges[k - 1] : edges[k] - *middle;
+        duty_sum += high / period;
+    }
+
+    EdgeStats result{};
+    result.count = edges.size();
+    result.first = edges.front();
+    result.last = edges.back();
+    result.period = (edges.back() - edges.front()) / static_cast<double>(edges.size() - 1);
+    result.duty = duty_sum / static_cast<double>(edges.size() - 1);
+    return result;
+}
+
+// Each start edge pairs with the first end edge at or after it. Start edges with no
+// end edge after them are left out.
+DelayStats delay_between(const Samples& start_edges, const Samples& end_edges)
+{
+    DelayStats result{0, 0, 0, 0};
+    double sum = 0;
+    for (const double start : start_edges) {
+        auto next = std::lower_bound(end_edges.begin(), end_edges.end(), start);
+        if (next == end_edges.end())
+            break;
+        const double delay = *next - start;
+        result.min = result.count == 0 ? delay : std::min(result.min, delay);
+        result.max = result.count == 0 ? delay : std::max(result.max, delay);
+        sum += delay;
+        ++result.count;
+    }
+    if (result.count == 0)
+        throw MeasureError("delay found no start edge followed by an end edge");
+    result.mean = sum / static_cast<double>(result.count);
+    return result;
+}
+
+double average_power(const Samples& time, const Samples& voltage, const Samples& current,
+                     Window window)
+{
+    if (voltage.size() != current.size())
+        throw MeasureError("voltage and current lengths differ");
+    Samples delivered(voltage.size());
+    for (std::size_t k = 0; k < voltage.size(); ++k)
+        delivered[k] = -voltage[k] * current[k];
+    return time_average(time, delivered, window);
+}
+
+LockFigures lock_figures(const Samples& ref_edges, const Samples& fb_edges,
+                         const Samples& osc_edges, double record_start, double record_end,
+                         LockSettings settings)
+{
+    if (settings.cycles < 1 || settings.ratio < 1)
+        throw MeasureError("cycles and ratio must be positive");
+    const std::size_t needed = static_cast<std::size_t>(settings.cycles) + 1;
+    if (ref_edges.size() < 2)
+        throw MeasureError("lock found fewer than 2 ref edges");
+
+    // Usable ref edges
+    const double half_period =
+        0.5 * (ref_edges.back() - ref_edges.front()) / static_cast<double>(ref_edges.size() - 1);
+    Samples usable;
+    for (const double edge : ref_edges)
+        if (edge - half_period >= record_start && edge + half_period <= record_end)
+            usable.push_back(edge);
+    if (usable.size() < needed)
+        throw MeasureError("lock needs " + std::to_string(needed) + " ref edges, found " +
+                           std::to_string(usable.size()));
+    const Samples last(usable.end() - static_cast<std::ptrdiff_t>(needed), usable.end());
+
+    // Fb edges near the last ref edges
+    const auto fb_begin =
+        std::lower_bound(fb_edges.begin(), fb_edges.end(), last.front() - half_period);
+    const auto fb_end = std::upper_bound(fb_edges.begin(), fb_edges.end(), last.back() + half_period);
+    if (fb_end - fb_begin < static_cast<std::ptrdiff_t>(needed))
+        throw MeasureError("lock needs " + std::to_string(needed) + " fb edges, found " +
+                           std::to_string(fb_end - fb_begin));
+
+    // Phase error against the nearest fb edge
+    Samples errors;
+    for (const double ref : last) {
+        auto after = std::lower_bound(fb_begin, fb_end, ref);
+        double best = std::numeric_limits<double>::infinity();
+        if (after != fb_end)
+            best = *after - ref;
+        if (after != fb_begin && ref - *(after - 1) < std::fabs(best))
+            best = *(after - 1) - ref;
+        errors.push_back(best);
+    }
+
+    // Oscillator count over the same cycles
+    const auto osc_begin = std::lower_bound(osc_edges.begin(), osc_edges.end(), last.front());
+    const auto osc_end = std::lower_bound(osc_edges.begin(), osc_edges.end(), last.back());
+    const double counted = static_cast<double>(osc_end - osc_begin);
+
+    LockFigures result{};
+    const auto [low, high] = std::minmax_element(errors.begin(), errors.end());
+    result.phase_pp = *high - *low;
+    result.phase_last = errors.back();
+    result.phase_worst = std::max(std::fabs(*low), std::fabs(*high));
+    result.count_error = std::fabs(counted - static_cast<double>(settings.ratio) * settings.cycles);
+    return result;
+}
+
+}  // namespace aboc

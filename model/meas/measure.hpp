@@ -1,0 +1,73 @@
+#pragma once
+
+#include <cstddef>
+#include <limits>
+#include <vector>
+
+namespace aboc {
+
+using Samples = std::vector<double>;
+
+struct Window {
+    double from = -std::numeric_limits<double>::infinity();
+    double to = std::numeric_limits<double>::infinity();
+};
+
+enum class Slope { rising, falling };
+
+struct Amplitude {
+    double peak;       // half of max - min over the window
+    double cycle_min;  // smallest per-cycle half swing
+    double cycle_max;  // largest per-cycle half swing
+    double mean;       // time average
+};
+
+struct EdgeStats {
+    std::size_t count;
+    double first;
+    double last;
+    double period;
+    double duty;
+};
+
+struct DelayStats {
+    std::size_t count;
+    double mean;
+    double min;
+    double max;
+};
+
+struct LockSettings {
+    int cycles = 10;
+    int ratio = 32;
+};
+
+struct LockFigures {
+    double phase_pp;     // seconds
+    double phase_last;   // seconds, positive when fb lags ref
+    double phase_worst;  // largest |e|, seconds
+    double count_error;  // oscillator cycles
+};
+
+// BASIC OPERATIONS
+Samples difference(const Samples& plus, const Samples& minus);
+Samples crossings(const Samples& time, const Samples& value, double level, Slope slope,
+                  Window window = {});
+double time_average(const Samples& time, const Samples& value, Window window = {});
+
+// MEASUREMENTS
+double frequency(const Samples& time, const Samples& value, double level, Window window = {});
+Amplitude amplitude(const Samples& time, const Samples& value, Window window = {});
+EdgeStats edge_stats(const Samples& time, const Samples& value, double level, Slope slope,
+                     Window window = {});
+DelayStats delay_between(const Samples& start_edges, const Samples& end_edges);
+double average_power(const Samples& time, const Samples& voltage, const Samples& current,
+                     Window window = {});
+
+// Ref edges closer than half a ref period to either end of the record are dropped,
+// because their nearest fb edge may lie outside it.
+LockFigures lock_figures(const Samples& ref_edges, const Samples& fb_edges,
+                         const Samples& osc_edges, double record_start, double record_end,
+                         LockSettings settings = {});
+
+}  // namespace aboc

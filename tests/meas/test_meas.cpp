@@ -1,0 +1,564 @@
+#include "measure.hpp"
+#include "waveform.hpp"
+
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace aboc;
+
+namespace {
+
+// CHECKS
+int passed = 0;
+int failed = 0;
+
+void check(bool ok, const std::string& what, int line)
+{
+    if (ok) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::printf("FAIL line %d: %s\n", line, what.c_str());
+}
+
+void check_near(double value, double expected, double tolerance, const char* what, int line)
+{
+    const bool ok = std::fabs(value - expected) <= tolerance;
+    char text[256];
+    std::snprintf(text, sizeof text, "%s = %.12g, expected %.12g +- %.3g", what, value, expected,
+                  tolerance);
+    check(ok, text, line);
+}
+
+bool throws(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const MeasureError&) {
+        return true;
+    }
+    return false;
+}
+
+#define CHECK(condition) check((condition), #condition, __LINE__)
+#define CHECK_NEAR(value, expected, tolerance) \
+    check_near((value), (expected), (tolerance), #value, __LINE__)
+#define CHECK_THROWS(statement) check(throws([&] { statement; }), "throws: " #statement, __LINE__)
+
+const double pi = 3.14159265358979323846;
+
+// SYNTHETIC WAVEFORMS
+
+// Fixed-seed generator, so every run sees the same uneven time grid
+class Random {
+public:
+    double uniform()
+    {
+        state_ = state_ * 6364136223846793005ULL + 1442695040888963407ULL;
+        return static_cast<double>(state_ >> 11) / 9007199254740992.0;
+    }
+
+private:
+    unsigned long long state_ = 12345;
+};
+
+Samples uneven_grid(double stop, double mean_step, Random& random)
+{
+    Samples time{0.0};
+    while (time.back() < stop)
+        time.push_back(time.back() + mean_step * (0.5 + random.uniform()));
+    return time;
+}
+
+Samples sine(const Samples& time, double frequency, double amplitude, double offset,
+             double phase = 0)
+{
+    Samples value;
+    for (const double t : time)
+        value.push_back(offset + amplitude * std::sin(2 * pi * frequency * t + phase));
+    return value;
+}
+
+// Square wave with linear edges, high from delay + k*period for width seconds
+double square_at(double t, double period, double delay, double width, double edge, double high)
+{
+    double phase = std::fmod(t - delay, period);
+    if (phase < 0)
+        phase += period;
+    if (phase < edge)
+        return high * phase / edge;
+    if (phase < width)
+        return high;
+    if (phase < width + edge)
+        return high * (1 - (phase - width) / edge);
+    return 0;
+}
+
+std::string write_file(const std::string& path, const std::string& text)
+{
+    std::ofstream out(path);
+    out << text;
+    return path;
+}
+
+std::string wrdata_text(const std::vector<std::string>& names, const std::vector<Samples>& columns)
+{
+    std::ostringstream out;
+    out.precision(10);
+    out << std::scientific;
+    for (const auto& name : names)
+        out << ' ' << name << std::string(name.size() < 17 ? 17 - name.size() : 1, ' ');
+    out << '\n';
+    for (std::size_t row = 0; row < columns[0].size(); ++row) {
+        for (const auto& column : columns)
+            out << (column[row] < 0 ? "" : " ") << column[row] << ' ';
+        out << '\n';
+    }
+    return out.str();
+}
+
+// COMMAND LINE
+struct Result {
+    int status;
+    std::map<std::string, double> figures;
+};
+
+std::string tool;
+std::string scratch;
+
+Result run_tool(const std::string& arguments)
+{
+    const std::string output = scratch + "/tool.out";
+    const std::string command = "'" + tool + "' " + arguments + " > '" + output + "' 2> '" +
+                                scratch + "/tool.err'";
+    const int raw = std::system(command.c_str());
+    Result result{WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, {}};
+
+    std::ifstream in(output);
+    std::string name, equals;
+    double value;
+    while (in >> name >> equals >> value)
+        result.figures[name] = value;
+    return result;
+}
+
+// TESTS
+
+void test_reader()
+{
+    // Rows as ngspice 45 writes them: padded names, sign in place of the leading blank
+    const std::string text =
+        " time              v(p)              i(vdd)            v(xdut.n1)        \n"
+        " 0.0000000000e+00  1.8000000000e+00  2.1684043450e-19 -1.8000000000e+00 \n"
+        " 1.0000000000e-13  1.7000000000e+00 -4.3368086899e-03  6.2831848938e-04 \n"
+        " 2.0000000000e-13  1.6000000000e+00 -4.3368086899e-03  1.2566367307e-03 \n";
+    std::istringstream in(text);
+    const Waveform wave = parse_waveform(in, "sample");
+    CHECK(wave.names.size() == 4);
+    CHECK(wave.time().size() == 3);
+    CHECK_NEAR(wave.column("v(p)")[2], 1.6, 1e-15);
+    CHECK_NEAR(wave.column("I(VDD)")[1], -4.3368086899e-03, 1e-15);
+    CHECK_NEAR(wave.column("v(xdut.n1)")[0], -1.8, 1e-15);
+    CHECK_THROWS(wave.column("v(n)"));
+
+    std::istringstream partial(text);
+    const Waveform some = parse_waveform(partial, "sample", {"v(p)"});
+    CHECK(some.column("v(p)").size() == 3);
+    CHECK_THROWS(some.column("i(vdd)"));
+}
+
+void test_reader_failures()
+{
+    auto parse = [](const std::string& text) {
+        std::istringstream in(text);
+        return parse_waveform(in, "bad");
+    };
+    const std::string header = " time v(a) v(b)\n";
+
+    CHECK_THROWS(read_waveform(scratch + "/no_such_file.txt"));
+    CHECK_THROWS(parse(""));
+    CHECK_THROWS(parse("\n\n"));
+    CHECK_THROWS(parse(header));
+    CHECK_THROWS(parse(" frequency v(a) v(a)\n 1e6 0 0\n 2e6 0 0\n"));
+    CHECK_THROWS(parse(header + " 0 1 2\n 1e-12 1 2x\n"));
+    CHECK_THROWS(parse(header + " 0 1 2\n 1e-12 1 --2\n"));
+    CHECK_THROWS(parse(header + " 0 1 2\n 1e-12 1 nan\n"));
+    CHECK_THROWS(parse(header + " 0 1 2\n 1e-12 1\n"));
+    CHECK_THROWS(parse(header + " 0 1 2\n 1e-12 1 2 3\n"));
+    CHECK_THROWS(parse(header + " 0 1 2\n 2e-12 1 2\n 1e-12 1 2\n"));
+    CHECK_THROWS(parse(header + " 0 1 2\n 1e-12 1 2\n 1e-12 1 2\n"));
+    CHECK_THROWS(parse(header + " 0 1 2\n 1e-12 1 2\n").column("v(c)"));
+    CHECK(!throws([&] { parse(header + " 0 1 2\n 1e-12 1 2\n\n"); }));
+}
+
+void test_crossings()
+{
+    const double frequency = 1e9;
+    const Samples time = [] {
+        Samples grid;
+        for (int k = 0; k <= 4000; ++k)
+            grid.push_back(k * 1e-12);
+        return grid;
+    }();
+    const double offset = 0.2505e-9;
+    const Samples value = sine(time, frequency, 1.0, 0.0, -2 * pi * frequency * offset);
+
+    // Rising through zero at offset + k ns, falling half a period later
+    const Samples rising = crossings(time, value, 0.0, Slope::rising);
+    const Samples falling = crossings(time, value, 0.0, Slope::falling);
+    CHECK(rising.size() == 4);
+    CHECK(falling.size() == 4);
+    CHECK_NEAR(rising[1], offset + 1e-9, 1e-17);
+    CHECK_NEAR(falling[0], offset + 0.5e-9, 1e-17);
+
+    // Level and window
+    const Samples high = crossings(time, value, 0.5, Slope::rising, {0.9e-9, 3.1e-9});
+    CHECK(high.size() == 2);
+    CHECK_NEAR(high[0], offset + 1e-9 + 1e-9 / 12, 1e-15);
+
+    // A sample exactly on the level gives one crossing
+    const Samples steps{0, 1, 2, 3, 4};
+    const Samples touch{-1, 0, 1, 0, -1};
+    CHECK(crossings(steps, touch, 0.0, Slope::rising).size() == 1);
+    CHECK(crossings(steps, touch, 0.0, Slope::falling).size() == 1);
+}
+
+void test_frequency()
+{
+    Random random;
+    const double frequency = 4.0e9;
+    const Samples time = uneven_grid(50e-9, 1.0 / frequency / 60, random);
+    const Samples value = sine(time, frequency, 0.4, 0.0, 0.7);
+    const double measured = aboc::frequency(time, value, 0.0);
+    CHECK_NEAR(measured / frequency, 1.0, 1e-6);
+
+    // Rising crossings only, and counted once each: a doubled count or a swapped
+    // sign would be off by a factor of two or by half a cycle
+    const Samples rising = crossings(time, value, 0.0, Slope::rising);
+    CHECK(rising.size() == 200);
+    CHECK_NEAR(rising[0] * frequency, 1.0 - 0.7 / (2 * pi), 1e-5);
+    CHECK_NEAR(aboc::frequency(time, sine(time, 2 * frequency, 0.4, 0.0), 0.0) / frequency,
+               2.0, 2e-6);
+
+    // Differential, with the level where the difference of 0.8 sin - 0.3 rises through -0.3
+    const Samples minus = sine(time, frequency, 0.4, 0.3, 0.7 + pi);
+    const Samples differential = difference(value, minus);
+    CHECK_NEAR(aboc::frequency(time, differential, -0.3, {10e-9, 40e-9}) / frequency, 1.0, 1e-6);
+
+    // Too few crossings
+    CHECK_THROWS(aboc::frequency(time, value, 0.0, {0.0, 0.6e-9}));
+    CHECK_THROWS(aboc::frequency(time, value, 0.5));
+}
+
+void test_amplitude()
+{
+    const double frequency = 1e9;
+    Samples time;
+    for (int k = 0; k <= 10 * 400; ++k)
+        time.push_back(k * 2.5e-12);
+    const Amplitude steady = amplitude(time, sine(time, frequency, 0.35, 0.9));
+    CHECK_NEAR(steady.peak, 0.35, 1e-9);
+    CHECK_NEAR(steady.cycle_min, 0.35, 1e-9);
+    CHECK_NEAR(steady.cycle_max, 0.35, 1e-9);
+    CHECK_NEAR(steady.mean, 0.9, 1e-9);
+
+    // Swing steps by 0.05 at each rising zero, upwards and then downwards
+    const Window middle{0.9e-9, 9.1e-9};
+    for (const double step : {0.05, -0.05}) {
+        Samples stepped;
+        for (const double t : time) {
+            const double cycle = std::floor(t * frequency + 1e-9);
+            const double swing = step > 0 ? 0.2 + step * cycle : 0.65 + step * cycle;
+            stepped.push_back(0.5 + swing * std::sin(2 * pi * frequency * t));
+        }
+        const Amplitude result = amplitude(time, stepped, middle);
+        CHECK_NEAR(result.cycle_min, 0.25, 1e-6);
+        CHECK_NEAR(result.cycle_max, 0.6, 1e-6);
+        CHECK_NEAR(result.peak, 0.6, 1e-6);
+    }
+}
+
+void test_edges()
+{
+    const double period = 1e-9;
+    Samples time, value;
+    for (int k = 0; k <= 10000; ++k) {
+        time.push_back(k * 1e-12);
+        value.push_back(square_at(time.back(), period, 0.1e-9, 0.3e-9, 20e-12, 1.8));
+    }
+
+    // Level 0.9 is crossed half way up each 20 ps edge
+    const EdgeStats rising = edge_stats(time, value, 0.9, Slope::rising);
+    CHECK(rising.count == 10);
+    CHECK_NEAR(rising.first, 0.11e-9, 1e-18);
+    CHECK_NEAR(rising.last, 9.11e-9, 1e-18);
+    CHECK_NEAR(rising.period, period, 1e-18);
+    CHECK_NEAR(rising.duty, 0.3, 1e-9);
+
+    const EdgeStats falling = edge_stats(time, value, 0.9, Slope::falling);
+    CHECK_NEAR(falling.first, 0.41e-9, 1e-18);
+    CHECK_NEAR(falling.duty, 0.3, 1e-9);
+
+    CHECK_THROWS(edge_stats(time, value, 0.9, Slope::rising, {0.0, 1.0e-9}));
+    CHECK_THROWS(edge_stats(time, value, 2.0, Slope::rising));
+}
+
+void test_delay()
+{
+    const double period = 1e-9;
+    const double delay = 37e-12;
+    Samples time, first, second;
+    for (int k = 0; k <= 5000; ++k) {
+        time.push_back(k * 1e-12);
+        first.push_back(square_at(time.back(), period, 0.1e-9, 0.5e-9, 30e-12, 1.8));
+        second.push_back(square_at(time.back(), period, 0.1e-9 + delay, 0.5e-9, 30e-12, 1.8));
+    }
+    const Samples a = crossings(time, first, 0.9, Slope::rising);
+    const Samples b = crossings(time, second, 0.9, Slope::rising);
+
+    const DelayStats forward = delay_between(a, b);
+    CHECK(forward.count == 5);
+    CHECK_NEAR(forward.mean, delay, 1e-18);
+
+    // Reversed, each b edge waits for the next a edge
+    const DelayStats backward = delay_between(b, a);
+    CHECK(backward.count == 4);
+    CHECK_NEAR(backward.mean, period - delay, 1e-18);
+
+    // A different level on the second signal moves the end point along its edge
+    const Samples b_low = crossings(time, second, 0.45, Slope::rising);
+    CHECK_NEAR(delay_between(a, b_low).mean, delay - 7.5e-12, 1e-18);
+
+    CHECK_THROWS(delay_between({}, b));
+    CHECK_THROWS(delay_between({5e-9}, b));
+}
+
+void test_worst_pick()
+{
+    // Delay extremes in either order
+    const Samples starts{1e-9, 2e-9, 3e-9};
+    const Samples increasing{1.010e-9, 2.020e-9, 3.030e-9};
+    const Samples decreasing{1.030e-9, 2.020e-9, 3.010e-9};
+    for (const auto* ends : {&increasing, &decreasing}) {
+        const DelayStats stats = delay_between(starts, *ends);
+        CHECK_NEAR(stats.min, 10e-12, 1e-18);
+        CHECK_NEAR(stats.max, 30e-12, 1e-18);
+        CHECK_NEAR(stats.mean, 20e-12, 1e-18);
+    }
+
+    // Phase error extremes in either order, with the largest |e| negative
+    const double period = 8e-9;
+    const std::vector<double> errors{-7e-12, 3e-12, 5e-12, 1e-12};
+    for (int order = 0; order < 2; ++order) {
+        Samples ref, fb;
+        for (int k = 0; k < 4; ++k) {
+            ref.push_back((k + 1) * period);
+            fb.push_back(ref.back() + errors[order == 0 ? k : 3 - k]);
+        }
+        LockSettings settings;
+        settings.cycles = 3;
+        settings.ratio = 1;
+        const Samples osc{1.5 * period, 2.5 * period, 3.5 * period};
+        const LockFigures lock = lock_figures(ref, fb, osc, 0.0, 5 * period, settings);
+        CHECK_NEAR(lock.phase_pp, 12e-12, 1e-18);
+        CHECK_NEAR(lock.phase_worst, 7e-12, 1e-18);
+        CHECK_NEAR(lock.phase_last, order == 0 ? 1e-12 : -7e-12, 1e-18);
+    }
+}
+
+void test_lock()
+{
+    const double period = 8e-9;
+    const int ratio = 32;
+    const int cycles = 10;
+
+    // Ref edges at k*period, fb lagging by a known ramp of errors
+    Samples ref, fb;
+    for (int k = 1; k <= 14; ++k) {
+        ref.push_back(k * period);
+        fb.push_back(k * period + (k % 3) * 4e-12 + 2e-12);
+    }
+    const double start = 0;
+    const double stop = 14.4 * period;  // last ref edge too close to the end
+    for (int slip : {0, 1, -1}) {
+        const double osc_period = cycles * period / (ratio * cycles + slip);
+        Samples osc;
+        for (double t = 0.5 * osc_period; t < stop; t += osc_period)
+            osc.push_back(t);
+        LockSettings settings;
+        const LockFigures lock = lock_figures(ref, fb, osc, start, stop, settings);
+        CHECK_NEAR(lock.count_error, std::abs(slip), 0.0);
+        CHECK_NEAR(lock.phase_pp, 8e-12, 1e-18);
+        CHECK_NEAR(lock.phase_last, (13 % 3) * 4e-12 + 2e-12, 1e-18);
+    }
+
+    // Nearest fb edge, whether it leads or lags
+    Samples leading;
+    for (const double edge : ref)
+        leading.push_back(edge - 3e-12);
+    Samples osc;
+    for (double t = 0.5 * period / ratio; t < stop; t += period / ratio)
+        osc.push_back(t);
+    const LockFigures early = lock_figures(ref, leading, osc, start, stop, {});
+    CHECK_NEAR(early.phase_last, -3e-12, 1e-18);
+    CHECK_NEAR(early.phase_pp, 0.0, 1e-18);
+    CHECK_NEAR(early.count_error, 0.0, 0.0);
+
+    // Too few edges
+    const Samples short_ref(ref.begin(), ref.begin() + 10);
+    CHECK_THROWS(lock_figures(short_ref, fb, osc, start, stop, {}));
+    const Samples short_fb(fb.end() - 5, fb.end());
+    CHECK_THROWS(lock_figures(ref, short_fb, osc, start, stop, {}));
+}
+
+void test_power()
+{
+    // v = 1.8 + 0.1 sin, i = -(1 mA + 0.1 mA sin): the mean of -v*i is 1.805 mW
+    const double frequency = 1e9;
+    Samples time;
+    for (int k = 0; k <= 4000; ++k)
+        time.push_back(k * 1e-12);
+    const Samples voltage = sine(time, frequency, 0.1, 1.8);
+    const Samples current = sine(time, frequency, -1e-4, -1e-3);
+    CHECK_NEAR(average_power(time, voltage, current), 1.805e-3, 1e-12);
+    CHECK_NEAR(average_power(time, voltage, current, {1.0e-9, 3.0e-9}), 1.805e-3, 1e-12);
+
+    // A window between samples is integrated to its exact ends
+    const Samples ramp_time{0, 1, 2};
+    const Samples ones{1, 1, 1};
+    const Samples ramp{0, -1, -2};
+    CHECK_NEAR(average_power(ramp_time, ones, ramp, {0.5, 1.5}), 1.0, 1e-15);
+    CHECK_THROWS(average_power(ramp_time, ones, ramp, {3.0, 4.0}));
+}
+
+void test_command_line()
+{
+    // Sine, two delayed square waves and a supply in one wrdata file
+    Random random;
+    const double frequency = 4.0e9;
+    const Samples time = uneven_grid(20e-9, 1.0 / frequency / 60, random);
+    Samples a, b, vdd, idd;
+    for (const double t : time) {
+        a.push_back(square_at(t, 1e-9, 0.1e-9, 0.5e-9, 30e-12, 1.8));
+        b.push_back(square_at(t, 1e-9, 0.15e-9, 0.5e-9, 30e-12, 1.8));
+        vdd.push_back(1.8);
+        idd.push_back(-2e-3);
+    }
+    const Samples p = sine(time, frequency, 0.3, 0.9);
+    const Samples n = sine(time, frequency, 0.3, 0.9, pi);
+    const std::string file = write_file(
+        scratch + "/wave.txt",
+        wrdata_text({"time", "v(p)", "v(n)", "v(a)", "v(xdut.b)", "v(vdd)", "i(vdd)"},
+                    {time, p, n, a, b, vdd, idd}));
+
+    Result result = run_tool("freq " + file + " --signal 'v(p)' --minus 'v(n)' --from 2n --to 18n");
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["freq_hz"] / frequency, 1.0, 1e-6);
+
+    result = run_tool("amp " + file + " --signal 'v(p)' --minus 'v(n)'");
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["amp_pk"], 0.6, 1e-3);
+    CHECK(result.figures.count("amp_min") == 1 && result.figures.count("mean") == 1);
+
+    result = run_tool("edges " + file + " --signal 'v(a)' --level 0.9");
+    CHECK(result.status == 0);
+    CHECK(result.figures["count"] == 20);
+    CHECK_NEAR(result.figures["duty"], 0.5, 1e-6);
+
+    result = run_tool("delay " + file + " --from-signal 'v(a)' --to-signal 'v(xdut.b)' --level 0.9");
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["delay_s"], 50e-12, 1e-18);
+    CHECK_NEAR(result.figures["delay_max_s"], 50e-12, 1e-18);
+
+    result = run_tool("power " + file + " --voltage 'v(vdd)' --current 'i(vdd)'");
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["power_w"], 3.6e-3, 1e-12);
+
+    result = run_tool("lock " + file + " --ref 'v(a)' --fb 'v(xdut.b)' --level 0.9 --osc 'v(p)' "
+                      "--osc-minus 'v(n)' --ratio 4 --cycles 5");
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["phase_last_ps"], 50.0, 1e-6);
+    CHECK_NEAR(result.figures["lock_pp_ps"], 0.0, 1e-6);
+    CHECK_NEAR(result.figures["count_err"], 0.0, 0.0);
+
+    result = run_tool("lock " + file + " --ref 'v(a)' --fb 'v(xdut.b)' --level 0.9 --osc 'v(p)' "
+                      "--osc-minus 'v(n)' --ratio 3 --cycles 5");
+    CHECK_NEAR(result.figures["count_err"], 5.0, 0.0);
+
+    // Every failure exits non-zero
+    const std::string garbled = write_file(scratch + "/garbled.txt",
+                                           " time v(p)\n 0 1\n 1e-12 1.0e-0x3\n 2e-12 1\n");
+    const std::string short_row = write_file(scratch + "/short.txt",
+                                             " time v(p) v(n)\n 0 1 2\n 1e-12 1\n 2e-12 1 2\n");
+    const std::string backwards = write_file(scratch + "/backwards.txt",
+                                             " time v(p)\n 0 1\n 2e-12 1\n 1e-12 1\n");
+    const std::string empty = write_file(scratch + "/empty.txt", "");
+    const std::vector<std::string> failing = {
+        "freq " + scratch + "/missing.txt --signal 'v(p)'",
+        "freq " + empty + " --signal 'v(p)'",
+        "freq " + file + " --signal 'v(q)'",
+        "freq " + garbled + " --signal 'v(p)'",
+        "freq " + short_row + " --signal 'v(p)'",
+        "freq " + backwards + " --signal 'v(p)'",
+        "freq " + file + " --signal 'v(p)' --minus 'v(n)' --to 0.3n",
+        "edges " + file + " --signal 'v(a)' --level 2.5",
+        "edges " + file + " --signal 'v(a)'",
+        "delay " + file + " --from-signal 'v(a)' --to-signal 'v(vdd)' --level 0.9",
+        "lock " + file + " --ref 'v(a)' --fb 'v(xdut.b)' --level 0.9 --osc 'v(p)' --cycles 30",
+        "power " + file + " --voltage 'v(vdd)' --current 'i(vdd)' --from 30n",
+        "freq " + file + " --signal 'v(p)' --from 1x",
+        "freq " + file + " --signal 'v(p)' --bogus 1",
+        "spectrum " + file + " --signal 'v(p)'",
+    };
+    for (const auto& arguments : failing) {
+        result = run_tool(arguments);
+        check(result.status != 0 && result.status != -1 && result.figures.empty(),
+              "command line fails: " + arguments, __LINE__);
+    }
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    tool = argc > 1 ? argv[1] : "build/bin/aboc_meas";
+    tool = std::filesystem::absolute(tool).string();
+    char pattern[] = "/tmp/test_meas.XXXXXX";
+    if (mkdtemp(pattern) == nullptr) {
+        std::printf("cannot create a scratch folder\n0 passed, 1 failed\n");
+        return 1;
+    }
+    scratch = pattern;
+
+    const std::vector<std::pair<const char*, void (*)()>> tests = {
+        {"reader", test_reader},       {"reader failures", test_reader_failures},
+        {"crossings", test_crossings}, {"frequency", test_frequency},
+        {"amplitude", test_amplitude}, {"edges", test_edges},
+        {"delay", test_delay},         {"worst pick", test_worst_pick},
+        {"lock", test_lock},           {"power", test_power},
+        {"command line", test_command_line},
+    };
+    for (const auto& [name, test] : tests) {
+        try {
+            test();
+        } catch (const std::exception& error) {
+            ++failed;
+            std::printf("FAIL %s: unexpected error: %s\n", name, error.what());
+        }
+    }
+
+    std::filesystem::remove_all(scratch);
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,9 @@
+# Failures met in the measurement work
+
+## `pi` undefined in a .param expression
+
+The first LC tank deck stopped with `Undefined parameter [pi]` on the capacitance expression, because `pi` is not known in `.param` with `ngbehavior=hsa`. We write the constant out as a number in the deck.
+
+## Fixed-step check tripped on the last step
+
+The first fixed-step check in the warping test found one step in each run that differed from the set step. ngspice shortens the last step to land exactly on the stop time. We now check and measure between 5 ns and 99 ns, which also leaves out the start-up steps that ngspice ramps up from a small first step.
