@@ -1,6 +1,7 @@
 #include "measure.hpp"
 #include "waveform.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <cerrno>
 #include <cmath>
@@ -24,6 +25,8 @@ const char* usage =
     "  aboc_meas delay FILE --from-signal A --to-signal B --level V [--level-to V]\n"
     "                       [--from T] [--to T]\n"
     "  aboc_meas power FILE --voltage S --current S [--from T] [--to T]\n"
+    "  aboc_meas phase FILE --ref S --fb S --level V [--cycles N] [--series OUT]\n"
+    "                       [--from T] [--to T]\n"
     "  aboc_meas lock  FILE --ref S --fb S --level V --osc S [--osc-minus S] [--osc-level V]\n"
     "                       [--cycles N] [--ratio N] [--from T] [--to T]\n";
 
@@ -227,6 +230,45 @@ int run(int argc, char** argv)
         print("phase_last_ps", result.phase_last * 1e12);
         print("phase_worst_ps", result.phase_worst * 1e12);
         print("count_err", result.count_error);
+        return 0;
+    }
+
+    if (command == "phase") {
+        const Options options = allow({"--ref", "--fb", "--level", "--cycles", "--series"});
+        const Waveform wave = read_waveform(path, wanted(options, {"--ref", "--fb"}));
+        const Samples& time = wave.time();
+        const double level = options.number("--level");
+        const Samples ref = crossings(time, wave.column(options.text("--ref")), level,
+                                      Slope::rising, options.window());
+        const Samples fb = crossings(time, wave.column(options.text("--fb")), level, Slope::rising);
+        const std::vector<PhaseSample> series = phase_errors(ref, fb, time.front(), time.back());
+
+        const std::size_t cycles = static_cast<std::size_t>(options.count("--cycles", 10));
+        if (series.size() < cycles + 1)
+            throw MeasureError("phase needs " + std::to_string(cycles + 1) + " ref edges, found " +
+                               std::to_string(series.size()));
+        double low = series.back().error;
+        double high = low;
+        for (std::size_t k = series.size() - cycles - 1; k < series.size(); ++k) {
+            low = std::min(low, series[k].error);
+            high = std::max(high, series[k].error);
+        }
+
+        if (options.has("--series")) {
+            FILE* out = std::fopen(options.text("--series").c_str(), "w");
+            if (out == nullptr)
+                throw MeasureError("cannot write " + options.text("--series"));
+            std::fprintf(out, "time_s error_ps\n");
+            for (const PhaseSample& sample : series)
+                std::fprintf(out, "%.12g %.6f\n", sample.time, sample.error * 1e12);
+            if (std::fclose(out) != 0)
+                throw MeasureError("cannot write " + options.text("--series"));
+        }
+        print("lock_pp_ps", (high - low) * 1e12);
+        print("phase_first_ps", series.front().error * 1e12);
+        print("phase_last_ps", series.back().error * 1e12);
+        print("phase_worst_ps", std::max(std::fabs(low), std::fabs(high)) * 1e12);
+        print("edges", static_cast<double>(series.size()));
         return 0;
     }
 

@@ -210,6 +210,64 @@ double average_power(const Samples& time, const Samples& voltage, const Samples&
     return time_average(time, delivered, window);
 }
 
+namespace {
+
+double half_ref_period(const Samples& ref_edges)
+{
+    if (ref_edges.size() < 2)
+        throw MeasureError("phase needs at least 2 ref edges");
+    return 0.5 * (ref_edges.back() - ref_edges.front()) / static_cast<double>(ref_edges.size() - 1);
+}
+
+Samples usable_ref_edges(const Samples& ref_edges, double record_start, double record_end)
+{
+    const double half_period = half_ref_period(ref_edges);
+    Samples usable;
+    for (const double edge : ref_edges)
+        if (edge - half_period >= record_start && edge + half_period <= record_end)
+            usable.push_back(edge);
+    return usable;
+}
+
+double nearest_fb_error(const Samples& fb_edges, double ref)
+{
+    const auto after = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref);
+    double best = std::numeric_limits<double>::infinity();
+    if (after != fb_edges.end())
+        best = *after - ref;
+    if (after != fb_edges.begin() && ref - *(after - 1) < std::fabs(best))
+        best = *(after - 1) - ref;
+    return best;
+}
+
+}  // namespace
+
+std::vector<PhaseSample> phase_errors(const Samples& ref_edges, const Samples& fb_edges,
+                                      double record_start, double record_end)
+{
+    const Samples usable = usable_ref_edges(ref_edges, record_start, record_end);
+    if (usable.empty())
+        throw MeasureError("phase found no ref edge inside the record");
+    if (fb_edges.empty())
+        throw MeasureError("phase found no fb edge");
+
+    // A ref edge with no fb edge within half a period has lost its partner
+    const double half_period = half_ref_period(ref_edges);
+    std::vector<PhaseSample> result;
+    for (const double ref : usable) {
+        const double error = nearest_fb_error(fb_edges, ref);
+        if (!(std::fabs(error) <= half_period))
+        {
+            char where[64];
+            std::snprintf(where, sizeof where, "%.6g s", ref);
+            throw MeasureError(std::string("no fb edge within half a ref period of the ref edge at ") +
+                               where);
+        }
+        result.push_back({ref, error});
+    }
+    return result;
+}
+
 LockFigures lock_figures(const Samples& ref_edges, const Samples& fb_edges,
                          const Samples& osc_edges, double record_start, double record_end,
                          LockSettings settings)
@@ -220,37 +278,26 @@ LockFigures lock_figures(const Samples& ref_edges, const Samples& fb_edges,
     if (ref_edges.size() < 2)
         throw MeasureError("lock found fewer than 2 ref edges");
 
-    // Usable ref edges
-    const double half_period =
-        0.5 * (ref_edges.back() - ref_edges.front()) / static_cast<double>(ref_edges.size() - 1);
-    Samples usable;
-    for (const double edge : ref_edges)
-        if (edge - half_period >= record_start && edge + half_period <= record_end)
-            usable.push_back(edge);
+    const Samples usable = usable_ref_edges(ref_edges, record_start, record_end);
     if (usable.size() < needed)
         throw MeasureError("lock needs " + std::to_string(needed) + " ref edges, found " +
                            std::to_string(usable.size()));
     const Samples last(usable.end() - static_cast<std::ptrdiff_t>(needed), usable.end());
 
     // Fb edges near the last ref edges
+    const double half_period = half_ref_period(ref_edges);
     const auto fb_begin =
         std::lower_bound(fb_edges.begin(), fb_edges.end(), last.front() - half_period);
     const auto fb_end = std::upper_bound(fb_edges.begin(), fb_edges.end(), last.back() + half_period);
     if (fb_end - fb_begin < static_cast<std::ptrdiff_t>(needed))
         throw MeasureError("lock needs " + std::to_string(needed) + " fb edges, found " +
                            std::to_string(fb_end - fb_begin));
+    const Samples near_fb(fb_begin, fb_end);
 
     // Phase error against the nearest fb edge
     Samples errors;
-    for (const double ref : last) {
-        auto after = std::lower_bound(fb_begin, fb_end, ref);
-        double best = std::numeric_limits<double>::infinity();
-        if (after != fb_end)
-            best = *after - ref;
-        if (after != fb_begin && ref - *(after - 1) < std::fabs(best))
-            best = *(after - 1) - ref;
-        errors.push_back(best);
-    }
+    for (const double ref : last)
+        errors.push_back(nearest_fb_error(near_fb, ref));
 
     // Oscillator count over the same cycles
     const auto osc_begin = std::lower_bound(osc_edges.begin(), osc_edges.end(), last.front());

@@ -64,6 +64,16 @@ DelayStats delay_between(const Samples& start_edges, const Samples& end_edges);
 double average_power(const Samples& time, const Samples& voltage, const Samples& current,
                      Window window = {});
 
+struct PhaseSample {
+    double time;   // ref edge, seconds
+    double error;  // nearest fb edge minus the ref edge, seconds
+};
+
+// Ref edges closer than half a ref period to either end of the record are dropped,
+// because their nearest fb edge may lie outside it.
+std::vector<PhaseSample> phase_errors(const Samples& ref_edges, const Samples& fb_edges,
+                                      double record_start, double record_end);
+
 // Ref edges closer than half a ref period to either end of the record are dropped,
 // because their nearest fb edge may lie outside it.
 LockFigures lock_figures(const Samples& ref_edges, const Samples& fb_edges,

@@ -422,6 +422,41 @@ void test_lock()
     CHECK_THROWS(lock_figures(ref, short_fb, osc, start, stop, {}));
 }
 
+void test_phase()
+{
+    // Fb lags by 1 ns at the start and the error halves every cycle
+    const double period = 8e-9;
+    Samples ref, fb;
+    double error = 1e-9;
+    for (int k = 1; k <= 12; ++k) {
+        ref.push_back(k * period);
+        fb.push_back(k * period + error);
+        error *= -0.5;
+    }
+    const std::vector<PhaseSample> series = phase_errors(ref, fb, 0.0, 12.6 * period);
+    CHECK(series.size() == 12);
+    CHECK_NEAR(series.front().time, period, 1e-18);
+    CHECK_NEAR(series.front().error, 1e-9, 1e-18);
+    CHECK_NEAR(series[1].error, -0.5e-9, 1e-18);
+
+    // A leading fb edge gives a negative error
+    Samples leading;
+    for (const double edge : ref)
+        leading.push_back(edge - 40e-12);
+    CHECK_NEAR(phase_errors(ref, leading, 0.0, 12.6 * period).back().error, -40e-12, 1e-18);
+
+    // A ref edge whose fb partner is missing fails rather than pairing across cycles
+    Samples gap(fb.begin(), fb.end());
+    gap.erase(gap.begin() + 5);
+    Samples far;
+    for (const double edge : ref)
+        far.push_back(edge + 0.6 * period);
+    CHECK_THROWS(phase_errors(ref, {}, 0.0, 12.6 * period));
+    CHECK_THROWS(phase_errors(ref, far, 0.0, 12.6 * period));
+    CHECK_THROWS(phase_errors({period}, fb, 0.0, 12.6 * period));
+    CHECK_THROWS(phase_errors(ref, gap, 0.0, 12.6 * period));
+}
+
 void test_power()
 {
     // v = 1.8 + 0.1 sin, i = -(1 mA + 0.1 mA sin): the mean of -v*i is 1.805 mW
@@ -496,6 +531,17 @@ void test_command_line()
                       "--osc-minus 'v(n)' --ratio 3 --cycles 5");
     CHECK_NEAR(result.figures["count_err"], 5.0, 0.0);
 
+    const std::string series = scratch + "/series.txt";
+    result = run_tool("phase " + file + " --ref 'v(a)' --fb 'v(xdut.b)' --level 0.9 --cycles 5 "
+                      "--series " + series);
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["phase_last_ps"], 50.0, 1e-6);
+    CHECK_NEAR(result.figures["phase_first_ps"], 50.0, 1e-6);
+    CHECK_NEAR(result.figures["lock_pp_ps"], 0.0, 1e-6);
+    CHECK(std::filesystem::exists(series));
+    result = run_tool("phase " + file + " --ref 'v(xdut.b)' --fb 'v(a)' --level 0.9 --cycles 5");
+    CHECK_NEAR(result.figures["phase_last_ps"], -50.0, 1e-6);
+
     // Every failure exits non-zero
     const std::string garbled = write_file(scratch + "/garbled.txt",
                                            " time v(p)\n 0 1\n 1e-12 1.0e-0x3\n 2e-12 1\n");
@@ -517,6 +563,8 @@ void test_command_line()
         "delay " + file + " --from-signal 'v(a)' --to-signal 'v(vdd)' --level 0.9",
         "lock " + file + " --ref 'v(a)' --fb 'v(xdut.b)' --level 0.9 --osc 'v(p)' --cycles 30",
         "power " + file + " --voltage 'v(vdd)' --current 'i(vdd)' --from 30n",
+        "phase " + file + " --ref 'v(a)' --fb 'v(xdut.b)' --level 0.9 --cycles 30",
+        "phase " + file + " --ref 'v(a)' --fb 'v(xdut.b)' --level 2.5",
         "freq " + file + " --signal 'v(p)' --from 1x",
         "freq " + file + " --signal 'v(p)' --bogus 1",
         "spectrum " + file + " --signal 'v(p)'",
@@ -546,7 +594,8 @@ int main(int argc, char** argv)
         {"crossings", test_crossings}, {"frequency", test_frequency},
         {"amplitude", test_amplitude}, {"edges", test_edges},
         {"delay", test_delay},         {"worst pick", test_worst_pick},
-        {"lock", test_lock},           {"power", test_power},
+        {"lock", test_lock},           {"phase", test_phase},
+        {"power", test_power},
         {"command line", test_command_line},
     };
     for (const auto& [name, test] : tests) {

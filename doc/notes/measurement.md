@@ -39,6 +39,7 @@ Options take SPICE scale suffixes (`5n`, `2.5u`, `1meg`). Every figure is printe
 | `edges` | `--signal`, `--level` | `--minus`, `--falling`, `--from`, `--to` | `count`, `first_s`, `last_s`, `period_s`, `duty` |
 | `delay` | `--from-signal`, `--to-signal`, `--level` | `--level-to`, `--from`, `--to` | `delay_s`, `delay_min_s`, `delay_max_s` |
 | `power` | `--voltage`, `--current` | `--from`, `--to` | `power_w` |
+| `phase` | `--ref`, `--fb`, `--level` | `--cycles` (10), `--series`, `--from`, `--to` | `lock_pp_ps`, `phase_first_ps`, `phase_last_ps`, `phase_worst_ps`, `edges` |
 | `lock` | `--ref`, `--fb`, `--level`, `--osc` | `--osc-minus`, `--osc-level` (0), `--cycles` (10), `--ratio` (32), `--from`, `--to` | `lock_pp_ps`, `phase_last_ps`, `phase_worst_ps`, `count_err` |
 
 An example call from a bench is shown below.
@@ -109,3 +110,7 @@ For the trapezoidal rule, an undamped resonance at w runs at w_num = (2/h) atan(
 | 200 | 1.25 ps | 82.2 ppm | 82.2 ppm |
 
 The drop at 50 steps is 5.25 MHz at 4.0 GHz. The test fails if ngspice is not installed.
+
+## Phase series
+
+`phase` pairs every usable ref edge with its nearest fb edge, as `lock` does, but over the whole record, and writes the series (ref edge time, error in ps) to the `--series` file when one is named. The summary figures cover the last `--cycles` plus one edges, as in `lock`. A ref edge whose nearest fb edge is more than half a ref period away has lost its partner, and the command fails instead of pairing it across cycles. It serves the settling run of the loop, whose behavioural divider has no oscillator node to count.
