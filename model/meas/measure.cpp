@@ -251,19 +251,25 @@ std::vector<PhaseSample> phase_errors(const Samples& ref_edges, const Samples& f
     if (fb_edges.empty())
         throw MeasureError("phase found no fb edge");
 
-    // A ref edge with no fb edge within half a period has lost its partner
+    // The first ref edge pairs with its nearest fb edge, which must lie within half a period
     const double half_period = half_ref_period(ref_edges);
+    const double first_error = nearest_fb_error(fb_edges, usable.front());
+    if (!(std::fabs(first_error) <= half_period)) {
+        char where[64];
+        std::snprintf(where, sizeof where, "%.6g s", usable.front());
+        throw MeasureError(std::string("no fb edge within half a ref period of the first ref edge at ") +
+                           where);
+    }
+
+    // Later edges pair in order, as the PFD counts them, so an error past half a period and a
+    // cycle slip stay visible instead of wrapping. The series ends with the fb edges.
+    auto fb = std::lower_bound(fb_edges.begin(), fb_edges.end(), usable.front() + first_error);
     std::vector<PhaseSample> result;
     for (const double ref : usable) {
-        const double error = nearest_fb_error(fb_edges, ref);
-        if (!(std::fabs(error) <= half_period))
-        {
-            char where[64];
-            std::snprintf(where, sizeof where, "%.6g s", ref);
-            throw MeasureError(std::string("no fb edge within half a ref period of the ref edge at ") +
-                               where);
-        }
-        result.push_back({ref, error});
+        if (fb == fb_edges.end())
+            break;
+        result.push_back({ref, *fb - ref});
+        ++fb;
     }
     return result;
 }

@@ -66,11 +66,13 @@ double average_power(const Samples& time, const Samples& voltage, const Samples&
 
 struct PhaseSample {
     double time;   // ref edge, seconds
-    double error;  // nearest fb edge minus the ref edge, seconds
+    double error;  // paired fb edge minus the ref edge, seconds
 };
 
-// Ref edges closer than half a ref period to either end of the record are dropped,
-// because their nearest fb edge may lie outside it.
+// The first usable ref edge pairs with its nearest fb edge and later ones with the fb edges
+// that follow in order, so errors past half a period and cycle slips are not wrapped. Ref
+// edges closer than half a ref period to either end of the record are dropped, and the
+// series ends with the fb edges.
 std::vector<PhaseSample> phase_errors(const Samples& ref_edges, const Samples& fb_edges,
                                       double record_start, double record_end);
 

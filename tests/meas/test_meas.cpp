@@ -445,16 +445,28 @@ void test_phase()
         leading.push_back(edge - 40e-12);
     CHECK_NEAR(phase_errors(ref, leading, 0.0, 12.6 * period).back().error, -40e-12, 1e-18);
 
-    // A ref edge whose fb partner is missing fails rather than pairing across cycles
+    // Errors past half a period are followed in edge order, not wrapped
+    Samples drifting;
+    for (int k = 0; k < 12; ++k)
+        drifting.push_back(ref[k] + 1e-9 * (k + 1));
+    const std::vector<PhaseSample> drift = phase_errors(ref, drifting, 0.0, 12.6 * period);
+    CHECK_NEAR(drift.back().error, 12e-9, 1e-18);
+    CHECK_NEAR(drift[5].error, 6e-9, 1e-18);
+
+    // A missing fb edge is a cycle slip of a whole period from there on
     Samples gap(fb.begin(), fb.end());
     gap.erase(gap.begin() + 5);
+    const std::vector<PhaseSample> slipped = phase_errors(ref, gap, 0.0, 12.6 * period);
+    CHECK(slipped.size() == 11);
+    CHECK_NEAR(slipped[5].error, period + fb[6] - ref[6], 1e-18);
+
+    // No fb edge, or none near the first ref edge, fails
     Samples far;
     for (const double edge : ref)
         far.push_back(edge + 0.6 * period);
     CHECK_THROWS(phase_errors(ref, {}, 0.0, 12.6 * period));
     CHECK_THROWS(phase_errors(ref, far, 0.0, 12.6 * period));
     CHECK_THROWS(phase_errors({period}, fb, 0.0, 12.6 * period));
-    CHECK_THROWS(phase_errors(ref, gap, 0.0, 12.6 * period));
 }
 
 void test_power()

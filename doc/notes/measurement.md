@@ -113,4 +113,4 @@ The drop at 50 steps is 5.25 MHz at 4.0 GHz. The test fails if ngspice is not in
 
 ## Phase series
 
-`phase` pairs every usable ref edge with its nearest fb edge, as `lock` does, but over the whole record, and writes the series (ref edge time, error in ps) to the `--series` file when one is named. The summary figures cover the last `--cycles` plus one edges, as in `lock`. A ref edge whose nearest fb edge is more than half a ref period away has lost its partner, and the command fails instead of pairing it across cycles. It serves the settling run of the loop, whose behavioural divider has no oscillator node to count.
+`phase` pairs the first usable ref edge with its nearest fb edge, which must lie within half a ref period, and every later ref edge with the fb edge that follows in order, as the PFD counts them. An error past half a period, or a cycle slip, therefore shows as it is instead of wrapping. The series (ref edge time, error in ps) goes to the `--series` file when one is named, and ends with the fb edges. The summary figures cover the last `--cycles` plus one edges. It serves the settling run of the loop, whose behavioural divider has no oscillator node to count.
