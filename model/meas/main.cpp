@@ -24,6 +24,7 @@ const char* usage =
     "  aboc_meas edges FILE --signal S --level V [--minus S] [--from T] [--to T] [--falling]\n"
     "  aboc_meas delay FILE --from-signal A --to-signal B --level V [--level-to V]\n"
     "                       [--from T] [--to T]\n"
+    "  aboc_meas tone  FILE --signal S --freq F [--minus S] [--from T] [--to T]\n"
     "  aboc_meas power FILE --voltage S --current S [--from T] [--to T]\n"
     "  aboc_meas phase FILE --ref S --fb S --level V [--cycles N] [--series OUT]\n"
     "                       [--from T] [--to T]\n"
@@ -196,6 +197,14 @@ int run(int argc, char** argv)
         print("delay_s", result.mean);
         print("delay_min_s", result.min);
         print("delay_max_s", result.max);
+        return 0;
+    }
+
+    if (command == "tone") {
+        const Options options = allow({"--signal", "--minus", "--freq"});
+        const Waveform wave = read_waveform(path, wanted(options, {"--signal", "--minus"}));
+        print("tone_amp", tone_amplitude(wave.time(), signal(wave, options, "--signal", "--minus"),
+                                         options.number("--freq"), options.window()));
         return 0;
     }
 

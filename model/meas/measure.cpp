@@ -114,6 +114,30 @@ double frequency(const Samples& time, const Samples& value, double level, Window
     return static_cast<double>(rising.size() - 1) / (rising.back() - rising.front());
 }
 
+double tone_amplitude(const Samples& time, const Samples& value, double frequency,
+                      Window window)
+{
+    check_lengths(time, value);
+    if (!(frequency > 0))
+        throw MeasureError("tone needs a positive frequency");
+    Window span = clip(time, window);
+    const double periods = std::floor((span.to - span.from) * frequency);
+    if (periods < 1)
+        throw MeasureError("tone needs at least one whole period in the window");
+    span.to = span.from + periods / frequency;
+
+    // Fourier coefficients of the piecewise-linear record against cos and sin
+    const double omega = 2 * std::acos(-1.0) * frequency;
+    Samples in_phase, quadrature;
+    for (std::size_t k = 0; k < time.size(); ++k) {
+        in_phase.push_back(value[k] * std::cos(omega * time[k]));
+        quadrature.push_back(value[k] * std::sin(omega * time[k]));
+    }
+    const double cosine = 2 * time_average(time, in_phase, span);
+    const double sine = 2 * time_average(time, quadrature, span);
+    return std::hypot(cosine, sine);
+}
+
 // Cycles run between rising crossings of the mean. With less than one whole cycle
 // in the window, the window counts as one cycle.
 Amplitude amplitude(const Samples& time, const Samples& value, Window window)

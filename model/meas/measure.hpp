@@ -61,6 +61,10 @@ Amplitude amplitude(const Samples& time, const Samples& value, Window window = {
 EdgeStats edge_stats(const Samples& time, const Samples& value, double level, Slope slope,
                      Window window = {});
 DelayStats delay_between(const Samples& start_edges, const Samples& end_edges);
+// Amplitude of the component at FREQUENCY over the whole periods that fit from the window's
+// start; samples must be dense against that frequency
+double tone_amplitude(const Samples& time, const Samples& value, double frequency,
+                      Window window = {});
 double average_power(const Samples& time, const Samples& voltage, const Samples& current,
                      Window window = {});
 

@@ -469,6 +469,30 @@ void test_phase()
     CHECK_THROWS(phase_errors({period}, fb, 0.0, 12.6 * period));
 }
 
+void test_tone()
+{
+    // 3 mV at 125 MHz on 0.9 V, with 5 mV of its second harmonic, on an uneven grid
+    Random random;
+    const double fref = 125e6;
+    const Samples time = uneven_grid(200e-9, 20e-12, random);
+    const Samples base = sine(time, fref, 3e-3, 0.9, 0.4);
+    const Samples harmonic = sine(time, 2 * fref, 5e-3, 0.0, 1.1);
+    Samples value;
+    for (std::size_t k = 0; k < time.size(); ++k)
+        value.push_back(base[k] + harmonic[k]);
+    CHECK_NEAR(tone_amplitude(time, value, fref) / 3e-3, 1.0, 1e-3);
+    CHECK_NEAR(tone_amplitude(time, value, 2 * fref) / 5e-3, 1.0, 1e-3);
+
+    // A window that is not a whole number of periods is cut to whole periods
+    CHECK_NEAR(tone_amplitude(time, value, fref, {13e-9, 190e-9}) / 3e-3, 1.0, 1e-3);
+
+    // Nothing at a frequency that is not there
+    CHECK(tone_amplitude(time, value, 3 * fref) < 3e-5);
+
+    CHECK_THROWS(tone_amplitude(time, value, fref, {10e-9, 15e-9}));
+    CHECK_THROWS(tone_amplitude(time, value, -fref));
+}
+
 void test_power()
 {
     // v = 1.8 + 0.1 sin, i = -(1 mA + 0.1 mA sin): the mean of -v*i is 1.805 mW
@@ -554,6 +578,10 @@ void test_command_line()
     result = run_tool("phase " + file + " --ref 'v(xdut.b)' --fb 'v(a)' --level 0.9 --cycles 5");
     CHECK_NEAR(result.figures["phase_last_ps"], -50.0, 1e-6);
 
+    result = run_tool("tone " + file + " --signal 'v(p)' --freq 4g --from 2n");
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["tone_amp"], 0.3, 1e-3);
+
     // Every failure exits non-zero
     const std::string garbled = write_file(scratch + "/garbled.txt",
                                            " time v(p)\n 0 1\n 1e-12 1.0e-0x3\n 2e-12 1\n");
@@ -577,6 +605,8 @@ void test_command_line()
         "power " + file + " --voltage 'v(vdd)' --current 'i(vdd)' --from 30n",
         "phase " + file + " --ref 'v(a)' --fb 'v(xdut.b)' --level 0.9 --cycles 30",
         "phase " + file + " --ref 'v(a)' --fb 'v(xdut.b)' --level 2.5",
+        "tone " + file + " --signal 'v(p)' --freq 1meg",
+        "tone " + file + " --signal 'v(p)'",
         "freq " + file + " --signal 'v(p)' --from 1x",
         "freq " + file + " --signal 'v(p)' --bogus 1",
         "spectrum " + file + " --signal 'v(p)'",
@@ -607,7 +637,7 @@ int main(int argc, char** argv)
         {"amplitude", test_amplitude}, {"edges", test_edges},
         {"delay", test_delay},         {"worst pick", test_worst_pick},
         {"lock", test_lock},           {"phase", test_phase},
-        {"power", test_power},
+        {"tone", test_tone},           {"power", test_power},
         {"command line", test_command_line},
     };
     for (const auto& [name, test] : tests) {

@@ -38,6 +38,7 @@ Options take SPICE scale suffixes (`5n`, `2.5u`, `1meg`). Every figure is printe
 | `amp` | `--signal` | `--minus`, `--from`, `--to` | `amp_pk`, `amp_min`, `amp_max`, `mean` |
 | `edges` | `--signal`, `--level` | `--minus`, `--falling`, `--from`, `--to` | `count`, `first_s`, `last_s`, `period_s`, `duty` |
 | `delay` | `--from-signal`, `--to-signal`, `--level` | `--level-to`, `--from`, `--to` | `delay_s`, `delay_min_s`, `delay_max_s` |
+| `tone` | `--signal`, `--freq` | `--minus`, `--from`, `--to` | `tone_amp` |
 | `power` | `--voltage`, `--current` | `--from`, `--to` | `power_w` |
 | `phase` | `--ref`, `--fb`, `--level` | `--cycles` (10), `--series`, `--from`, `--to` | `lock_pp_ps`, `phase_first_ps`, `phase_last_ps`, `phase_worst_ps`, `edges` |
 | `lock` | `--ref`, `--fb`, `--level`, `--osc` | `--osc-minus`, `--osc-level` (0), `--cycles` (10), `--ratio` (32), `--from`, `--to` | `lock_pp_ps`, `phase_last_ps`, `phase_worst_ps`, `count_err` |
@@ -114,3 +115,7 @@ The drop at 50 steps is 5.25 MHz at 4.0 GHz. The test fails if ngspice is not in
 ## Phase series
 
 `phase` pairs the first usable ref edge with its nearest fb edge, which must lie within half a ref period, and every later ref edge with the fb edge that follows in order, as the PFD counts them. An error past half a period, or a cycle slip, therefore shows as it is instead of wrapping. The series (ref edge time, error in ps) goes to the `--series` file when one is named, and ends with the fb edges. The summary figures cover the last `--cycles` plus one edges. It serves the settling run of the loop, whose behavioural divider has no oscillator node to count.
+
+## Tone
+
+`tone` gives the amplitude of one frequency component, as the magnitude of the first Fourier coefficient pair 2/T ∫ x cos ωt dt and 2/T ∫ x sin ωt dt, integrated by the trapezoid rule over the whole periods that fit from the window's start. The reference spur comes from it: a vctrl ripple of amplitude A at the reference frequency f_ref puts sidebands of Kvco·A/(2·f_ref) on the oscillator, so the spur is 20·log10(Kvco·A/(2·f_ref)) dBc. Samples must be dense against the frequency, which a transient at the oscillator's step always is.
