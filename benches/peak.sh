@@ -1,0 +1,77 @@
+#!/bin/bash
+. benches/common.sh
+start=$(date +%s)
+STDCELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+RAMP_NS=400
+
+# ngspice can print denormals such as 3.4e-312, which the measurement tool refuses
+clean() {
+  awk '{ for (k = 1; k <= NF; k++) if ($k ~ /e-3[0-9][0-9]$/) $k = 0; print }' "$1" > "$1.tmp"
+  mv "$1.tmp" "$1"
+}
+
+# measure KIND FILE NAME ARGS...: one value from aboc_meas, or stop the bench
+measure() {
+  kind=$1; file=$2; name=$3; shift 3
+  value=$("$MEAS" "$kind" "$file" "$@" | awk -v n="$name" '$1 == n {print $3}')
+  if [ -z "$value" ]; then
+    echo "aboc_meas $kind gave no $name for $file $*" >&2
+    exit 1
+  fi
+  echo "$value"
+}
+
+# INPUT CAPACITANCE
+sed "s#@STDCELLS@#$STDCELLS#" "$ROOT/benches/peak_cin.sp" > peak_cin.sp
+run_spice peak_cin.sp
+cin=$(awk '$1 == "cin" && $2 == "=" {print $3}' peak_cin.txt)
+if [ -z "$cin" ]; then
+  echo "no cin in peak_cin.txt" >&2
+  exit 1
+fi
+
+# AMPLITUDE RAMP
+# The trip is taken as the mean of the rising and the falling crossing, which cancels the
+# comparator delay, and their difference is reported as the hysteresis of the whole path.
+top=$(awk -v r=$RAMP_NS 'BEGIN {printf "%gn", 20 + r}')
+stop=$(awk -v r=$RAMP_NS 'BEGIN {printf "%gn", 20 + 2*r}')
+sed -e "s#@STDCELLS@#$STDCELLS#" -e "s#@RAMP@#${RAMP_NS} ns#" -e "s#@TOP@#$top#" -e "s#@STOP@#$stop#g" \
+  "$ROOT/benches/peak_run.sp" > peak_run.sp
+run_spice peak_run.sp
+clean peak_tran.txt
+vdd=$(measure amp peak_tran.txt mean --signal 'v(vddpeak)' --from 1e-9 --to 10e-9)
+half=$(awk -v v="$vdd" 'BEGIN {print v/2}')
+mid=$(awk -v r=$RAMP_NS 'BEGIN {print (20 + r)*1e-9}')
+
+# crossing DIRECTION FROM TO: first crossing of v(amp_hi) through half supply in the window
+crossing() {
+  t=$(awk -v d="$1" -v from="$2" -v to="$3" -v h="$half" '
+    NR == 1 { for (k = 1; k <= NF; k++) if ($k == "v(amp_hi)") c = k; next }
+    $1 < from || $1 > to { prev = ""; next }
+    prev != "" && ((d == "rise" && prev < h && $c >= h) || (d == "fall" && prev >= h && $c < h)) {
+      printf "%.6e", pt + (h - prev)*($1 - pt)/($c - prev); exit }
+    { prev = $c; pt = $1 }' peak_tran.txt)
+  if [ -z "$t" ]; then
+    echo "amp_hi has no $1 crossing between $2 and $3 s" >&2
+    exit 1
+  fi
+  echo "$t"
+}
+end=$(awk -v r=$RAMP_NS 'BEGIN {print (20 + 2*r)*1e-9}')
+rise=$(crossing rise 5e-9 "$mid")
+fall=$(crossing fall "$mid" "$end")
+win_rise=$(awk -v t="$rise" 'BEGIN {print t - 2e-9}')
+win_fall=$(awk -v t="$fall" 'BEGIN {print t - 2e-9}')
+amp_rise=$(measure amp peak_tran.txt amp_pk --signal 'v(p)' --minus 'v(n)' --from "$win_rise" --to "$rise")
+amp_fall=$(measure amp peak_tran.txt amp_pk --signal 'v(p)' --minus 'v(n)' --from "$win_fall" --to "$fall")
+
+# POWER BEFORE THE TRIP
+power=$(measure power peak_tran.txt power_w --voltage 'v(vddpeak)' --current 'i(vspeak)' --from 10e-9 --to 20e-9)
+
+figure trip_vpk "$(awk -v a="$amp_rise" -v b="$amp_fall" 'BEGIN {printf "%.4f", (a + b)/2}')"
+figure trip_ratio "$(awk -v a="$amp_rise" -v b="$amp_fall" -v v="$vdd" 'BEGIN {printf "%.4f", (a + b)/2/v}')"
+figure trip_hyst_mv "$(awk -v a="$amp_rise" -v b="$amp_fall" 'BEGIN {printf "%.2f", (a - b)*1e3}')"
+figure cin_ff "$(awk -v c="$cin" 'BEGIN {if (c < 0) c = -c; printf "%.3f", c*1e15}')"
+figure peak_mw "$(awk -v p="$power" 'BEGIN {printf "%.4f", p*1e3}')"
+
+echo "peak bench wall time $(( $(date +%s) - start )) s" >&2
