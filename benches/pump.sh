@@ -1,0 +1,341 @@
+#!/bin/bash
+. benches/common.sh
+
+started=$(date +%s)
+LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+PERIOD=8e-9
+
+# Dual-core pump setting, Icp = (2 + isel)*50 uA
+ISEL1=1
+ISEL0=0
+
+for cell in pfd cp lpf bias_beta; do
+  if ! grep -qi "^\.subckt $cell " cells_and_corner.spice; then
+    echo "cell $cell is missing from the netlist" >&2
+    exit 1
+  fi
+done
+if grep -qi "^\.subckt vco_core " cells_and_corner.spice && grep -qi "^\.subckt coil " cells_and_corner.spice \
+   && grep -qi "^\.subckt mode_sw " cells_and_corner.spice; then
+  HAVE_VCO=1
+else
+  HAVE_VCO=0
+  echo "vco_core, coil or mode_sw missing: cvctrl holds the pump alone" >&2
+fi
+
+# PUMP WITH ITS BIAS
+# pump_cell SUFFIX: bias block, control buffers and pump, every net carrying SUFFIX.
+pump_cell() {
+  sfx=$1
+  cat <<EOF
+xbias$sfx vdd 0 en$sfx ib$sfx ibv$sfx ibm$sfx ibc$sfx ibp$sfx ibr$sfx bias_beta
+xld_v$sfx ibv$sfx ibv$sfx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xld_m$sfx ibm$sfx ibm$sfx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xld_c$sfx ibc$sfx ibc$sfx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xld_p$sfx ibp$sfx ibp$sfx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xld_r$sfx ibr$sfx ibr$sfx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xb_en$sfx bit_en 0 0 vdd vdd en$sfx sky130_fd_sc_hd__buf_1
+xb_pk$sfx bit_park 0 0 vdd vdd park$sfx sky130_fd_sc_hd__buf_1
+xb_s1$sfx bit_s1 0 0 vdd vdd isel1$sfx sky130_fd_sc_hd__buf_1
+xb_s0$sfx bit_s0 0 0 vdd vdd isel0$sfx sky130_fd_sc_hd__buf_1
+xcp$sfx vdd 0 ib$sfx up$sfx upb$sfx dn$sfx dnb$sfx park$sfx en$sfx isel1$sfx isel0$sfx vctrl$sfx cp
+EOF
+}
+
+# STATIC DRIVE
+# static_drive SUFFIX UP DN: holds up and dn from kit cells fed by the nets UP and DN
+static_drive() {
+  sfx=$1; up=$2; dn=$3
+  cat <<EOF
+xsu$sfx $up 0 0 vdd vdd up$sfx sky130_fd_sc_hd__buf_2
+xsub$sfx $up 0 0 vdd vdd upb$sfx sky130_fd_sc_hd__inv_2
+xsd$sfx $dn 0 0 vdd vdd dn$sfx sky130_fd_sc_hd__buf_2
+xsdb$sfx $dn 0 0 vdd vdd dnb$sfx sky130_fd_sc_hd__inv_2
+EOF
+}
+
+supplies() {
+  cat <<EOF
+vdd vdd 0 {vdd}
+vbit_en bit_en 0 {vdd}
+vbit_park bit_park 0 0
+vbit_s1 bit_s1 0 {$ISEL1*vdd}
+vbit_s0 bit_s0 0 {$ISEL0*vdd}
+vhi hi 0 {vdd}
+vlo lo 0 0
+EOF
+}
+
+# STATIC CURRENTS
+# vctrl is held through a small kit resistor. Each copy is read at its own pin voltage,
+# because the resistor drop has opposite signs for up and dn.
+cat > pump_dc.sp <<EOF
+pump static currents
+.include cells_and_corner.spice
+.include $LIB
+$(supplies)
+$(pump_cell _u)
+$(static_drive _u hi lo)
+$(pump_cell _d)
+$(static_drive _d lo hi)
+xhold_u vctrl_u hold_u 0 sky130_fd_pr__res_high_po_1p41 l=1 $ about 0.5 kohm
+xhold_d vctrl_d hold_d 0 sky130_fd_pr__res_high_po_1p41 l=1
+vmeas_u vset hold_u 0
+vmeas_d vset hold_d 0
+vset vset 0 0.9
+.control
+dc vset 0.25 1.55 0.025
+set wr_singlescale
+set wr_vecnames
+wrdata pump_dc.txt v(vctrl_u) i(vmeas_u) v(vctrl_d) i(vmeas_d) v(ib_u)
+.endc
+.end
+EOF
+run_spice pump_dc.sp
+
+# interpolate both copies onto vctrl 0.40..1.40 V
+awk '
+  NR == 1 { next }
+  NF < 6 { bad = 1; next }
+  { n++; vu[n] = $2; iu[n] = $3; vd[n] = $4; id[n] = $5; ib[n] = $6 }
+  function at(v, x, y,   k) {
+    for (k = 1; k < n; k++)
+      if ((x[k] - v) * (x[k + 1] - v) <= 0 && x[k] != x[k + 1])
+        return y[k] + (y[k + 1] - y[k]) * (v - x[k]) / (x[k + 1] - x[k])
+    return "nan"
+  }
+  END {
+    if (bad || n < 40) { print "short or garbled pump_dc.txt" > "/dev/stderr"; exit 1 }
+    worst = 0
+    for (step = 0; step <= 20; step++) {
+      v = 0.4 + 0.05 * step
+      up = at(v, vu, iu); dn = at(v, vd, id)
+      if (up == "nan" || dn == "nan") { print "no point at " v " V" > "/dev/stderr"; exit 1 }
+      up = -up; dn = dn
+      mm = 200 * (up - dn) / (up + dn); if (mm < 0) mm = -mm
+      if (mm > worst) worst = mm
+      if (step == 10) { up09 = up; dn09 = dn }
+    }
+    if (up09 <= 0 || dn09 <= 0) { print "pump current has the wrong sign" > "/dev/stderr"; exit 1 }
+    printf "%.6g %.6g %.6g\n", up09 * 1e6, dn09 * 1e6, worst
+  }' pump_dc.txt > pump_dc.fig
+read icp_up icp_dn mismatch < pump_dc.fig
+figure icp_up_ua "$icp_up"
+figure icp_dn_ua "$icp_dn"
+figure mismatch_max_pct "$mismatch"
+
+# PFD TIMING AND DEAD ZONE
+# Reference and feedback come from pulses with 40 ps edges through 50 ohm into kit
+# inverters. The pump output is held at 0.9 V, so the source current gives the
+# charge of each cycle.
+phase_run() {
+  name=$1; offset=$2
+  cat > pump_$name.sp <<EOF
+pump phase $name
+.include cells_and_corner.spice
+.include $LIB
+$(supplies)
+vref ref_src 0 pulse(0 {vdd} 2n 40p 40p 3.96n $PERIOD)
+vfb fb_src 0 pulse(0 {vdd} {2n+$offset} 40p 40p 3.96n $PERIOD)
+rref ref_src ref_in 50
+rfb fb_src fb_in 50
+xref_drv ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
+xfb_drv fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
+xpfd vdd 0 ref fb up_p upb_p dn_p dnb_p pfd
+$(pump_cell _p)
+xhold vctrl_p hold 0 sky130_fd_pr__res_high_po_1p41 l=1
+vhold hold 0 0.9
+.tran 1p 26n 0 4p
+.meas tran charge integ i(vhold) from=10n to=26n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata pump_$name.txt v(ref) v(fb) v(up_p) v(dn_p) v(upb_p) v(dnb_p)
+.endc
+.end
+EOF
+  run_spice pump_$name.sp
+  value=$(awk '/^charge *=/ { print $3; exit }' pump_$name.log)
+  if [ -z "$value" ]; then
+    echo "no charge in pump_$name.log" >&2
+    exit 1
+  fi
+  echo "$value"
+}
+
+# the pump leaves vhold positive charge per cycle when ref leads
+q_zero=$(phase_run zero 0)
+q_p5=$(phase_run lead5 5p)
+q_m5=$(phase_run lag5 -5p)
+q_p200=$(phase_run lead200 200p)
+q_m200=$(phase_run lag200 -200p)
+echo "charge over 2 cycles, C: 0 $q_zero, +5ps $q_p5, -5ps $q_m5, +200ps $q_p200, -200ps $q_m200" >&2
+
+dz=$(awk -v a="$q_p5" -v b="$q_m5" -v c="$q_p200" -v d="$q_m200" 'BEGIN {
+  slope = (c - d) / 400; if (slope == 0) exit 1
+  printf "%.4g\n", ((a - b) / 10) / slope }')
+figure dz_gain_ratio "$dz"
+
+vhalf=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 }')
+"$MEAS" edges pump_zero.txt --signal 'v(up_p)' --level "$vhalf" --from 8e-9 > meas_up.txt
+"$MEAS" delay pump_zero.txt --from-signal 'v(ref)' --to-signal 'v(up_p)' --level "$vhalf" --from 8e-9 > meas_ref_up.txt
+"$MEAS" delay pump_zero.txt --from-signal 'v(ref)' --to-signal 'v(dn_p)' --level "$vhalf" --from 8e-9 > meas_ref_dn.txt
+pick() { awk -v k="$2" '$1 == k { print $3 }' "$1"; }
+duty=$(pick meas_up.txt duty)
+period=$(pick meas_up.txt period_s)
+delay_up=$(pick meas_ref_up.txt delay_s)
+delay_dn=$(pick meas_ref_dn.txt delay_s)
+for v in "$duty" "$period" "$delay_up" "$delay_dn"; do
+  [ -n "$v" ] || { echo "aboc_meas gave no value" >&2; exit 1; }
+done
+figure pfd_reset_ps "$(awk -v d="$duty" -v p="$period" 'BEGIN { printf "%.4g", d * p * 1e12 }')"
+figure pfd_skew_ps "$(awk -v a="$delay_up" -v b="$delay_dn" 'BEGIN { printf "%.4g", (a - b) * 1e12 }')"
+
+# SMALL-SIGNAL LOADS
+# C1 comes from the real part of the filter's input current and R from the zero node,
+# because the series resistor is not visible at DC. C_vctrl is read at 10 MHz.
+vco_load=""
+if [ "$HAVE_VCO" = 1 ]; then
+  vco_load=$(cat <<EOF
+xtr4 lo 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
+xtr3 hi 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
+xtr2 lo 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
+xtr1 lo 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
+xtr0 lo 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
+xon hi 0 0 vdd vdd on sky130_fd_sc_hd__buf_1
+xonb lo 0 0 vdd vdd onb sky130_fd_sc_hd__buf_1
+xshort lo 0 0 vdd vdd short_b sky130_fd_sc_hd__buf_1
+xcore_a vdd 0 pa na vctrl_c ibv_c trim4 trim3 trim2 trim1 trim0 en_c vco_core
+xcore_b vdd 0 pb nb vctrl_c ibc_c trim4 trim3 trim2 trim1 trim0 en_c vco_core
+xcoil pa na pb nb 0 coil
+xmode pa na pb nb on onb short_b vdd 0 mode_sw
+EOF
+)
+  # the cores take ib_vco and ib_c2c, so their diode loads go
+  core_bias_fix='/^xld_v_c \|^xld_c_c /d'
+else
+  core_bias_fix=''
+fi
+{
+  cat <<EOF
+pump small-signal loads
+.include cells_and_corner.spice
+.include $LIB
+$(supplies)
+$(pump_cell _c)
+$(static_drive _c lo lo)
+vac_c vctrl_c 0 dc 0.9 ac 1
+$(pump_cell _o)
+$(static_drive _o lo lo)
+vac_o vctrl_o 0 dc 0.9 ac 1
+$vco_load
+xfilter vctrl_f 0 lpf
+vac_f vctrl_f 0 dc 0.9 ac 1
+.control
+ac lin 1 10e6 10e6
+let cv_all = imag(-i(vac_c)) / (2*pi*10e6)
+let cv_pump = imag(-i(vac_o)) / (2*pi*10e6)
+print cv_all cv_pump
+ac lin 1 340e3 340e3
+let w = 2*pi*340e3
+let h = v(xfilter.zero)
+let iin = -i(vac_f)
+let c1 = real(iin) / (-w * imag(h))
+let x = imag(1 / h)
+let rzero = x / (w * c1)
+print c1 rzero
+.endc
+.end
+EOF
+} | sed "$core_bias_fix" > pump_ac.sp
+run_spice pump_ac.sp
+val() { awk -v k="$1" '$1 == k && $2 == "=" { print $3 }' pump_ac.log | tail -1; }
+cv_all=$(val cv_all); cv_pump=$(val cv_pump); c1=$(val c1); rzero=$(val rzero)
+for v in "$cv_all" "$cv_pump" "$c1" "$rzero"; do
+  [ -n "$v" ] || { echo "no small-signal result in pump_ac.log" >&2; exit 1; }
+done
+if [ "$HAVE_VCO" = 1 ]; then
+  figure cvctrl_pf "$(awk -v c="$cv_all" 'BEGIN { printf "%.4g", c * 1e12 }')"
+fi
+figure cvctrl_pump_pf "$(awk -v c="$cv_pump" 'BEGIN { printf "%.4g", c * 1e12 }')"
+echo "filter at this corner: R $rzero ohm, C1 $c1 F" >&2
+figure icp_r_v "$(awk -v u="$icp_up" -v d="$icp_dn" -v r="$rzero" 'BEGIN { printf "%.4g", (u + d) / 2 * 1e-6 * r }')"
+
+
+# REFERENCE SPUR
+# Kvco is read from the oscillator at the code nearest 4.0 GHz at park, between vctrl
+# 0.8 and 1.0 V. Each mode then gets the isel whose Icp*Kvco is nearest 200 uA times
+# 100 MHz/V, the product the filter was sized for.
+if [ "$HAVE_VCO" != 1 ]; then
+  echo "no oscillator cells, so no spur" >&2
+  exit 1
+fi
+. "$ROOT/benches/osc_lib.sh"
+park=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+trim=20
+
+# The fed-back clock is delayed by the offset that nulls the charge at equal phase,
+# which is where the loop settles
+offset_ps=$(awk -v z="$q_zero" -v a="$q_p5" -v b="$q_m5" 'BEGIN {
+  slope = (a - b) / 10; if (slope <= 0) exit 1
+  printf "%.2f\n", -z / slope }')
+echo "static phase offset in lock: $offset_ps ps" >&2
+
+# The vctrl load of both cores stands in as a MIM plate of the value read above. The
+# ripple is read across the filter resistor, because vctrl itself still drifts by a few
+# mV per cycle from the residual charge and that ramp would leak into the 125 MHz term.
+# C1 is 46 ohm at 125 MHz against 17 kohm, so almost none of the ripple reaches it.
+cv_side=$(awk -v c="$cv_all" 'BEGIN { printf "%.3f", sqrt(c / 2e-15) }')
+
+for mode in dual single; do
+  dual=$([ "$mode" = dual ] && echo 1 || echo 0)
+  code=$(osc_find_code "$dual" 4.0e9 "$park" "$trim")
+  f_low=$(osc_freq "kvco_${mode}_low" "$code" "$dual" 0.8 "$trim" 50)
+  f_high=$(osc_freq "kvco_${mode}_high" "$code" "$dual" 1.0 "$trim" 50)
+  kvco=$(awk -v a="$f_low" -v b="$f_high" 'BEGIN { k = (b - a) / 0.2; printf "%.5g", k < 0 ? -k : k }')
+  isel=$(awk -v k="$kvco" 'BEGIN {
+    best = 0; err = 1e30
+    for (c = 0; c < 4; c++) {
+      e = (2 + c) * 50e-6 * k - 200e-6 * 100e6; if (e < 0) e = -e
+      if (e < err) { err = e; best = c }
+    }
+    print best }')
+  echo "$mode: code $code, Kvco $kvco Hz/V, isel $isel" >&2
+
+  cat > pump_lock_$mode.sp <<EOF
+pump in lock, $mode
+.include cells_and_corner.spice
+.include $LIB
+vdd vdd 0 {vdd}
+vbit_en bit_en 0 {vdd}
+vbit_park bit_park 0 0
+vbit_s1 bit_s1 0 {$((isel >> 1))*vdd}
+vbit_s0 bit_s0 0 {$((isel & 1))*vdd}
+vref ref_src 0 pulse(0 {vdd} 2n 40p 40p 3.96n $PERIOD)
+vfb fb_src 0 pulse(0 {vdd} {2n+${offset_ps}p} 40p 40p 3.96n $PERIOD)
+rref ref_src ref_in 50
+rfb fb_src fb_in 50
+xref_drv ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
+xfb_drv fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
+xpfd vdd 0 ref fb up_l upb_l dn_l dnb_l pfd
+$(pump_cell _l)
+xfilter vctrl_l 0 lpf
+xcores vctrl_l 0 sky130_fd_pr__cap_mim_m3_1 w=$cv_side l=$cv_side
+.ic v(vctrl_l)=0.9 v(xfilter.zero)=0.9
+.tran 1p 42n 0 4p
+.control
+run
+let ripple = v(vctrl_l) - v(xfilter.zero)
+fourier 125e6 ripple
+.endc
+.end
+EOF
+  run_spice pump_lock_$mode.sp
+  ripple=$(awk '/^Fourier analysis for ripple/ { on = 1 } on && $1 == "1" && NF >= 3 { print $3; exit }' pump_lock_$mode.log)
+  [ -n "$ripple" ] || { echo "no 125 MHz ripple in pump_lock_$mode.log" >&2; exit 1; }
+  echo "$mode: 125 MHz ripple on vctrl $ripple V" >&2
+  figure ${mode}_spur_dbc "$(awk -v k="$kvco" -v a="$ripple" 'BEGIN { printf "%.4g", 20 * log(k * a / (2 * 125e6)) / log(10) }')"
+done
+
+echo "pump bench wall time $(( $(date +%s) - started )) s" >&2
