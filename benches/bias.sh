@@ -6,9 +6,6 @@ STDCELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 sed "s#@STDCELLS@#$STDCELLS#" "$ROOT/benches/bias_run.sp" > bias_run.sp
 run_spice bias_run.sp
 
-# ngspice can print denormals such as 3.4e-312, which the measurement tool refuses
-awk '{ for (k = 1; k <= NF; k++) if ($k ~ /e-3[0-9][0-9]$/) $k = 0; print }' bias_tran.txt > bias_tran.clean
-mv bias_tran.clean bias_tran.txt
 
 # DC VALUES
 dc() {

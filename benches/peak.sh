@@ -4,8 +4,6 @@ start=$(date +%s)
 STDCELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 RAMP_NS=400
 
-# ngspice can print denormals such as 3.4e-312, which the measurement tool refuses
-clean() {
   awk '{ for (k = 1; k <= NF; k++) if ($k ~ /e-3[0-9][0-9]$/) $k = 0; print }' "$1" > "$1.tmp"
   mv "$1.tmp" "$1"
 }

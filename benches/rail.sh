@@ -9,8 +9,6 @@ fill() {
       -e "s#@ISWITCH@#$4#" -e "s#@VSTEADY@#$5#" "$ROOT/benches/$1"
 }
 
-# ngspice can print denormals such as 3.4e-312, which the measurement tool refuses
-clean() {
   awk '{ for (k = 1; k <= NF; k++) if ($k ~ /e-3[0-9][0-9]$/) $k = 0; print }' "$1" > "$1.tmp"
   mv "$1.tmp" "$1"
 }

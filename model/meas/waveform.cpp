@@ -115,7 +115,10 @@ Waveform parse_waveform(std::istream& in, const std::string& source,
             errno = 0;
             const double value = std::strtod(cursor, &end);
             const bool separated = *end == '\0' || std::isspace(static_cast<unsigned char>(*end));
-            if (end == cursor || !separated || errno == ERANGE || !std::isfinite(value)) {
+            // ngspice writes subnormal values such as 3.39e-312, which strtod flags with ERANGE
+            // while returning the number; only an overflow is refused
+            const bool overflow = errno == ERANGE && std::fabs(value) > 1.0;
+            if (end == cursor || !separated || overflow || !std::isfinite(value)) {
                 const char* stop = cursor;
                 while (*stop != '\0' && !std::isspace(static_cast<unsigned char>(*stop)))
                     ++stop;

@@ -583,6 +583,14 @@ void test_command_line()
     CHECK_NEAR(result.figures["tone_amp"], 0.3, 1e-3);
 
     // Every failure exits non-zero
+    // Subnormal values read as numbers, an overflow does not
+    const std::string tiny = write_file(scratch + "/tiny.txt",
+                                        " time v(p)\n 0 3.39e-312\n 1e-12 -2e-320\n 2e-12 1\n");
+    result = run_tool("amp " + tiny + " --signal 'v(p)'");
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["amp_pk"], 0.5, 1e-12);
+    const std::string huge = write_file(scratch + "/huge.txt", " time v(p)\n 0 1\n 1e-12 1e400\n 2e-12 1\n");
+
     const std::string garbled = write_file(scratch + "/garbled.txt",
                                            " time v(p)\n 0 1\n 1e-12 1.0e-0x3\n 2e-12 1\n");
     const std::string short_row = write_file(scratch + "/short.txt",
@@ -595,6 +603,7 @@ void test_command_line()
         "freq " + empty + " --signal 'v(p)'",
         "freq " + file + " --signal 'v(q)'",
         "freq " + garbled + " --signal 'v(p)'",
+        "amp " + huge + " --signal 'v(p)'",
         "freq " + short_row + " --signal 'v(p)'",
         "freq " + backwards + " --signal 'v(p)'",
         "freq " + file + " --signal 'v(p)' --minus 'v(n)' --to 0.3n",
