@@ -4,10 +4,6 @@ start=$(date +%s)
 STDCELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 RAMP_NS=400
 
-  awk '{ for (k = 1; k <= NF; k++) if ($k ~ /e-3[0-9][0-9]$/) $k = 0; print }' "$1" > "$1.tmp"
-  mv "$1.tmp" "$1"
-}
-
 # measure KIND FILE NAME ARGS...: one value from aboc_meas, or stop the bench
 measure() {
   kind=$1; file=$2; name=$3; shift 3
@@ -36,7 +32,6 @@ stop=$(awk -v r=$RAMP_NS 'BEGIN {printf "%gn", 20 + 2*r}')
 sed -e "s#@STDCELLS@#$STDCELLS#" -e "s#@RAMP@#${RAMP_NS} ns#" -e "s#@TOP@#$top#" -e "s#@STOP@#$stop#g" \
   "$ROOT/benches/peak_run.sp" > peak_run.sp
 run_spice peak_run.sp
-clean peak_tran.txt
 vdd=$(measure amp peak_tran.txt mean --signal 'v(vddpeak)' --from 1e-9 --to 10e-9)
 half=$(awk -v v="$vdd" 'BEGIN {print v/2}')
 mid=$(awk -v r=$RAMP_NS 'BEGIN {print (20 + r)*1e-9}')

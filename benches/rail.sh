@@ -9,10 +9,6 @@ fill() {
       -e "s#@ISWITCH@#$4#" -e "s#@VSTEADY@#$5#" "$ROOT/benches/$1"
 }
 
-  awk '{ for (k = 1; k <= NF; k++) if ($k ~ /e-3[0-9][0-9]$/) $k = 0; print }' "$1" > "$1.tmp"
-  mv "$1.tmp" "$1"
-}
-
 # measure KIND FILE NAME ARGS...: one value from aboc_meas, or stop the bench
 measure() {
   kind=$1; file=$2; name=$3; shift 3
@@ -37,14 +33,12 @@ value() {
 # SWITCHING CURRENT, SHORT RUN
 fill rail_steady.sp 0 6n 0 0 > rail_probe.sp
 run_spice rail_probe.sp
-clean rail_steady.txt
 isw=$(measure amp rail_steady.txt mean --signal 'i(vmswitch)' --from 2e-9 --to 6e-9)
 isw=$(awk -v x="$isw" 'BEGIN {printf "%.6e", -x}')
 
 # STEADY RUN
 fill rail_steady.sp "$isw" 60n 0 0 > rail_steady_run.sp
 run_spice rail_steady_run.sp
-clean rail_steady.txt
 vclk=$(measure amp rail_steady.txt mean --signal 'v(vddclk)' --from 20e-9 --to 60e-9)
 ripple=$(measure amp rail_steady.txt amp_pk --signal 'v(vddclk)' --from 20e-9 --to 60e-9)
 istatic=$(measure amp rail_steady.txt mean --signal 'i(vmload)' --from 20e-9 --to 60e-9)
@@ -57,7 +51,6 @@ pswitch=$(measure power rail_steady.txt power_w --voltage 'v(vddclk)' --current 
 # POWER-UP RUN
 fill rail_run.sp 0 0 "$isw" "$vclk" > rail_run_filled.sp
 run_spice rail_run_filled.sp
-clean rail_tran.txt
 final=$(measure amp rail_tran.txt mean --signal 'v(vddclk)' --from 3.5e-6 --to 4e-6)
 settle=$(awk -v f="$final" '
   NR == 1 { for (k = 1; k <= NF; k++) if ($k == "v(vddclk)") c = k; next }

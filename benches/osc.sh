@@ -1,0 +1,194 @@
+#!/bin/bash
+. benches/common.sh
+. "$ROOT/benches/osc_lib.sh"
+
+bench_start=$(date +%s)
+supply=$(awk -F= 'tolower($1) == ".param vdd" { print $2 + 0 }' cells_and_corner.spice | tail -1)
+if [ -z "$supply" ]; then
+  echo "no .param vdd in the corner header" >&2
+  exit 1
+fi
+park=$(awk -v v="$supply" 'BEGIN { print v / 2 }')
+trip=$(awk -v v="$supply" 'BEGIN { printf "%.4f", 0.74 * v }')
+vctrl_low=0.4
+vctrl_high=1.4
+band_low=3.9e9
+band_high=4.1e9
+trim_start=20
+declare -A gain_freq=()
+printf '| corner | mode | code | trim | amplitude (V) |\n|---|---|---|---|---|\n' > osc_trim.md
+
+# calc EXPRESSION: awk arithmetic with 6 significant digits kept for figures
+calc() {
+  awk "BEGIN { printf \"%.6g\", $1 }"
+}
+
+# TRIM SEARCH
+# Largest tail code whose differential peak stays at or below the detector trip
+trim_search() {
+  local dual=$1 code=$2 trim=0 bit candidate amplitude
+  for bit in 16 8 4 2 1; do
+    candidate=$((trim | bit))
+    osc_run "trim_${dual}_$candidate" "$code" "$dual" "$park" "$candidate" 50
+    amplitude=$(osc_amp "trim_${dual}_$candidate")
+    echo "mode $dual code $code trim $candidate: amplitude $amplitude V" >&2
+    if awk -v a="$amplitude" -v t="$trip" 'BEGIN { exit !(a <= t) }'; then
+      trim=$candidate
+    fi
+  done
+  echo "$trim"
+}
+
+# DEVICE VOLTAGE
+# Largest difference over the terminal pairs that one oscillator device spans
+vdev_of() {
+  awk '
+    NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; next }
+    function v(name) { return name == "0" ? 0 : $(col[name]) }
+    function check(a, b,   d) { d = v(a) - v(b); if (d < 0) d = -d; if (d > worst) worst = d }
+    {
+      split("v(ap) v(an) v(xvco.bp) v(xvco.bn)", tank, " ")
+      for (i in tank) { check(tank[i], "0"); check(tank[i], "v(vdd)"); check(tank[i], "v(vctrl)") }
+      check("v(ap)", "v(an)"); check("v(xvco.bp)", "v(xvco.bn)")
+      check("v(ap)", "v(xvco.bp)"); check("v(an)", "v(xvco.bn)")
+      check("v(ap)", "v(xvco.xcore_a.top)"); check("v(an)", "v(xvco.xcore_a.top)")
+      check("v(vdd)", "v(xvco.xcore_a.top)")
+      check("v(xvco.bp)", "v(xvco.xcore_b.top)"); check("v(xvco.bn)", "v(xvco.xcore_b.top)")
+      check("v(vdd)", "v(xvco.xcore_b.top)")
+      check("v(xvco.xcore_a.vp3)", "v(vctrl)"); check("v(xvco.xcore_a.vp2)", "v(vctrl)")
+      check("v(ap)", "v(xvco.xcore_a.vp3)"); check("v(ap)", "v(xvco.xcore_a.vp2)")
+      check("v(xvco.xbank_a.xp5)", "0"); check("v(xvco.xbank_a.xp5)", "v(vdd)")
+      check("v(xvco.xbank_a.xp5)", "v(xvco.xbank_a.xn5)"); check("v(ap)", "v(xvco.xbank_a.xp5)")
+      check("v(xvco.xbank_a.xp0)", "0"); check("v(xvco.xbank_a.xp0)", "v(vdd)")
+    }
+    END { if (NR < 10) exit 1; printf "%.4f\n", worst }
+  ' "$1.dat"
+}
+
+vdev_max=0
+for dual in 1 0; do
+  mode=$([ "$dual" = 1 ] && echo dual || echo single)
+
+  # CODE AND TRIM AT PARK
+  # Trim again after the search, because R_p of the tank follows the code (DR-8), then
+  # check the neighbouring code at the new trim
+  code=$(osc_find_code "$dual" 4.0e9 "$park" "$trim_start")
+  trim=$(trim_search "$dual" "$code")
+  freq_park=$(osc_freq "park_${mode}_$code" "$code" "$dual" "$park" "$trim" 50)
+  neighbour=$(awk -v f="$freq_park" -v c="$code" 'BEGIN { print (f > 4.0e9) ? c + 1 : c - 1 }')
+  if [ "$neighbour" -ge 0 ] && [ "$neighbour" -le 63 ]; then
+    freq_next=$(osc_freq "park_${mode}_$neighbour" "$neighbour" "$dual" "$park" "$trim" 50)
+    if awk -v a="$freq_next" -v b="$freq_park" 'BEGIN { d = a - 4.0e9; e = b - 4.0e9; exit !(d * d < e * e) }'; then
+      code=$neighbour
+      freq_park=$freq_next
+    fi
+  fi
+  amplitude=$(osc_amp "park_${mode}_$code")
+  echo "$mode: code $code trim $trim amplitude $amplitude V at $freq_park Hz" >&2
+  printf '| %s | %s | %s | %s | %s |\n' "$SIGNOFF_CORNER" "$mode" "$code" "$trim" "$amplitude" >> osc_trim.md
+
+  # POWER OF THE CORES
+  if [ "$dual" = 1 ]; then
+    output=$("$MEAS" power "park_${mode}_$code.dat" --voltage 'v(vdd)' --current 'i(vsup)' --from "$OSC_SETTLE")
+    power_dual=$(calc "$(osc_value "$output" power_w) * 1000")
+  fi
+
+  # GAIN AT PARK AND AT THE WINDOW ENDS
+  # Slopes over 0.25 V: the lower end, around park, and the upper end
+  for point in 0.4 0.65 1.15 1.4; do
+    gain_freq[$point]=$(osc_freq "gain_${mode}_$point" "$code" "$dual" "$point" "$trim" 50)
+  done
+  kvco_park=$(calc "(${gain_freq[1.15]} - ${gain_freq[0.65]}) / 0.5 / 1e6")
+  kvco_low=$(calc "(${gain_freq[0.65]} - ${gain_freq[0.4]}) / 0.25 / 1e6")
+  kvco_high=$(calc "(${gain_freq[1.4]} - ${gain_freq[1.15]}) / 0.25 / 1e6")
+
+  # SUPPLY PUSHING, 50 MV EITHER WAY
+  OSC_VDD_OFFSET=0.05
+  push_up=$(osc_freq "push_${mode}_up" "$code" "$dual" "$park" "$trim" 50)
+  OSC_VDD_OFFSET=-0.05
+  push_down=$(osc_freq "push_${mode}_down" "$code" "$dual" "$park" "$trim" 50)
+  OSC_VDD_OFFSET=0
+  push=$(calc "($push_up - $push_down) / 0.1 / 1e6")
+
+  # RANGE AT 200 STEPS A CYCLE
+  # Walk down in code until the top of a code's reach passes the band, then up until the
+  # bottom passes it. Both ends of every code in between are simulated.
+  declare -A reach_low=() reach_high=()
+  range_point() {
+    reach_low[$1]=$(osc_freq "range_${mode}_${1}_low" "$1" "$dual" "$vctrl_low" "$trim" 200)
+    reach_high[$1]=$(osc_freq "range_${mode}_${1}_high" "$1" "$dual" "$vctrl_high" "$trim" 200)
+    echo "$mode code $1: ${reach_low[$1]} to ${reach_high[$1]} Hz" >&2
+  }
+  first=$code
+  range_point "$first"
+  while awk -v f="${reach_high[$first]}" -v b=$band_high 'BEGIN { exit !(f < b) }' && [ "$first" -gt 0 ]; do
+    first=$((first - 1))
+    range_point "$first"
+  done
+  last=$code
+  while awk -v f="${reach_low[$last]}" -v b=$band_low 'BEGIN { exit !(f > b) }' && [ "$last" -lt 63 ]; do
+    last=$((last + 1))
+    range_point "$last"
+  done
+
+  # The band is unbroken while each code's reach overlaps the next code's
+  overlap=""
+  for ((index = first; index < last; index++)); do
+    gap=$(calc "(${reach_high[$((index + 1))]} - ${reach_low[$index]}) / 1e6")
+    if [ -z "$overlap" ] || awk -v g="$gap" -v o="$overlap" 'BEGIN { exit !(g < o) }'; then
+      overlap=$gap
+    fi
+  done
+  [ -n "$overlap" ] || overlap=0
+  low_ghz=$(calc "${reach_low[$last]} / 1e9")
+  high_ghz=$(calc "${reach_high[$first]} / 1e9")
+
+  # DEVICE VOLTAGE AT THE TRIMMED AMPLITUDE
+  for name in "range_${mode}_${code}_low" "range_${mode}_${code}_high"; do
+    vdev=$(vdev_of "$name") || { echo "no device voltage from $name" >&2; exit 1; }
+    vdev_max=$(calc "($vdev > $vdev_max) ? $vdev : $vdev_max")
+  done
+
+  # TRAP STEP CHECK (DR-10)
+  if [ "$dual" = 1 ]; then
+    ppm=$(calc "(${gain_freq[0.4]} - ${reach_low[$code]}) / ${reach_low[$code]} * 1e6")
+    dual_code=$code
+    dual_park=$freq_park
+  fi
+
+  eval "${mode}_code=\$code ${mode}_trim=\$trim ${mode}_amp=\$amplitude"
+  eval "${mode}_low=\$low_ghz ${mode}_high=\$high_ghz ${mode}_overlap=\$overlap"
+  eval "${mode}_kvco=\$kvco_park ${mode}_kvco_low=\$kvco_low ${mode}_kvco_high=\$kvco_high ${mode}_push=\$push"
+done
+
+# MODE STEP (DR-1)
+# Fallback at the dual-core code, core B shorted, same trim as dual-core
+step_freq=$(osc_freq "mode_step" "$dual_code" 0 "$park" "$dual_trim" 50)
+mode_step=$(calc "($step_freq - $dual_park) / $dual_park * 100")
+
+figure dual_code_4g "$dual_code"
+figure single_code_4g "$single_code"
+figure dual_trim_code "$dual_trim"
+figure single_trim_code "$single_trim"
+figure dual_low_ghz "$dual_low"
+figure dual_high_ghz "$dual_high"
+figure dual_overlap_mhz "$dual_overlap"
+figure single_low_ghz "$single_low"
+figure single_high_ghz "$single_high"
+figure single_overlap_mhz "$single_overlap"
+figure vdev_max_v "$vdev_max"
+figure mode_step_pct "$mode_step"
+figure kvco_dual_mhz_v "$dual_kvco"
+figure kvco_dual_low_mhz_v "$dual_kvco_low"
+figure kvco_dual_high_mhz_v "$dual_kvco_high"
+figure kvco_single_mhz_v "$single_kvco"
+figure kvco_single_low_mhz_v "$single_kvco_low"
+figure kvco_single_high_mhz_v "$single_kvco_high"
+figure push_dual_mhz_v "$dual_push"
+figure push_single_mhz_v "$single_push"
+figure amp_dual_v "$dual_amp"
+figure amp_single_v "$single_amp"
+figure power_dual_mw "$power_dual"
+figure f50_vs_200_ppm "$ppm"
+
+echo "osc bench at $SIGNOFF_CORNER took $(($(date +%s) - bench_start)) s" >&2
