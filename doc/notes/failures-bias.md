@@ -9,8 +9,9 @@ leaves undamped. The benches now drive logic inputs straight from the source and
 
 ## Denormals in the waveform files
 `aboc_meas` stopped on `3.39e-312` in the first row of a wrdata file at ss, 125 C, where a
-current was still zero. The bias, rail and peak benches rewrite every number with an exponent
-of -300 or below as 0 before measuring.
+current was still zero, because the reader took the range flag that `strtod` raises on a
+subnormal number for an overflow. The reader now accepts subnormal values and refuses only an
+overflow, with a test of both.
 
 ## Error amplifier without tail headroom
 The first rail amplifier used a PMOS pair on a PMOS tail with the feedback at half of
