@@ -42,8 +42,11 @@ xmst2 vbc x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 * OUTPUTS
 xmpo_cp xo_cp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ ten units, 10 uA
 xmpco_cp ib_cp vbc xo_cp xo_cp sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=5.8 pd=40.29 ps=40.29
-xmpo_vco xo_vco vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=80.29 ps=80.29 $ twenty units, 20 uA
+* Both oscillator cores hang their bias diodes on ib_vco, so it carries two 20 uA outputs
+xmpo_vco xo_vco vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=80.29 ps=80.29 $ twenty units, 20 uA for core A
 xmpco_vco ib_vco vbc xo_vco xo_vco sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=11.6 pd=80.29 ps=80.29
+xmpo_vco2 xo_vco2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=80.29 ps=80.29 $ 20 uA for core B
+xmpco_vco2 ib_vco vbc xo_vco2 xo_vco2 sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=11.6 pd=80.29 ps=80.29
 xmpo_cml xo_cml vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=80.29 ps=80.29
 xmpco_cml ib_cml vbc xo_cml xo_cml sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=11.6 pd=80.29 ps=80.29
 xmpo_c2c xo_c2c vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=80.29 ps=80.29
@@ -56,7 +59,7 @@ xmpco_reg ib_reg vbc xo_reg xo_reg sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=1
 * WIRE LOADS
 cw_en en vss 2f $ about 20 um of met1
 cw_cp ib_cp vss 15f $ about 150 um of met2 to the pump
-cw_vco ib_vco vss 20f $ about 200 um of met2 to the oscillator
+cw_vco ib_vco vss 30f $ about 300 um of met2 to both cores
 cw_cml ib_cml vss 20f $ about 200 um of met2
 cw_c2c ib_c2c vss 20f $ about 200 um of met2
 cw_pd ib_pd vss 20f $ about 200 um of met2

@@ -32,7 +32,8 @@ is turned off, so the block draws no current and every output falls to zero.
 |---|---|---|---|
 | en | in | | 1 runs the block, from a kit cell on vdd |
 | ib_cp | out | 10.0 uA | pump reference |
-| ib_vco, ib_cml, ib_c2c, ib_pd, ib_reg | out | 20.1 uA | one per receiver |
+| ib_vco | out | 40.2 uA | two 20 uA outputs on one pin, one for each core's diode |
+| ib_cml, ib_c2c, ib_pd, ib_reg | out | 20.1 uA | one per receiver |
 
 Every output sources current into the NMOS diode of its receiver. With the pin held by a
 voltage source at ss_hot (1.71 V), `ib_cp` changes by 0.05% between 0.6 V and 1.1 V on the
@@ -49,11 +50,11 @@ resistance of a 0.35 x 16.1 um `res_high_po` read in the same deck.
 
 | corner | start_ok | ib_cp (uA) | ib_vco (uA) | R ref (kohm) | icp_r_v (V) | power (mW) | ib_cp with en=0 |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 10.05 | 20.09 | 16.98 | 0.1706 | 0.222 | 0.9 pA |
-| ss_hot | 1 | 11.25 | 22.52 | 19.80 | 0.2228 | 0.236 | 4.2 pA |
-| ff_cold | 1 | 9.46 | 18.92 | 14.58 | 0.1380 | 0.220 | 0.8 pA |
+| tt | 1 | 10.05 | 40.18 | 16.98 | 0.1706 | 0.258 | 0.9 pA |
+| ss_hot | 1 | 11.25 | 45.03 | 19.80 | 0.2228 | 0.274 | 4.2 pA |
+| ff_cold | 1 | 9.46 | 37.83 | 14.58 | 0.1380 | 0.256 | 0.8 pA |
 
-The power includes the 110 uA delivered to the receivers.
+The power includes the 130 uA delivered to the receivers. The `ib_vco` column is the sum of its two outputs, read into two diodes as the two cores load it.
 
 Icp*R spans 1.61x between ff_cold and ss_hot. We also swept the same deck over the five FET
 corners, three temperatures (-40, 27, 125 C) and both supply limits (1.71, 1.89 V), with the

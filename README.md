@@ -1,0 +1,80 @@
+# ABOC
+
+ABOC is a 4.0 GHz integer-N charge-pump PLL in SKY130. It clocks a time-interleaved 10-bit
+data converter on a mixed-signal SoC, runs from 1.8 V ±5% over −40 to 125 °C, takes a 125 MHz
+reference, divides its oscillator by 32 and delivers a 1.0 GHz CMOS sampling clock into 300 fF.
+The oscillator is a dual-core, in-phase coupled LC VCO: two complementary cross-coupled cores
+share a four-port coupled coil and are tied by transmission-gate mode switches. When the
+dual-core calibration fails, one core runs alone with the other core's tank shorted, and that
+fallback is a full product mode.
+
+Every analog block is a hand-written SPICE subcircuit on the kit's devices in `blocks/`, sized
+from the gm/ID and delay tables in `doc/tables/`.
+
+## Block diagram
+
+```
+ ref 125M ─► PFD ─ up/dn ─► pump + park ─┬─ vctrl ─► core A ══╗ coupled coil (pi model)
+                                          │                    ║ mode switches, tank short
+ fb 125M ──►                             filter     core B ══╝ 6-bit MIM bank + varactor each
+   ▲                                                  │
+   │ level_up                          peak detector ◄┤ core A tank
+   │                                                  ▼
+   │        CML ÷2 ─2G─► CML-to-CMOS ─► TSPC ÷2 ─1G─► outbuf (to VDD swing) ─► CLK1G, 300 fF
+   │                                        │
+   └─ 125M ◄─ TSPC ÷2 ◄─ 250M ◄─ TSPC ÷2 ◄─ 500M ◄─┘
+                 └─► TSPC ÷2 ─► level_up ─► TAP 62.5M (to the logic)
+
+ beta-multiplier bias to every block; reg_clk makes vddclk for the converter, TSPC stages and
+ the inner buffer stages
+```
+
+| block | file | function |
+|---|---|---|
+| `bias_beta` | `blocks/bias_beta.spice` | weak-inversion beta multiplier, Icp·R tracks absolute temperature only |
+| `reg_clk` | `blocks/reg_clk.spice` | regulated `vddclk` rail with a filter bypass (`settle`) for start-up |
+| `pfd` | `blocks/pfd.spice` | three-state PFD of two kit reset flip-flops |
+| `cp` | `blocks/cp.spice` | current-steering pump, four current settings, park switch to mid-rail |
+| `lpf` | `blocks/lpf.spice` | second-order passive filter |
+| `vco_core` | `blocks/vco_core.spice` | complementary core, 5-bit PMOS tail DAC, staggered varactor |
+| `bank6` | `blocks/bank6.spice` | 6-bit binary MIM bank with differential switches |
+| `mode_sw` | `blocks/mode_sw.spice` | transmission gates between the cores, tank short for the fallback |
+| `coil` | `blocks/coil.spice` | pi model of the coupled coil, Q = 10 at 4 GHz (not a kit device) |
+| `peak_det` | `blocks/peak_det.spice` | rectifier, replica and comparator, trip from a VDD divider |
+| `div_cml2` | `blocks/div_cml2.spice` | CML divide-by-2 |
+| `cml2cmos` | `blocks/cml2cmos.spice` | CML-to-CMOS converter |
+| `tspc_div2` | `blocks/tspc_div2.spice` | TSPC divide-by-2, five instances |
+| `level_up` | `blocks/level_up.spice` | level shifter from `vddclk` to `vdd` for fb and TAP |
+| `outbuf` | `blocks/outbuf.spice` | tapered buffer with a final stage on `vdd` |
+
+The levels above the leaves are in `top/` (`vco`, `clkpath`, `loop_core`, `aboc`) and are
+included by the benches, never listed as cells. The coil model is a leaf file and is listed as a
+cell like the others.
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on its machines, which runs the benches
+at the corners and holds every figure to the specification's limits. Its last line is the verdict:
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending` with its reason. The configuration is `signoff/aboc.toml`, which includes
+`signoff/aboc.limits.toml`, an unchanged copy of the locked limits.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make loop` | the main job: the transistor loop at the typical corner, printing its figures |
+| `make test` | builds everything, runs the measurement tests and the trap-step test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make loop-whole` | the settling run itself on transistors at the typical corner (long) |
+| `make tables` | the gm/ID and delay tables |
+
+`.ci/run` installs what the project uses and calls `make test`.
+
+## Tools
+
+ngspice 45, the SKY130 kit under `$PDK_ROOT`, `signoff`, g++ and GNU make. The measurement
+tool `build/bin/aboc_meas` is built from `model/meas/` by `make meas`.
