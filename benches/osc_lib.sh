@@ -38,12 +38,13 @@ osc_deck() {
 
     echo "* BIAS"
     if grep -qi '^\.subckt bias_beta ' cells_and_corner.spice; then
-      # One bias block for each core, because ib_vco gives 20 uA and every core's diode
-      # expects its own 20 uA. Outputs with no receiver here end in a kit NMOS diode.
+      # ib_vco carries both cores' reference current, as in the top level. Outputs with no
+      # receiver here end in a kit NMOS diode.
       echo "xen 0 0 vdda vdda en_bias tie_low sky130_fd_sc_hd__conb_1"
-      echo "xbias vdda 0 en_bias ib_cp ib_a ib_cml ib_c2c ib_pd ib_reg bias_beta"
-      echo "xbias_b vdda 0 en_bias ib_cp_b ib_b ib_cml_b ib_c2c_b ib_pd_b ib_reg_b bias_beta"
-      for sink in ib_cp ib_c2c ib_reg ib_cp_b ib_cml_b ib_c2c_b ib_pd_b ib_reg_b; do
+      echo "xbias vdda 0 en_bias ib_cp ib_vco ib_cml ib_c2c ib_pd ib_reg bias_beta"
+      echo "vsense_a ib_vco ib_a 0"
+      echo "vsense_b ib_vco ib_b 0"
+      for sink in ib_cp ib_c2c ib_reg; do
         echo "xd_$sink $sink $sink 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
       done
     else

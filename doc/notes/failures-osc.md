@@ -1,0 +1,29 @@
+# Oscillator design failures
+
+## Tank kick through the coil
+
+An initial condition of 0.9 V and 0.5 V across the tank forced 0.12 A through the coil at the operating point, and the transient stalled in the first nanosecond. The coil is a DC short, so any differential `.ic` sets up a coil current. We now kick with 20 mV either side of 0.6 V, which stores far less energy than the settled oscillation and starts it within 1.5 ns.
+
+## Wide varactor fingers
+
+A single `sky130_fd_pr__cap_var_lvt` of w=24 l=0.5 reads a Q near 1 at 4 GHz in accumulation, because the well and gate resistance grow with W/L. The first core tuned the wrong way (about -18 MHz/V) since the lossy varactor pulled the amplitude down at low vctrl and the amplitude term outweighed the capacitance change. Every slice is now built from w=2 l=0.25 fingers (vm sets the count), which gives Q of 8 to 15 in accumulation and about 50 in depletion.
+
+## Tail headroom at ss_hot
+
+With a 90 um PMOS pair and a 30 um NMOS pair the tail node sat 0.14 V below VDD at ss_hot, the DAC ran in triode and full code gave 1.09 V against the 1.265 V trip. The pair was widened to 180 um and 48 um, which lowers both gate drives by about 0.1 V, and the DAC step went from 200 uA to 250 uA so the fallback at ss_hot also reaches the trip.
+
+## Idle core B in fallback
+
+With core B's tail off and its tank shorted, pb and nb had no DC level, and the operating point at ss_hot sent the varactor charge expression out of range. The short now also closes two minimum NMOS clamps from pb and nb to vss (core A has the same devices, never on), and the bench starts core B at 0 V in fallback.
+
+## Mode switch on-resistance
+
+The first transmission gates (24 um NMOS, 36 um PMOS, both standard threshold) read 84 ohm at a 0.7 V tank common mode, where neither device has much gate drive. That is 0.58 of the tank half. Both devices moved to lvt (48 um NMOS, 64/0.35 PMOS), which gives 30 ohm, and the fixed tank cap was reduced to make up for their capacitance.
+
+## Operating point errors on the idle core
+
+Even with the clamps, a plain Newton pass at ff_cold sometimes threw the varactor expression on core B out of range before gmin stepping converged. ngspice logs that as an error and the bench stops. The decks now use `noopiter`, which goes straight to gmin stepping.
+
+## Supply pushing (open)
+
+Pushing reads -187 to -258 MHz/V against 5 MHz/V. The tail current rises about 5% per 100 mV of VDD and the core converts amplitude to frequency at about -390 MHz/V. A longer tail and a fixed bias supply each removed less than 15% of it. Not fixed yet.
