@@ -185,6 +185,7 @@ figure out_fall_ps "$(calc "1e12 * $fall")"
 figure out_duty_pct "$(calc "100 * $out_duty")"
 figure out_voh_v "$(calc "$half_vdd + 2 * $top_pk")"
 figure out_vol_v "$(calc "$half_vdd - 2 * $bottom_pk")"
+figure out_swing_pct "$(calc "100 * 2 * ($top_pk + $bottom_pk) / $vdd_nom")"
 
 delay_fb=$(meas_value delay_s delay main.txt --from-signal 'v(clk125m)' --to-signal 'v(fb)' \
   --level "$half_clk" --level-to "$half_vdd" --from $from)
@@ -239,8 +240,9 @@ for ghz in $RANGE_GHZ; do
   ok=1
   for pair in "v(fb) 32" "v(tap) 64"; do
     set -- $pair
+    # A stage that stops leaves too few edges, which counts as a miss at this frequency
     period=$("$MEAS" edges "range_$ghz.txt" --signal "$1" --level "$half_vdd" --from $settle 2>/dev/null |
-        awk '$1 == "period_s" {print $3}')
+        awk '$1 == "period_s" {print $3}') || period=""
     if [ -z "$period" ]; then ok=0; continue; fi
     awk -v p="$period" -v fin="$fin" -v n="$2" 'BEGIN { r = p * fin; exit !(r > n - 0.5 && r < n + 0.5) }' || ok=0
   done

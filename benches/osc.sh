@@ -23,22 +23,6 @@ calc() {
   awk "BEGIN { printf \"%.6g\", $1 }"
 }
 
-# TRIM SEARCH
-# Largest tail code whose differential peak stays at or below the detector trip
-trim_search() {
-  local dual=$1 code=$2 trim=0 bit candidate amplitude
-  for bit in 16 8 4 2 1; do
-    candidate=$((trim | bit))
-    osc_run "trim_${dual}_$candidate" "$code" "$dual" "$park" "$candidate" 50
-    amplitude=$(osc_amp "trim_${dual}_$candidate")
-    echo "mode $dual code $code trim $candidate: amplitude $amplitude V" >&2
-    if awk -v a="$amplitude" -v t="$trip" 'BEGIN { exit !(a <= t) }'; then
-      trim=$candidate
-    fi
-  done
-  echo "$trim"
-}
-
 # DEVICE VOLTAGE
 # Largest difference over the terminal pairs that one oscillator device spans
 vdev_of() {
@@ -73,7 +57,7 @@ for dual in 1 0; do
   # Trim again after the search, because R_p of the tank follows the code (DR-8), then
   # check the neighbouring code at the new trim
   code=$(osc_find_code "$dual" 4.0e9 "$park" "$trim_start")
-  trim=$(trim_search "$dual" "$code")
+  trim=$(osc_trim_search "$dual" "$code" "$park" "$trip")
   freq_park=$(osc_freq "park_${mode}_$code" "$code" "$dual" "$park" "$trim" 50)
   neighbour=$(awk -v f="$freq_park" -v c="$code" 'BEGIN { print (f > 4.0e9) ? c + 1 : c - 1 }')
   if [ "$neighbour" -ge 0 ] && [ "$neighbour" -le 63 ]; then

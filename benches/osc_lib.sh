@@ -188,3 +188,19 @@ osc_find_code() {
   fi
   echo "$best"
 }
+
+# osc_trim_search DUAL CODE VCTRL TRIP: largest tail code whose differential peak stays at or
+# below the detector trip, bit by bit from the top, as the logic's trim does
+osc_trim_search() {
+  local dual=$1 code=$2 vctrl=$3 trip=$4 trim=0 bit candidate amplitude
+  for bit in 16 8 4 2 1; do
+    candidate=$((trim | bit))
+    osc_run "trim_${dual}_$candidate" "$code" "$dual" "$vctrl" "$candidate" 50
+    amplitude=$(osc_amp "trim_${dual}_$candidate")
+    echo "mode $dual code $code trim $candidate: amplitude $amplitude V" >&2
+    if awk -v a="$amplitude" -v t="$trip" 'BEGIN { exit !(a <= t) }'; then
+      trim=$candidate
+    fi
+  done
+  echo "$trim"
+}
