@@ -4,7 +4,7 @@ CXXFLAGS = -O2 -std=c++17 -Wall -Wextra -Werror
 MEAS_SOURCES = model/meas/waveform.cpp model/meas/measure.cpp
 MEAS_HEADERS = $(wildcard model/meas/*.hpp)
 
-.PHONY: all meas test test-meas test-dr10 signoff loop loop-whole tables clean
+.PHONY: all meas test test-meas test-dr10 signoff loop loop-whole tables plots clean
 
 all: meas
 
@@ -46,6 +46,11 @@ loop: meas
 # The settling run itself on transistors, about an hour and a quarter at one corner
 loop-whole: meas
 	LOOP_FORM=whole signoff sim signoff/aboc.toml loop --corner tt
+
+# PLOTS
+# From the run folders of `make loop` and of the osc bench at tt; needs matplotlib
+plots: meas
+	python3 doc/plots/make_plots.py
 
 # TABLES
 tables:

@@ -33,7 +33,10 @@ osc_vctrl_load() {
 
 # OSCILLATOR PRESET
 # Bank code, trim and vctrl for 4.0 GHz in dual-core mode, from short runs at the loop's step
-trim=20  # TEMPORARY
+# The first code search runs at a middle trim, as the logic's coarse trim does before it
+trip=$(calc "0.74 * $SIGNOFF_VDD")
+code=$(osc_find_code 1 "$TARGET_HZ" "$half" 20)
+trim=$(osc_trim_search 1 "$code" "$half" "$trip")
 code=$(osc_find_code 1 "$TARGET_HZ" "$half" "$trim")
 f_low=$(osc_freq preset_low "$code" 1 0.7 "$trim" 50)
 f_high=$(osc_freq preset_high "$code" 1 1.1 "$trim" 50)
@@ -48,7 +51,7 @@ cvco=$(osc_vctrl_load "$code" 1 "$vset" "$trim")
 elapsed "preset code $code trim $trim vctrl $vset V Kvco $kvco Hz/V load $cvco F"
 
 code_bits() {
-  awk -v c="$1" -v n="$2" -v vdd="$SIGNOFF_VDD" 'BEGIN {
+  awk -v c="$1" -v n="$2" 'BEGIN {
     for (b = n - 1; b >= 0; b--) printf "%s ", (int(c / 2 ^ b) % 2) ? "hi" : "lo" }'
 }
 
@@ -130,11 +133,14 @@ cpin_wire pin 0 20f
 cpin pin 0 300f
 * Tap into a kit flip-flop clock pin of the logic
 xtap_load tap 0 0 vbench vbench tap_b sky130_fd_sc_hd__inv_1
-.ic v(vctrl)=$vset v(xaboc.xloop.xlpf.zero)=$vset v(xaboc.ap)=0.62 v(xaboc.an)=0.58
-+ v(xaboc.xvco.bp)=0.62 v(xaboc.xvco.bn)=0.58
 .control
 set wr_singlescale
 set wr_vecnames
+* Newton, gmin and source stepping all fail on the whole loop, so the operating point comes
+* straight from ngspice's transient start-up, which ignores .ic. The transmission gate holds
+* vctrl, C1 charges to it during the start-up, and the oscillator starts from the imbalance
+* of core A's loads within about 8 ns.
+optran 0 0 0 100n 10u 0
 tran $STEP $stop 0 $STEP
 wrdata $name.txt v(ref) v(xaboc.fb) v(vctrl) v(xaboc.ap) v(xaboc.an) v(vdd) i(vdd)
 .endc
@@ -151,7 +157,7 @@ DECK
 # the run up to that first ref edge.
 align() {
   "$MEAS" edges "$1.txt" --signal 'v(ref)' --level "$half" > "$1.ref.meas"
-  "$MEAS" edges "$1.txt" --signal "$3" --level "$half" --from 24e-9 --to 32.5e-9 > "$1.fb.meas"
+  "$MEAS" edges "$1.txt" --signal "$3" --level "$half" --from 24e-9 --to 40.5e-9 > "$1.fb.meas"
   buffer=$(calc "$(pick first_s "$1.ref.meas") - 38e-9")
   fb_edge=$(pick first_s "$1.fb.meas")
   echo "$(calc "$fb_edge + $2 - $buffer") $(calc "$fb_edge + $2 + 0.5e-9")" \
@@ -165,6 +171,7 @@ if [ "$FORM" = two_run ]; then
   settling_deck settle_pre 38e-9 1 1 48e-9
   run_spice settle_pre.sp
   set -- $(align settle_pre "$PHASE_STEP" 'v(fb)')
+  [ $# -eq 3 ] || { echo "loop: no alignment from the settling pre-run" >&2; exit 1; }
   settle_release=$3
   settling_deck settle "$1" "$2" "$3" "$(calc "$settle_release + $SETTLE_TIME")"
   run_spice settle.sp
@@ -190,6 +197,7 @@ transistor_deck loop_pre 38e-9 1 1 48e-9
 run_spice loop_pre.sp
 elapsed "transistor pre-run done"
 set -- $(align loop_pre "$start_error" 'v(xaboc.fb)')
+[ $# -eq 3 ] || { echo "loop: no alignment from the transistor pre-run" >&2; exit 1; }
 loop_release=$3
 loop_stop=$(calc "$loop_release + $run_time")
 transistor_deck loop "$1" "$2" "$3" "$loop_stop"
