@@ -44,3 +44,14 @@ run_spice() {
 figure() {
   printf '%s = %s\n' "$1" "$2"
 }
+
+# measure KIND FILE NAME ARGS...: one value from aboc_meas, or stop the bench
+measure() {
+  kind=$1; file=$2; name=$3; shift 3
+  value=$("$MEAS" "$kind" "$file" "$@" | awk -v n="$name" '$1 == n {print $3}')
+  if [ -z "$value" ]; then
+    echo "aboc_meas $kind gave no $name for $file $*" >&2
+    exit 1
+  fi
+  echo "$value"
+}

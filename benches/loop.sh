@@ -12,7 +12,12 @@ STEP=5e-12                              # 50 steps a cycle at 4 GHz
 started=$(date +%s)
 
 calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
-pick() { awk -v name="$1" '$1 == name { print $3 }' "$2"; }
+pick() {
+  local value
+  value=$(awk -v name="$1" '$1 == name { print $3 }' "$2")
+  [ -n "$value" ] || { echo "loop: no $1 in $2" >&2; exit 1; }
+  echo "$value"
+}
 elapsed() { echo "loop $SIGNOFF_CORNER: $1 after $(( $(date +%s) - started )) s" >&2; }
 
 half=$(calc "$SIGNOFF_VDD / 2")

@@ -4,17 +4,6 @@ start=$(date +%s)
 STDCELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 RAMP_NS=400
 
-# measure KIND FILE NAME ARGS...: one value from aboc_meas, or stop the bench
-measure() {
-  kind=$1; file=$2; name=$3; shift 3
-  value=$("$MEAS" "$kind" "$file" "$@" | awk -v n="$name" '$1 == n {print $3}')
-  if [ -z "$value" ]; then
-    echo "aboc_meas $kind gave no $name for $file $*" >&2
-    exit 1
-  fi
-  echo "$value"
-}
-
 # INPUT CAPACITANCE
 sed "s#@STDCELLS@#$STDCELLS#" "$ROOT/benches/peak_cin.sp" > peak_cin.sp
 run_spice peak_cin.sp

@@ -124,63 +124,112 @@ figure icp_up_ua "$icp_up"
 figure icp_dn_ua "$icp_dn"
 figure mismatch_max_pct "$mismatch"
 
-# PFD TIMING AND DEAD ZONE
-# Reference and feedback come from pulses with 40 ps edges through 50 ohm into kit
-# inverters. The pump output is held at 0.9 V, so the source current gives the
-# charge of each cycle.
-phase_run() {
-  name=$1; offset=$2
-  cat > pump_$name.sp <<EOF
-pump phase $name
+# PHASE TRANSFER
+# One run steps the feedback clock through every phase error. Each error holds for three
+# reference cycles and only the last is read, so the dummy node, sp and sn have settled
+# at that error. Reference and feedback come from pulses with 40 ps edges through 50 ohm
+# into kit inverters. The pump works into a 50 pF MIM plate that a kit resistor ties to
+# 0.9 V, so vctrl stays within a few tens of mV of its lock value, and a zero-volt source
+# at the pin gives the charge. A positive error is feedback later than reference.
+ERRORS_NS="-4 -2 -1 -0.3 -0.1 -0.005 0 0.005 0.1 0.3 1 2 4"
+SETTLE_CYCLES=2
+awk -v errors="$ERRORS_NS" -v settle=$SETTLE_CYCLES 'BEGIN {
+  n = split(errors, e, " "); cycle = 0
+  printf "vfb fb_src 0 pwl(0 0"
+  for (g = 1; g <= n; g++) {
+    # the first error gets one more cycle to leave the operating point
+    count = settle + 1 + (g == 1)
+    for (c = 0; c < count; c++) {
+      t = 6 + 8 * cycle + e[g]
+      printf " %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t, t + 0.04, t + 4, t + 4.04
+      if (c == count - 1) {
+        # window placed on the idle part of the cycle, clear of both edges
+        start = 8 * cycle + 6.3 + e[g] / 2
+        meas[g] = sprintf(".meas tran q%d integ i(vsense) from=%.4fn to=%.4fn", g, start, start + 8)
+        if (e[g] == 0) window = sprintf("%.4e %.4e", (8 * (cycle - settle) + 6) * 1e-9, (8 * cycle + 14) * 1e-9)
+      }
+      cycle++
+    }
+  }
+  printf ")\n"
+  for (g = 1; g <= n; g++) print meas[g]
+  # one more period so that the last window closes inside the run
+  printf ".tran 1p %.4fn 0 20p\n", 8 * cycle + 14
+  print window > "pump_transfer.window"
+}' > pump_transfer.inc
+read zero_from zero_to < pump_transfer.window
+
+cat > pump_transfer.sp <<EOF
+pump phase transfer
 .include cells_and_corner.spice
 .include $LIB
 $(supplies)
-vref ref_src 0 pulse(0 {vdd} 2n 40p 40p 3.96n $PERIOD)
-vfb fb_src 0 pulse(0 {vdd} {2n+$offset} 40p 40p 3.96n $PERIOD)
+vref ref_src 0 pulse(0 {vdd} 6n 40p 40p 3.96n $PERIOD)
 rref ref_src ref_in 50
 rfb fb_src fb_in 50
 xref_drv ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
 xfb_drv fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
 xpfd vdd 0 ref fb up_p upb_p dn_p dnb_p pfd
 $(pump_cell _p)
-xhold vctrl_p hold 0 sky130_fd_pr__res_high_po_1p41 l=1
-vhold hold 0 0.9
-.tran 1p 26n 0 4p
-.meas tran charge integ i(vhold) from=10n to=26n
+vsense vctrl_p hold 0
+xhold_c hold 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158 $ 50 pF
+xhold_r hold vset 0 sky130_fd_pr__res_high_po_1p41 l=1 $ about 0.5 kohm
+vset vset 0 0.9
+$(cat pump_transfer.inc)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata pump_$name.txt v(ref) v(fb) v(up_p) v(dn_p) v(upb_p) v(dnb_p)
+wrdata pump_transfer.txt v(ref) v(fb) v(up_p) v(dn_p) v(vctrl_p)
 .endc
 .end
 EOF
-  run_spice pump_$name.sp
-  value=$(awk '/^charge *=/ { print $3; exit }' pump_$name.log)
-  if [ -z "$value" ]; then
-    echo "no charge in pump_$name.log" >&2
-    exit 1
-  fi
-  echo "$value"
-}
+run_spice pump_transfer.sp
 
-# the pump leaves vhold positive charge per cycle when ref leads
-q_zero=$(phase_run zero 0)
-q_p5=$(phase_run lead5 5p)
-q_m5=$(phase_run lag5 -5p)
-q_p200=$(phase_run lead200 200p)
-q_m200=$(phase_run lag200 -200p)
-echo "charge over 2 cycles, C: 0 $q_zero, +5ps $q_p5, -5ps $q_m5, +200ps $q_p200, -200ps $q_m200" >&2
+# charge per cycle against Icp times the error, the up current for positive errors
+awk -v errors="$ERRORS_NS" -v up="$icp_up" -v dn="$icp_dn" '
+  BEGIN { n = split(errors, e, " ") }
+  $1 ~ /^q[0-9]+$/ && $2 == "=" { q[substr($1, 2) + 0] = $3 }
+  END {
+    print "# made by benches/pump.sh from pump_transfer.sp, charge per reference cycle" > "pump_transfer.table"
+    print "# error_ns charge_fC ratio" > "pump_transfer.table"
+    worst = 0; monotonic = 1
+    for (g = 1; g <= n; g++) {
+      if (!(g in q)) { print "no charge for " e[g] " ns" > "/dev/stderr"; exit 1 }
+      icp = (e[g] > 0 ? up : dn) * 1e-6
+      ratio = (e[g] != 0) ? q[g] / (icp * e[g] * 1e-9) : 0
+      printf "%g %.2f %.3f\n", e[g], q[g] * 1e15, ratio > "pump_transfer.table"
+      if (e[g] >= 0.1 || e[g] <= -0.1) {
+        d = 100 * (ratio - 1); if (d < 0) d = -d
+        if (d > worst) worst = d
+      }
+      if (g > 1 && q[g] <= q[g - 1]) monotonic = 0
+      if (e[g] == 0) qz = q[g]
+      if (e[g] == 0.005) qp = q[g]
+      if (e[g] == -0.005) qm = q[g]
+      if (e[g] == 0.3) qp3 = q[g]
+      if (e[g] == -0.3) qm3 = q[g]
+    }
+    if (!monotonic) print "charge is not monotonic in the phase error" > "/dev/stderr"
+    printf "%.4g %.6g %.6g %.6g %.6g %.6g\n", worst, qz, qp, qm, qp3, qm3
+  }' pump_transfer.log > pump_transfer.fig
+cat pump_transfer.table >&2
+read gain_err q_zero q_p5 q_m5 q_p300 q_m300 < pump_transfer.fig
+figure pfd_gain_err_pct "$gain_err"
+figure q_zero_fc "$(awk -v q="$q_zero" 'BEGIN { printf "%.4g", q * 1e15 }')"
 
-dz=$(awk -v a="$q_p5" -v b="$q_m5" -v c="$q_p200" -v d="$q_m200" 'BEGIN {
-  slope = (c - d) / 400; if (slope == 0) exit 1
+# gain over +-5 ps against the slope over +-300 ps
+dz=$(awk -v a="$q_p5" -v b="$q_m5" -v c="$q_p300" -v d="$q_m300" 'BEGIN {
+  slope = (c - d) / 600; if (slope == 0) exit 1
   printf "%.4g\n", ((a - b) / 10) / slope }')
 figure dz_gain_ratio "$dz"
 
+# reset width and skew over the equal-phase cycles
 vhalf=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 }')
-"$MEAS" edges pump_zero.txt --signal 'v(up_p)' --level "$vhalf" --from 8e-9 > meas_up.txt
-"$MEAS" delay pump_zero.txt --from-signal 'v(ref)' --to-signal 'v(up_p)' --level "$vhalf" --from 8e-9 > meas_ref_up.txt
-"$MEAS" delay pump_zero.txt --from-signal 'v(ref)' --to-signal 'v(dn_p)' --level "$vhalf" --from 8e-9 > meas_ref_dn.txt
+span="--from $zero_from --to $zero_to"
+"$MEAS" edges pump_transfer.txt --signal 'v(up_p)' --level "$vhalf" $span > meas_up.txt
+"$MEAS" delay pump_transfer.txt --from-signal 'v(ref)' --to-signal 'v(up_p)' --level "$vhalf" $span > meas_ref_up.txt
+"$MEAS" delay pump_transfer.txt --from-signal 'v(ref)' --to-signal 'v(dn_p)' --level "$vhalf" $span > meas_ref_dn.txt
 pick() { awk -v k="$2" '$1 == k { print $3 }' "$1"; }
 duty=$(pick meas_up.txt duty)
 period=$(pick meas_up.txt period_s)
@@ -210,6 +259,7 @@ xcore_a vdd 0 pa na vctrl_c ibv_c trim4 trim3 trim2 trim1 trim0 en_c vco_core
 xcore_b vdd 0 pb nb vctrl_c ibc_c trim4 trim3 trim2 trim1 trim0 en_c vco_core
 xcoil pa na pb nb 0 coil
 xmode pa na pb nb on onb short_b vdd 0 mode_sw
+.nodeset v(pa)=0.6 v(na)=0.6 v(pb)=0.6 v(nb)=0.6
 EOF
 )
   # the cores take ib_vco and ib_c2c, so their diode loads go
@@ -323,17 +373,19 @@ $(pump_cell _l)
 xfilter vctrl_l 0 lpf
 xcores vctrl_l 0 sky130_fd_pr__cap_mim_m3_1 w=$cv_side l=$cv_side
 .ic v(vctrl_l)=0.9 v(xfilter.zero)=0.9
-.tran 1p 42n 0 4p
+.tran 1p 42n 0 20p
 .control
 run
-let ripple = v(vctrl_l) - v(xfilter.zero)
-fourier 125e6 ripple
+set wr_singlescale
+set wr_vecnames
+wrdata pump_lock_$mode.txt v(vctrl_l) v(xfilter.zero)
 .endc
 .end
 EOF
   run_spice pump_lock_$mode.sp
-  ripple=$(awk '/^Fourier analysis for ripple/ { on = 1 } on && $1 == "1" && NF >= 3 { print $3; exit }' pump_lock_$mode.log)
-  [ -n "$ripple" ] || { echo "no 125 MHz ripple in pump_lock_$mode.log" >&2; exit 1; }
+  "$MEAS" tone pump_lock_$mode.txt --signal 'v(vctrl_l)' --minus 'v(xfilter.zero)' --freq 125meg --from 33.9e-9 > meas_tone_$mode.txt
+  ripple=$(pick meas_tone_$mode.txt tone_amp)
+  [ -n "$ripple" ] || { echo "no 125 MHz tone in meas_tone_$mode.txt" >&2; exit 1; }
   echo "$mode: 125 MHz ripple on vctrl $ripple V" >&2
   figure ${mode}_spur_dbc "$(awk -v k="$kvco" -v a="$ripple" 'BEGIN { printf "%.4g", 20 * log(k * a / (2 * 125e6)) / log(10) }')"
 done

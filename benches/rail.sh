@@ -9,17 +9,6 @@ fill() {
       -e "s#@ISWITCH@#$4#" -e "s#@VSTEADY@#$5#" "$ROOT/benches/$1"
 }
 
-# measure KIND FILE NAME ARGS...: one value from aboc_meas, or stop the bench
-measure() {
-  kind=$1; file=$2; name=$3; shift 3
-  value=$("$MEAS" "$kind" "$file" "$@" | awk -v n="$name" '$1 == n {print $3}')
-  if [ -z "$value" ]; then
-    echo "aboc_meas $kind gave no $name for $file $*" >&2
-    exit 1
-  fi
-  echo "$value"
-}
-
 # value FILE NAME: a line NAME = VALUE printed by ngspice
 value() {
   v=$(awk -v n="$2" '$1 == n && $2 == "=" {print $3}' "$1")
