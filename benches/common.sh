@@ -33,9 +33,14 @@ run_spice() {
     tail -20 "$log" >&2
     exit 1
   fi
-  if grep -qiE '^(error|.*fatal)|measure.*failed|failed to meas|no such vector|simulation interrupted|timestep too small' "$log"; then
-    echo "ngspice reported an error in $deck, see $SIGNOFF_DIR/$log" >&2
-    grep -iE 'error|fatal|failed|no such vector|interrupted|timestep too small' "$log" | head -10 >&2
+  check_spice_log "$log"
+}
+
+# check_spice_log LOG: stops the bench on any error that ngspice wrote to LOG
+check_spice_log() {
+  if grep -qiE '^(error|.*fatal)|measure.*failed|failed to meas|no such vector|simulation interrupted|timestep too small' "$1"; then
+    echo "ngspice reported an error, see $SIGNOFF_DIR/$1" >&2
+    grep -iE 'error|fatal|failed|no such vector|interrupted|timestep too small' "$1" | head -10 >&2
     exit 1
   fi
 }

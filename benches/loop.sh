@@ -145,7 +145,7 @@ set wr_vecnames
 * straight from ngspice's transient start-up, which ignores .ic. The transmission gate holds
 * vctrl, C1 charges to it during the start-up, and the oscillator starts from the imbalance
 * of core A's loads within about 8 ns.
-optran 0 0 0 100n 10u 0
+optran $OPTRAN
 tran $STEP $stop 0 $STEP
 wrdata $name.txt v(ref) v(xaboc.fb) v(vctrl) v(xaboc.ap) v(xaboc.an) v(vdd) i(vdd)
 .endc
@@ -198,9 +198,22 @@ else
   start_error=30e-12              # fb ahead of ref
   run_time=$(calc "11.5 * $REF_PERIOD")
 fi
-transistor_deck loop_pre 38e-9 1 1 48e-9
-run_spice loop_pre.sp
-elapsed "transistor pre-run done"
+# The transient start-up that finds the operating point fails at some corners with one step and
+# length and works with another, so the pre-run tries them in turn and the run keeps the one
+# that worked, which also keeps the two runs identical up to the first ref edge
+OPTRAN=
+for setting in "0 0 0 100n 10u 0" "0 0 0 20n 4u 0" "0 0 0 1n 200n 0"; do
+  OPTRAN=$setting
+  transistor_deck loop_pre 38e-9 1 1 48e-9
+  if ngspice -b loop_pre.sp > loop_pre.log 2>&1 && grep -q '^No. of Data Rows : [1-9]' loop_pre.log; then
+    break
+  fi
+  echo "loop $SIGNOFF_CORNER: operating point failed with optran $setting" >&2
+  OPTRAN=
+done
+[ -n "$OPTRAN" ] || { echo "loop: no operating point for the transistor run" >&2; exit 1; }
+check_spice_log loop_pre.log
+elapsed "transistor pre-run done with optran $OPTRAN"
 set -- $(align loop_pre "$start_error" 'v(xaboc.fb)')
 [ $# -eq 3 ] || { echo "loop: no alignment from the transistor pre-run" >&2; exit 1; }
 loop_release=$3

@@ -383,6 +383,7 @@ wrdata pump_lock_$mode.txt v(vctrl_l) v(xfilter.zero)
 .end
 EOF
   run_spice pump_lock_$mode.sp
+  # the window opens 0.1 ns early, because exactly 8 ns reads as just under one period
   "$MEAS" tone pump_lock_$mode.txt --signal 'v(vctrl_l)' --minus 'v(xfilter.zero)' --freq 125meg --from 33.9e-9 > meas_tone_$mode.txt
   ripple=$(pick meas_tone_$mode.txt tone_amp)
   [ -n "$ripple" ] || { echo "no 125 MHz tone in meas_tone_$mode.txt" >&2; exit 1; }

@@ -38,20 +38,34 @@ xp2 sp pg sp2 vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=20 ad=34.8 as=34.8 pd=240
 xp2_sw sp2 run1_b vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=20 ad=34.8 as=34.8 pd=240.29 ps=240.29 $ as xp0_sw
 
 * STEERING SWITCHES
-xup vctrl upb sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ 250 uA with 0.2 V across it at vctrl 0.9 V
-xup_dummy dummy up sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ matches xup
-xdn vctrl dn sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.29 ps=6.29 $ 250 uA with 0.15 V across it, a cascode near 1.4 V
-xdn_dummy dummy dnb sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.29 ps=6.29 $ matches xdn
-xdn_load vss dn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 ad=1.0875 as=1.0875 pd=7.79 ps=7.79 $ gate load, evens the dn edge with the PMOS switch on up
-xdnb_load vss dnb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 ad=1.0875 as=1.0875 pd=7.79 ps=7.79 $ as xdn_load
+xup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ 250 uA with 0.2 V across it at vctrl 0.9 V
+xup_dummy dummy gup_dummy sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ matches xup
+xdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.29 ps=6.29 $ 250 uA with 0.15 V across it, a cascode near 1.4 V
+xdn_dummy dummy gdn_dummy sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.29 ps=6.29 $ matches xdn
+
+* SWITCH DRIVERS
+* Each pair is driven make-before-break. Cross-coupled nands keep one gate of every
+* pair fully on while the other moves, because with plain inverters both switches of
+* a pair were off near the crossing and sp and sn slewed, which cost -18 fC per cycle.
+* The PMOS gates take one inverter more than the NMOS gates. An inv_2 there gives the
+* up and dn pulses equal width at tt (inv_4 left +2.3 fC per cycle).
+xlatch_up upb latch_dummy vss vss vdd vdd latch_up sky130_fd_sc_hd__nand2_2
+xlatch_up_dummy up latch_up vss vss vdd vdd latch_dummy sky130_fd_sc_hd__nand2_2
+xdrive_up latch_up vss vss vdd vdd gup sky130_fd_sc_hd__inv_2
+xdrive_up_dummy latch_dummy vss vss vdd vdd gup_dummy sky130_fd_sc_hd__inv_2
+xlatch_dn dnb gdn_dummy vss vss vdd vdd gdn sky130_fd_sc_hd__nand2_2
+xlatch_dn_dummy dn gdn vss vss vdd vdd gdn_dummy sky130_fd_sc_hd__nand2_2
 
 * REPLICA BUFFER
-xin_p bd1 vctrl btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29 $ lvt to follow vctrl down to 0.4 V
-xin_n dummy dummy btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29 $ matches xin_p
-xld_d bd1 bd1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29 $ mirror load, 20 uA a side
-xld dummy bd1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29 $ matches xld_d
-xtail btail ib stail vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ 40 uA tail, ratio 4
-xtail_sw stail run vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ same density as xref_sw
+* While one switch is held on, the dummy node carries the whole segment current of the
+* other side. The tail is therefore 400 uA, above the 280 uA that isel 11 reaches at
+* ss_hot, so the dummy node and with it sp and sn stay at vctrl for a 4 ns error.
+xin_p bd1 vctrl btail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ lvt for headroom under the tail, gm about 3 mS
+xin_n dummy dummy btail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ matches xin_p
+xld_d bd1 bd1 vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=17.4 pd=120.29 ps=120.29 $ mirror load, wide so the dummy node still reaches vctrl = 1.4 V
+xld dummy bd1 vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=17.4 pd=120.29 ps=120.29 $ matches xld_d
+xtail btail ib stail vss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=80 ad=58 as=58 pd=400.29 ps=400.29 $ 400 uA tail, ratio 40
+xtail_sw stail run vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=80 ad=29 as=29 pd=200.29 ps=200.29 $ same density as xref_sw
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds dummy through switching
 
 * PARK DIVIDER

@@ -121,7 +121,8 @@ double tone_amplitude(const Samples& time, const Samples& value, double frequenc
     if (!(frequency > 0))
         throw MeasureError("tone needs a positive frequency");
     Window span = clip(time, window);
-    const double periods = std::floor((span.to - span.from) * frequency);
+    // A window of exactly N periods must not round down to N - 1
+    const double periods = std::floor((span.to - span.from) * frequency * (1 + 1e-9));
     if (periods < 1)
         throw MeasureError("tone needs at least one whole period in the window");
     span.to = span.from + periods / frequency;

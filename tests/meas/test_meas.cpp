@@ -486,6 +486,9 @@ void test_tone()
     // A window that is not a whole number of periods is cut to whole periods
     CHECK_NEAR(tone_amplitude(time, value, fref, {13e-9, 190e-9}) / 3e-3, 1.0, 1e-3);
 
+    // A window of exactly one period of the reference counts as one period
+    CHECK_NEAR(tone_amplitude(time, value, fref, {34e-9, 42e-9}) / 3e-3, 1.0, 2e-3);
+
     // Nothing at a frequency that is not there
     CHECK(tone_amplitude(time, value, 3 * fref) < 3e-5);
 

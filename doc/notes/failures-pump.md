@@ -15,14 +15,16 @@ is untouched, so the up/dn overlap does not grow.
 The shortest loop of the kit flip-flop (nand fall plus reset-to-Q) measured 148 ps at
 ff_cold, 203 ps at tt and 289 ps at ss_hot with light loads. The spread of kit logic
 between ff_cold and ss_hot is near 1.9, wider than the 1.67 of the window, so no choice
-of delay cells meets both ends. We kept the loop at its minimum and report the
-ss_hot overlap as over budget.
+of delay cells meets both ends. We kept the loop at its minimum and report the tt and
+ss_hot overlap as over budget. A reset path of our own transistors, faster than the
+flip-flop's, is the remaining way to close it.
 
 ## Up and dn edges skewed by the pump's gate loads
 
-The up net drives a 20 um PMOS steering gate while dn drives a 6 um NMOS, which put
-the dn edge 28 ps ahead at tt. A 14 um NMOS gate load on dn and dnb overshot to 51 ps
-the other way. The load is now 7.5 um, interpolated between the two runs.
+The up net drove a 20 um PMOS steering gate while dn drove a 6 um NMOS, which put
+the dn edge 28 ps ahead at tt. A 7.5 um NMOS gate load on dn and dnb evened them. Since
+the switch drivers went in, each of the four PFD outputs drives one nand2_2 input, so
+the loads match without the extra gates and they were removed.
 
 ## Pump current fell at vctrl = 1.4 V
 
@@ -36,19 +38,58 @@ A 1% larger feed into the PMOS diode centres the error at vctrl = 0.9 V.
 The pump rows include a ten-sample mismatch row at tt, so `signoff sim` without
 `--samples 0` started ten transient runs at once. Design runs use `--samples 0`.
 
+## Pump charge not proportional to the phase error
+
+In the loop's settling run a 1 ns start error overshot to 4.2 ns, where the linear
+model gives little overshoot. The transfer sweep showed a charge of only 0.70 to 0.87
+of Icp times the error for errors of 1 to 4 ns at tt. The 40 uA replica amplifier
+could not carry the 200 uA that the dummy node takes while one switch is held on, so
+the dummy node fell to 0.2 V (or rose) and `sn` or `sp` followed it. When the other
+switch closed at reset, those nodes, loaded by the drains of the wide current
+segments, shared charge with `vctrl` in a spike of about -1.1 mA.
+Fix: the tail is now 400 uA (ratio 40), with the pair and the mirror 40 um wide, so
+the amplifier can carry the 280 uA of isel 11 at ss_hot. The ratio at 1 to 4 ns is now
+within 1.2% of 1 at tt.
+
+## Replica amplifier ran out of input range
+
+With the larger tail, a 40 um PMOS mirror needed about 1.05 V of source-gate voltage at
+200 uA a side, so the input transistor left saturation above a vctrl of about 1.15 V.
+At vctrl = 1.4 V the dummy node sat 0.16 V low at tt.
+Fix: the mirror is 120 um wide, which brings the dummy node within 60 mV of vctrl at
+1.4 V at every corner.
+
 ## Equal-phase charge offset
 
-At equal phase the pump leaves about -18 fC per cycle at tt. Inside the overlap the
-source current starts first and the sink current runs on after it. Both steering pairs
-pass through a short interval with both switches off near the crossing of their gate
+At equal phase the pump left about -18 fC per cycle at tt. Both steering pairs passed
+through a short interval with both switches off near the crossing of their gate
 signals, because at mid-rail vctrl the NMOS needs its gate near 1.3 V and the PMOS near
-0.35 V. We tried lvt steering switches, matched transmission gates in place of the
-first output inverter, and a third inverter on dnb. The offset ranged from -18 to
-+14 fC per cycle without a clean null, so the first cut keeps the plain inverters and
-the loop absorbs the offset as a static phase error of about 80 to 100 ps.
+0.35 V. `sp` and `sn` then slewed by about 0.2 V. Lvt steering switches, matched
+transmission gates and a third inverter on dnb had moved the offset between -18 and
++14 fC without a clean null.
+Fix: make-before-break drivers inside the pump, one cross-coupled nand2_2 pair for each
+steering pair. A first try with cross-coupled nor2_2 on the PMOS side gave -25 fC,
+because the nor's rising edge (two PMOS in series) could not turn the dummy switch off
+within a 250 ps pulse. Nands with an inverter on each PMOS gate gave +2.3 fC with
+inv_4 and +0.5 fC with inv_2 at tt.
 
-## vctrl load above the planned 0.6 pF
+## varactor model overflow in the AC deck
 
-The oscillator's vctrl pins read 0.64 pF at tt and 0.69 pF at ff_cold with the current
-varactor, more than the 0.3 to 0.6 pF the filter was first sized for. With C2 = 0.7 pF
-the ratio C1/(C2 + C_vctrl) fell to 18.6 at ff_cold. C2 is now 0.5 pF.
+After the oscillator's varactor bank changed, the operating point of `pump_ac.sp`
+printed "out of range for cosh" from the kit varactor during its first Newton steps,
+which the bench treats as an error. A `.nodeset` of 0.6 V on the four tank nodes
+starts the solver near the real point, and the capacitances read the same as with the
+error.
+
+## Last transfer window ran past the end of the run
+
+The first version of the transfer sweep stopped the transient at the end of the last
+reference cycle, while the charge window of the +4 ns error closes 2 ns later. The
+integral was cut short and read a ratio of 0.81 at ss_hot. The run now lasts one more
+period.
+
+## Spur tone window one period short
+
+With the lock run ending at 42 ns, `aboc_meas tone --from 34e-9` rejected the window
+as shorter than one period of 125 MHz, because 8 ns times 125 MHz rounds to just under
+one. The window now starts at 33.9 ns.

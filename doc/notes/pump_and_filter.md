@@ -11,17 +11,14 @@ now hold the reset about two gate delays longer. They add nothing to the falling
 so the up/dn overlap is still the nand delay plus the flip-flop's reset-to-Q time. Each
 Q drives two `inv_2` stages, which give `upb`/`up` and `dnb`/`dn`.
 
-The pump steers a PMOS source and an NMOS sink between `vctrl` and a dummy node. A
-five-transistor amplifier (lvt NMOS pair, 40 uA tail) holds the dummy node at `vctrl`.
-Every current is mirrored from the NMOS diode on `ib`, which takes the 10 uA `ib_cp`
-output of the beta-multiplier bias. The sinks are long devices (L = 4 um) and the
-sources L = 2 um, which keeps the up/dn error under 3% without cascodes. No cascode
-fits at `vctrl` = 1.4 V with a 1.71 V supply. Each current segment has its own source
-switch, and the mirror diodes carry always-on switches of the same density so that the
-switch drop does not skew the ratio. The NMOS feed into the PMOS diode is 1% wider than
-the reference diode, which centres the residual up/dn error at 0.9 V. A 7.5 um NMOS gate
-load on `dn` and `dnb` evens their edges with those of the PMOS switch gates on `up`
-and `upb`.
+The pump steers a PMOS source and an NMOS sink between `vctrl` and a dummy node. Every
+current is mirrored from the NMOS diode on `ib`, which takes the 10 uA `ib_cp` output of
+the beta-multiplier bias. The sinks are long devices (L = 4 um) and the sources L = 2 um,
+which keeps the up/dn error under 3% without cascodes. No cascode fits at `vctrl` = 1.4 V
+with a 1.71 V supply. Each current segment has its own source switch, and the mirror
+diodes carry always-on switches of the same density so that the switch drop does not
+skew the ratio. The NMOS feed into the PMOS diode is 1% wider than the reference diode,
+which centres the residual up/dn error at 0.9 V.
 
 | isel1 isel0 | segments on | Icp at tt (uA) |
 |---|---|---|
@@ -32,6 +29,26 @@ and `upb`.
 
 The table was read with an ideal 10 uA into `ib`. With the bias block in place the tt
 current at code 10 is 201 uA.
+
+Two points of the pump decide whether its charge follows the phase error:
+
+- The steering pairs are driven make-before-break. The four PFD outputs each go to one
+  input of a cross-coupled `nand2_2` pair, one pair for the sources and one for the
+  sinks. The sink gates are taken from the nand outputs, and the source gates through
+  an `inv_2` each. One switch of every pair is therefore fully on while the other
+  moves, so the large source and sink nodes (`sp`, `sn`) never float during an edge.
+- The dummy node is held at `vctrl` by a five-transistor amplifier with a 400 uA tail
+  (lvt NMOS pair 40 um wide, PMOS mirror 120 um wide). While one switch is held on, the
+  dummy node carries the whole segment current of the other side, up to 280 uA at
+  isel 11 at ss_hot. The tail must exceed that, or the dummy node, and with it `sp` or
+  `sn`, runs away from `vctrl` during a long pulse and shares charge with `vctrl` when
+  the other switch closes.
+
+The amplifier raises the pump's supply current to about 0.60 mA at tt (1.07 mW), and its
+input pair adds about 40 fF to `vctrl`. The mirror is wide so that the amplifier's
+input range reaches the top of the lock window. With a static `vctrl` the dummy node
+sits within 60 mV of it at 1.4 V at every corner, and within 75 mV at 0.4 V, where the
+tail has little headroom left.
 
 `park` = 1 drops the internal run signal, so every segment switch opens, and it closes
 an lvt transmission gate from `vctrl` to a 40 kohm + 40 kohm `res_high_po` divider of VDD.
@@ -48,25 +65,24 @@ product Icp*R follows absolute temperature only. C1 is a stacked pair of MIM pla
 | C1 | 27.5 pF | cap_mim_m3_1 under cap_mim_m3_2, 83 x 83 um each |
 | C2 | 0.5 pF | cap_mim_m3_1, 15.8 x 15.8 um |
 
-Device counts are 90 transistors in the PFD (two kit flip-flops of 28 each), 67 in the
-pump (33 of its own and 34 in nine kit cells) with two resistors and a MIM plate, and one
-resistor with three MIM plates in the filter.
+| block | own devices | kit cells |
+|---|---|---|
+| pfd | 2 MOS | 10 cells, 88 MOS (two dfrtp_1 of 28 each) |
+| cp | 31 MOS, 2 resistors, 1 MIM plate | 15 cells, 82 MOS |
+| lpf | 1 resistor, 3 MIM plates | none |
 
 ## Loop arithmetic
 
 We take N = 32, fref = 125 MHz and a unity-gain frequency of 1.7 MHz. The filter was
-sized for a dual-core Kvco of 100 MHz/V. The pump bench measured 106 MHz/V at tt, 93 at
-ss_hot and 123 at ff_cold.
+sized for a dual-core Kvco of 100 MHz/V. The pump bench measured 106.5 MHz/V at tt.
 
 - Icp*R = 2*pi*N*fc/Kvco = 3.42 V. With R = 17 kohm this gives Icp = 200 uA (isel 10).
 - The zero sits at fc/5 = 340 kHz, so C1 = 1/(2*pi*R*340 kHz) = 27.5 pF.
-- C1/(C2 + C_vctrl) must stay at 20 or more. The oscillator pins and the pump put
-  0.57 to 0.69 pF on `vctrl`, above the 0.3 to 0.6 pF first assumed, so C2 is 0.5 pF.
-  The ratio is then 24 at tt, 27 at ss_hot and 22 at ff_cold, where the MIM plates are
-  11% low.
-- The pole of R with C2 + C_vctrl sits near 8.5 MHz at tt, five times fc. The hand
-  estimate of phase margin is atan(5) - atan(1.7/8.5) = 67 degrees. The model gives the
-  rated figure.
+- C1/(C2 + C_vctrl) must stay at 20 or more. The oscillator pins and the pump now put
+  0.72 pF on `vctrl` at tt, so the ratio is 22.6 at tt. At ff_cold, where the MIM
+  plates are 11% low, the margin is the smallest of the three corners (see Results).
+- The pole of R with C2 + C_vctrl sits near 7.7 MHz at tt, 4.5 times fc. The hand
+  estimate of phase margin is atan(5) - atan(1.7/7.7) = 66 degrees.
 
 When the oscillator's Kvco moves, isel is moved first (the four codes span 2.5x). If no
 code fits, R is scaled by 100 MHz/V over the measured Kvco and C1 by the inverse, so that
@@ -80,71 +96,112 @@ The `pump` bench (benches/pump.sh) runs these decks, all on the schematic:
   it, once with up held on and once with dn held on, through kit buffers. Each copy is
   read at its own pin voltage. Icp is taken at 0.9 V and the mismatch is the largest
   |Iup - Idn| over their mean from 0.4 to 1.4 V.
-- `pump_zero.sp` and four more decks run the PFD and the pump with the two clocks from
-  40 ps pulses through 50 ohm into kit inverters, at phase offsets of 0, +-5 and
-  +-200 ps. The source holding `vctrl` gives the charge over two cycles. The reset width
-  (the up pulse at equal phase) and the up/dn skew come from `aboc_meas edges` and
-  `delay`.
-- `dz_gain_ratio` is the charge difference between +5 and -5 ps divided by what the
-  slope between +200 and -200 ps predicts for 10 ps.
+- `pump_transfer.sp` runs the PFD and the pump with the two clocks from 40 ps pulses
+  through 50 ohm into kit inverters. The feedback clock is a PWL source that steps
+  through the phase errors of the table below, three reference cycles each, and the
+  charge of the last cycle of each error is integrated from a zero-volt source at the
+  pump pin. The pump works into a 50 pF MIM plate tied to 0.9 V by a `res_high_po_1p41`
+  of about 0.5 kohm, so `vctrl` stays within about 50 mV of 0.9 V. A positive error
+  means that the feedback edge comes later than the reference edge.
+- `pfd_gain_err_pct` is the worst deviation of charge/(Icp*error) from 1 over
+  |error| >= 0.1 ns, with the up current for positive errors and the dn current for
+  negative ones. `q_zero_fc` is the charge per cycle at equal phase, and
+  `dz_gain_ratio` is the gain over +-5 ps divided by the slope over +-300 ps.
+- The reset width (the up pulse at equal phase) and the up/dn skew come from
+  `aboc_meas edges` and `delay` over the three equal-phase cycles of the same run.
 - `pump_ac.sp` reads the capacitance on `vctrl` at 10 MHz with the pump idle and both
   oscillator cores (coil and mode switches in dual-core mode) on it, and again with the
   pump alone. It also reads C1 and R of the filter at 340 kHz from the zero node, because
   the series resistor is not visible at DC. `icp_r_v` is the mean of the up and dn
-  currents times that R.
+  currents times that R. A `.nodeset` on the tank nodes is needed, because without it the
+  first Newton step of the operating point overflows a `cosh` in the varactor model.
 - For the spur, each mode's oscillator is run at the bank code nearest 4.0 GHz at park
   (the oscillator bench's own decks), at `vctrl` 0.8 and 1.0 V, which gives Kvco. The
   mode takes the isel whose Icp*Kvco is nearest 200 uA times 100 MHz/V. The PFD, pump and
   filter then run for five cycles with the fed-back clock delayed by the offset that
   nulls the equal-phase charge, and with a MIM plate of the measured `vctrl` load in
   place of the cores. The spur is 20*log10(Kvco*A/(2*fref)), where A is the 125 MHz
-  amplitude across the filter resistor. A is read with ngspice's `fourier` over the last
-  reference period.
+  amplitude across the filter resistor over the last reference period, read with
+  `aboc_meas tone`.
 
 Design runs must use `--samples 0`, because the ten-sample spur row would otherwise start
 ten copies.
 
 ## Results
 
-Bench `pump`, schematic, runs in build/signoff/aboc.sim.pump/spec/pump/CORNER/ with the
-bias block feeding `ib`, isel = 10 except where the spur rows say otherwise.
+Bench `pump`, schematic, `signoff sim signoff/aboc.toml pump --corner CORNER --samples 0`,
+with the bias block feeding `ib` and isel = 10 except where the spur rows say otherwise.
 
 | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|
-| icp_up_ua | 201.0 | 225.7 | 189.2 | |
-| icp_dn_ua | 201.2 | 225.2 | 189.3 | |
-| mismatch_max_pct | 1.90 | 2.36 | 2.40 | 3 |
-| pfd_reset_ps | 259 | 366 | 190 | 150 to 250 |
-| pfd_skew_ps | -0.39 | 4.87 | -1.53 | 10 |
-| dz_gain_ratio | 1.36 | 1.13 | 1.76 | near 1 |
-| cvctrl_pf | 0.640 | 0.575 | 0.686 | |
-| cvctrl_pump_pf | 0.028 | 0.031 | 0.026 | |
-| icp_r_v | 3.42 | 4.46 | 2.76 | |
-| dual_spur_dbc | -64.6 | -58.9 | -65.6 | -42 |
-| single_spur_dbc | -65.1 | -54.4 | -66.0 | -42 |
-| wall time (s) | 478 | 491 | 523 | |
+| icp_up_ua | 201.0 | 225.7 | 189.2 |  |
+| icp_dn_ua | 201.2 | 225.2 | 189.3 |  |
+| mismatch_max_pct | 1.90 | 2.35 | 2.40 | 3 |
+| pfd_gain_err_pct | 5.9 | 17.8 | 7.6 | about 10 |
+| q_zero_fc | 0.51 | 2.84 | -0.74 |  |
+| dz_gain_ratio | 1.41 | 1.33 | 1.62 | near 1 |
+| pfd_reset_ps | 260.6 | 369.2 | 192.2 | 150 to 250 |
+| pfd_skew_ps | -1.00 | -1.28 | -0.55 | 10 |
+| cvctrl_pf | 0.722 | 0.638 | 0.810 |  |
+| cvctrl_pump_pf | 0.066 | 0.073 | 0.063 |  |
+| icp_r_v | 3.42 | 4.46 | 2.76 |  |
+| dual_spur_dbc | -71.6 | -66.9 | -75.8 | -42 |
+| single_spur_dbc | -72.1 | -65.7 | -76.2 | -42 |
+| wall time (s) | 329 | 313 | 354 | |
+
+The transfer sweep gives this charge per reference cycle, with the ratio to Icp times
+the error.
+
+| error (ns) | tt (fC) | ratio | ss_hot (fC) | ratio | ff_cold (fC) | ratio |
+|---|---|---|---|---|---|---|
+| -4 | -803.4 | 0.998 | -894.7 | 0.993 | -756.0 | 0.999 |
+| -2 | -400.6 | 0.996 | -438.4 | 0.973 | -379.1 | 1.002 |
+| -1 | -197.9 | 0.984 | -211.8 | 0.940 | -189.7 | 1.002 |
+| -0.3 | -57.3 | 0.950 | -58.7 | 0.869 | -55.7 | 0.981 |
+| -0.1 | -19.7 | 0.980 | -18.5 | 0.822 | -19.5 | 1.029 |
+| -0.005 | -1.12 |  | 1.46 |  | -1.56 |  |
+| 0 | 0.51 |  | 2.84 |  | -0.74 |  |
+| 0.005 | 1.61 |  | 4.28 |  | 1.35 |  |
+| 0.1 | 21.3 | 1.059 | 25.8 | 1.142 | 19.1 | 1.009 |
+| 0.3 | 58.6 | 0.972 | 68.7 | 1.015 | 52.4 | 0.924 |
+| 1 | 198.9 | 0.990 | 225.6 | 1.000 | 184.4 | 0.975 |
+| 2 | 401.7 | 0.999 | 454.9 | 1.008 | 374.5 | 0.990 |
+| 4 | 805.7 | 1.002 | 907.3 | 1.005 | 753.6 | 0.996 |
+
+The charge is monotonic in the error at every corner. The first cut, read with the same
+sweep at tt, gave ratios of 0.70 to 0.87 for errors of 1 to 4 ns, -19 fC at equal phase
+and +8 fC at 0.1 ns.
 
 | spur run | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | dual-core Kvco (MHz/V), isel | 106.5, 10 | 92.9, 10 | 122.5, 01 |
 | single-core Kvco (MHz/V), isel | 100.5, 10 | 85.6, 11 | 116.4, 01 |
-| static phase offset (ps) | 59 | 100 | 13 |
+| static phase offset (ps) | -1.9 | -10.1 | 2.5 |
 
 Readings that miss:
 
-- The reset pulse is over its 250 ps budget at tt (259 ps) and well over at ss_hot
-  (366 ps). The shortest loop the kit flip-flop allows (nand fall plus reset-to-Q) is
+- The reset pulse is over its 250 ps budget at tt (261 ps) and well over at ss_hot
+  (369 ps). The shortest loop the kit flip-flop allows (nand fall plus reset-to-Q) is
   already near 290 ps at ss_hot, and kit logic spreads about 1.9 times between ff_cold
   and ss_hot against the 1.67 of the window, so no set of delay cells fits every corner.
-  A shorter reset needs a faster reset path than `dfrtp_1` gives.
-- At equal phase the pump leaves a net charge of about -18 fC per cycle at tt, -26 fC
-  at ss_hot and -5 fC at ff_cold. The source current leads and the sink current lags within the overlap,
-  because both steering pairs have a short interval with both switches off near the
-  crossing of their gate signals, and the source and sink nodes then move. The loop
-  settles with the static phase offset in the table to cancel it. This is more than the
-  5 fC the spur budget assumed, although the spur rows still hold with margin.
-- `dz_gain_ratio` is above 1 (1.36 at tt, 1.76 at ff_cold). The small-signal gain near
-  zero phase is higher than the large-signal slope, which is the same switching effect.
-  There is no dead zone, but the model should take the gain near lock from these runs.
-- The spur figure is read with ngspice's `fourier`, not with the project's measurement
-  tool, and the cores on `vctrl` stand in as a capacitor of their measured value.
+  A shorter reset needs a reset path of our own transistors, faster than `dfrtp_1`.
+- `pfd_gain_err_pct` is 17.8% at ss_hot. Its worst point is -0.1 ns, where the
+  equal-phase charge of +2.8 fC is already 13% of Icp times the error. With that
+  charge taken off, the dn side still gains 3 to 6% less than the up side between
+  0.3 and 1 ns at ss_hot. The inv_2 on the PMOS gates nulls the equal-phase charge at
+  tt, and the remaining spread between ss_hot (+2.8 fC) and ff_cold (-0.7 fC) follows
+  the delay spread of the kit logic.
+- `dz_gain_ratio` is 1.3 to 1.6. Within a few ps of equal phase the gain is higher than
+  the slope over +-300 ps, although the +-0.1 ns points already sit on the large-signal
+  line. The loop model should take the gain at lock from these runs.
+- C1/(C2 + C_vctrl) is 22.6 at tt and 25.8 at ss_hot, but 19.5 at ff_cold, where the
+  oscillator pins now read 0.75 pF and the pump 0.063 pF. Either C2 goes to 0.45 pF or
+  the buffer's input pair is made narrower. The loop model still assumes 0.5 pF.
+- The sweep holds `vctrl` at 0.9 V. A run of the same deck with the hold at 1.4 V
+  (tt, schematic, errors of 0, +-0.1 and +-1 ns only) gave -16 fC at equal phase, and
+  0.89 to 0.95 of 200 uA times the error at +-1 ns. The steering switches have little
+  gate drive there (the NMOS source sits near 1.25 V), but the cause has not been
+  separated yet. The loop model should not take the 0.9 V figures for the whole window.
+- The pump now draws 0.60 mA at tt (1.07 mW), of which the amplifier takes 0.40 mA.
+  This counts against the 2.5 mW shared by the pump, the bias, the peak detector and the
+  rail loss.
