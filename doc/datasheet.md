@@ -1,0 +1,76 @@
+# ABOC datasheet
+
+ABOC is a 4.0 GHz integer-N charge-pump PLL for SKY130 with a dual-core, in-phase coupled LC
+oscillator and a single-core fallback. It takes a 125 MHz reference and delivers a 1.0 GHz
+CMOS clock into 300 fF. This issue of the datasheet covers the first closed loop. Every figure
+below is from a schematic run, with estimated wire loads and junction areas, and names its bench
+and corner. Nothing is drawn or extracted yet, and the logic and the loop model are not built,
+so the rows that need them are open.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply | 1.71 to 1.89 V |
+| temperature | -40 to 125 °C |
+| reference | 125 MHz CMOS |
+| division | 32 (CML ÷2, four TSPC ÷2) |
+| output | 1.0 GHz, rail to rail, into 300 fF |
+| corners signed off | tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, R and C high), ff_cold (ff, 1.89 V, -40 °C, R and C low) |
+
+## Oscillator, both modes
+
+From the `osc` bench at 200 steps a cycle for the band and 50 steps for the rest. The ss_hot
+column was run with the bench script and signoff's ss_hot header outside signoff.
+
+| figure | dual-core tt | dual-core ss_hot | dual-core ff_cold | fallback tt | fallback ss_hot | fallback ff_cold | limit |
+|---|---|---|---|---|---|---|---|
+| band around 4.0 GHz, low end (GHz) | 3.890 | 3.890 | 3.889 | 3.892 | 3.884 | 3.897 | 3.9 or lower |
+| band, high end (GHz) | 4.111 | 4.121 | 4.106 | 4.114 | 4.114 | 4.109 | 4.1 or higher |
+| least overlap of adjacent codes (MHz) | 66.3 | 54.1 | 79.3 | 64.0 | 51.5 | 77.4 | 1 or more |
+| code for 4.0 GHz at park | 23 | 17 | 28 | 38 | 30 | 48 | |
+| Kvco at park (MHz/V) | 100.2 | 86.4 | 115.9 | 94.1 | 82.8 | 104.9 | |
+| supply pushing (MHz/V) | -198.5 | -253.5 | -209.6 | -201.7 | -257.7 | -187.1 | 5 (plan) |
+| trimmed amplitude, differential peak (V) | 1.297 | 1.247 | 1.390 | 1.319 | 1.262 | 1.381 | |
+| largest device voltage (V), either mode | 1.854 | 1.777 | 1.926 | | | | 1.95 |
+
+The fallback runs 7.5 to 7.7% above dual-core mode at the same code (DR-1).
+
+## Loop
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+LOOP_ROWS
+
+## Blocks
+
+| figure | bench | tt | ss_hot | ff_cold | plan |
+|---|---|---|---|---|---|
+| pump current, isel 10 (uA) | pump | 201 | 226 | 189 | |
+| up/dn mismatch over vctrl 0.4 to 1.4 V (%) | pump | 1.90 | 2.36 | 2.40 | under 3 |
+| PFD reset pulse (ps) | pump | 259 | 366 | 190 | 150 to 250 |
+| Icp·R (V) | pump | 3.42 | 4.46 | 2.76 | within 1.75x |
+| reference spur, dual-core (dBc) | pump | -64.6 | -58.9 | -65.6 | -42 or lower |
+| reference spur, fallback (dBc) | pump | -65.1 | -54.4 | -66.0 | -42 or lower |
+| `vddclk` (V) | rail | 1.535 | 1.459 | 1.611 | about 0.85 VDD |
+| rail rejection, 100 kHz to 50 MHz (dB) | rail | 22.6 | 21.4 | 22.9 | 20 or more |
+| rail settling after power-up (us) | rail | 1.58 | 1.78 | 1.51 | under 2 |
+| amplitude trip over VDD | peak | 0.745 | 0.739 | 0.750 | near 0.74 |
+| divider chain, correct division (GHz) | clkpath | 3.3 to 5.0 | 3.3 to 5.0 | 3.3 to 5.0 | 3.5 to 4.6 |
+| 1 GHz rise / fall into 300 fF (ps) | clkpath | 60 / 52 | 78 / 73 | 46 / 37 | under 100 |
+| 1 GHz duty (%) | clkpath | 48.7 | 48.7 | 48.8 | 45 to 55 |
+| 1 GHz pin levels (V) | clkpath | -0.03 / 1.86 | -0.02 / 1.76 | -0.02 / 1.95 | rail to rail |
+| clock-path power (mW) | clkpath | 5.05 | 4.40 | 5.66 | 7 |
+| two oscillator cores (mW) | osc | 14.1 | 13.3 | 16.7 | 13 |
+
+The pump figures are those of the first-cut pump. The pin levels are the extremes, including the
+switching kick above the supply.
+
+## Plots
+
+- `doc/plots/tuning_tt.png`: frequency against bank code at both ends of the lock window, both
+  modes, tt (`osc` bench).
+- `doc/plots/lock_tt.png`: phase error after release in the settling run and in the transistor
+  run, tt (`loop` bench).
+
+Both are made by `make plots` from the run folders of those benches.
