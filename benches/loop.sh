@@ -213,6 +213,15 @@ for setting in "0 0 0 100n 10u 0" "0 0 0 20n 4u 0" "0 0 0 1n 200n 0"; do
 done
 [ -n "$OPTRAN" ] || { echo "loop: no operating point for the transistor run" >&2; exit 1; }
 check_spice_log loop_pre.log
+
+# The whole loop runs a few MHz away from the oscillator bench at the same vctrl, because the
+# loads and the bias differ, so vctrl is preset again from the pre-run's own frequency
+"$MEAS" freq loop_pre.txt --signal 'v(xaboc.ap)' --minus 'v(xaboc.an)' --from 20e-9 > loop_pre.freq.meas
+f_pre=$(pick freq_hz loop_pre.freq.meas)
+vset=$(calc "$vset - ($f_pre - $TARGET_HZ) / $kvco")
+elapsed "transistor pre-run at $f_pre Hz, vctrl preset again to $vset V"
+transistor_deck loop_pre 38e-9 1 1 48e-9
+run_spice loop_pre.sp
 elapsed "transistor pre-run done with optran $OPTRAN"
 set -- $(align loop_pre "$start_error" 'v(xaboc.fb)')
 [ $# -eq 3 ] || { echo "loop: no alignment from the transistor pre-run" >&2; exit 1; }

@@ -124,8 +124,9 @@ design as built, by the shortest run that shows it where the part exists.
      - high
      - ``reg_clk`` has a ``settle`` input that bypasses the filter resistor with a kit switch
        during reset, so the rail settles within 2 µs. The logic opens it before the search.
-     - ``rail`` bench: ``settle_us`` at every corner. The model's TAP valid time comes with
-       the model (pending).
+     - ``rail`` bench: ``settle_us`` (1.5 to 1.8 µs over the corners) held by the project's
+       ``rail_settle`` row, and a planted fault that inverts the bypass and fails that row.
+       The model's TAP valid time comes with the model (pending).
    * - R2-2
      - Lock is four count windows within ±1 count and loss is more than 2 counts. A loop
        stuck 10 MHz off at the pump's limit reads 0 or 1 count each window, so it is reported
@@ -141,8 +142,11 @@ design as built, by the shortest run that shows it where the part exists.
      - high
      - The divider chain must count correctly at the highest search-trial frequency in either
        mode with slow transistors. The model gets the measured divider limit.
-     - ``clkpath`` bench: ``div_max_ghz`` at every corner, against the highest trial
-       frequency from the ``osc`` bench. The model and the search come later (pending).
+     - ``clkpath`` bench: the chain divides by exactly 32 and 64 up to 5.0 GHz, the top of its
+       list, at every corner (``divider_high`` row). The codes for 4.0 GHz lie between 17 and
+       48 over the corners and modes, so with an LSB near 17 MHz the first trial at code 32 is
+       estimated at about 4.3 GHz in the worst case (fallback, ff_cold). The model's divider
+       limit comes with the model (pending).
    * - R2-4
      - One bandwidth figure at a single "worst" gain cannot check both the 1 MHz and the
        3 MHz bounds when Kvco moves 1.5x over the lock window.
@@ -157,5 +161,6 @@ design as built, by the shortest run that shows it where the part exists.
      - medium
      - ``outbuf`` ends with a level shift to ``vdd`` and a final driver on ``vdd``, so the pin
        swings rail to rail. Its delay pushing is counted in the supply-tone budget.
-     - ``clkpath`` bench: ``out_voh_v`` and ``out_vol_v`` at every corner, and the delay
-       pushing of the final stage.
+     - ``clkpath`` bench: ``out_swing_pct`` held at 95% of VDD or more by the
+       ``output_swing`` row at every corner, and the delay pushing of the final stage, which the
+       early readings count against the tone budget.
