@@ -53,7 +53,29 @@ cell like the others.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from a schematic run, with estimated wire loads and junction areas, through
+`signoff run` (or `signoff sim` for one bench) at the corner named. Nothing is drawn or extracted
+yet. Random jitter, the supply tone, bandwidth, phase margin and lock times need the loop model,
+which is not built yet, so those rows are open. The datasheet (`doc/datasheet.md`) has the
+fuller tables and both oscillator modes side by side.
+
+| figure | tt | ss_hot | ff_cold | limit | run |
+|---|---|---|---|---|---|
+LOOP_RESULTS
+| dual-core band around 4.0 GHz (GHz) | 3.890 to 4.111 | 3.890 to 4.121 | 3.889 to 4.106 | 3.9 to 4.1 | osc bench, 200 steps a cycle |
+| fallback band (GHz) | 3.892 to 4.114 | 3.884 to 4.114 | 3.897 to 4.109 | 3.9 to 4.1 | osc bench |
+| largest oscillator device voltage (V) | 1.85 | 1.78 | 1.93 | 1.95 | osc bench |
+| reference spur, dual-core / fallback (dBc) | -71.6 / -72.1 | -66.9 / -65.7 | -75.8 / -76.2 | -42 | pump bench, Kvco from the oscillator in the same run |
+| oscillator supply pushing (MHz/V) | -198 | -253 | -210 | 5 (plan) | osc bench, missed |
+
+The loop is run in the specification's two-run form, because one step of the whole transistor
+loop takes about 30 ms and a 2.2 µs settling run at 50 steps a cycle would take over three hours
+a corner. The settling run keeps the PFD, pump, filter, bias, clock rail and fb level shifter on
+transistors and stands in a behavioural oscillator and divider (`benches/standin/`), fitted at
+the corner to short runs of the transistor oscillator, with its measured vctrl load. The
+transistor run is the whole loop on transistors, started in lock with fb 30 ps ahead, for ten
+reference cycles after its release. It gives the count, the sign of the correction and the
+power, with the output buffer driving 300 fF behind an estimated 150 µm of met3.
 
 ## Sign-off
 

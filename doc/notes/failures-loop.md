@@ -1,0 +1,50 @@
+# Loop failures
+
+## Both cores on half their bias
+
+`top/aboc.spice` hangs both cores' bias diodes on `ib_vco`, which gave 20 uA, so each core got
+10 uA. The tails ran at half current, the oscillator sat 190 MHz above its preset and the CML
+swing was too small for the converter, so the TSPC chain never toggled and fb stayed high.
+Fix: `ib_vco` carries two 20 uA outputs.
+
+## PFD paired the wrong edges
+
+With the reference running from the start, an fb edge came first and the PFD took every fb
+edge as leading the next ref edge by 7 ns. The loop pushed vctrl the wrong way until it slipped
+a cycle, and only then locked. Fix: the reference stays low until its first edge, which comes
+a set time after an fb edge, so the first ref edge clears the pending dn and the pairing is the
+intended one.
+
+## Pump kicked the wrong way on large errors
+
+While dn was held on during the start-up, the pump's five-transistor buffer could not hold the
+dummy node, and the source and sink nodes shared their charge with vctrl when a switch closed.
+The settling run overshot from -1 ns to +4.2 ns. Fix: the dummy buffer runs at ten times the
+tail current and the steering switches are driven make-before-break (pump notes). The
+overshoot fell to about +0.6 ns.
+
+## Phase error lost its partner edge
+
+The measurement paired each ref edge with the nearest fb edge, which fails once the transient
+error passes half a reference period. Fix: `aboc_meas phase` pairs the first edge by nearness
+and every later one in order, as the PFD counts them.
+
+## No operating point for the whole loop
+
+Newton, gmin and source stepping fail on the whole deck, with the kit varactor's model
+overflowing a cosh on the way. The default transient start-up of ngspice (100 ns steps for
+10 us) worked at tt but not at ss_hot or ff_cold. Fix: the bench goes straight to the transient
+start-up and tries three step and length settings in turn. `.ic` is ignored there, so vctrl is
+held by the bench's transmission gate and the oscillator starts from the imbalance of its loads.
+
+## Transistor run started off frequency
+
+The transistor run started 8 MHz above 4.0 GHz, because the whole loop loads and biases the
+oscillator differently from the oscillator bench. Ten cycles were not enough to pull it in, and
+the count over them was 321. Fix: vctrl is preset again from the pre-run's own frequency.
+
+## Clock rail not settled at the operating point
+
+The transient start-up lasts 10 us, shorter than the rail's reference filter, so `vddclk`
+started low when `settle` was low. Fix: the bench holds `settle` high for the first 10 ns, as
+the reset does.
