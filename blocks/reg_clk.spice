@@ -42,7 +42,7 @@ xmpass vddclk gate vdd vdd sky130_fd_pr__pfet_01v8 w=14000 l=0.7 nf=700 ad=2030 
 xmgate vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=2400 l=10 nf=240 ad=348 as=348 pd=2400.29 ps=2400.29 $ 120 pF gate to vdd at 1 V, sets the dominant pole
 
 * DECOUPLING
-* Three quarters of the decoupling sits behind 63 ohm. That resistance and the lead capacitor
+* Three quarters of the decoupling sits behind 63 ohm. That resistance and the phase-lead capacitor
 * across the upper feedback resistor keep the rejection peak near the loop crossing (2 to 4 MHz)
 * under -20 dB.
 xmdec vss vddclk vss vss sky130_fd_pr__nfet_01v8 w=3600 l=10 nf=360 ad=522 as=522 pd=3600.29 ps=3600.29 $ 300 pF

@@ -93,6 +93,7 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 | `make test` | builds everything, runs the measurement tests and the trap-step test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make loop-whole` | the settling run itself on transistors at the typical corner (long) |
 | `make tables` | the gm/ID and delay tables |
+| `make plots` | the tuning and lock plots in `doc/plots/`, from the run folders of `make loop` and the osc bench at tt (needs matplotlib) |
 
 `.ci/run` installs what the project uses and calls `make test`.
 

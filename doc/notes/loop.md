@@ -8,8 +8,8 @@ lock. Both runs use trap at 50 steps a cycle of the oscillator for the transisto
 ## Why two runs
 
 One time step of the whole transistor loop takes about 30 ms at tt, because the deck holds
-some 700 transistors (kit flip-flops and control cells included) and a few hundred kit
-resistors. Settling from 1 ns takes about 1.5 µs, so a 2.2 µs run at 5 ps steps would need
+616 transistors (kit flip-flops and control cells included), about 250 kit resistors and the
+kit varactor's behavioural model. Settling from 1 ns takes about 1.5 µs, so a 2.2 µs run at 5 ps steps would need
 over three hours a corner. The specification allows two runs in its place when the whole run
 takes over 30 minutes:
 
