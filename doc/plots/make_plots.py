@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-# Plots for the datasheet, from the run folders that signoff sim leaves in build/signoff.
-# Run from the project root after `make loop` and `signoff sim signoff/aboc.toml osc --corner tt`.
+# Plots for the datasheet, from the run folders that signoff leaves in build/signoff. Run from
+# the project root after `make loop` and `signoff sim signoff/aboc.toml osc --corner tt`, or
+# name the osc and loop run folders of a whole `signoff run` as the two arguments.
 import glob
 import os
 import re
@@ -93,5 +94,9 @@ def lock_transient(folder):
 
 
 if __name__ == "__main__":
-    tuning_curves("build/signoff/aboc.sim.osc/spec/osc/tt")
-    lock_transient("build/signoff/aboc.sim.loop/spec/loop/tt")
+    folders = sys.argv[1:] or ["build/signoff/aboc.sim.osc/spec/osc/tt",
+                               "build/signoff/aboc.sim.loop/spec/loop/tt"]
+    if len(folders) != 2:
+        sys.exit("usage: make_plots.py [OSC_RUN_FOLDER LOOP_RUN_FOLDER]")
+    tuning_curves(folders[0])
+    lock_transient(folders[1])

@@ -61,7 +61,9 @@ fuller tables and both oscillator modes side by side.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-LOOP_RESULTS
+| lock, peak-to-peak phase error over the last 10 reference cycles (ps) | 0.026 | 1.02 | 0.031 | 10 | loop bench, settling run, 2.2 µs after a 1 ns step |
+| oscillator cycles over 10 reference cycles, minus 320 | 0 | not run | not run | 0 | loop bench, transistor run (no operating point at ss_hot and ff_cold yet) |
+| supply power, dual-core, in lock (mW) | 19.4 | | | 45 (tt) | loop bench, transistor run |
 | dual-core band around 4.0 GHz (GHz) | 3.890 to 4.111 | 3.890 to 4.121 | 3.889 to 4.106 | 3.9 to 4.1 | osc bench, 200 steps a cycle |
 | fallback band (GHz) | 3.892 to 4.114 | 3.884 to 4.114 | 3.897 to 4.109 | 3.9 to 4.1 | osc bench |
 | largest oscillator device voltage (V) | 1.85 | 1.78 | 1.93 | 1.95 | osc bench |
@@ -95,7 +97,12 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 | `make tables` | the gm/ID and delay tables |
 | `make plots` | the tuning and lock plots in `doc/plots/`, from the run folders of `make loop` and the osc bench at tt (needs matplotlib) |
 
-`.ci/run` installs what the project uses and calls `make test`.
+`.ci/run` installs what the project uses and calls `make test`. A whole run took 58 minutes on
+8 cores, 56 of them in `signoff run`; the longest benches are `loop` (about 45 minutes a corner
+while the other benches share the machine), `osc` (about 26 minutes) and `pump` (about 5 minutes,
+run at three corners and for ten mismatch samples). That is over the 30 minutes we aim for.
+The verdict is `SIGNOFF OPEN`: lock at tt and power are met, and the open rows are listed in
+`signoff/pending`.
 
 ## Tools
 

@@ -2,7 +2,7 @@
 
 ABOC is a 4.0 GHz integer-N charge-pump PLL for SKY130 with a dual-core, in-phase coupled LC
 oscillator and a single-core fallback. It takes a 125 MHz reference and delivers a 1.0 GHz
-CMOS clock into 300 fF. This issue of the datasheet covers the first closed loop. Every figure
+CMOS clock into 300 fF. This datasheet covers the first closed loop. Every figure
 below is from a schematic run, with estimated wire loads and junction areas, and names its bench
 and corner. Nothing is drawn or extracted yet, and the logic and the loop model are not built,
 so the rows that need them are open.
@@ -40,7 +40,19 @@ The fallback runs 7.5 to 7.7% above dual-core mode at the same code (DR-1).
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-LOOP_ROWS
+| lock, peak-to-peak phase error over the last 10 reference cycles (ps), settling run | 0.026 | 1.02 | 0.031 | 10 |
+| phase error at the first edge after release (ps), settling run | -1009 | -1010 | -1014 | |
+| oscillator cycles over 10 reference cycles, minus 320, transistor run | 0 | not run | not run | 0 |
+| peak-to-peak phase error over those 10 cycles (ps), transistor run | 121 | not run | not run | |
+| supply power, dual-core, in lock (mW), transistor run | 19.4 | | | 45 at tt |
+| preset: bank code, trim code, Kvco (MHz/V) | 24, 17, 101.7 | 17, 17, 88.4 | 28, 20, 118.6 | |
+| oscillator load on vctrl, charge step (pF) | 0.489 | 0.412 | 0.394 | |
+
+The settling run has the behavioural oscillator and dividers of the two-run form, fitted at the
+corner. The transistor run is the whole loop on transistors, released with fb 30 ps ahead. It
+starts a few MHz off 4.0 GHz after its vctrl preset, so its phase drifts by about 120 ps over
+the ten cycles while the count stays exact. At ss_hot and ff_cold it finds no operating point
+yet (see `signoff/pending`). Figures from the CI run of this issue.
 
 ## Blocks
 
@@ -48,13 +60,13 @@ LOOP_ROWS
 |---|---|---|---|---|---|
 | pump current, isel 10 (uA) | pump | 201 | 226 | 189 | |
 | up/dn mismatch over vctrl 0.4 to 1.4 V (%) | pump | 1.90 | 2.36 | 2.40 | under 3 |
-| PFD reset pulse (ps) | pump | 259 | 366 | 190 | 150 to 250 |
+| PFD reset pulse (ps) | pump | 261 | 369 | 192 | 150 to 250 |
 | Icp·R (V) | pump | 3.42 | 4.46 | 2.76 | within 1.75x |
-| reference spur, dual-core (dBc) | pump | -64.6 | -58.9 | -65.6 | -42 or lower |
-| reference spur, fallback (dBc) | pump | -65.1 | -54.4 | -66.0 | -42 or lower |
+| reference spur, dual-core (dBc) | pump | -71.6 | -66.9 | -75.8 | -42 or lower |
+| reference spur, fallback (dBc) | pump | -72.1 | -65.7 | -76.2 | -42 or lower |
 | `vddclk` (V) | rail | 1.535 | 1.459 | 1.611 | about 0.85 VDD |
 | rail rejection, 100 kHz to 50 MHz (dB) | rail | 22.6 | 21.4 | 22.9 | 20 or more |
-| rail settling after power-up (us) | rail | 1.58 | 1.78 | 1.51 | under 2 |
+| rail settling after power-up (us) | rail | 1.66 | 1.84 | 1.61 | under 2 |
 | amplitude trip over VDD | peak | 0.745 | 0.739 | 0.750 | near 0.74 |
 | divider chain, correct division (GHz) | clkpath | 3.3 to 5.0 | 3.3 to 5.0 | 3.3 to 5.0 | 3.5 to 4.6 |
 | 1 GHz rise / fall into 300 fF (ps) | clkpath | 60 / 52 | 78 / 73 | 46 / 37 | under 100 |
@@ -63,7 +75,7 @@ LOOP_ROWS
 | clock-path power (mW) | clkpath | 5.05 | 4.40 | 5.66 | 7 |
 | two oscillator cores (mW) | osc | 14.1 | 13.3 | 16.7 | 13 |
 
-The pump figures are those of the first-cut pump. The pin levels are the extremes, including the
+The pin levels are the extremes, including the
 switching kick above the supply.
 
 ## Plots

@@ -1,7 +1,7 @@
 # Early readings on transistors
 
 The plan carries the design review's fixes. The readings below decide whether those fixes hold on
-the first-cut transistors. Every figure is from a schematic run of the bench named, through
+the first-cut transistors. Every figure is from a schematic run of the bench named, through `signoff run` in CI or
 `signoff sim signoff/aboc.toml BENCH --corner CORNER`, unless the note says otherwise. The block
 notes in `doc/notes/` give the circuits and the full tables.
 
@@ -48,14 +48,14 @@ with the clock-path load.
 
 | corner | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| delay pushing of the `vddclk` stages (ps/V) | -532 | -842 | -418 |
-| delay pushing of the `vdd` path, divider and final driver (ps/V) | -293 | -393 | -273 |
-| of which the final `vdd` driver (ps/V) | -140 | -165 | -101 |
+| delay pushing of the `vddclk` stages (ps/V) | -532 | -857 | -418 |
+| delay pushing of the `vdd` path, divider and final driver (ps/V) | -293 | -374 | -258 |
+| of which the final `vdd` driver (ps/V) | -140 | -157 | -101 |
 | rail rejection, worst over the band (dB) | 22.6 | 21.4 | 22.9 |
 
 The rail meets its 20 dB at every corner, so a 10 mV tone leaves under 1 mV on `vddclk` and
 under 1.5 ps peak-to-peak from the regulated stages. The CML divider and the final driver sit
-on `vdd`, and they give 5.5 to 7.9 ps peak-to-peak for a 10 mV tone above the loop bandwidth.
+on `vdd`, and they give 5.2 to 7.5 ps peak-to-peak for a 10 mV tone above the loop bandwidth.
 The plan's tone budget counts only the regulated stages, so this term is missing from it.
 Moving the buffer's taper ahead of its level shift, so that only the last stage stays on
 `vdd`, is the first step to take.
@@ -68,12 +68,15 @@ cores' varactors. The `loop` bench reads the oscillator's share again, as the ch
 
 | corner | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| C_vctrl, pump bench (pF) | 0.640 | 0.575 | 0.686 |
-| oscillator load, loop bench (pF) | 0.489 | | |
-| C1/(C2 + C_vctrl) | 24 | 27 | 22 |
+| C_vctrl, pump bench (pF) | 0.722 | 0.638 | 0.810 |
+| oscillator load, loop bench (pF) | 0.489 | 0.412 | 0.394 |
+| C1/(C2 + C_vctrl), pump bench | 22.6 | 25.8 | 19.5 |
 
-The load is above the 0.3 to 0.6 pF the plan allowed, so C2 was cut from 0.7 to 0.5 pF to keep
-C1/(C2 + C_vctrl) at 20 or more.
+The load is above the 0.3 to 0.6 pF the plan allowed, so C2 was cut from 0.7 to 0.5 pF. The
+pump's stronger buffer added about 40 fF, and C1/(C2 + C_vctrl) now falls to 19.5 at ff_cold,
+under the plan's 20, which stands in `signoff/pending`. The two benches read the varactors
+differently: the pump bench by a small-signal run at the operating point, the loop bench by a
+50 mV step on the running oscillator.
 
 ## Icp·R at the three corners (DR-5)
 
