@@ -48,6 +48,16 @@ takes over 30 minutes:
 
 ## Wall time
 
-The bench prints its progress with the elapsed time on stderr. At tt the preset took about
-4 minutes, the settling run about 8 minutes and the transistor pre-runs and run about
-20 minutes, about 32 minutes in all on one core.
+The bench prints its progress with the elapsed time on stderr. In the CI run of this issue, with
+the other benches sharing the eight cores, the tt run took 44 minutes: 4.6 minutes of preset,
+10 minutes of settling run, 12 minutes of transistor pre-runs and 17 minutes of transistor run.
+
+| corner | preset (s) | settling run done (s) | transistor run |
+|---|---|---|---|
+| tt | 276 | 888 | done after 2659 s |
+| ss_hot | 273 | 858 | no operating point after vctrl was preset again (1281 s) |
+| ff_cold | 254 | 833 | the only start-up that converged left the oscillator at 4.198 GHz, which preset vctrl to -0.71 V, and the alignment found no fb edge (1595 s) |
+
+The transistor run at ss_hot and ff_cold is open in `signoff/pending`. A start from a converged
+operating point of the oscillator and of the loop core (as `.nodeset` values) is the next thing
+to try.
