@@ -40,6 +40,16 @@ def read_series(path):
     return points
 
 
+def finish(figure, axes, xlabel, ylabel, title, name):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, name))
+
+
 # TUNING CURVES
 def tuning_curves(folder):
     curves = {}
@@ -62,13 +72,8 @@ def tuning_curves(folder):
         axes.plot([p[0] for p in points], [p[1] for p in points], styles[key], marker=".",
                   label=f"{'dual-core' if key[0] == 'dual' else 'fallback'}, {labels[key[1]]}")
     axes.axhspan(3.9, 4.1, color="0.9", zorder=0)
-    axes.set_xlabel("bank code")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning at tt, osc bench, schematic, 200 steps a cycle", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(OUT, "tuning_tt.png"))
+    finish(figure, axes, "bank code", "frequency (GHz)",
+           "Tuning at tt, osc bench, schematic, 200 steps a cycle", "tuning_tt.png")
 
 
 # LOCK TRANSIENT
@@ -84,13 +89,8 @@ def lock_transient(folder):
         offset = points[0][0]
         axes.plot([(t - offset) * 1e6 for t, _ in points], [e for _, e in points], "C3.-",
                   markersize=3, label="transistor run, started in lock")
-    axes.set_xlabel("time after release (us)")
-    axes.set_ylabel("fb minus ref (ps)")
-    axes.set_title("Lock at tt, loop bench, schematic", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(OUT, "lock_tt.png"))
+    finish(figure, axes, "time after release (us)", "fb minus ref (ps)",
+           "Lock at tt, loop bench, schematic", "lock_tt.png")
 
 
 if __name__ == "__main__":
