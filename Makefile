@@ -25,6 +25,12 @@ test-meas: build/bin/test_meas build/bin/aboc_meas
 test-dr10: build/bin/aboc_meas
 	tests/meas/dr10.sh build/bin/aboc_meas
 
+# LOGIC
+# rtl/ and tb/
+
+# LOOP MODEL
+# model/loop/ and tests/model/
+
 # SIGN-OFF
 # The whole sign-off over every configuration, then the list of what is still open
 signoff: meas
