@@ -103,7 +103,9 @@ loop settling run, behavioural oscillator and dividers
 .include $KIT_CELLS
 .option method=trap
 $(surroundings "$delay" "$pump_at" "$release")
-xcore vdd 0 ref fb vctrl vddclk hi settle lo cp_en hi lo ib_vco ib_cml ib_c2c ib_pd loop_core
+xcore vdd 0 ref fb vctrl late vddclk hi settle lo cp_en hi lo ib_vco ib_cml ib_c2c ib_pd loop_core
+* late into a kit flip-flop D pin of the logic, clock held
+xlate_load lo late hi 0 0 vbench vbench late_q sky130_fd_sc_hd__dfrtp_1
 xosc vctrl fb_clk vddclk 0 vco_div_standin f0=$f0 kvco=$kvco v0=$vset cload=$cvco
 xshift vdd vddclk 0 fb_clk fb level_up
 .ic v(vctrl)=$vset v(xcore.xlpf.zero)=$vset v(xosc.x)=1 v(xosc.y)=0
@@ -131,7 +133,9 @@ loop transistor run
 .include $KIT_CELLS
 .option method=trap
 $(surroundings "$delay" "$pump_at" "$release")
-xaboc vdd 0 ref clk1g tap vctrl amp_hi hi settle lo cp_en hi lo $trim_bits $code_bits hi aboc
+xaboc vdd 0 ref clk1g tap vctrl amp_hi late hi settle lo cp_en hi lo $trim_bits $code_bits hi aboc
+* late into a kit flip-flop D pin of the logic, clock held
+xlate_load lo late hi 0 0 vbench vbench late_q sky130_fd_sc_hd__dfrtp_1
 * Output pin: 300 fF behind an estimated 150 um of met3 (15 ohm, 20 fF)
 rpin clk1g pin 15
 cpin_wire pin 0 20f

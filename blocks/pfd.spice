@@ -1,4 +1,4 @@
-.subckt pfd vdd vss ref fb up upb dn dnb
+.subckt pfd vdd vss ref fb up upb dn dnb late
 * Junction areas: nf=1 uses ad=as=0.29*W and pd=ps=2*(W+0.29).
 
 * FLIP-FLOPS
@@ -23,6 +23,30 @@ xup upb vss vss vdd vdd up sky130_fd_sc_hd__inv_2
 xdn_b q_dn vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2
 xdn dnb vss vss vdd vdd dn sky130_fd_sc_hd__inv_2
 
+* LATE FLAG
+* up is sampled a fixed time after each ref edge and dn after each fb edge, so the flag
+* holds whether the last pulse outlived the sample. The sample must follow the up pulse's
+* own stretch at the slow corner (clock-to-Q plus the reset path), so the chain mixes
+* long-channel gates, whose delay hardly moves over the corners, with cells that track
+* the kit logic. The error at which late changes then stays near 0.8 to 1 ns.
+xdelay_ref_1 ref vss vss vdd vdd ref_delay_1 sky130_fd_sc_hd__dlygate4sd3_1 $ L = 0.5 um middle stages, about 0.3 to 0.4 ns at every corner, minimum input on ref
+xdelay_ref_2 ref_delay_1 vss vss vdd vdd ref_delay_2 sky130_fd_sc_hd__dlygate4sd3_1 $ as xdelay_ref_1
+xdelay_ref_3 ref_delay_2 vss vss vdd vdd ref_delay_3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ tracks the flip-flop's clock-to-Q over the corners
+xdelay_ref_4 ref_delay_3 vss vss vdd vdd ref_delay_4 sky130_fd_sc_hd__clkdlybuf4s50_1 $ tracks the reset path
+xdelay_ref_5 ref_delay_4 vss vss vdd vdd ref_delay_5 sky130_fd_sc_hd__dlymetal6s6s_1 $ smallest tracking step, centres the threshold
+xdelay_fb_1 fb vss vss vdd vdd fb_delay_1 sky130_fd_sc_hd__dlygate4sd3_1 $ same chain as ref, so up and dn share one threshold
+xdelay_fb_2 fb_delay_1 vss vss vdd vdd fb_delay_2 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay_fb_3 fb_delay_2 vss vss vdd vdd fb_delay_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay_fb_4 fb_delay_3 vss vss vdd vdd fb_delay_4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay_fb_5 fb_delay_4 vss vss vdd vdd fb_delay_5 sky130_fd_sc_hd__dlymetal6s6s_1
+xsample_up ref_delay_5 up vss vss vdd vdd sample_up sky130_fd_sc_hd__dfxtp_1 $ no reset needed, every ref edge rewrites it
+xsample_dn fb_delay_5 dn vss vss vdd vdd sample_dn sky130_fd_sc_hd__dfxtp_1 $ as xsample_up, on fb
+xlate sample_up sample_dn vss vss vdd vdd late sky130_fd_sc_hd__or2_1 $ late is read through the logic's synchroniser, so a slow edge is fine
+* The D pin on up alone shortened the reset pulse by 3.4 ps at tt, because the output
+* inverter's hvt pull-up is its weaker side. The same input stage on upb lengthens it back.
+xdummy_upb upb vss vss vdd vdd upb_dummy sky130_fd_sc_hd__dlygate4sd3_1 $ input stage identical to the flip-flop's D stage
+xdummy_dnb dnb vss vss vdd vdd dnb_dummy sky130_fd_sc_hd__dlygate4sd3_1 $ as xdummy_upb
+
 * WIRE LOADS
 cw_ref ref vss 3f $ wire load, about 30 um of met1
 cw_fb fb vss 3f $ wire load, about 30 um of met1
@@ -30,4 +54,21 @@ cw_up up vss 4f $ wire load, about 40 um of met2 to the pump
 cw_upb upb vss 4f $ wire load, about 40 um of met2 to the pump
 cw_dn dn vss 4f $ wire load, about 40 um of met2 to the pump
 cw_dnb dnb vss 4f $ wire load, about 40 um of met2 to the pump
+cw_up_sample up vss 1f $ wire load, about 10 um of met1 to the sampling flip-flop
+cw_dn_sample dn vss 1f $ wire load, about 10 um of met1 to the sampling flip-flop
+cw_upb_dummy upb vss 1f $ wire load, about 10 um of met1 to the dummy gate
+cw_dnb_dummy dnb vss 1f $ wire load, about 10 um of met1 to the dummy gate
+cw_ref_delay_1 ref_delay_1 vss 1f $ wire load, about 10 um of met1 between abutted cells
+cw_ref_delay_2 ref_delay_2 vss 1f $ as cw_ref_delay_1
+cw_ref_delay_3 ref_delay_3 vss 1f $ as cw_ref_delay_1
+cw_ref_delay_4 ref_delay_4 vss 1f $ as cw_ref_delay_1
+cw_ref_delay_5 ref_delay_5 vss 1f $ as cw_ref_delay_1
+cw_fb_delay_1 fb_delay_1 vss 1f $ as cw_ref_delay_1
+cw_fb_delay_2 fb_delay_2 vss 1f $ as cw_ref_delay_1
+cw_fb_delay_3 fb_delay_3 vss 1f $ as cw_ref_delay_1
+cw_fb_delay_4 fb_delay_4 vss 1f $ as cw_ref_delay_1
+cw_fb_delay_5 fb_delay_5 vss 1f $ as cw_ref_delay_1
+cw_sample_up sample_up vss 2f $ wire load, about 20 um of met1 to the or
+cw_sample_dn sample_dn vss 2f $ wire load, about 20 um of met1 to the or
+cw_late late vss 15f $ wire load, about 150 um of met2 to the logic
 .ends pfd

@@ -1,9 +1,9 @@
 * ABOC analog top level
-.subckt aboc vdd vss ref clk1g tap vctrl amp_hi en settle park cp_en isel1 isel0
+.subckt aboc vdd vss ref clk1g tap vctrl amp_hi late en settle park cp_en isel1 isel0
 + t4 t3 t2 t1 t0 c5 c4 c3 c2 c1 c0 dual
 
 * LOOP
-xloop vdd vss ref fb vctrl vddclk en settle park cp_en isel1 isel0 ib_vco ib_cml ib_c2c ib_pd
+xloop vdd vss ref fb vctrl late vddclk en settle park cp_en isel1 isel0 ib_vco ib_cml ib_c2c ib_pd
 + loop_core
 
 * OSCILLATOR AND AMPLITUDE DETECTOR

@@ -93,3 +93,23 @@ period.
 With the lock run ending at 42 ns, `aboc_meas tone --from 34e-9` rejected the window
 as shorter than one period of 125 MHz, because 8 ns times 125 MHz rounds to just under
 one. The window now starts at 33.9 ns.
+
+## Late flag set at a 0.5 ns error
+
+The first sampling chain, two `dlygate4sd3_1` and one `clkdlybuf4s50_1` ahead of each
+`dfxtp_1`, set `late` for a 0.5 ns error at tt and ff_cold and for 0.3 ns at ss_hot. At tt
+the up pulse of a 0.5 ns error already lasts until 1.16 ns after the ref edge (0.4 ns to
+its rising edge, the error and the reset overlap), so a sample near 1 ns catches it. At
+ss_hot the flip-flop's clock-to-Q and reset path stretch the pulse by about 1.4 times,
+while the long-channel delay gates hardly move.
+Fix: one more `clkdlybuf4s50_1` and a `dlymetal6s6s_1`, whose delays track the kit logic.
+The error at which `late` changes is now 0.79 to 1.04 ns over the three corners.
+
+## Sampling flip-flops shortened the reset pulse
+
+With the `dfxtp_1` D pins and their stubs on `up` and `dn`, the reset pulse at tt fell from
+260.6 to 257.2 ps. The extra load slows the rising edge of `up`, which the `inv_2`'s hvt
+pull-up drives, more than its falling edge.
+Fix: a `dlygate4sd3_1` on `upb` and on `dnb`, whose input stage is the same 0.42 um
+inverter as the D stage. The reset pulse is within 0.8 ps of its old value and the skew
+within 0.13 ps at every corner.

@@ -11,6 +11,30 @@ now hold the reset about two gate delays longer. They add nothing to the falling
 so the up/dn overlap is still the nand delay plus the flip-flop's reset-to-Q time. Each
 Q drives two `inv_2` stages, which give `upb`/`up` and `dnb`/`dn`.
 
+The `late` output tells the lock detector of the logic whether the last up or dn pulse
+was long. A `dfxtp_1` samples `up` at the end of a five-cell chain from `ref`, a second
+samples `dn` at the end of the same chain from `fb`, and an `or2_1` of the two drives
+`late`. Each edge rewrites its flip-flop, so `late` holds the verdict on the last cycle
+until the next one. The end of the up pulse moves with the flip-flop's clock-to-Q and
+reset path, which stretch about 1.4 times from tt to ss_hot, while a `dlygate4sd3_1`
+(long-channel middle stages) stays between 0.28 and 0.39 ns at every corner. The chain
+therefore mixes the two kinds: two `dlygate4sd3_1`, two `clkdlybuf4s50_1` and one
+`dlymetal6s6s_1`. A `dlygate4sd3_1` on `upb` and one on `dnb` balance the D pins on `up`
+and `dn`, because those pins alone shortened the reset pulse by 3.4 ps at tt.
+
+| corner | pulse width at which `late` changes (ps) | phase error at which it changes (ns) |
+|---|---|---|
+| tt | 1279 | about 1.04 |
+| ss_hot | 1283 | about 0.94 |
+| ff_cold | 963 | about 0.79 |
+
+The pulse widths are `late_delay_ps` of the pump bench (schematic), the mean of the up and
+dn sides, which differ by 7 ps at most. The phase error is that width less the reset
+overlap of the lagging side in the same run. The sample is taken about 1.7 ns after the
+ref edge at tt, later than the 1 ns of the ABOC architecture (Blocks), because an up pulse of a 0.5 ns error
+already lasts until 1.16 ns after the edge. The event-driven model should take
+`late_delay_ps` as its sample delay, since it starts the up pulse at the ref edge itself.
+
 The pump steers a PMOS source and an NMOS sink between `vctrl` and a dummy node. Every
 current is mirrored from the NMOS diode on `ib`, which takes the 10 uA `ib_cp` output of
 the beta-multiplier bias. The sinks are long devices (L = 4 um) and the sources L = 2 um,
@@ -67,7 +91,7 @@ product Icp*R follows absolute temperature only. C1 is a stacked pair of MIM pla
 
 | block | own devices | kit cells |
 |---|---|---|
-| pfd | 2 MOS | 10 cells, 88 MOS (two dfrtp_1 of 28 each) |
+| pfd | 2 MOS | 25 cells, 246 MOS (two dfrtp_1 of 28 each, two dfxtp_1 of 24 each) |
 | cp | 31 MOS, 2 resistors, 1 MIM plate | 15 cells, 82 MOS |
 | lpf | 1 resistor, 3 MIM plates | none |
 
@@ -109,6 +133,15 @@ The `pump` bench (benches/pump.sh) runs these decks, all on the schematic:
   `dz_gain_ratio` is the gain over +-5 ps divided by the slope over +-300 ps.
 - The reset width (the up pulse at equal phase) and the up/dn skew come from
   `aboc_meas edges` and `delay` over the three equal-phase cycles of the same run.
+- `pump_late.sp` drives the PFD and the pump as the transfer run does, with `late` on a
+  `dfrtp_1` D pin. The feedback clock is 1.5 ns late for three cycles, then 0.5 ns late,
+  1.5 ns early and 0.5 ns early. `late` is read 5.5 ns after the last ref edge of each
+  and compared with VDD/2, and a reading between 20% and 80% of VDD stops the bench.
+  `late_long` is the smaller of the two 1.5 ns readings and `late_short` the larger of the
+  two 0.5 ns readings. A ramp from 0.5 to 1.3 ns in 50 ps steps, one cycle a step,
+  follows on each side. `late_delay_ps` is the pulse width halfway between the widest
+  step read clear and the narrowest read set, averaged over up and dn, so it is good to
+  about 25 ps.
 - `pump_ac.sp` reads the capacitance on `vctrl` at 10 MHz with the pump idle and both
   oscillator cores (coil and mode switches in dual-core mode) on it, and again with the
   pump alone. It also reads C1 and R of the filter at 340 kHz from the zero node, because
@@ -129,44 +162,60 @@ ten copies.
 
 ## Results
 
-Bench `pump`, schematic, `signoff sim signoff/aboc.toml pump --corner CORNER --samples 0`,
-with the bias block feeding `ib` and isel = 10 except where the spur rows say otherwise.
+Bench `pump`, schematic, with the bias block feeding `ib` and isel = 10 except where the
+spur rows say otherwise. The table comes from `benches/pump.sh` run outside signoff with
+signoff's corner headers and no mismatch, and with the oscillator helpers
+(`benches/osc_lib.sh`) of the previous revision. Through
+`signoff sim signoff/aboc.toml pump --corner CORNER --samples 0` the bench read the same
+PFD and late rows at all three corners and then stopped in the oscillator's code search,
+whose decks now write `amp_hi`, which this bench's cells do not hold.
 
 | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|
 | icp_up_ua | 201.0 | 225.7 | 189.2 |  |
 | icp_dn_ua | 201.2 | 225.2 | 189.3 |  |
 | mismatch_max_pct | 1.90 | 2.35 | 2.40 | 3 |
-| pfd_gain_err_pct | 5.9 | 17.8 | 7.6 | about 10 |
-| q_zero_fc | 0.51 | 2.84 | -0.74 |  |
-| dz_gain_ratio | 1.41 | 1.33 | 1.62 | near 1 |
-| pfd_reset_ps | 260.6 | 369.2 | 192.2 | 150 to 250 |
-| pfd_skew_ps | -1.00 | -1.28 | -0.55 | 10 |
+| pfd_gain_err_pct | 6.9 | 15.9 | 6.3 | about 10 |
+| q_zero_fc | -0.08 | 2.05 | -0.54 |  |
+| dz_gain_ratio | 1.03 | 1.36 | 0.73 | near 1 |
+| pfd_reset_ps | 260.4 | 368.4 | 192.7 | 150 to 250 |
+| pfd_skew_ps | -0.99 | -1.16 | -0.57 | 10 |
+| late_long | 1 | 1 | 1 | 1 |
+| late_short | 0 | 0 | 0 | 0 |
+| late_delay_ps | 1279 | 1283 | 963 | 1000 at most |
 | cvctrl_pf | 0.722 | 0.638 | 0.810 |  |
 | cvctrl_pump_pf | 0.066 | 0.073 | 0.063 |  |
 | icp_r_v | 3.42 | 4.46 | 2.76 |  |
-| dual_spur_dbc | -71.6 | -66.9 | -75.8 | -42 |
-| single_spur_dbc | -72.1 | -65.7 | -76.2 | -42 |
-| wall time (s) | 329 | 313 | 354 | |
+| dual_spur_dbc | -72.0 | -66.8 | -76.0 | -42 |
+| single_spur_dbc | -72.5 | -65.6 | -76.5 | -42 |
+| wall time (s) | 270 | 275 | 292 | |
+
+Without the late flag, the same decks read `pfd_reset_ps` 260.6, 369.2 and
+192.2 ps and `pfd_skew_ps` -1.00, -1.28 and -0.55 ps, so neither moved by more than
+0.8 ps. The points within 5 ps of equal phase moved by up to 1 fC (at ff_cold), which
+swings `dz_gain_ratio` from 1.62 to 0.73 there. We have not separated whether this comes
+from the added gates or from the step pattern of the run. The PFD now has about three
+times the devices, and the transfer deck takes about twice as long (57 s before, 120 to
+145 s after at tt). The late deck adds about 75 s.
 
 The transfer sweep gives this charge per reference cycle, with the ratio to Icp times
 the error.
 
 | error (ns) | tt (fC) | ratio | ss_hot (fC) | ratio | ff_cold (fC) | ratio |
 |---|---|---|---|---|---|---|
-| -4 | -803.4 | 0.998 | -894.7 | 0.993 | -756.0 | 0.999 |
-| -2 | -400.6 | 0.996 | -438.4 | 0.973 | -379.1 | 1.002 |
-| -1 | -197.9 | 0.984 | -211.8 | 0.940 | -189.7 | 1.002 |
-| -0.3 | -57.3 | 0.950 | -58.7 | 0.869 | -55.7 | 0.981 |
-| -0.1 | -19.7 | 0.980 | -18.5 | 0.822 | -19.5 | 1.029 |
-| -0.005 | -1.12 |  | 1.46 |  | -1.56 |  |
-| 0 | 0.51 |  | 2.84 |  | -0.74 |  |
-| 0.005 | 1.61 |  | 4.28 |  | 1.35 |  |
-| 0.1 | 21.3 | 1.059 | 25.8 | 1.142 | 19.1 | 1.009 |
-| 0.3 | 58.6 | 0.972 | 68.7 | 1.015 | 52.4 | 0.924 |
-| 1 | 198.9 | 0.990 | 225.6 | 1.000 | 184.4 | 0.975 |
-| 2 | 401.7 | 0.999 | 454.9 | 1.008 | 374.5 | 0.990 |
-| 4 | 805.7 | 1.002 | 907.3 | 1.005 | 753.6 | 0.996 |
+| -4 | -804.0 | 0.999 | -895.2 | 0.994 | -756.0 | 0.999 |
+| -2 | -401.1 | 0.997 | -439.0 | 0.975 | -379.4 | 1.002 |
+| -1 | -198.5 | 0.987 | -212.2 | 0.942 | -189.4 | 1.001 |
+| -0.3 | -58.0 | 0.961 | -59.2 | 0.876 | -55.8 | 0.982 |
+| -0.1 | -20.2 | 1.005 | -19.0 | 0.841 | -19.4 | 1.025 |
+| -0.005 | -0.92 |  | 0.62 |  | -1.01 |  |
+| 0 | -0.08 |  | 2.05 |  | -0.54 |  |
+| 0.005 | 1.08 |  | 3.52 |  | 0.32 |  |
+| 0.1 | 21.5 | 1.069 | 25.4 | 1.126 | 19.7 | 1.039 |
+| 0.3 | 58.2 | 0.965 | 68.9 | 1.018 | 53.2 | 0.937 |
+| 1 | 198.4 | 0.987 | 225.8 | 1.001 | 186.0 | 0.983 |
+| 2 | 401.1 | 0.998 | 455.1 | 1.008 | 375.8 | 0.993 |
+| 4 | 804.6 | 1.001 | 907.5 | 1.005 | 756.2 | 0.999 |
 
 The charge is monotonic in the error at every corner. The first cut, read with the same
 sweep at tt, gave ratios of 0.70 to 0.87 for errors of 1 to 4 ns, -19 fC at equal phase
@@ -176,22 +225,22 @@ and +8 fC at 0.1 ns.
 |---|---|---|---|
 | dual-core Kvco (MHz/V), isel | 106.5, 10 | 92.9, 10 | 122.5, 01 |
 | single-core Kvco (MHz/V), isel | 100.5, 10 | 85.6, 11 | 116.4, 01 |
-| static phase offset (ps) | -1.9 | -10.1 | 2.5 |
+| static phase offset (ps) | 0.4 | -7.1 | 4.1 |
 
 Readings that miss:
 
-- The reset pulse is over its 250 ps budget at tt (261 ps) and well over at ss_hot
-  (369 ps). The shortest loop the kit flip-flop allows (nand fall plus reset-to-Q) is
+- The reset pulse is over its 250 ps budget at tt (260 ps) and well over at ss_hot
+  (368 ps). The shortest loop the kit flip-flop allows (nand fall plus reset-to-Q) is
   already near 290 ps at ss_hot, and kit logic spreads about 1.9 times between ff_cold
   and ss_hot against the 1.67 of the window, so no set of delay cells fits every corner.
   A shorter reset needs a reset path of our own transistors, faster than `dfrtp_1`.
-- `pfd_gain_err_pct` is 17.8% at ss_hot. Its worst point is -0.1 ns, where the
-  equal-phase charge of +2.8 fC is already 13% of Icp times the error. With that
+- `pfd_gain_err_pct` is 15.9% at ss_hot. Its worst point is -0.1 ns, where the
+  equal-phase charge of +2.1 fC is already 9% of Icp times the error. With that
   charge taken off, the dn side still gains 3 to 6% less than the up side between
   0.3 and 1 ns at ss_hot. The inv_2 on the PMOS gates nulls the equal-phase charge at
-  tt, and the remaining spread between ss_hot (+2.8 fC) and ff_cold (-0.7 fC) follows
+  tt, and the remaining spread between ss_hot (+2.1 fC) and ff_cold (-0.5 fC) follows
   the delay spread of the kit logic.
-- `dz_gain_ratio` is 1.3 to 1.6. Within a few ps of equal phase the gain is higher than
+- `dz_gain_ratio` is 0.73 to 1.36. Within a few ps of equal phase the gain departs from
   the slope over +-300 ps, although the +-0.1 ns points already sit on the large-signal
   line. The loop model should take the gain at lock from these runs.
 - C1/(C2 + C_vctrl) is 22.6 at tt and 25.8 at ss_hot, but 19.5 at ff_cold, where the
@@ -202,6 +251,13 @@ Readings that miss:
   0.89 to 0.95 of 200 uA times the error at +-1 ns. The steering switches have little
   gate drive there (the NMOS source sits near 1.25 V), but the cause has not been
   separated yet. The loop model should not take the 0.9 V figures for the whole window.
+- `late` stays clear for up or dn pulses of 1.0 to 1.28 ns at tt and ss_hot, where the
+  PFD's row in the ABOC architecture (Blocks) asks for it to be set by any pulse longer
+  than 1 ns. The bench's 0.5 ns errors give pulses of 0.68 ns (ff_cold) to 0.85 ns
+  (ss_hot), which must read clear. The chain's threshold at ff_cold is 0.75 times its
+  threshold at tt and ss_hot, so a threshold of exactly 1 ns at tt and ss_hot would sit
+  only 75 ps above the 0.5 ns case at ff_cold, with no margin left at the 1 ns end. We
+  centred the error at which `late` changes between the bench's 0.5 and 1.5 ns instead.
 - The pump now draws 0.60 mA at tt (1.07 mW), of which the amplifier takes 0.40 mA.
   This counts against the 2.5 mW shared by the pump, the bias, the peak detector and the
   rail loss.
