@@ -164,3 +164,148 @@ design as built, by the shortest run that shows it where the part exists.
      - ``clkpath`` bench: ``out_swing_pct`` held at 95% of VDD or more by the
        ``output_swing`` row at every corner, and the delay pushing of the final stage, which the
        early readings count against the tone budget.
+
+Review of the first loop
+------------------------
+
+The first closed loop was reviewed after it landed, by reading every block, top level and bench,
+by reading the oscillator's waveforms and by one longer oscillator run at tt. These findings
+change the plan for the oscillator, the pump, the logic, the model and the benches. The
+oscillator and pump repairs follow the logic and the model, so several entries still name the
+part that will bring them and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - Oscillator figures were read from 1.4 to 2.65 ns after the kick, before the varactor
+       bias (4 ns) and the bank's off-state bias (10 ns) had settled: 4.0131 GHz and 1.296 V
+       against 4.0116 GHz and 1.301 V settled at tt.
+     - high
+     - Every oscillator run lasts until two successive five-cycle windows agree within
+       0.5 MHz and 5 mV, and fails otherwise. The slow nodes start from a first run's settled
+       values.
+     - ``aboc_meas settle`` and its tests in ``make test-meas`` (a decaying envelope that fails
+       early and passes late). ``osc`` and ``model`` benches at every corner use the rule.
+   * - R3-2
+     - The varactor ladder hangs on a copy of the beta multiplier's current, so its top tap
+       needs about 1.83 V at ss_hot on a 1.71 V supply and both taps follow VDD.
+     - high
+     - The ladder and every tank bias hang on a flat reference, top tap at most 1.4 V at
+       1.71 V and 125 °C.
+     - Comes with the oscillator repair: ``osc`` prints both taps and the mirror's V_DS margin
+       at every corner (pending).
+   * - R3-3
+     - Pump figures and the spur were run only at vctrl 0.9 V. At 1.4 V the charge at equal
+       phase was −16 fC a cycle, and one mismatch sample reads −41.7 dBc at 0.9 V.
+     - high
+     - Pump figures and spur at 0.45, 0.9 and 1.35 V, worst printed. Less capacitance on the
+       source and sink nodes and a dummy-node buffer that holds over the whole window.
+     - Comes with the pump repair: ``pump`` bench at every corner and in its ten mismatch
+       samples (pending).
+   * - R3-4
+     - The trim searched the tail DAC from its top bit, so it tried codes above the one it
+       kept (24 against a final 20 at ff_cold), and the device voltage was judged against an
+       ideal 0.74·VDD.
+     - high
+     - The trim ramps up one code at a time and keeps the code below the first trip. Device
+       voltage is read at the final code plus one with the real detector deciding the trip.
+     - ``aboc_amp_trim`` in the logic. The ``logic`` bench checks in every case that trims that
+       each ramp reads 0, 1, ..., m and ends at m − 1. The device-voltage reading at the
+       final code plus one comes with the oscillator repair (pending).
+   * - R3-5
+     - The transistor run started about 6 MHz off 4.0 GHz, its count over 320 cycles resolved
+       only about ±12 MHz, and at ss_hot and ff_cold no operating point was found.
+     - high
+     - vctrl preset until the pre-run is within 1 MHz, the count read per reference cycle and
+       over ten, and a start from a supply ramp or ``.nodeset`` values at every corner.
+     - Comes with the loop bench at every corner (pending: ``lock_corners``, ``lock_count``,
+       ``loop_correction``).
+   * - R3-6
+     - Supply pushing reads −187 to −258 MHz/V against 5 MHz/V. A 10 mV tone near the loop
+       bandwidth then moves the output by tens of ps.
+     - high
+     - A replica-servoed tail, the flat ladder of R3-2, and every varactor slice coupled
+       through MIM and biased away from the tank common mode, each path measured alone.
+     - The model's tone rows print the effect now (about 100 ps peak-to-peak at tt); the
+       repair and the ``osc`` pushing per path follow (pending).
+   * - R3-7
+     - The CML divider and the final output driver sit on ``vdd`` and give 5.5 to 7.9 ps for a
+       10 mV tone, a term the tone budget left out.
+     - medium
+     - CML loads on ``vddclk``, the buffer's taper ahead of its level shift, only the last
+       stage on ``vdd``.
+     - The model takes the delay pushing of the output and fb paths by rail from the ``model``
+       bench. The repair and the ``clkpath`` readings by rail follow (pending).
+   * - R3-8
+     - The whole CI run took 58 minutes on a busy machine and 92 core-minutes on an idle one,
+       with the logic, model and layout benches still to come.
+     - medium
+     - The whole run stays under 200 core-minutes, printed per bench. Oscillator runs start
+       from settled slow nodes. Sweeps are make targets.
+     - Every bench prints its CPU time at exit (``benches/common.sh``, ``tb/run_logic.sh``).
+       The README gives the totals of the CI run.
+   * - R3-9
+     - While the pump is off or parked its source, sink and dummy nodes float. In the settling
+       run the sink node starts at 2.5 V and the first pulses move vctrl the wrong way.
+     - high
+     - The pump holds those nodes at vctrl while parked or off, with its buffer running.
+     - Comes with the pump repair: first-pulse charge after enable and after park, both signs,
+       at every corner (pending).
+   * - R3-10
+     - A series regulator for the oscillator cannot fit in 1.71 V at ss_hot, and ``reg_clk``
+       rejects only 21 to 23 dB where 34 dB would be needed.
+     - high
+     - The tail's gate is servoed so a replica at the tail's own V_DS carries the reference
+       current.
+     - Comes with the oscillator repair: ``osc`` pushing per path at every corner (pending).
+   * - R3-11
+     - The jitter rows read ``model.*`` and benches share no results, so a separate noise bench
+       could never give them a figure, and a characterisation run in both ``model`` and
+       ``loop`` would double their CPU time.
+     - high
+     - The noise runs are a stage of the model script, which characterises the blocks itself
+       in about 10 core-minutes a corner. Run as ``loop``, it measures only what the stand-in
+       and the comparison need.
+     - ``model`` bench (``benches/model.sh``): characterisation and model at every corner,
+       CPU printed. The noise stage and the shared ``loop`` form follow (pending).
+   * - R3-12
+     - With a 20 µs acquisition timeout and a first window that usually has ``late`` set, lock
+       (four clean windows of 4.1 µs) could never be declared before the timeout.
+     - high
+     - Timeout of eight windows from pump-on. Lock and relock time is the instant after which
+       the error stays under 10 ps with lock asserted and no restart.
+     - ``TIMEOUT`` register (default 8) in the logic. ``logic`` bench cold-lock cases with the
+       tables of every corner. The model's ``cold_lock``, ``relock_single`` and
+       ``relock_dual`` rows at every corner.
+   * - R3-13
+     - Pushing read as a static ±50 mV step cannot see a servo that rejects VDD only inside
+       its bandwidth.
+     - medium
+     - Each path's sensitivity times its own .ac transfer from VDD over 100 kHz to 50 MHz,
+       confirmed by one transient tone. The model takes pushing per tone frequency.
+     - The model table carries pushing per tone frequency. Until the oscillator repair it
+       repeats the static value, which the table says (pending).
+   * - R3-14
+     - One step of work for the logic, the model, the corners and every circuit repair would
+       leave later steps built on the old oscillator if the pushing repair slipped.
+     - medium
+     - The oscillator and pump repairs are taken as a step of their own, after the logic and
+       the model and before the layout. The bank keeps its ports.
+     - The order of the work.
+   * - R3-15
+     - Enabling the pump collapses its mirror gate from 0.72 to 0.50 V for about 600 ns, so it
+       delivers a third of its charge while the loop acquires. A 1 ns step overshoots by 65%
+       where the loop's own parameters give 14%.
+     - high
+     - The pump's currents flow in every state, steered to the dummy branch while parked or
+       off, and no enable or setting switches a mirror device's source.
+     - Comes with the pump repair: current within 5% within 20 ns of enable, of leaving park
+       and of a setting change (pending). The model gives the event calculation of the loop's
+       own parameters (14.4% overshoot at tt).

@@ -48,7 +48,7 @@ module aboc_registers (
       restart         <= 1'b0;
       isel_dual       <= 2'd2;
       isel_single     <= 2'd2;
-      fine_tolerance  <= 8'h02;
+      fine_tolerance  <= 8'h01;
       reach           <= 8'h05;
       trim_wait       <= 8'h0c;
       settle_wait     <= 8'h80;

@@ -147,6 +147,10 @@ fast.
   smaller absolute error is kept. Ties keep the searched code. No move is made past 0 or 63. A
   long count below 256 is taken as fast, with an error of +511. If the kept error is beyond
   REACH, the mode fails.
+- FINE_TOL is 1 after reset. The search ends at the last code that counts above 256, which can
+  be up to about 20 MHz fast, and with a tolerance of 2 that code read +2 and stayed while its
+  neighbour lay within 4 MHz of the target (logic bench, DR-2 cases). Counting the neighbour
+  costs one more 512-cycle window and the closer code is always kept.
 
 ## Lock
 
@@ -192,7 +196,7 @@ is not valid until `settle` falls. `isel` follows the ISEL field of the running 
 | 0x2 | CODE | RO | 0x20 | [5:0] bank code |
 | 0x3 | TRIM | RO | 0x00 | [4:0] tail code |
 | 0x4 | ISEL | RW | 0x0A | [1:0] isel in dual core, [3:2] isel in single core |
-| 0x5 | FINE_TOL | RW | 0x02 | fine-step tolerance in 512-cycle counts |
+| 0x5 | FINE_TOL | RW | 0x01 | fine-step tolerance in 512-cycle counts |
 | 0x6 | REACH | RW | 0x05 | largest 512-cycle error the varactor takes up |
 | 0x7 | TRIM_WAIT | RW | 0x0C | logic cycles a trim code, 0 acts as 1 |
 | 0x8 | SETTLE_WAIT | RW | 0x80 | logic cycles of the reset step, 0 acts as 1 |
