@@ -10,7 +10,25 @@ set -eu
 
 ROOT=$(pwd)
 MEAS="$ROOT/build/bin/aboc_meas"
+BENCH=$(basename "$0" .sh)
 cd "$SIGNOFF_DIR"
+
+# CPU TIME AT EXIT (R3-8)
+# User and system time of the script and of every child it has waited for, ngspice included.
+# times runs in this shell, because in a command substitution it would read the subshell's own.
+# The figure is printed only when the bench exits 0.
+bench_start=$SECONDS
+bench_times() {
+  local status=$? cpu
+  times > bench_times.txt
+  cpu=$(awk '{ for (k = 1; k <= NF; k++) { split($k, part, "m"); sub(/s$/, "", part[2])
+               total += part[1] * 60 + part[2] } } END { printf "%.1f", total }' bench_times.txt)
+  echo "$BENCH at $SIGNOFF_CORNER: cpu $cpu s, wall $((SECONDS - bench_start)) s" >&2
+  if [ $status = 0 ]; then
+    printf 'cpu_s = %s\n' "$cpu"
+  fi
+}
+trap bench_times EXIT
 
 # Same front-end settings signoff gives its own decks
 cat > .spiceinit <<'INIT'

@@ -2,7 +2,6 @@
 . benches/common.sh
 . "$ROOT/benches/osc_lib.sh"
 
-bench_start=$(date +%s)
 supply=$(awk -F= 'tolower($1) == ".param vdd" { print $2 + 0 }' cells_and_corner.spice | tail -1)
 if [ -z "$supply" ]; then
   echo "no .param vdd in the corner header" >&2
@@ -24,10 +23,12 @@ calc() {
 }
 
 # DEVICE VOLTAGE
-# Largest difference over the terminal pairs that one oscillator device spans
+# Largest difference over the terminal pairs that one oscillator device spans, over the run's
+# settled windows
 vdev_of() {
-  awk '
+  awk -v from="$(osc_settled_from "$1")" '
     NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; next }
+    $1 < from { next }
     function v(name) { return name == "0" ? 0 : $(col[name]) }
     function check(a, b,   d) { d = v(a) - v(b); if (d < 0) d = -d; if (d > worst) worst = d }
     {
@@ -45,7 +46,7 @@ vdev_of() {
       check("v(xvco.xbank_a.xp5)", "v(xvco.xbank_a.xn5)"); check("v(ap)", "v(xvco.xbank_a.xp5)")
       check("v(xvco.xbank_a.xp0)", "0"); check("v(xvco.xbank_a.xp0)", "v(vdd)")
     }
-    END { if (NR < 10) exit 1; printf "%.4f\n", worst }
+    END { if (NR < 10 || worst == "") exit 1; printf "%.4f\n", worst }
   ' "$1.dat"
 }
 
@@ -57,7 +58,7 @@ for dual in 1 0; do
   # Trim again after the search, because R_p of the tank follows the code (DR-8), then
   # check the neighbouring code at the new trim
   code=$(osc_find_code "$dual" 4.0e9 "$park" "$trim_start")
-  trim=$(osc_trim_search "$dual" "$code" "$park" "$trip")
+  trim=$(osc_trim_search "$dual" "$code" "$park" "$trip" "$trim_start")
   freq_park=$(osc_freq "park_${mode}_$code" "$code" "$dual" "$park" "$trim" 50)
   neighbour=$(awk -v f="$freq_park" -v c="$code" 'BEGIN { print (f > 4.0e9) ? c + 1 : c - 1 }')
   if [ "$neighbour" -ge 0 ] && [ "$neighbour" -le 63 ]; then
@@ -73,7 +74,8 @@ for dual in 1 0; do
 
   # POWER OF THE CORES
   if [ "$dual" = 1 ]; then
-    output=$("$MEAS" power "park_${mode}_$code.dat" --voltage 'v(vdd)' --current 'i(vsup)' --from "$OSC_SETTLE")
+    output=$("$MEAS" power "park_${mode}_$code.dat" --voltage 'v(vdd)' --current 'i(vsup)' \
+      --from "$(osc_settled_from "park_${mode}_$code")")
     power_dual=$(calc "$(osc_value "$output" power_w) * 1000")
   fi
 
@@ -174,5 +176,3 @@ figure amp_dual_v "$dual_amp"
 figure amp_single_v "$single_amp"
 figure power_dual_mw "$power_dual"
 figure f50_vs_200_ppm "$ppm"
-
-echo "osc bench at $SIGNOFF_CORNER took $(($(date +%s) - bench_start)) s" >&2

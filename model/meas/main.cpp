@@ -10,6 +10,7 @@
 #include <limits>
 #include <map>
 #include <set>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -22,6 +23,8 @@ const char* usage =
     "  aboc_meas freq  FILE --signal S [--minus S] [--from T] [--to T] [--level V]\n"
     "  aboc_meas amp   FILE --signal S [--minus S] [--from T] [--to T]\n"
     "  aboc_meas edges FILE --signal S --level V [--minus S] [--from T] [--to T] [--falling]\n"
+    "  aboc_meas crossings FILE --signal S --level V --list OUT [--minus S] [--from T] [--to T]\n"
+    "                       [--falling]\n"
     "  aboc_meas delay FILE --from-signal A --to-signal B --level V [--level-to V]\n"
     "                       [--from T] [--to T]\n"
     "  aboc_meas tone  FILE --signal S --freq F [--minus S] [--from T] [--to T]\n"
@@ -29,7 +32,13 @@ const char* usage =
     "  aboc_meas phase FILE --ref S --fb S --level V [--cycles N] [--series OUT]\n"
     "                       [--from T] [--to T]\n"
     "  aboc_meas lock  FILE --ref S --fb S --level V --osc S [--osc-minus S] [--osc-level V]\n"
-    "                       [--cycles N] [--ratio N] [--from T] [--to T]\n";
+    "                       [--cycles N] [--ratio N] [--from T] [--to T]\n"
+    "  aboc_meas band  FILE --signal S --tolerance R --final-from T [--from T] [--to T]\n"
+    "  aboc_meas mean  FILE --signals \"S1 S2 ...\" [--from T] [--to T]\n"
+    "  aboc_meas settle FILE --signal S --cycles N --freq-tol F --amp-tol V [--minus S]\n"
+    "                       [--level V] [--from T] [--to T]\n"
+    "exit status: 0 done, 1 error, 2 settle ran but the last two windows disagree or the\n"
+    "record holds fewer than two\n";
 
 class Options {
 public:
@@ -278,6 +287,100 @@ int run(int argc, char** argv)
         print("phase_last_ps", series.back().error * 1e12);
         print("phase_worst_ps", std::max(std::fabs(low), std::fabs(high)) * 1e12);
         print("edges", static_cast<double>(series.size()));
+        return 0;
+    }
+
+    if (command == "crossings") {
+        const Options options = allow({"--signal", "--minus", "--level", "--falling", "--list"});
+        const std::string list = options.text("--list");
+        const Waveform wave = read_waveform(path, wanted(options, {"--signal", "--minus"}));
+        const Slope slope = options.has("--falling") ? Slope::falling : Slope::rising;
+        const Samples found = crossings(wave.time(), signal(wave, options, "--signal", "--minus"),
+                                        options.number("--level"), slope, options.window());
+        if (found.empty())
+            throw MeasureError("no crossing in the window");
+        FILE* out = std::fopen(list.c_str(), "w");
+        if (out == nullptr)
+            throw MeasureError("cannot write " + list);
+        for (const double edge : found)
+            std::fprintf(out, "%.12g\n", edge);
+        if (std::fclose(out) != 0)
+            throw MeasureError("cannot write " + list);
+        print("count", static_cast<double>(found.size()));
+        return 0;
+    }
+
+    if (command == "band") {
+        const Options options = allow({"--signal", "--tolerance", "--final-from"});
+        const Waveform wave = read_waveform(path, wanted(options, {"--signal"}));
+        const BandEntry result = band_entry(wave.time(), wave.column(options.text("--signal")),
+                                            options.number("--tolerance"),
+                                            options.number("--final-from"), options.window());
+        print("final", result.final);
+        print("settled_s", result.settled);
+        return 0;
+    }
+
+    if (command == "mean") {
+        const Options options = allow({"--signals"});
+        std::vector<std::string> names;
+        {
+            std::istringstream list(options.text("--signals"));
+            std::string name;
+            while (list >> name)
+                names.push_back(name);
+        }
+        if (names.empty())
+            throw MeasureError("option --signals names no signal");
+        const Waveform wave = read_waveform(path, names);
+        const Window window = options.window();
+        std::vector<double> means;
+        for (const auto& name : names)
+            means.push_back(time_average(wave.time(), wave.column(name), window));
+        for (std::size_t k = 0; k < names.size(); ++k)
+            print(names[k].c_str(), means[k]);
+        return 0;
+    }
+
+    if (command == "settle") {
+        const Options options =
+            allow({"--signal", "--minus", "--level", "--cycles", "--freq-tol", "--amp-tol"});
+        const Waveform wave = read_waveform(path, wanted(options, {"--signal", "--minus"}));
+        if (!options.has("--cycles"))
+            throw MeasureError("option --cycles is required");
+        SettleSettings settings;
+        settings.cycles = options.count("--cycles", settings.cycles);
+        settings.frequency_tolerance = options.number("--freq-tol");
+        settings.amplitude_tolerance = options.number("--amp-tol");
+        settings.level = options.number("--level", 0.0);
+        Settling result;
+        try {
+            result = settling(wave.time(), signal(wave, options, "--signal", "--minus"), settings,
+                              options.window());
+        } catch (const TooShort& error) {
+            std::fprintf(stderr, "aboc_meas: %s not settled: %s\n", path.c_str(), error.what());
+            return 2;
+        }
+        const SettleWindow& last = result.windows.back();
+
+        // Not settled is a verdict rather than an error, so it has its own status. No figure
+        // is printed, so a caller that only reads figures cannot take an unsettled value.
+        if (!result.settled) {
+            std::fprintf(stderr,
+                         "aboc_meas: %s not settled at %.6g s: the last two windows of %d cycles "
+                         "differ by %.6g Hz and %.6g V (limits %.6g Hz, %.6g V)\n",
+                         path.c_str(), last.to, settings.cycles, result.frequency_change,
+                         result.amplitude_change, settings.frequency_tolerance,
+                         settings.amplitude_tolerance);
+            return 2;
+        }
+        print("freq_hz", last.frequency);
+        print("amp_pk", last.peak);
+        print("freq_change_hz", result.frequency_change);
+        print("amp_change_v", result.amplitude_change);
+        print("settled_from_s", result.windows[result.windows.size() - 2].from);
+        print("settled_to_s", last.to);
+        print("windows", static_cast<double>(result.windows.size()));
         return 0;
     }
 

@@ -172,6 +172,85 @@ Amplitude amplitude(const Samples& time, const Samples& value, Window window)
     return result;
 }
 
+BandEntry band_entry(const Samples& time, const Samples& value, double tolerance,
+                     double final_from, Window window)
+{
+    check_lengths(time, value);
+    if (!(tolerance > 0) || !std::isfinite(tolerance))
+        throw MeasureError("band needs a positive, finite tolerance");
+    if (!(final_from < time.back()))
+        throw MeasureError("band: the final part of the record is empty");
+
+    BandEntry result{};
+    result.final = time_average(time, value, {final_from, time.back()});
+    const double half_width = tolerance * std::fabs(result.final);
+    const Window span = clip(time, window);
+    const auto [begin, end] = inside(time, span);
+    if (end - begin < 2)
+        throw MeasureError("band: fewer than two samples in the window");
+
+    auto outside = [&](std::size_t k) { return std::fabs(value[k] - result.final) > half_width; };
+    if (outside(end - 1))
+        throw MeasureError("band: the signal is outside the band at the end of the window");
+
+    std::size_t last = end - 1;
+    while (last > begin && !outside(last - 1))
+        --last;
+    if (last == begin) {
+        result.settled = time[begin];
+        return result;
+    }
+
+    // Between the last sample outside (last - 1) and the first one inside for good (last)
+    const double edge = value[last - 1] > result.final ? result.final + half_width
+                                                      : result.final - half_width;
+    result.settled = time[last - 1] + (edge - value[last - 1]) * (time[last] - time[last - 1]) /
+                                          (value[last] - value[last - 1]);
+    return result;
+}
+
+Settling settling(const Samples& time, const Samples& value, const SettleSettings& settings,
+                  Window window)
+{
+    check_lengths(time, value);
+    if (settings.cycles < 1)
+        throw MeasureError("settle needs a positive number of cycles a window");
+    if (!(settings.frequency_tolerance > 0) || !(settings.amplitude_tolerance > 0) ||
+        !std::isfinite(settings.frequency_tolerance) || !std::isfinite(settings.amplitude_tolerance))
+        throw MeasureError("settle needs positive, finite tolerances");
+
+    const Samples rising = crossings(time, value, settings.level, Slope::rising, window);
+    const std::size_t cycles = static_cast<std::size_t>(settings.cycles);
+    const std::size_t whole = rising.empty() ? 0 : (rising.size() - 1) / cycles;
+    if (whole < 2)
+        throw TooShort("settle needs two whole windows of " + std::to_string(cycles) +
+                           " cycles, found " + std::to_string(rising.empty() ? 0 : rising.size() - 1) +
+                           " cycles");
+
+    Settling result{};
+    const std::size_t first = rising.size() - 1 - whole * cycles;
+    for (std::size_t k = 0; k < whole; ++k) {
+        SettleWindow span{};
+        span.from = rising[first + k * cycles];
+        span.to = rising[first + (k + 1) * cycles];
+        span.frequency = static_cast<double>(cycles) / (span.to - span.from);
+        const auto [begin, end] = inside(time, {span.from, span.to});
+        if (end - begin < 2)
+            throw MeasureError("settle found fewer than two samples in a window");
+        const auto [low, high] = std::minmax_element(value.begin() + begin, value.begin() + end);
+        span.peak = 0.5 * (*high - *low);
+        result.windows.push_back(span);
+    }
+
+    const SettleWindow& last = result.windows.back();
+    const SettleWindow& before = result.windows[result.windows.size() - 2];
+    result.frequency_change = last.frequency - before.frequency;
+    result.amplitude_change = last.peak - before.peak;
+    result.settled = std::fabs(result.frequency_change) <= settings.frequency_tolerance &&
+                     std::fabs(result.amplitude_change) <= settings.amplitude_tolerance;
+    return result;
+}
+
 EdgeStats edge_stats(const Samples& time, const Samples& value, double level, Slope slope,
                      Window window)
 {

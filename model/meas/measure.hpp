@@ -37,6 +37,27 @@ struct DelayStats {
     double max;
 };
 
+struct SettleSettings {
+    int cycles = 5;                   // oscillator cycles a window
+    double frequency_tolerance = 0;   // Hz
+    double amplitude_tolerance = 0;   // V, on the peak
+    double level = 0;                 // crossing level
+};
+
+struct SettleWindow {
+    double from;       // rising crossing that opens the window
+    double to;         // rising crossing that closes it
+    double frequency;  // cycles over (to - from)
+    double peak;       // half of max - min over the window
+};
+
+struct Settling {
+    std::vector<SettleWindow> windows;  // oldest first, the last ends at the last rising crossing
+    double frequency_change;            // last window minus the one before
+    double amplitude_change;
+    bool settled;
+};
+
 struct LockSettings {
     int cycles = 10;
     int ratio = 32;
@@ -67,6 +88,22 @@ double tone_amplitude(const Samples& time, const Samples& value, double frequenc
                       Window window = {});
 double average_power(const Samples& time, const Samples& voltage, const Samples& current,
                      Window window = {});
+
+struct BandEntry {
+    double final;    // time average over the final part of the record
+    double settled;  // time at which the signal enters the band for good
+};
+
+// The signal settles when it enters |v - final| <= tolerance * |final| for the rest of the
+// record, final being its time average from final_from to the end. The entry time is
+// interpolated between the last sample outside the band and the next one.
+BandEntry band_entry(const Samples& time, const Samples& value, double tolerance,
+                     double final_from, Window window = {});
+
+// Successive windows of whole cycles, counted back from the last rising crossing. The run has
+// settled when the last two windows agree in frequency and in peak within the tolerances.
+Settling settling(const Samples& time, const Samples& value, const SettleSettings& settings,
+                  Window window = {});
 
 struct PhaseSample {
     double time;   // ref edge, seconds

@@ -12,6 +12,12 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+// A record too short for the measurement, which a longer run may cure
+class TooShort : public MeasureError {
+public:
+    using MeasureError::MeasureError;
+};
+
 struct Waveform {
     std::vector<std::string> names;            // lower case, names[0] is "time"
     std::vector<std::vector<double>> columns;  // empty for columns not asked for

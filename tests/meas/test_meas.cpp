@@ -496,6 +496,202 @@ void test_tone()
     CHECK_THROWS(tone_amplitude(time, value, -fref));
 }
 
+// Differential tank signal with a given envelope and a phase that integrates a given frequency
+Samples tank(const Samples& time, const std::function<double(double)>& envelope,
+             const std::function<double(double)>& frequency)
+{
+    Samples value;
+    double phase = 0;
+    for (std::size_t k = 0; k < time.size(); ++k) {
+        if (k > 0) {
+            const double middle = 0.5 * (time[k] + time[k - 1]);
+            phase += 2 * pi * frequency(middle) * (time[k] - time[k - 1]);
+        }
+        value.push_back(envelope(time[k]) * std::sin(phase));
+    }
+    return value;
+}
+
+SettleSettings rule()
+{
+    SettleSettings settings;
+    settings.cycles = 5;
+    settings.frequency_tolerance = 0.5e6;
+    settings.amplitude_tolerance = 5e-3;
+    return settings;
+}
+
+void test_settle_known()
+{
+    Random random;
+    const double frequency = 4.0e9;
+    const Samples time = uneven_grid(10e-9, 1.0 / frequency / 60, random);
+    const Samples steady = tank(time, [](double) { return 1.3; }, [&](double) { return frequency; });
+    const Settling result = settling(time, steady, rule());
+    CHECK(result.settled);
+    CHECK(result.windows.size() == 7);
+    CHECK_NEAR(result.windows.back().frequency / frequency, 1.0, 1e-6);
+    CHECK_NEAR(result.windows.back().peak, 1.3, 3e-3);
+    CHECK_NEAR(result.frequency_change, 0.0, 2e4);
+    CHECK_NEAR(result.amplitude_change, 0.0, 3e-3);
+
+    // The last window closes on the last rising crossing, 40 cycles from the start
+    CHECK_NEAR(result.windows.back().to * frequency, 40.0, 1e-4);
+    CHECK_NEAR(result.windows.back().from * frequency, 35.0, 1e-4);
+
+    // A step of 20 mV or 2 MHz exactly at the boundary of the last two windows, both ways
+    Samples grid;
+    for (int k = 0; k <= 40 * 200 + 20; ++k)
+        grid.push_back(k / frequency / 200);
+    const double boundary = 35 / frequency;
+    for (const double sign : {1.0, -1.0}) {
+        const Samples stepped = tank(
+            grid, [&](double t) { return t < boundary ? 1.3 : 1.3 + sign * 0.02; },
+            [&](double) { return frequency; });
+        const Settling amplitude_step = settling(grid, stepped, rule());
+        CHECK(!amplitude_step.settled);
+        CHECK_NEAR(amplitude_step.amplitude_change, sign * 0.02, 1e-4);
+        CHECK_NEAR(amplitude_step.windows.back().peak, 1.3 + sign * 0.02, 1e-4);
+        CHECK_NEAR(amplitude_step.frequency_change, 0.0, 1e3);
+
+        const double shifted = frequency + sign * 2e6;
+        const Samples detuned = tank(grid, [](double) { return 1.3; },
+                                     [&](double t) { return t < boundary ? frequency : shifted; });
+        const Settling frequency_step = settling(grid, detuned, rule());
+        CHECK(!frequency_step.settled);
+        CHECK_NEAR(frequency_step.frequency_change, sign * 2e6, 1e3);
+        CHECK_NEAR(frequency_step.windows.back().frequency, shifted, 1e3);
+        CHECK_NEAR(frequency_step.amplitude_change, 0.0, 1e-4);
+    }
+}
+
+void test_settle_envelope()
+{
+    // Decaying envelope, 1.3 V settled with 0.4 V more at the start and a 1.5 ns time constant.
+    // The window-to-window change is 0.4 exp(-t / 1.5 ns) (1 - exp(-1.25 / 1.5)), which falls
+    // under 5 mV after about 7.4 ns.
+    Random random;
+    const double frequency = 4.0e9;
+    const Samples time = uneven_grid(20e-9, 1.0 / frequency / 50, random);
+    const Samples decaying = tank(
+        time, [](double t) { return 1.3 + 0.4 * std::exp(-t / 1.5e-9); },
+        [&](double) { return frequency; });
+    const Settling early = settling(time, decaying, rule(), {0.0, 4e-9});
+    CHECK(!early.settled);
+    CHECK(early.amplitude_change < -5e-3);
+    CHECK(early.amplitude_change > -0.1);
+    const Settling late = settling(time, decaying, rule());
+    CHECK(late.settled);
+    CHECK_NEAR(late.windows.back().peak, 1.3, 4e-3);
+
+    // A growing envelope, as at start-up, changes sign
+    const Samples growing = tank(
+        time, [](double t) { return 1.3 * (1 - std::exp(-t / 0.8e-9)); },
+        [&](double) { return frequency; });
+    const Settling rising = settling(time, growing, rule(), {0.0, 3e-9});
+    CHECK(!rising.settled);
+    CHECK(rising.amplitude_change > 5e-3);
+    CHECK(settling(time, growing, rule()).settled);
+}
+
+void test_settle_drift()
+{
+    Random random;
+    const double frequency = 4.0e9;
+    const Samples time = uneven_grid(30e-9, 1.0 / frequency / 50, random);
+
+    // 20 MHz high at the start, settling with 3 ns
+    const Samples settling_drift = tank(
+        time, [](double) { return 1.3; },
+        [&](double t) { return frequency + 20e6 * std::exp(-t / 3e-9); });
+    const Settling early = settling(time, settling_drift, rule(), {0.0, 5e-9});
+    CHECK(!early.settled);
+    CHECK(early.frequency_change < -0.5e6);
+    const Settling late = settling(time, settling_drift, rule());
+    CHECK(late.settled);
+    CHECK_NEAR(late.windows.back().frequency / frequency, 1.0, 1e-5);
+
+    // A steady ramp of 1 MHz/ns never settles: successive windows are 1.25 ns apart
+    const Samples ramp = tank(time, [](double) { return 1.3; },
+                              [&](double t) { return frequency + 1e15 * t; });
+    const Settling ramping = settling(time, ramp, rule());
+    CHECK(!ramping.settled);
+    CHECK_NEAR(ramping.frequency_change, 1.25e6, 0.05e6);
+    CHECK_NEAR(ramping.windows.back().frequency, frequency + 1e15 * 29.4e-9, 2e6);
+
+    // A window of one cycle sees the same ramp in steps of 0.25 MHz, inside the tolerance
+    SettleSettings single = rule();
+    single.cycles = 1;
+    const Settling fine = settling(time, ramp, single);
+    CHECK(fine.settled);
+    CHECK_NEAR(fine.frequency_change, 0.25e6, 0.05e6);
+}
+
+void test_settle_failures()
+{
+    const double frequency = 4.0e9;
+    Samples time;
+    for (int k = 0; k <= 9 * 50 + 10; ++k)
+        time.push_back(k / frequency / 50);
+    const Samples nine = tank(time, [](double) { return 1.3; }, [&](double) { return frequency; });
+
+    // Nine whole cycles hold one window of five, not two
+    CHECK_THROWS(settling(time, nine, rule()));
+    CHECK_THROWS(settling(time, Samples(time.size(), 0.2), rule()));
+    CHECK_THROWS(settling(time, Samples(time.size() - 1, 0.2), rule()));
+    SettleSettings bad = rule();
+    bad.cycles = 0;
+    CHECK_THROWS(settling(time, nine, bad));
+    bad = rule();
+    bad.amplitude_tolerance = 0;
+    CHECK_THROWS(settling(time, nine, bad));
+    bad = rule();
+    bad.frequency_tolerance = std::nan("");
+    CHECK_THROWS(settling(time, nine, bad));
+    SettleSettings fewer = rule();
+    fewer.cycles = 4;
+    CHECK(settling(time, nine, fewer).windows.size() == 2);
+}
+
+void test_band()
+{
+    // A first-order rise to 1.5 V with 1 us: within 1% after tau ln(100) = 4.605 us
+    Samples time;
+    for (int k = 0; k <= 20000; ++k)
+        time.push_back(k * 1e-9);
+    Samples rise;
+    for (const double t : time)
+        rise.push_back(1.5 * (1 - std::exp(-t / 1e-6)));
+    const BandEntry entry = band_entry(time, rise, 0.01, 18e-6);
+    CHECK_NEAR(entry.final, 1.5, 1e-6);
+    CHECK_NEAR(entry.settled, 1e-6 * std::log(100.0), 2e-9);
+    CHECK_NEAR(band_entry(time, rise, 0.001, 18e-6).settled, 1e-6 * std::log(1000.0), 2e-9);
+
+    // A falling approach from above settles at the same time, and so does a ringing one at its
+    // last excursion past the band: 0.3 e^(-t/2us) cos(2 pi t / 1us) on 1.5 V leaves the 15 mV
+    // band for the last time near its peak before 6 us
+    Samples fall, ring;
+    for (const double t : time) {
+        fall.push_back(1.5 * (1 + std::exp(-t / 1e-6)));
+        ring.push_back(1.5 + 0.3 * std::exp(-t / 2e-6) * std::cos(2 * pi * t / 1e-6));
+    }
+    CHECK_NEAR(band_entry(time, fall, 0.01, 18e-6).settled, 1e-6 * std::log(100.0), 2e-9);
+    const BandEntry ringing = band_entry(time, ring, 0.01, 18e-6);
+    CHECK(ringing.settled > 5.5e-6 && ringing.settled < 6.0e-6);
+
+    // Already inside from the window's start
+    CHECK_NEAR(band_entry(time, rise, 0.01, 18e-6, {10e-6, 20e-6}).settled, 10e-6, 1e-15);
+
+    // A ramp never settles, and an empty final part or window fails
+    Samples ramp;
+    for (const double t : time)
+        ramp.push_back(t * 1e5);
+    CHECK_THROWS(band_entry(time, ramp, 0.01, 18e-6));
+    CHECK_THROWS(band_entry(time, rise, 0.01, 20e-6));
+    CHECK_THROWS(band_entry(time, rise, 0.01, 18e-6, {30e-6, 40e-6}));
+    CHECK_THROWS(band_entry(time, rise, 0.0, 18e-6));
+}
+
 void test_power()
 {
     // v = 1.8 + 0.1 sin, i = -(1 mA + 0.1 mA sin): the mean of -v*i is 1.805 mW
@@ -550,6 +746,29 @@ void test_command_line()
     CHECK(result.figures["count"] == 20);
     CHECK_NEAR(result.figures["duty"], 0.5, 1e-6);
 
+    // The list holds every rising edge in order, half way up each 30 ps edge, one a nanosecond;
+    // a single edge is a list too
+    result = run_tool("crossings " + file + " --signal 'v(a)' --level 0.9 --from 2n --to 2.5n --list " +
+                      scratch + "/one.list");
+    CHECK(result.status == 0 && result.figures["count"] == 1);
+
+    const std::string list = scratch + "/edges.list";
+    result = run_tool("crossings " + file + " --signal 'v(a)' --level 0.9 --from 2n --list " + list);
+    CHECK(result.status == 0);
+    CHECK(result.figures["count"] == 18);
+    {
+        std::ifstream in(list);
+        std::vector<double> edges;
+        double edge;
+        while (in >> edge)
+            edges.push_back(edge);
+        CHECK(edges.size() == 18);
+        if (!edges.empty()) {
+            CHECK_NEAR(edges.front(), 2.115e-9, 1e-15);
+            CHECK_NEAR(edges.back(), 19.115e-9, 1e-15);
+        }
+    }
+
     result = run_tool("delay " + file + " --from-signal 'v(a)' --to-signal 'v(xdut.b)' --level 0.9");
     CHECK(result.status == 0);
     CHECK_NEAR(result.figures["delay_s"], 50e-12, 1e-18);
@@ -585,6 +804,45 @@ void test_command_line()
     CHECK(result.status == 0);
     CHECK_NEAR(result.figures["tone_amp"], 0.3, 1e-3);
 
+    result = run_tool("band " + file + " --signal 'v(vdd)' --tolerance 0.01 --final-from 10n");
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["final"], 1.8, 1e-12);
+    CHECK_NEAR(result.figures["settled_s"], 0.0, 1e-15);
+
+    result = run_tool("mean " + file + " --signals 'v(p) v(vdd)  i(vdd)' --from 1n --to 3n");
+    CHECK(result.status == 0);
+    CHECK(result.figures.size() == 3);
+    CHECK_NEAR(result.figures["v(p)"], 0.9, 1e-4);
+    CHECK_NEAR(result.figures["v(vdd)"], 1.8, 1e-12);
+    CHECK_NEAR(result.figures["i(vdd)"], -2e-3, 1e-15);
+
+    // Settling: the tank above is steady, a decaying one settles only late in its record
+    const std::string rule_options = " --cycles 5 --freq-tol 0.5e6 --amp-tol 5e-3";
+    result = run_tool("settle " + file + " --signal 'v(p)' --minus 'v(n)'" + rule_options);
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["freq_hz"] / frequency, 1.0, 1e-6);
+    CHECK_NEAR(result.figures["amp_pk"], 0.6, 2e-3);
+    CHECK(result.figures.count("freq_change_hz") == 1 && result.figures.count("amp_change_v") == 1);
+    CHECK_NEAR(result.figures["settled_to_s"] - result.figures["settled_from_s"], 10 / frequency,
+               1e-14);
+
+    const Samples decaying = tank(
+        time, [](double t) { return 1.3 + 0.4 * std::exp(-t / 1.5e-9); },
+        [&](double) { return frequency; });
+    const std::string envelope =
+        write_file(scratch + "/envelope.txt", wrdata_text({"time", "v(d)"}, {time, decaying}));
+    result = run_tool("settle " + envelope + " --signal 'v(d)' --to 4n" + rule_options);
+    CHECK(result.status == 2);
+    CHECK(result.figures.empty());
+
+    // Too short for two windows is curable by a longer run, so it is not settled either
+    result = run_tool("settle " + envelope + " --signal 'v(d)' --to 2.2n" + rule_options);
+    CHECK(result.status == 2);
+    CHECK(result.figures.empty());
+    result = run_tool("settle " + envelope + " --signal 'v(d)'" + rule_options);
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["amp_pk"], 1.3, 4e-3);
+
     // Every failure exits non-zero
     // Subnormal values read as numbers, an overflow does not
     const std::string tiny = write_file(scratch + "/tiny.txt",
@@ -612,6 +870,9 @@ void test_command_line()
         "freq " + file + " --signal 'v(p)' --minus 'v(n)' --to 0.3n",
         "edges " + file + " --signal 'v(a)' --level 2.5",
         "edges " + file + " --signal 'v(a)'",
+        "crossings " + file + " --signal 'v(a)' --level 0.9 --list " + scratch + "/no_such_folder/x",
+        "crossings " + file + " --signal 'v(a)' --level 2.5 --list " + scratch + "/none.list",
+        "crossings " + file + " --signal 'v(a)' --level 0.9",
         "delay " + file + " --from-signal 'v(a)' --to-signal 'v(vdd)' --level 0.9",
         "lock " + file + " --ref 'v(a)' --fb 'v(xdut.b)' --level 0.9 --osc 'v(p)' --cycles 30",
         "power " + file + " --voltage 'v(vdd)' --current 'i(vdd)' --from 30n",
@@ -622,6 +883,18 @@ void test_command_line()
         "freq " + file + " --signal 'v(p)' --from 1x",
         "freq " + file + " --signal 'v(p)' --bogus 1",
         "spectrum " + file + " --signal 'v(p)'",
+        "settle " + file + " --signal 'v(p)' --minus 'v(n)' --to 2.2n" + rule_options,
+        "settle " + file + " --signal 'v(p)' --minus 'v(n)' --freq-tol 0.5e6 --amp-tol 5e-3",
+        "settle " + file + " --signal 'v(p)' --minus 'v(n)' --cycles 0 --freq-tol 0.5e6 --amp-tol 5e-3",
+        "settle " + file + " --signal 'v(p)' --cycles 5 --freq-tol -1 --amp-tol 5e-3",
+        "settle " + file + " --signal 'v(p)' --cycles 5 --freq-tol 0.5e6",
+        "settle " + garbled + " --signal 'v(p)'" + rule_options,
+        "settle " + file + " --signal 'v(q)'" + rule_options,
+        "mean " + file + " --signals 'v(p) v(q)'",
+        "band " + file + " --signal 'v(a)' --tolerance 0.01 --final-from 10n",
+        "band " + file + " --signal 'v(vdd)' --final-from 10n",
+        "mean " + file + " --signals ' '",
+        "mean " + file + " --signals 'v(p)' --from 30n",
     };
     for (const auto& arguments : failing) {
         result = run_tool(arguments);
@@ -650,6 +923,9 @@ int main(int argc, char** argv)
         {"delay", test_delay},         {"worst pick", test_worst_pick},
         {"lock", test_lock},           {"phase", test_phase},
         {"tone", test_tone},           {"power", test_power},
+        {"settle known", test_settle_known}, {"settle envelope", test_settle_envelope},
+        {"settle drift", test_settle_drift}, {"settle failures", test_settle_failures},
+        {"band", test_band},
         {"command line", test_command_line},
     };
     for (const auto& [name, test] : tests) {

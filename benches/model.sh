@@ -1,0 +1,500 @@
+#!/bin/bash
+# MODEL_TABLE_ONLY=1 stops the bench once model_table.txt is written, before the loop model
+# runs, for work on the characterisation alone. It then prints no figure but cpu_s.
+. benches/common.sh
+. "$ROOT/benches/osc_lib.sh"
+
+KIT_CELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+TABLE=model_table.txt
+REF_HZ=125e6
+RATIO=32
+TARGET_HZ=4.0e9
+OSC_STEPS=50                       # the loop run's step, 5 ps at 4 GHz (DR-10)
+VCTRL_POINTS="0.4 0.65 PARK 1.15 1.4"
+PUSH_V=0.05
+TONE_COUNT=12                      # log spaced from 100 kHz to 50 MHz
+LATE_FALLBACK=1e-9
+
+calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+
+# fill DECK OUT KEY=VALUE...: a committed deck with its @KEY@ fields filled in
+fill() {
+  local deck=$1 out=$2 pair script=""
+  shift 2
+  for pair in "$@"; do
+    script="$script;s#@${pair%%=*}@#${pair#*=}#g"
+  done
+  sed -e "s#@STDCELLS@#$KIT_CELLS#g" -e "s#@TOP@#$ROOT/top#g" -e "${script#;}" "$ROOT/benches/$deck" > "$out"
+  if grep -q '@[A-Z_]*@' "$out"; then
+    echo "unfilled field in $out: $(grep -o '@[A-Z_]*@' "$out" | head -1)" >&2
+    exit 1
+  fi
+}
+
+# printed FILE NAME: a value that ngspice printed as NAME = VALUE
+printed() {
+  local value
+  value=$(awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1" | tail -1)
+  if [ -z "$value" ]; then
+    echo "no $2 in $1" >&2
+    exit 1
+  fi
+  echo "$value"
+}
+
+# row KEY VALUE...: one line of the table
+row() {
+  echo "$*" >> "$TABLE.new"
+}
+
+supply=$SIGNOFF_VDD
+park=$(calc "$supply / 2")
+rm -f "$TABLE.new"
+tones=$(awk -v n=$TONE_COUNT 'BEGIN { for (k = 0; k < n; k++) printf "%.4g ", 1e5 * 500 ^ (k / (n - 1)) }')
+
+# AMPLITUDE DETECTOR
+# The peak ramps from 0.68 to 0.80 of VDD and back at 1.35 mV/ns, the rate of the peak bench,
+# and the trip is the mean of the peaks at the rising and the falling crossing of amp_hi, which
+# cancels the detector's delay.
+ramp_ns=$(calc "0.12 * $supply / 1.35e-3")
+fill model_peak.sp model_peak.sp LOW=0.68 HIGH=0.80 RAMP="$ramp_ns ns" \
+  TURN="$(calc "20 + $ramp_ns")n" STOP="$(calc "20 + 2 * $ramp_ns")n"
+run_spice model_peak.sp
+peak_crossing() {
+  awk -v rising="$1" -v from="$2" -v to="$3" -v level="$(calc "$supply / 2")" '
+    NR == 1 { for (k = 1; k <= NF; k++) if ($k == "v(amp_hi)") column = k; next }
+    $1 < from || $1 > to { last = ""; next }
+    last != "" && ((rising && last < level && $column >= level) || (!rising && last >= level && $column < level)) {
+      printf "%.6e\n", time + (level - last) * ($1 - time) / ($column - last); found = 1; exit }
+    { last = $column; time = $1 }
+    END { if (!found) exit 1 }' model_peak.txt
+}
+turn=$(calc "(20 + $ramp_ns) * 1e-9")
+trip_rise=$(peak_crossing 1 5e-9 "$turn") || { echo "amp_hi does not rise on the ramp" >&2; exit 1; }
+trip_fall=$(peak_crossing 0 "$turn" 1) || { echo "amp_hi does not fall on the ramp" >&2; exit 1; }
+peak_rise=$(measure amp model_peak.txt amp_pk --signal 'v(p)' --minus 'v(n)' \
+  --from "$(calc "$trip_rise - 2e-9")" --to "$trip_rise")
+peak_fall=$(measure amp model_peak.txt amp_pk --signal 'v(p)' --minus 'v(n)' \
+  --from "$(calc "$trip_fall - 2e-9")" --to "$trip_fall")
+trip=$(calc "($peak_rise + $peak_fall) / 2")
+echo "model: detector trip $trip V (rising $peak_rise V, falling $peak_fall V)" >&2
+
+# OSCILLATOR
+# swing_at NAME CODE DUAL TRIM: the differential peak at park, kept in swing[TRIM]
+declare -A swing=()
+swing_at() {
+  if [ -z "${swing[$4]:-}" ]; then
+    osc_run "${1}_t$4" "$2" "$3" "$park" "$4" $OSC_STEPS
+    swing[$4]=$(osc_amp "${1}_t$4")
+  fi
+}
+
+# under TRIM: the swing at TRIM stays at or under the trip
+under() {
+  awk -v a="${swing[$1]}" -v t="$trip" 'BEGIN { exit !(a <= t) }'
+}
+
+# trip_trim NAME CODE DUAL: sets last_trim to the last trim under the trip at this code, as the
+# logic's trim ramp ends. It is interpolated from 20 and a point four codes towards the trip,
+# then walked down while it trips and up while its neighbour does not.
+trip_trim() {
+  local name=$1 code=$2 dual=$3 other trim
+  swing_at "$name" "$code" "$dual" 20
+  if under 20; then other=24; else other=16; fi
+  swing_at "$name" "$code" "$dual" $other
+  trim=$(awk -v a="${swing[20]}" -v tb=$other -v b="${swing[$other]}" -v t="$trip" 'BEGIN {
+    c = (b != a) ? 20 + (t - a) * (tb - 20) / (b - a) : 20
+    c = int(c); if (c < 1) c = 1; if (c > 30) c = 30; print c }')
+  swing_at "$name" "$code" "$dual" "$trim"
+  while ! under "$trim"; do
+    if [ "$trim" -le 1 ]; then
+      echo "model: trim 1 already trips the detector at code $code" >&2
+      exit 1
+    fi
+    trim=$((trim - 1))
+    swing_at "$name" "$code" "$dual" "$trim"
+  done
+  while [ "$trim" -lt 31 ]; do
+    swing_at "$name" "$code" "$dual" $((trim + 1))
+    under $((trim + 1)) || break
+    trim=$((trim + 1))
+  done
+  last_trim=$trim
+}
+
+for dual in 1 0; do
+  mode=$([ "$dual" = 1 ] && echo dual || echo single)
+
+  # SEARCH TRIM AT THE FIRST SEARCH CODE
+  # The logic's search runs every trial at the trim its coarse step found at code 32
+  swing=()
+  trip_trim "${mode}_c32" 32 "$dual"
+  search_trim=$last_trim
+
+  # BANK BITS AT PARK
+  # Each bit of code 32 toggled alone; the bank is close to linear in 1/f^2
+  base=$(osc_freq_of "${mode}_c32_t$search_trim")
+  inv2=""
+  for bit in 0 1 2 3 4 5; do
+    code=$((32 ^ (1 << bit)))
+    osc_run "${mode}_bit$bit" "$code" "$dual" "$park" "$search_trim" $OSC_STEPS
+    inv2="$inv2 $(awk -v f="$(osc_freq_of "${mode}_bit$bit")" -v b="$base" -v on=$(((code >> bit) & 1)) \
+      'BEGIN { printf "%.6e", (on ? 1 : -1) * (1 / f ^ 2 - 1 / b ^ 2) }')"
+  done
+
+  # The code the bit model puts nearest 4.0 GHz
+  ref_code=$(awk -v b="$base" -v bits="$inv2" -v t=$TARGET_HZ 'BEGIN {
+    split(bits, w, " ")
+    for (c = 0; c < 64; c++) {
+      y = 1 / b ^ 2
+      for (k = 0; k < 6; k++) y += (int(c / 2 ^ k) % 2 - int(32 / 2 ^ k) % 2) * w[k + 1]
+      if (y <= 0) continue
+      e = 1 / sqrt(y) - t; if (e < 0) e = -e
+      if (best == "" || e < error) { best = c; error = e }
+    }
+    print best }')
+
+  # SWING AGAINST TRIM AT THE REFERENCE CODE
+  # The final trim as the logic finds it, and 12 and 24 for the ends of the table
+  swing=()
+  trip_trim "${mode}_ref" "$ref_code" "$dual"
+  final_trim=$last_trim
+  swing_at "${mode}_ref" "$ref_code" "$dual" 12
+  swing_at "${mode}_ref" "$ref_code" "$dual" 24
+  trims=$(printf '%s\n' "${!swing[@]}" | sort -n | tr '\n' ' ')
+  amps=""
+  for trim in $trims; do amps="$amps ${swing[$trim]}"; done
+  echo "model: $mode search trim $search_trim, reference code $ref_code, final trim $final_trim" >&2
+
+  # TUNING AT THE REFERENCE CODE
+  vctrls=""
+  freqs=""
+  for point in $VCTRL_POINTS; do
+    [ "$point" = PARK ] && point=$park
+    osc_run "${mode}_v$point" "$ref_code" "$dual" "$point" "$final_trim" $OSC_STEPS
+    vctrls="$vctrls $point"
+    freqs="$freqs $(osc_freq_of "${mode}_v$point")"
+  done
+
+  # SUPPLY PUSHING, 50 MV EITHER WAY
+  OSC_VDD_OFFSET=$PUSH_V
+  osc_run "${mode}_push_up" "$ref_code" "$dual" "$park" "$final_trim" $OSC_STEPS
+  OSC_VDD_OFFSET=-$PUSH_V
+  osc_run "${mode}_push_down" "$ref_code" "$dual" "$park" "$final_trim" $OSC_STEPS
+  OSC_VDD_OFFSET=0
+  push=$(calc "($(osc_freq_of "${mode}_push_up") - $(osc_freq_of "${mode}_push_down")) / (2 * $PUSH_V)")
+
+  eval "${mode}_ref_code=\$ref_code ${mode}_inv2=\$inv2 ${mode}_trims=\$trims ${mode}_amps=\$amps"
+  eval "${mode}_vctrls=\$vctrls ${mode}_freqs=\$freqs ${mode}_push=\$push"
+done
+
+# PUMP CURRENTS AND COMPLIANCE
+# One DC sweep of vctrl at each current setting. Each current is read at park; the compliance
+# ends are where a current falls to half its value at park, the narrowest over the settings.
+fill model_pump_dc.sp model_pump_dc.sp VDD="$supply"
+run_spice model_pump_dc.sp
+pump_currents=""
+for isel in 0 1 2 3; do
+  pump_currents="$pump_currents $(awk -v park="$park" '
+    NR == 1 { for (k = 1; k <= NF; k++) column[$k] = k; next }
+    { n++; vu[n] = $(column["v(vctrl_u)"]); iu[n] = -$(column["i(vmeas_u)"])
+      vd[n] = $(column["v(vctrl_d)"]); id[n] = $(column["i(vmeas_d)"]) }
+    function at(v, x, y,   k) {
+      for (k = 1; k < n; k++)
+        if ((x[k] - v) * (x[k + 1] - v) <= 0 && x[k] != x[k + 1])
+          return y[k] + (y[k + 1] - y[k]) * (v - x[k]) / (x[k + 1] - x[k])
+      return "none"
+    }
+    # first point past park, going up for up and down for dn, where the current drops to half
+    function edge(x, y, half, step,   k, start) {
+      for (k = 1; k <= n; k++) if ((step > 0 && x[k] >= park) || (step < 0 && x[k] <= park)) { start = k; if (step > 0) break }
+      for (k = start; k >= 1 && k <= n; k += step)
+        if (y[k] < half) return x[k - step] + (x[k] - x[k - step]) * (half - y[k - step]) / (y[k] - y[k - step])
+      return "none"
+    }
+    END {
+      if (n < 20 || !("v(vctrl_u)" in column) || !("i(vmeas_d)" in column)) { print "short or garbled sweep" > "/dev/stderr"; exit 1 }
+      up = at(park, vu, iu); dn = at(park, vd, id)
+      if (up == "none" || dn == "none" || up <= 0 || dn <= 0) { print "no pump current at park" > "/dev/stderr"; exit 1 }
+      top = edge(vu, iu, up / 2, 1); bottom = edge(vd, id, dn / 2, -1)
+      if (top == "none" || bottom == "none") { print "no compliance end in the sweep" > "/dev/stderr"; exit 1 }
+      printf "%.6e:%.6e:%.4f:%.4f", up, dn, bottom, top
+    }' model_pump_dc_$isel.txt)" || { echo "pump sweep at isel $isel failed" >&2; exit 1; }
+done
+read icp_up icp_dn pump_vmin pump_vmax < <(printf '%s\n' $pump_currents | awk -F: '
+  { up = up " " $1; dn = dn " " $2; if (NR == 1 || $3 > low) low = $3; if (NR == 1 || $4 < high) high = $4 }
+  END { gsub(/^ /, "", up); gsub(/^ /, "", dn); gsub(/ /, ",", up); gsub(/ /, ",", dn); print up, dn, low, high }')
+icp_up=${icp_up//,/ }
+icp_dn=${icp_dn//,/ }
+
+# FILTER, VCTRL LOAD AND PARK
+fill model_loads.sp model_loads.sp
+run_spice model_loads.sp
+filter_r=$(printed model_loads_filter.txt filter_r_ohm)
+filter_c1=$(printed model_loads_filter.txt filter_c1_f)
+filter_c2=$(printed model_loads_filter.txt filter_c2_f)
+cvctrl=$(printed model_loads_cv.txt cvctrl_f)
+park_v=$(printed model_loads_op.txt park_v)
+park_r=$(printed model_loads_park.txt park_r_ohm)
+
+# PFD
+# Six reference cycles at equal phase give the reset pulse, as the up and dn pulse widths over
+# the last four. With the late output in the PFD, fb then lags by 0.5 to 1.7 ns in 0.1 ns steps,
+# and late_s is the reset pulse plus the lag half way between the last that leaves late clear
+# and the first that sets it.
+pfd_ports=$(awk 'tolower($1) == ".subckt" && $2 == "pfd" { print NF - 2 }' cells_and_corner.spice)
+lags="0 0 0 0 0 0"
+if [ "$pfd_ports" = 9 ]; then
+  lags="$lags $(awk 'BEGIN { for (k = 0; k <= 12; k++) printf "%.3f ", 0.5 + 0.1 * k }') 0"
+  late_fields=(LATE=late LATE_LOAD="xlate_load 0 late vdd 0 0 vdd vdd late_q sky130_fd_sc_hd__dfrtp_1" \
+    LATE_VECTOR="v(late)")
+elif [ "$pfd_ports" = 8 ]; then
+  late_fields=(LATE= LATE_LOAD= LATE_VECTOR=)
+else
+  echo "pfd has $pfd_ports ports, expected 8 or 9" >&2
+  exit 1
+fi
+fb_pwl=$(awk -v lags="$lags" 'BEGIN {
+  n = split(lags, lag, " ")
+  printf "0 0"
+  for (k = 1; k <= n; k++) {
+    t = 6 + 8 * (k - 1) + lag[k]
+    printf " %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t, t + 0.04, t + 4, t + 4.04
+  }
+}')
+cycles=$(echo $lags | wc -w)
+fill model_pfd.sp model_pfd.sp FB_PWL="$fb_pwl" STOP="$((6 + 8 * cycles))n" "${late_fields[@]}"
+run_spice model_pfd.sp
+half=$(calc "$supply / 2")
+widths=""
+for pulse in up dn; do
+  edges=$("$MEAS" edges model_pfd.txt --signal "v($pulse)" --level "$half" --from 21e-9 --to 53e-9)
+  widths="$widths $(calc "$(osc_value "$edges" duty) * $(osc_value "$edges" period_s)")"
+done
+pfd_reset=$(echo $widths | awk '{ printf "%.6e", ($1 + $2) / 2 }')
+late_note="late_s from the PFD's late output, to within 50 ps"
+if [ "$pfd_ports" = 9 ]; then
+  # The PFD sees reference edge k at about 10 + 8k ns, late samples about 1 ns later, and it is
+  # read 5 ns after the edge
+  late_lag=""
+  for ((k = 6; k < cycles - 1; k++)); do
+    at=$(calc "(6 + 8 * $k + 9) * 1e-9")
+    level=$("$MEAS" mean model_pfd.txt --signals 'v(late)' --from "$(calc "$at - 0.5e-9")" --to "$at")
+    if awk -v v="$(osc_value "$level" 'v(late)')" -v h="$half" 'BEGIN { exit !(v > h) }'; then
+      [ $k -gt 6 ] || { echo "late is already set at the shortest lag" >&2; exit 1; }
+      late_lag=$(echo $lags | awk -v k=$k '{ print ($k + $(k + 1)) / 2 }')
+      break
+    fi
+  done
+  if [ -z "$late_lag" ]; then
+    echo "late never sets for fb lags up to 1.7 ns" >&2
+    exit 1
+  fi
+  late_s=$(calc "$late_lag * 1e-9 + $pfd_reset")
+else
+  late_s=$LATE_FALLBACK
+  late_note="late_s is a stand-in of 1 ns: the PFD in this netlist has no late output"
+fi
+
+# DIVIDER CHAIN
+# The whole chain while its input rises from 4.4 to 5.8 GHz, above any code the search tries.
+# Every stage is checked on its own edges: between two rising edges of a divider's output lie
+# exactly two rising edges of its input, and one for the converter and the fb shifter. Edges
+# are counted rather than phases, so the stages' delays, which grow near the limit, do not
+# enter. div_max_hz is the input frequency at the first period that holds a wrong count.
+div_from=4.4e9
+div_to=5.8e9
+div_warm=12e-9
+div_slope=2.8e16
+div_stop=$(calc "$div_warm + ($div_to - $div_from) / $div_slope")
+fill model_div.sp model_div.sp F0=$div_from T0=$div_warm SLOPE=$div_slope STOP="$div_stop" \
+  STEP="$(calc "1 / ($div_to * 50)")"
+run_spice model_div.sp
+rail_half=$(calc "0.85 * $supply / 2")
+div_edges() {
+  "$MEAS" crossings model_div.txt --signal "$1" ${3:+--minus "$3"} --level "$2" --from 10e-9 \
+    --list "model_div_$4.list" > /dev/null
+}
+div_edges 'v(ckp)' 0 'v(ckn)' in
+div_edges 'v(x1.qp)' 0 'v(x1.qn)' cml
+for stage in clk2g clk1g_core clk500m clk250m clk125m clk62m5; do
+  div_edges "v(x1.$stage)" "$rail_half" "" "$stage"
+done
+div_edges 'v(fb)' "$half" "" fb
+div_edges 'v(tap)' "$half" "" tap
+div_bad=""
+for relation in in:cml:2 cml:clk2g:1 clk2g:clk1g_core:2 clk1g_core:clk500m:2 clk500m:clk250m:2 \
+    clk250m:clk125m:2 clk125m:clk62m5:2 clk125m:fb:1 clk62m5:tap:1; do
+  IFS=: read input output ratio <<< "$relation"
+  bad=$(awk -v ratio="$ratio" '
+    FILENAME == ARGV[1] { edge[++n] = $1; next }
+    { out[++m] = $1 }
+    END {
+      if (m < 3) { print "too few edges at the divider output" > "/dev/stderr"; exit 1 }
+      k = 1
+      for (j = 2; j <= m; j++) {
+        count = 0
+        while (k <= n && edge[k] <= out[j - 1]) k++
+        for (i = k; i <= n && edge[i] <= out[j]; i++) count++
+        if (count != ratio) { print out[j - 1]; exit }
+      }
+      print "none"
+    }' "model_div_$input.list" "model_div_$output.list") || { echo "no edges from $output" >&2; exit 1; }
+  if [ "$bad" != none ] && { [ -z "$div_bad" ] || awk -v a="$bad" -v b="$div_bad" 'BEGIN { exit !(a < b) }'; }; then
+    div_bad=$bad
+    echo "model: the chain miscounts from $(calc "$bad * 1e9") ns at $output" >&2
+  fi
+done
+if [ -z "$div_bad" ]; then
+  div_max=$div_to
+  div_note="div_max_hz is the top of the frequency ramp, a lower bound: every stage divided correctly all the way"
+else
+  div_max=$(awk -v t="$div_bad" -v f0=$div_from -v t0=$div_warm -v k=$div_slope \
+    'BEGIN { if (t < t0) exit 1; printf "%.6e", f0 + k * (t - t0) }') || {
+    echo "the chain miscounts before the frequency ramp" >&2
+    exit 1
+  }
+  div_note="div_max_hz is the input frequency at the first period of any stage that miscounted"
+fi
+
+# CLOCK RAIL
+# The switching load's mean current comes from a short run with the cells toggling; the
+# power-up runs and the AC run carry it as a current that scales with vddclk
+fill model_rail_steady.sp model_rail_steady.sp
+run_spice model_rail_steady.sp
+rail_switch=$(calc "-1 * $(measure amp model_rail_steady.txt mean --signal 'i(vmswitch)' --from 2e-9 --to 6e-9)")
+rail_steady=$(measure amp model_rail_steady.txt mean --signal 'v(vddclk)' --from 2e-9 --to 6e-9)
+
+# Settling from the start of a 1 us supply ramp to within 1% of the final rail, with settle
+# held high (reset) and held low (the reference filter, about 40 us, in the path)
+fill model_rail_up.sp model_rail_high.sp SETTLE_STATE=high SETTLE_INPUT=vddbias ISWITCH="$rail_switch" \
+  VSTEADY="$rail_steady" STEP=2n STOP=6u OUT=model_rail_high.txt
+run_spice model_rail_high.sp
+rail_settle=$(measure band model_rail_high.txt settled_s --signal 'v(vddclk)' --tolerance 0.01 --final-from 5e-6)
+fill model_rail_up.sp model_rail_low.sp SETTLE_STATE=low SETTLE_INPUT=0 ISWITCH="$rail_switch" \
+  VSTEADY="$rail_steady" STEP=50n STOP=600u OUT=model_rail_low.txt
+run_spice model_rail_low.sp
+rail_slow=$(measure band model_rail_low.txt settled_s --signal 'v(vddclk)' --tolerance 0.01 --final-from 550e-6)
+
+# Gain from vdd at each tone frequency
+rm -f model_rail_gain.txt
+fill model_rail_ac.sp model_rail_ac.sp ISWITCH="$rail_switch" VSTEADY="$rail_steady" TONES="$tones"
+run_spice model_rail_ac.sp
+rail_gains=$(awk -v tones="$tones" '
+  BEGIN { n = split(tones, tone, " ") }
+  { gain[NR] = $2; at[NR] = $1 }
+  END {
+    if (NR != n) { print "expected " n " rail gains, found " NR > "/dev/stderr"; exit 1 }
+    for (k = 1; k <= n; k++) {
+      if (at[k] / tone[k] > 1.001 || at[k] / tone[k] < 0.999) { print "rail gain out of order" > "/dev/stderr"; exit 1 }
+      printf "%.6g ", gain[k]
+    }
+  }' model_rail_gain.txt)
+
+# DELAY PUSHING
+# vddclk steps 30 mV down and up, then vdd does, 12 ns a step after 20 ns at nominal. Each edge
+# of clk1g and fb is read against the 4 GHz drive's own zero crossings, modulo a tank period,
+# in the last 8 ns of every step; delay changes are far under half a period.
+step_v=0.03
+rail_nominal=$(calc "0.85 * $supply")
+fill model_clk_push.sp model_clk_push.sp STOP=68.5n \
+  VDDCLK_PWL="0 $rail_nominal 20n $rail_nominal 20.5n $(calc "$rail_nominal - $step_v") 32n $(calc "$rail_nominal - $step_v") 32.5n $(calc "$rail_nominal + $step_v") 44n $(calc "$rail_nominal + $step_v") 44.5n $rail_nominal" \
+  VDD_PWL="0 $supply 44n $supply 44.5n $(calc "$supply - $step_v") 56n $(calc "$supply - $step_v") 56.5n $(calc "$supply + $step_v")"
+run_spice model_clk_push.sp
+# slopes SIGNAL: delay change per V of vddclk and of vdd. Each step's edges are taken at half
+# the vdd of that step, where the next stage switches.
+slopes() {
+  local step window level
+  rm -f "model_push.list"
+  for step in 1 2 3 4; do
+    window=$(echo "24e-9 32e-9 36e-9 44e-9 48e-9 56e-9 60e-9 68.5e-9" | awk -v s=$step '{ print $(2 * s - 1), $(2 * s) }')
+    level=$(echo "$supply $supply $(calc "$supply - $step_v") $(calc "$supply + $step_v")" | awk -v s=$step '{ print $s / 2 }')
+    "$MEAS" crossings model_clk_push.txt --signal "$1" --level "$level" --from "${window% *}" --to "${window#* }" \
+      --list model_push_step.list > /dev/null
+    awk -v s=$step '{ print s, $1 }' model_push_step.list >> model_push.list
+  done
+  awk -v dv="$step_v" '
+    function wrap(x) { while (x > 125e-12) x -= 250e-12; while (x <= -125e-12) x += 250e-12; return x }
+    {
+      phase = $2 - 250e-12 * int($2 / 250e-12)
+      if (reference == "") reference = phase
+      sum[$1] += wrap(phase - reference); count[$1]++
+    }
+    END {
+      for (s = 1; s <= 4; s++) if (!count[s]) { print "no edge in step " s > "/dev/stderr"; exit 1 }
+      for (s = 1; s <= 4; s++) mean[s] = sum[s] / count[s]
+      printf "%.6e %.6e\n", (mean[2] - mean[1]) / (2 * dv), (mean[4] - mean[3]) / (2 * dv)
+    }' model_push.list
+}
+read out_vddclk out_vdd <<< "$(slopes 'v(clk1g)')"
+read fb_vddclk fb_vdd <<< "$(slopes 'v(fb)')"
+
+# TABLE
+{
+  echo "# Model table at $SIGNOFF_CORNER, measured by benches/model.sh from the schematics"
+  echo "# $late_note"
+  echo "# $div_note"
+  echo "# MODE_push_hz_v repeats the static pushing from +-50 mV on vdd at every tone frequency;"
+  echo "# pushing is not yet read per tone frequency"
+} > "$TABLE.new"
+row corner "$SIGNOFF_CORNER"
+row vdd "$supply"
+row temp_c "$SIGNOFF_TEMP"
+row ref_hz $REF_HZ
+row ratio $RATIO
+row step_s "$(calc "1 / ($OSC_NOMINAL_HZ * $OSC_STEPS)")"
+for mode in dual single; do
+  eval "ref_code=\$${mode}_ref_code inv2=\$${mode}_inv2 trims=\$${mode}_trims amps=\$${mode}_amps"
+  eval "vctrls=\$${mode}_vctrls freqs=\$${mode}_freqs push=\$${mode}_push"
+  row "${mode}_ref_code" "$ref_code"
+  row "${mode}_vctrl_v" $vctrls
+  row "${mode}_freq_hz" $freqs
+  row "${mode}_bit_inv2" $inv2
+  row "${mode}_trim" $trims
+  row "${mode}_amp_v" $amps
+  row "${mode}_push_hz_v" $(for tone in $tones; do echo "$push"; done)
+done
+row amp_trip_v "$trip"
+row icp_up_a $icp_up
+row icp_dn_a $icp_dn
+row pump_vmin_v "$pump_vmin"
+row pump_vmax_v "$pump_vmax"
+row pfd_reset_s "$pfd_reset"
+row late_s "$late_s"
+row filter_r_ohm "$filter_r"
+row filter_c1_f "$filter_c1"
+row filter_c2_f "$filter_c2"
+row cvctrl_f "$cvctrl"
+row park_v "$park_v"
+row park_r_ohm "$park_r"
+row div_max_hz "$div_max"
+row rail_settle_s "$rail_settle"
+row rail_slow_settle_s "$rail_slow"
+row tone_hz $tones
+row rail_gain $rail_gains
+row out_delay_vddclk_s_v "$out_vddclk"
+row out_delay_vdd_s_v "$out_vdd"
+row fb_delay_vddclk_s_v "$fb_vddclk"
+row fb_delay_vdd_s_v "$fb_vdd"
+mv "$TABLE.new" "$TABLE"
+cat "$TABLE" >&2
+
+if [ "${MODEL_TABLE_ONLY:-0}" = 1 ]; then
+  echo "model: MODEL_TABLE_ONLY is set, so the loop model was not run" >&2
+  exit 0
+fi
+
+# LOOP MODEL
+# Its own cpu_s is passed on as model_cpu_s, because the bench prints cpu_s for itself
+if [ ! -x "$ROOT/build/bin/aboc_model" ]; then
+  echo "no $ROOT/build/bin/aboc_model: run make model" >&2
+  exit 1
+fi
+"$ROOT/build/bin/aboc_model" "$TABLE" --trajectory step.txt > model_figures.txt || {
+  echo "aboc_model failed on $SIGNOFF_DIR/$TABLE" >&2
+  exit 1
+}
+awk '
+  NF == 3 && $2 == "=" && $3 + 0 == $3 { print ($1 == "cpu_s" ? "model_cpu_s" : $1) " = " $3; next }
+  { print "unreadable line from aboc_model: " $0 > "/dev/stderr"; bad = 1 }
+  END { exit bad }' model_figures.txt

@@ -1,0 +1,66 @@
+* Model bench: the divider chain under a slow rise of the input frequency
+.include cells_and_corner.spice
+.include @TOP@/clkpath.spice
+.include @STDCELLS@
+
+* SUPPLY, BIAS AND RAIL
+* The rail comes from a 0.85*VDD bench source through a kit resistor bank (about 33 ohm) with
+* 9 pF of kit MIM, because the regulator makes each step about 1.7 times slower and only the
+* rail's value matters for the highest frequency.
+vdd vdd 0 {vdd}
+ven en_in 0 {vdd}
+xbufen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbias vdd 0 en ib_cp ib_vco ib_cml ib_c2c ib_pd ib_reg bias_beta
+xlcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xlvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xlpd ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xlreg ib_reg ib_reg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+vclksrc clksrc 0 {0.85*vdd}
+xrclk1 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrclk2 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrclk3 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrclk4 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrclk5 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrclk6 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrclk7 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrclk8 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrclk9 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrclk10 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrclk11 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrclk12 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xcdec1 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec2 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec3 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec4 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec5 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* TANK DRIVE
+* 0.65 V a side at a 0.75 V common mode through about 200 ohm a side. The frequency holds at
+* @F0@ Hz until @T0@ s and then rises by @SLOPE@ Hz/s to the end of the run.
+.param f0=@F0@ t0=@T0@ slope=@SLOPE@
+bphase phase 0 v={time < t0 ? f0*time : f0*time + 0.5*slope*(time - t0)*(time - t0)}
+bsp sp 0 v={0.75 + 0.65*sin(2*pi*v(phase))}
+bsn sn 0 v={0.75 - 0.65*sin(2*pi*v(phase))}
+xrp1 sp ckp 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrp2 sp ckp 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrn1 sn ckn 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrn2 sn ckn 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+
+* CHAIN AND ITS LOADS
+* 300 fF converter load and 20 fF of pad wire on clk1g, a kit flip-flop clock on fb and tap
+x1 vdd vddclk 0 ckp ckn ib_cml ib_c2c clk1g fb tap clkpath
+xcload clk1g 0 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+cwpin clk1g 0 20f $ wire load, about 200 um of met3 to the converter
+xfffb fb 0 vdd 0 0 vdd vdd qfb sky130_fd_sc_hd__dfrtp_1
+xfftap tap 0 vdd 0 0 vdd vdd qtap sky130_fd_sc_hd__dfrtp_1
+
+.ic v(x1.qp)=1.6 v(x1.qn)=1.2
+.options method=trap
+.tran @STEP@ @STOP@ 0 @STEP@
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata model_div.txt v(ckp) v(ckn) v(x1.qp) v(x1.qn) v(x1.clk2g) v(x1.clk1g_core) v(x1.clk500m) v(x1.clk250m) v(x1.clk125m) v(x1.clk62m5) v(fb) v(tap)
+.endc
+.end

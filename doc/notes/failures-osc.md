@@ -27,3 +27,30 @@ Even with the clamps, a plain Newton pass at ff_cold sometimes threw the varacto
 ## Supply pushing (open)
 
 Pushing reads -187 to -258 MHz/V against 5 MHz/V. The tail current rises about 5% per 100 mV of VDD and the core converts amplitude to frequency at about -390 MHz/V. A longer tail and a fixed bias supply each removed less than 15% of it. Not fixed yet.
+
+## Ladder taps settle over about 80 ns
+
+A run of 80 ns at tt (code 23, trim 17, park) showed the varactor ladder (lad3 from 1.443 V to
+1.414 V and still falling) pulling the frequency up by 2.4 MHz between 6 ns and 76 ns, with no
+window-to-window change above 0.2 MHz. The taps hang on 70 kohm of ladder and carry both cores'
+coupling caps, so the common charge of the slices relaxes through them with a time constant near
+80 ns, and the settling rule cannot see a drift that slow. The oscillator runs now start the
+ladder, the slice nodes and the bank nodes from the settled values of the nearest earlier run, so
+a bench's runs carry the slow settling from one run to the next. The design fix is R3-2's flat
+reference for the ladder.
+
+## Presets that crept from run to run
+
+The first chained presets took each coupled node's settled offset from its tank at rest. The
+varactor and the switch junctions hold another charge at a swing, so every run started 10 to
+25 mV off on the slice nodes, drifted during the run, and handed the drift on. Over one bench
+the dual-core frequency at code 23 crept about 6 MHz high. Each run now records the jump of every slow
+node, and of each tank's common mode, between the operating point and its first cycle, and the
+next run starts that much the other way.
+
+## Pushing read with frozen slow nodes
+
+With presets taken across supplies, the ±50 mV runs kept the ladder and slice nodes of the
+nominal supply, and the dual-core pushing read -152 MHz/V against -198 MHz/V. Presets now come
+only from runs on the same supply, so each pushing run starts from its own operating point as
+before.

@@ -42,6 +42,12 @@ Options take SPICE scale suffixes (`5n`, `2.5u`, `1meg`). Every figure is printe
 | `power` | `--voltage`, `--current` | `--from`, `--to` | `power_w` |
 | `phase` | `--ref`, `--fb`, `--level` | `--cycles` (10), `--series`, `--from`, `--to` | `lock_pp_ps`, `phase_first_ps`, `phase_last_ps`, `phase_worst_ps`, `edges` |
 | `lock` | `--ref`, `--fb`, `--level`, `--osc` | `--osc-minus`, `--osc-level` (0), `--cycles` (10), `--ratio` (32), `--from`, `--to` | `lock_pp_ps`, `phase_last_ps`, `phase_worst_ps`, `count_err` |
+| `settle` | `--signal`, `--cycles`, `--freq-tol`, `--amp-tol` | `--minus`, `--level` (0), `--from`, `--to` | `freq_hz`, `amp_pk`, `freq_change_hz`, `amp_change_v`, `settled_from_s`, `settled_to_s`, `windows` |
+| `mean` | `--signals` (a list in one quoted word) | `--from`, `--to` | one line per signal, under the signal's own name |
+| `crossings` | `--signal`, `--level`, `--list` | `--minus`, `--falling`, `--from`, `--to` | `count`; the crossing times go to the `--list` file, one a line |
+| `band` | `--signal`, `--tolerance`, `--final-from` | `--from`, `--to` | `final`, `settled_s` |
+
+`settle` has a third exit status: 2 means the record was read but its last two windows disagree, or it holds fewer than two whole windows. It then prints no figure, and its message on stderr gives both differences, so a bench can tell a run that needs to be longer from one that failed.
 
 An example call from a bench is shown below.
 
@@ -70,6 +76,16 @@ For `delay`, every rising crossing of A in the window is paired with the first r
 
 For `power`, the figure is the time average of -v(t) i(t) by the trapezoid rule over the window. ngspice reports a source current as flowing into its positive terminal, so a supply that delivers power has a negative current and `power_w` is positive.
 
+## Settling rule
+
+`settle` applies the oscillator settling rule (R3-1). The rising crossings of the (differential) signal are grouped into windows of `--cycles` whole cycles, counted back from the last crossing in the window, so the last window always ends at the end of the record and a part window is left at the start. Each window gets its frequency, `cycles` over its length, and its peak, half of the largest minus the smallest sample inside it. The run has settled when the last window and the one before it agree within `--freq-tol` in frequency and within `--amp-tol` in peak. The figures are the last window's frequency and peak, the two changes (last minus the one before, so a rising frequency gives a positive change), and the span of the last two windows, which the benches use for every other reading of a settled run. Tolerances that are not positive are an error.
+
+The rule compares neighbouring windows only, so a node that drifts slowly enough never shows. A drift of 0.5 MHz a window is 0.4 MHz/ns at 4 GHz, and an exponential of time constant τ passes once its remaining error is under 0.5 MHz · τ / 1.25 ns. The oscillator benches therefore start their slow nodes from settled values as well (see the note on the oscillator).
+
+## Mean, crossings and band
+
+`mean` gives the time average of several columns over one window in one pass of the file, which the oscillator benches use to keep the settled values of about forty nodes. `crossings` writes every crossing time in the window to a file, for benches that count periods one by one, and fails when there is none. `band` gives the final value of a signal, its time average from `--final-from` to the end of the record, and the time at which it enters |v - final| <= tolerance · |final| for good. The entry is interpolated between the last sample outside the band and the next one. A signal that is outside the band at the end of the window has not settled, and that is an error.
+
 ## Lock figures
 
 The `lock` command finds rising crossings of ref and fb at `--level`, and rising crossings of osc (less osc-minus) at `--osc-level`. Ref edges are taken inside the window. A ref edge closer than half a mean ref period to either end of the record is dropped, because its fb partner may lie outside the record.
@@ -95,9 +111,12 @@ The command fails with fewer than `cycles` + 1 usable ref edges, or with fewer t
 - minimum, maximum and worst values of delay and phase error given in both orders
 - lock figures from synthetic edges with a count error of +1, -1 and 0 (the first two both give 1), and fb leading ref
 - power of a known v and a negative i, including a window that ends between samples
-- failing inputs, each of which must throw or exit non-zero: missing file, empty file, missing column, garbled number, `nan`, wrong column count, repeated or decreasing time, too few edges, an empty window, a bad option and an unknown command
+- the settling rule on a steady 4.0 GHz tank (frequency within 1e-6, peak within 3 mV, the last window ending on the 40th cycle), on steps of 20 mV and of 2 MHz placed exactly on the boundary of the last two windows in both directions, on a decaying envelope that must fail early in its record and pass late, on a growing one, on a frequency that settles, on a steady ramp of 1 MHz/ns whose change must read 1.25 MHz a window, and with one-cycle windows that see the same ramp in steps of 0.25 MHz
+- `band` on first-order rises and falls (entry at τ ln 100 for 1% and τ ln 1000 for 0.1%), on a damped ring, on a signal already inside the band, and on a ramp that never settles
+- `mean` and `crossings` through the command line, including a single crossing
+- failing inputs, each of which must throw or exit non-zero: missing file, empty file, missing column, garbled number, `nan`, wrong column count, repeated or decreasing time, too few edges, an empty window, a bad option and an unknown command; for `settle` a short record, a missing or zero `--cycles`, a negative tolerance and a missing tolerance, and an unsettled record exits with 2 and prints no figure
 
-We checked that the tests catch a swapped power sign, a doubled frequency, swapped edge slopes, a missing absolute value in the count error, a swapped phase sign, a lost minimum or maximum, and a doubled `amp_pk`.
+We checked that the tests catch a swapped sign of either settling change, a doubled window frequency, a doubled window peak, windows counted from the start of the record, and a rule that ignores the peak. They also catch a swapped power sign, a doubled frequency, swapped edge slopes, a missing absolute value in the count error, a swapped phase sign, a lost minimum or maximum, and a doubled `amp_pk`.
 
 ## Trapezoidal warping test
 

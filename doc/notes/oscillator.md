@@ -102,7 +102,8 @@ idle core B otherwise has no DC level.
 
 ## Results
 
-The figures below come from the `osc` bench (`benches/osc.sh`) on the schematic. At tt and
+The figures below come from the `osc` bench (`benches/osc.sh`) on the schematic, read in the
+first-cut window before the settling rule; the settled tt figures follow the table. At tt and
 ff_cold the runs went through `signoff sim` (bench osc). The ss_hot run used the same script
 and block files with the ss_hot corner header, outside signoff. Core A is loaded by the real
 `div_cml2` and `peak_det`. In these runs each core's ib pin was fed by its own `bias_beta`,
@@ -172,9 +173,70 @@ trim (DR-8).
 - The 50-step runs read 1160 ppm (about 4.6 MHz) low, as DR-10 predicts, so the range rows use
   200 steps.
 
-### Run time
+### Settled runs
 
-One `osc_freq` run at 50 steps a cycle takes about 10 s and one at 200 steps about 30 to 35 s.
-The whole bench ran for about 26 minutes at tt, 25.9 minutes at ss_hot and 28.4 minutes at
-ff_cold, most of it in the range runs (16 to 19 codes at 200 steps in the two modes). That is
-close to the bench's 30 minute limit and well above the 15 minutes we aim for.
+The table above was read from 1.4 to 2.65 ns after the kick. Every oscillator run now lasts until
+two successive windows of five cycles agree within 0.5 MHz and 5 mV (R3-1), and fails when the
+next attempt would pass 30 ns. `benches/osc_lib.sh` does this for every bench that runs the
+oscillator (`osc`, `pump`, `loop` and `model`):
+
+- The measurement tool's `settle` command judges each run on its last two windows. Frequency
+  and amplitude are read from the last window, and power and device voltage over the last two.
+- A run that has not settled is simulated again with twice the stop time, starting where the
+  last attempt ended. The rule is never loosened.
+- A run starts from the nearest settled run of the same mode on the same supply (nearest in
+  code, vctrl and trim). Its slow nodes start at their settled values: each core's two ladder
+  taps and tail node as they are, and the slice and bank nodes as offsets from their tank node. A bank node
+  whose bit differs from that run's takes the next run whose bit matches. The tanks start at
+  their settled common mode with the coil current of the settled swing, which puts the swing
+  within about 0.3% of its final value in the first cycle.
+- Each run also keeps the jump of every slow node between the operating point and its first
+  cycle, and the next run starts that much the other way (see the failure notes).
+- A run lasts 13.2 cycles of its preset's frequency in dual-core mode and 12 in fallback. The
+  first cycles of a dual-core run are a few MHz fast while the cores settle against each other,
+  which a start from DC cannot preset. A mode's first run, with nothing to start from, lasts
+  6 ns.
+- A run with the same code, mode, vctrl, trim, step and supply as an earlier one in the bench is
+  taken as it is.
+
+The code search interpolates 1/f² between the nearest codes tried on either side, from code 32,
+and the trim search interpolates the swing from trim 20 (the code search's own trim) and a point
+four codes towards the trip, then checks the neighbours. Both give the same codes as the binary
+searches did in fewer runs. The decks use KLU, which gives the same waveforms at about 15% less
+time a step.
+
+The osc bench at tt before and after the change, both through `signoff sim signoff/aboc.toml
+osc --corner tt` on the schematic:
+
+| figure | first-cut window | settled |
+|---|---|---|
+| dual-core band (GHz) | 3.8898 to 4.1106 | 3.8863 to 4.1091 |
+| dual-core least overlap (MHz) | 66.3 | 67.1 |
+| fallback band (GHz) | 3.8922 to 4.1141 | 3.8906 to 4.1143 |
+| fallback least overlap (MHz) | 64.0 | 64.8 |
+| Kvco dual-core, 0.4 / park / 1.4 V end (MHz/V) | 88.5 / 100.2 / 64.0 | 90.6 / 101.2 / 61.6 |
+| Kvco fallback, 0.4 / park / 1.4 V end (MHz/V) | 79.9 / 94.1 / 63.3 | 81.4 / 95.0 / 62.6 |
+| trimmed amplitude dual-core / fallback (V) | 1.297 / 1.319 | 1.305 / 1.323 |
+| supply pushing dual-core / fallback (MHz/V) | -198.5 / -201.7 | -200.1 / -204.0 |
+| largest device voltage (V) | 1.854 | 1.854 |
+| mode step (%) | 7.54 | 7.55 |
+| power of the two cores (mW) | 14.1 | 14.2 |
+| 50 against 200 steps a cycle (ppm) | -1158 | -1167 |
+
+The codes and trims are unchanged. The dual-core band moved down by 3.5 MHz at its low end, and
+the Kvco slope at the upper end of the window by 4%.
+
+CPU time of the bench, user plus system of every process (the settled run's own `cpu_s` is
+502 s):
+
+| run | CPU (s) |
+|---|---|
+| first-cut bench, machine lightly loaded | 383 |
+| first-cut bench, again just after the settled run | 455 |
+| settled bench | 505 |
+
+The same first-cut bench read 19% more CPU time on the busier machine, so we compare the last
+two, taken one after the other: the settled bench takes 11% more. Each run now lasts 3.0 to
+3.3 ns against 2.65 ns, and three runs were extended; the faster searches, the runs taken again
+and KLU make up most of the rest. Most of the time is still in the range runs at 200 steps a
+cycle (38 runs, about 9 s each).

@@ -1,0 +1,142 @@
+# Model bench
+
+The loop model (`build/bin/aboc_model`) runs the Verilated logic around an event-driven loop, and
+every number it knows about the analog blocks comes from one table a corner. The `model` bench
+(`benches/model.sh`) measures that table at the corner from the blocks' schematics, through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes it as `model_table.txt` in its run folder, runs
+the model on it and passes the model's `name = value` lines on as its figures. If the model is
+missing or fails, the bench fails and prints no figure of its own in their place. The model's own
+`cpu_s` is passed on as `model_cpu_s`, because the bench prints `cpu_s` for itself.
+
+`MODEL_TABLE_ONLY=1` stops the bench once the table is written, for work on the characterisation
+alone. The default path always runs the model.
+
+## What is measured
+
+Every run is a committed deck (`benches/model_*.sp`, with `@NAME@` fields the script fills) or
+an oscillator deck written by `benches/osc_lib.sh`. Each run is one ngspice job with one thread,
+and any failed run or measurement stops the bench.
+
+| table keys | how | deck |
+|---|---|---|
+| `amp_trip_v` | peak ramped from 0.68 to 0.80 of VDD and back at 1.35 mV/ns (the peak bench's rate) through 500 ohm a side; mean of the peaks at the rising and falling crossing of `amp_hi` | `model_peak.sp` |
+| `MODE_bit_inv2` | code 32 and code 32 with each bit toggled, at park and at the search trim | oscillator |
+| `MODE_ref_code` | the code the bit model puts nearest 4.0 GHz | none |
+| `MODE_trim`, `MODE_amp_v` | differential peak at the reference code at park: the trims the trip search reads, and 12 and 24 | oscillator |
+| `MODE_vctrl_v`, `MODE_freq_hz` | reference code at the final trim, vctrl 0.4, 0.65, park, 1.15 and 1.4 V | oscillator |
+| `MODE_push_hz_v` | reference code, final trim, park, vdd moved 50 mV either way (bias included) | oscillator |
+| `icp_up_a`, `icp_dn_a`, `pump_vmin_v`, `pump_vmax_v` | DC sweep of vctrl through 0.5 kohm at each isel, up held on in one copy and dn in another | `model_pump_dc.sp` |
+| `filter_r_ohm`, `filter_c1_f`, `filter_c2_f` | filter alone, AC at 340 kHz, R and C1 from the zero node | `model_loads.sp` |
+| `cvctrl_f` | pump enabled and out of park plus the whole oscillator (both cores, dual-core, trim 16, code 32), AC at 10 MHz | `model_loads.sp` |
+| `park_v`, `park_r_ohm` | pump parked with the filter on vctrl: DC operating point, and 1/Re(1/Z) at 100 Hz | `model_loads.sp` |
+| `pfd_reset_s` | PFD loaded by the pump and filter, six reference cycles at equal phase; mean up and dn width over the last four | `model_pfd.sp` |
+| `late_s` | same run: fb then lags by 0.5 to 1.7 ns in 0.1 ns steps; the reset pulse plus the lag half way between the last that leaves `late` clear and the first that sets it | `model_pfd.sp` |
+| `div_max_hz` | the whole clock path, its input rising from 4.4 to 5.8 GHz at 28 MHz/ns after 12 ns at 4.4 GHz; each stage on its own edges: two input edges between output edges of a divider, one for the converter and the shifters; the input frequency at the first period that holds a wrong count | `model_div.sp` |
+| `rail_settle_s`, `rail_slow_settle_s` | rail and bias from a 1 us supply ramp with bias_en following the supply, settle held high or held low; entry into 1% of the final value | `model_rail_up.sp` |
+| `tone_hz`, `rail_gain` | AC gain from vdd to vddclk with the steady load, at twelve log-spaced tones from 100 kHz to 50 MHz | `model_rail_ac.sp` |
+| `out_delay_*`, `fb_delay_*` | the clock path on a bench rail at 4 GHz: vddclk 30 mV down then up, vdd 30 mV down then up, 12 ns a step; clk1g and fb edges read against the drive's own zero crossings in the last 8 ns of each step | `model_clk_push.sp` |
+
+The rail runs carry the toggling part of the clock-path load as a current that scales with
+vddclk, as the rail bench does. Its value comes from a 6 ns run of the rail with six inv_4 cells
+toggling at 2 GHz (`model_rail_steady.sp`).
+
+### Oscillator steps
+
+The oscillator runs follow the logic's calibration. The trim at code 32 is found as the logic's
+ramp ends (the last trim whose swing stays at or under the measured trip), and the six bit runs
+use it, because every trial of the search runs at that trim. The bit model
+f⁻² = f(32)⁻² + Σ (b_i − b_i(32))·inv2_i gives the reference code, the same trip search gives
+the final trim there, and the tuning and pushing runs use that trim. Every run follows the
+settling rule of the oscillator benches (`benches/osc_lib.sh`, and the note on the oscillator),
+at 50 steps a cycle, the step of the loop run (DR-10).
+
+### Choices that set a value
+
+- The pump's compliance ends are the vctrl at which the current falls to half its value at
+  park, taken at the current setting with the narrowest range.
+- The park path conducts only with both `park` and `en` set (`cp`'s `hold` is their AND), so
+  `park_v` and `park_r_ohm` are read in that state. The logic's calibration steps drive park
+  high with cp_en low, which leaves vctrl undriven (see below).
+- `div_max_hz` is the frequency at the first period that miscounts. When none does, the table
+  holds the top of the ramp and says in a comment that it is a lower bound. The ramp ends above
+  every code the search can try at these corners. Edges are counted rather than input phase,
+  because a stage's delay grows near its limit and would shift a phase count.
+
+## Static today, later per tone
+
+`MODE_push_hz_v` holds one static pushing figure, from ±50 mV on vdd, repeated at every tone
+frequency, and the table says so in a comment. Pushing per tone frequency (each path's static
+sensitivity times its own transfer from vdd, R3-13) comes with the oscillator repair. The noise
+runs (impulse sensitivity and .noise, R3-11) are not in the bench yet, so the model has no
+jitter figures from it. The table also holds the frequency at the final trim only, while the
+search trials run at the search trim: the core turns swing into frequency at about -390 MHz per
+volt, so the model does not see the few tens of MHz between the two.
+
+## CPU time
+
+CPU time is user plus system time of the script and every ngspice run, as the bench prints it
+at exit (`cpu_s`). The runs are `signoff sim signoff/aboc.toml model --corner C`, one at a
+time, on the schematic.
+
+| corner | CPU (s) | oscillator runs extended |
+|---|---|---|
+| tt | 358 | 3 |
+| ss_hot | 384 | 7 |
+| ff_cold | 416 | 8 |
+
+All three are under the 10 core-minutes a corner we hold the bench to. The oscillator takes
+about 40 runs a corner at 50 steps a cycle, and the detector ramp, the divider ramp, the PFD
+run and the delay run take 25 to 45 s each; the rest is a few seconds. An extended run is one
+that had to be simulated again for longer before it settled.
+
+## Tables
+
+The tables of the three runs are kept as `tests/cases/model_tt.table`, `model_ss_hot.table` and
+`model_ff_cold.table` for the logic bench. Key values from them (schematic, model bench,
+signoff sim at each corner):
+
+| key | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| dual / single reference code | 22 / 39 | 16 / 30 | 28 / 47 |
+| dual frequency at the reference code, 0.4 / park / 1.4 V (GHz) | 3.978 / 4.028 / 4.068 | 3.980 / 4.021 / 4.058 | 3.938 / 3.998 / 4.040 |
+| single frequency at the reference code, 0.4 / park / 1.4 V (GHz) | 3.945 / 3.989 / 4.027 | 3.959 / 3.997 / 4.033 | 3.921 / 3.974 / 4.013 |
+| dual / single static pushing (MHz/V) | -203 / -200 | -258 / -255 | -213 / -194 |
+| detector trip (V, differential peak) | 1.342 | 1.264 | 1.417 |
+| Icp up at isel 0 / 3 (uA) | 100.6 / 251.2 | 113.1 / 282.0 | 94.7 / 236.4 |
+| pump compliance, vmin / vmax (V) | 0.073 / 1.729 | 0.104 / 1.621 | 0.056 / 1.831 |
+| PFD reset pulse (ps) | 260 | 368 | 192 |
+| late_s (ns) | 1.31 | 1.32 | 0.94 |
+| filter R (kohm) / C1 (pF) / C2 (pF) | 16.98 / 27.66 / 0.514 | 19.80 / 30.91 / 0.579 | 14.58 / 24.56 / 0.453 |
+| vctrl load (pF) | 0.679 | 0.638 | 0.703 |
+| park voltage (V) / park resistance (kohm) | 0.902 / 20.2 | 0.858 / 24.0 | 0.947 / 17.1 |
+| highest correct divider input (GHz) | 5.8 or more | 5.149 | 5.8 or more |
+| rail settling, settle high / low (us) | 1.66 / 167.5 | 1.84 / 182.6 | 1.61 / 148.6 |
+| worst rail gain over the tones | 0.074 | 0.081 | 0.071 |
+| output path delay per V of vddclk / vdd (ps/V) | -624 / -282 | -850 / -349 | -431 / -262 |
+| fb path delay per V of vddclk / vdd (ps/V) | -1267 / -137 | -1518 / -343 | -872 / -147 |
+
+The loop model's figures from the same runs:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| dual code / trim | 23 / 18 | 17 / 17 | 28 / 20 |
+| single code / trim | 38 / 22 | 29 / 25 | 45 / 24 |
+| dual BW (MHz) / PM (deg) | 1.565 / 64.5 | 1.983 / 63.6 | 1.491 / 62.7 |
+| single BW (MHz) / PM (deg) | 1.514 / 64.7 | 1.911 / 63.9 | 1.424 / 62.4 |
+| cold lock / single relock / dual relock (us) | 46.8 / 53.8 / 44.8 | 55.6 / 48.0 / 54.6 | 55.0 / 53.1 / 52.5 |
+| dual / single supply tone (ps p-p) | 96.1 / 101.9 | 108.3 / 110.8 | 120.4 / 114.0 |
+| phase step overshoot (%) | 14.4 | 11.1 | 16.8 |
+
+The tone rows follow from the static pushing of about -200 MHz/V (R3-6), which the oscillator
+repair has to bring to 5 MHz/V. The PFD reset pulse reads 368 ps at ss_hot here, as the mean of
+the up and dn widths at VDD/2 with the pump as the PFD's load.
+
+## Open items
+
+- The pump parks vctrl only while its `en` is high, and the logic holds `cp_en` low in every
+  calibration step with `park` high. One of the two has to change before the transistor loop
+  runs a calibration; the model takes the park values as if parked.
+- Pushing per tone frequency and the noise stage, as above.
+- The oscillator's ladder taps settle over about 80 ns, slower than the settling rule can see
+  (see the oscillator's failure notes). The bench's runs carry them from run to run, so a table
+  holds them part of the way to their final values.
