@@ -6,7 +6,7 @@ MEAS_HEADERS = $(wildcard model/meas/*.hpp)
 
 .PHONY: all meas test test-meas test-dr10 signoff loop loop-whole tables plots clean
 
-all: meas
+all: meas model logic-bench
 
 # MEASUREMENT TOOL
 meas: build/bin/aboc_meas
@@ -79,7 +79,6 @@ build/bin/logic_bench: build/bin/aboc_model $(wildcard tb/logic_bench*.cpp tb/*.
 ifndef VERILATOR_ROOT
 VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT)
 endif
-LOOP_RTL = $(wildcard rtl/*.sv)
 LOOP_SOURCES = $(filter-out model/loop/main.cpp,$(wildcard model/loop/*.cpp))
 LOOP_OBJECTS = $(patsubst model/loop/%.cpp,build/loop/%.o,$(LOOP_SOURCES))
 LOOP_HEADERS = $(wildcard model/loop/*.hpp)
@@ -95,10 +94,10 @@ model: build/bin/aboc_model
 
 # Verilator's runtime and the code it writes do not build clean under -Wextra, so they are
 # compiled without warnings. Our own sources keep the full set.
-$(VERILATED): $(LOOP_RTL) model/loop/aboc_logic.vlt
+$(VERILATED): $(RTL_SOURCES) model/loop/aboc_logic.vlt
 	rm -rf build/verilated
 	verilator --cc --prefix Vaboc_logic --top-module aboc_logic -Mdir build/verilated \
-	  model/loop/aboc_logic.vlt $(LOOP_RTL)
+	  model/loop/aboc_logic.vlt $(RTL_SOURCES)
 	cd build/verilated && for source in Vaboc_logic*.cpp \
 	    $(VERILATOR_ROOT)/include/verilated.cpp $(VERILATOR_ROOT)/include/verilated_threads.cpp; do \
 	  $(CXX) -std=c++17 -O2 -w -I. -isystem $(VERILATOR_ROOT)/include \
@@ -136,7 +135,7 @@ model-speed: build/bin/model_speed
 
 # SIGN-OFF
 # The whole sign-off over every configuration, then the list of what is still open
-signoff: meas
+signoff: meas model logic-bench
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
@@ -145,7 +144,7 @@ signoff: meas
 	cat signoff/pending; \
 	exit $$status
 
-test: test-meas test-dr10 signoff
+test: test-meas test-dr10 test-model rtl-lint rtl-synth test-reset signoff
 
 # LOOP
 # The main job: the transistor loop at the typical corner, printing its figures

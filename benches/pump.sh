@@ -66,6 +66,28 @@ vlo lo 0 0
 EOF
 }
 
+# PHASE DRIVE
+# phase_drive SUFFIX: reference and feedback through 50 ohm into kit inverters, the PFD with
+# late on a logic flip-flop, and the pump into a 50 pF plate held at 0.9 V through a kit
+# resistor; the deck adds fb_src
+phase_drive() {
+  sfx=$1
+  cat <<EOF
+vref ref_src 0 pulse(0 {vdd} 6n 40p 40p 3.96n $PERIOD)
+rref ref_src ref_in 50
+rfb fb_src fb_in 50
+xref_drv ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
+xfb_drv fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
+xpfd vdd 0 ref fb up$sfx upb$sfx dn$sfx dnb$sfx late$sfx pfd
+xlate_load$sfx 0 late$sfx vdd 0 0 vdd vdd late_q$sfx sky130_fd_sc_hd__dfrtp_1
+$(pump_cell $sfx)
+vsense vctrl$sfx hold 0
+xhold_c hold 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158 $ 50 pF
+xhold_r hold vset 0 sky130_fd_pr__res_high_po_1p41 l=1 $ about 0.5 kohm
+vset vset 0 0.9
+EOF
+}
+
 # STATIC CURRENTS
 # vctrl is held through a small kit resistor. Each copy is read at its own pin voltage,
 # because the resistor drop has opposite signs for up and dn.
@@ -164,18 +186,7 @@ pump phase transfer
 .include cells_and_corner.spice
 .include $LIB
 $(supplies)
-vref ref_src 0 pulse(0 {vdd} 6n 40p 40p 3.96n $PERIOD)
-rref ref_src ref_in 50
-rfb fb_src fb_in 50
-xref_drv ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
-xfb_drv fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
-xpfd vdd 0 ref fb up_p upb_p dn_p dnb_p late_p pfd
-xlate_load_p 0 late_p vdd 0 0 vdd vdd late_q_p sky130_fd_sc_hd__dfrtp_1
-$(pump_cell _p)
-vsense vctrl_p hold 0
-xhold_c hold 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158 $ 50 pF
-xhold_r hold vset 0 sky130_fd_pr__res_high_po_1p41 l=1 $ about 0.5 kohm
-vset vset 0 0.9
+$(phase_drive _p)
 $(cat pump_transfer.inc)
 .control
 run
@@ -245,13 +256,11 @@ figure pfd_skew_ps "$(awk -v a="$delay_up" -v b="$delay_dn" 'BEGIN { printf "%.4
 # LATE FLAG
 # Same drive and pump load as the transfer run. Each error of LATE_ERRORS_NS holds for
 # three cycles, and late is read 5.5 ns after the last ref edge of it, when both samples of
-# that cycle are in and the next edge is still 1 ns or more away. One step a cycle of
-# LATE_RAMP_NS follows on each side, and the up or dn width of every step against late
-# gives the pulse width at which late changes, to within half a step.
+# that cycle are in and the next edge is still 1 ns or more away. The pulse width at which
+# late changes is measured by the model bench (late_s in its table), so no ramp runs here.
 LATE_ERRORS_NS="1.5 0.5 -1.5 -0.5"
-LATE_RAMP_NS=$(awk 'BEGIN { for (e = 0.5; e < 1.301; e += 0.05) printf "%.2f ", e }')
-awk -v errors="$LATE_ERRORS_NS" -v ramp="$LATE_RAMP_NS" -v settle=$SETTLE_CYCLES 'BEGIN {
-  n = split(errors, e, " "); m = split(ramp, r, " "); steps = 0
+awk -v errors="$LATE_ERRORS_NS" -v settle=$SETTLE_CYCLES 'BEGIN {
+  n = split(errors, e, " "); steps = 0
   for (g = 1; g <= n; g++) {
     # the first error gets one more cycle to leave the operating point
     count = settle + 1 + (g == 1)
@@ -259,27 +268,15 @@ awk -v errors="$LATE_ERRORS_NS" -v ramp="$LATE_RAMP_NS" -v settle=$SETTLE_CYCLES
       steps++; err[steps] = e[g]; read[steps] = (c == count - 1) ? "late" g : ""
     }
   }
-  for (side = 1; side >= -1; side -= 2)
-    for (k = 1; k <= m; k++) {
-      steps++; err[steps] = side * r[k]; read[steps] = "ramp" (side > 0 ? k : m + k)
-    }
   printf "vfb fb_src 0 pwl(0 0"
   for (c = 1; c <= steps; c++) {
     t = 6 + 8 * (c - 1) + err[c]
     printf " %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t, t + 0.04, t + 4, t + 4.04
   }
   printf ")\n"
-  for (c = 1; c <= steps; c++) {
-    if (read[c] == "") continue
-    edge = 10 + 8 * (c - 1)
-    printf ".meas tran %s find v(late_s) at=%.4fn\n", read[c], edge + 5.5
-    if (read[c] ~ /^ramp/) {
-      pulse = err[c] > 0 ? "v(up_s)" : "v(dn_s)"
-      start = edge + (err[c] < 0 ? err[c] : 0) - 0.2
-      printf ".meas tran width%s trig %s val={vdd/2} td=%.4fn rise=1 targ %s val={vdd/2} td=%.4fn fall=1\n",
-        substr(read[c], 5), pulse, start, pulse, start
-    }
-  }
+  for (c = 1; c <= steps; c++)
+    if (read[c] != "")
+      printf ".meas tran %s find v(late_s) at=%.4fn\n", read[c], 10 + 8 * (c - 1) + 5.5
   printf ".tran 1p %.4fn 0 20p\n", 8 * steps + 10
 }' > pump_late.inc
 
@@ -288,18 +285,7 @@ pump late flag
 .include cells_and_corner.spice
 .include $LIB
 $(supplies)
-vref ref_src 0 pulse(0 {vdd} 6n 40p 40p 3.96n $PERIOD)
-rref ref_src ref_in 50
-rfb fb_src fb_in 50
-xref_drv ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
-xfb_drv fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
-xpfd vdd 0 ref fb up_s upb_s dn_s dnb_s late_s pfd
-xlate_load_s 0 late_s vdd 0 0 vdd vdd late_q_s sky130_fd_sc_hd__dfrtp_1
-$(pump_cell _s)
-vsense vctrl_s hold 0
-xhold_c hold 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158 $ 50 pF
-xhold_r hold vset 0 sky130_fd_pr__res_high_po_1p41 l=1 $ about 0.5 kohm
-vset vset 0 0.9
+$(phase_drive _s)
 $(cat pump_late.inc)
 .end
 EOF
@@ -307,32 +293,18 @@ run_spice pump_late.sp
 
 # A reading between 20% and 80% of VDD stops the bench, because late would then be caught
 # mid-edge and its comparison with VDD/2 would mean nothing
-awk -v errors="$LATE_ERRORS_NS" -v ramp="$LATE_RAMP_NS" -v vdd="$SIGNOFF_VDD" '
+awk -v errors="$LATE_ERRORS_NS" -v vdd="$SIGNOFF_VDD" '
   function stop(message) { print message > "/dev/stderr"; exit 1 }
-  function number(name) {
+  function level(name,   v) {
     if (!(name in value)) stop("no " name " in pump_late.log")
     if (value[name] !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) stop(name " reads " value[name])
-    return value[name] + 0
-  }
-  function level(name,   v) {
-    v = number(name)
+    v = value[name] + 0
     if (v > 0.2 * vdd && v < 0.8 * vdd) stop(name " reads " v " V, neither low nor high")
     return v > vdd / 2 ? 1 : 0
   }
-  # between the widest step read clear and the narrowest read set, which must not overlap
-  function threshold(first, last, side,   k, w, flag, clear, set) {
-    clear = -1; set = -1
-    for (k = first; k <= last; k++) {
-      w = number("width" k); flag = level("ramp" k)
-      if (flag == 0 && w > clear) clear = w
-      if (flag == 1 && (set < 0 || w < set)) set = w
-    }
-    if (clear < 0 || set < 0 || clear >= set) stop("late does not change once on the " side " ramp")
-    return (clear + set) / 2
-  }
   $2 == "=" { value[$1] = $3 }
   END {
-    n = split(errors, e, " "); m = split(ramp, r, " ")
+    n = split(errors, e, " ")
     long = 1; short = 0; found = 0
     for (g = 1; g <= n; g++) {
       flag = level("late" g)
@@ -341,14 +313,11 @@ awk -v errors="$LATE_ERRORS_NS" -v ramp="$LATE_RAMP_NS" -v vdd="$SIGNOFF_VDD" '
       if (e[g] == 0.5 || e[g] == -0.5) { if (flag > short) short = flag; found++ }
     }
     if (found != 4) stop("LATE_ERRORS_NS must hold +-1.5 and +-0.5 ns")
-    up = threshold(1, m, "up"); dn = threshold(m + 1, 2 * m, "dn")
-    printf "late changes at an up pulse of %.0f ps and a dn pulse of %.0f ps\n", up * 1e12, dn * 1e12 > "/dev/stderr"
-    printf "%d %d %.4g\n", long, short, (up + dn) / 2 * 1e12
+    printf "%d %d\n", long, short
   }' pump_late.log > pump_late.fig
-read late_long late_short late_delay < pump_late.fig
+read late_long late_short < pump_late.fig
 figure late_long "$late_long"
 figure late_short "$late_short"
-figure late_delay_ps "$late_delay"
 
 # SMALL-SIGNAL LOADS
 # C1 comes from the real part of the filter's input current and R from the zero node,

@@ -10,7 +10,9 @@ xsel1 run isel1 vss vss vdd vdd run1 sky130_fd_sc_hd__and2_1
 xrun_b run vss vss vdd vdd run_b sky130_fd_sc_hd__inv_1
 xrun0_b run0 vss vss vdd vdd run0_b sky130_fd_sc_hd__inv_1
 xrun1_b run1 vss vss vdd vdd run1_b sky130_fd_sc_hd__inv_1
-xhold en park vss vss vdd vdd hold sky130_fd_sc_hd__and2_1
+* The park switch follows park alone, because the logic holds the pump off (en low) through
+* every calibration step while park keeps vctrl at mid-rail.
+xhold park vss vss vdd vdd hold sky130_fd_sc_hd__buf_1
 xhold_b hold vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_1
 
 * REFERENCE

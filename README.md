@@ -33,7 +33,7 @@ from the gm/ID and delay tables in `doc/tables/`.
 |---|---|---|
 | `bias_beta` | `blocks/bias_beta.spice` | weak-inversion beta multiplier, Icp·R tracks absolute temperature only |
 | `reg_clk` | `blocks/reg_clk.spice` | regulated `vddclk` rail with a filter bypass (`settle`) for start-up |
-| `pfd` | `blocks/pfd.spice` | three-state PFD of two kit reset flip-flops |
+| `pfd` | `blocks/pfd.spice` | three-state PFD of two kit reset flip-flops, `late` flag from kit delay cells and samplers |
 | `cp` | `blocks/cp.spice` | current-steering pump, four current settings, park switch to mid-rail |
 | `lpf` | `blocks/lpf.spice` | second-order passive filter |
 | `vco_core` | `blocks/vco_core.spice` | complementary core, 5-bit PMOS tail DAC, staggered varactor |
@@ -50,6 +50,17 @@ from the gm/ID and delay tables in `doc/tables/`.
 The levels above the leaves are in `top/` (`vco`, `clkpath`, `loop_core`, `aboc`) and are
 included by the benches, never listed as cells. The coil model is a leaf file and is listed as a
 cell like the others.
+
+The calibration logic is synthesisable SystemVerilog for sky130_fd_sc_hd in `rtl/` (top
+`aboc_logic`, design note `doc/logic.md`). It runs at 62.5 MHz from the reference divided by two
+and holds the start-up sequencer, the TAP counter in TAP's own clock domain, the amplitude trim,
+the bank search with its fine step, mode control with the single-core fallback, lock and
+loss-of-lock detection and the register block.
+
+The loop model (`model/loop/`, `doc/notes/loop_model.md`) is an event-driven C++ simulator around
+the Verilated logic. It reads one table a corner, which the `model` bench measures from the
+blocks' schematics at that corner, and gives the bandwidth, phase margin, supply-tone and lock
+rows.
 
 ## Results
 
@@ -92,7 +103,12 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 | command | what it does |
 |---|---|
 | `make loop` | the main job: the transistor loop at the typical corner, printing its figures |
-| `make test` | builds everything, runs the measurement tests and the trap-step test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | builds everything, runs the measurement tests, the trap-step test, the model's tests, the logic's lint, synthesis and reset test, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make model` | the loop model, `build/bin/aboc_model TABLE`, around the Verilated logic |
+| `make test-model` | the model's own tests (filter, phase, loop gain, tone, lock instant, table reader) |
+| `make model-speed` | prints how long 100 µs of cold start takes in the model (a benchmark, not a test) |
+| `make logic-bench` | the self-checking logic bench around the model; `tb/run_logic.sh` runs it with the reset test |
+| `make rtl-lint`, `make rtl-synth`, `make test-reset` | Verilator lint, Yosys synthesis to sky130_fd_sc_hd (no latch, every cell mapped), the Icarus reset test |
 | `make loop-whole` | the settling run itself on transistors at the typical corner (long) |
 | `make tables` | the gm/ID and delay tables |
 | `make plots` | the tuning and lock plots in `doc/plots/`, from the run folders of `make loop` and the osc bench at tt (needs matplotlib) |
@@ -106,5 +122,6 @@ The verdict is `SIGNOFF OPEN`: lock at tt and power are met, and the open rows a
 
 ## Tools
 
-ngspice 45, the SKY130 kit under `$PDK_ROOT`, `signoff`, g++ and GNU make. The measurement
-tool `build/bin/aboc_meas` is built from `model/meas/` by `make meas`.
+ngspice 45, the SKY130 kit under `$PDK_ROOT`, `signoff`, g++, GNU make, Verilator, Icarus
+Verilog and Yosys (with read_slang). The measurement tool `build/bin/aboc_meas` is built from
+`model/meas/` by `make meas`.

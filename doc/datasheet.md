@@ -2,10 +2,12 @@
 
 ABOC is a 4.0 GHz integer-N charge-pump PLL for SKY130 with a dual-core, in-phase coupled LC
 oscillator and a single-core fallback. It takes a 125 MHz reference and delivers a 1.0 GHz
-CMOS clock into 300 fF. This datasheet covers the first closed loop. Every figure
-below is from a schematic run, with estimated wire loads and junction areas, and names its bench
-and corner. Nothing is drawn or extracted yet, and the logic and the loop model are not built,
-so the rows that need them are open.
+CMOS clock into 300 fF. This datasheet covers the first closed loop, the calibration logic and
+the loop model. Every circuit figure below is from a schematic run, with estimated wire loads and
+junction areas, and names its bench and corner. The model's figures come from the event-driven
+model around the Verilated logic, run on the table that the `model` bench measured from the
+schematics at that corner. Nothing is drawn or extracted yet. Random jitter is not estimated
+yet, because the model's noise stage is not built.
 
 ## Operating conditions
 
@@ -53,6 +55,41 @@ corner. The transistor run is the whole loop on transistors, released with fb 30
 starts a few MHz off 4.0 GHz after its vctrl preset, so its phase drifts by about 120 ps over
 the ten cycles while the count stays exact. At ss_hot and ff_cold it finds no operating point
 yet (see `signoff/pending`). Figures from the CI run of this issue.
+
+## Loop model, both modes
+
+From the `model` bench (`signoff sim signoff/aboc.toml model --corner CORNER`): the blocks are
+measured from their schematics at the corner and the model runs the RTL through the whole
+sequence. Bandwidth and phase margin are taken at both ends of the Kvco window the calibrated
+loop can lock in (the code's frequency LSB/2 plus one fine count either side of park), and the
+table gives the bandwidth nearest a bound and the least margin. The tone is the worst of twelve
+10 mV supply tones from 100 kHz to 50 MHz, with static pushing at every tone frequency (the
+pushing per tone frequency is not measured yet). Lock and relock times run to a phase error
+under 10 ps with lock asserted and no restart after.
+
+| figure (model) | dual tt | dual ss_hot | dual ff_cold | fallback tt | fallback ss_hot | fallback ff_cold | limit |
+|---|---|---|---|---|---|---|---|
+| bank code / trim code chosen | 23 / 18 | 17 / 17 | 28 / 20 | 38 / 22 | 30 / 26 | 45 / 24 | |
+| pump setting (isel) | 2 | 2 | 2 | 2 | 2 | 2 | |
+| bank LSB at the code (MHz) | 16.2 | 19.4 | 12.4 | 14.7 | 17.8 | 11.8 | |
+| lock window, vctrl (V) | 0.75 to 1.07 | 0.67 to 1.07 | 0.83 to 1.07 | 0.75 to 1.07 | 0.67 to 1.07 | 0.82 to 1.08 | |
+| Kvco at the window ends (MHz/V) | 106 / 96 | 96 / 81 | 121 / 110 | 98 / 92 | 91 / 80 | 111 / 105 | |
+| bandwidth (MHz) | 1.56 | 1.98 | 1.49 | 1.51 | 1.89 | 1.42 | 1 to 3 |
+| phase margin (°) | 64.5 | 63.6 | 62.7 | 64.7 | 64.1 | 62.4 | 50 or more |
+| supply tone, worst, peak-to-peak (ps) | 96 | 108 | 120 | 102 | 125 | 114 | 10 |
+| worst tone frequency (MHz) | 0.96 | 0.96 | 0.96 | 0.96 | 0.96 | 0.96 | |
+
+| figure (model) | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| cold lock, dual-core (µs) | 46.8 | 55.6 | 55.0 | 100 |
+| relock into single-core, new bank search (µs) | 53.8 | 55.3 | 53.1 | 100 |
+| relock into dual-core, new bank search (µs) | 44.8 | 55.1 | 52.5 | 100 |
+| 1 ns phase step, overshoot (%) | 14.4 | 11.1 | 16.8 | |
+| 1 ns phase step, first zero crossing (µs) | 0.177 | 0.156 | 0.174 | |
+
+The tone rows miss by a factor of ten because the oscillator pushes at about −200 to −258 MHz/V.
+The phase-step figures are the event calculation from the loop's own parameters, which the
+transistor settling run is to be compared with.
 
 ## Blocks
 

@@ -113,3 +113,12 @@ pull-up drives, more than its falling edge.
 Fix: a `dlygate4sd3_1` on `upb` and on `dnb`, whose input stage is the same 0.42 um
 inverter as the D stage. The reset pulse is within 0.8 ps of its old value and the skew
 within 0.13 ps at every corner.
+
+## Park switch held open through calibration
+
+The park switch was closed by `en` and `park` together, while the logic parks vctrl with the
+pump off (`cp_en` low) in every calibration step, so vctrl floated from reset to acquisition.
+It was found by reading the logic's sequence against the pump's decode when the model bench
+measured the park path with both inputs high. The park switch now follows `park` alone. The pump
+bench, the loop bench and the model bench drive `en` high whenever they park, so none of their
+figures moved.

@@ -28,12 +28,15 @@ and `dn`, because those pins alone shortened the reset pulse by 3.4 ps at tt.
 | ss_hot | 1283 | about 0.94 |
 | ff_cold | 963 | about 0.79 |
 
-The pulse widths are `late_delay_ps` of the pump bench (schematic), the mean of the up and
-dn sides, which differ by 7 ps at most. The phase error is that width less the reset
+The pulse widths come from a ramp of the error from 0.5 to 1.3 ns in 50 ps steps, run once
+with the pump bench's drive outside signoff (schematic), as the mean of the up and dn sides,
+which differ by 7 ps at most. The ramp is no longer part of the pump bench, because it cost
+70 s of every one of the bench's thirteen runs. The model bench reads the same threshold from
+its own PFD run as `late_s` (1.31, 1.32 and 0.94 ns at tt, ss_hot and ff_cold). The phase error is that width less the reset
 overlap of the lagging side in the same run. The sample is taken about 1.7 ns after the
 ref edge at tt, later than the 1 ns of the ABOC architecture (Blocks), because an up pulse of a 0.5 ns error
-already lasts until 1.16 ns after the edge. The event-driven model should take
-`late_delay_ps` as its sample delay, since it starts the up pulse at the ref edge itself.
+already lasts until 1.16 ns after the edge. The event-driven model takes that pulse width
+as its sample delay, since it starts the up pulse at the ref edge itself.
 
 The pump steers a PMOS source and an NMOS sink between `vctrl` and a dummy node. Every
 current is mirrored from the NMOS diode on `ib`, which takes the 10 uA `ib_cp` output of
@@ -138,10 +141,7 @@ The `pump` bench (benches/pump.sh) runs these decks, all on the schematic:
   1.5 ns early and 0.5 ns early. `late` is read 5.5 ns after the last ref edge of each
   and compared with VDD/2, and a reading between 20% and 80% of VDD stops the bench.
   `late_long` is the smaller of the two 1.5 ns readings and `late_short` the larger of the
-  two 0.5 ns readings. A ramp from 0.5 to 1.3 ns in 50 ps steps, one cycle a step,
-  follows on each side. `late_delay_ps` is the pulse width halfway between the widest
-  step read clear and the narrowest read set, averaged over up and dn, so it is good to
-  about 25 ps.
+  two 0.5 ns readings.
 - `pump_ac.sp` reads the capacitance on `vctrl` at 10 MHz with the pump idle and both
   oscillator cores (coil and mode switches in dual-core mode) on it, and again with the
   pump alone. It also reads C1 and R of the filter at 340 kHz from the zero node, because
@@ -182,7 +182,6 @@ whose decks now write `amp_hi`, which this bench's cells do not hold.
 | pfd_skew_ps | -0.99 | -1.16 | -0.57 | 10 |
 | late_long | 1 | 1 | 1 | 1 |
 | late_short | 0 | 0 | 0 | 0 |
-| late_delay_ps | 1279 | 1283 | 963 | 1000 at most |
 | cvctrl_pf | 0.722 | 0.638 | 0.810 |  |
 | cvctrl_pump_pf | 0.066 | 0.073 | 0.063 |  |
 | icp_r_v | 3.42 | 4.46 | 2.76 |  |
