@@ -15,7 +15,7 @@ build/bin/aboc_meas: $(MEAS_SOURCES) model/meas/main.cpp $(MEAS_HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $(MEAS_SOURCES) model/meas/main.cpp
 
-build/bin/test_meas: $(MEAS_SOURCES) tests/meas/test_meas.cpp $(MEAS_HEADERS)
+build/bin/test_meas: $(MEAS_SOURCES) tests/meas/test_meas.cpp tests/check.hpp $(MEAS_HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Imodel/meas -o $@ $(MEAS_SOURCES) tests/meas/test_meas.cpp
 
@@ -116,7 +116,8 @@ build/bin/aboc_model: $(LOOP_OBJECTS) build/loop/main.o $(VERILATED)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $(LOOP_OBJECTS) build/loop/main.o $(VERILATED) -pthread
 
-build/bin/test_model: $(LOOP_OBJECTS) tests/model/test_model.cpp $(LOOP_HEADERS) $(VERILATED)
+build/bin/test_model: $(LOOP_OBJECTS) tests/model/test_model.cpp tests/check.hpp $(LOOP_HEADERS) \
+  $(VERILATED)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(LOOP_INCLUDES) -o $@ tests/model/test_model.cpp $(LOOP_OBJECTS) \
 	  $(VERILATED) -pthread

@@ -1,3 +1,4 @@
+#include "../check.hpp"
 #include "measure.hpp"
 #include "waveform.hpp"
 
@@ -16,30 +17,11 @@
 
 using namespace aboc;
 
+using checks::check;
+using checks::failed;
+using checks::passed;
+
 namespace {
-
-// CHECKS
-int passed = 0;
-int failed = 0;
-
-void check(bool ok, const std::string& what, int line)
-{
-    if (ok) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::printf("FAIL line %d: %s\n", line, what.c_str());
-}
-
-void check_near(double value, double expected, double tolerance, const char* what, int line)
-{
-    const bool ok = std::fabs(value - expected) <= tolerance;
-    char text[256];
-    std::snprintf(text, sizeof text, "%s = %.12g, expected %.12g +- %.3g", what, value, expected,
-                  tolerance);
-    check(ok, text, line);
-}
 
 bool throws(const std::function<void()>& action)
 {
@@ -51,9 +33,6 @@ bool throws(const std::function<void()>& action)
     return false;
 }
 
-#define CHECK(condition) check((condition), #condition, __LINE__)
-#define CHECK_NEAR(value, expected, tolerance) \
-    check_near((value), (expected), (tolerance), #value, __LINE__)
 #define CHECK_THROWS(statement) check(throws([&] { statement; }), "throws: " #statement, __LINE__)
 
 const double pi = 3.14159265358979323846;

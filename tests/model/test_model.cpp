@@ -1,3 +1,4 @@
+#include "../check.hpp"
 #include "engine.hpp"
 #include "figures.hpp"
 #include "filter.hpp"
@@ -24,29 +25,11 @@
 
 using namespace aboc::model;
 
+using checks::check;
+using checks::failed;
+using checks::passed;
+
 namespace {
-
-// CHECKS
-int passed = 0;
-int failed = 0;
-
-void check(bool ok, const std::string& what, int line)
-{
-    if (ok) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::printf("FAIL line %d: %s\n", line, what.c_str());
-}
-
-void check_near(double value, double expected, double tolerance, const char* what, int line)
-{
-    char text[256];
-    std::snprintf(text, sizeof text, "%s = %.12g, expected %.12g +- %.3g", what, value, expected,
-                  tolerance);
-    check(std::fabs(value - expected) <= tolerance, text, line);
-}
 
 // Passes when ACTION throws a TableError whose message contains PART
 bool table_fails(const std::function<void()>& action, const std::string& part)
@@ -61,9 +44,6 @@ bool table_fails(const std::function<void()>& action, const std::string& part)
     return false;
 }
 
-#define CHECK(condition) check((condition), #condition, __LINE__)
-#define CHECK_NEAR(value, expected, tolerance) \
-    check_near((value), (expected), (tolerance), #value, __LINE__)
 #define CHECK_TABLE_FAILS(statement, part) \
     check(table_fails([&] { statement; }, part), "table fails: " #statement, __LINE__)
 
