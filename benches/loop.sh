@@ -175,23 +175,7 @@ align() {
 
 trim_bits=$(code_bits "$trim" 5)
 code_bits=$(code_bits "$code" 6)
-
-if [ "$FORM" = two_run ]; then
-  settling_deck settle_pre 38e-9 1 1 48e-9
-  run_spice settle_pre.sp
-  set -- $(align settle_pre "$PHASE_STEP" 'v(fb)')
-  [ $# -eq 3 ] || { echo "loop: no alignment from the settling pre-run" >&2; exit 1; }
-  settle_release=$3
-  settling_deck settle "$1" "$2" "$3" "$(calc "$settle_release + $SETTLE_TIME")"
-  run_spice settle.sp
-  "$MEAS" phase settle.txt --ref 'v(ref)' --fb 'v(fb)' --level "$half" --cycles 10 \
-    --series settle.series > settle.meas
-  "$MEAS" phase settle.txt --ref 'v(ref)' --fb 'v(fb)' --level "$half" --cycles 1 \
-    --from "$settle_release" --to "$(calc "$settle_release + 2 * $REF_PERIOD")" > settle_start.meas
-  lock_pp=$(pick lock_pp_ps settle.meas)
-  start_ps=$(pick phase_first_ps settle_start.meas)
-  elapsed "settling run done"
-fi
+standin_vset=$vset
 
 # The transistor run starts in lock with a small error to show the sign of the correction in
 # the two-run form, and with the full step when it is the settling run itself
@@ -229,9 +213,34 @@ run_spice loop_pre.sp
 elapsed "transistor pre-run done with optran $OPTRAN"
 set -- $(align loop_pre "$start_error" 'v(xaboc.fb)')
 [ $# -eq 3 ] || { echo "loop: no alignment from the transistor pre-run" >&2; exit 1; }
+loop_timing=("$@")
 loop_release=$3
 loop_stop=$(calc "$loop_release + $run_time")
-transistor_deck loop "$1" "$2" "$3" "$loop_stop"
+
+# SETTLING RUN
+# Run once the whole loop has shown an operating point, so a corner where it has none stops
+# before the settling run's eight minutes. The stand-in keeps the preset it was fitted at.
+transistor_vset=$vset
+vset=$standin_vset
+if [ "$FORM" = two_run ]; then
+  settling_deck settle_pre 38e-9 1 1 48e-9
+  run_spice settle_pre.sp
+  set -- $(align settle_pre "$PHASE_STEP" 'v(fb)')
+  [ $# -eq 3 ] || { echo "loop: no alignment from the settling pre-run" >&2; exit 1; }
+  settle_release=$3
+  settling_deck settle "$1" "$2" "$3" "$(calc "$settle_release + $SETTLE_TIME")"
+  run_spice settle.sp
+  "$MEAS" phase settle.txt --ref 'v(ref)' --fb 'v(fb)' --level "$half" --cycles 10 \
+    --series settle.series > settle.meas
+  "$MEAS" phase settle.txt --ref 'v(ref)' --fb 'v(fb)' --level "$half" --cycles 1 \
+    --from "$settle_release" --to "$(calc "$settle_release + 2 * $REF_PERIOD")" > settle_start.meas
+  lock_pp=$(pick lock_pp_ps settle.meas)
+  start_ps=$(pick phase_first_ps settle_start.meas)
+  elapsed "settling run done"
+fi
+vset=$transistor_vset
+
+transistor_deck loop "${loop_timing[@]}" "$loop_stop"
 run_spice loop.sp
 elapsed "transistor run done"
 

@@ -288,7 +288,8 @@ osc_keep_preset() {
 # osc_spice NAME STOP: runs NAME.sp as run_spice does, except that a run stopped by a time step
 # too small within two steps of STOP returns 1, and the caller tries once more with a stop a
 # third of a step later. ngspice sometimes shortens the last step to 1e-23 s to land on the
-# stop, and in fallback the idle core's varactor expression overflows on it.
+# stop, and in fallback the idle core's varactor expression overflows on it. Any other failure
+# of a run started from presets returns 2, and the caller starts it again from the kick.
 osc_spice() {
   local name=$1 stop=$2 failed
   if ngspice -b "$name.sp" > "$name.log" 2>&1; then
@@ -300,6 +301,10 @@ osc_spice() {
       'BEGIN { exit !(t > s - 2 * h) }'; then
     echo "$name: time step too small at $failed s, just before the stop" >&2
     return 1
+  fi
+  if [ -f "$name.ic" ]; then
+    echo "$name: ngspice failed from the presets at ${failed:-its start}, see $SIGNOFF_DIR/$name.log" >&2
+    return 2
   fi
   echo "ngspice failed on $name.sp, see $SIGNOFF_DIR/$name.log" >&2
   tail -20 "$name.log" >&2
@@ -336,12 +341,23 @@ osc_run() {
     else
       rm -f "$name.ic"
     fi
+    # In fallback at the ends of vctrl, a start from the presets of a run at another vctrl has
+    # thrown the idle core's varactor expression out of range at the first step (ff_cold)
     for attempt in 1 2; do
       osc_deck "$name" "$code" "$dual" "$vctrl" "$trim" "$steps" "$stop" "$([ -f "$name.ic" ] && echo "$name.ic")"
-      osc_spice "$name" "$stop" && break
+      status=0
+      osc_spice "$name" "$stop" || status=$?
+      [ $status = 0 ] && break
+      [ $status = 2 ] && break
       [ $attempt = 1 ] || { echo "$name failed again at the stop" >&2; exit 1; }
       stop=$(awk -v s="$stop" -v h="$(awk '$1 == ".tran" { print $2 }' "$name.sp")" 'BEGIN { printf "%.6g", s + h / 3 }')
     done
+    if [ $status = 2 ]; then
+      echo "$name: starting again from the kick" >&2
+      presets=""
+      stop=$OSC_FIRST_STOP
+      continue
+    fi
     status=0
     "$MEAS" settle "$name.dat" --signal 'v(ap)' --minus 'v(an)' --cycles $OSC_WINDOW \
       --freq-tol $OSC_FREQ_TOL --amp-tol $OSC_AMP_TOL > "$name.settle" 2> "$name.unsettled" || status=$?

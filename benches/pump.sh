@@ -5,6 +5,16 @@ started=$(date +%s)
 LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PERIOD=8e-9
 
+# A mismatch sample is judged on the dual-core spur alone, its only sampled row, so a sample
+# run leaves out the late flag and the fallback's spur and steps its transfer run through the
+# errors that set the static offset only
+if grep -q 'MC_MM_SWITCH=1' cells_and_corner.spice; then
+  SAMPLE=1
+  echo "mismatch sample: dual-core spur and what it needs only" >&2
+else
+  SAMPLE=0
+fi
+
 # Dual-core pump setting, Icp = (2 + isel)*50 uA
 ISEL1=1
 ISEL0=0
@@ -154,6 +164,7 @@ figure mismatch_max_pct "$mismatch"
 # 0.9 V, so vctrl stays within a few tens of mV of its lock value, and a zero-volt source
 # at the pin gives the charge. A positive error is feedback later than reference.
 ERRORS_NS="-4 -2 -1 -0.3 -0.1 -0.005 0 0.005 0.1 0.3 1 2 4"
+[ "$SAMPLE" = 0 ] || ERRORS_NS="-0.3 -0.005 0 0.005 0.3"
 SETTLE_CYCLES=2
 awk -v errors="$ERRORS_NS" -v settle=$SETTLE_CYCLES 'BEGIN {
   n = split(errors, e, " "); cycle = 0
@@ -253,6 +264,7 @@ done
 figure pfd_reset_ps "$(awk -v d="$duty" -v p="$period" 'BEGIN { printf "%.4g", d * p * 1e12 }')"
 figure pfd_skew_ps "$(awk -v a="$delay_up" -v b="$delay_dn" 'BEGIN { printf "%.4g", (a - b) * 1e12 }')"
 
+if [ "$SAMPLE" = 0 ]; then
 # LATE FLAG
 # Same drive and pump load as the transfer run. Each error of LATE_ERRORS_NS holds for
 # three cycles, and late is read 5.5 ns after the last ref edge of it, when both samples of
@@ -318,6 +330,7 @@ awk -v errors="$LATE_ERRORS_NS" -v vdd="$SIGNOFF_VDD" '
 read late_long late_short < pump_late.fig
 figure late_long "$late_long"
 figure late_short "$late_short"
+fi
 
 # SMALL-SIGNAL LOADS
 # C1 comes from the real part of the filter's input current and R from the zero node,
@@ -416,7 +429,9 @@ echo "static phase offset in lock: $offset_ps ps" >&2
 # C1 is 46 ohm at 125 MHz against 17 kohm, so almost none of the ripple reaches it.
 cv_side=$(awk -v c="$cv_all" 'BEGIN { printf "%.3f", sqrt(c / 2e-15) }')
 
-for mode in dual single; do
+modes="dual single"
+[ "$SAMPLE" = 0 ] || modes=dual
+for mode in $modes; do
   dual=$([ "$mode" = dual ] && echo 1 || echo 0)
   code=$(osc_find_code "$dual" 4.0e9 "$park" "$trim")
   f_low=$(osc_freq "kvco_${mode}_low" "$code" "$dual" 0.8 "$trim" 50)

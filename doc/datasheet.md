@@ -54,7 +54,7 @@ The settling run has the behavioural oscillator and dividers of the two-run form
 corner. The transistor run is the whole loop on transistors, released with fb 30 ps ahead. It
 starts a few MHz off 4.0 GHz after its vctrl preset, so its phase drifts by about 120 ps over
 the ten cycles while the count stays exact. At ss_hot and ff_cold it finds no operating point
-yet (see `signoff/pending`). Figures from the CI run of this issue.
+yet (see `signoff/pending`). Figures from the CI run that landed the first loop.
 
 ## Loop model, both modes
 

@@ -54,3 +54,13 @@ With presets taken across supplies, the ±50 mV runs kept the ladder and slice n
 nominal supply, and the dual-core pushing read -152 MHz/V against -198 MHz/V. Presets now come
 only from runs on the same supply, so each pushing run starts from its own operating point as
 before.
+
+## Preset start that fails in the fallback
+
+In the first CI run with the settling rule, the osc bench stopped at ff_cold on the fallback's run
+at vctrl 0.4 V. It started from the presets of the fallback run at park (0.945 V), and at the
+first step the idle core B's varactor expression left the range of cosh and the time step
+collapsed. The kick start that the runs used before presets existed had passed there. A run
+whose start from presets fails before its stop now starts again from the kick, and that start
+is judged by the settling rule as every other run is. The rerun at ff_cold passed, and its band
+ends lie within 3 MHz of those of the previous revision, which read before the slow nodes settled.

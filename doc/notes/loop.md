@@ -46,9 +46,14 @@ takes over 30 minutes:
   ngspice's transient start-up (`optran`) instead, whose step and length have to be tried in
   turn because each fails at some corner. The chosen setting is logged.
 
+The whole-loop pre-runs come before the settling run, so a corner where the transistor loop has
+no operating point (ss_hot and ff_cold today) stops after about five minutes instead of after the
+settling run's eight. The stand-in of the settling run keeps the preset it was fitted at, and the
+transistor run keeps its own, preset again from the pre-run's frequency.
+
 ## Wall time
 
-The bench prints its progress with the elapsed time on stderr. In the CI run of this issue, with
+The bench prints its progress with the elapsed time on stderr. In the CI run that landed the first loop, with
 the other benches sharing the eight cores, the tt run took 44 minutes: 4.6 minutes of preset,
 10 minutes of settling run, 12 minutes of transistor pre-runs and 17 minutes of transistor run.
 

@@ -157,6 +157,11 @@ The `pump` bench (benches/pump.sh) runs these decks, all on the schematic:
   amplitude across the filter resistor over the last reference period, read with
   `aboc_meas tone`.
 
+A mismatch sample (the header sets `MC_MM_SWITCH=1`) is judged on the dual-core spur alone,
+its only sampled row, so a sample run leaves out the late flag and the fallback's spur, and
+steps its transfer run only through ±0.3 ns, ±5 ps and 0, which set the static offset in lock.
+That takes about 150 s from each of the ten samples.
+
 Design runs must use `--samples 0`, because the ten-sample spur row would otherwise start
 ten copies.
 
