@@ -225,26 +225,25 @@ void relocks(Report& report, const std::string& path)
 {
     std::unique_ptr<Scenario> scenario;
     model::Table table;
+    // Forces the other mode on the locked loop and checks the relock into it.
+    const auto force = [&](Case& c, int word, bool dual) {
+        require_locked(c, *scenario);
+        const double write = scenario->now();
+        const int before = scenario->current_outputs().code;
+        scenario->write_register(write, ctrl, word);
+        scenario->run_until(write + lock_run_s);
+        check_relock(c, *scenario, table, write, dual, before);
+    };
     run_case(report, "relock_to_single", [&](Case& c) {
         table = model::read_table(path);
         scenario = std::make_unique<Scenario>(table, release_s);
         scenario->run_until(lock_run_s);
-        require_locked(c, *scenario);
-        const double write = scenario->now();
-        const int before = scenario->current_outputs().code;
-        scenario->write_register(write, ctrl, force_single);
-        scenario->run_until(write + lock_run_s);
-        check_relock(c, *scenario, table, write, false, before);
+        force(c, force_single, false);
     });
     run_case(report, "relock_to_dual", [&](Case& c) {
         if (!scenario)
             throw std::runtime_error("the relock into single core did not run");
-        require_locked(c, *scenario);
-        const double write = scenario->now();
-        const int before = scenario->current_outputs().code;
-        scenario->write_register(write, ctrl, force_dual);
-        scenario->run_until(write + lock_run_s);
-        check_relock(c, *scenario, table, write, true, before);
+        force(c, force_dual, true);
     });
 }
 

@@ -24,32 +24,31 @@ if [ ! -f "$base" ]; then
   echo "logic bench: no tests/cases/model_tt.table, the derived cases use $base" >&2
 fi
 
-# LOGIC BENCH
+# RUN NAME KEY COMMAND...: runs one bench into $out/NAME.*, prints its CPU time and sets
+# `result` to its one "KEY = N" line, or to nothing (and status to 1) when it did not get there.
 TIMEFORMAT='%U %S'
-{ time build/bin/logic_bench "${corners[@]}" --base "$base" \
-    > "$out/logic_bench.out" 2> "$out/logic_bench.log"; } 2> "$out/logic_bench.time"
-bench_status=$?
-cat "$out/logic_bench.log" >&2
-failures=$(grep -E '^failures = [0-9]+$' "$out/logic_bench.out" || true)
-if [ "$bench_status" -ne 0 ] || [ "$(printf '%s\n' "$failures" | grep -c .)" -ne 1 ]; then
-  echo "logic bench: did not run to its result (exit $bench_status)" >&2
-  failures=
-  status=1
-fi
-awk '{ printf "logic bench: cpu %.1f s\n", $1 + $2 }' "$out/logic_bench.time" >&2
+run() {
+  local name=$1 key=$2 label=${1//_/ }
+  shift 2
+  { time "$@" > "$out/$name.out" 2> "$out/$name.log"; } 2> "$out/$name.time"
+  local run_status=$?
+  cat "$out/$name.log" >&2
+  result=$(grep -E "^$key = [0-9]+\$" "$out/$name.out" || true)
+  if [ "$run_status" -ne 0 ] || [ "$(printf '%s\n' "$result" | grep -c .)" -ne 1 ]; then
+    echo "$label: did not run to its result (exit $run_status)" >&2
+    result=
+    status=1
+  fi
+  awk -v label="$label" '{ printf "%s: cpu %.1f s\n", label, $1 + $2 }' "$out/$name.time" >&2
+}
+
+# LOGIC BENCH
+run logic_bench failures build/bin/logic_bench "${corners[@]}" --base "$base"
+failures=$result
 
 # RESET TEST
-{ time tb/reset_test.sh > "$out/reset_test.out" 2> "$out/reset_test.log"; } \
-  2> "$out/reset_test.time"
-reset_status=$?
-cat "$out/reset_test.log" >&2
-unknowns=$(grep -E '^reset_unknowns = [0-9]+$' "$out/reset_test.out" || true)
-if [ "$reset_status" -ne 0 ] || [ "$(printf '%s\n' "$unknowns" | grep -c .)" -ne 1 ]; then
-  echo "reset test: did not run to its result (exit $reset_status)" >&2
-  unknowns=
-  status=1
-fi
-awk '{ printf "reset test: cpu %.1f s\n", $1 + $2 }' "$out/reset_test.time" >&2
+run reset_test reset_unknowns tb/reset_test.sh
+unknowns=$result
 
 # FIGURES
 [ -n "$failures" ] && echo "$failures"
