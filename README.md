@@ -64,22 +64,30 @@ rows.
 
 ## Results
 
-Every figure is from a schematic run, with estimated wire loads and junction areas, through
-`signoff run` (or `signoff sim` for one bench) at the corner named. Nothing is drawn or extracted
-yet. Random jitter, the supply tone, bandwidth, phase margin and lock times need the loop model,
-which is not built yet, so those rows are open. The datasheet (`doc/datasheet.md`) has the
-fuller tables and both oscillator modes side by side.
+Every figure is from the whole CI run of 2026-12-22 (`.ci/run` on a clean clone of commit
+7392f4f, `signoff run` at the corner named). Circuit figures are from schematic runs, with
+estimated wire loads and junction areas; nothing is drawn or extracted yet. Rows marked model
+come from the loop model around the Verilated logic, on the table that the `model` bench measured
+from the schematics at that corner. Random jitter is not estimated yet (the model's noise stage
+comes later). The datasheet (`doc/datasheet.md`) has the fuller tables and both oscillator modes
+side by side.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lock, peak-to-peak phase error over the last 10 reference cycles (ps) | 0.026 | 1.02 | 0.031 | 10 | loop bench, settling run, 2.2 µs after a 1 ns step |
-| oscillator cycles over 10 reference cycles, minus 320 | 0 | not run | not run | 0 | loop bench, transistor run (no operating point at ss_hot and ff_cold yet) |
-| supply power, dual-core, in lock (mW) | 19.4 | | | 45 (tt) | loop bench, transistor run |
-| dual-core band around 4.0 GHz (GHz) | 3.890 to 4.111 | 3.890 to 4.121 | 3.889 to 4.106 | 3.9 to 4.1 | osc bench, 200 steps a cycle |
-| fallback band (GHz) | 3.892 to 4.114 | 3.884 to 4.114 | 3.897 to 4.109 | 3.9 to 4.1 | osc bench |
+| lock, peak-to-peak phase error over the last 10 reference cycles (ps) | 0.001 | not run | not run | 10 | loop bench, settling run, 2.2 µs after a 1 ns step; the transistor pre-run finds no start at ss_hot and ff_cold yet |
+| oscillator cycles over 10 reference cycles, minus 320 | 0 | not run | not run | 0 | loop bench, transistor run |
+| supply power, dual-core, in lock (mW) | 19.5 | | | 45 (tt) | loop bench, transistor run |
+| open-loop unity-gain frequency, dual-core / fallback (MHz) | 1.56 / 1.51 | 1.98 / 1.89 | 1.49 / 1.42 | 1 to 3 | model, nearest bound over the Kvco window |
+| phase margin, dual-core / fallback (°) | 64.5 / 64.7 | 63.6 / 64.1 | 62.7 / 62.4 | 50 | model, least over the Kvco window |
+| 10 mV supply tone, worst peak-to-peak, dual-core / fallback (ps) | 96 / 102 | 108 / 125 | 120 / 114 | 10 | model, twelve tones 100 kHz to 50 MHz, missed |
+| cold lock, dual-core (µs) | 46.8 | 55.6 | 55.0 | 100 | model, whole sequence through the logic |
+| relock into single-core / back into dual-core (µs) | 53.8 / 44.8 | 55.3 / 55.1 | 53.1 / 52.5 | 100 | model, new bank search each |
+| dual-core band around 4.0 GHz (GHz) | 3.886 to 4.109 | 3.888 to 4.122 | 3.887 to 4.105 | 3.9 to 4.1 | osc bench, 200 steps a cycle |
+| fallback band (GHz) | 3.891 to 4.114 | 3.884 to 4.117 | 3.894 to 4.109 | 3.9 to 4.1 | osc bench |
 | largest oscillator device voltage (V) | 1.85 | 1.78 | 1.93 | 1.95 | osc bench |
-| reference spur, dual-core / fallback (dBc) | -71.6 / -72.1 | -66.9 / -65.7 | -75.8 / -76.2 | -42 | pump bench, Kvco from the oscillator in the same run |
-| oscillator supply pushing (MHz/V) | -198 | -253 | -210 | 5 (plan) | osc bench, missed |
+| reference spur, dual-core / fallback (dBc) | -71.9 / -72.5 | -66.4 / -65.5 | -76.0 / -76.5 | -42 | pump bench, Kvco from the oscillator in the same run |
+| oscillator supply pushing, dual-core (MHz/V) | -200 | -254 | -213 | 5 (plan) | osc bench, missed |
+| logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench around the model; Icarus reset test |
 
 The loop is run in the specification's two-run form, because one step of the whole transistor
 loop takes about 30 ms and a 2.2 µs settling run at 50 steps a cycle would take over three hours
@@ -113,12 +121,16 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 | `make tables` | the gm/ID and delay tables |
 | `make plots` | the tuning and lock plots in `doc/plots/`, from the run folders of `make loop` and the osc bench at tt (needs matplotlib) |
 
-`.ci/run` installs what the project uses and calls `make test`. A whole run took 58 minutes on
-8 cores, 56 of them in `signoff run`; the longest benches are `loop` (about 45 minutes a corner
-while the other benches share the machine), `osc` (about 26 minutes) and `pump` (about 5 minutes,
-run at three corners and for ten mismatch samples). That is over the 30 minutes we aim for.
-The verdict is `SIGNOFF OPEN`: lock at tt and power are met, and the open rows are listed in
-`signoff/pending`.
+`.ci/run` installs what the project uses and calls `make test`. The whole run of 2026-12-22 took
+43.3 minutes of wall time on 8 cores and 155 core-minutes of CPU (9061 s user, 242 s system):
+30.0 minutes in the specification's benches and 12.3 minutes in the three planted faults. CPU
+time a bench at tt / ss_hot / ff_cold, as each bench prints it: `loop` 1207 / 298 / 414 s (the
+longest bench; it ends the run), `osc` 564 / 589 / 584 s, `model` 424 / 437 / 460 s, `pump` 308 /
+294 / 335 s and 114 to 135 s for each of the ten mismatch samples at tt, `clkpath` 182 / 296 /
+143 s, `peak` about 83 s, `rail` about 10 s, `bias` under 2 s and the logic bench with the reset
+test under 4 s. The wall time is over the 30 minutes we aim for because the loop bench at tt
+runs 20 minutes on one core. The verdict is `SIGNOFF OPEN`: the rows that are not met are listed
+in `signoff/pending` with their reasons.
 
 ## Tools
 

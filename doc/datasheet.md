@@ -4,7 +4,9 @@ ABOC is a 4.0 GHz integer-N charge-pump PLL for SKY130 with a dual-core, in-phas
 oscillator and a single-core fallback. It takes a 125 MHz reference and delivers a 1.0 GHz
 CMOS clock into 300 fF. This datasheet covers the first closed loop, the calibration logic and
 the loop model. Every circuit figure below is from a schematic run, with estimated wire loads and
-junction areas, and names its bench and corner. The model's figures come from the event-driven
+junction areas, and names its bench and corner. Unless a line says otherwise, the figures come
+from the whole CI run of 2026-12-22 (`.ci/run` on a clean clone of commit 7392f4f, `signoff run`
+at tt, ss_hot and ff_cold). The model's figures come from the event-driven
 model around the Verilated logic, run on the table that the `model` bench measured from the
 schematics at that corner. Nothing is drawn or extracted yet. Random jitter is not estimated
 yet, because the model's noise stage is not built.
@@ -22,19 +24,18 @@ yet, because the model's noise stage is not built.
 
 ## Oscillator, both modes
 
-From the `osc` bench at 200 steps a cycle for the band and 50 steps for the rest. The ss_hot
-column was run with the bench script and signoff's ss_hot header outside signoff.
+From the `osc` bench at 200 steps a cycle for the band and 50 steps for the rest (schematic).
 
 | figure | dual-core tt | dual-core ss_hot | dual-core ff_cold | fallback tt | fallback ss_hot | fallback ff_cold | limit |
 |---|---|---|---|---|---|---|---|
-| band around 4.0 GHz, low end (GHz) | 3.890 | 3.890 | 3.889 | 3.892 | 3.884 | 3.897 | 3.9 or lower |
-| band, high end (GHz) | 4.111 | 4.121 | 4.106 | 4.114 | 4.114 | 4.109 | 4.1 or higher |
-| least overlap of adjacent codes (MHz) | 66.3 | 54.1 | 79.3 | 64.0 | 51.5 | 77.4 | 1 or more |
+| band around 4.0 GHz, low end (GHz) | 3.886 | 3.888 | 3.887 | 3.891 | 3.884 | 3.894 | 3.9 or lower |
+| band, high end (GHz) | 4.109 | 4.122 | 4.105 | 4.114 | 4.117 | 4.109 | 4.1 or higher |
+| least overlap of adjacent codes (MHz) | 67.1 | 55.0 | 80.3 | 64.8 | 53.0 | 79.1 | 1 or more |
 | code for 4.0 GHz at park | 23 | 17 | 28 | 38 | 30 | 48 | |
-| Kvco at park (MHz/V) | 100.2 | 86.4 | 115.9 | 94.1 | 82.8 | 104.9 | |
-| supply pushing (MHz/V) | -198.5 | -253.5 | -209.6 | -201.7 | -257.7 | -187.1 | 5 (plan) |
-| trimmed amplitude, differential peak (V) | 1.297 | 1.247 | 1.390 | 1.319 | 1.262 | 1.381 | |
-| largest device voltage (V), either mode | 1.854 | 1.777 | 1.926 | | | | 1.95 |
+| Kvco at park (MHz/V) | 101.2 | 87.4 | 116.4 | 95.0 | 84.1 | 108.7 | |
+| supply pushing (MHz/V) | -200.1 | -253.7 | -212.7 | -204.0 | -256.3 | -189.4 | 5 (plan) |
+| trimmed amplitude, differential peak (V) | 1.305 | 1.255 | 1.395 | 1.323 | 1.268 | 1.385 | |
+| largest device voltage (V), either mode | 1.854 | 1.779 | 1.926 | | | | 1.95 |
 
 The fallback runs 7.5 to 7.7% above dual-core mode at the same code (DR-1).
 
@@ -42,19 +43,21 @@ The fallback runs 7.5 to 7.7% above dual-core mode at the same code (DR-1).
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| lock, peak-to-peak phase error over the last 10 reference cycles (ps), settling run | 0.026 | 1.02 | 0.031 | 10 |
-| phase error at the first edge after release (ps), settling run | -1009 | -1010 | -1014 | |
+| lock, peak-to-peak phase error over the last 10 reference cycles (ps), settling run | 0.001 | not run | not run | 10 |
+| phase error at the first edge after release (ps), settling run | -1000 | not run | not run | |
 | oscillator cycles over 10 reference cycles, minus 320, transistor run | 0 | not run | not run | 0 |
-| peak-to-peak phase error over those 10 cycles (ps), transistor run | 121 | not run | not run | |
-| supply power, dual-core, in lock (mW), transistor run | 19.4 | | | 45 at tt |
-| preset: bank code, trim code, Kvco (MHz/V) | 24, 17, 101.7 | 17, 17, 88.4 | 28, 20, 118.6 | |
-| oscillator load on vctrl, charge step (pF) | 0.489 | 0.412 | 0.394 | |
+| peak-to-peak phase error over those 10 cycles (ps), transistor run | 117 | not run | not run | |
+| supply power, dual-core, in lock (mW), transistor run | 19.5 | | | 45 at tt |
+| preset: bank code, trim code, Kvco (MHz/V) | 24, 17, 102.4 | 17, 17, 89.8 | 28, 20, 119.5 | |
+| oscillator load on vctrl, charge step (pF) | 0.502 | 0.425 | 0.240 | |
 
 The settling run has the behavioural oscillator and dividers of the two-run form, fitted at the
 corner. The transistor run is the whole loop on transistors, released with fb 30 ps ahead. It
 starts a few MHz off 4.0 GHz after its vctrl preset, so its phase drifts by about 120 ps over
-the ten cycles while the count stays exact. At ss_hot and ff_cold it finds no operating point
-yet (see `signoff/pending`). Figures from the CI run that landed the first loop.
+the ten cycles while the count stays exact. The bench now runs the transistor pre-runs first, and
+at ss_hot and ff_cold they find no start (see `signoff/pending`), so neither run was reached
+there. In the CI run that landed the first loop, with the settling run first, the settling run
+locked to 1.02 ps at ss_hot and 0.031 ps at ff_cold.
 
 ## Loop model, both modes
 
@@ -96,11 +99,11 @@ transistor settling run is to be compared with.
 | figure | bench | tt | ss_hot | ff_cold | plan |
 |---|---|---|---|---|---|
 | pump current, isel 10 (uA) | pump | 201 | 226 | 189 | |
-| up/dn mismatch over vctrl 0.4 to 1.4 V (%) | pump | 1.90 | 2.36 | 2.40 | under 3 |
+| up/dn mismatch over vctrl 0.4 to 1.4 V (%) | pump | 1.90 | 2.35 | 2.40 | under 3 |
 | PFD reset pulse (ps) | pump | 261 | 369 | 192 | 150 to 250 |
 | Icp·R (V) | pump | 3.42 | 4.46 | 2.76 | within 1.75x |
-| reference spur, dual-core (dBc) | pump | -71.6 | -66.9 | -75.8 | -42 or lower |
-| reference spur, fallback (dBc) | pump | -72.1 | -65.7 | -76.2 | -42 or lower |
+| reference spur, dual-core (dBc) | pump | -71.9 | -66.4 | -76.0 | -42 or lower |
+| reference spur, fallback (dBc) | pump | -72.5 | -65.5 | -76.5 | -42 or lower |
 | `vddclk` (V) | rail | 1.535 | 1.459 | 1.611 | about 0.85 VDD |
 | rail rejection, 100 kHz to 50 MHz (dB) | rail | 22.6 | 21.4 | 22.9 | 20 or more |
 | rail settling after power-up (us) | rail | 1.66 | 1.84 | 1.61 | under 2 |
@@ -109,8 +112,8 @@ transistor settling run is to be compared with.
 | 1 GHz rise / fall into 300 fF (ps) | clkpath | 60 / 52 | 78 / 73 | 46 / 37 | under 100 |
 | 1 GHz duty (%) | clkpath | 48.7 | 48.7 | 48.8 | 45 to 55 |
 | 1 GHz pin levels (V) | clkpath | -0.03 / 1.86 | -0.02 / 1.76 | -0.02 / 1.95 | rail to rail |
-| clock-path power (mW) | clkpath | 5.05 | 4.40 | 5.66 | 7 |
-| two oscillator cores (mW) | osc | 14.1 | 13.3 | 16.7 | 13 |
+| clock-path power (mW) | clkpath | 5.05 | 4.39 | 5.66 | 7 |
+| two oscillator cores (mW) | osc | 14.2 | 13.3 | 16.7 | 13 |
 
 The pin levels are the extremes, including the
 switching kick above the supply.
