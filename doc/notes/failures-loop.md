@@ -48,3 +48,16 @@ the count over them was 321. Fix: vctrl is preset again from the pre-run's own f
 The transient start-up lasts 10 us, shorter than the rail's reference filter, so `vddclk`
 started low when `settle` was low. Fix: the bench holds `settle` high for the first 10 ns, as
 the reset does.
+
+## Pre-run finds no start at ss_hot and ff_cold
+
+Since the bench runs its transistor pre-runs before the settling run, the whole CI run of
+2026-12-22 stopped in them at two corners (schematic). At ss_hot the first start converged on
+its second step setting and read 4.010 GHz, but the second start, with vctrl preset again to
+0.735 V, stopped at "timestep too small" at its first time point. At ff_cold the first start that
+converged (the third setting) read 4.198 GHz, and the preset taken from it by the park Kvco fell
+outside the rails (-0.69 V), so the second run had no edges. Cause, as far as read: the transient
+start-up leaves the whole loop in a different operating point from the oscillator bench, and a
+single-Kvco extrapolation from 200 MHz off is not a preset. Fix, not made yet: the start from a
+supply ramp or from converged block operating points, with vctrl preset only inside the tuning
+curve, comes with the pump start repair (R3-5, R3-9, R3-15); the rows stay in the open-items list.
