@@ -149,11 +149,11 @@ test: test-meas test-dr10 test-model rtl-lint rtl-synth test-reset signoff
 
 # LOOP
 # The main job: the transistor loop at the typical corner, printing its figures
-loop: meas
+loop: meas model
 	signoff sim signoff/aboc.toml loop --corner tt
 
 # The settling run itself on transistors, about an hour and a quarter at one corner
-loop-whole: meas
+loop-whole: meas model
 	LOOP_FORM=whole signoff sim signoff/aboc.toml loop --corner tt
 
 # PLOTS

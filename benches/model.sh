@@ -1,11 +1,21 @@
 #!/bin/bash
 # MODEL_TABLE_ONLY=1 stops the bench once model_table.txt is written, before the loop model
 # runs, for work on the characterisation alone. It then prints no figure but cpu_s.
+# Run as `benches/model.sh loop`, the script is the loop bench: it characterises only the
+# dual-core tuning at its preset code, the pump, the PFD and the loads, then runs the loop on
+# transistors (benches/loop_runs.sh) and the model's phase step from the same table.
+FORM=${1:-model}
+case $FORM in
+  model | loop) ;;
+  *) echo "model.sh: unknown form '$FORM' (model or loop)" >&2; exit 2 ;;
+esac
 . benches/common.sh
+BENCH=$FORM
 . "$ROOT/benches/osc_lib.sh"
 
 KIT_CELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 TABLE=model_table.txt
+[ "$FORM" = model ] || TABLE=step_table.txt
 REF_HZ=125e6
 RATIO=32
 TARGET_HZ=4.0e9
@@ -122,8 +132,31 @@ trip_trim() {
   last_trim=$trim
 }
 
-for dual in 1 0; do
-  mode=$([ "$dual" = 1 ] && echo dual || echo single)
+# PRESET FOR THE LOOP
+# As the logic calibrates: the code at a middle trim, the trim ramp at that code, the code
+# again at the trim; then the tuning at that code over the lock window
+if [ "$FORM" = loop ]; then
+  code=$(osc_find_code 1 "$TARGET_HZ" "$park" 20)
+  swing=()
+  trip_trim preset "$code" 1
+  trim=$last_trim
+  code=$(osc_find_code 1 "$TARGET_HZ" "$park" "$trim")
+  dual_vctrls=""
+  dual_freqs=""
+  for point in $VCTRL_POINTS; do
+    [ "$point" = PARK ] && point=$park
+    osc_run "preset_v$point" "$code" 1 "$point" "$trim" $OSC_STEPS
+    dual_vctrls="$dual_vctrls $point"
+    dual_freqs="$dual_freqs $(osc_freq_of "preset_v$point")"
+  done
+  dual_ref_code=$code
+  echo "model: loop preset code $code, trim $trim" >&2
+fi
+
+modes="dual single"
+[ "$FORM" = model ] || modes=""
+for mode in $modes; do
+  dual=$([ "$mode" = dual ] && echo 1 || echo 0)
 
   # SEARCH TRIM AT THE FIRST SEARCH CODE
   # The logic's search runs every trial at the trim its coarse step found at code 32
@@ -237,6 +270,25 @@ cvctrl=$(printed model_loads_cv.txt cvctrl_f)
 park_v=$(printed model_loads_op.txt park_v)
 park_r=$(printed model_loads_park.txt park_r_ohm)
 
+# PUMP CHARGE AT EQUAL PHASE
+# With ref and fb driven as in the loop, so the PFD's pins see the loop's own edges. The charge
+# of the last cycle is referred to equal phase at the pins through Icp times the pins' skew, and
+# the model takes what the current mismatch over the reset pulse does not already give. The last
+# two reference cycles must agree within 5% or 0.2 fC.
+fill model_pump_zero.sp model_pump_zero.sp VSET="$park" \
+  CORES_SIDE="$(awk -v c="$cvctrl" 'BEGIN { printf "%.3f", sqrt(c / 2e-15) }')"
+run_spice model_pump_zero.sp
+zero_last=$(measure mean model_pump_zero.txt i_net --signals i_net --from 55e-9 --to 63e-9)
+zero_before=$(measure mean model_pump_zero.txt i_net --signals i_net --from 47e-9 --to 55e-9)
+awk -v a="$zero_before" -v b="$zero_last" 'BEGIN {
+  d = (a - b) * 8e-9; if (d < 0) d = -d; m = b * 8e-9; if (m < 0) m = -m
+  exit !(d <= 0.2e-15 || d <= 0.05 * m) }' || {
+  echo "model: the pump's charge at equal phase is not settled: $zero_before then $zero_last A" >&2
+  exit 1
+}
+pin_skew=$(measure delay model_pump_zero.txt delay_s --from-signal 'v(ref)' --to-signal 'v(fb)' \
+  --level "$(calc "$supply / 2")" --from 47e-9)
+
 # PFD
 # Six reference cycles at equal phase give the reset pulse, as the up and dn pulse widths over
 # the last four. With the late output in the PFD, fb then lags by 0.5 to 1.7 ns in 0.1 ns steps,
@@ -295,6 +347,15 @@ else
   late_s=$LATE_FALLBACK
   late_note="late_s is a stand-in of 1 ns: the PFD in this netlist has no late output"
 fi
+
+# The model adds the mismatch over the reset pulse itself
+pump_q_zero=$(awk -v i="$zero_last" -v skew="$pin_skew" -v up="$(echo $icp_up | awk '{ print $3 }')" \
+  -v dn="$(echo $icp_dn | awk '{ print $3 }')" -v t="$pfd_reset" 'BEGIN {
+  q = i * 8e-9 - (up + dn) / 2 * skew; printf "%.4e", q - (up - dn) * t }')
+echo "model: pump charge at equal phase $pump_q_zero C beyond the mismatch (pins $pin_skew s apart)" >&2
+
+# The loop form stops its characterisation here
+if [ "$FORM" = model ]; then
 
 # DIVIDER CHAIN
 # The whole chain while its input rises from 4.4 to 5.8 GHz, above any code the search tries.
@@ -428,8 +489,49 @@ slopes() {
 }
 read out_vddclk out_vdd <<< "$(slopes 'v(clk1g)')"
 read fb_vddclk fb_vdd <<< "$(slopes 'v(fb)')"
+fi
 
 # TABLE
+# Rows both tables hold: the run's settings, then the pump, PFD, filter and loads
+head_rows() {
+  row corner "$SIGNOFF_CORNER"
+  row vdd "$supply"
+  row temp_c "$SIGNOFF_TEMP"
+  row ref_hz $REF_HZ
+  row ratio $RATIO
+  row step_s "$(calc "1 / ($OSC_NOMINAL_HZ * $OSC_STEPS)")"
+}
+loop_rows() {
+  row icp_up_a $icp_up
+  row icp_dn_a $icp_dn
+  row pump_vmin_v "$pump_vmin"
+  row pump_vmax_v "$pump_vmax"
+  row pfd_reset_s "$pfd_reset"
+  row pump_q_zero_c "$pump_q_zero"
+  row late_s "$late_s"
+  row filter_r_ohm "$filter_r"
+  row filter_c1_f "$filter_c1"
+  row filter_c2_f "$filter_c2"
+  row cvctrl_f "$cvctrl"
+  row park_v "$park_v"
+}
+
+if [ "$FORM" = loop ]; then
+  {
+    echo "# Phase-step table at $SIGNOFF_CORNER, measured by benches/model.sh loop from the schematics"
+    echo "# dual-core tuning at the loop's preset code $dual_ref_code, trim $trim"
+  } > "$TABLE.new"
+  head_rows
+  row dual_ref_code "$dual_ref_code"
+  row dual_vctrl_v $dual_vctrls
+  row dual_freq_hz $dual_freqs
+  loop_rows
+  mv "$TABLE.new" "$TABLE"
+  cat "$TABLE" >&2
+  . "$ROOT/benches/loop_runs.sh"
+  exit 0
+fi
+
 {
   echo "# Model table at $SIGNOFF_CORNER, measured by benches/model.sh from the schematics"
   echo "# $late_note"
@@ -437,12 +539,7 @@ read fb_vddclk fb_vdd <<< "$(slopes 'v(fb)')"
   echo "# MODE_push_hz_v repeats the static pushing from +-50 mV on vdd at every tone frequency;"
   echo "# pushing is not yet read per tone frequency"
 } > "$TABLE.new"
-row corner "$SIGNOFF_CORNER"
-row vdd "$supply"
-row temp_c "$SIGNOFF_TEMP"
-row ref_hz $REF_HZ
-row ratio $RATIO
-row step_s "$(calc "1 / ($OSC_NOMINAL_HZ * $OSC_STEPS)")"
+head_rows
 for mode in dual single; do
   eval "ref_code=\$${mode}_ref_code inv2=\$${mode}_inv2 trims=\$${mode}_trims amps=\$${mode}_amps"
   eval "vctrls=\$${mode}_vctrls freqs=\$${mode}_freqs push=\$${mode}_push"
@@ -455,17 +552,7 @@ for mode in dual single; do
   row "${mode}_push_hz_v" $(for tone in $tones; do echo "$push"; done)
 done
 row amp_trip_v "$trip"
-row icp_up_a $icp_up
-row icp_dn_a $icp_dn
-row pump_vmin_v "$pump_vmin"
-row pump_vmax_v "$pump_vmax"
-row pfd_reset_s "$pfd_reset"
-row late_s "$late_s"
-row filter_r_ohm "$filter_r"
-row filter_c1_f "$filter_c1"
-row filter_c2_f "$filter_c2"
-row cvctrl_f "$cvctrl"
-row park_v "$park_v"
+loop_rows
 row park_r_ohm "$park_r"
 row div_max_hz "$div_max"
 row rail_settle_s "$rail_settle"

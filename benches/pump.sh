@@ -403,6 +403,95 @@ figure cvctrl_pump_pf "$(awk -v c="$cv_pump" 'BEGIN { printf "%.4g", c * 1e12 }'
 echo "filter at this corner: R $rzero ohm, C1 $c1 F" >&2
 figure icp_r_v "$(awk -v u="$icp_up" -v d="$icp_dn" -v r="$rzero" 'BEGIN { printf "%.4g", (u + d) / 2 * 1e-6 * r }')"
 
+# side of the MIM plate that stands in for the cores' vctrl load in the start and spur runs
+cv_side=$(awk -v c="$cv_all" 'BEGIN { printf "%.3f", sqrt(c / 2e-15) }')
+
+if [ "$SAMPLE" = 0 ]; then
+# START
+# Both decks run the pump with its bias into the real filter and the plate above, from the
+# state the logic leaves it in. pump_start.sp holds up and dn on and steps en, park and isel,
+# and each switch current is read against its own final value after each event that turns the
+# pump on or changes its current. pump_first.sp drives two copies from the PFD with fb LAG
+# late and early from the acquire step on, and each reference cycle's charge is the mean net
+# current over the cycle around its edge.
+START_EVENTS_NS="100 400 600 800 1100"   # acquire, leaves park, isel 10 to 11, 11 to 01, en alone
+START_WINDOW_NS=200
+LAG=0.5n
+FIRST_EDGE_NS=42                         # first PFD edge after the acquire step at 38 ns
+
+for deck in pump_start.sp pump_first.sp; do
+  sed "s#@STDCELLS@#$LIB#g" "$ROOT/benches/$deck" > "$deck"
+  if grep -q '@[A-Z_]*@' "$deck"; then
+    echo "unfilled field in $deck: $(grep -o '@[A-Z_]*@' "$deck" | head -1)" >&2
+    exit 1
+  fi
+done
+printf '.param cv_side=%s\n' "$cv_side" > pump_start.param
+printf '.param cv_side=%s\n.param lag=%s\n' "$cv_side" "$LAG" > pump_first.param
+run_spice pump_start.sp
+run_spice pump_first.sp
+for record in pump_start.txt pump_first.txt; do
+  [ -s "$record" ] || { echo "ngspice wrote no $record" >&2; exit 1; }
+done
+
+# settling after each event, both switches
+ns() { awk -v t="$1" 'BEGIN { printf "%.6e", t * 1e-9 }'; }
+settle_worst=""
+for event in $START_EVENTS_NS; do
+  slice=start_$event.txt
+  awk -v from="$(ns "$event")" -v to="$(ns $((event + START_WINDOW_NS)))" \
+    'NR == 1 || ($1 >= from - 1e-15 && $1 <= to + 1e-15)' pump_start.txt > "$slice"
+  for side in i_up i_dn; do
+    early=$(measure mean "$slice" "$side" --signals "$side" \
+      --from "$(ns $((event + START_WINDOW_NS / 2)))" --to "$(ns $((event + 3 * START_WINDOW_NS / 4)))")
+    late=$(measure mean "$slice" "$side" --signals "$side" \
+      --from "$(ns $((event + 3 * START_WINDOW_NS / 4)))" --to "$(ns $((event + START_WINDOW_NS)))")
+    if ! awk -v a="$early" -v b="$late" 'BEGIN { d = a - b; if (d < 0) d = -d; m = b < 0 ? -b : b
+                                               exit !(m > 0 && d <= 0.01 * m) }'; then
+      echo "$side not settled after the event at $event ns: $early A, then $late A" >&2
+      exit 1
+    fi
+    entered=$(measure band "$slice" settled_s --signal "$side" --tolerance 0.05 \
+      --final-from "$(ns $((event + 3 * START_WINDOW_NS / 4)))")
+    settle=$(awk -v t="$entered" -v e="$event" 'BEGIN { printf "%.4g", t * 1e9 - e }')
+    echo "start: $side within 5% of $late A at $settle ns after the event at $event ns" >&2
+    settle_worst=$(awk -v a="$settle" -v w="$settle_worst" 'BEGIN { print (w == "" || a > w) ? a : w }')
+  done
+done
+figure start_settle_ns "$settle_worst"
+
+# charge per reference cycle, up from copy p and dn from copy n
+last_time=$(awk 'END { print $1 }' pump_first.txt)
+edges=$(awk -v first="$FIRST_EDGE_NS" -v last="$last_time" 'BEGIN {
+  for (e = first; (e + 5) * 1e-9 <= last + 1e-15; e += 8) printf "%d ", e }')
+: > pump_first.charge
+for edge in $edges; do
+  "$MEAS" mean pump_first.txt --signals "i_p i_n" --from "$(ns $((edge - 3)))" --to "$(ns $((edge + 5)))" \
+    | awk -v e="$edge" '$1 == "i_p" { p = $3 } $1 == "i_n" { n = $3 }
+                        END { if (p == "" || n == "") exit 1; printf "%d %.6g %.6g\n", e, p * 8e-9, n * 8e-9 }' \
+    >> pump_first.charge || { echo "no mean current for the cycle at $edge ns" >&2; exit 1; }
+done
+awk '{ printf "first: cycle at %d ns, up %.2f fC, dn %.2f fC\n", $1, $2 * 1e15, $3 * 1e15 }' pump_first.charge >&2
+awk '
+  function stop(message) { print message > "/dev/stderr"; exit 1 }
+  function off(a, b,   d) { d = (a - b) / b; return d < 0 ? -d : d }
+  { n++; up[n] = $2; dn[n] = $3 }
+  END {
+    if (n < 3) stop("pump_first.txt holds fewer than three cycles")
+    if (off(up[n - 1], up[n]) > 0.01 || off(dn[n - 1], dn[n]) > 0.01)
+      stop("per-cycle charge still moving over the last two cycles, run pump_first.sp longer")
+    if (up[1] <= 0 || dn[1] >= 0) stop("first-cycle charge has the wrong sign")
+    worst = 100 * (off(up[1], up[n]) > off(dn[1], dn[n]) ? off(up[1], up[n]) : off(dn[1], dn[n]))
+    printf "%.4g %.4g %.4g %.4g %.4g\n", worst, up[1] * 1e15, dn[1] * 1e15, up[n] * 1e15, dn[n] * 1e15
+  }' pump_first.charge > pump_first.fig
+read first_err first_up first_dn settled_up settled_dn < pump_first.fig
+figure first_charge_err_pct "$first_err"
+figure first_charge_up_fc "$first_up"
+figure first_charge_dn_fc "$first_dn"
+figure settled_charge_up_fc "$settled_up"
+figure settled_charge_dn_fc "$settled_dn"
+fi
+
 
 # REFERENCE SPUR
 # Kvco is read from the oscillator at the code nearest 4.0 GHz at park, between vctrl
@@ -423,11 +512,10 @@ offset_ps=$(awk -v z="$q_zero" -v a="$q_p5" -v b="$q_m5" 'BEGIN {
   printf "%.2f\n", -z / slope }')
 echo "static phase offset in lock: $offset_ps ps" >&2
 
-# The vctrl load of both cores stands in as a MIM plate of the value read above. The
+# The vctrl load of both cores stands in as the MIM plate of side cv_side. The
 # ripple is read across the filter resistor, because vctrl itself still drifts by a few
 # mV per cycle from the residual charge and that ramp would leak into the 125 MHz term.
 # C1 is 46 ohm at 125 MHz against 17 kohm, so almost none of the ripple reaches it.
-cv_side=$(awk -v c="$cv_all" 'BEGIN { printf "%.3f", sqrt(c / 2e-15) }')
 
 modes="dual single"
 [ "$SAMPLE" = 0 ] || modes=dual

@@ -3,13 +3,16 @@
 * them to ad=as=0.145*W and pd=ps=W+0.29.
 
 * CONTROL DECODE
+* run only steers the switches. Every mirror, the replica buffer and the reference run in every
+* state, and the current setting steers segments at their drains, so no enable, park or
+* current setting switches a mirror device's source or the mirror gate's load (R3-9, R3-15).
 xpark_b park vss vss vdd vdd park_b sky130_fd_sc_hd__inv_1
-xrun en park_b vss vss vdd vdd run sky130_fd_sc_hd__and2_1
-xsel0 run isel0 vss vss vdd vdd run0 sky130_fd_sc_hd__and2_1
-xsel1 run isel1 vss vss vdd vdd run1 sky130_fd_sc_hd__and2_1
-xrun_b run vss vss vdd vdd run_b sky130_fd_sc_hd__inv_1
-xrun0_b run0 vss vss vdd vdd run0_b sky130_fd_sc_hd__inv_1
-xrun1_b run1 vss vss vdd vdd run1_b sky130_fd_sc_hd__inv_1
+xrun en park_b vss vss vdd vdd run sky130_fd_sc_hd__and2_4 $ stiff, so one latch's edges do not move the other's delay
+xrun_b run vss vss vdd vdd run_b sky130_fd_sc_hd__inv_4 $ as xrun, gates the series PMOS of both a21oi
+xsel0 isel0 vss vss vdd vdd sel0 sky130_fd_sc_hd__buf_1
+xsel0_b sel0 vss vss vdd vdd sel0_b sky130_fd_sc_hd__inv_1
+xsel1 isel1 vss vss vdd vdd sel1 sky130_fd_sc_hd__buf_1
+xsel1_b sel1 vss vss vdd vdd sel1_b sky130_fd_sc_hd__inv_1
 * The park switch follows park alone, because the logic holds the pump off (en low) through
 * every calibration step while park keeps vctrl at mid-rail.
 xhold park vss vss vdd vdd hold sky130_fd_sc_hd__buf_1
@@ -19,25 +22,37 @@ xhold_b hold vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_1
 xref ib ib sref vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ 10 uA diode, 5 um fingers, gm/ID about 12
 xref_sw sref vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.29 ps=5.29 $ always on, matches the segment switches
 xfeed pg ib sfeed vss sky130_fd_pr__nfet_01v8 w=10.1 l=4 nf=2 ad=1.4645 as=1.4645 pd=10.39 ps=10.39 $ 1% over, centres the up/dn error at vctrl 0.9 V
-xfeed_sw sfeed run vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.29 ps=5.29 $ as xref_sw
+xfeed_sw sfeed vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.29 ps=5.29 $ always on, as xref_sw
 xpref pg pg spref vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ 10 uA diode, same density as the source segments
 xpref_sw spref vss vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ always on, matches the segment switches
 
 * SINK SEGMENTS
+* Each segment conducts in every state. Its source device stays on for the same density as
+* xref_sw; the current setting steers segments 1 and 2 at their drains, to sn when selected and
+* to the dummy node, which the buffer holds at vctrl, when not.
 xn0 sn ib sn0 vss sky130_fd_pr__nfet_01v8 w=100 l=4 nf=20 ad=14.5 as=14.5 pd=100.29 ps=100.29 $ base 100 uA, ratio 10 to the diode
-xn0_sw sn0 run vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.25 pd=50.29 ps=50.29 $ same density as xref_sw
-xn1 sn ib sn1 vss sky130_fd_pr__nfet_01v8 w=50 l=4 nf=10 ad=7.25 as=7.25 pd=50.29 ps=50.29 $ isel0, one 50 uA unit
-xn1_sw sn1 run0 vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=10 ad=3.625 as=3.625 pd=25.29 ps=25.29 $ as xn0_sw, one unit
-xn2 sn ib sn2 vss sky130_fd_pr__nfet_01v8 w=100 l=4 nf=20 ad=14.5 as=14.5 pd=100.29 ps=100.29 $ isel1, two units
-xn2_sw sn2 run1 vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.25 pd=50.29 ps=50.29 $ as xn0_sw
+xn0_sw sn0 vdd vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.25 pd=50.29 ps=50.29 $ always on, same density as xref_sw
+xn1 dn1 ib sn1 vss sky130_fd_pr__nfet_01v8 w=50 l=4 nf=10 ad=7.25 as=7.25 pd=50.29 ps=50.29 $ isel0, one 50 uA unit
+xn1_sw sn1 vdd vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=10 ad=3.625 as=3.625 pd=25.29 ps=25.29 $ always on, as xn0_sw, one unit
+xn1_on sn sel0 dn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 15 mV at 50 uA with vctrl low; a cascode like xdn with vctrl high
+xn1_off dummy sel0_b dn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xn1_on
+xn2 dn2 ib sn2 vss sky130_fd_pr__nfet_01v8 w=100 l=4 nf=20 ad=14.5 as=14.5 pd=100.29 ps=100.29 $ isel1, two units
+xn2_sw sn2 vdd vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.25 pd=50.29 ps=50.29 $ always on, as xn0_sw
+xn2_on sn sel1 dn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29 $ two units of xn1_on
+xn2_off dummy sel1_b dn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29 $ matches xn2_on
 
 * SOURCE SEGMENTS
+* As the sink segments: sources always on, segments 1 and 2 steered at their drains.
 xp0 sp pg sp0 vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=20 ad=34.8 as=34.8 pd=240.29 ps=240.29 $ base 100 uA, ratio 10 to the diode
-xp0_sw sp0 run_b vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=20 ad=34.8 as=34.8 pd=240.29 ps=240.29 $ same density as xpref_sw
-xp1 sp pg sp1 vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=10 ad=17.4 as=17.4 pd=120.29 ps=120.29 $ isel0, one 50 uA unit
-xp1_sw sp1 run0_b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=10 ad=17.4 as=17.4 pd=120.29 ps=120.29 $ as xp0_sw, one unit
-xp2 sp pg sp2 vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=20 ad=34.8 as=34.8 pd=240.29 ps=240.29 $ isel1, two units
-xp2_sw sp2 run1_b vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=20 ad=34.8 as=34.8 pd=240.29 ps=240.29 $ as xp0_sw
+xp0_sw sp0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=20 ad=34.8 as=34.8 pd=240.29 ps=240.29 $ always on, same density as xpref_sw
+xp1 dp1 pg sp1 vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=10 ad=17.4 as=17.4 pd=120.29 ps=120.29 $ isel0, one 50 uA unit
+xp1_sw sp1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=10 ad=17.4 as=17.4 pd=120.29 ps=120.29 $ always on, as xp0_sw, one unit
+xp1_on sp sel0_b dp1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ about 20 mV at 50 uA with vctrl high, where the segment's headroom is least
+xp1_off dummy sel0 dp1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ matches xp1_on
+xp2 dp2 pg sp2 vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=20 ad=34.8 as=34.8 pd=240.29 ps=240.29 $ isel1, two units
+xp2_sw sp2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=20 ad=34.8 as=34.8 pd=240.29 ps=240.29 $ always on, as xp0_sw
+xp2_on sp sel1_b dp2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ two units of xp1_on
+xp2_off dummy sel1 dp2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ matches xp2_on
 
 * STEERING SWITCHES
 xup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ 250 uA with 0.2 V across it at vctrl 0.9 V
@@ -46,17 +61,22 @@ xdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=
 xdn_dummy dummy gdn_dummy sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.29 ps=6.29 $ matches xdn
 
 * SWITCH DRIVERS
-* Each pair is driven make-before-break. Cross-coupled nands keep one gate of every
+* Each pair is driven make-before-break. Cross-coupled gates keep one gate of every
 * pair fully on while the other moves, because with plain inverters both switches of
 * a pair were off near the crossing and sp and sn slewed, which cost -18 fC per cycle.
-* The PMOS gates take one inverter more than the NMOS gates. An inv_2 there gives the
-* up and dn pulses equal width at tt (inv_4 left +2.3 fC per cycle).
-xlatch_up upb latch_dummy vss vss vdd vdd latch_up sky130_fd_sc_hd__nand2_2
-xlatch_up_dummy up latch_up vss vss vdd vdd latch_dummy sky130_fd_sc_hd__nand2_2
-xdrive_up latch_up vss vss vdd vdd gup sky130_fd_sc_hd__inv_2
-xdrive_up_dummy latch_dummy vss vss vdd vdd gup_dummy sky130_fd_sc_hd__inv_2
-xlatch_dn dnb gdn_dummy vss vss vdd vdd gdn sky130_fd_sc_hd__nand2_2
-xlatch_dn_dummy dn gdn vss vss vdd vdd gdn_dummy sky130_fd_sc_hd__nand2_2
+* The PMOS gates take one inverter more than the NMOS gates.
+* While run is low (pump off or parked) the latches hold both main switches off and both
+* dummy switches on, so the currents pass through the dummy node and sp and sn stay at vctrl.
+* An a21oi pulls its switch's side low on run_b, and a nand3 pulls the dummy side high on run.
+* The a21oi turns its switch on through two PMOS in series, so only the _4 size keeps that edge
+* as fast as the former nand2_2; with _2 the equal-phase charge was +3.9 fC and the gain at
+* 0.1 ns 40% high. All four PFD outputs see the same load, so the skew stays put.
+xlatch_up upb latch_dummy run_b vss vss vdd vdd latch_up sky130_fd_sc_hd__a21oi_4 $ _4 for the turn-on edge, as xlatch_dn
+xlatch_up_dummy up run latch_up vss vss vdd vdd latch_dummy sky130_fd_sc_hd__nand3_4 $ same load on up as on dn; feedback at the bottom of the stack
+xdrive_up latch_up vss vss vdd vdd gup sky130_fd_sc_hd__inv_2 $ inv_2 nulls the equal-phase charge at tt; inv_4 left -2.5 fC
+xdrive_up_dummy latch_dummy vss vss vdd vdd gup_dummy sky130_fd_sc_hd__inv_2 $ matches xdrive_up
+xlatch_dn dnb gdn_dummy run_b vss vss vdd vdd gdn sky130_fd_sc_hd__a21oi_4 $ _4 for the turn-on edge, which drives the NMOS gate directly
+xlatch_dn_dummy dn run gdn vss vss vdd vdd gdn_dummy sky130_fd_sc_hd__nand3_4 $ as xlatch_up_dummy
 
 * REPLICA BUFFER
 * While one switch is held on, the dummy node carries the whole segment current of the
@@ -66,8 +86,12 @@ xin_p bd1 vctrl btail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=
 xin_n dummy dummy btail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ matches xin_p
 xld_d bd1 bd1 vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=17.4 pd=120.29 ps=120.29 $ mirror load, wide so the dummy node still reaches vctrl = 1.4 V
 xld dummy bd1 vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=17.4 pd=120.29 ps=120.29 $ matches xld_d
-xtail btail ib stail vss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=80 ad=58 as=58 pd=400.29 ps=400.29 $ 400 uA tail, ratio 40
-xtail_sw stail run vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=80 ad=29 as=29 pd=200.29 ps=200.29 $ same density as xref_sw
+* The tail sits in triode (btail about 0.23 V at vctrl 0.9 V), so its gate-drain capacitance
+* couples every move of vctrl into ib. At L = 4 um it pulled ib down by 15 mV within 50 ns of a
+* 0.2 V step of vctrl, which cut the sink current by 12% for hundreds of ns. L = 1 um keeps the
+* current with a ninth of the gate area; its ratio to the diode matters little here.
+xtail btail ib stail vss sky130_fd_pr__nfet_01v8 w=170 l=1 nf=34 ad=24.65 as=24.65 pd=170.29 ps=170.29 $ about 390 uA at tt and 455 uA at ss_hot, 5 um fingers
+xtail_sw stail vdd vss vss sky130_fd_pr__nfet_01v8 w=85 l=0.15 nf=34 ad=12.325 as=12.325 pd=85.29 ps=85.29 $ always on, half the tail's width as at the segments
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds dummy through switching
 
 * PARK DIVIDER

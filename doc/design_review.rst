@@ -225,8 +225,12 @@ part that will bring them and stand in ``signoff/pending``.
      - high
      - vctrl preset until the pre-run is within 1 MHz, the count read per reference cycle and
        over ten, and a start from a supply ramp or ``.nodeset`` values at every corner.
-     - Comes with the loop bench at every corner (pending: ``lock_corners``, ``lock_count``,
-       ``loop_correction``).
+     - ``loop`` bench (``benches/model.sh loop``) at every corner. Every transistor run starts
+       from ``.ic`` values built from block operating points (oscillator, loop core) and the
+       whole loop's ``optran`` state, and pre-runs preset vctrl until within 1 MHz. The run
+       proper starts 5 ps ahead of the settling run's lock position and prints ``count_err``,
+       ``cycle_count_err``, ``correction_ok`` (pump charge over the first two cycles) and
+       ``transistor_pp_ps``. Rows ``lock_corners``, ``lock_count``, ``loop_correction``.
    * - R3-6
      - Supply pushing reads −187 to −258 MHz/V against 5 MHz/V. A 10 mV tone near the loop
        bandwidth then moves the output by tens of ps.
@@ -256,8 +260,10 @@ part that will bring them and stand in ``signoff/pending``.
        run the sink node starts at 2.5 V and the first pulses move vctrl the wrong way.
      - high
      - The pump holds those nodes at vctrl while parked or off, with its buffer running.
-     - Comes with the pump repair: first-pulse charge after enable and after park, both signs,
-       at every corner (pending).
+     - ``pump`` bench, start stage, at every corner: ``pump_first.sp`` acquires the pump from
+       park and off half way between PFD edges and reads the charge of every reference cycle
+       for a 0.5 ns error of each sign; ``first_charge_err_pct`` (row ``pump_first_charge``,
+       5% at most) compares the first cycle with the settled one.
    * - R3-10
      - A series regulator for the oscillator cannot fit in 1.71 V at ss_hot, and ``reg_clk``
        rejects only 21 to 23 dB where 34 dB would be needed.
@@ -274,7 +280,10 @@ part that will bring them and stand in ``signoff/pending``.
        in about 10 core-minutes a corner. Run as ``loop``, it measures only what the stand-in
        and the comparison need.
      - ``model`` bench (``benches/model.sh``): characterisation and model at every corner,
-       CPU printed. The noise stage and the shared ``loop`` form follow (pending).
+       CPU printed. The ``loop`` bench is the same script run as ``benches/model.sh loop``: it
+       measures the dual-core tuning at its preset code, the pump, the PFD and the loads (a
+       phase-step table) and prints ``model_err_pct`` (row ``model_agreement``). The noise
+       stage follows (pending).
    * - R3-12
      - With a 20 µs acquisition timeout and a first window that usually has ``late`` set, lock
        (four clean windows of 4.1 µs) could never be declared before the timeout.
@@ -306,6 +315,11 @@ part that will bring them and stand in ``signoff/pending``.
      - high
      - The pump's currents flow in every state, steered to the dummy branch while parked or
        off, and no enable or setting switches a mirror device's source.
-     - Comes with the pump repair: current within 5% within 20 ns of enable, of leaving park
-       and of a setting change (pending). The model gives the event calculation of the loop's
-       own parameters (14.4% overshoot at tt).
+     - ``pump`` bench, start stage, at every corner: ``pump_start.sp`` steps acquire, park,
+       leaving park, isel 10 to 11 and 11 to 01, and enable alone with up and dn held on, into
+       the real filter and the cores' vctrl load. ``start_settle_ns`` (row
+       ``pump_start_settle``, 20 ns at most) is the worst time for either switch current to
+       stay within 5% of its final value. The ``loop`` bench prints the settling run's overshoot
+       and first zero crossing beside those of the event calculation from its own table
+       (``settle_overshoot_pct``, ``model_overshoot_pct``, ``settle_zero_cross_us``,
+       ``model_zero_cross_us``) and ``model_err_pct`` (row ``model_agreement``).

@@ -57,7 +57,7 @@ const Table& checked(const Table& table)
 Engine::Engine(const Table& table)
     : table_(checked(table)),
       dual_tank_(table.dual),
-      single_tank_(table.single),
+      single_tank_(table.step_only ? std::nullopt : std::optional<Tank>(Tank(table.single))),
       filter_values_(FilterValues::from(table)),
       ref_period_(1 / table.ref_hz),
       boundary_unit_(table.ratio)
@@ -80,6 +80,10 @@ Engine::Engine(const Table& table, double release) : Engine(table)
 
 Engine::Engine(const Table& table, const HeldControls& held) : Engine(table)
 {
+    if (table.step_only && (!held.dual || held.code != table.dual.ref_code))
+        throw std::invalid_argument(table.source + ": a table for the phase step holds the " +
+                                    "dual-core tuning at ref_code " +
+                                    std::to_string(table.dual.ref_code) + " alone");
     LogicOutputs controls;
     controls.bias_en = true;
     controls.settle = false;
@@ -108,6 +112,15 @@ Engine::Engine(const Table& table, const HeldControls& held) : Engine(table)
 }
 
 Engine::~Engine() = default;
+
+const Tank& Engine::tank() const
+{
+    if (controls_.dual)
+        return dual_tank_;
+    if (!single_tank_)
+        throw std::runtime_error(table_.source + ": the table holds no single-core tuning");
+    return *single_tank_;
+}
 
 void Engine::schedule(Kind kind, double time, double a, double b, int address, int value)
 {
@@ -216,6 +229,9 @@ void Engine::handle(const Event& event)
         up_ = false;
         dn_ = false;
         resetting_ = false;
+        // the pump's charge at equal phase beyond its current mismatch, as a step on vctrl
+        if (controls_.cp_en && !controls_.park)
+            filter_.vctrl += table_.pump_q_zero_c / filter_values_.cp;
         return;
 
     case Kind::late_ref:

@@ -8,6 +8,7 @@
 
 #include <deque>
 #include <memory>
+#include <optional>
 #include <queue>
 #include <vector>
 
@@ -120,7 +121,7 @@ private:
     Drive pump_drive() const;
     FilterSegment segment(const Drive& drive) const;
     void oscillator_edge(long long index);
-    const Tank& tank() const { return controls_.dual ? dual_tank_ : single_tank_; }
+    const Tank& tank() const;
     double amplitude() const;
     bool rail_settled() const;
     double supply_shift(double per_v_vddclk, double per_v_vdd) const;
@@ -134,7 +135,7 @@ private:
 
     Table table_;
     Tank dual_tank_;
-    Tank single_tank_;
+    std::optional<Tank> single_tank_;  // absent in a table for the phase step alone
     FilterValues filter_values_;
     FrequencyOffsets offsets_;
     double ref_period_;

@@ -3,9 +3,11 @@
 
 #include <sys/resource.h>
 
+#include <cmath>
 #include <cstdio>
 #include <exception>
 #include <fstream>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -13,7 +15,10 @@ using namespace aboc::model;
 
 namespace {
 
-const char* usage = "usage: aboc_model TABLE [--trajectory FILE]\n";
+const char* usage =
+    "usage: aboc_model TABLE [--trajectory FILE]\n"
+    "       aboc_model --step TABLE --code N --trim N --isel N --step-s S --run-s S\n"
+    "                  --trajectory FILE\n";
 
 const double run_s = 300e-6;  // each of the cold start and the two relocks
 
@@ -115,10 +120,74 @@ void print_step(const Table& table, const Calibration& dual, const std::string& 
     }
 }
 
+// PHASE STEP ALONE
+// From a table for the phase step, at the controls the loop bench preset; every option is needed
+int step_alone(int argc, char** argv)
+{
+    std::map<std::string, std::string> options;
+    for (int k = 1; k + 1 < argc; k += 2)
+        options[argv[k]] = argv[k + 1];
+    const std::vector<std::string> needed = {"--step", "--code", "--trim", "--isel", "--step-s",
+                                             "--run-s", "--trajectory"};
+    if (argc % 2 != 1 || options.size() != needed.size()) {
+        std::fputs(usage, stderr);
+        return 2;
+    }
+    for (const std::string& key : needed)
+        if (options.count(key) == 0) {
+            std::fputs(usage, stderr);
+            return 2;
+        }
+
+    try {
+        const auto number = [&](const std::string& key) {
+            std::size_t used = 0;
+            const double value = std::stod(options[key], &used);
+            if (used != options[key].size() || !std::isfinite(value))
+                throw std::invalid_argument("option " + key + " is not a number");
+            return value;
+        };
+        const auto integer = [&](const std::string& key) {
+            const double value = number(key);
+            if (value != std::floor(value))
+                throw std::invalid_argument("option " + key + " is not an integer");
+            return static_cast<int>(value);
+        };
+
+        const Table table = read_step_table(options["--step"]);
+        HeldControls held;
+        held.code = integer("--code");
+        held.trim = integer("--trim");
+        held.isel = integer("--isel");
+        held.dual = true;
+        const StepResponse response = phase_step(table, held, number("--step-s"), number("--run-s"));
+        print("step_overshoot_pct", response.overshoot_pct);
+        print("step_zero_cross_us", response.zero_cross_s * 1e6);
+        print("step_static_ps", response.static_error_s * 1e12);
+
+        std::ofstream file(options["--trajectory"]);
+        char line[64];
+        for (const PhaseError& point : response.trajectory) {
+            std::snprintf(line, sizeof line, "%.6e %.6e\n", point.time, point.error);
+            file << line;
+        }
+        if (!file)
+            throw std::runtime_error("cannot write " + options["--trajectory"]);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "aboc_model: phase step: %s\n", error.what());
+        return 1;
+    }
+    print("cpu_s", cpu_seconds());
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
+    if (argc > 1 && std::string(argv[1]) == "--step")
+        return step_alone(argc, argv);
+
     std::string table_path;
     std::string trajectory;
     for (int k = 1; k < argc; ++k) {

@@ -67,7 +67,8 @@ bool Curve::solve(double y, double from, double to, double& x) const
 Tank::Tank(const ModeTable& table)
     : ref_code_(table.ref_code),
       reference_(table.vctrl_v, table.freq_hz),
-      amplitude_(table.trim, table.amp_v),
+      amplitude_(table.trim.empty() ? std::nullopt
+                                     : std::optional<Curve>(Curve(table.trim, table.amp_v))),
       bit_inv2_(table.bit_inv2),
       kinks_(table.vctrl_v.begin() + 1, table.vctrl_v.end() - 1)
 {
@@ -104,7 +105,9 @@ double Tank::gain(int code, double vctrl) const
 double Tank::amplitude(int code, int trim, double vctrl) const
 {
     const double ratio = frequency(code, vctrl) / frequency(ref_code_, vctrl);
-    return std::max(0.0, amplitude_.value(trim)) * ratio * ratio;
+    if (!amplitude_)
+        throw std::runtime_error("the table holds no amplitude against trim");
+    return std::max(0.0, amplitude_->value(trim)) * ratio * ratio;
 }
 
 bool Tank::vctrl_for(int code, double frequency, double from, double to, double& vctrl) const

@@ -3,6 +3,7 @@
 #include "filter.hpp"
 #include "table.hpp"
 
+#include <optional>
 #include <vector>
 
 namespace aboc::model {
@@ -43,7 +44,7 @@ private:
 
     int ref_code_;
     Curve reference_;
-    Curve amplitude_;
+    std::optional<Curve> amplitude_;  // absent in a table for the phase step alone
     std::array<double, 6> bit_inv2_;
     std::vector<double> kinks_;
 };

@@ -25,6 +25,7 @@ struct ModeTable {
 
 struct Table {
     std::string source;
+    bool step_only = false;  // read for the phase step alone: dual-core at its ref_code
     std::string corner;
     double vdd = 0;
     double temp_c = 0;
@@ -39,6 +40,7 @@ struct Table {
     double pump_vmin_v = 0;
     double pump_vmax_v = 0;
     double pfd_reset_s = 0;
+    double pump_q_zero_c = 0;  // net charge a cycle at equal phase beyond the current mismatch
     double late_s = 0;
     double filter_r_ohm = 0;
     double filter_c1_f = 0;
@@ -66,6 +68,13 @@ using Overrides = std::map<std::string, std::vector<std::string>>;
 Table read_table(const std::string& path, const Overrides& overrides = {});
 Table parse_table(const std::string& text, const std::string& source,
                   const Overrides& overrides = {});
+
+// A table for the phase step alone, as the loop bench measures it: the dual-core tuning at its
+// ref_code, the pump, the PFD, the filter and the park level. The other keys may be left out; a
+// key that is given is read and checked as in a whole table. Without div_max_hz the divider
+// has no limit.
+Table read_step_table(const std::string& path);
+Table parse_step_table(const std::string& text, const std::string& source);
 
 // Ranges and counts that the table reader also applies, for a table changed in memory
 void check_table(const Table& table);

@@ -37,6 +37,9 @@ const char* usage =
     "  aboc_meas mean  FILE --signals \"S1 S2 ...\" [--from T] [--to T]\n"
     "  aboc_meas settle FILE --signal S --cycles N --freq-tol F --amp-tol V [--minus S]\n"
     "                       [--level V] [--from T] [--to T]\n"
+    "  aboc_meas agree SERIES --model TRAJECTORY --step S [--from T] [--static N]\n"
+    "                       [--min-points N]\n"
+    "    SERIES from phase --series (time_s error_ps), TRAJECTORY from aboc_model (s s)\n"
     "exit status: 0 done, 1 error, 2 settle ran but the last two windows disagree or the\n"
     "record holds fewer than two\n";
 
@@ -120,6 +123,45 @@ private:
 void print(const char* name, double value)
 {
     std::printf("%s = %.9g\n", name, value);
+}
+
+// PHASE SERIES FILES
+// Two numbers a line; HEADER, when given, must be the first line. The error is scaled to s.
+void read_series(const std::string& path, const std::string& header, double error_scale,
+                 Samples& time, Samples& error)
+{
+    std::FILE* file = std::fopen(path.c_str(), "r");
+    if (file == nullptr)
+        throw MeasureError("cannot read " + path);
+    char buffer[256];
+    long line = 0;
+    std::string problem;
+    while (problem.empty() && std::fgets(buffer, sizeof buffer, file) != nullptr) {
+        ++line;
+        std::string text(buffer);
+        while (!text.empty() && (text.back() == '\n' || text.back() == '\r'))
+            text.pop_back();
+        if (line == 1 && !header.empty()) {
+            if (text != header)
+                problem = "first line is not '" + header + "'";
+            continue;
+        }
+        std::istringstream words(text);
+        double t = 0;
+        double e = 0;
+        std::string extra;
+        if (!(words >> t >> e) || (words >> extra) || !std::isfinite(t) || !std::isfinite(e))
+            problem = "line " + std::to_string(line) + " is not two numbers";
+        else if (!time.empty() && !(t > time.back()))
+            problem = "line " + std::to_string(line) + " is out of time order";
+        time.push_back(t);
+        error.push_back(e * error_scale);
+    }
+    std::fclose(file);
+    if (!problem.empty())
+        throw MeasureError(path + ": " + problem);
+    if (time.empty())
+        throw MeasureError(path + ": no points");
 }
 
 // Signal, less the minus signal when one is given
@@ -248,6 +290,7 @@ int run(int argc, char** argv)
         print("phase_last_ps", result.phase_last * 1e12);
         print("phase_worst_ps", result.phase_worst * 1e12);
         print("count_err", result.count_error);
+        print("cycle_count_err", result.cycle_count_error);
         return 0;
     }
 
@@ -381,6 +424,39 @@ int run(int argc, char** argv)
         print("settled_from_s", result.windows[result.windows.size() - 2].from);
         print("settled_to_s", last.to);
         print("windows", static_cast<double>(result.windows.size()));
+        return 0;
+    }
+
+    if (command == "agree") {
+        const Options options = allow({"--model", "--step", "--static", "--min-points"});
+        Samples transistor_time;
+        Samples transistor_error;
+        read_series(path, "time_s error_ps", 1e-12, transistor_time, transistor_error);
+        Samples model_time;
+        Samples model_error;
+        read_series(options.text("--model"), "", 1, model_time, model_error);
+
+        // transistor points from --from on
+        const Window window = options.window();
+        Samples kept_time;
+        Samples kept_error;
+        for (std::size_t k = 0; k < transistor_time.size(); ++k)
+            if (transistor_time[k] >= window.from && transistor_time[k] <= window.to) {
+                kept_time.push_back(transistor_time[k]);
+                kept_error.push_back(transistor_error[k]);
+            }
+        const Agreement result =
+            agreement(kept_time, kept_error, model_time, model_error, options.number("--step"),
+                      static_cast<std::size_t>(options.count("--static", 10)),
+                      static_cast<std::size_t>(options.count("--min-points", 100)));
+        print("model_err_pct", result.error_pct);
+        print("points", static_cast<double>(result.points));
+        print("transistor_overshoot_pct", result.transistor.overshoot_pct);
+        print("transistor_zero_cross_us", result.transistor.zero_cross * 1e6);
+        print("transistor_static_ps", result.transistor.static_error * 1e12);
+        print("model_overshoot_pct", result.model.overshoot_pct);
+        print("model_zero_cross_us", result.model.zero_cross * 1e6);
+        print("model_static_ps", result.model.static_error * 1e12);
         return 0;
     }
 

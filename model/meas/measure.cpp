@@ -420,6 +420,94 @@ LockFigures lock_figures(const Samples& ref_edges, const Samples& fb_edges,
     result.phase_last = errors.back();
     result.phase_worst = std::max(std::fabs(*low), std::fabs(*high));
     result.count_error = std::fabs(counted - static_cast<double>(settings.ratio) * settings.cycles);
+
+    // Oscillator count in each reference cycle
+    result.cycle_count_error = 0;
+    for (std::size_t k = 1; k < last.size(); ++k) {
+        const auto from = std::lower_bound(osc_edges.begin(), osc_edges.end(), last[k - 1]);
+        const auto to = std::lower_bound(osc_edges.begin(), osc_edges.end(), last[k]);
+        const double cycle = static_cast<double>(to - from) - settings.ratio;
+        result.cycle_count_error = std::max(result.cycle_count_error, std::fabs(cycle));
+    }
+    return result;
+}
+
+// PHASE STEP
+StepShape step_shape(const Samples& time, const Samples& error, double step,
+                     std::size_t static_points)
+{
+    check_lengths(time, error);
+    if (!(step != 0) || !std::isfinite(step))
+        throw MeasureError("step shape needs a nonzero step");
+    if (static_points < 1 || error.size() < static_points + 2)
+        throw MeasureError("step shape needs more points than its static part");
+
+    StepShape shape{};
+    for (std::size_t k = error.size() - static_points; k < error.size(); ++k)
+        shape.static_error += error[k] / static_cast<double>(static_points);
+
+    // deviations counted positive away from the step
+    const double away = step < 0 ? 1 : -1;
+    if (!(away * (error[0] - shape.static_error) < 0))
+        throw MeasureError("the phase-step series does not start on the side of its step");
+    double peak = 0;
+    shape.zero_cross = -1;
+    for (std::size_t k = 0; k < error.size(); ++k) {
+        const double deviation = away * (error[k] - shape.static_error);
+        peak = std::max(peak, deviation);
+        if (shape.zero_cross < 0 && k > 0 && deviation >= 0) {
+            const double before = away * (error[k - 1] - shape.static_error);
+            shape.zero_cross = time[k - 1] - time[0] +
+                               (0 - before) / (deviation - before) * (time[k] - time[k - 1]);
+        }
+    }
+    if (shape.zero_cross < 0)
+        throw MeasureError("the phase-step series never reaches its static error");
+    shape.overshoot_pct = 100 * peak / std::fabs(step);
+    return shape;
+}
+
+Agreement agreement(const Samples& transistor_time, const Samples& transistor_error,
+                    const Samples& model_time, const Samples& model_error, double step,
+                    std::size_t static_points, std::size_t min_points)
+{
+    check_lengths(transistor_time, transistor_error);
+    check_lengths(model_time, model_error);
+    const std::size_t points = std::min(transistor_time.size(), model_time.size());
+    if (points < std::max<std::size_t>(min_points, 2))
+        throw MeasureError("agreement needs " + std::to_string(min_points) +
+                           " points in common, found " + std::to_string(points));
+
+    // the same ref edges: spacing equal to within a quarter of the first spacing
+    const double spacing = transistor_time[1] - transistor_time[0];
+    if (!(spacing > 0))
+        throw MeasureError("the transistor series is not in time order");
+    for (std::size_t k = 1; k < points; ++k) {
+        const double drift = (transistor_time[k] - transistor_time[0]) -
+                             (model_time[k] - model_time[0]);
+        if (!(std::fabs(drift) < 0.25 * spacing))
+            throw MeasureError("the series do not run on the same ref edges");
+    }
+
+    const Samples cut_time(transistor_time.begin(), transistor_time.begin() + points);
+    const Samples cut_error(transistor_error.begin(), transistor_error.begin() + points);
+    const Samples cut_model_time(model_time.begin(), model_time.begin() + points);
+    const Samples cut_model(model_error.begin(), model_error.begin() + points);
+
+    double difference_sum = 0;
+    double transistor_sum = 0;
+    for (std::size_t k = 0; k < points; ++k) {
+        difference_sum += (cut_model[k] - cut_error[k]) * (cut_model[k] - cut_error[k]);
+        transistor_sum += cut_error[k] * cut_error[k];
+    }
+    if (!(transistor_sum > 0))
+        throw MeasureError("the transistor series holds no error");
+
+    Agreement result{};
+    result.points = points;
+    result.error_pct = 100 * std::sqrt(difference_sum / transistor_sum);
+    result.transistor = step_shape(cut_time, cut_error, step, static_points);
+    result.model = step_shape(cut_model_time, cut_model, step, static_points);
     return result;
 }
 

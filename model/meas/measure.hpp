@@ -68,6 +68,20 @@ struct LockFigures {
     double phase_last;   // seconds, positive when fb lags ref
     double phase_worst;  // largest |e|, seconds
     double count_error;  // oscillator cycles
+    double cycle_count_error;  // largest |count - ratio| of a single reference cycle
+};
+
+struct StepShape {
+    double static_error;   // seconds, mean of the last points
+    double overshoot_pct;  // largest excursion past the static error, over the step's size
+    double zero_cross;     // seconds from the first point to the first static crossing
+};
+
+struct Agreement {
+    double error_pct;  // rms of model minus transistor over the rms of the transistor error
+    std::size_t points;
+    StepShape transistor;
+    StepShape model;
 };
 
 // BASIC OPERATIONS
@@ -122,5 +136,20 @@ std::vector<PhaseSample> phase_errors(const Samples& ref_edges, const Samples& f
 LockFigures lock_figures(const Samples& ref_edges, const Samples& fb_edges,
                          const Samples& osc_edges, double record_start, double record_end,
                          LockSettings settings = {});
+
+// PHASE STEP
+// Shape of a phase-step series, the errors at successive ref edges from the step on. STEP is
+// the error the step put in (negative when fb leads). The static error is the mean of the last
+// STATIC_POINTS errors; the overshoot is the largest excursion past it on the side away from
+// the step, and the zero crossing the first time the series reaches it.
+StepShape step_shape(const Samples& time, const Samples& error, double step,
+                     std::size_t static_points);
+
+// Model against transistor over the same ref edges of a phase step, paired in order from the
+// first point of each. Both series must have the same edge spacing and at least MIN_POINTS in
+// common; the longer one is cut to the shorter.
+Agreement agreement(const Samples& transistor_time, const Samples& transistor_error,
+                    const Samples& model_time, const Samples& model_error, double step,
+                    std::size_t static_points, std::size_t min_points);
 
 }  // namespace aboc

@@ -401,6 +401,123 @@ void test_lock()
     CHECK_THROWS(lock_figures(ref, short_fb, osc, start, stop, {}));
 }
 
+void test_cycle_count()
+{
+    // 31 and 33 oscillator edges in turn: the ten-cycle count holds, a single cycle does not
+    const double period = 8e-9;
+    Samples ref, fb, osc;
+    for (int k = 1; k <= 14; ++k) {
+        ref.push_back(k * period);
+        fb.push_back(k * period + 1e-12);
+    }
+    for (int k = 0; k < 15; ++k) {
+        const int count = (k % 2 == 0) ? 31 : 33;
+        for (int j = 0; j < count; ++j)
+            osc.push_back(k * period + (j + 0.5) * period / count);
+    }
+    const LockFigures alternating = lock_figures(ref, fb, osc, 0.0, 14.4 * period, {});
+    CHECK_NEAR(alternating.count_error, 0.0, 0.0);
+    CHECK_NEAR(alternating.cycle_count_error, 1.0, 0.0);
+
+    // one cycle short by two and another long by two, in both orders
+    for (int order = 0; order < 2; ++order) {
+        Samples uneven;
+        for (int k = 0; k < 15; ++k) {
+            int count = 32;
+            if (k == 6)
+                count = order == 0 ? 30 : 34;
+            if (k == 9)
+                count = order == 0 ? 34 : 30;
+            for (int j = 0; j < count; ++j)
+                uneven.push_back(k * period + (j + 0.5) * period / count);
+        }
+        const LockFigures lock = lock_figures(ref, fb, uneven, 0.0, 14.4 * period, {});
+        CHECK_NEAR(lock.count_error, 0.0, 0.0);
+        CHECK_NEAR(lock.cycle_count_error, 2.0, 0.0);
+    }
+}
+
+// Errors in ps at 8 ns edges: static 2 ps, 25% overshoot, crossing 402/452 of a cycle after
+// the second point
+const std::vector<double> step_errors_ps = {-1000, -400, 52, 252, 102, 2, 2, 2};
+
+void step_series(double sign, Samples& time, Samples& error)
+{
+    time.clear();
+    error.clear();
+    for (std::size_t k = 0; k < step_errors_ps.size(); ++k) {
+        time.push_back(1e-6 + 8e-9 * static_cast<double>(k));
+        error.push_back(sign * step_errors_ps[k] * 1e-12);
+    }
+}
+
+void test_step_shape()
+{
+    Samples time, error;
+    step_series(1, time, error);
+    const StepShape shape = step_shape(time, error, -1e-9, 3);
+    CHECK_NEAR(shape.static_error, 2e-12, 1e-20);
+    CHECK_NEAR(shape.overshoot_pct, 25, 1e-9);
+    CHECK_NEAR(shape.zero_cross, 8e-9 * (1 + 402.0 / 452.0), 1e-18);
+
+    // the mirrored step: fb lagging at the start
+    step_series(-1, time, error);
+    const StepShape mirrored = step_shape(time, error, 1e-9, 3);
+    CHECK_NEAR(mirrored.static_error, -2e-12, 1e-20);
+    CHECK_NEAR(mirrored.overshoot_pct, 25, 1e-9);
+    CHECK_NEAR(mirrored.zero_cross, shape.zero_cross, 1e-18);
+
+    // a step of the wrong sign never crosses; too short; no step
+    step_series(1, time, error);
+    CHECK_THROWS(step_shape(time, error, 1e-9, 3));
+    CHECK_THROWS(step_shape(time, error, -1e-9, 7));
+    CHECK_THROWS(step_shape(time, error, 0, 3));
+}
+
+void test_agreement()
+{
+    Samples time, transistor;
+    step_series(1, time, transistor);
+    Samples model_time, model;
+    for (std::size_t k = 0; k < time.size(); ++k) {
+        model_time.push_back(8e-9 * static_cast<double>(k));
+        model.push_back(1.1 * transistor[k]);
+    }
+
+    // 10% over the transistor, and 1/1.1 of it the other way round
+    const Agreement result = agreement(time, transistor, model_time, model, -1e-9, 3, 8);
+    CHECK_NEAR(result.error_pct, 10, 1e-9);
+    CHECK(result.points == 8);
+    CHECK_NEAR(result.transistor.overshoot_pct, 25, 1e-9);
+    CHECK_NEAR(result.model.overshoot_pct, 27.5, 1e-9);
+    const Agreement swapped = agreement(model_time, model, time, transistor, -1e-9, 3, 8);
+    CHECK_NEAR(swapped.error_pct, 100 * 0.1 / 1.1, 1e-9);
+
+    // a model of the wrong sign is twice the transistor error away
+    Samples inverted;
+    for (double e : transistor)
+        inverted.push_back(-e);
+    Samples mirrored_time = model_time;
+    bool threw = false;
+    try {
+        agreement(time, transistor, mirrored_time, inverted, -1e-9, 3, 8);
+    } catch (const MeasureError&) {
+        threw = true;  // the inverted model never crosses towards a negative step
+    }
+    CHECK(threw);
+
+    // the longer series is cut; too few in common; other edges
+    Samples long_time = model_time, long_model = model;
+    long_time.push_back(8 * 8e-9);
+    long_model.push_back(2e-12);
+    CHECK(agreement(time, transistor, long_time, long_model, -1e-9, 3, 8).points == 8);
+    CHECK_THROWS(agreement(time, transistor, model_time, model, -1e-9, 3, 9));
+    Samples stretched;
+    for (double t : model_time)
+        stretched.push_back(1.5 * t);
+    CHECK_THROWS(agreement(time, transistor, stretched, model, -1e-9, 3, 8));
+}
+
 void test_phase()
 {
     // Fb lags by 1 ns at the start and the error halves every cycle
@@ -691,6 +808,49 @@ void test_power()
     CHECK_THROWS(average_power(ramp_time, ones, ramp, {3.0, 4.0}));
 }
 
+void test_agree_command()
+{
+    Samples time, transistor;
+    step_series(1, time, transistor);
+    std::ostringstream series, trajectory;
+    series << "time_s error_ps\n";
+    series << "0.5e-6 -3.0\n";  // before --from
+    for (std::size_t k = 0; k < time.size(); ++k) {
+        series << time[k] << ' ' << transistor[k] * 1e12 << '\n';
+        trajectory << 8e-9 * static_cast<double>(k) << ' ' << 1.1 * transistor[k] << '\n';
+    }
+    const std::string series_file = write_file(scratch + "/settle.series", series.str());
+    const std::string model_file = write_file(scratch + "/step.txt", trajectory.str());
+    const std::string options = " --step -1n --from 0.9u --static 3 --min-points 8";
+
+    Result result = run_tool("agree " + series_file + " --model " + model_file + options);
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["model_err_pct"], 10, 1e-6);
+    CHECK_NEAR(result.figures["transistor_overshoot_pct"], 25, 1e-6);
+    CHECK_NEAR(result.figures["model_overshoot_pct"], 27.5, 1e-6);
+    CHECK_NEAR(result.figures["transistor_static_ps"], 2, 1e-6);
+
+    // the point before --from kept in: the edges no longer pair
+    result = run_tool("agree " + series_file + " --model " + model_file +
+                      " --step -1n --static 3 --min-points 8");
+    CHECK(result.status != 0 && result.figures.empty());
+
+    // garbled and missing inputs
+    const std::string no_header = write_file(scratch + "/no_header.series",
+                                             series.str().substr(series.str().find('\n') + 1));
+    const std::string garbled = write_file(scratch + "/garbled.txt",
+                                           trajectory.str() + "1e-6 abc\n");
+    for (const std::string& arguments :
+         {"agree " + no_header + " --model " + model_file + options,
+          "agree " + series_file + " --model " + garbled + options,
+          "agree " + series_file + " --model " + scratch + "/none.txt" + options,
+          "agree " + series_file + options,
+          "agree " + series_file + " --model " + model_file + " --from 0.9u"}) {
+        const Result bad = run_tool(arguments);
+        check(bad.status != 0 && bad.figures.empty(), "fails: " + arguments, __LINE__);
+    }
+}
+
 void test_command_line()
 {
     // Sine, two delayed square waves and a supply in one wrdata file
@@ -901,11 +1061,14 @@ int main(int argc, char** argv)
         {"amplitude", test_amplitude}, {"edges", test_edges},
         {"delay", test_delay},         {"worst pick", test_worst_pick},
         {"lock", test_lock},           {"phase", test_phase},
+        {"cycle count", test_cycle_count}, {"step shape", test_step_shape},
+        {"agreement", test_agreement},
         {"tone", test_tone},           {"power", test_power},
         {"settle known", test_settle_known}, {"settle envelope", test_settle_envelope},
         {"settle drift", test_settle_drift}, {"settle failures", test_settle_failures},
         {"band", test_band},
         {"command line", test_command_line},
+        {"agree command", test_agree_command},
     };
     for (const auto& [name, test] : tests) {
         try {

@@ -528,6 +528,88 @@ void test_phase_step()
     CHECK(threw);
 }
 
+// The pump's charge at equal phase moves the static error by -q / Icp, either sign
+void test_zero_charge()
+{
+    const Table plain = test_table();
+    CHECK(plain.pump_q_zero_c == 0);
+    const double base = phase_step(plain, held).static_error_s;
+    const double icp = plain.icp_up_a[held.isel];
+    for (double charge : {2e-15, -2e-15}) {
+        std::ostringstream line;
+        line << "pump_q_zero_c " << charge;
+        const Table table = parse(table_text + line.str() + "\n");
+        CHECK_NEAR(table.pump_q_zero_c, charge, 1e-30);
+        const double moved = phase_step(table, held).static_error_s - base;
+        CHECK_NEAR(moved, -charge / icp, 1e-12);
+    }
+    CHECK_TABLE_FAILS(parse(table_text + "pump_q_zero_c 2f\n"), "key pump_q_zero_c");
+}
+
+// STEP TABLE
+// The test table cut to the keys of the phase step, as the loop bench writes it
+std::string step_text()
+{
+    const std::vector<std::string> kept = {
+        "corner", "vdd", "temp_c", "ref_hz", "ratio", "step_s", "dual_ref_code", "dual_vctrl_v",
+        "dual_freq_hz", "icp_up_a", "icp_dn_a", "pump_vmin_v", "pump_vmax_v", "pfd_reset_s",
+        "late_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "cvctrl_f", "park_v"};
+    std::istringstream lines(table_text);
+    std::ostringstream result;
+    std::string line;
+    while (std::getline(lines, line)) {
+        const std::string key = line.substr(0, line.find(' '));
+        if (std::find(kept.begin(), kept.end(), key) != kept.end())
+            result << line << "\n";
+    }
+    return result.str();
+}
+
+void test_step_table()
+{
+    const std::string text = step_text();
+    const Table table = parse_step_table(text, table_name);
+    CHECK(table.step_only);
+    CHECK(table.dual.ref_code == 27);
+    CHECK(table.single.vctrl_v.empty() && table.tone_hz.empty());
+    CHECK(std::isinf(table.div_max_hz));
+    CHECK_NEAR(parse_step_table(text + "div_max_hz 4.6e9\n", table_name).div_max_hz, 4.6e9, 1);
+    CHECK_TABLE_FAILS(parse_step_table(text + "div_max_hz -1\n", table_name), "key div_max_hz");
+
+    // the same step as from the whole table
+    const StepResponse whole = phase_step(test_table(), held);
+    const StepResponse cut = phase_step(table, held);
+    CHECK(cut.trajectory.size() == whole.trajectory.size());
+    CHECK_NEAR(cut.overshoot_pct, whole.overshoot_pct, 1e-9);
+    CHECK_NEAR(cut.zero_cross_s, whole.zero_cross_s, 1e-15);
+
+    // a key of the step missing, a given key garbled, an unknown key
+    CHECK_TABLE_FAILS(parse_step_table(edited("filter_c1_f", "", text), table_name),
+                      "key filter_c1_f: missing");
+    CHECK_TABLE_FAILS(parse_step_table(edited("dual_freq_hz", "", text), table_name),
+                      "key dual_freq_hz: missing");
+    CHECK_TABLE_FAILS(parse_step_table(text + "park_r_ohm -5\n", table_name), "key park_r_ohm");
+    CHECK_TABLE_FAILS(parse_step_table(text + "dual_trim 20\n", table_name), "key dual_trim");
+    CHECK_TABLE_FAILS(parse_step_table(text + "no_such_key 1\n", table_name), "unknown key");
+    // a whole table still needs every key
+    CHECK_TABLE_FAILS(parse(text), "missing");
+
+    // single-core, or another code than the one whose tuning it holds
+    HeldControls single = held;
+    single.dual = false;
+    HeldControls other = held;
+    other.code = held.code + 1;
+    for (const HeldControls& controls : {single, other}) {
+        bool threw = false;
+        try {
+            phase_step(table, controls);
+        } catch (const std::invalid_argument&) {
+            threw = true;
+        }
+        CHECK(threw);
+    }
+}
+
 // Tone runs with one path at a time: pp = 2 * 10 mV * the path's gain
 void test_tone()
 {
@@ -720,6 +802,29 @@ void test_command_line()
     CHECK(bad.errors.find("garbled.table:") != std::string::npos &&
           bad.errors.find("filter_c1_f") != std::string::npos);
 
+    // the phase step alone from a step table
+    const std::string step_table = scratch + "/step.table";
+    write_file(step_table, step_text());
+    const std::string step_points = scratch + "/alone.txt";
+    const std::string step_args = " --code 27 --trim 20 --isel 2 --step-s 1e-9 --run-s 2e-6";
+    Result alone = run_tool("--step '" + step_table + "'" + step_args + " --trajectory '" +
+                            step_points + "'");
+    CHECK(alone.status == 0);
+    for (const char* name : {"step_overshoot_pct", "step_zero_cross_us", "step_static_ps", "cpu_s"})
+        check(alone.figures.count(name) == 1, std::string("figure printed: ") + name, __LINE__);
+    CHECK_NEAR(alone.figures["step_overshoot_pct"], good.figures["step_overshoot_pct"], 1e-3);
+    const std::string alone_points = read_file(step_points);
+    CHECK(std::count(alone_points.begin(), alone_points.end(), '\n') == 250);
+    CHECK(run_tool("--step '" + step_table + "' --code 27 --trajectory '" + step_points + "'")
+              .status == 2);
+    const Result wrong = run_tool("--step '" + step_table + "'" +
+                                  " --code 27x --trim 20 --isel 2 --step-s 1e-9 --run-s 2e-6" +
+                                  " --trajectory '" + step_points + "'");
+    CHECK(wrong.status == 1 && wrong.figures.empty());
+    const Result whole_as_step = run_tool("--step '" + garbled + "'" + step_args +
+                                          " --trajectory '" + step_points + "'");
+    CHECK(whole_as_step.status == 1 && whole_as_step.figures.empty());
+
     // no code reaches 4.0 GHz in either mode: the lock rows print the run length and fail
     const std::string shifted = scratch + "/shifted.table";
     const std::string high = " 5.05e9 5.06e9 5.07e9 5.08e9 5.09e9 5.10e9 5.11e9";
@@ -762,6 +867,8 @@ int main(int argc, char** argv)
         {"loop gain", test_transfer},
         {"lock instant", test_lock_instant},
         {"phase step", test_phase_step},
+        {"step table", test_step_table},
+        {"zero charge", test_zero_charge},
         {"supply tone", test_tone},
         {"dividers", test_dividers},
         {"compliance", test_compliance},

@@ -61,3 +61,51 @@ start-up leaves the whole loop in a different operating point from the oscillato
 single-Kvco extrapolation from 200 MHz off is not a preset. Fix, not made yet: the start from a
 supply ramp or from converged block operating points, with vctrl preset only inside the tuning
 curve, comes with the pump start repair (R3-5, R3-9, R3-15); the rows stay in the open-items list.
+
+## Start of the whole loop at ss_hot and ff_cold
+
+The start was tried four ways before one held at every corner (schematic, runs of the loop bench
+outside the whole CI run, on the repaired pump).
+
+1. `optran` for every start, three step and length settings in turn (the earlier bench). At
+   ff_cold only the shortest (1 ns steps for 200 ns) converged, and the oscillator then ran at
+   4.198 GHz where the oscillator bench reads 3.998 GHz at the same code, trim and vctrl.
+2. `.nodeset` of every node from the first converged `optran` operating point, then a plain
+   operating point. Newton, gmin and source stepping all failed again, with the kit varactor's
+   cosh overflowing, at tt as well, because the `optran` state is not a DC solution.
+3. `optran` with the supplies ramped (100 or 200 ns), or run for 0.6 to 2 us. The transient
+   operating point stopped at "timestep too small" at ff_cold in every case.
+4. `.ic` of every node with `uic`, from the 200 ns `optran` state with the clock rail's
+   regulator replaced by its own operating point. The rail was up, but the oscillator still ran
+   60 to 160 MHz high with its amplitude growing over 48 ns. Reading the nodes showed why: 200 ns
+   of `optran` leave the slow nodes unsettled, the pump's mirror gate at 0.09 V against
+   0.73 V, the bias core off its point and the cores' tail DAC gates at 1.23 V against 1.16 V.
+   The same unsettled state is what made attempt 1 read 4.198 GHz.
+
+Fix: the start state is built from block operating points. The oscillator with its bias,
+divider and detector is solved at the preset code, trim and vctrl with gmin stepping, as in the
+oscillator bench, and the loop core (bias, rail, PFD, pump, filter) with vctrl held at the
+preset and the clock path's mean current on the rail. Their nodes replace the whole loop's
+`optran` state, the tanks get a 50 mV in-phase kick, and every run starts with `.ic` and
+`uic`. With it the ff_cold oscillator starts at 4.011 GHz with its settled amplitude (1.416 V)
+at the first nanoseconds. The rail's load current is read from the regulator of each pre-run
+and carried to the next, because the clock path has no operating point without its clock.
+
+## Clock rail drifting in the runs
+
+With the regulator's operating point taken at a guessed load (4.5 mA, the static part of the
+rail bench's load), vddclk rose by 20 to 25 mV over each 48 ns pre-run and by about 0.2 V over
+a transistor run, because the clock path draws far less (about 0.4 mA at tt). The fb delay
+follows vddclk at about −1.3 ns/V, so the run's phase error drifted by tens of picoseconds
+(`transistor_pp_ps` 58 to 65 ps at the three corners) and its first error missed the intended
+start by up to 20 ps. Cause: the rail has 300 pF on it and 900 pF behind 63 ohm, so the
+regulator's current minus the load only shows as a slow drift. Fix: the load current is taken
+from each pre-run as the regulator's current less what charges both decouplings, and the
+pre-runs repeat until the rail moves by under 5 mV from 18 to 38 ns.
+
+## Pulse sources ending runs
+
+Runs whose single steps (settle, acquire, release) came from `pulse` sources with a one-second
+width and two-second period stopped at "timestep too small" on the source's branch: the preset
+gate's run at its stop time (220 and 230 ns) and a settling run with a 20 ps step limit at
+133 ns, where no source changes. Fix: single steps are `pwl` sources.

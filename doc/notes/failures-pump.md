@@ -122,3 +122,43 @@ It was found by reading the logic's sequence against the pump's decode when the 
 measured the park path with both inputs high. The park switch now follows `park` alone. The pump
 bench, the loop bench and the model bench drive `en` high whenever they park, so none of their
 figures moved.
+
+## Pump starved for hundreds of ns after enable
+
+The enable and current-setting switches sat in the sources of the L = 4 um mirror devices, and
+the buffer's tail and every segment switch were off while the pump was off or parked. Enabling
+the pump therefore loaded the mirror gate `ib` with about 20 pF of gate through a 10 uA diode,
+which took about 600 ns to recover, and the source, sink and dummy nodes floated while off (the
+sink node started at 2.5 V in the loop's settling run). With `pump_first.sp` run outside signoff
+at tt (schematic, plate side 16 um, 0.5 ns error), the old pump delivered -0.8, 13.8, 11.1,
+2.1 and -0.6 fC in the first five up cycles and -35.7, -3.5, 2.4, -1.1 and -5.3 fC in the
+first five dn cycles, where about 100 fC was due. After 14 cycles neither side had settled.
+Fix: every mirror source switch, the feed switch and the tail switch are tied on. The current
+setting steers segments 1 and 2 at their drains, to `sp` or `sn` when selected and to the dummy
+node when not. While run is low the switch latches (`a21oi` on the main side, `nand3` on the
+dummy side) hold both main switches off and both dummy switches on, so both currents keep
+flowing through the dummy node and no pump node leaves the rails.
+
+## Latch cells with a run input slowed the switch turn-on
+
+The first cut of the fix used `a21oi_2` and `nand3_2` in place of the `nand2_2` latches. The
+`a21oi` turns its switch on through two PMOS in series, so the edge that turns a main switch on
+came late and slow. The pump bench at tt read +3.89 fC at equal phase and a gain error of 40.6%
+(28.25 fC at 0.1 ns against 20 fC).
+Fix: `a21oi_4` on both main sides, `nand3_4` on both dummy sides with the cross-coupled input
+at the bottom of the stack, and `and2_4` and `inv_4` for `run` and `run_b`, which all four
+latches share. Both `nand3` are the same size because the 4x cell on `dn` alone put 13 ps of
+up/dn skew on the PFD at ff_cold. The gain error stays above the figures of the `nand2_2`
+latches at tt and ff_cold (PFD, charge pump and loop filter, section Start).
+
+## Buffer tail coupled vctrl into the mirror gate
+
+With the pump acquired into the real filter, `ib` fell from 0.720 to about 0.705 V within
+60 ns while `vctrl` of the dn copy fell by about 0.2 V, and the sink current fell to 84 to 91 uA
+per 100 uA segment. The first dn cycle of `pump_first.sp` read 93 fC and the sixth 80 fC
+(tt, schematic, outside signoff). The amplifier's tail (L = 4 um, 400 um wide)
+sits in triode, its drain at about 0.23 V at `vctrl` 0.9 V, so its gate-drain capacitance
+ties `ib` to `vctrl` through a 10 uA diode.
+Fix: the tail is L = 1 um and 170 um wide, the same current with a ninth of the gate area.
+`ib` now moves by about 3 mV, and in the pump bench at tt the settled charges of the two
+signs are within 1% of each other (93.7 and -92.8 fC, schematic).

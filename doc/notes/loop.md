@@ -1,68 +1,81 @@
 # Loop bench
 
-The `loop` bench (`benches/loop.sh`) closes the loop at one corner. It presets the bank code,
-the amplitude trim and vctrl from short oscillator runs, runs the settling run from a 1 ns phase
-error, and then runs the whole loop on transistors for ten reference cycles from a state near
-lock. Both runs use trap at 50 steps a cycle of the oscillator for the transistor parts.
+The `loop` bench is the model bench's script run as `benches/model.sh loop`. It characterises only
+what the loop's runs and the comparison with the model need, closes the loop on transistors at
+one corner, and runs the event-driven model's phase step from the table it measured itself.
 
-## Why two runs
+## Characterisation
 
-One time step of the whole transistor loop takes about 30 ms at tt, because the deck holds
-616 transistors (kit flip-flops and control cells included), about 250 kit resistors and the
-kit varactor's behavioural model. Settling from 1 ns takes about 1.5 µs, so a 2.2 µs run at 5 ps steps would need
-over three hours a corner. The specification allows two runs in its place when the whole run
-takes over 30 minutes:
+- The detector's trip, as in the model bench.
+- The preset as the logic calibrates: the bank code nearest 4.0 GHz at vctrl = VDD/2 with a
+  middle trim, the trim ramp at that code up to the last code under the detector's trip, and
+  the code again at that trim.
+- The dual-core tuning at that code and trim at vctrl 0.4, 0.65, VDD/2, 1.15 and 1.4 V. vctrl
+  for 4.0 GHz and Kvco come from it by linear interpolation.
+- The pump currents, the filter, the vctrl load and the PFD, with the model bench's decks.
+
+These form the phase-step table (`step_table.txt`, the keys the model's phase step needs). The
+single-core tuning, the bank bits, the pushing, the divider, the rail and the delays are left
+out, so the loop bench spends about a minute on its characterisation where the model bench
+spends about seven.
+
+## Runs
 
 - The settling run keeps the bias, the clock rail, the PFD, the pump, the filter and the fb
   level shifter on transistors, and stands in a behavioural oscillator and divide-by-32
-  (`benches/standin/vco_div.spice`, never part of the product netlist). Its free-running
-  frequency and gain are fitted at the corner from two runs of the transistor oscillator at
-  the preset code, and its vctrl load is the capacitance that the running oscillator shows to
-  a 50 mV step. It gives `lock_pp_ps` and `start_error_ps`.
-- The transistor run is the whole loop of `top/aboc.spice` on transistors, released with fb
-  30 ps ahead of ref, and run for 11.5 reference cycles. It gives `count_err` over the last ten
-  cycles, `transistor_pp_ps`, `correction_ok` (vctrl falls while fb leads, because Kvco is
-  positive) and `power_mw`, the mean supply power over the last ten cycles with the output
-  buffer driving 300 fF behind an estimated 150 µm of met3.
+  (`benches/standin/vco_div.spice`, never part of the product netlist) with the Kvco of the
+  tuning at the preset and its measured vctrl load. It runs at 4.0 GHz at the vctrl the
+  transistor pre-runs found, so the pump works where it works in the transistor run. It starts
+  with fb 1 ns ahead of ref and runs 2.2 µs. It gives `lock_pp_ps`, the static error at which
+  the loop locks (`lock_static_ps`) and the transistor side of the comparison.
+- The transistor run is the whole loop of `top/aboc.spice`, started 5 ps ahead of the settling
+  run's lock position and within 1 MHz of 4.0 GHz, for 11.5 reference cycles. It gives
+  `count_err` over the last ten cycles and `cycle_count_err` for the worst single cycle,
+  `transistor_pp_ps`, `correction_ok` and `power_mw`, the mean supply power over the last ten
+  cycles with the output buffer driving 300 fF behind an estimated 150 µm of met3.
+- `make loop-whole` runs the settling run itself on transistors at tt (`LOOP_FORM=whole`).
 
-`make loop-whole` runs the settling run itself on transistors at tt; it has not been run.
+Every run starts as the logic starts the loop: the pump parked and off, then park released and
+the pump enabled together one reference cycle before the release of vctrl.
 
-## Start-up and alignment
+## Start state
 
-- The bank code is searched at vctrl = VDD/2 with a middle trim, the trim is searched at that
-  code against 0.74·VDD, and the code is searched again at the trim, as the logic will do.
-  vctrl for 4.0 GHz comes from runs at 0.7 and 1.1 V.
-- vctrl is held by a kit transmission gate from a bench source until the release, so the
-  oscillator and dividers can start while the filter stays at the preset.
-- The reference is low until its first edge. Every fb edge before it leaves the PFD with dn
-  set, and the first ref edge clears it, so the PFD pairs each later fb edge with the ref edge
-  that follows it. A pre-run, identical up to that first edge, gives the fb edge times, and the
-  reference delay is set so that the first ref edge comes 1 ns (or 30 ps) after an fb edge
-  past 24 ns. The pump is enabled just after that edge and the gate opens two cycles later.
-- In the transistor run the whole loop sits a few MHz away from the oscillator bench at the
-  same vctrl, so vctrl is preset again from the pre-run's own frequency and the pre-run is
-  repeated before the alignment.
-- The operating point of the whole loop fails Newton, gmin and source stepping. It comes from
-  ngspice's transient start-up (`optran`) instead, whose step and length have to be tried in
-  turn because each fails at some corner. The chosen setting is logged.
+The whole loop has no operating point that ngspice can solve (see the loop failure notes), so
+each transistor run starts with `.ic` on every node and `uic`. The state is put together from:
 
-The whole-loop pre-runs come before the settling run, so a corner where the transistor loop has
-no operating point (ss_hot and ff_cold today) stops after about five minutes instead of after the
-settling run's eight. The stand-in of the settling run keeps the preset it was fitted at, and the
-transistor run keeps its own, preset again from the pre-run's frequency.
+- the oscillator with its bias, CML divider and detector at the preset code, trim and vctrl,
+  solved with gmin stepping as in the oscillator bench (`benches/loop_vco_op.sp`), with a 50 mV
+  in-phase kick on both tanks;
+- the loop core (bias, clock rail, PFD, pump and filter) with vctrl held at the preset through
+  the preset gate and the clock path's mean current on the rail (`benches/loop_start_op.sp`);
+- the whole loop's `optran` state for everything else (logic cells and the clock path).
 
-## Wall time
+A pre-run identical to the run up to its first reference edge reads the oscillator's frequency
+from 14 to 40 ns and the rail's drift. vctrl is preset again on the preset code's curve, and the
+rail's load current is taken from the pre-run's regulator, until the pre-run is within 1 MHz
+of 4.0 GHz and the rail drifts by under 10 mV. A run stops if the rail is not within 5% of
+0.85·VDD at 20 ns.
 
-The bench prints its progress with the elapsed time on stderr. In the CI run that landed the first loop, with
-the other benches sharing the eight cores, the tt run took 44 minutes: 4.6 minutes of preset,
-10 minutes of settling run, 12 minutes of transistor pre-runs and 17 minutes of transistor run.
+## Correction
 
-| corner | preset (s) | settling run done (s) | transistor run |
-|---|---|---|---|
-| tt | 276 | 888 | done after 2659 s |
-| ss_hot | 273 | 858 | no operating point after vctrl was preset again (1281 s) |
-| ff_cold | 254 | 833 | the only start-up that converged left the oscillator at 4.198 GHz, which preset vctrl to -0.71 V, and the alignment found no fb edge (1595 s) |
+The transistor run starts with fb 5 ps ahead of the position at which the settling run locks.
+`correction_fc` is the pump's net charge over the first two reference cycles after the release,
+read at its switch channels, and `correction_ok` is 1 when it lowers vctrl. Over two cycles a
+1 MHz frequency error moves the phase by at most 4 ps, so the sign follows the phase error.
 
-The transistor run at ss_hot and ff_cold is open in `signoff/pending`. A start from a converged
-operating point of the oscillator and of the loop core (as `.nodeset` values) is the next thing
-to try.
+## Preset gate
+
+The bench's transmission gate holds vctrl until the release. It is not balanced, and its charge
+is accounted for instead: a run with the pump off reads vctrl before and 200 ns after the gate
+opens, and `preset_charge_fc` is that step times C1 + C2 + the oscillator's load.
+
+## Model against transistors
+
+`aboc_model --step` runs the model's phase step from the bench's own table at the preset code
+and trim, isel 10. `aboc_meas agree` pairs its ref edges in order with those of the settling run
+from the release, and prints
+
+    model_err_pct = 100 · rms(e_model − e_transistor) / rms(e_transistor)
+
+over the 275 edges, with the overshoot and the first crossing of the static error of both
+series. The static error of each is the mean of its last ten edges.

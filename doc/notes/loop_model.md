@@ -25,10 +25,17 @@ outside 0 to 63, a non-positive resistor, `pump_vmax_v` under `pump_vmin_v`, and
 | `MODE_trim`, `MODE_amp_v`, `amp_trip_v` | `amp_hi` |
 | `icp_up_a`, `icp_dn_a`, `pump_vmin_v`, `pump_vmax_v` | pump currents and compliance |
 | `pfd_reset_s`, `late_s` | PFD reset and the late flag |
+| `pump_q_zero_c` (optional, 0 when left out) | the pump's net charge a cycle at equal phase beyond the current mismatch over the reset, added on vctrl at each PFD reset |
 | `filter_r_ohm`, `filter_c1_f`, `filter_c2_f`, `cvctrl_f`, `park_v`, `park_r_ohm` | filter and park |
 | `div_max_hz`, `rail_settle_s`, `rail_slow_settle_s` | missed divider edges and TAP validity |
 | `tone_hz`, `rail_gain`, `MODE_push_hz_v`, the four delay keys | supply tone |
 | `corner`, `vdd`, `temp_c`, `step_s` | read and checked, not used by the loop (`step_s` records the transient step behind the table, DR-10) |
+
+A table for the phase step alone (`aboc_model --step TABLE --code N --trim N --isel N --step-s S
+--run-s S --trajectory FILE`, written by the loop bench) holds `corner`, `vdd`, `temp_c`,
+`ref_hz`, `ratio`, `step_s`, the dual-core `ref_code`, `vctrl_v` and `freq_hz`, the pump, PFD,
+filter and `park_v` keys. Any other key it gives is read and checked as in a whole table. It runs
+dual-core at its `ref_code` only, and without `div_max_hz` the divider has no limit.
 
 ## Events
 

@@ -30,6 +30,7 @@ and any failed run or measurement stops the bench.
 | `cvctrl_f` | pump enabled and out of park plus the whole oscillator (both cores, dual-core, trim 16, code 32), AC at 10 MHz | `model_loads.sp` |
 | `park_v`, `park_r_ohm` | pump parked with the filter on vctrl: DC operating point, and 1/Re(1/Z) at 100 Hz | `model_loads.sp` |
 | `pfd_reset_s` | PFD loaded by the pump and filter, six reference cycles at equal phase; mean up and dn width over the last four | `model_pfd.sp` |
+| `pump_q_zero_c` | PFD, pump, bias and the real filter with a MIM plate for the cores' load, acquired from park; ref through 50 ohm, an inv_2 and an inv_4 and fb from a clock on a bench rail through the fb level shifter, as in the loop; the net switch-channel charge of the last of seven cycles, referred to equal phase at the PFD pins by Icp times their skew, less (Iup − Idn) times the reset pulse | `model_pump_zero.sp` |
 | `late_s` | same run: fb then lags by 0.5 to 1.7 ns in 0.1 ns steps; the reset pulse plus the lag half way between the last that leaves `late` clear and the first that sets it | `model_pfd.sp` |
 | `div_max_hz` | the whole clock path, its input rising from 4.4 to 5.8 GHz at 28 MHz/ns after 12 ns at 4.4 GHz; each stage on its own edges: two input edges between output edges of a divider, one for the converter and the shifters; the input frequency at the first period that holds a wrong count | `model_div.sp` |
 | `rail_settle_s`, `rail_slow_settle_s` | rail and bias from a 1 us supply ramp with bias_en following the supply, settle held high or held low; entry into 1% of the final value | `model_rail_up.sp` |

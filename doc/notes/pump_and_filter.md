@@ -42,10 +42,16 @@ The pump steers a PMOS source and an NMOS sink between `vctrl` and a dummy node.
 current is mirrored from the NMOS diode on `ib`, which takes the 10 uA `ib_cp` output of
 the beta-multiplier bias. The sinks are long devices (L = 4 um) and the sources L = 2 um,
 which keeps the up/dn error under 3% without cascodes. No cascode fits at `vctrl` = 1.4 V
-with a 1.71 V supply. Each current segment has its own source switch, and the mirror
-diodes carry always-on switches of the same density so that the switch drop does not
-skew the ratio. The NMOS feed into the PMOS diode is 1% wider than the reference diode,
-which centres the residual up/dn error at 0.9 V.
+with a 1.71 V supply. Every mirror device, the diodes and the feed included, has a switch
+of the same density in its source so that the switch drop does not skew the ratio, and
+every one of these switches is tied on. No state of the pump switches a mirror source or
+changes the load on a mirror gate. The current setting steers segments 1 and 2 at their
+drains instead: each has a pair of small switches, one to `sp` (or `sn`) and one to the
+dummy node, driven by `isel0` or `isel1` and its complement. An unselected segment keeps
+its current and sends it into the dummy node, where its source and sink halves cancel.
+The segment switches drop about 15 to 20 mV at 50 uA per unit. The NMOS feed into the
+PMOS diode is 1% wider than the reference diode, which centres the residual up/dn error
+at 0.9 V.
 
 | isel1 isel0 | segments on | Icp at tt (uA) |
 |---|---|---|
@@ -59,11 +65,13 @@ current at code 10 is 201 uA.
 
 Two points of the pump decide whether its charge follows the phase error:
 
-- The steering pairs are driven make-before-break. The four PFD outputs each go to one
-  input of a cross-coupled `nand2_2` pair, one pair for the sources and one for the
-  sinks. The sink gates are taken from the nand outputs, and the source gates through
-  an `inv_2` each. One switch of every pair is therefore fully on while the other
-  moves, so the large source and sink nodes (`sp`, `sn`) never float during an edge.
+- The steering pairs are driven make-before-break. Each pair has a cross-coupled latch
+  of an `a21oi_4` on the main switch's side and a `nand3_4` on the dummy side, and the
+  four PFD outputs each go to one latch input. The sink gates are taken from the latch
+  outputs, and the source gates through an `inv_2` each. One switch of every pair is
+  therefore fully on while the other moves, so the large source and sink nodes (`sp`,
+  `sn`) never float during an edge. The third input of each latch cell carries the
+  internal run signal (see below).
 - The dummy node is held at `vctrl` by a five-transistor amplifier with a 400 uA tail
   (lvt NMOS pair 40 um wide, PMOS mirror 120 um wide). While one switch is held on, the
   dummy node carries the whole segment current of the other side, up to 280 uA at
@@ -71,16 +79,24 @@ Two points of the pump decide whether its charge follows the phase error:
   `sn`, runs away from `vctrl` during a long pulse and shares charge with `vctrl` when
   the other switch closes.
 
+The amplifier's tail is a short device (L = 1 um, 170 um wide, about 390 uA at tt). It
+sits in triode, with its drain near 0.23 V at `vctrl` 0.9 V, so its gate-drain
+capacitance couples `vctrl` into `ib`. At L = 4 um that coupling pulled `ib` down by
+15 mV for hundreds of ns whenever `vctrl` moved by 0.2 V, and L = 1 um gives the same
+current with a ninth of the gate area.
+
 The amplifier raises the pump's supply current to about 0.60 mA at tt (1.07 mW), and its
 input pair adds about 40 fF to `vctrl`. The mirror is wide so that the amplifier's
 input range reaches the top of the lock window. With a static `vctrl` the dummy node
 sits within 60 mV of it at 1.4 V at every corner, and within 75 mV at 0.4 V, where the
 tail has little headroom left.
 
-`park` = 1 drops the internal run signal, so every segment switch opens, and it closes
-an lvt transmission gate from `vctrl` to a 40 kohm + 40 kohm `res_high_po` divider of VDD.
-The divider's foot switch is on only while parked. `en` = 0 opens every segment switch,
-the PMOS feed, the amplifier tail and the divider.
+`park` = 1 or `en` = 0 drops the internal run signal. The latches then hold both main
+switches off and both dummy switches on, whatever the PFD does, so the source and sink
+currents keep flowing through the dummy node and `sp` and `sn` stay near their running
+voltages. `park` alone closes an lvt transmission gate from `vctrl` to a 40 kohm +
+40 kohm `res_high_po` divider of VDD, and the divider's foot switch is on only while
+parked. The mirrors, the feed, the amplifier and every segment run in every state.
 
 The filter is R in series with C1, and C2 from `vctrl` to ground. R is one segment of
 the bias resistor's geometry (`res_high_po_0p35`, 16.1 um, 17 kohm), so that the
@@ -95,7 +111,7 @@ product Icp*R follows absolute temperature only. C1 is a stacked pair of MIM pla
 | block | own devices | kit cells |
 |---|---|---|
 | pfd | 2 MOS | 25 cells, 246 MOS (two dfrtp_1 of 28 each, two dfxtp_1 of 24 each) |
-| cp | 31 MOS, 2 resistors, 1 MIM plate | 15 cells, 82 MOS |
+| cp | 39 MOS, 2 resistors, 1 MIM plate | 15 cells, 144 MOS |
 | lpf | 1 resistor, 3 MIM plates | none |
 
 ## Loop arithmetic
@@ -156,10 +172,15 @@ The `pump` bench (benches/pump.sh) runs these decks, all on the schematic:
   place of the cores. The spur is 20*log10(Kvco*A/(2*fref)), where A is the 125 MHz
   amplitude across the filter resistor over the last reference period, read with
   `aboc_meas tone`.
+- The start stage runs `pump_start.sp` and `pump_first.sp` (see Start) with the pump and
+  its bias into the real filter, and the cores' `vctrl` load as a MIM plate of the side
+  the spur runs use. It prints `start_settle_ns`, `first_charge_err_pct` and the first
+  and settled charge of each sign.
 
 A mismatch sample (the header sets `MC_MM_SWITCH=1`) is judged on the dual-core spur alone,
-its only sampled row, so a sample run leaves out the late flag and the fallback's spur, and
-steps its transfer run only through ±0.3 ns, ±5 ps and 0, which set the static offset in lock.
+its only sampled row, so a sample run leaves out the late flag, the start stage and the
+fallback's spur, and steps its transfer run only through ±0.3 ns, ±5 ps and 0, which set the
+static offset in lock.
 That takes about 150 s from each of the ten samples.
 
 Design runs must use `--samples 0`, because the ten-sample spur row would otherwise start
@@ -167,9 +188,10 @@ ten copies.
 
 ## Results
 
-Bench `pump`, schematic, with the bias block feeding `ib` and isel = 10 except where the
-spur rows say otherwise. The table comes from `benches/pump.sh` run outside signoff with
-signoff's corner headers and no mismatch, and with the oscillator helpers
+This section records the pump with switched mirror sources and `nand2_2` latches. The
+figures of the present pump are in Start. Bench `pump`, schematic, with the bias block
+feeding `ib` and isel = 10 except where the spur rows say otherwise. The table comes from
+`benches/pump.sh` run outside signoff with signoff's corner headers and no mismatch, and with the oscillator helpers
 (`benches/osc_lib.sh`) of the previous revision. Through
 `signoff sim signoff/aboc.toml pump --corner CORNER --samples 0` the bench read the same
 PFD and late rows at all three corners and then stopped in the oscillator's code search,
@@ -265,3 +287,96 @@ Readings that miss:
 - The pump now draws 0.60 mA at tt (1.07 mW), of which the amplifier takes 0.40 mA.
   This counts against the 2.5 mW shared by the pump, the bias, the peak detector and the
   rail loss.
+
+## Start
+
+The pump's currents flow in every state. Only the steering switches change, and the current
+setting only moves segments 1 and 2 between `sp`/`sn` and the dummy node.
+
+| state | main switches | dummy switches | source current to | sink current from |
+|---|---|---|---|---|
+| run, no pulse | off | on | dummy node | dummy node |
+| run, up pulse | up on | up off | `vctrl` | dummy node |
+| run, dn pulse | dn on | dn off | dummy node | `vctrl` |
+| run, reset overlap | both on | both off | `vctrl` | `vctrl` |
+| parked or off (run low) | off | on | dummy node | dummy node |
+| any, unselected segment | | | dummy node | dummy node |
+
+The amplifier holds the dummy node at `vctrl` in every state, so `sp` and `sn` sit at their
+running voltages when the pump is acquired.
+
+The pump bench has a start stage of two decks. Both run the pump with its own bias into the
+real filter, with a MIM plate of the side that the spur runs use in place of the cores' `vctrl`
+load. Mismatch samples skip the stage.
+
+- `pump_start.sp` holds up and dn on through kit buffers, so the source current flows through
+  `vctrl` into the sink and each switch channel current can be read alone. The pump is off
+  and parked with isel 10 until 100 ns, where park falls and en rises together (acquire).
+  It parks again at 300 ns, leaves park at 400 ns, goes to isel 11 at 600 ns and to isel 01
+  at 800 ns, and en falls at 1000 ns and rises alone at 1100 ns. The bench cuts 200 ns after
+  each of the five turn-on and setting events and stops unless the means over 100 to 150 ns
+  and 150 to 200 ns agree within 1%. `start_settle_ns` is the worst time, over the events
+  and both switches, until the current stays within 5% of its mean over the last 50 ns
+  (`aboc_meas band`).
+- `pump_first.sp` runs two copies from the PFD, with fb 0.5 ns late in one and 0.5 ns early
+  in the other, and acquires both at 38 ns, half way between reference edges. The charge of
+  each reference cycle is the mean net switch current over 3 ns before to 5 ns after the
+  edge, times 8 ns, for the ten edges from 42 to 114 ns. The bench stops if the last two
+  cycles differ by more than 1%. `first_charge_err_pct` is the worse of the two signs of the
+  first cycle against the last.
+
+Through `signoff sim signoff/aboc.toml pump --corner CORNER` (schematic; tt with its ten
+mismatch samples, ss_hot and ff_cold with `--samples 0`), after the switch-driver and tail
+changes:
+
+| figure | tt | ss_hot | ff_cold | budget |
+|---|---|---|---|---|
+| start_settle_ns | 0.78 | 0.99 | 0.61 | 20 |
+| first_charge_err_pct | 3.86 | 7.12 | 1.82 | 5 |
+| first_charge_up_fc | 97.3 | 109.3 | 91.9 |  |
+| settled_charge_up_fc | 93.7 | 102.1 | 90.5 |  |
+| first_charge_dn_fc | -92.7 | -99.3 | -87.8 |  |
+| settled_charge_dn_fc | -92.8 | -98.7 | -89.4 |  |
+| icp_up_ua | 200.9 | 225.5 | 189.1 |  |
+| icp_dn_ua | 200.9 | 224.8 | 189.1 |  |
+| mismatch_max_pct | 1.93 | 2.70 | 2.38 | 3 |
+| pfd_gain_err_pct | 14.6 | 8.6 | 19.4 | about 10 |
+| q_zero_fc | -0.95 | 0.61 | -1.03 |  |
+| dz_gain_ratio | 1.00 | 1.25 | 1.26 | near 1 |
+| pfd_reset_ps | 254.3 | 362.0 | 187.6 | 150 to 250 |
+| pfd_skew_ps | -0.57 | -1.03 | -0.38 | 10 |
+| late_long, late_short | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+| cvctrl_pf | 0.717 | 0.629 | 0.807 |  |
+| icp_r_v | 3.41 | 4.46 | 2.76 |  |
+| dual_spur_dbc | -72.0 | -66.4 | -76.1 | -42 |
+| single_spur_dbc | -72.6 | -65.8 | -76.6 | -42 |
+| bench CPU (s) | 492 | 439 | 484 | |
+
+The machine was shared with other runs, and the tt run had its ten mismatch samples beside
+it, so the CPU times are high against the 252 s of the bench without the start stage. Run
+alone outside signoff at tt, `pump_start.sp` took 30 s and `pump_first.sp` about 75 s. Eight of the
+ten samples read -71.4 to -42.4 dBc of dual-core spur (samples 8 and 9 at -42.8 and
+-42.4 dBc). Samples 3 and 7 stopped in `pump_ac.sp`, where the kit varactor printed "out of
+range for cosh" during gmin stepping; the pump's added devices change the order of the
+mismatch draws, and the same deck with the previous pump, run outside signoff, did not print
+it for sample 3.
+
+Notes on these figures:
+
+- Every current settles within 1 ns of every event, where the previous pump took hundreds
+  of ns. The previous pump delivered under 14 fC in each of the first five up cycles of
+  `pump_first.sp` at tt (Pump and PFD failures, section Pump starved for hundreds of ns after
+  enable).
+- At tt and ss_hot the first up cycle carries 4 to 7% more than the settled one. In a run
+  of the up copy alone outside signoff at ss_hot, the up switch's own charge was within 1% over the first
+  four cycles, so the excess comes from the dn switch's share of the reset overlap in the
+  first cycle. We have not separated it further. `pump_first_charge` is missed at ss_hot.
+- `pfd_gain_err_pct` is better than with the `nand2_2` latches at ss_hot (8.6% against
+  15.9%) and worse at tt (14.6% against 6.9%) and ff_cold (19.4% against 6.3%), where the
+  worst point is -0.1 ns in both. In every sizing we tried, the charge at 0.1 ns is 2 to
+  3 fC per sign above Icp times the error, against about 1 fC with `nand2_2` latches in the
+  same pump (quick sweeps outside signoff at tt), so the null at tt trades the two signs
+  against each other.
+- The settled charges are 7% under Icp times 0.5 ns at tt, equally for both signs. In a
+  pulse the filter resistor moves `vctrl` by about 65 mV at tt, and `sp` and `sn` follow it
+  through the switch in triode, which we take as the main part.
