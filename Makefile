@@ -152,9 +152,9 @@ test: test-meas test-dr10 test-model rtl-lint rtl-synth test-reset signoff
 loop: meas model
 	signoff sim signoff/aboc.toml loop --corner tt
 
-# The settling run itself on transistors, about an hour and a quarter at one corner
+# The settling run itself on transistors, about an hour and a half at one corner
 loop-whole: meas model
-	LOOP_FORM=whole signoff sim signoff/aboc.toml loop --corner tt
+	LOOP_FORM=whole signoff sim benches/loop_whole.toml loop --corner tt
 
 # PLOTS
 # From the run folders of `make loop` and of the osc bench at tt; needs matplotlib

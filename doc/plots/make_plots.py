@@ -84,7 +84,8 @@ def read_table(path):
         for line in lines:
             words = line.split()
             if words and not words[0].startswith("#"):
-                table[words[0]] = [float(word) if i else word for i, word in enumerate(words[1:], 1)]
+                if words[0] != "corner":
+                    table[words[0]] = [float(word) for word in words[1:]]
     return table
 
 

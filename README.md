@@ -65,7 +65,7 @@ rows.
 ## Results
 
 Every figure is from the whole CI run of 2026-12-22 (`.ci/run` on a clean clone of commit
-7392f4f, `signoff run` at the corner named). Circuit figures are from schematic runs, with
+ee7d1a9, `signoff run` at the corner named). Circuit figures are from schematic runs, with
 estimated wire loads and junction areas; nothing is drawn or extracted yet. Rows marked model
 come from the loop model around the Verilated logic, on the table that the `model` bench measured
 from the schematics at that corner. Random jitter is not estimated yet (the model's noise stage
@@ -74,29 +74,37 @@ side by side.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lock, peak-to-peak phase error over the last 10 reference cycles (ps) | 0.001 | not run | not run | 10 | loop bench, settling run, 2.2 µs after a 1 ns step; the transistor pre-run finds no start at ss_hot and ff_cold yet |
-| oscillator cycles over 10 reference cycles, minus 320 | 0 | not run | not run | 0 | loop bench, transistor run |
-| supply power, dual-core, in lock (mW) | 19.5 | | | 45 (tt) | loop bench, transistor run |
+| lock, peak-to-peak phase error over the last 10 reference cycles (ps) | 0.51 | 0.48 | 0.008 | 10 | loop bench, settling run, 2.2 µs after a 1 ns step |
+| oscillator cycles over 10 reference cycles, minus 320; worst single cycle | 0; 0 | 0; 0 | 0; 0 | 0 | loop bench, transistor run started in lock |
+| correction sign (pump charge over the first two cycles, fC) | right (-3.2) | wrong (+5.5) | right (-2.6) | right | loop bench, transistor run, missed at ss_hot |
+| model against the settling run, rms error over rms error (%) | 9.1 | 8.9 | 10.0 | 20 | loop bench, model from its own table |
+| supply power, dual-core, in lock (mW) | 21.1 | | | 45 (tt) | loop bench, transistor run |
 | open-loop unity-gain frequency, dual-core / fallback (MHz) | 1.56 / 1.51 | 1.98 / 1.89 | 1.49 / 1.42 | 1 to 3 | model, nearest bound over the Kvco window |
 | phase margin, dual-core / fallback (°) | 64.5 / 64.7 | 63.6 / 64.1 | 62.7 / 62.4 | 50 | model, least over the Kvco window |
 | 10 mV supply tone, worst peak-to-peak, dual-core / fallback (ps) | 96 / 102 | 108 / 125 | 120 / 114 | 10 | model, twelve tones 100 kHz to 50 MHz, missed |
-| cold lock, dual-core (µs) | 46.8 | 55.6 | 55.0 | 100 | model, whole sequence through the logic |
-| relock into single-core / back into dual-core (µs) | 53.8 / 44.8 | 55.3 / 55.1 | 53.1 / 52.5 | 100 | model, new bank search each |
+| cold lock, dual-core (µs) | 300 | 300 | 300 | 100 | model, whole sequence; the static phase error (about -16, -17 and -10 ps) never stays under 10 ps, missed |
+| relock into single-core / back into dual-core (µs) | 300 / 300 | 300 / 300 | 300 / 300 | 100 | model, new bank search each; missed for the same reason |
 | dual-core band around 4.0 GHz (GHz) | 3.886 to 4.109 | 3.888 to 4.122 | 3.887 to 4.105 | 3.9 to 4.1 | osc bench, 200 steps a cycle |
 | fallback band (GHz) | 3.891 to 4.114 | 3.884 to 4.117 | 3.894 to 4.109 | 3.9 to 4.1 | osc bench |
 | largest oscillator device voltage (V) | 1.85 | 1.78 | 1.93 | 1.95 | osc bench |
-| reference spur, dual-core / fallback (dBc) | -71.9 / -72.5 | -66.4 / -65.5 | -76.0 / -76.5 | -42 | pump bench, Kvco from the oscillator in the same run |
+| reference spur, dual-core / fallback (dBc) | -72.0 / -72.6 | -66.4 / -65.8 | -76.1 / -76.6 | -42 | pump bench, Kvco from the oscillator in the same run |
+| pump current within 5% after acquire, park exit, isel change, enable (ns) | 0.78 | 0.99 | 0.61 | 20 | pump bench, start stage, real filter and vctrl load |
+| first cycle's charge after acquire against the settled cycle (%) | 3.9 | 7.1 | 1.8 | 5 | pump bench, start stage, missed at ss_hot |
 | oscillator supply pushing, dual-core (MHz/V) | -200 | -254 | -213 | 5 (plan) | osc bench, missed |
 | logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench around the model; Icarus reset test |
 
 The loop is run in the specification's two-run form, because one step of the whole transistor
-loop takes about 30 ms and a 2.2 µs settling run at 50 steps a cycle would take over three hours
-a corner. The settling run keeps the PFD, pump, filter, bias, clock rail and fb level shifter on
-transistors and stands in a behavioural oscillator and divider (`benches/standin/`), fitted at
-the corner to short runs of the transistor oscillator, with its measured vctrl load. The
-transistor run is the whole loop on transistors, started in lock with fb 30 ps ahead, for ten
-reference cycles after its release. It gives the count, the sign of the correction and the
-power, with the output buffer driving 300 fF behind an estimated 150 µm of met3.
+loop takes about 30 ms and a 2.2 µs settling run at 50 steps a cycle takes about an hour and a
+half a corner. The `loop` bench is the model bench's script run as `benches/model.sh loop`. It
+characterises the dual-core tuning at its preset code, the pump, the PFD and the loads, and
+runs the model's phase step from that table. The settling run keeps the PFD, pump, filter,
+bias, clock rail and fb level shifter on transistors and stands in a behavioural oscillator and
+divider (`benches/standin/`) at 4.0 GHz at the whole loop's preset vctrl. The transistor run is
+the whole loop on transistors, started from block operating points within 1 MHz of 4.0 GHz and
+5 ps ahead of the settling run's lock position, for ten reference cycles after its release. It
+gives the count per cycle and over ten, the sign of the correction and the power, with the
+output buffer driving 300 fF behind an estimated 150 µm of met3. `model_err_pct` compares the
+model with the settling run over its 275 reference edges (`doc/notes/loop.md`).
 
 ## Sign-off
 
@@ -117,20 +125,22 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 | `make model-speed` | prints how long 100 µs of cold start takes in the model (a benchmark, not a test) |
 | `make logic-bench` | the self-checking logic bench around the model; `tb/run_logic.sh` runs it with the reset test |
 | `make rtl-lint`, `make rtl-synth`, `make test-reset` | Verilator lint, Yosys synthesis to sky130_fd_sc_hd (no latch, every cell mapped), the Icarus reset test |
-| `make loop-whole` | the settling run itself on transistors at the typical corner (long) |
+| `make loop-whole` | the settling run itself on transistors at the typical corner (about an hour and a half; `benches/loop_whole.toml` triples the time-outs) |
 | `make tables` | the gm/ID and delay tables |
 | `make plots` | the tuning and lock plots in `doc/plots/`, from the run folders of `make loop` and the osc bench at tt (needs matplotlib) |
 
-`.ci/run` installs what the project uses and calls `make test`. The whole run of 2026-12-22 took
-43.3 minutes of wall time on 8 cores and 155 core-minutes of CPU (9061 s user, 242 s system):
-30.0 minutes in the specification's benches and 12.3 minutes in the three planted faults. CPU
-time a bench at tt / ss_hot / ff_cold, as each bench prints it: `loop` 1207 / 298 / 414 s (the
-longest bench; it ends the run), `osc` 564 / 589 / 584 s, `model` 424 / 437 / 460 s, `pump` 308 /
-294 / 335 s and 114 to 135 s for each of the ten mismatch samples at tt, `clkpath` 182 / 296 /
-143 s, `peak` about 83 s, `rail` about 10 s, `bias` under 2 s and the logic bench with the reset
-test under 4 s. The wall time is over the 30 minutes we aim for because the loop bench at tt
-runs 20 minutes on one core. The verdict is `SIGNOFF OPEN`: the rows that are not met are listed
-in `signoff/pending` with their reasons.
+`.ci/run` installs what the project uses and calls `make test`. The whole run of 2026-12-22 on
+commit ee7d1a9 took 47.1 minutes of wall time on 8 cores and 176 core-minutes of CPU (10322 s
+user, 235 s system), with one more ngspice job of `make loop-whole` and one of `make loop` on the
+same machine. CPU time a bench at tt / ss_hot / ff_cold, as each bench prints it: `loop` 1108 /
+1047 / 1346 s (the longest bench), `osc` 445 / 468 / 457 s, `model` 365 / 378 / 419 s, `pump`
+392 / 385 / 452 s and 116 to 128 s for each of the ten mismatch samples at tt, `clkpath` 184 /
+283 / 133 s, `peak` about 83 s, `rail` about 10 s, `bias` under 2 s and the logic bench with the
+reset test under 4 s; the three planted faults took 796 s. That run ended in `SIGNOFF FAIL`,
+because four rows it missed (the model's cold lock and two relocks, the correction sign at
+ss_hot) were not yet in `signoff/pending`; they were added after it, and the run's failing
+items now match the pending rows one for one. The wall time is over the 30 minutes we aim for
+because each loop bench runs about 20 minutes on one core.
 
 ## Tools
 

@@ -5,7 +5,7 @@ oscillator and a single-core fallback. It takes a 125 MHz reference and delivers
 CMOS clock into 300 fF. This datasheet covers the first closed loop, the calibration logic and
 the loop model. Every circuit figure below is from a schematic run, with estimated wire loads and
 junction areas, and names its bench and corner. Unless a line says otherwise, the figures come
-from the whole CI run of 2026-12-22 (`.ci/run` on a clean clone of commit 7392f4f, `signoff run`
+from the whole CI run of 2026-12-22 (`.ci/run` on a clean clone of commit ee7d1a9, `signoff run`
 at tt, ss_hot and ff_cold). The model's figures come from the event-driven
 model around the Verilated logic, run on the table that the `model` bench measured from the
 schematics at that corner. Nothing is drawn or extracted yet. Random jitter is not estimated
@@ -41,23 +41,29 @@ The fallback runs 7.5 to 7.7% above dual-core mode at the same code (DR-1).
 
 ## Loop
 
+From the `loop` bench (`benches/model.sh loop`), schematic.
+
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| lock, peak-to-peak phase error over the last 10 reference cycles (ps), settling run | 0.001 | not run | not run | 10 |
-| phase error at the first edge after release (ps), settling run | -1000 | not run | not run | |
-| oscillator cycles over 10 reference cycles, minus 320, transistor run | 0 | not run | not run | 0 |
-| peak-to-peak phase error over those 10 cycles (ps), transistor run | 117 | not run | not run | |
-| supply power, dual-core, in lock (mW), transistor run | 19.5 | | | 45 at tt |
-| preset: bank code, trim code, Kvco (MHz/V) | 24, 17, 102.4 | 17, 17, 89.8 | 28, 20, 119.5 | |
-| oscillator load on vctrl, charge step (pF) | 0.502 | 0.425 | 0.240 | |
+| lock, peak-to-peak phase error over the last 10 reference cycles (ps), settling run | 0.51 | 0.48 | 0.008 | 10 |
+| static phase error at lock (ps), settling run | -21.4 | -16.3 | -8.4 | |
+| overshoot of a 1 ns step, settling run / model (%) | 13.8 / 13.5 | 10.2 / 10.7 | 16.5 / 16.8 | |
+| first zero crossing, settling run / model (µs) | 0.190 / 0.176 | 0.174 / 0.157 | 0.195 / 0.173 | |
+| model against the settling run (%) | 9.1 | 8.9 | 10.0 | 20 |
+| transistor run: start frequency error (MHz), first error (ps) | 0.63, -26.6 | 0.58, -21.0 | -0.04, -12.8 | 1 MHz |
+| transistor run: cycles over 10 minus 320; worst single cycle | 0; 0 | 0; 0 | 0; 0 | 0 |
+| transistor run: peak-to-peak error over the last 10 cycles (ps) | 17.3 | 13.4 | 32.9 | |
+| transistor run: pump charge over the first two cycles (fC) | -3.2 | +5.5 (wrong sign) | -2.6 | negative |
+| supply power, dual-core, in lock (mW), transistor run | 21.1 | 19.5 | 24.7 | 45 at tt |
+| preset: bank code, trim code, vctrl (V) | 24, 17, 0.893 | 17, 17, 0.773 | 28, 20, 0.892 | |
+| preset gate's charge at release (fC) | 0.15 | 0.18 | 0.09 | |
 
-The settling run has the behavioural oscillator and dividers of the two-run form, fitted at the
-corner. The transistor run is the whole loop on transistors, released with fb 30 ps ahead. It
-starts a few MHz off 4.0 GHz after its vctrl preset, so its phase drifts by about 120 ps over
-the ten cycles while the count stays exact. The bench now runs the transistor pre-runs first, and
-at ss_hot and ff_cold they find no start (see `signoff/pending`), so neither run was reached
-there. In the CI run that landed the first loop, with the settling run first, the settling run
-locked to 1.02 ps at ss_hot and 0.031 ps at ff_cold.
+The settling run has the behavioural oscillator and dividers of the two-run form, running at
+4.0 GHz at the whole loop's preset vctrl. The transistor run starts 5 ps ahead of the settling
+run's lock position; its phase still moves by 13 to 33 ps over ten cycles, which is the
+remaining slow settling of its start state. At ss_hot its first charge has the wrong sign, which
+puts the whole loop's own lock position about 12 ps beyond the settling run's (open in
+`signoff/pending`).
 
 ## Loop model, both modes
 
@@ -84,26 +90,29 @@ under 10 ps with lock asserted and no restart after.
 
 | figure (model) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| cold lock, dual-core (µs) | 46.8 | 55.6 | 55.0 | 100 |
-| relock into single-core, new bank search (µs) | 53.8 | 55.3 | 53.1 | 100 |
-| relock into dual-core, new bank search (µs) | 44.8 | 55.1 | 52.5 | 100 |
+| cold lock, dual-core (µs) | 300 (missed) | 300 (missed) | 300 (missed) | 100 |
+| relock into single-core, new bank search (µs) | 300 (missed) | 300 (missed) | 300 (missed) | 100 |
+| relock into dual-core, new bank search (µs) | 300 (missed) | 300 (missed) | 300 (missed) | 100 |
 | 1 ns phase step, overshoot (%) | 14.4 | 11.1 | 16.8 | |
 | 1 ns phase step, first zero crossing (µs) | 0.177 | 0.156 | 0.174 | |
 
 The tone rows miss by a factor of ten because the oscillator pushes at about −200 to −258 MHz/V.
-The phase-step figures are the event calculation from the loop's own parameters, which the
-transistor settling run is to be compared with.
+The model now carries the pump's charge at equal phase (3.3, 3.9 and 1.9 fC), so its static
+phase error is about -16, -17 and -10 ps; the lock rule's 10 ps is never held, and the lock
+rows print the run length. The table's other model figures come from the same run.
 
 ## Blocks
 
 | figure | bench | tt | ss_hot | ff_cold | plan |
 |---|---|---|---|---|---|
 | pump current, isel 10 (uA) | pump | 201 | 226 | 189 | |
-| up/dn mismatch over vctrl 0.4 to 1.4 V (%) | pump | 1.90 | 2.35 | 2.40 | under 3 |
-| PFD reset pulse (ps) | pump | 261 | 369 | 192 | 150 to 250 |
+| up/dn mismatch over vctrl 0.4 to 1.4 V (%) | pump | 1.93 | 2.70 | 2.38 | under 3 |
+| PFD reset pulse (ps) | pump | 254 | 362 | 188 | 150 to 250 |
 | Icp·R (V) | pump | 3.42 | 4.46 | 2.76 | within 1.75x |
-| reference spur, dual-core (dBc) | pump | -71.9 | -66.4 | -76.0 | -42 or lower |
-| reference spur, fallback (dBc) | pump | -72.5 | -65.5 | -76.5 | -42 or lower |
+| reference spur, dual-core (dBc) | pump | -72.0 | -66.4 | -76.1 | -42 or lower |
+| reference spur, fallback (dBc) | pump | -72.6 | -65.8 | -76.6 | -42 or lower |
+| pump current settling after acquire, park exit, isel change, enable (ns) | pump | 0.78 | 0.99 | 0.61 | under 20 |
+| first cycle against settled cycle after acquire (%) | pump | 3.9 | 7.1 | 1.8 | under 5 |
 | `vddclk` (V) | rail | 1.535 | 1.459 | 1.611 | about 0.85 VDD |
 | rail rejection, 100 kHz to 50 MHz (dB) | rail | 22.6 | 21.4 | 22.9 | 20 or more |
 | rail settling after power-up (us) | rail | 1.66 | 1.84 | 1.61 | under 2 |
@@ -122,7 +131,8 @@ switching kick above the supply.
 
 - `doc/plots/tuning_tt.png`: frequency against bank code at both ends of the lock window, both
   modes, tt (`osc` bench).
-- `doc/plots/lock_tt.png`: phase error after release in the settling run and in the transistor
-  run, tt (`loop` bench).
+- `doc/plots/lock_tt.png`: phase error after a 1 ns step in the settling run, the model from the
+  bench's own table and a linear continuous-time loop of the same table, and the transistor run,
+  tt (`loop` bench).
 
 Both are made by `make plots` from the run folders of those benches.

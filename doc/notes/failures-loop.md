@@ -109,3 +109,25 @@ Runs whose single steps (settle, acquire, release) came from `pulse` sources wit
 width and two-second period stopped at "timestep too small" on the source's branch: the preset
 gate's run at its stop time (220 and 230 ns) and a settling run with a 20 ps step limit at
 133 ns, where no source changes. Fix: single steps are `pwl` sources.
+
+## Whole settling run stopped by the bench time-out
+
+The first `make loop-whole` on the repaired pump (schematic, tt, 2026-12-22) reached its
+transistor run after three pre-runs (within 0.13 MHz of 4.0 GHz, rail drift 0.16 mV) and was
+then stopped by signoff at the loop bench's 60-minute time-out, before the 2.2 µs run had
+ended, so it gave no figure. Fix: `make loop-whole` runs through `benches/loop_whole.toml`,
+which includes the sign-off configuration and triples every time-out; it is kept out of
+`signoff/`, so the sign-off run never takes it.
+
+## Start position of the transistor run at ss_hot
+
+The transistor run starts 5 ps ahead of the static error at which the settling run locks. At
+ss_hot, with the stand-in running at the whole loop's vctrl, the settling run locks at −16.3 ps
+and the run starts at −21.0 ps, yet the pump's net charge over the first two cycles is +5.5 fC
+(schematic, loop bench outside CI). That charge puts the whole loop's own lock position about
+12 ps further from ref than the settling run's, about −33 ps. The two runs share the PFD, the
+pump, the filter and the fb level shifter, and differ in the oscillator, the dividers and the fb
+edge the shifter receives. Attempts: the lock position taken at the oscillator bench's vctrl
+(the first runs: correct sign at −39 ps, where the rail drift moved the start 17 ps), then at
+the whole loop's vctrl with the rail settled and the start aligned on the edge after release
+(−21.9 ps: +4.3 fC; −21.0 ps: +5.5 fC). tt and ff_cold give the right sign. Still open.

@@ -33,7 +33,7 @@ spends about seven.
   `count_err` over the last ten cycles and `cycle_count_err` for the worst single cycle,
   `transistor_pp_ps`, `correction_ok` and `power_mw`, the mean supply power over the last ten
   cycles with the output buffer driving 300 fF behind an estimated 150 µm of met3.
-- `make loop-whole` runs the settling run itself on transistors at tt (`LOOP_FORM=whole`).
+- `make loop-whole` runs the settling run itself on transistors at tt (`LOOP_FORM=whole`, through `benches/loop_whole.toml` for its longer time-out).
 
 Every run starts as the logic starts the loop: the pump parked and off, then park released and
 the pump enabled together one reference cycle before the release of vctrl.
@@ -44,17 +44,22 @@ The whole loop has no operating point that ngspice can solve (see the loop failu
 each transistor run starts with `.ic` on every node and `uic`. The state is put together from:
 
 - the oscillator with its bias, CML divider and detector at the preset code, trim and vctrl,
-  solved with gmin stepping as in the oscillator bench (`benches/loop_vco_op.sp`), with a 50 mV
-  in-phase kick on both tanks;
+  solved with gmin stepping as in the oscillator bench (`benches/loop_vco_op.sp`);
+- the tanks and the nodes coupled to them (varactor slices, ladder, tail, bank) at the levels
+  they hold while the oscillator runs, from the last windows of the preset search's settled run
+  nearest the preset vctrl, with a 50 mV in-phase kick on both tanks;
 - the loop core (bias, clock rail, PFD, pump and filter) with vctrl held at the preset through
   the preset gate and the clock path's mean current on the rail (`benches/loop_start_op.sp`);
 - the whole loop's `optran` state for everything else (logic cells and the clock path).
 
 A pre-run identical to the run up to its first reference edge reads the oscillator's frequency
-from 14 to 40 ns and the rail's drift. vctrl is preset again on the preset code's curve, and the
-rail's load current is taken from the pre-run's regulator, until the pre-run is within 1 MHz
-of 4.0 GHz and the rail drifts by under 10 mV. A run stops if the rail is not within 5% of
-0.85·VDD at 20 ns.
+from 14 to 40 ns and the rail's drift from 18 to 38 ns. vctrl is preset again and the rail's
+load current is taken from the pre-run's regulator (its current less what charges both
+decouplings) until the pre-run is within 1 MHz of 4.0 GHz and the rail moves by under 5 mV.
+The first new preset shifts the oscillator bench's curve by the offset read, later ones take
+the secant through the last two pre-runs. The run stops if the rail is not within 5% of
+0.85·VDD at 20 ns. The reference's delay is set for the first edge after the release, with the
+fb period the pre-run shows, so the run starts where it is meant to.
 
 ## Correction
 
@@ -79,3 +84,15 @@ from the release, and prints
 
 over the 275 edges, with the overshoot and the first crossing of the static error of both
 series. The static error of each is the mean of its last ten edges.
+
+## Figures
+
+From the whole CI run of 2026-12-22 (commit ee7d1a9, schematic). The settling run's overshoot
+and first zero crossing come within 4% and 13% of the model's from the bench's own table at
+every corner, and `model_err_pct` reads 9.1, 8.9 and 10.0% at tt, ss_hot and ff_cold. The
+count is exact in every cycle at every corner. The correction sign is right at tt and ff_cold
+and wrong at ss_hot (loop failure notes). `make loop` on a clean clone of the same commit ended
+with exit status 0 and printed every tt figure. `make loop-whole` stopped once at the bench's
+60-minute time-out (loop failure notes); its second run, through `benches/loop_whole.toml`, was
+still in its 2.2 µs transistor run when these notes were written, so no whole-loop figure is
+recorded yet.
