@@ -314,7 +314,7 @@ elapsed "start state from optran $OPTRAN and the block operating points"
 # edge, and the release one reference cycle later. Until its first edge the reference is low,
 # so every earlier fb edge has left the PFD with dn set; the first ref edge clears it, and the
 # PFD pairs each later fb edge with the ref edge LEAD after it. The pre-run is identical to
-# the run up to that first ref edge. The lead is set for the first ref edge after the release,
+# the run up to that first ref edge. The reference offset is set for the first ref edge after the release,
 # two periods on, with the fb period of the pre-run from the same window on, so a slow drift
 # of the fb delay in the pre-run is carried forward.
 align() {
