@@ -131,3 +131,14 @@ edge the shifter receives. Attempts: the lock position taken at the oscillator b
 (the first runs: correct sign at −39 ps, where the rail drift moved the start 17 ps), then at
 the whole loop's vctrl with the rail settled and the start aligned on the edge after release
 (−21.9 ps: +4.3 fC; −21.0 ps: +5.5 fC). tt and ff_cold give the right sign. Still open.
+
+## Static phase error over the lock rule
+
+Once the model carries the pump's charge at equal phase, measured with ref and fb driven as in
+the loop (3.3, 3.9 and 1.9 fC at tt, ss_hot and ff_cold, model bench in the whole CI run), its
+static phase error is about −16, −17 and −10 ps, and the transistor settling runs lock at −21.4,
+−16.3 and −8.4 ps (schematic). The lock rule asks for an error under 10 ps, so cold lock and both
+relocks now print the run length at every corner. One try at the cause: a buf_2 in front of each
+PFD flip-flop clock, so both see restored edges, raised the charge at tt from 3.2 to 4.3 fC
+(hand run of the model bench's deck, schematic), so the input edge shapes are not the cause.
+Not fixed; the rows are open in `signoff/pending`.
