@@ -17,7 +17,8 @@ xd_reg ib_reg ib_reg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd
 * OSCILLATOR, DIVIDER AND DETECTOR
 * Instance names as in the top level and the clock path, so their nodes carry over
 xvco vdd 0 vctrl ib_vco ib_vco t4 t3 t2 t1 t0 c5 c4 c3 c2 c1 c0 hi ap an vco
-xdiv vdd 0 ap an ib_cml qp qn div_cml2
+vdivclk vddclk 0 {0.85*vdd}
+xdiv vddclk 0 ap an ib_cml qp qn div_cml2
 xpeak vdd 0 ap an ib_pd amp_hi peak_det
 
 * A plain first Newton pass can throw the kit varactor's charge expression out of range, so the

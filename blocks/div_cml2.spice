@@ -3,7 +3,7 @@
 * Junction areas: nf=1 takes ad=as=0.29*W and pd=ps=2*(W+0.29). Even nf shares the inner
 * diffusions, so ad=as=0.145*W and pd=ps=W+0.29.
 
-.subckt div_cml2 vdd vss ckp ckn ib qp qn
+.subckt div_cml2 vddclk vss ckp ckn ib qp qn
 
 * BIAS
 * The clock common mode is only about 0.75 V, so the tail node drops to near 0.1 V and the
@@ -14,8 +14,8 @@ xtailm tailm ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=11.6
 xtails tails ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=11.6 pd=80.29 ps=80.29
 
 * MASTER LATCH
-xrmp vdd mp vss sky130_fd_pr__res_high_po_1p41 l=1.41 $ about 600 ohm, 0.4 V swing a side
-xrmn vdd mn vss sky130_fd_pr__res_high_po_1p41 l=1.41
+xrmp vddclk mp vss sky130_fd_pr__res_high_po_1p41 l=2 $ about 600 ohm, 0.4 V swing a side
+xrmn vddclk mn vss sky130_fd_pr__res_high_po_1p41 l=2
 xckm_t tm ckp tailm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29 $ clock switch, 13 fF a side with its partner
 xckm_h hm ckn tailm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xdm_p mn qp tm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ 8 um keeps the stack inside 1.71 V at ss_hot
@@ -24,8 +24,8 @@ xhm_p mp mn hm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 p
 xhm_n mn mp hm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=8.29 ps=8.29
 
 * SLAVE LATCH
-xrsp vdd qp vss sky130_fd_pr__res_high_po_1p41 l=1.41
-xrsn vdd qn vss sky130_fd_pr__res_high_po_1p41 l=1.41
+xrsp vddclk qp vss sky130_fd_pr__res_high_po_1p41 l=2
+xrsn vddclk qn vss sky130_fd_pr__res_high_po_1p41 l=2
 xcks_t ts ckn tails vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xcks_h hs ckp tails vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xds_p qp mp ts vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=8.29 ps=8.29

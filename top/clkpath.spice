@@ -3,7 +3,7 @@
 .subckt clkpath vdd vddclk vss ckp ckn ib_cml ib_c2c clk1g fb tap
 
 * CML DIVIDER AND CONVERTER
-xdiv vdd vss ckp ckn ib_cml qp qn div_cml2
+xdiv vddclk vss ckp ckn ib_cml qp qn div_cml2
 xc2c vddclk vss ib_c2c qp qn clk2g cml2cmos
 
 * TSPC CHAIN
