@@ -2,11 +2,22 @@
 . benches/common.sh
 start=$(date +%s)
 STDCELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+HEAVY_HZ=4.6e9                     # top of the tuning range, the clock path's heaviest load
 
-# fill TEMPLATE PRELOAD STOP ISWITCH VSTEADY > DECK
+calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+
+# fill TEMPLATE DECK KEY=VALUE...: a committed deck with its @KEY@ fields filled in
 fill() {
-  sed -e "s#@STDCELLS@#$STDCELLS#" -e "s#@PRELOAD@#$2#" -e "s#@STOP@#$3#" \
-      -e "s#@ISWITCH@#$4#" -e "s#@VSTEADY@#$5#" "$ROOT/benches/$1"
+  local template=$1 deck=$2 pair script=""
+  shift 2
+  for pair in "$@"; do
+    script="$script;s#@${pair%%=*}@#${pair#*=}#g"
+  done
+  sed -e "s#@STDCELLS@#$STDCELLS#g" -e "s#@TOP@#$ROOT/top#g" -e "${script#;}" "$ROOT/benches/$template" > "$deck"
+  if grep -q '@[A-Z_]*@' "$deck"; then
+    echo "rail: unfilled field in $deck: $(grep -o '@[A-Z_]*@' "$deck" | head -1)" >&2
+    exit 1
+  fi
 }
 
 # value FILE NAME: a line NAME = VALUE printed by ngspice
@@ -19,49 +30,88 @@ value() {
   echo "$v"
 }
 
-# SWITCHING CURRENT, SHORT RUN
-fill rail_steady.sp 0 6n 0 0 > rail_probe.sp
-run_spice rail_probe.sp
-isw=$(measure amp rail_steady.txt mean --signal 'i(vmswitch)' --from 2e-9 --to 6e-9)
-isw=$(awk -v x="$isw" 'BEGIN {printf "%.6e", -x}')
-
-# STEADY RUN
-fill rail_steady.sp "$isw" 60n 0 0 > rail_steady_run.sp
-run_spice rail_steady_run.sp
-vclk=$(measure amp rail_steady.txt mean --signal 'v(vddclk)' --from 20e-9 --to 60e-9)
-ripple=$(measure amp rail_steady.txt amp_pk --signal 'v(vddclk)' --from 20e-9 --to 60e-9)
-istatic=$(measure amp rail_steady.txt mean --signal 'i(vmload)' --from 20e-9 --to 60e-9)
-isw=$(measure amp rail_steady.txt mean --signal 'i(vmswitch)' --from 20e-9 --to 60e-9)
-isw=$(awk -v x="$isw" 'BEGIN {printf "%.6e", -x}')
-pin=$(measure power rail_steady.txt power_w --voltage 'v(vddreg)' --current 'i(vsreg)' --from 20e-9 --to 60e-9)
-pstatic=$(measure power rail_steady.txt power_w --voltage 'v(vddclk)' --current 'i(vmload)' --from 20e-9 --to 60e-9)
-pswitch=$(measure power rail_steady.txt power_w --voltage 'v(vddclk)' --current 'i(vmswitch)' --from 20e-9 --to 60e-9)
-
-# POWER-UP RUN
-fill rail_run.sp 0 0 "$isw" "$vclk" > rail_run_filled.sp
-run_spice rail_run_filled.sp
-final=$(measure amp rail_tran.txt mean --signal 'v(vddclk)' --from 3.5e-6 --to 4e-6)
-settle=$(awk -v f="$final" '
-  NR == 1 { for (k = 1; k <= NF; k++) if ($k == "v(vddclk)") c = k; next }
-  { e = $c - f; if (e < 0) e = -e; if (e > 0.01*f) last = $1 }
-  END { if (!c) exit 1; printf "%.4f", last*1e6 }' rail_tran.txt) || {
-  echo "no v(vddclk) column in rail_tran.txt" >&2
-  exit 1
+# agree A B TOLERANCE WHAT: stops the bench when two successive windows differ
+agree() {
+  awk -v a="$1" -v b="$2" -v t="$3" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= t) }' || {
+    echo "rail: $4 has not settled: $1 against $2 in successive windows" >&2
+    exit 1
+  }
 }
 
-# REJECTION AND DROPOUT
-fill rail_ac.sp 0 0 "$isw" "$vclk" > rail_ac_filled.sp
-run_spice rail_ac_filled.sp
-vds=$(value rail_op.txt vds)
-vdsat=$(value rail_op.txt vdsat)
-worst=$(value rail_psrr.txt worst_gain_db)
+# HEAVIEST LOAD
+# The clock path at the top of the tuning range on a bench rail, its mean current over each of
+# the last two tap periods
+tap=$(calc "64 / $HEAVY_HZ")
+stop=$(calc "10e-9 + 2.2 * $tap")
+fill rail_steady.sp rail_steady_run.sp FIN=$HEAVY_HZ STOP="$stop"
+run_spice rail_steady_run.sp
+i_first=$(measure amp rail_steady.txt mean --signal iclk --from "$(calc "$stop - 2 * $tap")" --to "$(calc "$stop - $tap")")
+i_heavy=$(measure amp rail_steady.txt mean --signal iclk --from "$(calc "$stop - $tap")" --to "$stop")
+agree "$i_first" "$i_heavy" "$(calc "0.01 * $i_heavy")" "the clock path current at 4.6 GHz"
 
-figure vddclk_v "$(awk -v x="$vclk" 'BEGIN {printf "%.4f", x}')"
-figure vddclk_ripple_mv "$(awk -v x="$ripple" 'BEGIN {printf "%.3f", 2*x*1e3}')"
-figure iload_ma "$(awk -v a="$istatic" -v b="$isw" 'BEGIN {printf "%.4f", (-a + b)*1e3}')"
-figure psrr_min_db "$(awk -v x="$worst" 'BEGIN {printf "%.3f", -x}')"
-figure dropout_margin_v "$(awk -v a="$vds" -v b="$vdsat" 'BEGIN {printf "%.4f", a - b}')"
-figure settle_us "$settle"
-figure rail_loss_mw "$(awk -v p="$pin" -v a="$pstatic" -v b="$pswitch" 'BEGIN {printf "%.4f", (p - a - b)*1e3}')"
+# LIGHTEST LOAD
+# The idle clock path's operating point, oscillator stopped. The bias must be up, because a
+# dead bias would read as a light load.
+fill rail_idle.sp rail_idle_run.sp
+run_spice rail_idle_run.sp
+i_light=$(value rail_idle.txt iclk)
+awk -v v="$(value rail_idle.txt vib_cml)" 'BEGIN { exit !(v > 0.3) }' || { echo "rail: bias is off in the idle run" >&2; exit 1; }
+
+# POWER-UP AT BOTH LOADS
+# Supply ramp from 0 to VDD in 1 us, settle high until 2 us, the idle clock path on the rail.
+# The light load is that path alone, and the heavy load adds the current above less the idle
+# path's own. The settling time is the last time, from the start of the ramp, at which vddclk
+# lies outside 1% of its mean over 3.5 to 4 us, which must agree with its mean over 3 to
+# 3.5 us within 0.2%.
+for load in light heavy; do
+  if [ $load = light ]; then
+    extra=0
+    vsteady=$(calc "0.85 * $(awk '/^\.param +vdd *=/ { sub(/.*= */, ""); print $1 }' cells_and_corner.spice)")
+  else
+    extra=$(calc "$i_heavy - $i_light")
+    vsteady=$vclk_light
+  fi
+  fill rail_run.sp rail_run_$load.sp IEXTRA="$extra" VSTEADY="$vsteady" OUT=rail_tran_$load.txt
+  run_spice rail_run_$load.sp
+  before=$(measure amp rail_tran_$load.txt mean --signal 'v(vddclk)' --from 3e-6 --to 3.5e-6)
+  final=$(measure amp rail_tran_$load.txt mean --signal 'v(vddclk)' --from 3.5e-6 --to 4e-6)
+  agree "$before" "$final" "$(calc "0.002 * $final")" "vddclk after power-up with the $load load"
+  settled=$(awk -v f="$final" '
+    NR == 1 { for (k = 1; k <= NF; k++) if ($k == "v(vddclk)") c = k; next }
+    { e = $c - f; if (e < 0) e = -e; if (e > 0.01 * f) last = $1 }
+    END { if (!c) exit 1; printf "%.4f", last * 1e6 }' rail_tran_$load.txt) || {
+    echo "no v(vddclk) column in rail_tran_$load.txt" >&2
+    exit 1
+  }
+  eval "settle_$load=$settled"
+  [ $load = heavy ] || vclk_light=$final
+done
+
+# REJECTION AND DROPOUT AT BOTH LOADS
+for load in light heavy; do
+  eval "iload=\$i_$load"
+  fill rail_ac.sp rail_ac_$load.sp ILOAD="$iload" TAG=$load
+  run_spice rail_ac_$load.sp
+  vclk=$(value ${load}_op.txt vddclk_dc)
+  eval "psrr_$load=$(calc "-1 * $(value ${load}_psrr.txt worst_gain_db)")"
+  eval "dropout_$load=$(calc "$(value ${load}_op.txt vds) - $(value ${load}_op.txt vdsat)")"
+  loss=$(calc "$(value ${load}_op.txt pin) - $vclk * $iload")
+done
+
+# The row figures are the worse of the two loads
+worse() { awk -v a="$1" -v b="$2" -v w="$3" 'BEGIN { print (w == "max" ? (a > b ? a : b) : (a < b ? a : b)) }'; }
+figure vddclk_v "$(calc "$vclk")"
+figure iload_light_ma "$(calc "1e3 * $i_light")"
+figure iload_heavy_ma "$(calc "1e3 * $i_heavy")"
+figure psrr_light_db "$psrr_light"
+figure psrr_heavy_db "$psrr_heavy"
+figure psrr_min_db "$(worse "$psrr_light" "$psrr_heavy" min)"
+figure dropout_light_v "$dropout_light"
+figure dropout_heavy_v "$dropout_heavy"
+figure dropout_margin_v "$(worse "$dropout_light" "$dropout_heavy" min)"
+figure settle_light_us "$settle_light"
+figure settle_heavy_us "$settle_heavy"
+figure settle_us "$(worse "$settle_light" "$settle_heavy" max)"
+figure rail_loss_mw "$(calc "1e3 * $loss")"
 
 echo "rail bench wall time $(( $(date +%s) - start )) s" >&2

@@ -1,4 +1,4 @@
-* Rail bench: supply rejection and dropout at the steady load
+* Rail bench: supply rejection and dropout at the clock path's measured load
 .include cells_and_corner.spice
 .include @STDCELLS@
 
@@ -15,35 +15,24 @@ xrpd ibpd ibpd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 
 xrail vddreg 0 ibreg en settle vddclk reg_clk
 
 * LOAD
-* The static resistors as in the steady run, and the toggling cells as a current that scales with
-* vddclk, as in the power-up run.
-xrl1 vddclk 0 0 sky130_fd_pr__res_high_po_1p41 l=5
-xrl2 vddclk 0 0 sky130_fd_pr__res_high_po_1p41 l=5
-xrl3 vddclk 0 0 sky130_fd_pr__res_high_po_1p41 l=5
-xrl4 vddclk 0 0 sky130_fd_pr__res_high_po_1p41 l=5
-bswitch vddclk 0 i={@ISWITCH@*v(vddclk)/@VSTEADY@}
-xinv1 0 0 0 vddclk vddclk out1 sky130_fd_sc_hd__inv_4
-xinv2 0 0 0 vddclk vddclk out2 sky130_fd_sc_hd__inv_4
-xinv3 0 0 0 vddclk vddclk out3 sky130_fd_sc_hd__inv_4
-xinv4 0 0 0 vddclk vddclk out4 sky130_fd_sc_hd__inv_4
-xinv5 0 0 0 vddclk vddclk out5 sky130_fd_sc_hd__inv_4
-xinv6 0 0 0 vddclk vddclk out6 sky130_fd_sc_hd__inv_4
-xcl1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcl2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcl3 out3 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcl4 out4 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcl5 out5 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcl6 out6 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* The clock path's current at this corner, @ILOAD@ A, as this bench measured it idle or at
+* 4.6 GHz. A constant current adds no conductance to the
+* rail, which would soften the rejection peak. The idle clock path itself is left out here,
+* because with it ngspice finds the operating point only by a pseudo-transient that cannot
+* wait for the 40 us reference filter.
+vmload vddclk load 0
+iload load 0 @ILOAD@
 
 .control
 op
 let vds = @m.xrail.xmpass.msky130_fd_pr__pfet_01v8[vds]
 let vdsat = @m.xrail.xmpass.msky130_fd_pr__pfet_01v8[vdsat]
 let vddclk_dc = v(vddclk)
-print vds vdsat vddclk_dc > rail_op.txt
+let pin = -v(vddreg)*i(vsreg)
+print vds vdsat vddclk_dc pin > @TAG@_op.txt
 ac dec 40 100k 50Meg
 let gain = db(v(vddclk))
 meas ac worst_gain_db max gain
-print worst_gain_db > rail_psrr.txt
+print worst_gain_db > @TAG@_psrr.txt
 .endc
 .end

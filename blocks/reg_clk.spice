@@ -6,18 +6,19 @@
 
 * BIAS AND ENABLE
 xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ receiver diode, 20 uA
-xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ 200 uA tail, slews the gate at 1 V/us
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ 200 uA tail, slews the gate at 1.5 V/us
 xminvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmoffg gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pass device off
-xmoffb ib enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops the tail
+xmoffb ib enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops the tail and the bleeder
 
 * START-UP KICK
 * While settle=1 and vddclk is under about 1.2 V, the pass gate is tied to a diode-connected
-* 1/12.5 copy of the pass device that carries 600 uA, which presets the gate for about 7.5 mA.
-* The gate starts at vdd after power-up, and the tail alone would need over 1 us to pull its
-* 170 pF down. The fb input of the NOR is skewed to trip at 0.6 to 0.7 V, below the lowest fb of
-* 0.73 V. After settle the kick stays off, so a load step never triggers it.
+* 1/12.5 copy of the pass device. Its current comes from a kit resistor, not from the bias, so
+* the rail starts charging during the supply ramp, about 0.2 us before the bias is up. The
+* gate starts at vdd after power-up, and the tail alone would need about 1 us to pull its
+* 135 pF down. The fb input of the NOR is skewed to trip at 0.6 to 0.7 V, below the lowest fb
+* of 0.73 V. After settle the kick stays off, so a load step never triggers it.
 xmkickpa kick1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up sets the low trip
 xmkickpb kick setb kick1 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmkickna kick fb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -25,9 +26,10 @@ xmkicknb kick setb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xmsetinvp setb settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsetinvn setb settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmkick gate kick preset vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xmpreset preset preset vdd vdd sky130_fd_pr__pfet_01v8 w=1120 l=0.7 nf=56 ad=162.4 as=162.4 pd=1120.29 ps=1120.29 $ pass device over 12.5
+xmpreset preset preset vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=20 ad=58 as=58 pd=400.29 ps=400.29 $ pass device over 12.5
 xmpresw preset kick presink vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xmpresink presink ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=30 ad=17.4 as=17.4 pd=120.29 ps=120.29 $ 30 times the receiver, 600 uA
+xrpresink1 presink vss vss sky130_fd_pr__res_high_po_0p69 l=1.4 $ two in parallel, 590 ohm, about 1.7 mA at full supply
+xrpresink2 presink vss vss sky130_fd_pr__res_high_po_0p69 l=1.4
 
 * ERROR AMPLIFIER
 * The PMOS mirror load ties the amplifier output to vdd, so the pass gate rides on the supply
@@ -37,24 +39,30 @@ xminb gate ref tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=5.8 
 xmloada mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=2 ad=11.6 as=11.6 pd=80.29 ps=80.29
 xmloadb gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=2 ad=11.6 as=11.6 pd=80.29 ps=80.29
 
+* MINIMUM LOAD
+* The idle clock path draws only 0.1 mA. The bleeder keeps the pass device's gm, and with it
+* the loop's crossing, above the damping zero below.
+xmbleed vddclk ib vss vss sky130_fd_pr__nfet_01v8 w=88 l=2 nf=22 ad=6.38 as=6.38 pd=88.29 ps=88.29 $ 440 uA, 22 times the receiver
+
 * PASS DEVICE
-xmpass vddclk gate vdd vdd sky130_fd_pr__pfet_01v8 w=14000 l=0.7 nf=700 ad=2030 as=2030 pd=14000.3 ps=14000.3 $ saturated at 6 mA and VDS 0.26 V at ss_hot, L for output resistance
-xmgate vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=2400 l=10 nf=240 ad=348 as=348 pd=2400.29 ps=2400.29 $ 120 pF gate to vdd at 1 V, sets the dominant pole
+xmpass vddclk gate vdd vdd sky130_fd_pr__pfet_01v8 w=5000 l=1 nf=250 ad=725 as=725 pd=5000.29 ps=5000.29 $ 0.11 V above VDSAT at 1.7 mA and ss_hot, L=1 for lower gds
+xmgate vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=1800 l=10 nf=180 ad=261 as=261 pd=1800.29 ps=1800.29 $ 90 pF gate to vdd, sets the dominant pole
 
 * DECOUPLING
-* Three quarters of the decoupling sits behind 63 ohm. That resistance and the phase-lead capacitor
-* across the upper feedback resistor keep the rejection peak near the loop crossing (2 to 4 MHz)
-* under -20 dB.
-xmdec vss vddclk vss vss sky130_fd_pr__nfet_01v8 w=3600 l=10 nf=360 ad=522 as=522 pd=3600.29 ps=3600.29 $ 300 pF
-xmdecr vss damp vss vss sky130_fd_pr__nfet_01v8 w=10800 l=10 nf=1080 ad=1566 as=1566 pd=10800.3 ps=10800.3 $ 900 pF
-xrdamp1 vddclk damp vss sky130_fd_pr__res_high_po_1p41 l=1 $ eight in parallel, 63 ohm
-xrdamp2 vddclk damp vss sky130_fd_pr__res_high_po_1p41 l=1
-xrdamp3 vddclk damp vss sky130_fd_pr__res_high_po_1p41 l=1
-xrdamp4 vddclk damp vss sky130_fd_pr__res_high_po_1p41 l=1
-xrdamp5 vddclk damp vss sky130_fd_pr__res_high_po_1p41 l=1
-xrdamp6 vddclk damp vss sky130_fd_pr__res_high_po_1p41 l=1
-xrdamp7 vddclk damp vss sky130_fd_pr__res_high_po_1p41 l=1
-xrdamp8 vddclk damp vss sky130_fd_pr__res_high_po_1p41 l=1
+* Nine tenths of the decoupling sits behind 150 ohm. Its zero near 0.6 MHz gives 62 degrees or
+* more of phase margin from the idle clock path (crossing near 1.1 MHz) to 4.6 GHz (near
+* 4 MHz), and the phase-lead capacitor across the upper feedback resistor keeps the rejection
+* peak near the crossing under -22 dB. During the kick a switch shorts the 150 ohm, so the
+* damped section charges with the rail and does not hold it above its target afterwards.
+xmdec vss vddclk vss vss sky130_fd_pr__nfet_01v8 w=2400 l=10 nf=240 ad=348 as=348 pd=2400.29 ps=2400.29 $ 200 pF
+xmdecr vss damp vss vss sky130_fd_pr__nfet_01v8 w=21600 l=10 nf=2160 ad=3132 as=3132 pd=21600.3 ps=21600.3 $ 1.8 nF
+xmdampn vddclk kick damp vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=11.6 pd=80.29 ps=80.29 $ bypass of the damping resistor while the kick runs
+xmdampp vddclk kickb damp vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=23.2 pd=160.29 ps=160.29
+xmkinvp kickb kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkinvn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrdamp1 vddclk damp vss sky130_fd_pr__res_high_po_1p41 l=0.7 $ three in parallel, 150 ohm
+xrdamp2 vddclk damp vss sky130_fd_pr__res_high_po_1p41 l=0.7
+xrdamp3 vddclk damp vss sky130_fd_pr__res_high_po_1p41 l=0.7
 
 * FEEDBACK DIVIDER
 xrfb1 vddclk fb vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm, half of vddclk
