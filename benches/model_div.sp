@@ -4,7 +4,7 @@
 .include @STDCELLS@
 
 * SUPPLY, BIAS AND RAIL
-* The rail comes from a 0.85*VDD bench source through a kit resistor bank (about 33 ohm) with
+* The rail comes from a 0.85*VDD bench source through a kit resistor bank (about 4 ohm) with
 * 9 pF of kit MIM, because the regulator makes each step about 1.7 times slower and only the
 * rail's value matters for the highest frequency.
 vdd vdd 0 {vdd}
@@ -16,18 +16,30 @@ xlvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 p
 xlpd ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xlreg ib_reg ib_reg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
 vclksrc clksrc 0 {0.85*vdd}
-xrclk1 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk2 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk3 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk4 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk5 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk6 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk7 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk8 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk9 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk10 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk11 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk12 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrclk1 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk2 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk3 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk4 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk5 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk6 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk7 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk8 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk9 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk10 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk11 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk12 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk13 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk14 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk15 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk16 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk17 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk18 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk19 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk20 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk21 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk22 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk23 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk24 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
 xcdec1 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec2 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec3 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -47,17 +59,22 @@ xrn1 sn ckn 0 sky130_fd_pr__res_high_po_1p41 l=0.5
 xrn2 sn ckn 0 sky130_fd_pr__res_high_po_1p41 l=0.5
 
 * CHAIN AND ITS LOADS
-* 300 fF converter load and 20 fF of pad wire on clk1g, a kit flip-flop clock on fb and tap
+* The pin: 300 fF of kit MIM behind an estimated 150 um of met3 (15 ohm, 20 fF). fb and tap
+* each clock a kit flip-flop.
 x1 vdd vddclk 0 ckp ckn ib_cml ib_c2c clk1g fb tap clkpath
-xcload clk1g 0 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-cwpin clk1g 0 20f $ wire load, about 200 um of met3 to the converter
+cwpin clk1g 0 20f $ wire load, about 150 um of met3 to the converter
+rwpin clk1g pin 15 $ wire resistance of the same 150 um
+xcload pin 0 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xfffb fb 0 vdd 0 0 vdd vdd qfb sky130_fd_sc_hd__dfrtp_1
 xfftap tap 0 vdd 0 0 vdd vdd qtap sky130_fd_sc_hd__dfrtp_1
 
-.ic v(x1.qp)=1.6 v(x1.qn)=1.2
+.ic v(x1.qp)=1.4 v(x1.qn)=1.0
 .options method=trap
 .tran @STEP@ @STOP@ 0 @STEP@
+* gmin and source stepping fail on the chain, so the operating point goes straight to a
+* pseudo-transient of 1 us, long enough for the bias to start
 .control
+optran 0 0 0 10n 1u 0
 set wr_singlescale
 set wr_vecnames
 run

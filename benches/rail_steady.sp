@@ -4,7 +4,7 @@
 .include @STDCELLS@
 
 * SUPPLY, BIAS AND RAIL
-* The rail comes from a 0.85*VDD bench source through a kit resistor bank (about 33 ohm) with
+* The rail comes from a 0.85*VDD bench source through a kit resistor bank (about 4 ohm) with
 * 9 pF of kit MIM, because reg_clk settles over microseconds once the chain starts and only the
 * current is read here.
 vdd vdd 0 {vdd}
@@ -16,18 +16,30 @@ xlvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 p
 xlpd ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xlreg ib_reg ib_reg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
 vclksrc clksrc 0 {0.85*vdd}
-xrclk1 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk2 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk3 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk4 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk5 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk6 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk7 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk8 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk9 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk10 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk11 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
-xrclk12 clksrc vddclk 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrclk1 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk2 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk3 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk4 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk5 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk6 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk7 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk8 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk9 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk10 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk11 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk12 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk13 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk14 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk15 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk16 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk17 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk18 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk19 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk20 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk21 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk22 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk23 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk24 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
 xcdec1 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec2 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec3 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

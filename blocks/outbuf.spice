@@ -8,17 +8,19 @@
 * VDDCLK TAPER
 xp1 a1 in vddclk vddclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on the 1 GHz node
 xn1 a1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 a2 a1 vddclk vddclk sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ fanout 5
-xn2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.29 ps=5.29
-xp3 a3 a2 vddclk vddclk sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ fanout 3.5 into the driver
-xn3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ weak fall pulls the pin duty back toward 50%
+xp2 a2 a1 vddclk vddclk sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.29 ps=12.29 $ fanout 6
+xn2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.29 ps=6.29
+xp3 a3 a2 vddclk vddclk sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=6.96 pd=48.29 ps=48.29 $ fanout 3.8, then 2.5 into the driver
+xn3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ weak fall pulls the pin duty back toward 50%
 
 * VDD DRIVER
 * The driver's gates swing from vss to vddclk, so it is its own level shift and the only stage on
 * vdd. Its PMOS is high-threshold because 0.15*VDD of source-gate voltage is left when it is
 * off: svt leaked up to 0.27 mA with ff devices at 125 C, hvt leaves under 3 uA.
-xp4 out a3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=100.29 ps=100.29 $ 86 ps rise into 330 fF at ss_hot
-xn4 out a3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ gate at only 1.45 V at ss_hot, 82 ps fall
+* Fingers of 7.5 um: the kit model takes 5 um fingers into a bin that doubles the rise time
+* with ff devices at -40 C.
+xp4 out a3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=120 l=0.15 nf=16 ad=17.4 as=17.4 pd=120.29 ps=120.29 $ rise about 85 ps into the pin at ss_hot
+xn4 out a3 vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=6.96 pd=48.29 ps=48.29 $ gate at only 1.45 V at ss_hot
 
 * WIRE LOADS
 cw_out out vss 10f $ wire load, about 100 um of met3 to the pad
