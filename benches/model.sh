@@ -374,7 +374,7 @@ run_spice model_div.sp
 rail_half=$(calc "0.85 * $supply / 2")
 div_edges() {
   "$MEAS" crossings model_div.txt --signal "$1" ${3:+--minus "$3"} --level "$2" --from 10e-9 \
-    --list "model_div_$4.list" > /dev/null
+    --list "model_div_$4.list" > /dev/null || : > "model_div_$4.list"
 }
 div_edges 'v(ckp)' 0 'v(ckn)' in
 div_edges 'v(x1.qp)' 0 'v(x1.qn)' cml
@@ -391,7 +391,7 @@ for relation in in:cml:2 cml:clk2g:1 clk2g:clk1g_core:2 clk1g_core:clk500m:2 clk
     FILENAME == ARGV[1] { edge[++n] = $1; next }
     { out[++m] = $1 }
     END {
-      if (m < 3) { print "too few edges at the divider output" > "/dev/stderr"; exit 1 }
+      if (m < 3) { print "few"; exit }
       k = 1
       for (j = 2; j <= m; j++) {
         count = 0
@@ -400,7 +400,12 @@ for relation in in:cml:2 cml:clk2g:1 clk2g:clk1g_core:2 clk1g_core:clk500m:2 clk
         if (count != ratio) { print out[j - 1]; exit }
       }
       print "none"
-    }' "model_div_$input.list" "model_div_$output.list") || { echo "no edges from $output" >&2; exit 1; }
+    }' "model_div_$input.list" "model_div_$output.list")
+  # A stage after one that miscounted may stop altogether, which its first miscount already covers
+  if [ "$bad" = few ]; then
+    [ -n "$div_bad" ] || { echo "model: too few edges from $output" >&2; exit 1; }
+    continue
+  fi
   if [ "$bad" != none ] && { [ -z "$div_bad" ] || awk -v a="$bad" -v b="$div_bad" 'BEGIN { exit !(a < b) }'; }; then
     div_bad=$bad
     echo "model: the chain miscounts from $(calc "$bad * 1e9") ns at $output" >&2
@@ -419,76 +424,115 @@ else
 fi
 
 # CLOCK RAIL
-# The switching load's mean current comes from a short run with the cells toggling; the
-# power-up runs and the AC run carry it as a current that scales with vddclk
-fill model_rail_steady.sp model_rail_steady.sp
+# The rail carries the clock path's own current, measured here: its operating point with the
+# oscillator stopped (lightest) and its mean over the last two tap periods of a run at 4.6 GHz
+# (heaviest). Settling and gain are taken at both loads and the worse is kept.
+fill model_rail_idle.sp model_rail_idle.sp
+run_spice model_rail_idle.sp
+rail_light=$(printed model_rail_idle.txt iclk)
+awk -v v="$(printed model_rail_idle.txt vib_cml)" 'BEGIN { exit !(v > 0.3) }' || { echo "model: bias is off in the idle clock path run" >&2; exit 1; }
+rail_tap=$(calc "64 / 4.6e9")
+rail_stop=$(calc "10e-9 + 2.2 * $rail_tap")
+fill model_rail_steady.sp model_rail_steady.sp FIN=4.6e9 STOP="$rail_stop"
 run_spice model_rail_steady.sp
-rail_switch=$(calc "-1 * $(measure amp model_rail_steady.txt mean --signal 'i(vmswitch)' --from 2e-9 --to 6e-9)")
-rail_steady=$(measure amp model_rail_steady.txt mean --signal 'v(vddclk)' --from 2e-9 --to 6e-9)
+rail_first=$(measure amp model_rail_steady.txt mean --signal iclk --from "$(calc "$rail_stop - 2 * $rail_tap")" --to "$(calc "$rail_stop - $rail_tap")")
+rail_heavy=$(measure amp model_rail_steady.txt mean --signal iclk --from "$(calc "$rail_stop - $rail_tap")" --to "$rail_stop")
+awk -v a="$rail_first" -v b="$rail_heavy" 'BEGIN { d = a - b; exit !(d <= 0.01 * b && -d <= 0.01 * b) }' || {
+  echo "model: the clock path current at 4.6 GHz has not settled: $rail_first against $rail_heavy" >&2
+  exit 1
+}
+rail_nominal=$(calc "0.85 * $supply")
 
 # Settling from the start of a 1 us supply ramp to within 1% of the final rail, with settle
-# held high (reset) and held low (the reference filter, about 40 us, in the path)
-fill model_rail_up.sp model_rail_high.sp SETTLE_STATE=high SETTLE_INPUT=vddbias ISWITCH="$rail_switch" \
-  VSTEADY="$rail_steady" STEP=2n STOP=6u OUT=model_rail_high.txt
-run_spice model_rail_high.sp
-rail_settle=$(measure band model_rail_high.txt settled_s --signal 'v(vddclk)' --tolerance 0.01 --final-from 5e-6)
-fill model_rail_up.sp model_rail_low.sp SETTLE_STATE=low SETTLE_INPUT=0 ISWITCH="$rail_switch" \
-  VSTEADY="$rail_steady" STEP=50n STOP=600u OUT=model_rail_low.txt
-run_spice model_rail_low.sp
-rail_slow=$(measure band model_rail_low.txt settled_s --signal 'v(vddclk)' --tolerance 0.01 --final-from 550e-6)
-
-# Gain from vdd at each tone frequency
-rm -f model_rail_gain.txt
-fill model_rail_ac.sp model_rail_ac.sp ISWITCH="$rail_switch" VSTEADY="$rail_steady" TONES="$tones"
-run_spice model_rail_ac.sp
+# held high (reset) and held low (the reference filter, about 40 us, in the path), then the
+# gain from vdd at each tone frequency
+rail_settle=0
+rail_slow=0
+rm -f model_rail_gain_*.txt
+for rail_load in light heavy; do
+  eval "rail_current=\$rail_$rail_load"
+  fill model_rail_up.sp model_rail_high_$rail_load.sp SETTLE_STATE=high SETTLE_INPUT=vddbias ILOAD="$rail_current" \
+    VSTEADY="$rail_nominal" STEP=2n STOP=6u OUT=model_rail_high_$rail_load.txt
+  run_spice model_rail_high_$rail_load.sp
+  settled=$(measure band model_rail_high_$rail_load.txt settled_s --signal 'v(vddclk)' --tolerance 0.01 --final-from 5e-6)
+  rail_settle=$(awk -v a="$rail_settle" -v b="$settled" 'BEGIN { print (b > a) ? b : a }')
+  fill model_rail_up.sp model_rail_low_$rail_load.sp SETTLE_STATE=low SETTLE_INPUT=0 ILOAD="$rail_current" \
+    VSTEADY="$rail_nominal" STEP=50n STOP=600u OUT=model_rail_low_$rail_load.txt
+  run_spice model_rail_low_$rail_load.sp
+  settled=$(measure band model_rail_low_$rail_load.txt settled_s --signal 'v(vddclk)' --tolerance 0.01 --final-from 550e-6)
+  rail_slow=$(awk -v a="$rail_slow" -v b="$settled" 'BEGIN { print (b > a) ? b : a }')
+  fill model_rail_ac.sp model_rail_ac_$rail_load.sp ILOAD="$rail_current" TONES="$tones" OUT=model_rail_gain_$rail_load.txt
+  run_spice model_rail_ac_$rail_load.sp
+done
 rail_gains=$(awk -v tones="$tones" '
   BEGIN { n = split(tones, tone, " ") }
-  { gain[NR] = $2; at[NR] = $1 }
+  FNR == 1 { file++ }
+  { k = FNR; at[file, k] = $1; gain[file, k] = $2; count[file] = FNR }
   END {
-    if (NR != n) { print "expected " n " rail gains, found " NR > "/dev/stderr"; exit 1 }
+    if (file != 2 || count[1] != n || count[2] != n) { print "expected " n " rail gains at each load" > "/dev/stderr"; exit 1 }
     for (k = 1; k <= n; k++) {
-      if (at[k] / tone[k] > 1.001 || at[k] / tone[k] < 0.999) { print "rail gain out of order" > "/dev/stderr"; exit 1 }
-      printf "%.6g ", gain[k]
+      for (f = 1; f <= 2; f++)
+        if (at[f, k] / tone[k] > 1.001 || at[f, k] / tone[k] < 0.999) { print "rail gain out of order" > "/dev/stderr"; exit 1 }
+      printf "%.6g ", (gain[1, k] > gain[2, k]) ? gain[1, k] : gain[2, k]
     }
-  }' model_rail_gain.txt)
+  }' model_rail_gain_light.txt model_rail_gain_heavy.txt)
 
 # DELAY PUSHING
-# vddclk steps 30 mV down and up, then vdd does, 12 ns a step after 20 ns at nominal. Each edge
-# of clk1g and fb is read against the 4 GHz drive's own zero crossings, modulo a tank period,
-# in the last 8 ns of every step; delay changes are far under half a period.
+# The clock path on a bench rail at 4 GHz, four runs: vddclk 15 mV below and above nominal
+# (fb moves up to 2 ns/V, and the phase is read modulo a tank period), then vdd 30 mV below and
+# above, each from its own operating point so the bias has settled
+# at its vdd. Each clk1g edge (both ways, at half of vdd) and each fb rising edge is read as
+# its phase against the drive, modulo a tank period, over two windows of one tap period (the
+# pattern of the chain's loads) from 24 ns, which must agree within 0.2 ps. The output figure
+# is the clk1g edge that moves most.
+step_clk=0.015
 step_v=0.03
-rail_nominal=$(calc "0.85 * $supply")
-fill model_clk_push.sp model_clk_push.sp STOP=68.5n \
-  VDDCLK_PWL="0 $rail_nominal 20n $rail_nominal 20.5n $(calc "$rail_nominal - $step_v") 32n $(calc "$rail_nominal - $step_v") 32.5n $(calc "$rail_nominal + $step_v") 44n $(calc "$rail_nominal + $step_v") 44.5n $rail_nominal" \
-  VDD_PWL="0 $supply 44n $supply 44.5n $(calc "$supply - $step_v") 56n $(calc "$supply - $step_v") 56.5n $(calc "$supply + $step_v")"
-run_spice model_clk_push.sp
-# slopes SIGNAL: delay change per V of vddclk and of vdd. Each step's edges are taken at half
-# the vdd of that step, where the next stage switches.
-slopes() {
-  local step window level
-  rm -f "model_push.list"
-  for step in 1 2 3 4; do
-    window=$(echo "24e-9 32e-9 36e-9 44e-9 48e-9 56e-9 60e-9 68.5e-9" | awk -v s=$step '{ print $(2 * s - 1), $(2 * s) }')
-    level=$(echo "$supply $supply $(calc "$supply - $step_v") $(calc "$supply + $step_v")" | awk -v s=$step '{ print $s / 2 }')
-    "$MEAS" crossings model_clk_push.txt --signal "$1" --level "$level" --from "${window% *}" --to "${window#* }" \
-      --list model_push_step.list > /dev/null
-    awk -v s=$step '{ print s, $1 }' model_push_step.list >> model_push.list
-  done
-  awk -v dv="$step_v" '
+for push_run in clk_lo:$supply:$(calc "$rail_nominal - $step_clk") clk_hi:$supply:$(calc "$rail_nominal + $step_clk") \
+    vdd_lo:$(calc "$supply - $step_v"):$rail_nominal vdd_hi:$(calc "$supply + $step_v"):$rail_nominal; do
+  IFS=: read push_name push_vdd push_vddclk <<< "$push_run"
+  fill model_clk_push.sp model_push_$push_name.sp STOP=56n VDD="$push_vdd" VDDCLK="$push_vddclk"
+  run_spice model_push_$push_name.sp
+  mv model_clk_push.txt model_push_$push_name.txt
+done
+# push_phase FILE SIGNAL FROM TO [--falling]: mean edge phase in a window against the drive (s),
+# unwrapped about the first edge of the signal's first window, into push_value
+push_phase() {
+  "$MEAS" crossings "$1" --signal "$2" --level 0 --from "$3" --to "$4" $5 --list model_push.list > /dev/null
+  [ -n "$push_reference" ] || push_reference=$(awk 'NR == 1 { printf "%.9e\n", $1 - 250e-12 * int($1 / 250e-12) }' model_push.list)
+  push_value=$(awk -v ref="$push_reference" '
     function wrap(x) { while (x > 125e-12) x -= 250e-12; while (x <= -125e-12) x += 250e-12; return x }
-    {
-      phase = $2 - 250e-12 * int($2 / 250e-12)
-      if (reference == "") reference = phase
-      sum[$1] += wrap(phase - reference); count[$1]++
-    }
-    END {
-      for (s = 1; s <= 4; s++) if (!count[s]) { print "no edge in step " s > "/dev/stderr"; exit 1 }
-      for (s = 1; s <= 4; s++) mean[s] = sum[s] / count[s]
-      printf "%.6e %.6e\n", (mean[2] - mean[1]) / (2 * dv), (mean[4] - mean[3]) / (2 * dv)
-    }' model_push.list
+    { sum += wrap($1 - 250e-12 * int($1 / 250e-12) - ref); n++ }
+    END { if (!n) exit 1; printf "%.9e\n", sum / n }' model_push.list)
 }
-read out_vddclk out_vdd <<< "$(slopes 'v(clk1g)')"
-read fb_vddclk fb_vdd <<< "$(slopes 'v(fb)')"
+# slopes SIGNAL [--falling]: delay change per V of vddclk and of vdd
+slopes() {
+  local run first means=""
+  push_reference=""
+  for run in clk_lo clk_hi vdd_lo vdd_hi; do
+    push_phase model_push_$run.txt "$1" 24e-9 40e-9 "${2:-}"
+    first=$push_value
+    push_phase model_push_$run.txt "$1" 40e-9 56e-9 "${2:-}"
+    awk -v a="$first" -v b="$push_value" 'BEGIN { d = a - b; exit !(d <= 0.2e-12 && -d <= 0.2e-12) }' || {
+      echo "model: the $1${2:+ ($2)} delay in run $run has not settled: $first against $push_value" >&2
+      exit 1
+    }
+    means="$means $(calc "($first + $push_value) / 2")"
+  done
+  echo $means | awk '{ for (k = 1; k <= 3; k += 2) { d = $(k + 1) - $k; if (d > 100e-12 || d < -100e-12) exit 1 } }' || {
+    echo "model: the $1 delay moves by over 100 ps between two runs, too near half a tank period to read" >&2
+    exit 1
+  }
+  echo $means | awk -v dc="$step_clk" -v dv="$step_v" '{ printf "%.6e %.6e\n", ($2 - $1) / (2 * dc), ($4 - $3) / (2 * dv) }'
+}
+slopes pin_mid > model_push_rise.txt
+slopes pin_mid --falling > model_push_fall.txt
+slopes fb_mid > model_push_fb.txt
+read rise_vddclk rise_vdd < model_push_rise.txt
+read fall_vddclk fall_vdd < model_push_fall.txt
+read fb_vddclk fb_vdd < model_push_fb.txt
+larger() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.6e\n", ((a < 0 ? -a : a) >= (b < 0 ? -b : b)) ? a : b }'; }
+out_vddclk=$(larger "$rise_vddclk" "$fall_vddclk")
+out_vdd=$(larger "$rise_vdd" "$fall_vdd")
 fi
 
 # TABLE

@@ -1,53 +1,82 @@
-* Model bench: clock rail with its switching load, for the load current
+* Model bench: clock path current at the top of the tuning range, the rail's heaviest load
 .include cells_and_corner.spice
+.include @TOP@/clkpath.spice
 .include @STDCELLS@
 
-vsreg vddreg 0 dc {vdd}
-vsbias vddbias 0 dc {vdd}
-xbufen vddbias 0 0 vddbias vddbias en sky130_fd_sc_hd__buf_2
-xbufset 0 0 0 vddbias vddbias settle sky130_fd_sc_hd__buf_2
+* SUPPLY, BIAS AND RAIL
+* The rail comes from a 0.85*VDD bench source through a kit resistor bank (about 4 ohm) with
+* 9 pF of kit MIM, because reg_clk settles over microseconds once the chain starts and only the
+* current is read here.
+vdd vdd 0 {vdd}
+ven en_in 0 {vdd}
+xbufen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbias vdd 0 en ib_cp ib_vco ib_cml ib_c2c ib_pd ib_reg bias_beta
+xlcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xlvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xlpd ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xlreg ib_reg ib_reg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+vclksrc clksrc 0 {0.85*vdd}
+xrclk1 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk2 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk3 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk4 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk5 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk6 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk7 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk8 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk9 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk10 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk11 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk12 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk13 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk14 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk15 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk16 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk17 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk18 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk19 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk20 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk21 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk22 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk23 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xrclk24 clksrc vddclk 0 sky130_fd_pr__res_high_po_5p73 l=0.5
+xcdec1 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec2 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec3 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec4 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec5 vddclk 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* BIAS WITH ITS OTHER RECEIVERS
-xbias vddbias 0 en ibcp ibvco ibcml ibc2c ibpd ibreg bias_beta
-xrcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrvco ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrcml ibcml ibcml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrc2c ibc2c ibc2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpd ibpd ibpd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* TANK DRIVE
+* 0.65 V a side at a 0.75 V common mode through about 200 ohm a side
+.param fin=@FIN@
+vsp sp 0 sin(0.75 0.65 {fin} 0 0 0)
+vsn sn 0 sin(0.75 0.65 {fin} 0 0 180)
+xrp1 sp ckp 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrp2 sp ckp 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrn1 sn ckn 0 sky130_fd_pr__res_high_po_1p41 l=0.5
+xrn2 sn ckn 0 sky130_fd_pr__res_high_po_1p41 l=0.5
 
-xrail vddreg 0 ibreg en settle vddclk reg_clk
+* CLOCK PATH AND ITS LOADS
+* The pin: 300 fF of kit MIM behind an estimated 150 um of met3 (15 ohm, 20 fF). fb and tap
+* each clock a kit flip-flop.
+x1 vdd vddclk 0 ckp ckn ib_cml ib_c2c clk1g fb tap clkpath
+cwpin clk1g 0 20f $ wire load, about 150 um of met3 to the converter
+rwpin clk1g pin 15 $ wire resistance of the same 150 um
+xcload pin 0 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xfffb fb 0 vdd 0 0 vdd vdd qfb sky130_fd_sc_hd__dfrtp_1
+xfftap tap 0 vdd 0 0 vdd vdd qtap sky130_fd_sc_hd__dfrtp_1
 
-* LOAD
-* Four 1.4 um resistors (about 360 ohm) stand for the static part of the clock path, and six
-* inv_4 cells toggle at 2 GHz into 50 fF each, their input edges through 50 ohm, as in the rail
-* bench
-xrl1 vddclk 0 0 sky130_fd_pr__res_high_po_1p41 l=5
-xrl2 vddclk 0 0 sky130_fd_pr__res_high_po_1p41 l=5
-xrl3 vddclk 0 0 sky130_fd_pr__res_high_po_1p41 l=5
-xrl4 vddclk 0 0 sky130_fd_pr__res_high_po_1p41 l=5
-vmswitch switch vddclk 0
-vclk clk 0 pulse(0 {0.85*vdd} 1n 40p 40p 210p 500p)
-rclk clk clkin 50
-xinv1 clkin 0 0 switch switch out1 sky130_fd_sc_hd__inv_4
-xinv2 clkin 0 0 switch switch out2 sky130_fd_sc_hd__inv_4
-xinv3 clkin 0 0 switch switch out3 sky130_fd_sc_hd__inv_4
-xinv4 clkin 0 0 switch switch out4 sky130_fd_sc_hd__inv_4
-xinv5 clkin 0 0 switch switch out5 sky130_fd_sc_hd__inv_4
-xinv6 clkin 0 0 switch switch out6 sky130_fd_sc_hd__inv_4
-xcl1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcl2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcl3 out3 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcl4 out4 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcl5 out5 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcl6 out6 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
-* xmu below 0.5 damps the step-to-step ringing of the trapezoidal rule on stiff logic nodes.
-.option method=trap xmu=0.495
-
+.ic v(x1.qp)=1.4 v(x1.qn)=1.0
+.options method=trap
+.tran {1/fin/50} @STOP@
+* gmin and source stepping fail on the chain, so the operating point goes straight to a
+* pseudo-transient of 1 us, long enough for the bias to start
 .control
-tran 10p 6n 0 10p
+optran 0 0 0 10n 1u 0
 set wr_singlescale
 set wr_vecnames
-wrdata model_rail_steady.txt v(vddclk) i(vmswitch)
+run
+let iclk = -i(vclksrc)
+wrdata model_rail_steady.txt iclk v(vddclk)
 .endc
 .end

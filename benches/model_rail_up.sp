@@ -1,4 +1,4 @@
-* Model bench: clock rail from power-up with settle held @SETTLE_STATE@
+* Model bench: clock rail from power-up with settle held @SETTLE_STATE@, clock path load
 .include cells_and_corner.spice
 .include @STDCELLS@
 
@@ -21,13 +21,10 @@ xrpd ibpd ibpd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 
 xrail vddreg 0 ibreg en settle vddclk reg_clk
 
 * LOAD
-* The static resistors as in the steady run. The toggling cells are a current that scales with
-* vddclk and equals their measured mean at the steady rail, so the run can take long steps.
-xrl1 vddclk 0 0 sky130_fd_pr__res_high_po_1p41 l=5
-xrl2 vddclk 0 0 sky130_fd_pr__res_high_po_1p41 l=5
-xrl3 vddclk 0 0 sky130_fd_pr__res_high_po_1p41 l=5
-xrl4 vddclk 0 0 sky130_fd_pr__res_high_po_1p41 l=5
-bswitch vddclk 0 i={@ISWITCH@*v(vddclk)/@VSTEADY@}
+* The clock path's current at this corner, @ILOAD@ A at @VSTEADY@ V, as the model bench
+* measured it idle or at 4.6 GHz, drawn as a current that scales with vddclk, so the run can
+* take long steps
+bload vddclk 0 i={@ILOAD@*v(vddclk)/@VSTEADY@}
 
 * xmu below 0.5 damps the step-to-step ringing of the trapezoidal rule on stiff logic nodes.
 .option method=trap xmu=0.495
