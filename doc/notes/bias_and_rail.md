@@ -65,71 +65,106 @@ spread at one temperature is within 4%.
 
 ## Clock rail regulator
 
-The rail is a PMOS pass device (14000/0.7 um) driven by a five-transistor amplifier. The
-amplifier has an lvt NMOS pair (40/1 um) on a 200 uA tail and a PMOS mirror load, so its
-output, the pass gate, is referred to vdd and follows the supply without help from the loop.
-A 2400/10 um PMOS capacitor (120 pF at the operating point) from the gate to vdd sets the
-dominant pole and keeps the gate on the supply at high frequency.
+The rail is a PMOS pass device (5000/1 um) driven by a five-transistor amplifier. The amplifier
+has an lvt NMOS pair (40/1 um) on a 200 uA tail and a PMOS mirror load, so its output, the pass
+gate, is referred to vdd and follows the supply without help from the loop. A 1800/10 um PMOS
+capacitor (90 pF) from the gate to vdd sets the dominant pole and keeps the gate on the supply at
+high frequency.
 
 The feedback takes half of `vddclk` through two 50 kohm resistors. The reference is
 0.425*VDD from a divider of forty equal `res_high_po_0p69` segments, filtered by 4 Mohm of
 `res_high_po_0p35` and a 10 pF PMOS capacitor in accumulation (corner 4 kHz). The rail is
-therefore 0.85*VDD. The decoupling is 300 pF of thin-oxide NMOS on the rail and 900 pF more
-behind 63 ohm, and a 1.25 pF MIM capacitor across the upper feedback resistor adds a zero
-near 2.5 MHz. A loop-gain run, with the amplifier input opened by a large inductor and the
-same resistive load, puts the crossing at 2.1 MHz (ss_hot) to 3.7 MHz (ff_cold) with 60 degrees
-of phase margin (schematic).
+therefore 0.85*VDD. A 1.25 pF MIM capacitor across the upper feedback resistor adds a zero near
+2.5 MHz.
 
-During reset, `settle` = 1 closes an NMOS switch across the 4 Mohm, which leaves a 0.1 us
-time constant on the reference. The pass gate starts at vdd after power-up, and the
-amplifier alone would need over 1 us to pull it down. While `settle` = 1 and `vddclk` is
-below about 1.2 V, a NOR gate ties the pass gate to a diode-connected 1/12.5 copy of the pass
-device carrying 600 uA, which presets the gate for about 7.5 mA. The NOR releases the gate
-when the feedback node passes 0.6 to 0.7 V, below the lowest operating value of 0.73 V, and
-stays off after reset. `en` = 0 turns the pass device and the tail off.
+The load is the clock path itself: about 0.1 mA with the oscillator stopped and 1.8 to 2.4 mA
+at 4.6 GHz. The pass device's gm follows its current, so over that range the loop's crossing
+would move by more than a decade and its margin collapse at the light end. Two things hold it:
+- a 440 uA bleeder from the bias (22 units of the receiver diode) keeps the pass device out of
+  deep weak inversion;
+- the decoupling is 200 pF of thin-oxide NMOS on the rail and 1.8 nF more behind 150 ohm. From
+  the zero near 0.6 MHz up to about 5 MHz the rail looks resistive, so the phase is held over the
+  whole load range.
+
+Side runs of the loop gain, with the amplifier input opened by a large inductor and the clock
+path's measured current as the load, give the crossing and margin below (schematic, not a bench
+figure).
+
+| corner | load (mA) | crossing (MHz) | phase margin (deg) |
+|---|---|---|---|
+| tt | 0.094 / 2.07 | 1.18 / 3.42 | 63.5 / 70.3 |
+| ss_hot | 0.123 / 1.73 | 1.06 / 2.52 | 65.3 / 72.9 |
+| ff_cold | 0.090 / 2.37 | 1.38 / 4.30 | 62.3 / 68.8 |
+
+During reset, `settle` = 1 closes an NMOS switch across the 4 Mohm, which leaves a 0.1 us time
+constant on the reference. The pass gate starts at vdd after power-up, and the amplifier alone
+would need about 1 us to pull it down. While `settle` = 1 and `vddclk` is below about 1.2 V, a NOR
+gate ties the pass gate to a diode-connected 1/12.5 copy of the pass device, whose current comes
+from 590 ohm of `res_high_po_0p69` rather than from the bias. The rail then starts to charge
+during the supply ramp, before the bias is up. While the kick runs, a transmission gate shorts
+the 150 ohm damping resistor, so the damped section charges with the rail and does not hold it
+above its target afterwards. The NOR releases the gate when the feedback node passes 0.6 to
+0.7 V, below the lowest operating value of 0.73 V, and stays off after reset. `en` = 0 turns the
+pass device, the tail and the bleeder off.
 
 | port | direction | notes |
 |---|---|---|
 | ib | in | 20 uA from `ib_reg`, NMOS diode 4/2 um, 0.83 to 0.87 V |
 | en | in | 1 runs the regulator |
 | settle | in | 1 during reset, 0 before the bank search |
-| vddclk | out | 0.85*VDD, 3 to 6 mA |
+| vddclk | out | 0.85*VDD, 0.1 to 2.5 mA of clock path |
 
 ### Rail readings
 
-All rows are schematic results from the rail bench (`benches/rail.sh`), cells `reg_clk` and
-`bias_beta`, with `ib_reg` from the bias block. The load is four 1.41/5 um `res_high_po`
-resistors in parallel (about 360 ohm) plus six `inv_4` cells toggling at 2 GHz into 50 fF
-each, with clock edges of 40 ps through 50 ohm. The steady run (`rail_steady.sp`, 60 ns
-at 10 ps steps) gives the rail voltage, ripple, load current and loss. The power-up run
-(`rail_run.sp`) ramps both supplies from 0 to VDD in 1 us with `settle` = 1 until 2 us, and
-replaces the toggling cells by a current proportional to `vddclk` that equals their measured
-mean. `settle_us` is the last time, counted from the start of the ramp, at which `vddclk`
-lies outside 1% of its value at 3.5 to 4 us. The AC run (`rail_ac.sp`) takes the worst gain
-from vdd to `vddclk` between 100 kHz and 50 MHz, with the same load, and reads the pass device
-at the operating point.
+All rows are schematic results of `signoff sim signoff/aboc.toml rail` (`benches/rail.sh`), cells
+`reg_clk`, `bias_beta` and the clock path's blocks, with `ib_reg` from the bias block. The bench
+loads the rail with the clock path at two loads:
+- light: the clock path idle, with the tank at vss through 200 ohm a side as when the oscillator
+  is stopped. Its current comes from the clock path's operating point on a bench rail
+  (`rail_idle.sp`);
+- heavy: the same, plus the clock path's current at 4.6 GHz less its idle current. The 4.6 GHz
+  current is the mean over each of the last two tap periods of a run of the whole clock path on
+  a bench rail (`rail_steady.sp`), which must agree within 1%.
 
-| corner | vddclk (V) | load (mA) | ripple p-p (mV) | rejection (dB) | VDS - VDSAT (V) | settle (us) | loss (mW) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.535 | 5.05 | 0.83 | 22.6 | 0.168 | 1.58 | 1.72 |
-| ss_hot | 1.459 | 4.09 | 0.79 | 21.4 | 0.143 | 1.78 | 1.34 |
-| ff_cold | 1.611 | 6.18 | 0.84 | 22.9 | 0.191 | 1.51 | 2.18 |
+The power-up run (`rail_run.sp`) ramps both supplies from 0 to VDD in 1 us with `settle` = 1
+until 2 us, with the idle clock path itself on the rail and the heavy load's difference as a
+current that scales with `vddclk`. `settle_us` is the last time, counted from the start of the
+ramp, at which `vddclk` lies outside 1% of its mean over 3.5 to 4 us, which must agree with its
+mean over 3 to 3.5 us within 0.2%. The AC run (`rail_ac.sp`) takes the worst gain from vdd to
+`vddclk` between 100 kHz and 50 MHz and reads the pass device at the operating point. It loads
+the rail with the measured current as a constant current, because a conductance would soften the
+rejection peak, and because with the idle clock path in the deck ngspice cannot reach an
+operating point in which the 40 us reference filter has settled. Each row's figure is the worse
+of the two loads.
 
-The loss is the regulator supply power minus the power delivered to the load. It includes
-the 200 uA tail and the dividers, about 0.4 mW at tt. Every row meets its budget: rejection
-of 20 dB or more, pass device saturated at ss_hot, and settling under 2 us.
+| corner | load (mA) | vddclk (V) | rejection (dB) | VDS - VDSAT (V) | settle (us) | loss (mW) |
+|---|---|---|---|---|---|---|
+| tt | 0.091 / 2.14 | 1.534 | 29.0 / 24.5 | 0.191 / 0.141 | 1.78 / 1.57 | 1.77 |
+| ss_hot | 0.168 / 1.82 | 1.457 | 30.3 / 22.1 | 0.156 / 0.109 | 1.95 / 1.79 | 1.65 |
+| ff_cold | 0.090 / 2.42 | 1.610 | 27.8 / 26.1 | 0.218 / 0.169 | 1.57 / 1.37 | 1.94 |
 
-We repeated the power-up run at fourteen combinations of FET corner, temperature (-40 to
-125 C) and supply (1.71 or 1.89 V), with the switching current fixed at 0.75 mA.
-Settling ranged from 1.44 us (ff, 125 C, 1.89 V) to 1.87 us (ss, -40 C, 1.71 V), where the bias
-block itself starts last. The largest overshoot was 1.70 V (ff, 125 C, 1.89 V).
+The loss is the regulator supply power minus the power delivered to the heavy load, and includes
+the 200 uA tail, the 440 uA bleeder and the dividers. Every row meets its limit at both loads:
+rejection of 20 dB or more, pass device saturated at ss_hot, and settling under 2 us. The bench
+takes 29 to 59 s of CPU a corner.
+
+Before this change the bench loaded the rail with about 5 mA of resistors and read 22.6, 21.4 and
+22.9 dB and 1.58, 1.78 and 1.51 us. With the idle clock path as its load, the former regulator
+overshot to 1.74 V at tt and had not settled after 4 us (side run, see the failure notes).
+
+The model bench runs the same two loads as currents in `model_rail_up.sp` and
+`model_rail_ac.sp` and keeps the worse at each tone. Its worst gain is 0.058 at tt, 0.078 at
+ss_hot and 0.047 at ff_cold, and its settling with settle held high 1.78, 1.95 and 1.57 us
+(sections run alone, schematic).
 
 ### Area and caveats
 
-- The decoupling, gate and filter capacitors add up to about 0.18 mm2 of thin-oxide gate
-  area. The 900 pF damped section is the largest part and the first to shrink if the clock
-  path brings its own decoupling.
-- The rejection was read with the toggling cells replaced by a conductance that draws their
-  mean current.
-- The preset is sized for about 7.5 mA. A load far from 3 to 6 mA lengthens the settling after
-  the NOR releases.
+- The decoupling, gate and filter capacitors add up to about 0.26 mm2 of thin-oxide gate area,
+  of which the 1.8 nF damped section is 0.22 mm2 (0.18 mm2 in all before this change).
+- The settling margin at ss_hot is 50 ns. The kick current follows the supply through its
+  resistor, about 1.7 mA into the replica at full supply, so the pass device carries about 20 mA
+  for the 0.1 us that the kick lasts.
+- The idle clock path's current depends on where its idle TSPC stages come to rest. At 125 C
+  they keep leaking after the 1 us pseudo-transient that finds the operating point, and the
+  current rises by about 10% over the next 30 us.
+- The crossings have not been run with the new regulator.

@@ -47,3 +47,44 @@ bench now holds settle high through the operating point and releases it at 1 ns.
 The 5 GHz range run stopped at 31.6 ns with a time step too small, named at different nodes of
 the bias block from run to run. The 1 GHz pulse reference had an edge breakpoint there that
 clashed with the time grid. The reference is now a sine, which has no breakpoints.
+
+## Divider swing too small on vddclk
+With its loads moved to `vddclk` (1.45 V at ss_hot) and the 1.41 um poly loads kept, the divider
+swung only 0.25 V a side and the converter and first TSPC stage lost edges at 4.6 GHz at ss_hot
+(`div_max_ghz` 4.0). The loads are now 2 um long, about 850 ohm, which gives 0.37 V a side.
+
+## Bench rail sagged under the divider's current
+The bench stand-in for `reg_clk` fed `vddclk` through about 33 ohm. With the divider on the rail
+the chain draws 2.3 mA at ff_cold, which pulled the rail 75 mV low, so every figure was read at
+the wrong rail. The stand-in is now 24 parallel `res_high_po_5p73` segments, about 4 ohm.
+
+## Output driver slow at ff_cold
+The hvt driver PMOS with 5 um fingers gave a 104 ps rise at ff_cold against 55 ps at tt, while
+7.5 um fingers give 53 ps in the same side run. The kit model puts the narrower finger in a bin
+that is much weaker with ff devices at −40 °C. The driver now has 7.5 um fingers.
+
+## Delay pushing read across a step
+The first pushing run stepped the rails inside one transient and read each step's last 8 ns.
+Two windows of one step disagreed by up to 15 ps for fb and 0.7 ps for the pin, for two reasons:
+the chain's loads repeat with the tap period (the fifth stage loads the 125 MHz node differently
+on alternate cycles), and after a vdd step the bias block was still drifting by about 0.3 ps of
+delay per 20 ns. The
+bench now runs each rail level from its own operating point and reads two windows of one tap
+period, which agree within 0.2 ps.
+
+## Delay pushing wrapped at ss_hot
+Edges are read modulo a tank period (250 ps). At ss_hot fb moves 1.7 ns per volt of `vddclk`, so
+±30 mV moved it by over 100 ps and the difference wrapped, which gave +95 ps/V. The `vddclk` runs
+now step ±15 mV, and a move of over 100 ps between two runs stops the bench.
+
+## Main run on the regulator did not settle
+With `reg_clk` in the main run the rail drifted by 8 to 19 mV over the 50 ns run. The operating
+point holds the divider's outputs by `.ic` and loads the rail differently from the running chain,
+and the regulator takes microseconds to follow a load step of that size. The main run now takes
+`vddclk` from the bench stand-in as the other runs do, and the rail bench loads `reg_clk` with this
+clock path.
+
+## Slow operating point
+gmin and source stepping fail on every clock path deck, and ngspice's default 10 us
+pseudo-transient then took about 35 s of a 52 s run at ss_hot. The decks now go straight to a
+1 us pseudo-transient, long enough for the bias to start.
