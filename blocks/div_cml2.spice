@@ -8,17 +8,17 @@
 * BIAS
 * The clock common mode is only about 0.75 V, so the tail node drops to near 0.1 V and the
 * tails leave saturation for part of each cycle. They cap the current at the clock peaks,
-* and the latch stack sets it between them (about 0.65 mA a latch on average at tt).
+* and the latch stack sets it between them (about 0.55 mA a latch on average at tt).
 xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29 $ 10 uA/um, gm/ID 11, pin near 0.8 V
 xtailm tailm ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=11.6 pd=80.29 ps=80.29 $ 40 units, 0.8 mA ceiling
 xtails tails ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=11.6 pd=80.29 ps=80.29
 
 * MASTER LATCH
-xrmp vddclk mp vss sky130_fd_pr__res_high_po_1p41 l=2 $ about 600 ohm, 0.4 V swing a side
+xrmp vddclk mp vss sky130_fd_pr__res_high_po_1p41 l=2 $ about 850 ohm, 0.37 V a side at ss_hot, where the rail is 1.45 V
 xrmn vddclk mn vss sky130_fd_pr__res_high_po_1p41 l=2
 xckm_t tm ckp tailm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29 $ clock switch, 13 fF a side with its partner
 xckm_h hm ckn tailm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xdm_p mn qp tm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ 8 um keeps the stack inside 1.71 V at ss_hot
+xdm_p mn qp tm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ 8 um keeps the stack inside 1.45 V at ss_hot
 xdm_n mp qn tm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=8.29 ps=8.29
 xhm_p mp mn hm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ loop gain gm*R near 2
 xhm_n mn mp hm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=8.29 ps=8.29
