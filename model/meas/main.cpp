@@ -35,6 +35,8 @@ const char* usage =
     "                       [--cycles N] [--ratio N] [--from T] [--to T]\n"
     "  aboc_meas band  FILE --signal S --tolerance R --final-from T [--from T] [--to T]\n"
     "  aboc_meas mean  FILE --signals \"S1 S2 ...\" [--from T] [--to T]\n"
+    "  aboc_meas peak  FILE --signals \"S1 S2 ...\" [--from T] [--to T]\n"
+    "  aboc_meas alternation FILE --signal S --level V [--from T] [--to T]\n"
     "  aboc_meas settle FILE --signal S --cycles N --freq-tol F --amp-tol V [--minus S]\n"
     "                       [--level V] [--from T] [--to T]\n"
     "  aboc_meas agree SERIES --model TRAJECTORY --step S [--from T] [--static N]\n"
@@ -382,6 +384,52 @@ int run(int argc, char** argv)
             means.push_back(time_average(wave.time(), wave.column(name), window));
         for (std::size_t k = 0; k < names.size(); ++k)
             print(names[k].c_str(), means[k]);
+        return 0;
+    }
+
+    if (command == "peak") {
+        const Options options = allow({"--signals"});
+        std::vector<std::string> names;
+        {
+            std::istringstream list(options.text("--signals"));
+            std::string name;
+            while (list >> name)
+                names.push_back(name);
+        }
+        if (names.empty())
+            throw MeasureError("option --signals names no signal");
+        const Waveform wave = read_waveform(path, names);
+        const Window window = options.window();
+        std::vector<double> peaks;
+        for (const auto& name : names)
+            peaks.push_back(peak_magnitude(wave.time(), wave.column(name), window));
+        double largest = 0;
+        std::size_t which = 0;
+        for (std::size_t k = 0; k < names.size(); ++k) {
+            print(names[k].c_str(), peaks[k]);
+            if (peaks[k] > largest) {
+                largest = peaks[k];
+                which = k;
+            }
+        }
+        print("peak", largest);
+        print("peak_signal", static_cast<double>(which + 1));
+        return 0;
+    }
+
+    if (command == "alternation") {
+        const Options options = allow({"--signal", "--level"});
+        const Waveform wave = read_waveform(path, wanted(options, {"--signal"}));
+        const Samples& value = wave.column(options.text("--signal"));
+        const double level = options.number("--level");
+        const Window window = options.window();
+        const double rising =
+            alternation(crossings(wave.time(), value, level, Slope::rising, window));
+        const double falling =
+            alternation(crossings(wave.time(), value, level, Slope::falling, window));
+        print("alternation_rise_s", rising);
+        print("alternation_fall_s", falling);
+        print("alternation_worst_s", larger_magnitude(rising, falling));
         return 0;
     }
 

@@ -314,6 +314,39 @@ double average_power(const Samples& time, const Samples& voltage, const Samples&
     return time_average(time, delivered, window);
 }
 
+double alternation(const Samples& edges)
+{
+    if (edges.size() < 5)
+        throw MeasureError("alternation needs at least 5 edges, found " +
+                           std::to_string(edges.size()));
+    const std::size_t spacings = (edges.size() - 1) / 2 * 2;
+    double even = 0;
+    double odd = 0;
+    for (std::size_t k = 0; k < spacings; k += 2) {
+        even += edges[k + 1] - edges[k];
+        odd += edges[k + 2] - edges[k + 1];
+    }
+    return (even - odd) / static_cast<double>(spacings / 2);
+}
+
+double peak_magnitude(const Samples& time, const Samples& value, Window window)
+{
+    check_lengths(time, value);
+    const auto [begin, end] = inside(time, window);
+    if (begin >= end)
+        throw MeasureError("window from " + seconds(window.from) + " to " + seconds(window.to) +
+                           " holds no sample");
+    double peak = 0;
+    for (std::size_t k = begin; k < end; ++k)
+        peak = std::max(peak, std::fabs(value[k]));
+    return peak;
+}
+
+double larger_magnitude(double first, double second)
+{
+    return std::fabs(second) > std::fabs(first) ? second : first;
+}
+
 namespace {
 
 double half_ref_period(const Samples& ref_edges)

@@ -103,6 +103,17 @@ double tone_amplitude(const Samples& time, const Samples& value, double frequenc
 double average_power(const Samples& time, const Samples& voltage, const Samples& current,
                      Window window = {});
 
+// Mean spacing of the even pairs of successive edges minus that of the odd pairs, the first
+// pair being even. An odd number of spacings drops the last, so that both sets cover whole
+// periods of a pattern two edges long. Needs at least five edges.
+double alternation(const Samples& edges);
+
+// Largest |value| over the samples inside the window
+double peak_magnitude(const Samples& time, const Samples& value, Window window = {});
+
+// Whichever of the two has the larger magnitude, with its sign
+double larger_magnitude(double first, double second);
+
 struct BandEntry {
     double final;    // time average over the final part of the record
     double settled;  // time at which the signal enters the band for good

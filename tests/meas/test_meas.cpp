@@ -356,6 +356,57 @@ void test_worst_pick()
     }
 }
 
+void test_alternation()
+{
+    // Edges 3 ps either side of a 1 ns grid: spacings of 994 and 1006 ps
+    const double period = 1e-9;
+    for (const double sign : {1.0, -1.0}) {
+        Samples edges;
+        for (int k = 0; k < 17; ++k)
+            edges.push_back(k * period + sign * (k % 2 == 0 ? 3e-12 : -3e-12));
+        CHECK_NEAR(alternation(edges), sign * -12e-12, 1e-18);
+
+        // An even count of edges leaves an odd spacing, which is dropped
+        edges.pop_back();
+        CHECK_NEAR(alternation(edges), sign * -12e-12, 1e-18);
+    }
+
+    // A pattern four edges long with nothing at half the edge rate reads zero
+    const double pattern[4] = {0.0, 1e-12, 0.0, -1e-12};
+    Samples slow;
+    for (int k = 0; k < 17; ++k)
+        slow.push_back(k * period + pattern[k % 4]);
+    CHECK_NEAR(alternation(slow), 0.0, 1e-18);
+
+    CHECK_THROWS(alternation({0.0, 1e-9, 2e-9, 3e-9}));
+    CHECK_THROWS(alternation({}));
+}
+
+void test_peak()
+{
+    Samples time;
+    for (int k = 0; k <= 4000; ++k)
+        time.push_back(k * 1e-12);
+
+    // Offset sine whose negative excursion is the larger, and the same turned over
+    for (const double sign : {1.0, -1.0}) {
+        Samples value = sine(time, 1e9, 1.2 * sign, -0.4 * sign);
+        CHECK_NEAR(peak_magnitude(time, value), 1.6, 1e-6);
+    }
+
+    // A spike outside the window is not read
+    Samples spiked = sine(time, 1e9, 0.5, 0.0);
+    spiked[3500] = 1.97;
+    CHECK_NEAR(peak_magnitude(time, spiked, {0.0, 3e-9}), 0.5, 1e-6);
+    CHECK_NEAR(peak_magnitude(time, spiked), 1.97, 1e-12);
+    CHECK_THROWS(peak_magnitude(time, spiked, {5e-9, 6e-9}));
+
+    CHECK_NEAR(larger_magnitude(0.3e-12, -0.7e-12), -0.7e-12, 1e-24);
+    CHECK_NEAR(larger_magnitude(-0.7e-12, 0.3e-12), -0.7e-12, 1e-24);
+    CHECK_NEAR(larger_magnitude(0.2, 0.5), 0.5, 1e-15);
+    CHECK_NEAR(larger_magnitude(0.5, 0.2), 0.5, 1e-15);
+}
+
 void test_lock()
 {
     const double period = 8e-9;
@@ -955,6 +1006,54 @@ void test_command_line()
     CHECK_NEAR(result.figures["v(vdd)"], 1.8, 1e-12);
     CHECK_NEAR(result.figures["i(vdd)"], -2e-3, 1e-15);
 
+    // Peak: the larger of two signals in either order, each by its magnitude
+    result = run_tool("peak " + file + " --signals 'v(vdd) i(vdd)'");
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["peak"], 1.8, 1e-12);
+    CHECK(result.figures["peak_signal"] == 1);
+    CHECK_NEAR(result.figures["i(vdd)"], 2e-3, 1e-15);
+    result = run_tool("peak " + file + " --signals 'i(vdd) v(vdd)'");
+    CHECK_NEAR(result.figures["peak"], 1.8, 1e-12);
+    CHECK(result.figures["peak_signal"] == 2);
+
+    // Alternation: rising edges 2 ps either side of their grid, falling edges 5 ps, then the
+    // other way round; the worst keeps its sign
+    for (const bool rising_larger : {true, false}) {
+        const double rise_shift = rising_larger ? 5e-12 : 2e-12;
+        const double fall_shift = rising_larger ? 2e-12 : -5e-12;
+        Samples clock;
+        for (const double t : time) {
+            const double cycle = std::floor((t - 0.1e-9) / 1e-9);
+            const bool even = static_cast<long>(cycle) % 2 == 0;
+            const double rise = 0.1e-9 + (even ? rise_shift : -rise_shift);
+            const double fall = 0.5e-9 + (even ? fall_shift : -fall_shift);
+            const double phase = t - 0.1e-9 - cycle * 1e-9;
+            const double local = phase + 0.1e-9;
+            double v = 0;
+            if (local < rise)
+                v = 0;
+            else if (local < rise + 30e-12)
+                v = 1.8 * (local - rise) / 30e-12;
+            else if (local < fall)
+                v = 1.8;
+            else if (local < fall + 30e-12)
+                v = 1.8 * (1 - (local - fall) / 30e-12);
+            clock.push_back(v);
+        }
+        const std::string alternating = write_file(
+            scratch + "/alternating.txt", wrdata_text({"time", "v(c)"}, {time, clock}));
+        result = run_tool("alternation " + alternating + " --signal 'v(c)' --level 0.9 --from 1.5n");
+        CHECK(result.status == 0);
+        CHECK_NEAR(std::fabs(result.figures["alternation_rise_s"]), 4 * rise_shift, 0.05e-12);
+        CHECK_NEAR(std::fabs(result.figures["alternation_fall_s"]), 4 * std::fabs(fall_shift),
+                   0.05e-12);
+        CHECK_NEAR(result.figures["alternation_worst_s"],
+                   rising_larger ? result.figures["alternation_rise_s"]
+                                 : result.figures["alternation_fall_s"],
+                   1e-18);
+        CHECK_NEAR(std::fabs(result.figures["alternation_worst_s"]), 20e-12, 0.05e-12);
+    }
+
     // Settling: the tank above is steady, a decaying one settles only late in its record
     const std::string rule_options = " --cycles 5 --freq-tol 0.5e6 --amp-tol 5e-3";
     result = run_tool("settle " + file + " --signal 'v(p)' --minus 'v(n)'" + rule_options);
@@ -1034,6 +1133,14 @@ void test_command_line()
         "band " + file + " --signal 'v(vdd)' --final-from 10n",
         "mean " + file + " --signals ' '",
         "mean " + file + " --signals 'v(p)' --from 30n",
+        "peak " + file + " --signals 'v(p) v(q)'",
+        "peak " + file + " --signals ' '",
+        "peak " + garbled + " --signals 'v(p)'",
+        "peak " + file + " --signals 'v(p)' --from 30n",
+        "alternation " + file + " --signal 'v(a)' --level 0.9 --from 2n --to 5.5n",
+        "alternation " + file + " --signal 'v(a)'",
+        "alternation " + file + " --signal 'v(q)' --level 0.9",
+        "alternation " + garbled + " --signal 'v(p)' --level 0.5",
     };
     for (const auto& arguments : failing) {
         result = run_tool(arguments);
@@ -1064,6 +1171,7 @@ int main(int argc, char** argv)
         {"cycle count", test_cycle_count}, {"step shape", test_step_shape},
         {"agreement", test_agreement},
         {"tone", test_tone},           {"power", test_power},
+        {"alternation", test_alternation}, {"peak", test_peak},
         {"settle known", test_settle_known}, {"settle envelope", test_settle_envelope},
         {"settle drift", test_settle_drift}, {"settle failures", test_settle_failures},
         {"band", test_band},
