@@ -3,7 +3,7 @@
 * Junction areas: nf=1 takes ad=as=0.29*W and pd=ps=2*(W+0.29). Even nf shares the inner
 * diffusions, so ad=as=0.145*W and pd=ps=W+0.29.
 
-.subckt tspc_div2 vddclk vss ck q
+.subckt tspc_div2 vddclk vss ck q q_side
 
 * INPUT STAGE
 * Transparent while ck is low. Its data input is the inverted output qb, which closes the divider.
@@ -21,11 +21,16 @@ xp4 qb b vddclk vddclk sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 p
 xn4 qb ck s3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-down balances the output duty
 xn5 s3 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* BUFFER
-xpb q qb vddclk vddclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the next stage and a shifter
+* OUTPUT BUFFERS
+* The next stage's clock input loads q differently on alternate cycles, because its own state
+* alternates. q_side has its own inverter on qb, so a receiver on q_side does not see that load.
+xpb q qb vddclk vddclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the next stage
 xnb q qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xps q_side qb vddclk vddclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as q, so both outputs switch together
+xns q_side qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
 cw_q q vss 3f $ wire load, about 30 um of met2 to the next stage
+cw_side q_side vss 3f $ wire load, about 30 um of met2 to the buffer or shifter
 
 .ends tspc_div2
