@@ -9,6 +9,8 @@ HEAVY_GHZ=4.6                      # top of the tuning range, the heaviest load
 STEP_VDDCLK=0.015                  # fb moves up to 2 ns/V, so +-15 mV stays well inside half a tank period
 STEP_VDD=0.03
 PUSH_TOL=0.2                       # ps, two windows of one pushing step agree within this
+ALT_TOL=0.1                        # ps, the pin's edge alternation in two windows
+STRESS_TOL=0.005                   # V, the largest outbuf device voltage in two windows
 
 has_cell() { grep -qiE "^\.subckt +$1( |$)" cells_and_corner.spice; }
 for cell in bias_beta div_cml2 cml2cmos tspc_div2 level_up outbuf; do
@@ -156,6 +158,28 @@ vib=$(awk '$1 == "vib_cml" && $2 == "=" { print $3 }' idle.txt)
 [ -n "$i_light" ] && [ -n "$vib" ] || { echo "clkpath: no idle current in idle.txt" >&2; exit 1; }
 awk -v v="$vib" 'BEGIN { exit !(v > 0.3) }' || { echo "clkpath: bias is off in the idle run (ib_cml $vib V)" >&2; exit 1; }
 
+# OUTPUT BUFFER DEVICE VOLTAGES
+# Every pair of terminals of every outbuf device, as a difference of two nodes of the main run.
+# Pairs that several devices share appear once. Each entry is NAME=PLUS:MINUS, 0 for vss.
+STRESS_PAIRS="in_vss=v(clk1g_core):0 in_rail=v(vclk_ob):v(clk1g_core) a1_in=v(xout.a1):v(clk1g_core)
+a1_vss=v(xout.a1):0 a1_rail=v(vclk_ob):v(xout.a1) a2_a1=v(xout.a2):v(xout.a1) a2_vss=v(xout.a2):0
+a2_rail=v(vclk_ob):v(xout.a2) a3_a2=v(xout.a3):v(xout.a2) a3_vss=v(xout.a3):0
+a3_rail=v(vclk_ob):v(xout.a3) a3n_a2=v(xout.a3n):v(xout.a2) a3n_vss=v(xout.a3n):0
+a3n_rail=v(vclk_ob):v(xout.a3n) pmos_dg=v(clk1g):v(xout.a3) pmos_sd=v(vdd_ob):v(clk1g)
+pmos_sg=v(vdd_ob):v(xout.a3) nmos_dg=v(clk1g):v(xout.a3n) nmos_ds=v(clk1g):0"
+STRESS_NAMES=$(for pair in $STRESS_PAIRS; do printf 'st_%s ' "${pair%%=*}"; done)
+stress_lets() {
+  local pair plus minus
+  for pair in $STRESS_PAIRS; do
+    plus=${pair#*=}; minus=${plus#*:}; plus=${plus%%:*}
+    if [ "$minus" = 0 ]; then
+      echo "let st_${pair%%=*} = $plus"
+    else
+      echo "let st_${pair%%=*} = $plus - $minus"
+    fi
+  done
+}
+
 # MAIN RUN AT 4 GHZ
 # The blocks are wired here as in top/clkpath.spice, with a zero-volt source in every supply
 # branch so that power can be split by block. Figures are read from 18 ns, after the AC
@@ -176,22 +200,23 @@ vamlsc vclk_ls vddclk_bus 0
 vamobc vclk_ob vddclk_bus 0
 xdiv vclk_div 0 ckp ckn ib_cml qp qn div_cml2
 xc2c vclk_c2c 0 ib_c2c qp qn clk2g cml2cmos
-xtspc1 vclk_tspc 0 clk2g clk1g_core tspc_div2
-xtspc2 vclk_tspc 0 clk1g_core clk500m tspc_div2
-xtspc3 vclk_tspc 0 clk500m clk250m tspc_div2
-xtspc4 vclk_tspc 0 clk250m clk125m tspc_div2
-xtspc5 vclk_tspc 0 clk125m clk62m5 tspc_div2
-xtspc_dummy vclk_tspc 0 clk62m5 dummy_q tspc_div2
+xtspc1 vclk_tspc 0 clk2g clk1g_div clk1g_core tspc_div2
+xtspc2 vclk_tspc 0 clk1g_div clk500m side500m tspc_div2
+xtspc3 vclk_tspc 0 clk500m clk250m side250m tspc_div2
+xtspc4 vclk_tspc 0 clk250m clk125m fb_in tspc_div2
+xtspc5 vclk_tspc 0 clk125m clk62m5 tap_in tspc_div2
+xtspc_dummy vclk_tspc 0 clk62m5 dummy_q dummy_side tspc_div2
 xout vdd_ob vclk_ob 0 clk1g_core clk1g outbuf
-xlsfb vdd_ls vclk_ls 0 clk125m fb level_up
-xlstap vdd_ls vclk_ls 0 clk62m5 tap level_up
+xlsfb vdd_ls vclk_ls 0 fb_in fb level_up
+xlstap vdd_ls vclk_ls 0 tap_in tap level_up
 EOF
   pin_loads
   deck_tail 4e9 50n main.txt \
-    "v(vdd) v(vddclk) v(clk2g) v(clk1g_core) v(clk125m) v(clk62m5) v(pin) pin_fall pin_top pin_bottom v(fb) v(tap) i(vamdiv) i(vamlsd) i(vamobd) i(vamc2c) i(vamtspc) i(vamlsc) i(vamobc) i(vamclk)" \
+    "v(vdd) v(vddclk) v(clk2g) v(clk1g_core) v(fb_in) v(tap_in) v(pin) pin_fall pin_top pin_bottom v(fb) v(tap) i(vamdiv) i(vamlsd) i(vamobd) i(vamc2c) i(vamtspc) i(vamlsc) i(vamobc) i(vamclk) $STRESS_NAMES" \
     "let pin_fall = $vdd_nom - v(pin)
 let pin_top = (v(pin) + $vdd_nom/2 + abs(v(pin) - $vdd_nom/2))/2
-let pin_bottom = (v(pin) + $vdd_nom/2 - abs(v(pin) - $vdd_nom/2))/2" | sed 's/^\.ic .*/.ic v(qp)=1.4 v(qn)=1.0/'
+let pin_bottom = (v(pin) + $vdd_nom/2 - abs(v(pin) - $vdd_nom/2))/2
+$(stress_lets)" | sed 's/^\.ic .*/.ic v(qp)=1.4 v(qn)=1.0/'
 } > clkpath_main.sp
 run_spice clkpath_main.sp
 
@@ -219,9 +244,40 @@ figure out_voh_v "$(calc "$half_vdd + 2 * $top_pk")"
 figure out_vol_v "$(calc "$half_vdd - 2 * $bottom_pk")"
 figure out_swing_pct "$(calc "100 * 2 * ($top_pk + $bottom_pk) / $vdd_nom")"
 
-delay_fb=$(meas_value delay_s delay main.txt --from-signal 'v(clk125m)' --to-signal 'v(fb)' \
+# Edge alternation at the pin over two windows of one tap period, rising and falling edges
+# each. The figure is the worse edge, as a magnitude.
+alternation_window() {
+  alt_rise=$(meas_value alternation_rise_s alternation main.txt --signal 'v(pin)' --level "$half_vdd" --from "$1" --to "$2")
+  alt_fall=$(meas_value alternation_fall_s alternation main.txt --signal 'v(pin)' --level "$half_vdd" --from "$1" --to "$2")
+}
+alternation_window 18e-9 34e-9
+first_rise=$alt_rise first_fall=$alt_fall
+alternation_window 34e-9 50e-9
+agree "$(calc "1e12 * $first_rise")" "$(calc "1e12 * $alt_rise")" $ALT_TOL "the pin's rising-edge alternation"
+agree "$(calc "1e12 * $first_fall")" "$(calc "1e12 * $alt_fall")" $ALT_TOL "the pin's falling-edge alternation"
+figure out_alternation_ps "$(awk -v a="$first_rise" -v b="$alt_rise" -v c="$first_fall" -v d="$alt_fall" '
+  BEGIN { r = (a + b) / 2; f = (c + d) / 2; if (r < 0) r = -r; if (f < 0) f = -f
+          printf "%.6g", 1e12 * (r > f ? r : f) }')"
+echo "clkpath: pin alternation $(calc "1e12 * ($first_rise + $alt_rise) / 2") ps rising, $(calc "1e12 * ($first_fall + $alt_fall) / 2") ps falling" >&2
+
+# Largest voltage across two terminals of an outbuf device, over the same two windows
+stress_window() {
+  stress_out=$("$MEAS" peak main.txt --signals "$STRESS_NAMES" --from "$1" --to "$2") ||
+    { echo "aboc_meas peak failed on main.txt" >&2; exit 1; }
+  stress=$(printf '%s\n' "$stress_out" | awk '$1 == "peak" && $2 == "=" { print $3 }')
+  stress_index=$(printf '%s\n' "$stress_out" | awk '$1 == "peak_signal" && $2 == "=" { print $3 }')
+  [ -n "$stress" ] && [ -n "$stress_index" ] || { echo "aboc_meas peak gave no figure" >&2; exit 1; }
+}
+stress_window 18e-9 34e-9
+first_stress=$stress
+stress_window 34e-9 50e-9
+agree "$first_stress" "$stress" $STRESS_TOL "the largest outbuf device voltage"
+figure out_device_v "$(awk -v a="$first_stress" -v b="$stress" 'BEGIN { printf "%.6g", (a > b ? a : b) }')"
+echo "clkpath: largest outbuf device voltage across $(echo $STRESS_NAMES | awk -v k="$stress_index" '{ print $k }')" >&2
+
+delay_fb=$(meas_value delay_s delay main.txt --from-signal 'v(fb_in)' --to-signal 'v(fb)' \
   --level "$half_clk" --level-to "$half_vdd" --from $from)
-delay_tap=$(meas_value delay_s delay main.txt --from-signal 'v(clk62m5)' --to-signal 'v(tap)' \
+delay_tap=$(meas_value delay_s delay main.txt --from-signal 'v(tap_in)' --to-signal 'v(tap)' \
   --level "$half_clk" --level-to "$half_vdd" --from $from)
 figure fb_tap_skew_ps "$(calc "1e12 * (($delay_fb > $delay_tap) ? $delay_fb - $delay_tap : $delay_tap - $delay_fb)")"
 
