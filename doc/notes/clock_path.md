@@ -8,16 +8,18 @@ Only the buffer's final driver and the two level shifters that bring fb and the 
 logic run from vdd.
 
 ```
-ckp/ckn 4G -> div_cml2 -> cml2cmos -> tspc 2G->1G -> outbuf taper -> driver on vdd -> clk1g (300 fF)
+ckp/ckn 4G -> div_cml2 -> cml2cmos -> tspc 2G->1G --q_side--> outbuf taper -> driver on vdd -> clk1g (300 fF)
                                           |
-                                          +-> tspc 500M -> tspc 250M -> tspc 125M -> level_up -> fb
+                                          q-> tspc 500M -> tspc 250M -> tspc 125M --q_side--> level_up -> fb
                                                                               |
-                                                                              +-> tspc 62.5M -> level_up -> tap
+                                                                              q-> tspc 62.5M --q_side--> level_up -> tap
 ```
 
 The 1 GHz output is taken after the first TSPC stage, so its duty cycle depends only on the
-rising edges of the 2 GHz clock and on the output delays of that stage. The level above
-(`top/clkpath.spice`) wires the chain as shown.
+rising edges of the 2 GHz clock and on the output delays of that stage. Each TSPC stage has two
+output inverters on its internal qb node. Its q output clocks the next stage, and the output
+buffer and the two shifters hang on the q_side outputs of the first, fourth and fifth stages.
+The level above (`top/clkpath.spice`) wires the chain as shown.
 
 ## Blocks
 
@@ -59,11 +61,25 @@ headroom at ss_hot (see the failure notes).
 ### tspc_div2
 
 Each stage is the nine-transistor TSPC flip-flop with its inverted output fed back to its data
-input, followed by an output inverter. The output falls one stage after the clock edge and rises
-two stages after it, so the pull-up of the last stage (3 um) is made much stronger than its
-series pull-down (two 1 um NMOS). A sixth, dummy stage hangs on the 62.5 MHz node so that the tap
-shifter sees the same input edge as the feedback shifter, whose input also clocks the fifth
-stage.
+input, followed by two equal output inverters (q and q_side). The output falls one stage after
+the clock edge and rises two stages after it, so the pull-up of the last stage (3 um) is made
+much stronger than its series pull-down (two 1 um NMOS).
+
+The clock input of a TSPC stage is not a fixed load. On one rising edge it discharges the
+precharged node through its series pair, on the next it pulls its output down, so the charge it
+takes from its clock alternates with its own state. When the second stage hung on the same node
+as the output buffer, that node's edges changed shape on alternate cycles. The crossing of
+`clk1g_core` moved by ±0.7 ps at 0.3 V, ±2.9 ps at 0.9 V and ±4.9 ps at 1.2 V on alternate
+rising edges (tt, main-run deck, 18 to 34 ns), and the pin's successive edges were 994 and
+1006 ps apart. The 2 GHz clock showed no such pattern, and with an ideal `vddclk` source the pin
+still alternated by 11.7 ps. The same effect put 19 ps of alternation on fb, because the fifth
+stage's input loaded the fb shifter's input node.
+
+With q_side, the next stage's load reaches the buffer or shifter only through the gate-drain
+capacitance of the q inverter. The q_side outputs of the second and third stages and of the
+dummy stage drive only their wire, which costs about 15 uW at tt by hand. A sixth, dummy stage hangs on
+the 62.5 MHz node so that the fourth and fifth stages carry equal q loads and their q_side
+outputs switch alike for the two shifters.
 
 ### level_up
 
@@ -73,13 +89,28 @@ identical and each drives one kit flip-flop clock pin plus 5 fF of wire.
 
 ### outbuf
 
-Three inverters on `vddclk` (fanout 6, then 3.8) drive the final inverter on vdd directly. The
-driver's gates swing from vss to `vddclk`, so it is its own level shift and no latch is needed.
-When the pin is low, its PMOS still sees 0.15·VDD of source-gate voltage. A standard-threshold
-PMOS leaked up to 0.27 mA there with ff devices at 125 °C (a crossing), so the driver PMOS is
-`pfet_01v8_hvt`, which leaves under 3 uA at that crossing and about 50 nA at ss_hot. The driver
-is 120 um hvt PMOS and 48 um NMOS, sized for edges near 85 ps into the pin at ss_hot, where the
-NMOS gate sees only 1.45 V. The third inverter's weak NMOS pulls the pin duty back toward 50%.
+Two inverters on `vddclk` (fanout 6, then 4) drive a split third stage, also on `vddclk`, with
+one inverter for each gate of the final driver on vdd. The driver's gates swing from vss to
+`vddclk`, so it is its own level shift and no latch is needed. When the pin is low, its PMOS
+still sees 0.15·VDD of source-gate voltage. A standard-threshold PMOS leaked up to 0.27 mA there
+with ff devices at 125 °C (a crossing), so the driver PMOS is `pfet_01v8_hvt`. The driver is
+105 um hvt PMOS and 40 um low-threshold NMOS, sized for edges near 85 ps into the pin at ss_hot,
+where the NMOS gate sees only 1.45 V.
+
+With one shared gate node the pin rose 78 mV above vdd on every falling edge, to 1.969 V at the
+driver's drain at ff_cold. The NMOS saw that voltage from drain to source and drain to bulk,
+above the 1.95 V device limit, while its drain to gate stayed at 1.917 V. The charge came from
+the PMOS. As its gate rose from 0 to about 0.7 V, the PMOS was still on, and its channel and
+gate-drain charge went into the drain while the NMOS, at −40 °C, had not yet started to conduct.
+Up to 3 mA flowed back to vdd through the PMOS in reverse, which held the kick only to what the
+PMOS's own resistance allows.
+
+With the split stage the two driver devices overlap on both edges. The NMOS gate inverter has a strong pull-up and a weak pull-down, the PMOS gate inverter the opposite, so
+the NMOS conducts before the PMOS gate moves on a falling pin and keeps conducting until the
+PMOS is on for a rising pin. The low-threshold NMOS starts earlier still. The overlap costs
+crowbar current on both edges, which the smaller PMOS and NMOS about pay back at tt. We tried a slower
+shared gate (xp3 36 um), a low-threshold NMOS alone (36 and 48 um) and 20 to 44 fF from a2 to the
+pin. None came under 1.944 V at ff_cold, and the capacitor cost 0.1 to 0.2 mW.
 
 Its PMOS has 7.5 um fingers. With 5 um fingers the kit model moves to a bin that doubles the
 rise time with ff devices at −40 °C (103.7 ps in the bench).
@@ -90,10 +121,10 @@ rise time with ff devices at −40 °C (103.7 ps in the bench).
 |---|---|---|---|
 | div_cml2 | 15 | 4 | 0 |
 | cml2cmos | 9 | 2 | 2 |
-| tspc_div2 | 11 | 0 | 0 |
+| tspc_div2 | 13 | 0 | 0 |
 | level_up | 8 | 0 | 0 |
-| outbuf | 8 | 0 | 0 |
-| clkpath (six TSPC, two level_up) | 114 | 6 | 2 |
+| outbuf | 10 | 0 | 0 |
+| clkpath (six TSPC, two level_up) | 128 | 6 | 2 |
 
 Junction areas follow the project rule, and every port that leaves a block carries its wire load
 estimate inside the block.
@@ -104,7 +135,7 @@ estimate inside the block.
 |---|---|
 | div_cml2 | vddclk vss ckp ckn ib qp qn |
 | cml2cmos | vddclk vss ib inp inn out |
-| tspc_div2 | vddclk vss ck q |
+| tspc_div2 | vddclk vss ck q q_side |
 | level_up | vdd vddclk vss in out |
 | outbuf | vdd vddclk vss in out |
 | clkpath | vdd vddclk vss ckp ckn ib_cml ib_c2c clk1g fb tap |
@@ -125,7 +156,9 @@ the chain.
   It gives the lightest current on `vddclk`.
 - The main run at 4 GHz wires the blocks as in `top/clkpath.spice`, with a zero-volt source in
   every supply branch so that power can be split. Its window is 18 to 50 ns, and the rail
-  current must agree within 1% over the two halves of that window.
+  current must agree within 1% over the two halves of that window. The alternation and the
+  device voltage are read in each half, one tap period each, and the halves must agree within
+  0.1 ps and 5 mV.
 - The range runs simulate the whole top level at 3.3, 3.5, 4.6 and 5.0 GHz, and 4.0 GHz is read
   from the main run. A frequency passes when the fb period is 32 and the tap period 64 tank
   cycles, within half a cycle. `div_min_ghz` and `div_max_ghz` bound the passing run around
@@ -145,7 +178,9 @@ the chain.
 | out_rise_ps, out_fall_ps | 10-90% edges at the pin |
 | out_duty_pct | duty at the pin, at VDD/2 |
 | out_voh_v, out_vol_v | highest and lowest level at the pin, switching kicks included |
-| fb_tap_skew_ps | difference of the two level_up delays |
+| out_alternation_ps | mean spacing of the even pairs of successive pin edges minus that of the odd pairs, at VDD/2, the larger magnitude of rising and falling edges |
+| out_device_v | largest voltage across any two terminals of any outbuf device, over time |
+| fb_tap_skew_ps | difference of the two level_up delays, each from its own input |
 | power_clkpath_mw | sum of the three parts below |
 | cml_mw | div_cml2 and cml2cmos, both from `vddclk` |
 | tspc_mw | six TSPC stages plus both level_up instances |
@@ -160,41 +195,61 @@ A negative pushing figure means the delay falls as the supply rises.
 ## Results
 
 All figures are schematic results of `signoff sim signoff/aboc.toml clkpath` at each corner,
-without mismatch samples.
+without mismatch samples, with the q_side chain and the split output stage.
 
 | figure | tt | ss_hot | ff_cold | limit or budget |
 |---|---|---|---|---|
 | div_min_ghz | 3.3 | 3.3 | 3.3 | 3.5 or lower |
 | div_max_ghz | 5.0 | 5.0 | 5.0 | 4.6 or higher |
-| c2c_duty_pct | 48.9 | 50.0 | 49.6 | 45 to 55 |
-| out_rise_ps | 64.7 | 82.4 | 55.4 | under 100 |
-| out_fall_ps | 56.7 | 79.0 | 39.9 | under 100 |
-| out_duty_pct | 50.3 | 49.2 | 50.7 | 45 to 55 |
-| out_voh_v | 1.868 | 1.771 | 1.963 | 0.95·VDD or higher |
-| out_vol_v | -0.035 | -0.029 | -0.032 | 0.05·VDD or lower |
-| fb_tap_skew_ps | 0.60 | 1.15 | 0.01 | under 10 |
-| power_clkpath_mw | 4.52 | 3.91 | 5.10 | 9 (sum of the three budgets) |
+| c2c_duty_pct | 48.9 | 50.0 | 49.7 | 45 to 55 |
+| out_rise_ps | 67.5 | 85.1 | 57.3 | under 100 |
+| out_fall_ps | 56.2 | 82.0 | 41.0 | under 100 |
+| out_duty_pct | 50.9 | 48.3 | 52.3 | 45 to 55 |
+| out_voh_v | 1.831 | 1.739 | 1.922 | |
+| out_vol_v | -0.020 | -0.020 | -0.017 | |
+| out_swing_pct | 102.8 | 102.9 | 102.6 | 95 or higher |
+| out_alternation_ps | 0.71 | 0.47 | 0.53 | 1.2 |
+| out_device_v | 1.838 | 1.741 | 1.926 | 1.95 |
+| fb_tap_skew_ps | 0.64 | 0.52 | 0.03 | under 10 |
+| power_clkpath_mw | 4.57 | 3.95 | 5.19 | 9 (sum of the three budgets) |
 | cml_mw | 2.04 | 1.51 | 2.53 | 5 |
-| tspc_mw | 0.20 | 0.19 | 0.22 | 2 |
-| outbuf_mw | 2.28 | 2.21 | 2.35 | 2 |
-| iclk_ma | 2.03 | 1.71 | 2.30 | |
-| iclk_light_ma | 0.091 | 0.137 | 0.090 | |
-| iclk_heavy_ma | 2.14 | 1.82 | 2.42 | |
-| push_out_vddclk_ps_per_v | -831 | -1066 | -581 | |
-| push_out_vdd_ps_per_v | -50.8 | -65.3 | -41.9 | |
-| push_fb_vddclk_ps_per_v | -1281 | -1713 | -871 | |
-| push_fb_vdd_ps_per_v | 0.6 | 15.0 | -4.9 | |
-| bench CPU time (s) | 180 | 195 | 169 | 120 to 300 |
+| tspc_mw | 0.25 | 0.23 | 0.26 | 2 |
+| outbuf_mw | 2.29 | 2.22 | 2.40 | 2 |
+| iclk_ma | 2.04 | 1.72 | 2.31 | |
+| iclk_light_ma | 0.099 | 0.149 | 0.089 | |
+| iclk_heavy_ma | 2.15 | 1.83 | 2.43 | |
+| push_out_vddclk_ps_per_v | -778 | -970 | -556 | |
+| push_out_vdd_ps_per_v | -43.8 | -57.3 | -35.2 | |
+| push_fb_vddclk_ps_per_v | -1281 | -1810 | -844 | |
+| push_fb_vdd_ps_per_v | -5.8 | 7.6 | -9.4 | |
+| bench CPU time (s) | 187 | 174 | 194 | 240 |
 
-The model bench's divider ramp (4.4 to 5.8 GHz, schematic) finds the first miscount at
-5.37 GHz at ss_hot, in the 500 MHz stage, and none up to 5.8 GHz at tt and ff_cold.
+The pin's rising edges alternate by -0.14, 0.06 and -0.16 ps at tt, ss_hot and ff_cold, so the
+figure is the falling edge's everywhere. The largest device voltage is the driver NMOS's drain
+to gate at tt and its drain to source at ss_hot and ff_cold. The rail bench at tt, loaded with
+this clock path, read 29.0 and 24.5 dB of rejection and 1.78 us of settling, as before.
 
-Before this change, with the divider and three buffer stages on vdd, the same bench read
--293, -393 and -273 ps/V for the tank-to-pin delay against vdd, -532, -842 and -418 ps/V against
-`vddclk`, and 2.33 mW for the buffer at tt. The vdd figure now holds only the final driver and
-the bias block's supply dependence, which reaches the converter through its pair current. The
-`vddclk`
-figure grew because the divider and two more buffer stages moved onto that rail.
+The alternation budget follows from the plan's jitter budget. An alternation d puts alternate
+edges d/4 early and late against their mean grid, an rms error of d/4, so 1.2 ps keeps it within
+the 0.3 ps rms given to the dividers and buffer. It lies at 500 MHz, outside the 10 kHz to
+62.5 MHz band of the jitter row, but a time-interleaved converter sampling on alternate edges
+sees it as a fixed skew of d/2. Of the 0.71 ps at tt, about 0.3 ps remains with an ideal
+`vddclk` source (side run of the main deck), and the rest comes through the bench's rail. The
+second stage draws a different current on alternate cycles, and the buffer taper reads it on
+the shared rail.
+
+Before this change the bench's main deck, run on its own from 18 to 34 ns, read 12.1, 17.9 and
+10.0 ps of alternation at tt, ss_hot and ff_cold and a driver drain of 1.871, 1.773 and
+1.969 V, and the bench read 2.28, 2.21 and 2.35 mW for the buffer. The second inverter on each
+qb node cost 0.04 mW in the TSPC figure and 6% more fb pushing against `vddclk` at ss_hot. The
+output's pushing fell by 4 to 9% against `vddclk` and by 14 to 16% against vdd, because the
+buffer's input no longer carries the second stage and the new driver is smaller. In a side run
+of the main deck from 18 to 82 ns at tt, the fb rising edge alternated by 18.8 ps before and
+0.12 ps after.
+
+The model bench's divider ramp (4.4 to 5.8 GHz, schematic) found the first miscount at
+5.37 GHz at ss_hot, in the 500 MHz stage, and none up to 5.8 GHz at tt and ff_cold. It has not
+been run since the chain gained its q_side outputs.
 
 ## Supply-tone budget
 
@@ -202,45 +257,44 @@ The budget reads a 10 mV tone as its amplitude, so 20 mV peak-to-peak, at the lo
 (unity gain near 1 MHz). Above the loop bandwidth the output path's delay change reaches the pin
 unfiltered, and the `vddclk` part of it is reduced by the rail's gain from vdd. Inside the
 bandwidth the loop returns the fb path's delay change instead. We take the rail gain from the
-model bench's table (the worse of the idle and 4.6 GHz loads at each tone) and the pushing from
-the table above.
+model bench's table (the worse of the idle and 4.6 GHz loads at each tone), from its run before
+this change, and the pushing from the table above.
 
 | term | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|
 | worst rail gain, 100 kHz to 50 MHz | 0.058 | 0.078 | 0.047 | 0.1 (20 dB) |
-| output, `vddclk` stages (ps p-p) | 0.97 | 1.66 | 0.55 | 1.5 to 1.7 |
-| output, final driver and bias on vdd (ps p-p) | 1.02 | 1.31 | 0.84 | 3 |
-| fb, `vddclk` stages at 100 kHz (ps p-p) | 0.91 | 1.05 | 0.71 | |
-| fb, vdd (ps p-p) | 0.01 | 0.30 | 0.10 | |
+| output, `vddclk` stages (ps p-p) | 0.90 | 1.51 | 0.52 | 1.5 to 1.7 |
+| output, final driver and bias on vdd (ps p-p) | 0.88 | 1.15 | 0.70 | 3 |
+| fb, `vddclk` stages at 100 kHz (ps p-p) | 0.91 | 1.11 | 0.69 | |
+| fb, vdd (ps p-p) | 0.12 | 0.15 | 0.19 | |
 
-For example, at ss_hot the output's `vddclk` term is 1066 ps/V × 0.078 × 20 mV = 1.66 ps, and
-its vdd term is 65.3 ps/V × 20 mV = 1.31 ps. The two output terms act at the same tone and add to
-3.0 ps at ss_hot, against 4.7 ps for the two budget lines together. With the oscillator's 4.5 ps
-the clock path leaves the tone at 7.5 ps against the specification's 10 ps. The fb terms act
+For example, at ss_hot the output's `vddclk` term is 970 ps/V × 0.078 × 20 mV = 1.51 ps, and
+its vdd term is 57.3 ps/V × 20 mV = 1.15 ps. The two output terms act at the same tone and add to
+2.7 ps at ss_hot, against 4.7 ps for the two budget lines together. With the oscillator's 4.5 ps
+the clock path leaves the tone at 7.2 ps against the specification's 10 ps. The fb terms act
 below the bandwidth, where the output terms are cancelled in part by the loop, so they do not add
-to the worst tone; even added they give 8.9 ps at ss_hot. The vdd path now fits its 3 ps at every
-corner, against 5.5 to 7.9 ps before. These are hand calculations from the bench figures; the
-model's tone rows take the same table entries.
+to the worst tone. Even added they give 8.4 ps at ss_hot. These are hand calculations from the
+bench figures. The model's tone rows take the same table entries from the model bench's own runs.
 
 ## Open points
 
-- The buffer takes 2.28 mW at tt against its 2 mW budget, down from 2.33 mW. The 330 fF load alone
-  costs about 1.07 mW, and the driver needed for edges under 100 ps at ss_hot, with its NMOS gate
-  at 1.45 V, costs about 0.65 mW of gate charge on `vddclk`. The 100/40 um driver we tried first
-  saves about 0.18 mW at tt in a side run of the buffer alone, but left the ss_hot edges at 94
-  and 96 ps in the bench, whose rail then sagged about 50 mV.
-- Successive 1 GHz edges at the pin alternate by about 6 ps at tt (both edges, with an ideal
-  `vddclk` source as well), a 500 MHz pattern that the 500 MHz stage's state-dependent clock
-  input puts on `clk1g_core`. It is deterministic and does not enter the pushing figures, which
-  average a whole tap period, but the converter will see it as a skew between alternate samples.
-  Isolating the second TSPC stage from the output node is the first thing to try. This
-  pattern was there before this change.
+- The buffer takes 2.29 mW at tt against its 2 mW budget (2.28 mW before this change). The
+  330 fF load alone costs about 1.07 mW, and the driver needed for edges under 100 ps at ss_hot,
+  with its NMOS gate at 1.45 V, costs about 0.6 mW of gate charge on `vddclk`. The split stage's
+  crowbar current, which holds the pin under the device limit, takes back what the smaller
+  driver saves. A 90 um PMOS saved about 0.08 mW more at tt in a side run but gave a 94 ps rise at
+  ss_hot.
+- About 0.4 ps of the remaining alternation comes through `vddclk`, from the 500 MHz stage's
+  current. The bench's rail is 4 ohm with 9 pF, while `reg_clk` carries 200 pF of its own, so
+  the product's figure should be lower. It has not been run with `reg_clk` in the deck.
+- The q_side outputs of the second and third stages and of the dummy stage drive only their own
+  wire, because every stage is the same cell.
 - The idle current depends on where the idle TSPC stages' dynamic nodes come to rest. At 125 °C
   they keep leaking after the 1 us pseudo-transient, and the current rises by about 10% over the
-  next 30 us; the bench reads the lower value.
-- `out_voh_v` and `out_vol_v` include the switching kick through the driver's gate-drain
-  capacitance. At ff_cold that kick reaches 1.963 V on a 1.89 V supply for a few picoseconds,
-  above the 1.95 V device limit.
+  next 30 us. The bench reads the lower value.
+- The device voltage is read in the main run at 4 GHz. The range runs at 3.3 to 5.0 GHz do not
+  read it.
 - The input capacitance is a small-signal figure. A large-signal value from the tank current was
   not measured.
-- The crossings (ss cold, ff hot at 1.71 V) have not been run.
+- The crossings (ss cold, ff hot at 1.71 V) have not been run. The driver NMOS is now
+  low-threshold, so its leakage with ff devices at 125 °C should be checked there.

@@ -88,3 +88,43 @@ clock path.
 gmin and source stepping fail on every clock path deck, and ngspice's default 10 us
 pseudo-transient then took about 35 s of a 52 s run at ss_hot. The decks now go straight to a
 1 us pseudo-transient, long enough for the bias to start.
+
+## Pin edges alternating at 500 MHz
+Successive pin edges were 994 and 1006 ps apart at tt (12.1 ps of alternation, 17.9 ps at
+ss_hot), with an ideal `vddclk` source as well. The second TSPC stage clocked from the node the
+output buffer read, and its clock input takes a different charge on alternate edges because its
+own state alternates, so that node's edges changed shape every other cycle. Every TSPC stage now
+has a second output inverter on qb, q_side, and the buffer reads the first stage's q_side while
+q clocks the second stage. The bench reads 0.71, 0.47 and 0.53 ps at tt, ss_hot and ff_cold.
+
+## fb edges alternating at 62.5 MHz
+The same load on the fb shifter's input, from the fifth stage, made successive fb rising edges
+alternate by 18.8 ps at tt (side run of the main deck to 82 ns). Both shifters now read the
+q_side outputs of the fourth and fifth stages, and the same run gives 0.12 ps.
+
+## Pin above the device limit at ff_cold
+The driver's drain reached 1.969 V at ff_cold (1.963 V at the pin), so the driver NMOS saw more
+than 1.95 V from drain to source. The rising gate pushed the PMOS's channel and overlap charge
+into the drain before the NMOS conducted. These side runs of the main deck at ff_cold did not
+fix it:
+
+- a slower shared gate (xp3 36 um instead of 48 um): 1.961 V;
+- a low-threshold driver NMOS of 48 or 36 um on the shared gate: 1.953 V;
+- 20, 32 and 44 fF of MIM from a2 to the pin, whose edge leads the pin's: 1.958, 1.951 and
+  1.944 V, for 0.09 to 0.19 mW more at ff_cold.
+
+A split third stage, in which the NMOS gate rises first and falls last, with a low-threshold
+40 um NMOS and a 105 um PMOS, gives 1.926 V at ff_cold in the bench.
+
+## Split stage too early on the rising edge
+The first split stages let the NMOS gate fall quickly (pull-down of 10 or 14 um), so that the
+NMOS turned off before the PMOS was on. With 14 um the pin undershot to −0.072 V when the PMOS
+gate fell, which put 1.962 V across the PMOS from source to drain at ff_cold. With 10 um the
+duty fell to 44.7% at ss_hot, because the pin now fell early and rose late. The NMOS gate
+inverter now has a weak pull-down (8 um), so the NMOS stays on until the PMOS conducts, and
+a2's pull-up (13 um) brings the duty to 48.3% at ss_hot.
+
+## awk printf read as a redirection
+`printf "%.6g", a > b ? a : b` in an awk program wrote the value to a file named after it, and
+the bench printed an empty `out_device_v`, which signoff reported as no value. The expression is
+now in parentheses.
