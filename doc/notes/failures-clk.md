@@ -47,3 +47,84 @@ bench now holds settle high through the operating point and releases it at 1 ns.
 The 5 GHz range run stopped at 31.6 ns with a time step too small, named at different nodes of
 the bias block from run to run. The 1 GHz pulse reference had an edge breakpoint there that
 clashed with the time grid. The reference is now a sine, which has no breakpoints.
+
+## Divider swing too small on vddclk
+With its loads moved to `vddclk` (1.45 V at ss_hot) and the 1.41 um poly loads kept, the divider
+swung only 0.25 V a side and the converter and first TSPC stage lost edges at 4.6 GHz at ss_hot
+(`div_max_ghz` 4.0). The loads are now 2 um long, about 850 ohm, which gives 0.37 V a side.
+
+## Bench rail sagged under the divider's current
+The bench stand-in for `reg_clk` fed `vddclk` through about 33 ohm. With the divider on the rail
+the chain draws 2.3 mA at ff_cold, which pulled the rail 75 mV low, so every figure was read at
+the wrong rail. The stand-in is now 24 parallel `res_high_po_5p73` segments, about 4 ohm.
+
+## Output driver slow at ff_cold
+The hvt driver PMOS with 5 um fingers gave a 104 ps rise at ff_cold against 55 ps at tt, while
+7.5 um fingers give 53 ps in the same side run. The kit model puts the narrower finger in a bin
+that is much weaker with ff devices at −40 °C. The driver now has 7.5 um fingers.
+
+## Delay pushing read across a step
+The first pushing run stepped the rails inside one transient and read each step's last 8 ns.
+Two windows of one step disagreed by up to 15 ps for fb and 0.7 ps for the pin, for two reasons:
+the chain's loads repeat with the tap period (the fifth stage loads the 125 MHz node differently
+on alternate cycles), and after a vdd step the bias block was still drifting by about 0.3 ps of
+delay per 20 ns. The
+bench now runs each rail level from its own operating point and reads two windows of one tap
+period, which agree within 0.2 ps.
+
+## Delay pushing wrapped at ss_hot
+Edges are read modulo a tank period (250 ps). At ss_hot fb moves 1.7 ns per volt of `vddclk`, so
+±30 mV moved it by over 100 ps and the difference wrapped, which gave +95 ps/V. The `vddclk` runs
+now step ±15 mV, and a move of over 100 ps between two runs stops the bench.
+
+## Main run on the regulator did not settle
+With `reg_clk` in the main run the rail drifted by 8 to 19 mV over the 50 ns run. The operating
+point holds the divider's outputs by `.ic` and loads the rail differently from the running chain,
+and the regulator takes microseconds to follow a load step of that size. The main run now takes
+`vddclk` from the bench stand-in as the other runs do, and the rail bench loads `reg_clk` with this
+clock path.
+
+## Slow operating point
+gmin and source stepping fail on every clock path deck, and ngspice's default 10 us
+pseudo-transient then took about 35 s of a 52 s run at ss_hot. The decks now go straight to a
+1 us pseudo-transient, long enough for the bias to start.
+
+## Pin edges alternating at 500 MHz
+Successive pin edges were 994 and 1006 ps apart at tt (12.1 ps of alternation, 17.9 ps at
+ss_hot), with an ideal `vddclk` source as well. The second TSPC stage clocked from the node the
+output buffer read, and its clock input takes a different charge on alternate edges because its
+own state alternates, so that node's edges changed shape every other cycle. Every TSPC stage now
+has a second output inverter on qb, q_side, and the buffer reads the first stage's q_side while
+q clocks the second stage. The bench reads 0.71, 0.47 and 0.53 ps at tt, ss_hot and ff_cold.
+
+## fb edges alternating at 62.5 MHz
+The same load on the fb shifter's input, from the fifth stage, made successive fb rising edges
+alternate by 18.8 ps at tt (side run of the main deck to 82 ns). Both shifters now read the
+q_side outputs of the fourth and fifth stages, and the same run gives 0.12 ps.
+
+## Pin above the device limit at ff_cold
+The driver's drain reached 1.969 V at ff_cold (1.963 V at the pin), so the driver NMOS saw more
+than 1.95 V from drain to source. The rising gate pushed the PMOS's channel and overlap charge
+into the drain before the NMOS conducted. These side runs of the main deck at ff_cold did not
+fix it:
+
+- a slower shared gate (xp3 36 um instead of 48 um): 1.961 V;
+- a low-threshold driver NMOS of 48 or 36 um on the shared gate: 1.953 V;
+- 20, 32 and 44 fF of MIM from a2 to the pin, whose edge leads the pin's: 1.958, 1.951 and
+  1.944 V, for 0.09 to 0.19 mW more at ff_cold.
+
+A split third stage, in which the NMOS gate rises first and falls last, with a low-threshold
+40 um NMOS and a 105 um PMOS, gives 1.926 V at ff_cold in the bench.
+
+## Split stage too early on the rising edge
+The first split stages let the NMOS gate fall quickly (pull-down of 10 or 14 um), so that the
+NMOS turned off before the PMOS was on. With 14 um the pin undershot to −0.072 V when the PMOS
+gate fell, which put 1.962 V across the PMOS from source to drain at ff_cold. With 10 um the
+duty fell to 44.7% at ss_hot, because the pin now fell early and rose late. The NMOS gate
+inverter now has a weak pull-down (8 um), so the NMOS stays on until the PMOS conducts, and
+a2's pull-up (13 um) brings the duty to 48.3% at ss_hot.
+
+## awk printf read as a redirection
+`printf "%.6g", a > b ? a : b` in an awk program wrote the value to a file named after it, and
+the bench printed an empty `out_device_v`, which signoff reported as no value. The expression is
+now in parentheses.
