@@ -25,6 +25,8 @@ const char* usage =
     "  aboc_meas edges FILE --signal S --level V [--minus S] [--from T] [--to T] [--falling]\n"
     "  aboc_meas crossings FILE --signal S --level V --list OUT [--minus S] [--from T] [--to T]\n"
     "                       [--falling]\n"
+    "  aboc_meas transition FILE --signal S --low V --high V [--minus S] [--from T] [--to T]\n"
+    "                       [--falling]\n"
     "  aboc_meas delay FILE --from-signal A --to-signal B --level V [--level-to V]\n"
     "                       [--from T] [--to T]\n"
     "  aboc_meas tone  FILE --signal S --freq F [--minus S] [--from T] [--to T]\n"
@@ -229,6 +231,21 @@ int run(int argc, char** argv)
         print("last_s", result.last);
         print("period_s", result.period);
         print("duty", result.duty);
+        return 0;
+    }
+
+    if (command == "transition") {
+        const Options options = allow({"--signal", "--minus", "--low", "--high", "--falling"});
+        const Waveform wave = read_waveform(path, wanted(options, {"--signal", "--minus"}));
+        const Slope slope = options.has("--falling") ? Slope::falling : Slope::rising;
+        const Transition result =
+            transition_time(wave.time(), signal(wave, options, "--signal", "--minus"),
+                            options.number("--low"), options.number("--high"), slope,
+                            options.window());
+        print("transition_s", result.mean);
+        print("transition_min_s", result.min);
+        print("transition_max_s", result.max);
+        print("count", static_cast<double>(result.count));
         return 0;
     }
 

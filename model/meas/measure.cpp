@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <limits>
 #include <string>
 #include <utility>
 
@@ -278,6 +279,42 @@ EdgeStats edge_stats(const Samples& time, const Samples& value, double level, Sl
     result.last = edges.back();
     result.period = (edges.back() - edges.front()) / static_cast<double>(edges.size() - 1);
     result.duty = duty_sum / static_cast<double>(edges.size() - 1);
+    return result;
+}
+
+Transition transition_time(const Samples& time, const Samples& value, double low, double high,
+                           Slope slope, Window window)
+{
+    if (!(low < high))
+        throw MeasureError("transition needs its low level under its high level");
+    const bool rising = slope == Slope::rising;
+    const Samples starts = crossings(time, value, rising ? low : high, slope);
+    const Samples ends = crossings(time, value, rising ? high : low, slope);
+
+    Transition result{0, 0, 0, 0};
+    double sum = 0;
+    double previous_end = -std::numeric_limits<double>::infinity();
+    std::size_t next = 0;
+    for (const double end : ends) {
+        bool found = false;
+        double start = 0;
+        for (; next < starts.size() && starts[next] < end; ++next)
+            if (starts[next] > previous_end) {
+                start = starts[next];
+                found = true;
+            }
+        previous_end = end;
+        if (!found || end < window.from || end > window.to)
+            continue;
+        const double span = end - start;
+        result.min = result.count == 0 ? span : std::min(result.min, span);
+        result.max = result.count == 0 ? span : std::max(result.max, span);
+        sum += span;
+        ++result.count;
+    }
+    if (result.count == 0)
+        throw MeasureError("no complete edge between the two levels in the window");
+    result.mean = sum / static_cast<double>(result.count);
     return result;
 }
 

@@ -103,6 +103,19 @@ double tone_amplitude(const Samples& time, const Samples& value, double frequenc
 double average_power(const Samples& time, const Samples& voltage, const Samples& current,
                      Window window = {});
 
+struct Transition {
+    std::size_t count;
+    double mean;  // seconds
+    double min;
+    double max;
+};
+
+// Time each edge of the given slope takes between LOW and HIGH, over the edges that end inside
+// the window. An edge starts at its last crossing of the starting level after the previous edge
+// ended, so ringing across that level is not counted twice.
+Transition transition_time(const Samples& time, const Samples& value, double low, double high,
+                           Slope slope, Window window = {});
+
 struct BandEntry {
     double final;    // time average over the final part of the record
     double settled;  // time at which the signal enters the band for good

@@ -293,6 +293,59 @@ void test_edges()
     CHECK_THROWS(edge_stats(time, value, 2.0, Slope::rising));
 }
 
+void test_transition()
+{
+    // Linear edges on an uneven grid: rising edges alternate 100 and 200 ps, falling ones take
+    // 150 ps, so 20 to 80% of the swing takes 60 and 120 ps up and 90 ps down
+    auto edges = [](double slow_first) {
+        Random random;
+        const Samples time = uneven_grid(8e-9, 5e-12, random);
+        Samples value;
+        for (const double t : time) {
+            const int cycle = static_cast<int>(t / 2e-9);
+            const double phase = t - cycle * 2e-9;
+            const double rise = ((cycle % 2 == 0) == slow_first) ? 200e-12 : 100e-12;
+            double v = 0;
+            if (phase >= 0.5e-9 && phase < 0.5e-9 + rise)
+                v = (phase - 0.5e-9) / rise;
+            else if (phase >= 0.5e-9 + rise && phase < 1.5e-9)
+                v = 1;
+            else if (phase >= 1.5e-9 && phase < 1.65e-9)
+                v = 1 - (phase - 1.5e-9) / 150e-12;
+            value.push_back(1.5 * v);
+        }
+        return std::make_pair(time, value);
+    };
+
+    for (const bool slow_first : {false, true}) {
+        const auto [time, value] = edges(slow_first);
+        const Transition up = transition_time(time, value, 0.3, 1.2, Slope::rising);
+        CHECK(up.count == 4);
+        CHECK_NEAR(up.mean, 90e-12, 0.2e-12);
+        CHECK_NEAR(up.min, 60e-12, 0.2e-12);
+        CHECK_NEAR(up.max, 120e-12, 0.2e-12);
+
+        const Transition down = transition_time(time, value, 0.3, 1.2, Slope::falling);
+        CHECK(down.count == 4);
+        CHECK_NEAR(down.mean, 90e-12, 0.2e-12);
+
+        // Only edges that end inside the window
+        const Transition first = transition_time(time, value, 0.3, 1.2, Slope::rising, {0, 1e-9});
+        CHECK(first.count == 1);
+        CHECK_NEAR(first.mean, slow_first ? 120e-12 : 60e-12, 0.2e-12);
+    }
+
+    // A dip back under the low level while rising starts the edge again
+    const Samples time = {0, 10e-12, 20e-12, 30e-12, 40e-12, 50e-12};
+    const Samples value = {0, 0.4, 0.2, 0.6, 1.0, 1.0};
+    CHECK_NEAR(transition_time(time, value, 0.3, 0.9, Slope::rising).mean, 15e-12, 1e-18);
+
+    const auto [wave_time, wave] = edges(false);
+    CHECK_THROWS(transition_time(wave_time, wave, 1.2, 0.3, Slope::rising));
+    CHECK_THROWS(transition_time(wave_time, wave, 0.3, 1.6, Slope::rising));
+    CHECK_THROWS(transition_time(wave_time, wave, 0.3, 1.2, Slope::rising, {0, 0.55e-9}));
+}
+
 void test_delay()
 {
     const double period = 1e-9;
@@ -913,6 +966,15 @@ void test_command_line()
     CHECK_NEAR(result.figures["delay_s"], 50e-12, 1e-18);
     CHECK_NEAR(result.figures["delay_max_s"], 50e-12, 1e-18);
 
+    // 20 to 80% of a 30 ps linear edge
+    result = run_tool("transition " + file + " --signal 'v(a)' --low 0.36 --high 1.44 --from 2n");
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["transition_s"], 18e-12, 0.1e-12);
+    CHECK(result.figures["count"] == 18);
+    result = run_tool("transition " + file + " --signal 'v(a)' --low 0.36 --high 1.44 --falling");
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["transition_max_s"], 18e-12, 0.1e-12);
+
     result = run_tool("power " + file + " --voltage 'v(vdd)' --current 'i(vdd)'");
     CHECK(result.status == 0);
     CHECK_NEAR(result.figures["power_w"], 3.6e-3, 1e-12);
@@ -1013,6 +1075,9 @@ void test_command_line()
         "crossings " + file + " --signal 'v(a)' --level 2.5 --list " + scratch + "/none.list",
         "crossings " + file + " --signal 'v(a)' --level 0.9",
         "delay " + file + " --from-signal 'v(a)' --to-signal 'v(vdd)' --level 0.9",
+        "transition " + file + " --signal 'v(a)' --low 0.36",
+        "transition " + file + " --signal 'v(a)' --low 1.44 --high 0.36",
+        "transition " + garbled + " --signal 'v(p)' --low 0.2 --high 0.8",
         "lock " + file + " --ref 'v(a)' --fb 'v(xdut.b)' --level 0.9 --osc 'v(p)' --cycles 30",
         "power " + file + " --voltage 'v(vdd)' --current 'i(vdd)' --from 30n",
         "phase " + file + " --ref 'v(a)' --fb 'v(xdut.b)' --level 0.9 --cycles 30",
@@ -1059,7 +1124,7 @@ int main(int argc, char** argv)
         {"reader", test_reader},       {"reader failures", test_reader_failures},
         {"crossings", test_crossings}, {"frequency", test_frequency},
         {"amplitude", test_amplitude}, {"edges", test_edges},
-        {"delay", test_delay},         {"worst pick", test_worst_pick},
+        {"delay", test_delay},         {"transition", test_transition},         {"worst pick", test_worst_pick},
         {"lock", test_lock},           {"phase", test_phase},
         {"cycle count", test_cycle_count}, {"step shape", test_step_shape},
         {"agreement", test_agreement},
