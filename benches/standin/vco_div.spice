@@ -1,18 +1,22 @@
-* Behavioural oscillator and divide-by-32 for the settling run of the two-run form.
-* It stands for the oscillator, the CML divider, the converter and four TSPC stages, and
-* never enters the product netlist. f0 and kvco are fitted by the loop bench to short runs
-* of the transistor oscillator at the same corner, and cload is its measured vctrl load.
-.subckt vco_div_standin vctrl fb vsup vss f0=4e9 kvco=100e6 v0=0.9 ratio=32 cload=0.5p
+* Phase-domain oscillator and divide-by-32 for the settling run of the two-run form. It stands
+* for the oscillator, the CML divider, the converter and four TSPC stages, and never enters the
+* product netlist. f0 and kvco are fitted by the loop bench to short runs of the transistor
+* oscillator at the same corner, rise is the 20 to 80% time of the whole loop's own 125 MHz
+* edge, and cload is the oscillator's measured vctrl load.
+.subckt vco_div_standin vctrl fb vsup vss f0=4e9 kvco=100e6 v0=0.9 ratio=32 rise=80p cload=0.5p
 
-* Quadrature resonator at the divided frequency; the second term holds x^2+y^2 at 1
-.param cq=1e-9
-cx x vss {cq}
-cy y vss {cq}
-bx vss x i = {cq}*(-6.283185307*(f0+kvco*(v(vctrl)-v0))/ratio*v(y) + 1e7*(1-v(x)*v(x)-v(y)*v(y))*v(x))
-by vss y i = {cq}*( 6.283185307*(f0+kvco*(v(vctrl)-v0))/ratio*v(x) + 1e7*(1-v(x)*v(x)-v(y)*v(y))*v(y))
+* PHASE
+* Only the departure from f0 is integrated, in cycles of fb on 1 pF, so the node stays small
+* and no oscillator cycle has to be resolved
+cphase phase vss 1p
+bphase vss phase i = 1e-12*kvco*(v(vctrl) - v0)/ratio
 
-* Output edge of about 30 ps on the clock rail
-bfb fb vss v = {v(vsup)*0.5*(1+tanh(40*v(y)))}
+* FB EDGE
+* tanh of the sine of the phase, steep enough for the given 20 to 80% time. The 1 pF guard
+* brings the edge into the time-step control, which the shifter's few fF of gate charge do not.
+bedge edge vss v = 0.5*(1 + tanh(1.3863/(6.2831853*f0/ratio*rise)*sin(6.2831853*(f0/ratio*time + v(phase)))))
+cguard edge vss 1p
+bfb fb vss v = v(vsup)*v(edge)
 
 * Varactor load of the two cores on vctrl
 cvar vctrl vss {cload}
