@@ -16,7 +16,7 @@ RAIL_RATE=2.5e5                         # rail drift in a pre-run, 5 mV over 20 
 PRE_WINDOW=6e-9
 PRE_STOP=20e-9                          # a pre-run: two windows after 8 ns of start
 PRE_STOP_LIMIT=44e-9
-PRE_REF_BEFORE=8e-9                     # the pre-run's first ref edge, before its stop
+PRE_REF_BEFORE=2e-9                     # the pre-run's first ref edge, before its stop
 NEVER=1e-6                              # acquire and release of a pre-run, after its stop
 ISEL=2                                  # the bench's pump setting, isel 10
 started=$(date +%s)
@@ -230,24 +230,29 @@ elapsed "start state from optran $OPTRAN and the block operating points"
 cpu_start_state=$cpu
 
 # align NAME LEAD FB REF_AT PERIOD: from a pre-run whose reference starts only at REF_AT, the
-# source delay that puts the first ref edge LEAD seconds after the first fb edge from a reference
-# period before REF_AT, when the oscillator and dividers run, the pump's acquire half a
-# nanosecond after that ref edge, and the release one reference cycle later. Until its first
-# edge the reference is low, so every earlier fb edge has left the PFD with dn set; the first
-# ref edge clears it, and the PFD pairs each later fb edge with the ref edge LEAD after it. The
-# pre-run is identical to the run up to that first ref edge. The reference offset is set for
-# the first ref edge after the release, two periods on, with the pre-run's mean fb PERIOD. A
-# single fb interval will not do, because the whole loop's fb edges alternate by about 10 ps
-# from one cycle to the next.
+# source delay that puts the first ref edge LEAD seconds after the second fb edge of the run, the
+# pump's acquire half a nanosecond after that ref edge, and the release one reference cycle
+# later. The first fb edge is the dividers' start and lies off their later edges (by 190 ps at
+# ss_hot). Until its first edge the reference is low, so every earlier fb edge has left the PFD
+# with dn set; the first ref edge clears it, and the PFD pairs each later fb edge with the ref
+# edge LEAD after it. That ref edge must come before REF_AT, so the pre-run is identical to the
+# run up to it. The reference offset is set for the first ref edge after the release, two
+# periods on, with the pre-run's mean fb PERIOD. A single fb interval will not do, because the
+# whole loop's fb edges alternate by about 10 ps from one cycle to the next.
 align() {
+  local first
   "$MEAS" crossings "$1.txt" --signal 'v(ref)' --level "$half" --list "$1.ref.list" > /dev/null
-  "$MEAS" crossings "$1.txt" --signal "$3" --level "$half" --from "$(calc "$4 - $REF_PERIOD")" \
-    --list "$1.fb.list" > /dev/null
+  "$MEAS" crossings "$1.txt" --signal "$3" --level "$half" --list "$1.fb.list" > /dev/null
   buffer=$(calc "$(head -1 "$1.ref.list") - $4")
-  fb_edge=$(head -1 "$1.fb.list")
+  fb_edge=$(sed -n 2p "$1.fb.list")
+  [ -n "$fb_edge" ] || { echo "loop: $1 has fewer than two fb edges" >&2; exit 1; }
   lead=$(awk -v l="$2" -v p="$5" -v t="$REF_PERIOD" 'BEGIN { printf "%.6e", l + 2 * (p - t) }')
-  echo "$(calc "$fb_edge + $lead - $buffer") $(calc "$fb_edge + $lead + 0.5e-9")" \
-    "$(calc "$fb_edge + $lead + 0.5e-9 + $REF_PERIOD")"
+  first=$(calc "$fb_edge + $lead")
+  awk -v f="$first" -v r="$(head -1 "$1.ref.list")" 'BEGIN { exit !(f < r) }' || {
+    echo "loop: the first ref edge would come at $first s, after the pre-run's own" >&2
+    exit 1
+  }
+  echo "$(calc "$first - $buffer") $(calc "$first + 0.5e-9") $(calc "$first + 0.5e-9 + $REF_PERIOD")"
 }
 
 # TRANSISTOR PRE-RUNS
