@@ -142,3 +142,87 @@ relocks now print the run length at every corner. One try at the cause: a buf_2 
 PFD flip-flop clock, so both see restored edges, raised the charge at tt from 3.2 to 4.3 fC
 (hand run of the model bench's deck, schematic), so the input edge shapes are not the cause.
 Not fixed; the rows are open in `signoff/pending`.
+
+## Settling run's static error set by its time step
+
+An event-driven stand-in (XSPICE d_osc into a dac_bridge) read the settling run's lock position
+at −7.2 ps with a 1 ns step limit, −10.6 ps with trtol 1 at the same limit and −17.7 ps with a
+40 ps limit (schematic, tt, side runs of the settling deck). The model bench's deck for the pump's charge at equal phase shows why. Run at
+tt with its own fb edge (30 ps) and only the step limit changed, it gives (schematic, hand runs):
+
+| step limit | charge at equal phase | static error at 200 µA |
+|---|---|---|
+| 40 ps | 4.23 fC | −21.1 ps |
+| 20 ps (the deck's own) | 3.28 fC | −16.4 ps |
+| 10 ps | 2.77 fC | −13.8 ps |
+| 5 ps | 2.75 fC | −13.7 ps |
+
+The net charge is what is left of two pulses of about 50 fC, and trap at 40 ps over the pump's
+switching edges misses about 1.5 fC of it. The transistor run, at 5 ps, is converged. A tighter
+reltol (1e-4) or chgtol (1e-16) at a 40 ps limit also converges the charge, but costs 2.4 to 2.6
+times as much CPU, so the settling run stays at 40 ps and reads its lock position about 7 ps
+more negative than a converged run would at tt. The gap between the two runs' lock positions
+carries this, and the start rule covers it. Not fixed.
+
+## Phase-domain stand-in stepped over its edges
+
+The first phase-domain stand-in (the phase integrated from Kvco, fb a tanh of its sine) ran with
+a 1 ns step limit and gave fb periods from 7.81 to 8.20 ns with vctrl held, and a settling run
+that never locked (lock_pp_ps 478). The time step went straight across each edge (0.69 ns from
+0.02 to 1.64 V), because a voltage jump is always within trap's error estimate at the default
+tolerances, even with 1 pF on the edge node. Tried: XSPICE d_osc into a dac_bridge (exact edges, but
+83 000 steps, because ngspice drops trtol to 1 with XSPICE devices, and 27 000 with xtrtol 7,
+whose lock position is off as above), and XSPICE square (stopped at "timestep too small" once
+vctrl moved).
+Fix: the stand-in is phase-domain with a 1 pF guard on its edge node and the run keeps the
+40 ps step limit, so its cost does not fall (the loop core sets it), but the edge is fitted to
+the whole loop's own.
+
+## fb edge shape moves the lock position
+
+The same deck with fb edges of 125 ps instead of 30 ps reads the static error at −19.6 ps
+instead of −13.7 ps (5 ps step, tt, schematic, hand runs), because the PFD's flip-flops take the
+shifter's slower edge later. The whole loop's clk125m edge takes 86 ps from 20 to 80% of the
+rail at tt, the old stand-in's 44 ps. Fix: the stand-in's edge is fitted to the 20 to 80% time
+of the whole loop's own clk125m edge in the last pre-run (`fb_rise_ps`).
+
+## KLU and the varactor's internal node
+
+With KLU the transistor run stopped at its start: "the needed element doesn't exist in the
+matrix" for the .ic of `cg_int1`, ngspice's own node inside each kit varactor's charge-defined
+capacitor. Fix: the start state leaves those nodes out. With KLU a 5 ps step of the whole loop
+takes about half the CPU time (20 s against 38 s for the same 6 ns, tt), with frequencies within
+20 kHz of each other.
+
+## Start of a run two periods on
+
+The first run with 20 ns pre-runs stopped with "no alignment from the transistor pre-run",
+because the pre-run holds one ref edge and `aboc_meas edges` needs two. With that fixed it
+started at −15.5 ps where −35.4 ps was meant: the fb period carried two periods forward came
+from a single fb interval, and the whole loop's fb edges alternate by about 10 ps from one cycle
+to the next. Fix: edges are taken from crossing lists, and the period carried forward is 32
+over the oscillator frequency of the pre-run's last window. At ss_hot the run then started at
++136.6 ps: the first fb edge from 4 ns on was the dividers' first edge (4.18 ns), which lies
+190 ps off their later ones. Fix: the reference is aligned on the second fb edge of the run, and
+the pre-run's own first ref edge comes 2 ns before its end, after it.
+
+## Loop bench over its CPU budget
+
+The bench is asked to take about 10 core-minutes a corner. At commit bd082bb it takes 904 s of
+CPU at tt (`make loop`), 904 s at ss_hot and 1148 s at ff_cold, in a session on a shared machine
+where the bench before the changes took 1654 s at tt. Attempts, each on the schematic:
+
+1. KLU for every run, 20 ns pre-runs and the two runs side by side: 1654 s to 904 s at tt, with
+   the settling run from 544 s to 303 s and the transistor run from 506 s to 270 s.
+2. Phase-domain stand-in with a longer step limit, so the settling run need not resolve its
+   stand-in (tt, side runs): 1 ns, 200 ps and 100 ps limits took 180 to 240 s against 330 s, but
+   the steps crossed the fb edges (lock_pp_ps 478, 124 and 3.7 ps). Not used.
+3. Device bypass (tt, side runs): the settling run took 274 s against 367 s, but its lock position
+   moved by 2.4 ps and its last creep flattened, and the whole loop's frequency moved by
+   0.46 MHz over 6 ns. Not used.
+4. Looser abstol (1e-9) and vntol (1e-5) on the pump's equal-phase deck at a 40 ps limit (tt):
+   7168 Newton iterations against 6967, the same charge. Nothing to gain.
+
+What is left is the loop core's cost in the settling run at its 40 ps step limit, the whole
+loop's at its 5 ps step, and the characterisation in the model script's shared sections (about
+200 s at tt). Open, best figure 904 s at tt.
