@@ -130,7 +130,11 @@ pump, the filter and the fb level shifter, and differ in the oscillator, the div
 edge the shifter receives. Attempts: the lock position taken at the oscillator bench's vctrl
 (the first runs: correct sign at −39 ps, where the rail drift moved the start 17 ps), then at
 the whole loop's vctrl with the rail settled and the start aligned on the edge after release
-(−21.9 ps: +4.3 fC; −21.0 ps: +5.5 fC). tt and ff_cold give the right sign. Still open.
+(−21.9 ps: +4.3 fC; −21.0 ps: +5.5 fC). tt and ff_cold give the right sign. Fix: the run now
+starts 20 ps ahead of the model's lock position, the whole loop's own lock position is read from
+the run's ten cycles, and the start must lead the settling run's by more than the two differ.
+At ss_hot they differ by 1.3 ps, the lead is 18.3 ps and the charge is −7.2 fC (commit bd082bb,
+schematic).
 
 ## Static phase error over the lock rule
 
