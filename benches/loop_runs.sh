@@ -224,7 +224,7 @@ start_state() {
     }' osc_slow_nodes.txt osc_start.txt loop_vco_op.txt loop_start_op.txt loop_op.txt > loop_ic.spice ||
     { echo "loop: no start state from loop_op.txt, osc_start.txt and the block operating points" >&2; exit 1; }
 }
-iload=0.4e-3                             # first guess of the clock path's current on the rail
+iload=1.9e-3                             # first guess of the clock path's current on the rail at 4 GHz
 start_state
 elapsed "start state from optran $OPTRAN and the block operating points"
 cpu_start_state=$cpu
@@ -316,14 +316,14 @@ while :; do
       exit 1
     }
   fi
-  # The load is the regulator's current less what charges the rail's decoupling, 300 pF on the
-  # rail and 900 pF behind 63 ohm (damp), over the last 8 ns
+  # The load is the regulator's current beyond its bleeder, less what charges the rail's
+  # decoupling (200 pF on the rail and 1.8 nF behind 150 ohm at damp), over the last 8 ns
   load_from=$(calc "$PRE_STOP - 8e-9")
   load_at() { measure mean loop_pre.txt "$1" --signals "$1" --from "$2" --to "$(calc "$2 + 1e-9")"; }
   iload=$(awk -v i="$(measure mean loop_pre.txt i_rail --signals i_rail --from "$load_from" --to "$PRE_STOP")" \
     -v r0="$(load_at 'v(xaboc.vddclk)' "$load_from")" -v r1="$(load_at 'v(xaboc.vddclk)' "$(calc "$PRE_STOP - 1e-9")")" \
     -v d0="$(load_at 'v(xaboc.xloop.xreg.damp)' "$load_from")" -v d1="$(load_at 'v(xaboc.xloop.xreg.damp)' "$(calc "$PRE_STOP - 1e-9")")" \
-    'BEGIN { printf "%.6g\n", i - 300e-12 * (r1 - r0) / 7e-9 - 900e-12 * (d1 - d0) / 7e-9 }')
+    'BEGIN { printf "%.6g\n", i - 200e-12 * (r1 - r0) / 7e-9 - 1.8e-9 * (d1 - d0) / 7e-9 }')
   start_state
 done
 pre_ref=$(calc "$PRE_STOP - $PRE_REF_BEFORE")

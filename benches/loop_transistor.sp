@@ -33,10 +33,11 @@ set wr_vecnames
 save v(ref) v(xaboc.fb) v(vctrl) v(xaboc.ap) v(xaboc.an) v(vdd) i(vdd) v(xaboc.vddclk)
 + v(xaboc.xclk.clk125m) v(xaboc.xloop.xreg.damp)
 + @m.xaboc.xloop.xcp.xup.msky130_fd_pr__pfet_01v8[id] @m.xaboc.xloop.xcp.xdn.msky130_fd_pr__nfet_01v8[id]
-+ @m.xaboc.xloop.xreg.xmpass.msky130_fd_pr__pfet_01v8[id]
++ @m.xaboc.xloop.xreg.xmpass.msky130_fd_pr__pfet_01v8[id] @m.xaboc.xloop.xreg.xmbleed.msky130_fd_pr__nfet_01v8[id]
 run
 let i_pump = @m.xaboc.xloop.xcp.xup.msky130_fd_pr__pfet_01v8[id] - @m.xaboc.xloop.xcp.xdn.msky130_fd_pr__nfet_01v8[id]
-let i_rail = @m.xaboc.xloop.xreg.xmpass.msky130_fd_pr__pfet_01v8[id]
+* i_rail is what the pass device gives beyond the regulator's own bleeder
+let i_rail = @m.xaboc.xloop.xreg.xmpass.msky130_fd_pr__pfet_01v8[id] - @m.xaboc.xloop.xreg.xmbleed.msky130_fd_pr__nfet_01v8[id]
 wrdata @OUT@.txt v(ref) v(xaboc.fb) v(vctrl) v(xaboc.ap) v(xaboc.an) v(vdd) i(vdd) v(xaboc.vddclk)
 + v(xaboc.xclk.clk125m) i_pump i_rail v(xaboc.xloop.xreg.damp)
 .endc
