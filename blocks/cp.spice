@@ -3,7 +3,7 @@
 * them to ad=as=0.145*W and pd=ps=W+0.29.
 
 * CONTROL DECODE
-* run only steers the switches. Every mirror, the replica buffer and the reference run in every
+* run only steers the switches. Every mirror, the dummy buffer and the reference run in every
 * state, and the current setting steers segments at their drains, so no enable, park or
 * current setting switches a mirror device's source or the mirror gate's load (R3-9, R3-15).
 xpark_b park vss vss vdd vdd park_b sky130_fd_sc_hd__inv_1
@@ -21,7 +21,7 @@ xhold_b hold vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_1
 * REFERENCE
 xref ib ib sref vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ 10 uA diode, 5 um fingers, gm/ID about 12
 xref_sw sref vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.29 ps=5.29 $ always on, matches the segment switches
-xfeed pg ib sfeed vss sky130_fd_pr__nfet_01v8 w=10.1 l=4 nf=2 ad=1.4645 as=1.4645 pd=10.39 ps=10.39 $ 1% over, centres the up/dn error at vctrl 0.9 V
+xfeed pg ib sfeed vss sky130_fd_pr__nfet_01v8 w=11 l=4 nf=2 ad=1.595 as=1.595 pd=11.29 ps=11.29 $ 10% over, so the servo steers about 1 uA of it at balance
 xfeed_sw sfeed vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.29 ps=5.29 $ always on, as xref_sw
 xpref pg pg spref vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ 10 uA diode, same density as the source segments
 xpref_sw spref vss vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ always on, matches the segment switches
@@ -78,21 +78,62 @@ xdrive_up_dummy latch_dummy vss vss vdd vdd gup_dummy sky130_fd_sc_hd__inv_2 $ m
 xlatch_dn dnb gdn_dummy run_b vss vss vdd vdd gdn sky130_fd_sc_hd__a21oi_4 $ _4 for the turn-on edge, which drives the NMOS gate directly
 xlatch_dn_dummy dn run gdn vss vss vdd vdd gdn_dummy sky130_fd_sc_hd__nand3_4 $ as xlatch_up_dummy
 
-* REPLICA BUFFER
+* DUMMY BUFFER
 * While one switch is held on, the dummy node carries the whole segment current of the
 * other side. The tail is therefore 400 uA, above the 280 uA that isel 11 reaches at
 * ss_hot, so the dummy node and with it sp and sn stay at vctrl for a 4 ns error.
-xin_p bd1 vctrl btail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ lvt for headroom under the tail, gm about 3 mS
-xin_n dummy dummy btail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ matches xin_p
-xld_d bd1 bd1 vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=17.4 pd=120.29 ps=120.29 $ mirror load, wide so the dummy node still reaches vctrl = 1.4 V
-xld dummy bd1 vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=17.4 pd=120.29 ps=120.29 $ matches xld_d
-* The tail sits in triode (btail about 0.23 V at vctrl 0.9 V), so its gate-drain capacitance
+* Its input is vref, which the trim loop below holds a few tens of mV from vctrl, so the
+* buffer's own offset (25 mV at 0.45 V and 37 mV at 1.35 V) no longer reaches the dummy node.
+xin_p bd1 vref btail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=23.2 as=23.2 pd=160.29 ps=160.29 $ lvt in moderate inversion, the least Vgs under the tail at vctrl 0.45 V
+xin_n dummy dummy btail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=23.2 as=23.2 pd=160.29 ps=160.29 $ matches xin_p
+xld_d bd1 bd1 vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=34.8 pd=240.29 ps=240.29 $ mirror load, wide so the dummy node still reaches vctrl = 1.4 V
+xld dummy bd1 vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=34.8 pd=240.29 ps=240.29 $ matches xld_d
+* The tail sits in triode (btail about 0.3 V at vctrl 0.9 V), so its gate-drain capacitance
 * couples every move of vctrl into ib. At L = 4 um it pulled ib down by 15 mV within 50 ns of a
 * 0.2 V step of vctrl, which cut the sink current by 12% for hundreds of ns. L = 1 um keeps the
 * current with a ninth of the gate area; its ratio to the diode matters little here.
 xtail btail ib stail vss sky130_fd_pr__nfet_01v8 w=170 l=1 nf=34 ad=24.65 as=24.65 pd=170.29 ps=170.29 $ about 390 uA at tt and 455 uA at ss_hot, 5 um fingers
 xtail_sw stail vdd vss vss sky130_fd_pr__nfet_01v8 w=85 l=0.15 nf=34 ad=12.325 as=12.325 pd=85.29 ps=85.29 $ always on, half the tail's width as at the segments
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds dummy through switching
+
+* TRIM LOOP
+* A slow transconductor integrates vctrl - dummy onto xcouple, whose other plate is vctrl, so
+* vref follows every fast move of vctrl and carries the buffer's offset as a held voltage. The
+* pair and its loads are symmetric and the output mirrors long, so the loop leaves the dummy
+* node within about 3 mV of vctrl from 0.45 to 1.35 V; sp and sn carry about 250 fF, and each
+* mV there is 0.25 fC a cycle at equal phase.
+xwb_p nb pg vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=2 nf=2 ad=1.392 as=1.392 pd=9.89 ps=9.89 $ 4 uA from the source mirror
+xwb nb nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ weak inversion, so the tails below need under 0.1 V
+xt_tail ttail nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ 2 uA
+xt_a tda vctrl ttail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ weak inversion, Vgs 0.35 to 0.44 V, so the tail keeps some headroom at 0.45 V
+xt_b tdb dummy ttail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ matches xt_a
+xt_da tda tda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=9.28 pd=64.29 ps=64.29 $ lvt, about 0.5 V, so both pair drains sit above a 1.35 V input
+xt_db tdb tdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=9.28 pd=64.29 ps=64.29 $ matches xt_da
+xt_oa vref tda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=9.28 pd=64.29 ps=64.29 $ L = 4 um, so the output's own voltage hardly moves its current
+xt_ob tnm tdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=9.28 pd=64.29 ps=64.29 $ matches xt_oa
+xt_nd tnm tnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for the same reason
+xt_no vref tnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xt_nd
+xcouple vref vctrl sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, loop pole near 300 kHz with the pair's 30 uS
+
+* CURRENT SERVO
+* A tenth-size replica of one source and one sink segment, each through a switch held on, meets
+* at rep. A second transconductor compares rep with vctrl and steers part of the feed current
+* away from the source diode, so the source current equals the sink current with the output at
+* vctrl, over the whole window and at every setting, because all segments share pg and ib.
+* rep is the only slow node (xrep_c), and the loop crosses over near 100 kHz.
+xrp_sw srp vss vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ always on, as xpref_sw
+xrp rpd pg srp vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ 10 uA, a tenth of a base segment
+xrp_on rep vss rpd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a tenth of xup, held on
+xrn_on rep vdd rnd vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ a tenth of xdn, held on
+xrn rnd ib srn vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ 10 uA, a tenth of a base segment
+xrn_sw srn vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.29 ps=5.29 $ always on, as xref_sw
+xrep_c rep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, the loop's dominant pole
+xs_tail stail_s nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ 2 uA, so the steered share is 0 to 2 uA of the 11 uA feed
+xs_a sda rep stail_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ as xt_a
+xs_b sdb vctrl stail_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ matches xs_a
+xs_da sda sda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ lvt, as xt_da
+xs_db sdb sdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ matches xs_da
+xs_out pg sda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ adds to pg, which the source diode then need not carry
 
 * PARK DIVIDER
 xrtop vdd mid vss sky130_fd_pr__res_high_po_0p35 l=38 $ 40 kohm, 22 uA while parked
@@ -103,6 +144,8 @@ xpark_p vctrl hold_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58
 
 * WIRE LOADS
 cw_vctrl vctrl vss 10f $ wire load, about 100 um of met3 to the filter and the cores
+cw_vref vref vss 2f $ wire load, about 20 um of met2 between the trim loop and the buffer
+cw_rep rep vss 2f $ wire load, about 20 um of met2 in the servo
 cw_ib ib vss 5f $ wire load, about 50 um of met2 from the bias
 cw_up up vss 1f $ wire load, about 10 um of met1
 cw_upb upb vss 1f $ wire load, about 10 um of met1
