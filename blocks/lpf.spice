@@ -7,8 +7,8 @@
 * When the oscillator's Kvco is measured, isel is moved first. If no code fits, R is
 * rescaled by 100 MHz/V over the measured Kvco and C1 by the inverse, keeping R*C1.
 * C1 = 1/(2*pi*R*fc/5) puts the zero at 340 kHz.
-* C2 is chosen so that C1/(C2 + C_vctrl) stays at 20 or more with up to 0.7 pF of
-* varactor, pump and park-switch load on vctrl at ff_cold, where C1 is 11% low.
+* C2 is chosen so that C1/(C2 + C_vctrl) stays at 20 or more with up to 0.85 pF of
+* varactor, pump and park-switch load on vctrl at ff_cold, where C1 and C2 are 11% low.
 
 * ZERO
 xr vctrl zero vss sky130_fd_pr__res_high_po_0p35 l=16.1 $ 17 kohm, the bias resistor's segment so Icp*R tracks
@@ -16,7 +16,7 @@ xc1_a zero vss sky130_fd_pr__cap_mim_m3_1 w=83 l=83 $ 13.8 pF, with the stacked 
 xc1_b zero vss sky130_fd_pr__cap_mim_m3_2 w=83 l=83 $ stacked over xc1_a
 
 * SHUNT
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 $ 0.42 pF; 0.81 pF of cores and pump at ff_cold leave a ratio near 20.5
 
 * WIRE LOADS
 cw_vctrl vctrl vss 5f $ wire load, about 50 um of met3 around the filter
