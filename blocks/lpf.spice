@@ -7,7 +7,7 @@
 * When the oscillator's Kvco is measured, isel is moved first. If no code fits, R is
 * rescaled by 100 MHz/V over the measured Kvco and C1 by the inverse, keeping R*C1.
 * C1 = 1/(2*pi*R*fc/5) puts the zero at 340 kHz.
-* C2 is chosen so that C1/(C2 + C_vctrl) stays at 20 or more with up to 0.85 pF of
+* C2 is chosen so that C1/(C2 + C_vctrl) stays at 20 or more with up to 1 pF of
 * varactor, pump and park-switch load on vctrl at ff_cold, where C1 and C2 are 11% low.
 
 * ZERO
@@ -16,7 +16,7 @@ xc1_a zero vss sky130_fd_pr__cap_mim_m3_1 w=83 l=83 $ 13.8 pF, with the stacked 
 xc1_b zero vss sky130_fd_pr__cap_mim_m3_2 w=83 l=83 $ stacked over xc1_a
 
 * SHUNT
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 $ 0.42 pF; 0.81 pF of cores and pump at ff_cold leave a ratio near 20.5
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF; with the cores and the pump about 1 pF of shunt, for a ratio near 21 at ff_cold
 
 * WIRE LOADS
 cw_vctrl vctrl vss 5f $ wire load, about 50 um of met3 around the filter
