@@ -98,14 +98,15 @@ xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds dummy thro
 
 * TRIM LOOP
 * A slow transconductor integrates vctrl - dummy onto xcouple, whose other plate is vctrl, so
-* vref follows every fast move of vctrl and carries the buffer's offset as a held voltage. The
+* vref follows every fast move of vctrl and carries the buffer's offset as a held voltage.
+* The loop is kept far below the pulse rate, so a step in phase error hardly moves it. The
 * pair and its loads are symmetric and the output mirrors long, so the loop leaves the dummy
 * node within about 3 mV of vctrl from 0.45 to 1.35 V; sp and sn carry about 250 fF, and each
 * mV there is 0.25 fC a cycle at equal phase.
 xwb_p nb pg vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=2 nf=2 ad=1.392 as=1.392 pd=9.89 ps=9.89 $ 4 uA from the source mirror
 xwb nb nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ weak inversion, so the tails below need under 0.1 V
-xt_tail ttail nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ 2 uA
-xt_a tda vctrl ttail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ weak inversion, Vgs 0.35 to 0.44 V, so the tail keeps some headroom at 0.45 V
+xt_tail ttail nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ 2 uA; a faster loop loads vctrl (8 uA gave 0.46 pF at 10 MHz)
+xt_a tda vctrl ttail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ near weak inversion, Vgs about 0.4 V, so the tail keeps some headroom at 0.45 V
 xt_b tdb dummy ttail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ matches xt_a
 xt_da tda tda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=9.28 pd=64.29 ps=64.29 $ lvt, about 0.5 V, so both pair drains sit above a 1.35 V input
 xt_db tdb tdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=9.28 pd=64.29 ps=64.29 $ matches xt_da
@@ -113,7 +114,7 @@ xt_oa vref tda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=9.28
 xt_ob tnm tdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=9.28 pd=64.29 ps=64.29 $ matches xt_oa
 xt_nd tnm tnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for the same reason
 xt_no vref tnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xt_nd
-xcouple vref vctrl sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, loop pole near 300 kHz with the pair's 30 uS
+xcouple vref vctrl sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, so vref takes 98% of a fast move of vctrl; loop time constant near 170 ns
 
 * CURRENT SERVO
 * A tenth-size replica of one source and one sink segment, each through a switch held on, meets
