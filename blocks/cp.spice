@@ -47,16 +47,16 @@ xp0 sp pg sp0 vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=20 ad=34.8 as=34.8 pd=240
 xp0_sw sp0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=20 ad=34.8 as=34.8 pd=240.29 ps=240.29 $ always on, same density as xpref_sw
 xp1 dp1 pg sp1 vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=10 ad=17.4 as=17.4 pd=120.29 ps=120.29 $ isel0, one 50 uA unit
 xp1_sw sp1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=10 ad=17.4 as=17.4 pd=120.29 ps=120.29 $ always on, as xp0_sw, one unit
-xp1_on sp sel0_b dp1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ about 20 mV at 50 uA with vctrl high, where the segment's headroom is least
-xp1_off dummy sel0 dp1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ matches xp1_on
+xp1_on sp sel0_b dp1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.29 ps=12.29 $ about 15 mV at 50 uA with vctrl high, where the segment's headroom is least
+xp1_off dummy sel0 dp1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.29 ps=12.29 $ matches xp1_on
 xp2 dp2 pg sp2 vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=20 ad=34.8 as=34.8 pd=240.29 ps=240.29 $ isel1, two units
 xp2_sw sp2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=20 ad=34.8 as=34.8 pd=240.29 ps=240.29 $ always on, as xp0_sw
-xp2_on sp sel1_b dp2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ two units of xp1_on
-xp2_off dummy sel1 dp2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ matches xp2_on
+xp2_on sp sel1_b dp2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ two units of xp1_on
+xp2_off dummy sel1 dp2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ matches xp2_on
 
 * STEERING SWITCHES
-xup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ 250 uA with 0.2 V across it at vctrl 0.9 V
-xup_dummy dummy gup_dummy sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ matches xup
+xup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.29 ps=30.29 $ 30 um, so the source mirror keeps its headroom at 1.4 V and 280 uA at ss_hot
+xup_dummy dummy gup_dummy sp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.29 ps=30.29 $ matches xup
 xdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.29 ps=6.29 $ 250 uA with 0.15 V across it, a cascode near 1.4 V
 xdn_dummy dummy gdn_dummy sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.29 ps=6.29 $ matches xdn
 
@@ -101,19 +101,19 @@ xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds dummy thro
 * vref follows every fast move of vctrl and carries the buffer's offset as a held voltage.
 * The loop is kept far below the pulse rate, so a step in phase error hardly moves it. The
 * pair and its loads are symmetric and the output mirrors long, so the loop leaves the dummy
-* node within about 3 mV of vctrl from 0.45 to 1.35 V; sp and sn carry about 250 fF, and each
+* node within about 2 mV of vctrl from 0.45 to 1.35 V; sp and sn carry about 250 fF, and each
 * mV there is 0.25 fC a cycle at equal phase.
 xwb_p nb pg vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=2 nf=2 ad=1.392 as=1.392 pd=9.89 ps=9.89 $ 4 uA from the source mirror
 xwb nb nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ weak inversion, so the tails below need under 0.1 V
 xt_tail ttail nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ 2 uA; a faster loop loads vctrl (8 uA gave 0.46 pF at 10 MHz)
 xt_a tda vctrl ttail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ near weak inversion, Vgs about 0.4 V, so the tail keeps some headroom at 0.45 V
 xt_b tdb dummy ttail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ matches xt_a
-xt_da tda tda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=9.28 pd=64.29 ps=64.29 $ lvt, about 0.5 V, so both pair drains sit above a 1.35 V input
-xt_db tdb tdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=9.28 pd=64.29 ps=64.29 $ matches xt_da
-xt_oa vref tda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=9.28 pd=64.29 ps=64.29 $ L = 4 um, so the output's own voltage hardly moves its current
-xt_ob tnm tdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=9.28 pd=64.29 ps=64.29 $ matches xt_oa
-xt_nd tnm tnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for the same reason
-xt_no vref tnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xt_nd
+xt_da tda tda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=8 nf=8 ad=18.56 as=18.56 pd=128.29 ps=128.29 $ lvt, about 0.5 V, so both pair drains sit above a 1.35 V input
+xt_db tdb tdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=8 nf=8 ad=18.56 as=18.56 pd=128.29 ps=128.29 $ matches xt_da
+xt_oa vref tda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=8 nf=8 ad=18.56 as=18.56 pd=128.29 ps=128.29 $ L = 8 um, so the output's own voltage hardly moves its current
+xt_ob tnm tdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=8 nf=8 ad=18.56 as=18.56 pd=128.29 ps=128.29 $ matches xt_oa
+xt_nd tnm tnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for the same reason
+xt_no vref tnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xt_nd
 xcouple vref vctrl sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, so vref takes 98% of a fast move of vctrl; loop time constant near 170 ns
 
 * CURRENT SERVO
@@ -121,14 +121,15 @@ xcouple vref vctrl sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, so vref takes 98
 * at rep. A second transconductor compares rep with vctrl and steers part of the feed current
 * away from the source diode, so the source current equals the sink current with the output at
 * vctrl, over the whole window and at every setting, because all segments share pg and ib.
-* rep is the only slow node (xrep_c), and the loop crosses over near 100 kHz.
+* rep is the loop's dominant node; with 0.2 pF there the loop crossed over above the pole of pg
+* and rang, so the currents wandered by 3% for hundreds of ns after each park.
 xrp_sw srp vss vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ always on, as xpref_sw
 xrp rpd pg srp vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ 10 uA, a tenth of a base segment
-xrp_on rep vss rpd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a tenth of xup, held on
+xrp_on rep vss rpd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a tenth of xup, held on
 xrn_on rep vdd rnd vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ a tenth of xdn, held on
 xrn rnd ib srn vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ 10 uA, a tenth of a base segment
 xrn_sw srn vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.29 ps=5.29 $ always on, as xref_sw
-xrep_c rep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, the loop's dominant pole
+xrep_c rep vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, crossover near 500 kHz, well under the pole of pg (10 pF of gates on the diode) near 1.6 MHz
 xs_tail stail_s nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ 2 uA, so the steered share is 0 to 2 uA of the 11 uA feed
 xs_a sda rep stail_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ as xt_a
 xs_b sdb vctrl stail_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ matches xs_a
