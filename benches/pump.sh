@@ -1,13 +1,16 @@
 #!/bin/bash
 . benches/common.sh
 
-started=$(date +%s)
 LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-PERIOD=8e-9
+WINDOW_V="0.45 0.9 1.35"          # vctrl points of the lock window (R3-3)
+NOMINAL_V=0.9
+NOMINAL_ISEL=2                    # isel 10, the setting the filter was sized for
+SETTLE_CYCLES=2                   # cycles read at each step; the two must agree
+CHARGE_TOL=0.2e-15                # or 2% of the charge
+FIRST_LAG=0.5e-9
 
-# A mismatch sample is judged on the dual-core spur alone, its only sampled row, so a sample
-# run leaves out the late flag and the fallback's spur and steps its transfer run through the
-# errors that set the static offset only
+# A mismatch sample is judged on the dual-core spur alone, its only sampled row, so a sample run
+# leaves out the transfer steps, the late flag, the start stage and the fallback's spur
 if grep -q 'MC_MM_SWITCH=1' cells_and_corner.spice; then
   SAMPLE=1
   echo "mismatch sample: dual-core spur and what it needs only" >&2
@@ -15,419 +18,350 @@ else
   SAMPLE=0
 fi
 
-# Dual-core pump setting, Icp = (2 + isel)*50 uA
-ISEL1=1
-ISEL0=0
-
-for cell in pfd cp lpf bias_beta; do
+for cell in pfd cp lpf bias_beta vco_core coil mode_sw; do
   if ! grep -qi "^\.subckt $cell " cells_and_corner.spice; then
     echo "cell $cell is missing from the netlist" >&2
     exit 1
   fi
 done
-if grep -qi "^\.subckt vco_core " cells_and_corner.spice && grep -qi "^\.subckt coil " cells_and_corner.spice \
-   && grep -qi "^\.subckt mode_sw " cells_and_corner.spice; then
-  HAVE_VCO=1
-else
-  HAVE_VCO=0
-  echo "vco_core, coil or mode_sw missing: cvctrl holds the pump alone" >&2
-fi
 
-# PUMP WITH ITS BIAS
-# pump_cell SUFFIX: bias block, control buffers and pump, every net carrying SUFFIX.
-pump_cell() {
-  sfx=$1
-  cat <<EOF
-xbias$sfx vdd 0 en$sfx ib$sfx ibv$sfx ibm$sfx ibc$sfx ibp$sfx ibr$sfx bias_beta
-xld_v$sfx ibv$sfx ibv$sfx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xld_m$sfx ibm$sfx ibm$sfx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xld_c$sfx ibc$sfx ibc$sfx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xld_p$sfx ibp$sfx ibp$sfx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xld_r$sfx ibr$sfx ibr$sfx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xb_en$sfx bit_en 0 0 vdd vdd en$sfx sky130_fd_sc_hd__buf_1
-xb_pk$sfx bit_park 0 0 vdd vdd park$sfx sky130_fd_sc_hd__buf_1
-xb_s1$sfx bit_s1 0 0 vdd vdd isel1$sfx sky130_fd_sc_hd__buf_1
-xb_s0$sfx bit_s0 0 0 vdd vdd isel0$sfx sky130_fd_sc_hd__buf_1
-xcp$sfx vdd 0 ib$sfx up$sfx upb$sfx dn$sfx dnb$sfx park$sfx en$sfx isel1$sfx isel0$sfx vctrl$sfx cp
-EOF
+calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+ns() { awk -v t="$1" 'BEGIN { printf "%.6e", t * 1e-9 }'; }
+pick() { awk -v k="$2" '$1 == k { print $3 }' "$1"; }
+
+# fill DECK OUT KEY=VALUE...: a committed deck with its @KEY@ fields filled in
+fill() {
+  local deck=$1 out=$2 pair script=""
+  shift 2
+  for pair in "$@"; do
+    script="$script;s#@${pair%%=*}@#${pair#*=}#g"
+  done
+  sed -e "s#@STDCELLS@#$LIB#g" -e "${script#;}" "$ROOT/benches/$deck" > "$out"
+  if grep -q '@[A-Z_0-9]*@' "$out"; then
+    echo "unfilled field in $out: $(grep -o '@[A-Z_0-9]*@' "$out" | head -1)" >&2
+    exit 1
+  fi
 }
 
-# STATIC DRIVE
-# static_drive SUFFIX UP DN: holds up and dn from kit cells fed by the nets UP and DN
-static_drive() {
-  sfx=$1; up=$2; dn=$3
-  cat <<EOF
-xsu$sfx $up 0 0 vdd vdd up$sfx sky130_fd_sc_hd__buf_2
-xsub$sfx $up 0 0 vdd vdd upb$sfx sky130_fd_sc_hd__inv_2
-xsd$sfx $dn 0 0 vdd vdd dn$sfx sky130_fd_sc_hd__buf_2
-xsdb$sfx $dn 0 0 vdd vdd dnb$sfx sky130_fd_sc_hd__inv_2
-EOF
+# worst NAME VALUE WHERE: keeps the largest VALUE of NAME with where it was, in worst.txt
+worst() {
+  echo "$1 $2 $3" >> worst.txt
 }
-
-supplies() {
-  cat <<EOF
-vdd vdd 0 {vdd}
-vbit_en bit_en 0 {vdd}
-vbit_park bit_park 0 0
-vbit_s1 bit_s1 0 {$ISEL1*vdd}
-vbit_s0 bit_s0 0 {$ISEL0*vdd}
-vhi hi 0 {vdd}
-vlo lo 0 0
-EOF
-}
-
-# PHASE DRIVE
-# phase_drive SUFFIX: reference and feedback through 50 ohm into kit inverters, the PFD with
-# late on a logic flip-flop, and the pump into a 50 pF plate held at 0.9 V through a kit
-# resistor; the deck adds fb_src
-phase_drive() {
-  sfx=$1
-  cat <<EOF
-vref ref_src 0 pulse(0 {vdd} 6n 40p 40p 3.96n $PERIOD)
-rref ref_src ref_in 50
-rfb fb_src fb_in 50
-xref_drv ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
-xfb_drv fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
-xpfd vdd 0 ref fb up$sfx upb$sfx dn$sfx dnb$sfx late$sfx pfd
-xlate_load$sfx 0 late$sfx vdd 0 0 vdd vdd late_q$sfx sky130_fd_sc_hd__dfrtp_1
-$(pump_cell $sfx)
-vsense vctrl$sfx hold 0
-xhold_c hold 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158 $ 50 pF
-xhold_r hold vset 0 sky130_fd_pr__res_high_po_1p41 l=1 $ about 0.5 kohm
-vset vset 0 0.9
-EOF
-}
+rm -f worst.txt
 
 # STATIC CURRENTS
-# vctrl is held through a small kit resistor. Each copy is read at its own pin voltage,
-# because the resistor drop has opposite signs for up and dn.
-cat > pump_dc.sp <<EOF
-pump static currents
-.include cells_and_corner.spice
-.include $LIB
-$(supplies)
-$(pump_cell _u)
-$(static_drive _u hi lo)
-$(pump_cell _d)
-$(static_drive _d lo hi)
-xhold_u vctrl_u hold_u 0 sky130_fd_pr__res_high_po_1p41 l=1 $ about 0.5 kohm
-xhold_d vctrl_d hold_d 0 sky130_fd_pr__res_high_po_1p41 l=1
-vmeas_u vset hold_u 0
-vmeas_d vset hold_d 0
-vset vset 0 0.9
-.control
-dc vset 0.25 1.55 0.025
-set wr_singlescale
-set wr_vecnames
-wrdata pump_dc.txt v(vctrl_u) i(vmeas_u) v(vctrl_d) i(vmeas_d) v(ib_u)
-.endc
-.end
-EOF
+# A sample's only row is the spur, which needs no static current
+if [ "$SAMPLE" = 0 ]; then
+# Both copies sweep vctrl at each setting in 0.1 V steps, because every point of the servo and
+# trim loops needs gmin stepping; the mismatch is the largest |Iup - Idn| over their mean from
+# 0.4 to 1.4 V, each copy read at its own pin voltage
+fill pump_dc.sp pump_dc.sp VDD="$SIGNOFF_VDD"
 run_spice pump_dc.sp
-
-# interpolate both copies onto vctrl 0.40..1.40 V
-awk '
-  NR == 1 { next }
-  NF < 6 { bad = 1; next }
-  { n++; vu[n] = $2; iu[n] = $3; vd[n] = $4; id[n] = $5; ib[n] = $6 }
-  function at(v, x, y,   k) {
-    for (k = 1; k < n; k++)
-      if ((x[k] - v) * (x[k + 1] - v) <= 0 && x[k] != x[k + 1])
-        return y[k] + (y[k + 1] - y[k]) * (v - x[k]) / (x[k + 1] - x[k])
-    return "nan"
-  }
-  END {
-    if (bad || n < 40) { print "short or garbled pump_dc.txt" > "/dev/stderr"; exit 1 }
-    worst = 0
-    for (step = 0; step <= 20; step++) {
-      v = 0.4 + 0.05 * step
-      up = at(v, vu, iu); dn = at(v, vd, id)
-      if (up == "nan" || dn == "nan") { print "no point at " v " V" > "/dev/stderr"; exit 1 }
-      up = -up; dn = dn
-      mm = 200 * (up - dn) / (up + dn); if (mm < 0) mm = -mm
-      if (mm > worst) worst = mm
-      if (step == 10) { up09 = up; dn09 = dn }
+for isel in 0 1 2 3; do
+  awk -v isel=$isel '
+    NR == 1 { next }
+    NF < 5 { bad = 1; next }
+    { n++; vu[n] = $2; iu[n] = -$3; vd[n] = $4; id[n] = $5 }
+    function at(v, x, y,   k) {
+      for (k = 1; k < n; k++)
+        if ((x[k] - v) * (x[k + 1] - v) <= 0 && x[k] != x[k + 1])
+          return y[k] + (y[k + 1] - y[k]) * (v - x[k]) / (x[k + 1] - x[k])
+      return "nan"
     }
-    if (up09 <= 0 || dn09 <= 0) { print "pump current has the wrong sign" > "/dev/stderr"; exit 1 }
-    printf "%.6g %.6g %.6g\n", up09 * 1e6, dn09 * 1e6, worst
-  }' pump_dc.txt > pump_dc.fig
-read icp_up icp_dn mismatch < pump_dc.fig
+    END {
+      if (bad || n < 11) { print "short or garbled pump_dc_" isel ".txt" > "/dev/stderr"; exit 1 }
+      worst = -1
+      for (step = 0; step <= 10; step++) {
+        v = 0.4 + 0.1 * step
+        up = at(v, vu, iu); dn = at(v, vd, id)
+        if (up == "nan" || dn == "nan") { print "no point at " v " V" > "/dev/stderr"; exit 1 }
+        if (up <= 0 || dn <= 0) { print "pump current has the wrong sign at " v " V" > "/dev/stderr"; exit 1 }
+        mm = 200 * (up - dn) / (up + dn); if (mm < 0) mm = -mm
+        if (mm > worst) { worst = mm; where = v }
+        if (step == 5) { up09 = up; dn09 = dn }
+      }
+      printf "%d %.6g %.6g %.6g %s\n", isel, up09 * 1e6, dn09 * 1e6, worst, where
+    }' pump_dc_$isel.txt >> pump_dc.fig
+done
+awk '{ printf "pump at isel %d: up %.2f uA, dn %.2f uA at 0.9 V, mismatch %.3f%% worst at %s V\n", $1, $2, $3, $4, $5 }' pump_dc.fig >&2
+read icp_up icp_dn <<< "$(awk -v s=$NOMINAL_ISEL '$1 == s { print $2, $3 }' pump_dc.fig)"
 figure icp_up_ua "$icp_up"
 figure icp_dn_ua "$icp_dn"
-figure mismatch_max_pct "$mismatch"
-
-# PHASE TRANSFER
-# One run steps the feedback clock through every phase error. Each error holds for three
-# reference cycles and only the last is read, so the dummy node, sp and sn have settled
-# at that error. Reference and feedback come from pulses with 40 ps edges through 50 ohm
-# into kit inverters. The pump works into a 50 pF MIM plate that a kit resistor ties to
-# 0.9 V, so vctrl stays within a few tens of mV of its lock value, and a zero-volt source
-# at the pin gives the charge. A positive error is feedback later than reference.
-ERRORS_NS="-4 -2 -1 -0.3 -0.1 -0.005 0 0.005 0.1 0.3 1 2 4"
-[ "$SAMPLE" = 0 ] || ERRORS_NS="-0.3 -0.005 0 0.005 0.3"
-SETTLE_CYCLES=2
-awk -v errors="$ERRORS_NS" -v settle=$SETTLE_CYCLES 'BEGIN {
-  n = split(errors, e, " "); cycle = 0
-  printf "vfb fb_src 0 pwl(0 0"
-  for (g = 1; g <= n; g++) {
-    # the first error gets one more cycle to leave the operating point
-    count = settle + 1 + (g == 1)
-    for (c = 0; c < count; c++) {
-      t = 6 + 8 * cycle + e[g]
-      printf " %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t, t + 0.04, t + 4, t + 4.04
-      if (c == count - 1) {
-        # window placed on the idle part of the cycle, clear of both edges
-        start = 8 * cycle + 6.3 + e[g] / 2
-        meas[g] = sprintf(".meas tran q%d integ i(vsense) from=%.4fn to=%.4fn", g, start, start + 8)
-        if (e[g] == 0) window = sprintf("%.4e %.4e", (8 * (cycle - settle) + 6) * 1e-9, (8 * cycle + 14) * 1e-9)
-      }
-      cycle++
-    }
-  }
-  printf ")\n"
-  for (g = 1; g <= n; g++) print meas[g]
-  # one more period so that the last window closes inside the run
-  printf ".tran 1p %.4fn 0 20p\n", 8 * cycle + 14
-  print window > "pump_transfer.window"
-}' > pump_transfer.inc
-read zero_from zero_to < pump_transfer.window
-
-cat > pump_transfer.sp <<EOF
-pump phase transfer
-.include cells_and_corner.spice
-.include $LIB
-$(supplies)
-$(phase_drive _p)
-$(cat pump_transfer.inc)
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata pump_transfer.txt v(ref) v(fb) v(up_p) v(dn_p) v(vctrl_p)
-.endc
-.end
-EOF
-run_spice pump_transfer.sp
-
-# charge per cycle against Icp times the error, the up current for positive errors
-awk -v errors="$ERRORS_NS" -v up="$icp_up" -v dn="$icp_dn" '
-  BEGIN { n = split(errors, e, " ") }
-  $1 ~ /^q[0-9]+$/ && $2 == "=" { q[substr($1, 2) + 0] = $3 }
-  END {
-    print "# made by benches/pump.sh from pump_transfer.sp, charge per reference cycle" > "pump_transfer.table"
-    print "# error_ns charge_fC ratio" > "pump_transfer.table"
-    worst = 0; monotonic = 1
-    for (g = 1; g <= n; g++) {
-      if (!(g in q)) { print "no charge for " e[g] " ns" > "/dev/stderr"; exit 1 }
-      icp = (e[g] > 0 ? up : dn) * 1e-6
-      ratio = (e[g] != 0) ? q[g] / (icp * e[g] * 1e-9) : 0
-      printf "%g %.2f %.3f\n", e[g], q[g] * 1e15, ratio > "pump_transfer.table"
-      if (e[g] >= 0.1 || e[g] <= -0.1) {
-        d = 100 * (ratio - 1); if (d < 0) d = -d
-        if (d > worst) worst = d
-      }
-      if (g > 1 && q[g] <= q[g - 1]) monotonic = 0
-      if (e[g] == 0) qz = q[g]
-      if (e[g] == 0.005) qp = q[g]
-      if (e[g] == -0.005) qm = q[g]
-      if (e[g] == 0.3) qp3 = q[g]
-      if (e[g] == -0.3) qm3 = q[g]
-    }
-    if (!monotonic) print "charge is not monotonic in the phase error" > "/dev/stderr"
-    printf "%.4g %.6g %.6g %.6g %.6g %.6g\n", worst, qz, qp, qm, qp3, qm3
-  }' pump_transfer.log > pump_transfer.fig
-cat pump_transfer.table >&2
-read gain_err q_zero q_p5 q_m5 q_p300 q_m300 < pump_transfer.fig
-figure pfd_gain_err_pct "$gain_err"
-figure q_zero_fc "$(awk -v q="$q_zero" 'BEGIN { printf "%.4g", q * 1e15 }')"
-
-# gain over +-5 ps against the slope over +-300 ps
-dz=$(awk -v a="$q_p5" -v b="$q_m5" -v c="$q_p300" -v d="$q_m300" 'BEGIN {
-  slope = (c - d) / 600; if (slope == 0) exit 1
-  printf "%.4g\n", ((a - b) / 10) / slope }')
-figure dz_gain_ratio "$dz"
-
-# reset width and skew over the equal-phase cycles
-vhalf=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 }')
-span="--from $zero_from --to $zero_to"
-"$MEAS" edges pump_transfer.txt --signal 'v(up_p)' --level "$vhalf" $span > meas_up.txt
-"$MEAS" delay pump_transfer.txt --from-signal 'v(ref)' --to-signal 'v(up_p)' --level "$vhalf" $span > meas_ref_up.txt
-"$MEAS" delay pump_transfer.txt --from-signal 'v(ref)' --to-signal 'v(dn_p)' --level "$vhalf" $span > meas_ref_dn.txt
-pick() { awk -v k="$2" '$1 == k { print $3 }' "$1"; }
-duty=$(pick meas_up.txt duty)
-period=$(pick meas_up.txt period_s)
-delay_up=$(pick meas_ref_up.txt delay_s)
-delay_dn=$(pick meas_ref_dn.txt delay_s)
-for v in "$duty" "$period" "$delay_up" "$delay_dn"; do
-  [ -n "$v" ] || { echo "aboc_meas gave no value" >&2; exit 1; }
-done
-figure pfd_reset_ps "$(awk -v d="$duty" -v p="$period" 'BEGIN { printf "%.4g", d * p * 1e12 }')"
-figure pfd_skew_ps "$(awk -v a="$delay_up" -v b="$delay_dn" 'BEGIN { printf "%.4g", (a - b) * 1e12 }')"
-
-if [ "$SAMPLE" = 0 ]; then
-# LATE FLAG
-# Same drive and pump load as the transfer run. Each error of LATE_ERRORS_NS holds for
-# three cycles, and late is read 5.5 ns after the last ref edge of it, when both samples of
-# that cycle are in and the next edge is still 1 ns or more away. The pulse width at which
-# late changes is measured by the model bench (late_s in its table), so no ramp runs here.
-LATE_ERRORS_NS="1.5 0.5 -1.5 -0.5"
-awk -v errors="$LATE_ERRORS_NS" -v settle=$SETTLE_CYCLES 'BEGIN {
-  n = split(errors, e, " "); steps = 0
-  for (g = 1; g <= n; g++) {
-    # the first error gets one more cycle to leave the operating point
-    count = settle + 1 + (g == 1)
-    for (c = 0; c < count; c++) {
-      steps++; err[steps] = e[g]; read[steps] = (c == count - 1) ? "late" g : ""
-    }
-  }
-  printf "vfb fb_src 0 pwl(0 0"
-  for (c = 1; c <= steps; c++) {
-    t = 6 + 8 * (c - 1) + err[c]
-    printf " %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t, t + 0.04, t + 4, t + 4.04
-  }
-  printf ")\n"
-  for (c = 1; c <= steps; c++)
-    if (read[c] != "")
-      printf ".meas tran %s find v(late_s) at=%.4fn\n", read[c], 10 + 8 * (c - 1) + 5.5
-  printf ".tran 1p %.4fn 0 20p\n", 8 * steps + 10
-}' > pump_late.inc
-
-cat > pump_late.sp <<EOF
-pump late flag
-.include cells_and_corner.spice
-.include $LIB
-$(supplies)
-$(phase_drive _s)
-$(cat pump_late.inc)
-.end
-EOF
-run_spice pump_late.sp
-
-# A reading between 20% and 80% of VDD stops the bench, because late would then be caught
-# mid-edge and its comparison with VDD/2 would mean nothing
-awk -v errors="$LATE_ERRORS_NS" -v vdd="$SIGNOFF_VDD" '
-  function stop(message) { print message > "/dev/stderr"; exit 1 }
-  function level(name,   v) {
-    if (!(name in value)) stop("no " name " in pump_late.log")
-    if (value[name] !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) stop(name " reads " value[name])
-    v = value[name] + 0
-    if (v > 0.2 * vdd && v < 0.8 * vdd) stop(name " reads " v " V, neither low nor high")
-    return v > vdd / 2 ? 1 : 0
-  }
-  $2 == "=" { value[$1] = $3 }
-  END {
-    n = split(errors, e, " ")
-    long = 1; short = 0; found = 0
-    for (g = 1; g <= n; g++) {
-      flag = level("late" g)
-      printf "late after %s ns: %d\n", e[g], flag > "/dev/stderr"
-      if (e[g] == 1.5 || e[g] == -1.5) { if (flag < long) long = flag; found++ }
-      if (e[g] == 0.5 || e[g] == -0.5) { if (flag > short) short = flag; found++ }
-    }
-    if (found != 4) stop("LATE_ERRORS_NS must hold +-1.5 and +-0.5 ns")
-    printf "%d %d\n", long, short
-  }' pump_late.log > pump_late.fig
-read late_long late_short < pump_late.fig
-figure late_long "$late_long"
-figure late_short "$late_short"
+figure mismatch_max_pct "$(awk 'BEGIN { w = -1 } $4 > w { w = $4 } END { print w }' pump_dc.fig)"
 fi
 
 # SMALL-SIGNAL LOADS
-# C1 comes from the real part of the filter's input current and R from the zero node,
-# because the series resistor is not visible at DC. C_vctrl is read at 10 MHz.
-vco_load=""
-if [ "$HAVE_VCO" = 1 ]; then
-  vco_load=$(cat <<EOF
-xtr4 lo 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
-xtr3 hi 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
-xtr2 lo 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
-xtr1 lo 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
-xtr0 lo 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
-xon hi 0 0 vdd vdd on sky130_fd_sc_hd__buf_1
-xonb lo 0 0 vdd vdd onb sky130_fd_sc_hd__buf_1
-xshort lo 0 0 vdd vdd short_b sky130_fd_sc_hd__buf_1
-xcore_a vdd 0 pa na vctrl_c ibv_c trim4 trim3 trim2 trim1 trim0 en_c vco_core
-xcore_b vdd 0 pb nb vctrl_c ibc_c trim4 trim3 trim2 trim1 trim0 en_c vco_core
-xcoil pa na pb nb 0 coil
-xmode pa na pb nb on onb short_b vdd 0 mode_sw
-.nodeset v(pa)=0.6 v(na)=0.6 v(pb)=0.6 v(nb)=0.6
-EOF
-)
-  # the cores take ib_vco and ib_c2c, so their diode loads go
-  core_bias_fix='/^xld_v_c \|^xld_c_c /d'
-else
-  core_bias_fix=''
-fi
-{
-  cat <<EOF
-pump small-signal loads
-.include cells_and_corner.spice
-.include $LIB
-$(supplies)
-$(pump_cell _c)
-$(static_drive _c lo lo)
-vac_c vctrl_c 0 dc 0.9 ac 1
-$(pump_cell _o)
-$(static_drive _o lo lo)
-vac_o vctrl_o 0 dc 0.9 ac 1
-$vco_load
-xfilter vctrl_f 0 lpf
-vac_f vctrl_f 0 dc 0.9 ac 1
-.control
-ac lin 1 10e6 10e6
-let cv_all = imag(-i(vac_c)) / (2*pi*10e6)
-let cv_pump = imag(-i(vac_o)) / (2*pi*10e6)
-print cv_all cv_pump
-ac lin 1 340e3 340e3
-let w = 2*pi*340e3
-let h = v(xfilter.zero)
-let iin = -i(vac_f)
-let c1 = real(iin) / (-w * imag(h))
-let x = imag(1 / h)
-let rzero = x / (w * c1)
-print c1 rzero
-.endc
-.end
-EOF
-} | sed "$core_bias_fix" > pump_ac.sp
+# C_vctrl of both cores and the idle pump at 10 MHz; C1, R and C2 of the filter at the zero
+fill pump_ac.sp pump_ac.sp VSET="$NOMINAL_V"
 run_spice pump_ac.sp
 val() { awk -v k="$1" '$1 == k && $2 == "=" { print $3 }' pump_ac.log | tail -1; }
-cv_all=$(val cv_all); cv_pump=$(val cv_pump); c1=$(val c1); rzero=$(val rzero)
-for v in "$cv_all" "$cv_pump" "$c1" "$rzero"; do
+cv_all=$(val cv_all); cv_pump=$(val cv_pump); c1=$(val c1); rzero=$(val rzero); c2=$(val c2)
+for v in "$cv_all" "$cv_pump" "$c1" "$rzero" "$c2"; do
   [ -n "$v" ] || { echo "no small-signal result in pump_ac.log" >&2; exit 1; }
 done
-if [ "$HAVE_VCO" = 1 ]; then
-  figure cvctrl_pf "$(awk -v c="$cv_all" 'BEGIN { printf "%.4g", c * 1e12 }')"
-fi
-figure cvctrl_pump_pf "$(awk -v c="$cv_pump" 'BEGIN { printf "%.4g", c * 1e12 }')"
-echo "filter at this corner: R $rzero ohm, C1 $c1 F" >&2
-figure icp_r_v "$(awk -v u="$icp_up" -v d="$icp_dn" -v r="$rzero" 'BEGIN { printf "%.4g", (u + d) / 2 * 1e-6 * r }')"
+echo "filter at this corner: R $rzero ohm, C1 $c1 F, C2 $c2 F" >&2
+figure cvctrl_pf "$(calc "$cv_all * 1e12")"
+figure cvctrl_pump_pf "$(calc "$cv_pump * 1e12")"
+figure filter_ratio "$(calc "$c1 / ($c2 + $cv_all)")"
+[ "$SAMPLE" = 1 ] || figure icp_r_v "$(calc "($icp_up + $icp_dn) / 2 * 1e-6 * $rzero")"
+cv_side=$(calc "sqrt($cv_all / 2e-15)")
 
-# side of the MIM plate that stands in for the cores' vctrl load in the start and spur runs
-cv_side=$(awk -v c="$cv_all" 'BEGIN { printf "%.3f", sqrt(c / 2e-15) }')
+# OSCILLATOR GAIN OVER THE WINDOW
+# The code nearest 4.0 GHz at park, then vctrl 0.35 and 1.45 V; 0.45 V takes the slope below
+# park, 1.35 V the slope above it and 0.9 V the larger of the two. Each mode then gets the isel
+# whose Icp*Kvco at 0.9 V is nearest 200 uA times 100 MHz/V, the product the filter was sized for.
+. "$ROOT/benches/osc_lib.sh"
+park=$(calc "$SIGNOFF_VDD / 2")
+trim=20
+modes="dual single"
+[ "$SAMPLE" = 0 ] || modes=dual
+for mode in $modes; do
+  dual=$([ "$mode" = dual ] && echo 1 || echo 0)
+  code=$(osc_find_code "$dual" 4.0e9 "$park" "$trim")
+  freqs=""
+  for point in 0.35 "$park" 1.45; do
+    freqs="$freqs $(osc_freq "kvco_${mode}_$point" "$code" "$dual" "$point" "$trim" 50)"
+  done
+  kvco=$(echo $freqs | awk -v park="$park" '{
+    low = ($2 - $1) / (park - 0.35); high = ($3 - $2) / (1.45 - park)
+    if (low < 0) low = -low; if (high < 0) high = -high
+    printf "%.5g %.5g %.5g", low, (low > high ? low : high), high }')
+  isel=$(echo $kvco | awk '{
+    best = 0; err = 1e30
+    for (c = 0; c < 4; c++) {
+      e = (2 + c) * 50e-6 * $2 - 200e-6 * 100e6; if (e < 0) e = -e
+      if (e < err) { err = e; best = c }
+    }
+    print best }')
+  echo "$mode: code $code, Kvco $kvco Hz/V at vctrl $WINDOW_V, isel $isel at park" >&2
+  eval "kvco_$mode=\"\$kvco\" isel_$mode=\$isel"
+done
+
+# PHASE RUNS
+# One run for each window point. Each step holds an isel and an fb error for SETTLE_CYCLES + 1
+# reference cycles (one more for the first step); the charge of each of the last two is the mean
+# pump current over the cycle around its edge, and the two must agree. The charge at equal phase,
+# the reset pulse, the skew and the 125 MHz content of the pump current come from the equal-phase
+# steps; the gain from the +-0.1 ns steps at the lowest and highest setting. At the nominal point
+# the sweep goes on at isel 10 through the table's errors, then the late flag's errors (late read
+# 5.5 ns after the last edge).
+# A positive error is feedback later than reference.
+TABLE_ERRORS="-0.3 -0.005 0.005 0.3"
+LATE_ERRORS="1.5 0.5 -1.5 -0.5"
+vhalf=$(calc "$SIGNOFF_VDD / 2")
+: > pump_steps.txt
+for vset in $WINDOW_V; do
+  steps=""
+  if [ "$SAMPLE" = 1 ]; then
+    steps="$isel_dual:0"
+  else
+    steps="0:0 1:0 2:0 3:0 3:0.1 3:-0.1 0:-0.1 0:0.1"
+    if [ "$vset" = "$NOMINAL_V" ]; then
+      for e in $TABLE_ERRORS; do steps="$steps $NOMINAL_ISEL:$e"; done
+      for e in $LATE_ERRORS; do steps="$steps $NOMINAL_ISEL:$e:late"; done
+    fi
+  fi
+  name=pump_phase_$vset
+  awk -v steps="$steps" -v settle=$SETTLE_CYCLES -v vset="$vset" -v name="$name" -v sample=$SAMPLE 'BEGIN {
+    n = split(steps, step, " "); cycle = 0
+    split(step[1], part, ":")
+    fb = "0 0"; s1 = sprintf("0 {%d*vdd}", int(part[1] / 2)); s0 = sprintf("0 {%d*vdd}", part[1] % 2)
+    for (g = 1; g <= n; g++) {
+      split(step[g], part, ":"); isel = part[1]; e = part[2]
+      # isel moves 1.5 ns into the first cycle of a step, after the last window of the one before
+      t = 8 * cycle + 1.5
+      s1 = s1 sprintf(" %.4fn {%d*vdd} %.4fn {%d*vdd}", t, (g == 1 ? int(isel / 2) : last1), t + 0.05, int(isel / 2))
+      s0 = s0 sprintf(" %.4fn {%d*vdd} %.4fn {%d*vdd}", t, (g == 1 ? isel % 2 : last0), t + 0.05, isel % 2)
+      last1 = int(isel / 2); last0 = isel % 2
+      # a late step is read once; the first step takes one more cycle to leave the operating point,
+      # and a change of setting one more for the trim loop
+      count = (part[3] == "late" ? 2 : settle + 1) + (g == 1 && !sample) + (g > 1 && isel != last_isel)
+      last_isel = isel
+      for (c = 0; c < count; c++) {
+        t = 8 * cycle + e
+        fb = fb sprintf(" %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t + 2, t + 2.04, t + 4, t + 4.04)
+        if (c >= count - settle)
+          # window around the edge at 4 + 8 cycle + e
+          printf "%s %s %s %s %d %.4f %.4f\n", vset, isel, e, (part[3] == "late" ? "late" : "-"), c - (count - settle), 8 * cycle + 0.3 + e / 2, 8 * cycle + 8.3 + e / 2 > (name ".windows")
+        cycle++
+      }
+    }
+    print fb > (name ".fb"); print s1 > (name ".s1"); print s0 > (name ".s0")
+    printf "%.4fn\n", 8 * cycle + 6 > (name ".stop")
+  }'
+  fill pump_phase.sp $name.sp VSET="$vset" FB_PWL="$(cat $name.fb)" S1_PWL="$(cat $name.s1)" \
+    S0_PWL="$(cat $name.s0)" STOP="$(cat $name.stop)" OUT="$name.txt"
+  run_spice $name.sp
+  [ -s $name.txt ] || { echo "ngspice wrote no $name.txt" >&2; exit 1; }
+
+  while read -r v isel e kind index from to; do
+    window="--from $(ns "$from") --to $(ns "$to")"
+    charge=$(measure mean $name.txt 'i(vsense)' --signals 'i(vsense)' $window)
+    charge=$(calc "$charge * 8e-9")
+    line="$v $isel $e $kind $index $charge"
+    if [ "$kind" = late ] && [ "$index" = 1 ]; then
+      # late is read 5.5 ns after the edge, 0.1 ns wide
+      at=$(calc "$from + 3.7 - $e / 2 + 5.5")
+      level=$(measure mean $name.txt 'v(late)' --signals 'v(late)' --from "$(ns "$(calc "$at - 0.1")")" --to "$(ns "$at")")
+      line="$line $level"
+    elif [ "$e" = 0 ] && [ "$index" = 1 ]; then
+      # the two read cycles, so the up pulse has a period
+      edge_window="--from $(ns "$(calc "$from - 8")") --to $(ns "$to")"
+      up_edges=$("$MEAS" edges $name.txt --signal 'v(up)' --level "$vhalf" $edge_window)
+      width=$(calc "$(echo "$up_edges" | awk '$1 == "duty" { print $3 }') * $(echo "$up_edges" | awk '$1 == "period_s" { print $3 }')")
+      delay_up=$(measure delay $name.txt delay_s --from-signal 'v(ref)' --to-signal 'v(up)' --level "$vhalf" $edge_window)
+      delay_dn=$(measure delay $name.txt delay_s --from-signal 'v(ref)' --to-signal 'v(dn)' --level "$vhalf" $edge_window)
+      tone=$(measure tone $name.txt tone_amp --signal 'i(vsense)' --freq 125meg --from "$(ns "$(calc "$from - 0.1")")" --to "$(ns "$to")")
+      line="$line $width $(calc "$delay_up - $delay_dn") $tone"
+    fi
+    echo "$line" >> pump_steps.txt
+  done < $name.windows
+done
+
+# The up pulse width needs edges inside the window, so a missing one stops the bench
+awk '$3 == 0 && $4 == "-" && $5 == 1 && (NF < 9 || $7 == "" || $7 + 0 <= 0) { print "no reset pulse at vctrl " $1 " isel " $2 > "/dev/stderr"; bad = 1 }
+     END { exit bad }' pump_steps.txt
+
+# SETTLING AND FIGURES OF THE PHASE RUNS
+awk -v tol=$CHARGE_TOL '
+  function stop(message) { print message > "/dev/stderr"; exit 1 }
+  { key = $1 " " $2 " " $3 " " $4; q[key, $5] = $6; keys[key] = 1
+    if ($3 == 0 && $4 == "-") { width[key, $5] = $7; skew[key, $5] = $8; tone[key, $5] = $9 }
+    if ($4 == "late" && $5 == 1) late[$3] = $7 }
+  END {
+    for (key in keys) {
+      if (!((key, 0) in q) || !((key, 1) in q)) stop("step " key " has fewer than two cycles")
+      # a late step changes the error from the step before, so only its last cycle counts
+      if (key ~ / late$/) continue
+      d = q[key, 1] - q[key, 0]; if (d < 0) d = -d; m = q[key, 1]; if (m < 0) m = -m
+      if (d > tol && d > 0.02 * m) stop("charge not settled at vctrl, isel, error " key ": " q[key, 0] " then " q[key, 1] " C")
+      printf "step %s %.6g", key, q[key, 1]
+      if ((key, 1) in width) printf " %.6g %.6g %.6g", width[key, 1], skew[key, 1], tone[key, 1]
+      printf "\n"
+    }
+    for (e in late) printf "late %s %s\n", e, late[e]
+  }' pump_steps.txt > pump_steps.fig
+sort -k2,2g -k3,3n -k4,4g pump_steps.fig > pump_steps.sorted
+awk '$1 == "step" { printf "vctrl %s isel %s error %s ns: %.2f fC\n", $2, $3, $4, $6 * 1e15 }' pump_steps.sorted >&2
+
+# charge at equal phase, reset pulse and skew: both extremes, so each row sees the worst
+read q_low q_low_at q_high q_high_at <<< "$(awk '$1 == "step" && $4 == 0 && $5 == "-" {
+    q = $6 * 1e15; at = $2 "V/isel" $3
+    if (n == 0 || q < low) { low = q; low_at = at }
+    if (n == 0 || q > high) { high = q; high_at = at }; n++ }
+  END { if (!n) exit 1; printf "%.4g %s %.4g %s\n", low, low_at, high, high_at }' pump_steps.fig)"
+echo "charge at equal phase from $q_low fC ($q_low_at) to $q_high fC ($q_high_at)" >&2
+figure q_zero_fc "$q_low"
+figure q_zero_fc "$q_high"
+read w_low w_low_at w_high w_high_at <<< "$(awk '$1 == "step" && $4 == 0 && $5 == "-" {
+    w = $7 * 1e12; at = $2 "V/isel" $3
+    if (n == 0 || w < low) { low = w; low_at = at }
+    if (n == 0 || w > high) { high = w; high_at = at }; n++ }
+  END { printf "%.4g %s %.4g %s\n", low, low_at, high, high_at }' pump_steps.fig)"
+echo "reset pulse from $w_low ps ($w_low_at) to $w_high ps ($w_high_at)" >&2
+figure pfd_reset_ps "$w_low"
+figure pfd_reset_ps "$w_high"
+read s_low s_high <<< "$(awk '$1 == "step" && $4 == 0 && $5 == "-" {
+    s = $8 * 1e12; if (n == 0 || s < low) low = s; if (n == 0 || s > high) high = s; n++ }
+  END { printf "%.4g %.4g\n", low, high }' pump_steps.fig)"
+figure pfd_skew_ps "$s_low"
+figure pfd_skew_ps "$s_high"
 
 if [ "$SAMPLE" = 0 ]; then
+  # gain at +-0.1 ns and over the nominal table, against Icp times the error, up current for a
+  # positive error; the step's own isel sets Icp
+  read gain_err gain_at <<< "$(awk '
+    FILENAME == ARGV[1] { up[$1] = $2 * 1e-6; dn[$1] = $3 * 1e-6; next }
+    $1 == "step" && $5 == "-" && ($4 >= 0.1 || $4 <= -0.1) {
+      icp = $4 > 0 ? up[$3] : dn[$3]
+      d = 100 * ($6 / (icp * $4 * 1e-9) - 1); if (d < 0) d = -d
+      if (d > worst) { worst = d; at = $2 "V/isel" $3 "/" $4 "ns" } }
+    END { printf "%.4g %s\n", worst, at }' pump_dc.fig pump_steps.fig)"
+  echo "gain error worst at $gain_at" >&2
+  figure pfd_gain_err_pct "$gain_err"
+
+  # the table at the nominal point, and the gain over +-5 ps against the slope over +-300 ps
+  awk -v v=$NOMINAL_V -v s=$NOMINAL_ISEL -v up="$icp_up" -v dn="$icp_dn" '
+    $1 == "step" && $2 == v && $3 == s && $5 == "-" {
+      icp = ($4 > 0 ? up : dn) * 1e-6
+      printf "table: %s ns %.2f fC ratio %s\n", $4, $6 * 1e15, ($4 != 0 ? sprintf("%.3f", $6 / (icp * $4 * 1e-9)) : "-") }' \
+    pump_steps.sorted >&2
+  dz=$(awk -v v=$NOMINAL_V -v s=$NOMINAL_ISEL '$1 == "step" && $2 == v && $3 == s && $5 == "-" { q[$4 + 0] = $6 }
+    END { if (!((0.005) in q) || !((-0.005) in q) || !((0.3) in q) || !((-0.3) in q)) exit 1
+          slope = (q[0.3] - q[-0.3]) / 600; if (slope == 0) exit 1
+          printf "%.4g\n", ((q[0.005] - q[-0.005]) / 10) / slope }' pump_steps.fig) || {
+    echo "no +-5 ps or +-300 ps step at the nominal point" >&2; exit 1; }
+  figure dz_gain_ratio "$dz"
+
+  # late set after +-1.5 ns, clear after +-0.5 ns; a level between 20% and 80% of VDD stops
+  read late_long late_short <<< "$(awk -v vdd="$SIGNOFF_VDD" '
+    function stop(message) { print message > "/dev/stderr"; exit 1 }
+    $1 == "late" {
+      v = $3 + 0; if (v > 0.2 * vdd && v < 0.8 * vdd) stop("late reads " v " V after " $2 " ns")
+      flag = v > vdd / 2 ? 1 : 0; found++
+      printf "late after %s ns: %d\n", $2, flag > "/dev/stderr"
+      if ($2 == 1.5 || $2 == -1.5) { if (!seen_long || flag < long) long = flag; seen_long = 1 }
+      if ($2 == 0.5 || $2 == -0.5) { if (!seen_short || flag > short) short = flag; seen_short = 1 } }
+    END { if (found != 4) stop("expected four late readings, found " found); print long, short }' pump_steps.fig)"
+  figure late_long "$late_long"
+  figure late_short "$late_short"
+fi
+
+# REFERENCE SPUR
+# The pump current's 125 MHz content at equal phase, plus the most that the static offset's own
+# pulse can add (twice the charge at equal phase times fref), drives the filter and the cores'
+# load at 125 MHz; its voltage times Kvco over twice fref is the sideband. Each window point takes
+# its own Kvco, and the figure is the worst over the window and the settings.
+for mode in $modes; do
+  eval "kvco=\$kvco_$mode"
+  awk -v kvco="$kvco" -v window="$WINDOW_V" -v r="$rzero" -v c1="$c1" -v c2="$(calc "$c2 + $cv_all")" \
+      -v only="$([ "$SAMPLE" = 1 ] && echo "$isel_dual" || echo any)" '
+    BEGIN { split(kvco, k, " "); n = split(window, v, " "); for (j = 1; j <= n; j++) gain[v[j]] = k[j]
+            pi = 3.14159265358979; w = 2 * pi * 125e6
+            # Z = 1 / (j w c2 + 1 / (r + 1 / (j w c1)))
+            ar = r; ai = -1 / (w * c1); m = ar * ar + ai * ai
+            yr = ar / m; yi = -ai / m + w * c2
+            z = 1 / sqrt(yr * yr + yi * yi) }
+    $1 == "step" && $4 == 0 && $5 == "-" && (only == "any" || $3 == only) {
+      q = $6 < 0 ? -$6 : $6
+      amp = ($9 + 2 * q * 125e6) * z
+      dbc = 20 * log(gain[$2] * amp / (2 * 125e6)) / log(10)
+      if (!seen || dbc > worst) { worst = dbc; at = $2 "V/isel" $3; seen = 1 } }
+    END { if (!seen) exit 1; printf "%.4g %s\n", worst, at }' pump_steps.fig > spur_$mode.fig || {
+    echo "no equal-phase step for the $mode spur" >&2; exit 1; }
+  read spur spur_at < spur_$mode.fig
+  echo "$mode spur worst at $spur_at" >&2
+  figure ${mode}_spur_dbc "$spur"
+done
+
+[ "$SAMPLE" = 0 ] || exit 0
+
 # START
-# Both decks run the pump with its bias into the real filter and the plate above, from the
-# state the logic leaves it in. pump_start.sp holds up and dn on and steps en, park and isel,
-# and each switch current is read against its own final value after each event that turns the
-# pump on or changes its current. pump_first.sp drives two copies from the PFD with fb LAG
-# late and early from the acquire step on, and each reference cycle's charge is the mean net
-# current over the cycle around its edge.
+# Both decks run the pump with its bias into the real filter and the plate above, from the state
+# the logic leaves it in. pump_start.sp holds up and dn on and steps en, park and isel, and each
+# switch current is read against its own final value after each event that turns the pump on or
+# changes its current. pump_first.sp drives two copies from the PFD with fb alternately late and
+# early by FIRST_LAG from the acquire step on, so vctrl stays put; each reference cycle's charge is
+# the mean net current over the cycle around its edge.
 START_EVENTS_NS="100 400 600 800 1100"   # acquire, leaves park, isel 10 to 11, 11 to 01, en alone
 START_WINDOW_NS=200
-LAG=0.5n
-FIRST_EDGE_NS=42                         # first PFD edge after the acquire step at 38 ns
+FIRST_CYCLES=8
+FIRST_EDGE_NS=12                         # first PFD edge after the acquire step at 8 ns
 
-for deck in pump_start.sp pump_first.sp; do
-  sed "s#@STDCELLS@#$LIB#g" "$ROOT/benches/$deck" > "$deck"
-  if grep -q '@[A-Z_]*@' "$deck"; then
-    echo "unfilled field in $deck: $(grep -o '@[A-Z_]*@' "$deck" | head -1)" >&2
-    exit 1
-  fi
-done
+fill pump_start.sp pump_start.sp
+first_fb() {
+  awk -v sign=$1 -v lag="$FIRST_LAG" -v n=$FIRST_CYCLES 'BEGIN {
+    printf "0 0"
+    for (c = 0; c < n + 1; c++) {
+      e = c == 0 ? 0 : sign * ((c % 2) ? 1 : -1) * lag * 1e9
+      t = 8 * c + e
+      printf " %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t + 2, t + 2.04, t + 4, t + 4.04
+    } }'
+}
+fill pump_first.sp pump_first.sp FB_P="$(first_fb 1)" FB_N="$(first_fb -1)" \
+  STOP="$((FIRST_EDGE_NS + 8 * FIRST_CYCLES))n"
 printf '.param cv_side=%s\n' "$cv_side" > pump_start.param
-printf '.param cv_side=%s\n.param lag=%s\n' "$cv_side" "$LAG" > pump_first.param
+printf '.param cv_side=%s\n' "$cv_side" > pump_first.param
 run_spice pump_start.sp
 run_spice pump_first.sp
 for record in pump_start.txt pump_first.txt; do
@@ -435,7 +369,6 @@ for record in pump_start.txt pump_first.txt; do
 done
 
 # settling after each event, both switches
-ns() { awk -v t="$1" 'BEGIN { printf "%.6e", t * 1e-9 }'; }
 settle_worst=""
 for event in $START_EVENTS_NS; do
   slice=start_$event.txt
@@ -460,29 +393,29 @@ for event in $START_EVENTS_NS; do
 done
 figure start_settle_ns "$settle_worst"
 
-# charge per reference cycle, up from copy p and dn from copy n
-last_time=$(awk 'END { print $1 }' pump_first.txt)
-edges=$(awk -v first="$FIRST_EDGE_NS" -v last="$last_time" 'BEGIN {
-  for (e = first; (e + 5) * 1e-9 <= last + 1e-15; e += 8) printf "%d ", e }')
+# charge per reference cycle of each copy
 : > pump_first.charge
-for edge in $edges; do
+for ((k = 0; k < FIRST_CYCLES; k++)); do
+  edge=$((FIRST_EDGE_NS + 8 * k))
   "$MEAS" mean pump_first.txt --signals "i_p i_n" --from "$(ns $((edge - 3)))" --to "$(ns $((edge + 5)))" \
     | awk -v e="$edge" '$1 == "i_p" { p = $3 } $1 == "i_n" { n = $3 }
                         END { if (p == "" || n == "") exit 1; printf "%d %.6g %.6g\n", e, p * 8e-9, n * 8e-9 }' \
     >> pump_first.charge || { echo "no mean current for the cycle at $edge ns" >&2; exit 1; }
 done
-awk '{ printf "first: cycle at %d ns, up %.2f fC, dn %.2f fC\n", $1, $2 * 1e15, $3 * 1e15 }' pump_first.charge >&2
+awk '{ printf "first: cycle at %d ns, copy p %.2f fC, copy n %.2f fC\n", $1, $2 * 1e15, $3 * 1e15 }' pump_first.charge >&2
 awk '
   function stop(message) { print message > "/dev/stderr"; exit 1 }
   function off(a, b,   d) { d = (a - b) / b; return d < 0 ? -d : d }
-  { n++; up[n] = $2; dn[n] = $3 }
+  { n++; p[n] = $2; m[n] = $3 }
   END {
-    if (n < 3) stop("pump_first.txt holds fewer than three cycles")
-    if (off(up[n - 1], up[n]) > 0.01 || off(dn[n - 1], dn[n]) > 0.01)
-      stop("per-cycle charge still moving over the last two cycles, run pump_first.sp longer")
-    if (up[1] <= 0 || dn[1] >= 0) stop("first-cycle charge has the wrong sign")
-    worst = 100 * (off(up[1], up[n]) > off(dn[1], dn[n]) ? off(up[1], up[n]) : off(dn[1], dn[n]))
-    printf "%.4g %.4g %.4g %.4g %.4g\n", worst, up[1] * 1e15, dn[1] * 1e15, up[n] * 1e15, dn[n] * 1e15
+    if (n < 6 || n % 2) stop("pump_first.txt needs an even number of six or more cycles")
+    # each copy is compared with itself: copy p has its up cycles at odd counts, copy n its dn cycles
+    if (off(p[n - 3], p[n - 1]) > 0.01 || off(m[n - 3], m[n - 1]) > 0.01)
+      stop("per-cycle charge still moving over the last cycles, run pump_first.sp longer")
+    if (p[1] <= 0 || m[1] >= 0) stop("first-cycle charge has the wrong sign")
+    up_first = p[1]; up_settled = p[n - 1]; dn_first = m[1]; dn_settled = m[n - 1]
+    worst = 100 * (off(up_first, up_settled) > off(dn_first, dn_settled) ? off(up_first, up_settled) : off(dn_first, dn_settled))
+    printf "%.4g %.4g %.4g %.4g %.4g\n", worst, up_first * 1e15, dn_first * 1e15, up_settled * 1e15, dn_settled * 1e15
   }' pump_first.charge > pump_first.fig
 read first_err first_up first_dn settled_up settled_dn < pump_first.fig
 figure first_charge_err_pct "$first_err"
@@ -490,87 +423,3 @@ figure first_charge_up_fc "$first_up"
 figure first_charge_dn_fc "$first_dn"
 figure settled_charge_up_fc "$settled_up"
 figure settled_charge_dn_fc "$settled_dn"
-fi
-
-
-# REFERENCE SPUR
-# Kvco is read from the oscillator at the code nearest 4.0 GHz at park, between vctrl
-# 0.8 and 1.0 V. Each mode then gets the isel whose Icp*Kvco is nearest 200 uA times
-# 100 MHz/V, the product the filter was sized for.
-if [ "$HAVE_VCO" != 1 ]; then
-  echo "no oscillator cells, so no spur" >&2
-  exit 1
-fi
-. "$ROOT/benches/osc_lib.sh"
-park=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-trim=20
-
-# The fed-back clock is delayed by the offset that nulls the charge at equal phase,
-# which is where the loop settles
-offset_ps=$(awk -v z="$q_zero" -v a="$q_p5" -v b="$q_m5" 'BEGIN {
-  slope = (a - b) / 10; if (slope <= 0) exit 1
-  printf "%.2f\n", -z / slope }')
-echo "static phase offset in lock: $offset_ps ps" >&2
-
-# The vctrl load of both cores stands in as the MIM plate of side cv_side. The
-# ripple is read across the filter resistor, because vctrl itself still drifts by a few
-# mV per cycle from the residual charge and that ramp would leak into the 125 MHz term.
-# C1 is 46 ohm at 125 MHz against 17 kohm, so almost none of the ripple reaches it.
-
-modes="dual single"
-[ "$SAMPLE" = 0 ] || modes=dual
-for mode in $modes; do
-  dual=$([ "$mode" = dual ] && echo 1 || echo 0)
-  code=$(osc_find_code "$dual" 4.0e9 "$park" "$trim")
-  f_low=$(osc_freq "kvco_${mode}_low" "$code" "$dual" 0.8 "$trim" 50)
-  f_high=$(osc_freq "kvco_${mode}_high" "$code" "$dual" 1.0 "$trim" 50)
-  kvco=$(awk -v a="$f_low" -v b="$f_high" 'BEGIN { k = (b - a) / 0.2; printf "%.5g", k < 0 ? -k : k }')
-  isel=$(awk -v k="$kvco" 'BEGIN {
-    best = 0; err = 1e30
-    for (c = 0; c < 4; c++) {
-      e = (2 + c) * 50e-6 * k - 200e-6 * 100e6; if (e < 0) e = -e
-      if (e < err) { err = e; best = c }
-    }
-    print best }')
-  echo "$mode: code $code, Kvco $kvco Hz/V, isel $isel" >&2
-
-  cat > pump_lock_$mode.sp <<EOF
-pump in lock, $mode
-.include cells_and_corner.spice
-.include $LIB
-vdd vdd 0 {vdd}
-vbit_en bit_en 0 {vdd}
-vbit_park bit_park 0 0
-vbit_s1 bit_s1 0 {$((isel >> 1))*vdd}
-vbit_s0 bit_s0 0 {$((isel & 1))*vdd}
-vref ref_src 0 pulse(0 {vdd} 2n 40p 40p 3.96n $PERIOD)
-vfb fb_src 0 pulse(0 {vdd} {2n+${offset_ps}p} 40p 40p 3.96n $PERIOD)
-rref ref_src ref_in 50
-rfb fb_src fb_in 50
-xref_drv ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
-xfb_drv fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
-xpfd vdd 0 ref fb up_l upb_l dn_l dnb_l late_l pfd
-xlate_load_l 0 late_l vdd 0 0 vdd vdd late_q_l sky130_fd_sc_hd__dfrtp_1
-$(pump_cell _l)
-xfilter vctrl_l 0 lpf
-xcores vctrl_l 0 sky130_fd_pr__cap_mim_m3_1 w=$cv_side l=$cv_side
-.ic v(vctrl_l)=0.9 v(xfilter.zero)=0.9
-.tran 1p 42n 0 20p
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata pump_lock_$mode.txt v(vctrl_l) v(xfilter.zero)
-.endc
-.end
-EOF
-  run_spice pump_lock_$mode.sp
-  # the window opens 0.1 ns early, because exactly 8 ns reads as just under one period
-  "$MEAS" tone pump_lock_$mode.txt --signal 'v(vctrl_l)' --minus 'v(xfilter.zero)' --freq 125meg --from 33.9e-9 > meas_tone_$mode.txt
-  ripple=$(pick meas_tone_$mode.txt tone_amp)
-  [ -n "$ripple" ] || { echo "no 125 MHz tone in meas_tone_$mode.txt" >&2; exit 1; }
-  echo "$mode: 125 MHz ripple on vctrl $ripple V" >&2
-  figure ${mode}_spur_dbc "$(awk -v k="$kvco" -v a="$ripple" 'BEGIN { printf "%.4g", 20 * log(k * a / (2 * 125e6)) / log(10) }')"
-done
-
-echo "pump bench wall time $(( $(date +%s) - started )) s" >&2

@@ -34,7 +34,13 @@ xcore_b vdd 0 pb nb vctrl_c ibc_c trim4 trim3 trim2 trim1 trim0 en_c vco_core
 xcoil pa na pb nb 0 coil
 xmode pa na pb nb on onb short_b vdd 0 mode_sw
 vac_c vctrl_c 0 dc @VSET@ ac 1
-.nodeset v(pa)=0.6 v(na)=0.6 v(pb)=0.6 v(nb)=0.6
+* Operating point started near the cores' own: the tanks at their common mode and every
+* varactor slice at its ladder tap, because a first Newton step far from it throws the kit
+* varactor's cosh out of range
+.nodeset v(pa)=0.7 v(na)=0.7 v(pb)=0.7 v(nb)=0.7
+.nodeset v(xcore_a.top)=1.35 v(xcore_a.lad2)=1.0 v(xcore_a.lad3)=1.45 v(xcore_b.top)=1.35 v(xcore_b.lad2)=1.0 v(xcore_b.lad3)=1.45
+.nodeset v(xcore_a.vp2)=1.0 v(xcore_a.vn2)=1.0 v(xcore_a.vp3)=1.45 v(xcore_a.vn3)=1.45
+.nodeset v(xcore_b.vp2)=1.0 v(xcore_b.vn2)=1.0 v(xcore_b.vp3)=1.45 v(xcore_b.vn3)=1.45
 
 * PUMP ALONE
 xbias_o vdd 0 hi ib_o ibv_o ibm_o ibc_o ibp_o ibr_o bias_beta

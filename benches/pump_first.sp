@@ -2,23 +2,24 @@
 * the PFD, the real filter and the oscillator's vctrl load
 .include cells_and_corner.spice
 .include @STDCELLS@
-* cv_side: side of the MIM plate that stands in for the cores' vctrl load; lag: the phase error
+* cv_side: side of the MIM plate that stands in for the cores' vctrl load
 .include pump_first.param
 
 * SUPPLY AND CONTROL BITS
-* The pump is off and parked until 38 ns, half way between two reference edges; then park falls
+* The pump is off and parked until 8 ns, half way between two reference edges; then park falls
 * and en rises together, as the sequencer's acquire step does. isel 10.
 vdd vdd 0 {vdd}
-vbit_en bit_en 0 pwl(0 0 38n 0 38.05n {vdd})
-vbit_park bit_park 0 pwl(0 {vdd} 38n {vdd} 38.05n 0)
+vbit_en bit_en 0 pwl(0 0 8n 0 8.05n {vdd})
+vbit_park bit_park 0 pwl(0 {vdd} 8n {vdd} 8.05n 0)
 xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
 
 * REFERENCE AND FEEDBACK
-* The sources fall at 10 + 8k ns, and the kit inverters turn that into the PFD's rising edges.
-* Copy p sees fb lag ref by lag (up pulses), copy n lead it by lag (dn pulses).
-vref ref_src 0 pulse(0 {vdd} 6n 40p 40p 3.96n 8n)
-vfb_p fb_src_p 0 pulse(0 {vdd} {6n + lag} 40p 40p 3.96n 8n)
-vfb_n fb_src_n 0 pulse(0 {vdd} {6n - lag} 40p 40p 3.96n 8n)
+* The sources fall at 4 + 8k ns, and the kit inverters turn that into the PFD's rising edges.
+* From the acquire step on, fb alternates between late and early by the same lag each cycle, so
+* vctrl stays put; copy p starts late (an up pulse first), copy n early.
+vref ref_src 0 pulse(0 {vdd} 0 40p 40p 3.96n 8n)
+vfb_p fb_src_p 0 pwl(@FB_P@)
+vfb_n fb_src_n 0 pwl(@FB_N@)
 
 * COPY P
 rref_p ref_src ref_in_p 50
@@ -64,7 +65,7 @@ xcores_n vctrl_n 0 sky130_fd_pr__cap_mim_m3_1 w={cv_side} l={cv_side}
 
 .control
 save v(vctrl_p) v(vctrl_n) @m.xcp_p.xup.msky130_fd_pr__pfet_01v8[id] @m.xcp_p.xdn.msky130_fd_pr__nfet_01v8[id] @m.xcp_n.xup.msky130_fd_pr__pfet_01v8[id] @m.xcp_n.xdn.msky130_fd_pr__nfet_01v8[id]
-tran 5p 120n 0 20p
+tran 5p @STOP@ 0 20p
 * Net current into vctrl at each pump's switch channels, positive into the filter
 let i_p = @m.xcp_p.xup.msky130_fd_pr__pfet_01v8[id] - @m.xcp_p.xdn.msky130_fd_pr__nfet_01v8[id]
 let i_n = @m.xcp_n.xup.msky130_fd_pr__pfet_01v8[id] - @m.xcp_n.xdn.msky130_fd_pr__nfet_01v8[id]
