@@ -221,14 +221,29 @@ for mode in $modes; do
   eval "${mode}_vctrls=\$vctrls ${mode}_freqs=\$freqs ${mode}_push=\$push"
 done
 
+# LOCK POINT
+# The loop locks where the dual-core tuning at the reference code crosses 4.0 GHz, so the pump's
+# currents and its charge at equal phase are read there
+lock_v=$(awk -v vs="$dual_vctrls" -v fs="$dual_freqs" -v t=$TARGET_HZ 'BEGIN {
+  n = split(vs, v, " "); split(fs, f, " ")
+  for (k = 1; k < n; k++)
+    if ((f[k] - t) * (f[k + 1] - t) <= 0 && f[k] != f[k + 1]) {
+      printf "%.4f\n", v[k] + (v[k + 1] - v[k]) * (t - f[k]) / (f[k + 1] - f[k]); exit }
+  exit 1 }') || {
+  echo "model: the dual-core tuning at the reference code does not cross 4.0 GHz over $dual_vctrls V" >&2
+  exit 1
+}
+echo "model: lock point at vctrl $lock_v V" >&2
+
 # PUMP CURRENTS AND COMPLIANCE
-# One DC sweep of vctrl at each current setting. Each current is read at park; the compliance
-# ends are where a current falls to half its value at park, the narrowest over the settings.
+# One DC sweep of vctrl at each current setting. Each current is read at the lock point; the
+# compliance ends are where a current falls to half its value at park, the narrowest over the
+# settings.
 fill model_pump_dc.sp model_pump_dc.sp VDD="$supply"
 run_spice model_pump_dc.sp
 pump_currents=""
 for isel in 0 1 2 3; do
-  pump_currents="$pump_currents $(awk -v park="$park" '
+  pump_currents="$pump_currents $(awk -v park="$park" -v lock="$lock_v" '
     NR == 1 { for (k = 1; k <= NF; k++) column[$k] = k; next }
     { n++; vu[n] = $(column["v(vctrl_u)"]); iu[n] = -$(column["i(vmeas_u)"])
       vd[n] = $(column["v(vctrl_d)"]); id[n] = $(column["i(vmeas_d)"]) }
@@ -246,10 +261,12 @@ for isel in 0 1 2 3; do
       return "none"
     }
     END {
-      if (n < 20 || !("v(vctrl_u)" in column) || !("i(vmeas_d)" in column)) { print "short or garbled sweep" > "/dev/stderr"; exit 1 }
+      if (n < 10 || !("v(vctrl_u)" in column) || !("i(vmeas_d)" in column)) { print "short or garbled sweep" > "/dev/stderr"; exit 1 }
       up = at(park, vu, iu); dn = at(park, vd, id)
       if (up == "none" || dn == "none" || up <= 0 || dn <= 0) { print "no pump current at park" > "/dev/stderr"; exit 1 }
       top = edge(vu, iu, up / 2, 1); bottom = edge(vd, id, dn / 2, -1)
+      up = at(lock, vu, iu); dn = at(lock, vd, id)
+      if (up == "none" || dn == "none" || up <= 0 || dn <= 0) { print "no pump current at the lock point" > "/dev/stderr"; exit 1 }
       if (top == "none" || bottom == "none") { print "no compliance end in the sweep" > "/dev/stderr"; exit 1 }
       printf "%.6e:%.6e:%.4f:%.4f", up, dn, bottom, top
     }' model_pump_dc_$isel.txt)" || { echo "pump sweep at isel $isel failed" >&2; exit 1; }
@@ -275,7 +292,7 @@ park_r=$(printed model_loads_park.txt park_r_ohm)
 # of the last cycle is referred to equal phase at the pins through Icp times the pins' skew, and
 # the model takes what the current mismatch over the reset pulse does not already give. The last
 # two reference cycles must agree within 5% or 0.2 fC.
-fill model_pump_zero.sp model_pump_zero.sp VSET="$park" \
+fill model_pump_zero.sp model_pump_zero.sp VSET="$lock_v" \
   CORES_SIDE="$(awk -v c="$cvctrl" 'BEGIN { printf "%.3f", sqrt(c / 2e-15) }')"
 run_spice model_pump_zero.sp
 zero_last=$(measure mean model_pump_zero.txt i_net --signals i_net --from 55e-9 --to 63e-9)

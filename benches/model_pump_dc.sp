@@ -55,17 +55,17 @@ vset vset 0 0.9
 .control
 set wr_singlescale
 set wr_vecnames
-dc vset 0 @VDD@ 0.05
+dc vset 0 @VDD@ 0.1
 wrdata model_pump_dc_0.txt v(vctrl_u) i(vmeas_u) v(vctrl_d) i(vmeas_d)
 alter vbit_s0 dc = @VDD@
-dc vset 0 @VDD@ 0.05
+dc vset 0 @VDD@ 0.1
 wrdata model_pump_dc_1.txt v(vctrl_u) i(vmeas_u) v(vctrl_d) i(vmeas_d)
 alter vbit_s1 dc = @VDD@
 alter vbit_s0 dc = 0
-dc vset 0 @VDD@ 0.05
+dc vset 0 @VDD@ 0.1
 wrdata model_pump_dc_2.txt v(vctrl_u) i(vmeas_u) v(vctrl_d) i(vmeas_d)
 alter vbit_s0 dc = @VDD@
-dc vset 0 @VDD@ 0.05
+dc vset 0 @VDD@ 0.1
 wrdata model_pump_dc_3.txt v(vctrl_u) i(vmeas_u) v(vctrl_d) i(vmeas_d)
 .endc
 .end
