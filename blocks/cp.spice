@@ -121,16 +121,18 @@ xcouple vref vctrl sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, so vref takes 98
 * at rep. A second transconductor compares rep with vctrl and steers part of the feed current
 * away from the source diode, so the source current equals the sink current with the output at
 * vctrl, over the whole window and at every setting, because all segments share pg and ib.
-* rep is the loop's dominant node; with 0.2 pF there the loop crossed over above the pole of pg
-* and rang, so the currents wandered by 3% for hundreds of ns after each park.
+* rep's capacitor goes to vctrl, not to ground. vctrl is an input too, and with both switches
+* held on the pump's own mismatch moves vctrl 20 times faster than the replica's moves rep, so
+* with the plate to ground the servo ran vctrl away; tied to vctrl, rep follows it and the
+* servo sees only their slow difference.
 xrp_sw srp vss vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ always on, as xpref_sw
 xrp rpd pg srp vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ 10 uA, a tenth of a base segment
 xrp_on rep vss rpd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a tenth of xup, held on
 xrn_on rep vdd rnd vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ a tenth of xdn, held on
 xrn rnd ib srn vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ 10 uA, a tenth of a base segment
 xrn_sw srn vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.29 ps=5.29 $ always on, as xref_sw
-xrep_c rep vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, crossover near 500 kHz, well under the pole of pg (10 pF of gates on the diode) near 1.6 MHz
-xs_tail stail_s nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ 2 uA, so the steered share is 0 to 2 uA of the 11 uA feed
+xrep_c rep vctrl sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF to vctrl, crossover near 500 kHz, under the pole of pg (10 pF of gates on the diode) near 1.6 MHz
+xs_tail stail_s nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ 2 uA, so the servo can move the source current by +-10%
 xs_a sda rep stail_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ as xt_a
 xs_b sdb vctrl stail_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ matches xs_a
 xs_da sda sda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.29 ps=16.29 $ lvt, as xt_da
