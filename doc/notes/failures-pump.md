@@ -16,8 +16,24 @@ The shortest loop of the kit flip-flop (nand fall plus reset-to-Q) measured 148 
 ff_cold, 203 ps at tt and 289 ps at ss_hot with light loads. The spread of kit logic
 between ff_cold and ss_hot is near 1.9, wider than the 1.67 of the window, so no choice
 of delay cells meets both ends. We kept the loop at its minimum and report the tt and
-ss_hot overlap as over budget. A reset path of our own transistors, faster than the
-flip-flop's, is the remaining way to close it.
+ss_hot overlap as over budget.
+
+Three attempts at a reset path of our own transistors, each run at vctrl 0.9 V and isel 10 with
+the pump as load, in scratch decks with the bench's drive and the corner headers of signoff
+(schematic). In each, a C-element of our own transistors (two PMOS and two NMOS in series, a
+weak keeper) drives the flip-flops' reset and gates the outputs through a nand of our own, so
+the pulse ends one C-element delay after the later Q rises, whatever the flip-flop's reset-to-Q.
+
+| attempt | change | reset pulse tt / ss_hot / ff_cold (ps) |
+|---|---|---|
+| 1 | kit loop as built (nand2, two keepers) | 254 / 362 / 188 |
+| 2 | C-element of L = 0.5 um devices, keeper L = 4 um | 365 / 549 / 256 |
+| 3 | C-element of L = 0.15 um devices, keeper L = 8 um | no pulse: the operating point left the C-element in reset, so up and dn never rose |
+
+The long devices of attempt 2 spread 2.14 times between ff_cold and ss_hot, more than the kit
+logic, because their overdrive at 1.71 V and 125 C is small. A delay that stays inside the window
+needs a reference that the corners move less, for example a current from the bias block into a
+MIM plate, and the PFD has no bias port. The row stays open with the kit loop's figures.
 
 ## Up and dn edges skewed by the pump's gate loads
 
@@ -162,3 +178,106 @@ ties `ib` to `vctrl` through a 10 uA diode.
 Fix: the tail is L = 1 um and 170 um wide, the same current with a ninth of the gate area.
 `ib` now moves by about 3 mV, and in the pump bench at tt the settled charges of the two
 signs are within 1% of each other (93.7 and -92.8 fC, schematic).
+
+## Charge at equal phase followed the dummy node's offset
+
+Over the lock window the charge at equal phase ran from +7.4 fC at vctrl 0.45 V to -9.3 fC at
+1.35 V (tt, isel 11, schematic, scratch sweep of the bench's transfer drive). It tracked the
+dummy buffer's offset, 25 mV high at 0.45 V and 37 mV low at 1.35 V, times the 250 to 280 fF on
+sp and sn: each time a steering pair turned its main switch on, the node moved from the dummy
+node's voltage to vctrl's and shared that charge with vctrl. The five-transistor buffer cannot do
+better, because its pair leaves saturation at 1.35 V and its tail at 0.45 V.
+Fix: a slow transconductor integrates vctrl minus the dummy node onto a 1 pF plate whose other
+side is vctrl, and that node drives the buffer's input. The dummy node then sits within 1 mV of
+vctrl at 0.45 and 0.9 V and 3 mV below it at 1.35 V, and still follows every fast move of vctrl.
+
+## Reduced-swing switches left the source mirror without headroom
+
+Driving the steering switches between a bias level and the rail, so that they would work as
+cascodes and sp and sn would not follow vctrl, made the charge at equal phase nearly flat over
+vctrl but left the PMOS mirror with 50 to 100 mV at 1.8 V (the up current fell to 97 uA of 250 uA
+at isel 11), and our own reduced-swing drivers turned the main switches on more slowly than the
+dummy switches off, so the pairs broke before they made. The trim loop above reached the same
+flatness without touching the switches, so this was dropped.
+
+## Trim and servo amplifiers dead at the top of the window
+
+The first trim and servo transconductors had PMOS loads of L = 2 um, whose source-gate voltage
+is near 1.1 V at 1 uA, so the pair's drains sat below its sources for inputs above about 1.2 V
+and the dummy node stood 86 mV under vctrl at 1.35 V. Fix: lvt PMOS loads (0.40 to 0.52 V) and a
+weak-inversion tail bias (nb), so the pairs work from 0.45 to 1.35 V. Output mirrors of L = 1 um
+still left the dummy node 11 mV low at 1.35 V through their own output conductance; L = 4 um
+(PMOS) and 8 um (NMOS) brought it to 3 mV.
+
+## Bench ran its transfer deck twice
+
+The transfer deck had `.meas` lines as well as a `run` in its control block, and ngspice in batch
+mode ran the transient twice (two "Initial Transient Solution" in its log), 117 s of the 235 s
+the deck took at tt. The phase runs now hold no `.meas`; each cycle's charge is the mean current
+of `aboc_meas mean` over the cycle.
+
+## PFD started with up held high
+
+At the operating point the PFD's flip-flops can come up with Q set, so up stayed high until the
+first fb edge at 10 ns. Into the 50 pF plate behind 0.5 kohm that moved vctrl by 35 mV, and it was
+still 9 mV off at 50 ns, so the first steps read a wrong charge (2.62 fC at tt where 0.9 V gives
+-0.55 fC). The reference and fb edges now start at 4 ns and the plate is 20 pF behind about
+0.2 kohm, which recovers in about 4 ns; every step is read over two cycles that must agree.
+
+## Time step moved the charge at equal phase
+
+With a 50 ps largest step the charge at equal phase read +0.71 fC, with 100 ps -2.47 fC, where
+5, 10 and 20 ps all gave -0.53 fC (tt, vctrl 0.9 V, isel 10). The phase runs keep 20 ps.
+
+## DC sweeps slowed by the new loops
+
+With the trim and servo loops every point of the static sweeps went through gmin stepping, and
+the four sweeps of 53 points took 200 s at tt. The sweeps now step 0.1 V.
+
+## Current servo rang after every park
+
+With 0.2 pF on the replica node the servo crossed over near 10 MHz, above the pole of the source
+mirror's gate (about 10 pF of segment gates on the diode, near 1.6 MHz). After leaving park the
+up current in `pump_start.sp` swung from 196 to 206 uA over 200 ns while vctrl wandered by 75 mV
+(tt, schematic), and the start stage stopped on its 1% settling check.
+A 4 pF plate on the replica node moved the crossover near 500 kHz, but to ground it let the
+servo run vctrl away (next note), so the plate now goes to vctrl.
+
+## Source current short of headroom at isel 11
+
+Over every setting the static sweep found 3.06% of up/dn mismatch at 1.4 V, ss_hot, isel 11,
+where the 20 um source switch and the 16 um segment switch left the source mirror too little
+voltage at 280 uA. Fix: 30 um source switches and segment switches 1.5 times wider; the same
+sweep gives 1.63%.
+
+## Feedback edge lost after a step from -0.1 to -4 ns
+
+The first phase run stepped from -0.1 ns straight to -4 ns. The fb source then went low for only
+60 ps between two cycles, the PFD's fb flip-flop missed that clock, and the pump read a 4 ns up
+pulse (+897 fC) where a small dn pulse was due. The fb source now rises 2 ns before its falling
+edge, so the PFD's fb input stays high for at least 2 ns whatever the step.
+
+## Steps read before the current setting had settled
+
+A setting change 0.3 ns into a step fell inside the last window of the step before and added
+0.5 fC to it, and an equal-phase step right after a setting change still moved by 0.29 fC
+between its two read cycles at ss_hot. The setting now changes 1.5 ns into the step's first
+cycle, and a step that changes the setting holds one more cycle.
+
+## First-cycle charge compared across two copies
+
+The first version compared the first up cycle of the copy that starts late with the settled up
+cycles of the other copy. The two copies settle about 3 fC apart at tt, so the row read 4.9%
+for what is a 1.4% difference within either copy. Each copy is now compared with itself.
+
+## Current servo ran vctrl away with both switches on
+
+With the replica node's plate to ground, `pump_start.sp` (up and dn held on into the real filter)
+drove vctrl from 0.90 to 0.84 V within 200 ns after acquire, and later to 1.32 V with the up
+current 7% over the dn current (tt, schematic, scratch run of the start deck). vctrl is the
+servo's other input, and with both switches on the main segments' mismatch moves vctrl through
+C2 and the cores' 1.1 pF about 20 times faster than the replica's mismatch moves its own node,
+so the servo's correction fed itself. A smaller plate (0.5 pF) with a weaker tail (0.5 uA) still
+did, and its 2.5% range left 3.09% of mismatch at ss_hot. Fix: the 4 pF plate goes from the
+replica node to vctrl, so the node follows vctrl and the servo integrates only their difference.
+The same deck then holds the up and dn currents within 0.05 uA and vctrl within 0.5 mV.
