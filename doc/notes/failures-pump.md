@@ -281,3 +281,23 @@ so the servo's correction fed itself. A smaller plate (0.5 pF) with a weaker tai
 did, and its 2.5% range left 3.09% of mismatch at ss_hot. Fix: the 4 pF plate goes from the
 replica node to vctrl, so the node follows vctrl and the servo integrates only their difference.
 The same deck then holds the up and dn currents within 0.05 uA and vctrl within 0.5 mV.
+
+## Charge at equal phase over 1 fC at the window ends
+
+The row for the charge at equal phase (within 1 fC at vctrl 0.45, 0.9 and 1.35 V, every setting
+and corner) is still missed. The attempts, each figure the range over the window and settings:
+
+| attempt | change | tt (fC) | ss_hot (fC) | ff_cold (fC) | run |
+|---|---|---|---|---|---|
+| 0 | pump as found | +7.4 to -9.3 | | | scratch decks, transfer drive, schematic |
+| 1 | trim loop and current servo (trim mirrors L = 4 um, 20 um source switches) | -0.76 to +0.89 | -1.49 to +2.59 | -0.63 to +1.69 | scratch decks, schematic |
+| 2 | 30 um source switches, trim mirrors L = 8 and 16 um | -1.80 to +0.47 | -2.23 to +1.65 | | scratch decks, 0.45 and 1.35 V at isel 00 and 11 |
+| 3 | servo node on a plate to vctrl, one bench run per setting | -1.73 to +0.57 | -2.00 to +2.09 | -1.54 to +1.89 | pump bench, schematic |
+
+What is left has two parts. One grows with the current and is largest at 1.35 V (2.3 to 4.1 fC
+from isel 00 to 11): there the sink switch works as a cascode and conducts only near the top of
+its gate swing, so the dn pulse the pump passes on is 15 to 25 ps shorter than the up pulse. The
+other is about -1 fC at every setting at 0.9 and 1.35 V, from the dummy node's last 2 mV below
+vctrl on the 250 to 300 fF of sp and sn and from the wider source switches' own charge, which
+attempt 2 needed to keep the mismatch under 3% at ss_hot. Matching the two switches' timing at
+the window ends (a sink switch that stays in triode up to 1.35 V) is the next step.
