@@ -20,6 +20,10 @@ xref_drv ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
 xfb_drv fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
 xpfd vdd 0 ref fb up upb dn dnb late pfd
 xlate_load 0 late vdd 0 0 vdd vdd late_q sky130_fd_sc_hd__dfrtp_1
+* Both flip-flops start reset. Left to the operating point, one could start set and hold up or dn
+* on until the first edge, and the 4 ns of current that gave upset the slow trim and servo loops
+* for far longer than a run.
+.ic v(xpfd.q_up)=0 v(xpfd.q_dn)=0
 
 * BIAS, ITS OTHER RECEIVERS AS DIODES
 xbias vdd 0 hi ib ibv ibm ibc ibp ibr bias_beta
