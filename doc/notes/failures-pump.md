@@ -301,3 +301,13 @@ other is about -1 fC at every setting at 0.9 and 1.35 V, from the dummy node's l
 vctrl on the 250 to 300 fF of sp and sn and from the wider source switches' own charge, which
 attempt 2 needed to keep the mismatch under 3% at ss_hot. Matching the two switches' timing at
 the window ends (a sink switch that stays in triode up to 1.35 V) is the next step.
+
+## Samples upset by the PFD's starting state
+
+In the first sample run of the bench over the window, five of ten samples read 18 to 26 fC at
+equal phase at some point and one stopped unsettled (-4.7 then -7.4 fC), where the nominal run
+reads under 2 fC. At the operating point the PFD's flip-flops can come up set; up or dn then stays
+on for 4 ns, and that current moves the trim loop's plate and the servo's node, which recover
+over hundreds of ns, far longer than a sample's four cycles. Fix: the phase deck starts both
+flip-flops reset (`.ic` on their Q nodes). The same samples then read -6.8 to 6.1 fC, and none
+stops.

@@ -298,4 +298,27 @@ take as the main part.
 
 ## Mismatch samples
 
-SAMPLES_TEXT
+The ten fixed-seed samples at tt (`signoff sim signoff/aboc.toml pump --corner tt --samples 10`,
+schematic, two at a time) read a dual-core spur of -65.8 to -56.4 dBc against -42 dBc, and took
+60 to 81 s of CPU each. None stopped in `pump_ac.sp`: the varactor's cosh overflow came from the
+operating point's first Newton steps far from the cores' own bias, and every varactor slice and
+ladder tap now starts from a `.nodeset` near its value (it appeared at ff_cold without mismatch
+too, once the pump's new loops had changed the path of the solver).
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dual_spur_dbc | -62.4 | -64.4 | -65.2 | -56.4 | -63.5 | -65.8 | -61.9 | -58.3 | -64.8 | -62.7 |
+| worst charge at equal phase (fC) | -2.06 | -1.60 | -1.32 | -6.75 | -1.77 | 0.56 | 3.41 | 6.05 | -1.61 | 3.05 |
+
+The reset pulse spreads from 242.8 to 268.5 ps over the samples and the skew from -14.4 to
+14.0 ps.
+
+The former bench read -42.8 and -42.4 dBc in two samples, 30 dB worse than the rest. It set the
+lock run's fb delay to minus the charge at equal phase over the gain between +-5 ps, and that
+gain is not the slope near equal phase (`dz_gain_ratio` ran from 0.73 to 1.36 over the corners),
+so a sample whose +-5 ps points lay close together got a delay of hundreds of ps and the ripple
+of the pulse that delay makes. We did not rerun the former bench to confirm this. The present
+bench sets no delay, and bounds the static offset's own pulse instead. The first sample run of
+the present bench still read charges of 19 to 26 fC in some samples and left one unsettled: the
+PFD's flip-flops came out of the operating point set, held up or dn on for 4 ns, and that current
+upset the slow trim and servo loops for longer than the run. Both flip-flops now start reset.
