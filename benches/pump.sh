@@ -10,7 +10,8 @@ CHARGE_TOL=0.2e-15                # or 2% of the charge
 FIRST_LAG=0.5e-9
 
 # A mismatch sample is judged on the dual-core spur alone, its only sampled row, so a sample run
-# leaves out the transfer steps, the late flag, the start stage and the fallback's spur
+# leaves out the static sweep, the error steps, the late flag, the start stage and the fallback's
+# spur, and runs equal phase at the dual-core setting only
 if grep -q 'MC_MM_SWITCH=1' cells_and_corner.spice; then
   SAMPLE=1
   echo "mismatch sample: dual-core spur and what it needs only" >&2
@@ -27,7 +28,6 @@ done
 
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 ns() { awk -v t="$1" 'BEGIN { printf "%.6e", t * 1e-9 }'; }
-pick() { awk -v k="$2" '$1 == k { print $3 }' "$1"; }
 
 # fill DECK OUT KEY=VALUE...: a committed deck with its @KEY@ fields filled in
 fill() {
@@ -42,12 +42,6 @@ fill() {
     exit 1
   fi
 }
-
-# worst NAME VALUE WHERE: keeps the largest VALUE of NAME with where it was, in worst.txt
-worst() {
-  echo "$1 $2 $3" >> worst.txt
-}
-rm -f worst.txt
 
 # STATIC CURRENTS
 # A sample's only row is the spur, which needs no static current
@@ -138,84 +132,77 @@ for mode in $modes; do
 done
 
 # PHASE RUNS
-# One run for each window point. Each step holds an isel and an fb error for SETTLE_CYCLES + 1
-# reference cycles (one more for the first step); the charge of each of the last two is the mean
-# pump current over the cycle around its edge, and the two must agree. The charge at equal phase,
-# the reset pulse, the skew and the 125 MHz content of the pump current come from the equal-phase
-# steps; the gain from the +-0.1 ns steps at the lowest and highest setting. At the nominal point
-# the sweep goes on at isel 10 through the table's errors, then the late flag's errors (late read
-# 5.5 ns after the last edge).
-# A positive error is feedback later than reference.
+# One run for each window point and setting, so no setting changes inside a run. Each step holds
+# an fb error for SETTLE_CYCLES + 1 reference cycles; the charge of each of the last two is the
+# mean pump current over the cycle around its edge, and the two must agree. The charge at equal phase,
+# the reset pulse, the skew and the 125 MHz content of the pump current come from the
+# equal-phase steps; the gain from the +-0.1 ns steps at the lowest and highest setting. At the
+# nominal point and setting the run goes on through the table's errors, then the late flag's
+# errors (late read 5.5 ns after the last reference edge). A positive error is feedback later
+# than reference.
 TABLE_ERRORS="-0.3 -0.005 0.005 0.3"
 LATE_ERRORS="1.5 0.5 -1.5 -0.5"
 vhalf=$(calc "$SIGNOFF_VDD / 2")
 : > pump_steps.txt
+if [ "$SAMPLE" = 1 ]; then settings=$isel_dual; else settings="0 1 2 3"; fi
 for vset in $WINDOW_V; do
-  steps=""
-  if [ "$SAMPLE" = 1 ]; then
-    steps="$isel_dual:0"
-  else
-    steps="0:0 1:0 2:0 3:0 3:0.1 3:-0.1 0:-0.1 0:0.1"
-    if [ "$vset" = "$NOMINAL_V" ]; then
-      for e in $TABLE_ERRORS; do steps="$steps $NOMINAL_ISEL:$e"; done
-      for e in $LATE_ERRORS; do steps="$steps $NOMINAL_ISEL:$e:late"; done
+  for isel in $settings; do
+    steps="0"
+    if [ "$SAMPLE" = 0 ] && { [ "$isel" = 0 ] || [ "$isel" = 3 ]; }; then
+      steps="$steps 0.1 -0.1"
     fi
-  fi
-  name=pump_phase_$vset
-  awk -v steps="$steps" -v settle=$SETTLE_CYCLES -v vset="$vset" -v name="$name" -v sample=$SAMPLE 'BEGIN {
-    n = split(steps, step, " "); cycle = 0
-    split(step[1], part, ":")
-    fb = "0 0"; s1 = sprintf("0 {%d*vdd}", int(part[1] / 2)); s0 = sprintf("0 {%d*vdd}", part[1] % 2)
-    for (g = 1; g <= n; g++) {
-      split(step[g], part, ":"); isel = part[1]; e = part[2]
-      # isel moves 1.5 ns into the first cycle of a step, after the last window of the one before
-      t = 8 * cycle + 1.5
-      s1 = s1 sprintf(" %.4fn {%d*vdd} %.4fn {%d*vdd}", t, (g == 1 ? int(isel / 2) : last1), t + 0.05, int(isel / 2))
-      s0 = s0 sprintf(" %.4fn {%d*vdd} %.4fn {%d*vdd}", t, (g == 1 ? isel % 2 : last0), t + 0.05, isel % 2)
-      last1 = int(isel / 2); last0 = isel % 2
-      # a late step is read once; the first step takes one more cycle to leave the operating point,
-      # and a change of setting one more for the trim loop
-      count = (part[3] == "late" ? 2 : settle + 1) + (g == 1 && !sample) + (g > 1 && isel != last_isel)
-      last_isel = isel
-      for (c = 0; c < count; c++) {
-        t = 8 * cycle + e
-        fb = fb sprintf(" %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t + 2, t + 2.04, t + 4, t + 4.04)
-        if (c >= count - settle)
-          # window around the edge at 4 + 8 cycle + e
-          printf "%s %s %s %s %d %.4f %.4f\n", vset, isel, e, (part[3] == "late" ? "late" : "-"), c - (count - settle), 8 * cycle + 0.3 + e / 2, 8 * cycle + 8.3 + e / 2 > (name ".windows")
-        cycle++
+    if [ "$SAMPLE" = 0 ] && [ "$vset" = "$NOMINAL_V" ] && [ "$isel" = "$NOMINAL_ISEL" ]; then
+      steps="$steps $TABLE_ERRORS"
+      for e in $LATE_ERRORS; do steps="$steps $e:late"; done
+    fi
+    name=pump_phase_${vset}_$isel
+    awk -v steps="$steps" -v settle=$SETTLE_CYCLES -v vset="$vset" -v isel=$isel -v name="$name" 'BEGIN {
+      n = split(steps, step, " "); cycle = 0; fb = "0 0"
+      for (g = 1; g <= n; g++) {
+        split(step[g], part, ":"); e = part[1]
+        # a late step is read once; the first step of a run takes one more cycle, because the
+        # PFD can leave the operating point with up set until the first fb edge
+        count = (part[2] == "late" ? 2 : settle + 1) + (g == 1)
+        for (c = 0; c < count; c++) {
+          t = 8 * cycle + e
+          fb = fb sprintf(" %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t + 2, t + 2.04, t + 4, t + 4.04)
+          if (c >= count - settle)
+            # window around the edge at 4 + 8 cycle + e
+            printf "%s %s %s %s %d %.4f %.4f\n", vset, isel, e, (part[2] == "late" ? "late" : "-"), c - (count - settle), 8 * cycle + 0.3 + e / 2, 8 * cycle + 8.3 + e / 2 > (name ".windows")
+          cycle++
+        }
       }
-    }
-    print fb > (name ".fb"); print s1 > (name ".s1"); print s0 > (name ".s0")
-    printf "%.4fn\n", 8 * cycle + 6 > (name ".stop")
-  }'
-  fill pump_phase.sp $name.sp VSET="$vset" FB_PWL="$(cat $name.fb)" S1_PWL="$(cat $name.s1)" \
-    S0_PWL="$(cat $name.s0)" STOP="$(cat $name.stop)" OUT="$name.txt"
-  run_spice $name.sp
-  [ -s $name.txt ] || { echo "ngspice wrote no $name.txt" >&2; exit 1; }
+      print fb > (name ".fb")
+      printf "%.4fn\n", 8 * cycle + 6 > (name ".stop")
+    }'
+    fill pump_phase.sp $name.sp VSET="$vset" FB_PWL="$(cat $name.fb)" S1_PWL="0 {$((isel >> 1))*vdd} 1 {$((isel >> 1))*vdd}" \
+      S0_PWL="0 {$((isel & 1))*vdd} 1 {$((isel & 1))*vdd}" STOP="$(cat $name.stop)" OUT="$name.txt"
+    run_spice $name.sp
+    [ -s $name.txt ] || { echo "ngspice wrote no $name.txt" >&2; exit 1; }
 
-  while read -r v isel e kind index from to; do
-    window="--from $(ns "$from") --to $(ns "$to")"
-    charge=$(measure mean $name.txt 'i(vsense)' --signals 'i(vsense)' $window)
-    charge=$(calc "$charge * 8e-9")
-    line="$v $isel $e $kind $index $charge"
-    if [ "$kind" = late ] && [ "$index" = 1 ]; then
-      # late is read 5.5 ns after the edge, 0.1 ns wide
-      at=$(calc "$from + 3.7 - $e / 2 + 5.5")
-      level=$(measure mean $name.txt 'v(late)' --signals 'v(late)' --from "$(ns "$(calc "$at - 0.1")")" --to "$(ns "$at")")
-      line="$line $level"
-    elif [ "$e" = 0 ] && [ "$index" = 1 ]; then
-      # the two read cycles, so the up pulse has a period
-      edge_window="--from $(ns "$(calc "$from - 8")") --to $(ns "$to")"
-      up_edges=$("$MEAS" edges $name.txt --signal 'v(up)' --level "$vhalf" $edge_window)
-      width=$(calc "$(echo "$up_edges" | awk '$1 == "duty" { print $3 }') * $(echo "$up_edges" | awk '$1 == "period_s" { print $3 }')")
-      delay_up=$(measure delay $name.txt delay_s --from-signal 'v(ref)' --to-signal 'v(up)' --level "$vhalf" $edge_window)
-      delay_dn=$(measure delay $name.txt delay_s --from-signal 'v(ref)' --to-signal 'v(dn)' --level "$vhalf" $edge_window)
-      tone=$(measure tone $name.txt tone_amp --signal 'i(vsense)' --freq 125meg --from "$(ns "$(calc "$from - 0.1")")" --to "$(ns "$to")")
-      line="$line $width $(calc "$delay_up - $delay_dn") $tone"
-    fi
-    echo "$line" >> pump_steps.txt
-  done < $name.windows
+    while read -r v s e kind index from to; do
+      window="--from $(ns "$from") --to $(ns "$to")"
+      charge=$(measure mean $name.txt 'i(vsense)' --signals 'i(vsense)' $window)
+      charge=$(calc "$charge * 8e-9")
+      line="$v $s $e $kind $index $charge"
+      if [ "$kind" = late ] && [ "$index" = 1 ]; then
+        # late is read 5.5 ns after the edge, 0.1 ns wide
+        at=$(calc "$from + 3.7 - $e / 2 + 5.5")
+        level=$(measure mean $name.txt 'v(late)' --signals 'v(late)' --from "$(ns "$(calc "$at - 0.1")")" --to "$(ns "$at")")
+        line="$line $level"
+      elif [ "$e" = 0 ] && [ "$index" = 1 ]; then
+        # the two read cycles, so the up pulse has a period
+        edge_window="--from $(ns "$(calc "$from - 8")") --to $(ns "$to")"
+        up_edges=$("$MEAS" edges $name.txt --signal 'v(up)' --level "$vhalf" $edge_window)
+        width=$(calc "$(echo "$up_edges" | awk '$1 == "duty" { print $3 }') * $(echo "$up_edges" | awk '$1 == "period_s" { print $3 }')")
+        delay_up=$(measure delay $name.txt delay_s --from-signal 'v(ref)' --to-signal 'v(up)' --level "$vhalf" $edge_window)
+        delay_dn=$(measure delay $name.txt delay_s --from-signal 'v(ref)' --to-signal 'v(dn)' --level "$vhalf" $edge_window)
+        tone=$(measure tone $name.txt tone_amp --signal 'i(vsense)' --freq 125meg --from "$(ns "$(calc "$from - 0.1")")" --to "$(ns "$to")")
+        line="$line $width $(calc "$delay_up - $delay_dn") $tone"
+      fi
+      echo "$line" >> pump_steps.txt
+    done < $name.windows
+  done
 done
 
 # The up pulse width needs edges inside the window, so a missing one stops the bench

@@ -292,9 +292,9 @@ and corner) is still missed. The attempts, each figure the range over the window
 | 0 | pump as found | +7.4 to -9.3 | | | scratch decks, transfer drive, schematic |
 | 1 | trim loop and current servo (trim mirrors L = 4 um, 20 um source switches) | -0.76 to +0.89 | -1.49 to +2.59 | -0.63 to +1.69 | scratch decks, schematic |
 | 2 | 30 um source switches, trim mirrors L = 8 and 16 um | -1.80 to +0.47 | -2.23 to +1.65 | | scratch decks, 0.45 and 1.35 V at isel 00 and 11 |
-| 3 | servo node on a plate to vctrl, one bench run per setting | -1.73 to +0.57 | -2.00 to +2.09 | -1.54 to +1.89 | pump bench, schematic |
+| 3 | servo node on a plate to vctrl, one bench run per setting, PFD started reset | -1.73 to +0.56 | -2.00 to +2.33 | -1.50 to +0.74 | pump bench, schematic |
 
-What is left has two parts. One grows with the current and is largest at 1.35 V (2.3 to 4.1 fC
+What is left has two parts. One grows with the current and is largest at 1.35 V (2.2 to 4.3 fC
 from isel 00 to 11): there the sink switch works as a cascode and conducts only near the top of
 its gate swing, so the dn pulse the pump passes on is 15 to 25 ps shorter than the up pulse. The
 other is about -1 fC at every setting at 0.9 and 1.35 V, from the dummy node's last 2 mV below

@@ -191,12 +191,12 @@ matters.
 
 | figure | tt | ss_hot | ff_cold | limit or budget |
 |---|---|---|---|---|
-| q_zero_fc, lowest | -1.73 (1.35 V, 00) | -2.00 (1.35 V, 00) | -1.54 (1.35 V, 00) | -1 |
-| q_zero_fc, highest | 0.57 (1.35 V, 11) | 2.09 (1.35 V, 11) | 1.89 (0.9 V, 01) | 1 |
+| q_zero_fc, lowest | -1.73 (1.35 V, 00) | -2.00 (1.35 V, 00) | -1.50 (1.35 V, 00) | -1 |
+| q_zero_fc, highest | 0.56 (1.35 V, 11) | 2.33 (1.35 V, 11) | 0.74 (1.35 V, 11) | 1 |
 | mismatch_max_pct | 0.47 | 1.63 (1.4 V, 11) | 0.80 | 3 |
 | pfd_reset_ps | 254.3 | 362.0 | 187.6 | 150 to 250 |
 | pfd_skew_ps | -0.56 | -1.00 | -0.36 | 10 |
-| pfd_gain_err_pct | 23.2 (0.9 V, 00, -0.1 ns) | 25.2 (1.35 V, 11, -0.1 ns) | 28.3 (0.9 V, 00, -0.1 ns) | about 10 |
+| pfd_gain_err_pct | 23.2 (0.9 V, 00, -0.1 ns) | 26.3 (1.35 V, 11, -0.1 ns) | 28.3 (0.9 V, 00, -0.1 ns) | about 10 |
 | dz_gain_ratio (0.9 V, 10) | 0.92 | 1.20 | 1.31 | near 1 |
 | late_long, late_short | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
 | filter_ratio | 24.5 | 28.8 | 20.5 | 20 |
@@ -204,22 +204,22 @@ matters.
 | cvctrl_pump_pf | 0.263 | 0.268 | 0.267 | |
 | icp_up_ua, icp_dn_ua (0.9 V, 10) | 201.0, 200.9 | 224.7, 224.8 | 189.7, 189.1 | |
 | icp_r_v | 3.41 | 4.45 | 2.76 | |
-| dual_spur_dbc | -64.7 (0.9 V, 11) | -58.6 (1.35 V, 11) | -66.1 (0.9 V, 01) | -42 |
-| single_spur_dbc | -65.1 | -59.5 | -66.4 | -42 |
+| dual_spur_dbc | -64.7 (0.9 V, 11) | -58.5 (1.35 V, 11) | -68.2 (0.9 V, 10) | -42 |
+| single_spur_dbc | -65.1 | -59.4 | -68.5 | -42 |
 | start_settle_ns | 0.80 | 1.07 | 0.66 | 20 |
 | first_charge_err_pct | 2.64 | 3.75 | 2.83 | 5 |
-| bench CPU (s) | 514 | 487 | 590 | about 480 |
+| bench CPU (s) | 475 | 469 | 542 | about 480 |
 
 The CPU times were taken with a second bench beside each run on the same machine. The run at
-ff_cold is 110 s over the bench's budget of about 8 core-minutes, tt and ss_hot about at it.
+ff_cold is 60 s over the bench's budget of about 8 core-minutes, tt and ss_hot just under it.
 
 Charge at equal phase (fC) by point and setting:
 
 | vctrl, isel | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0.45 V, 00 / 01 / 10 / 11 | 0.05 / -0.19 / -0.43 / -0.65 | 0.67 / 0.69 / 0.96 / 1.49 | -0.19 / -0.31 / -0.49 / -0.72 |
-| 0.9 V, 00 / 01 / 10 / 11 | -1.24 / -1.40 / -1.45 / -1.34 | -0.76 / -0.85 / -0.67 / -0.17 | -1.31 / 1.89 / -1.12 / -0.94 |
-| 1.35 V, 00 / 01 / 10 / 11 | -1.73 / -1.38 / -0.62 / 0.57 | -2.00 / -1.22 / 0.21 / 2.08 | -1.54 / -1.14 / -0.34 / 0.75 |
+| 0.45 V, 00 / 01 / 10 / 11 | 0.05 / -0.19 / -0.43 / -0.65 | 0.67 / 0.69 / 0.95 / 1.47 | -0.19 / -0.31 / -0.49 / -0.72 |
+| 0.9 V, 00 / 01 / 10 / 11 | -1.24 / -1.40 / -1.45 / -1.34 | -0.75 / -0.84 / -0.68 / -0.17 | -1.31 / -1.25 / -1.13 / -0.94 |
+| 1.35 V, 00 / 01 / 10 / 11 | -1.73 / -1.38 / -0.62 / 0.56 | -2.00 / -1.22 / 0.20 / 2.33 | -1.50 / -1.10 / -0.34 / 0.74 |
 
 Before the trim and servo loops the same sweep at tt read +7.4 fC at 0.45 V and -9.3 fC at
 1.35 V (isel 11, scratch decks with the bench's drive, schematic), and the pump was proven at
@@ -228,10 +228,9 @@ Before the trim and servo loops the same sweep at tt read +7.4 fC at 0.45 V and 
 Notes on these figures:
 
 - The charge at equal phase is within 1 fC at 0.45 V at tt and ff_cold and at 0.9 V at
-  ss_hot, and misses by up to 0.45 fC at 0.9 V at tt, 0.5 fC at 0.45 V at ss_hot and 0.9 fC at
-  0.9 V and isel 01 at ff_cold (a point that sits 3 fC from its neighbours, which we have not
-  separated). At 1.35 V it moves with the current setting by 2.3 fC at tt, 4.1 fC at ss_hot
-  and 2.3 fC at ff_cold from isel 00 to 11. That part grows with the current, so it is a width difference of
+  ss_hot, and misses by up to 0.45 fC at 0.9 V at tt, 0.47 fC at 0.45 V and isel 11 at ss_hot
+  and 0.31 fC at 0.9 V at ff_cold. At 1.35 V it moves with the current setting by 2.3 fC at
+  tt, 4.3 fC at ss_hot and 2.2 fC at ff_cold from isel 00 to 11. That part grows with the current, so it is a width difference of
   about 15 ps (tt) to 25 ps (ss_hot) between the up and dn pulses as the pump passes them on:
   at 1.35 V the sink switch works as a cascode (`sn` about 0.7 V), so it conducts only near the
   top of its gate swing, while the source switch is in triode. The rest, about -1 fC at every
