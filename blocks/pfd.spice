@@ -45,7 +45,7 @@ xst pb x na vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 p
 * RESET PATH
 * When both Q are high the ramp is released and charged by a PTAT current; the pulse ends
 * when the ramp crosses the threshold inverter. The ramp's share of the pulse shortens at hot
-* and lengthens at cold, against the gates' share, so the pulse spreads about 1.3 times over the
+* and lengthens at cold, against the gates' share, so the pulse spreads about 1.1 times over the
 * corners where kit logic spreads 1.9 times. reset_b gates both outputs as well as resetting the
 * flip-flops, so the kit flip-flop's reset-to-Q no longer sets the end of the pulse. Once either
 * Q falls the ramp is cleared, and reset_b rises three inverter delays later, after both Q.
@@ -53,27 +53,29 @@ xdet_n1 both_b q_up det vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436
 xdet_n2 det q_dn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdet_p1 both_b q_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdet_p2 both_b q_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xramp_p ramp pb vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=3.19 as=3.19 pd=22.29 ps=22.29 $ 44 copies of xpa, about 95 uA at tt; more current hardly shortens the ramp, whose own drain then grows
+xramp_p ramp pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ 80 copies of xpa, about 170 uA at tt; a larger source hardly shortens the ramp, whose own drain then grows
 xclear ramp both_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29 $ holds the ramp within about 30 mV of vss; at 0.84 um the idle ramp rose near the threshold at ss_hot
 xthr_n stop_1 ramp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a wider NMOS adds more gate to the ramp than it saves in threshold
 xthr_p stop_1 ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmid_n stop stop_1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ taper to the reset driver
-xmid_p stop stop_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xend_n reset_b stop vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29 $ two reset pins and two gate inputs, about 20 fF
-xend_p reset_b stop vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmid_n stop stop_1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.1885 as=0.1885 pd=1.59 ps=1.59 $ taper to the reset driver
+xmid_p stop stop_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=2 ad=0.377 as=0.377 pd=2.89 ps=2.89
+xend_n reset_b stop vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.58 pd=4.29 ps=4.29 $ two reset pins and four gate inputs, about 35 fF
+xend_p reset_b stop vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=8.29 ps=8.29
 
 * OUTPUT GATES
-* Q on the inner input on both sides, so up and dn rise through the same path
-xgate_up_n1 upb q_up gate_up vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.1885 as=0.1885 pd=1.59 ps=1.59 $ drive of a nand2_2
-xgate_up_n2 gate_up reset_b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.1885 as=0.1885 pd=1.59 ps=1.59
-xgate_up_p1 upb q_up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xgate_up_p2 upb reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xgate_dn_n1 dnb q_dn gate_dn vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.1885 as=0.1885 pd=1.59 ps=1.59 $ as the up gate
-xgate_dn_n2 gate_dn reset_b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.1885 as=0.1885 pd=1.59 ps=1.59
-xgate_dn_p1 dnb q_dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xgate_dn_p2 dnb reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xup upb vss vss vdd vdd up sky130_fd_sc_hd__inv_2
-xdn dnb vss vss vdd vdd dn sky130_fd_sc_hd__inv_2
+* Q on the inner input on both sides, so up and dn rise through the same path. The gates and
+* the output inverters are twice the size of nand2_2 and inv_2: with those, the pulse at ss_hot
+* peaked at 1.54 V and was gone before the pump's latches had settled, and the pump read +12 fC.
+xgate_up_n1 upb q_up gate_up vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 ad=0.377 as=0.377 pd=2.89 ps=2.89 $ drive of a nand2_4
+xgate_up_n2 gate_up reset_b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 ad=0.377 as=0.377 pd=2.89 ps=2.89
+xgate_up_p1 upb q_up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xgate_up_p2 upb reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xgate_dn_n1 dnb q_dn gate_dn vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 ad=0.377 as=0.377 pd=2.89 ps=2.89 $ as the up gate
+xgate_dn_n2 gate_dn reset_b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 ad=0.377 as=0.377 pd=2.89 ps=2.89
+xgate_dn_p1 dnb q_dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xgate_dn_p2 dnb reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xup upb vss vss vdd vdd up sky130_fd_sc_hd__inv_4 $ each output drives an a21oi_4 or nand3_4 input and the sampling flip-flop
+xdn dnb vss vss vdd vdd dn sky130_fd_sc_hd__inv_4
 
 * LATE FLAG
 * up is sampled a fixed time after each ref edge and dn after each fb edge, so the flag
