@@ -55,8 +55,8 @@ xp2_on sp sel1_b dp2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.4
 xp2_off dummy sel1 dp2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ matches xp2_on
 
 * STEERING SWITCHES
-xup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ 20 um: the 30 um switch left about -1.5 fC a cycle of its own charge at equal phase
-xup_dummy dummy gup_dummy sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ matches xup
+xup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.29 ps=30.29 $ 30 um, so the source mirror keeps its headroom at 1.4 V and 280 uA at ss_hot
+xup_dummy dummy gup_dummy sp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.29 ps=30.29 $ matches xup
 xdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.29 ps=6.29 $ 250 uA with 0.15 V across it, a cascode near 1.4 V
 xdn_dummy dummy gdn_dummy sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.29 ps=6.29 $ matches xdn
 
@@ -127,7 +127,7 @@ xcouple vref vctrl sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, so vref takes 98
 * servo sees only their slow difference.
 xrp_sw srp vss vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ always on, as xpref_sw
 xrp rpd pg srp vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ 10 uA, a tenth of a base segment
-xrp_on rep vss rpd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a tenth of xup, held on
+xrp_on rep vss rpd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a tenth of xup, held on
 xrn_on rep vdd rnd vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ a tenth of xdn, held on
 xrn rnd ib srn vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=1.45 pd=10.29 ps=10.29 $ 10 uA, a tenth of a base segment
 xrn_sw srn vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.29 ps=5.29 $ always on, as xref_sw
