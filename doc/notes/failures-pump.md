@@ -15,25 +15,40 @@ is untouched, so the up/dn overlap does not grow.
 The shortest loop of the kit flip-flop (nand fall plus reset-to-Q) measured 148 ps at
 ff_cold, 203 ps at tt and 289 ps at ss_hot with light loads. The spread of kit logic
 between ff_cold and ss_hot is near 1.9, wider than the 1.67 of the window, so no choice
-of delay cells meets both ends. We kept the loop at its minimum and report the tt and
-ss_hot overlap as over budget.
+of delay cells meets both ends. The kit loop stays, and the row stays open.
 
-Three attempts at a reset path of our own transistors, each run at vctrl 0.9 V and isel 10 with
-the pump as load, in scratch decks with the bench's drive and the corner headers of signoff
-(schematic). In each, a C-element of our own transistors (two PMOS and two NMOS in series, a
-weak keeper) drives the flip-flops' reset and gates the outputs through a nand of our own, so
-the pulse ends one C-element delay after the later Q rises, whatever the flip-flop's reset-to-Q.
+The attempts, each run at vctrl 0.9 V and isel 10 with the pump as load in scratch decks with the
+pump bench's drive and the corner headers of signoff (schematic), unless the row names a bench:
 
 | attempt | change | reset pulse tt / ss_hot / ff_cold (ps) |
 |---|---|---|
 | 1 | kit loop as built (nand2, two keepers) | 254 / 362 / 188 |
 | 2 | C-element of L = 0.5 um devices, keeper L = 4 um | 365 / 549 / 256 |
 | 3 | C-element of L = 0.15 um devices, keeper L = 8 um | no pulse: the operating point left the C-element in reset, so up and dn never rose |
+| 4 | reset path of our own: a PTAT ramp (weak-inversion beta multiplier, K = 8, 17 kohm) ends the pulse through nands of Q and `reset_b` on the outputs; 22 um ramp source, `nand2_2`-size gates, `inv_2` outputs | 218 / 182 / 242; pump bench at tt 219.2 |
+| 5 | as 4 with gates and output inverters at twice the drive, a 30 um ramp source and a faster reset driver | 247 / 243 / 257 |
+| 6 | as 5 with a 40 um ramp source | 233.5 / 227.5 (pump bench) / 240 |
 
 The long devices of attempt 2 spread 2.14 times between ff_cold and ss_hot, more than the kit
-logic, because their overdrive at 1.71 V and 125 C is small. A delay that stays inside the window
-needs a reference that the corners move less, for example a current from the bias block into a
-MIM plate, and the PFD has no bias port. The row stays open with the kit loop's figures.
+logic, because their overdrive at 1.71 V and 125 C is small.
+
+The ramp of attempts 4 to 6 takes the gates' opposite trend: its current rises 1.75 times from
+ff_cold to ss_hot (more than the 1.26 of T/R, through the mirror's output conductance and the
+supply), so the ramp is shortest at ss_hot while the gates are slowest. With a 2 um wide core
+mirror the ramp node carried its own source's drain and the pulse ran 568 / 505 / 635 ps; at
+8 uA/um in the mirror (0.5 um) it came to 223 / 204 / 237 ps. A 0.84 um clear device let the idle
+ramp rise toward the threshold at ss_hot once the source passed 100 uA, so it is 2 um wide.
+
+Attempt 4 met the window, but at ss_hot the `inv_2` outputs into the pump's `a21oi_4` and
+`nand3_4` inputs made a pulse that peaked at 1.54 V and ended before the pump's latches had
+settled: the pump read +12.4 fC at equal phase at 0.9 V and isel 10 (scratch), where the kit loop's
+longer pulse gave -0.68 fC, and the pump bench at ss_hot read +1.04 to +17.2 fC (with the 20 um
+source switches of the next section). Attempt 5 brought that point to +2.4 fC at ss_hot but ran
+over 250 ps at ff_cold. Attempt 6 met the window at every corner, and the pump bench with it read
+a first-cycle charge error of 5.07% at tt and 7.89% at ss_hot (5% allowed, met with the kit loop)
+and an equal-phase charge of -1.54 to +6.89 fC at ss_hot, so it was taken out. The charge at ss_hot
+rose as the pulse shortened (+0.57, +2.4 and +4.0 fC at 0.9 V and isel 10 for 272, 243 and 227 ps,
+scratch), which points at the pump's switch drivers (next section) rather than at the PFD.
 
 ## Up and dn edges skewed by the pump's gate loads
 
@@ -285,7 +300,8 @@ The same deck then holds the up and dn currents within 0.05 uA and vctrl within 
 ## Charge at equal phase over 1 fC at the window ends
 
 The row for the charge at equal phase (within 1 fC at vctrl 0.45, 0.9 and 1.35 V, every setting
-and corner) is still missed. The attempts, each figure the range over the window and settings:
+and corner) is still missed. The attempts, each figure the range over the window and settings
+unless a point is named:
 
 | attempt | change | tt (fC) | ss_hot (fC) | ff_cold (fC) | run |
 |---|---|---|---|---|---|
@@ -293,14 +309,21 @@ and corner) is still missed. The attempts, each figure the range over the window
 | 1 | trim loop and current servo (trim mirrors L = 4 um, 20 um source switches) | -0.76 to +0.89 | -1.49 to +2.59 | -0.63 to +1.69 | scratch decks, schematic |
 | 2 | 30 um source switches, trim mirrors L = 8 and 16 um | -1.80 to +0.47 | -2.23 to +1.65 | | scratch decks, 0.45 and 1.35 V at isel 00 and 11 |
 | 3 | servo node on a plate to vctrl, one bench run per setting, PFD started reset | -1.73 to +0.56 | -2.00 to +2.33 | -1.50 to +0.74 | pump bench, schematic |
+| 4 | both steering pairs as transmission gates (6 um NMOS from the latch, 30 um PMOS through an inverter, on both sides) | -5.81 at 1.35 V, isel 11 (+0.2 before) | | | scratch deck, equal phase, PFD of reset attempt 4 |
+| 5 | lvt NMOS sink switches | -3.05 at 0.9 V, isel 10 (-1.83 before) | | | as 4 |
+| 6 | sink switches 4 um | -1.47 (0.9 V, 10), -3.17 (0.45 V, 11), -2.14 (1.35 V, 00) | | | as 4 |
+| 7 | source switches 20 um | -0.21 (0.9 V, 10), -0.07 (0.45 V, 11), +0.12 (1.35 V, 00); pump bench -2.37 to +0.43 | pump bench -1.54 to +6.89 | | as 4; pump bench with reset attempt 6 |
+| 8 | as 7, the up switch's gate inverter of our own with a 3.9 or 5.2 um PMOS | -1.55 or -2.46 (0.9 V, 10) | +7.0 or -2.6 (0.9 V, 10) | | as 4 |
 
-What is left has two parts. One grows with the current and is largest at 1.35 V (2.2 to 4.3 fC
-from isel 00 to 11): there the sink switch works as a cascode and conducts only near the top of
-its gate swing, so the dn pulse the pump passes on is 15 to 25 ps shorter than the up pulse. The
-other is about -1 fC at every setting at 0.9 and 1.35 V, from the dummy node's last 2 mV below
-vctrl on the 250 to 300 fF of sp and sn and from the wider source switches' own charge, which
-attempt 2 needed to keep the mismatch under 3% at ss_hot. Matching the two switches' timing at
-the window ends (a sink switch that stays in triode up to 1.35 V) is the next step.
+Attempt 4 put the same kind of channel charge on both sides at the window ends, so the two no
+longer offset each other. Attempt 7 removed most of the offset at tt, but the pump bench with it
+missed the first-cycle charge row at tt (5.07%), so the source switches are 30 um again. Attempt 8
+showed how the charge at ss_hot depends on the switch drivers: a third more PMOS in one inverter
+moved it by 9.6 fC. The up switch turns off through that inverter's PMOS pull-up and the dn switch
+turns on through the `a21oi_4`'s two series PMOS, and both slow edges lengthen up against dn, more
+so at ss_hot. Drivers whose turn-on and turn-off edges pass the same kinds of device on both sides
+are the next step. The final figures (PFD input stages, kit reset loop, 30 um switches) are in
+PFD, charge pump and loop filter, section Results.
 
 ## Samples upset by the PFD's starting state
 
@@ -311,3 +334,18 @@ on for 4 ns, and that current moves the trim loop's plate and the servo's node, 
 over hundreds of ns, far longer than a sample's four cycles. Fix: the phase deck starts both
 flip-flops reset (`.ic` on their Q nodes). The same samples then read -6.8 to 6.1 fC, and none
 stops.
+
+## Static phase error with the loop's own PFD edges
+
+In the model bench the charge at equal phase read with the loop's own edges (`ref` through a kit
+`inv_2` and `inv_4`, `fb` through the level shifter) was 2.9 fC at the lock point at tt, where the
+pump bench, whose `ref` and `fb` both come through a kit `inv_1`, read about -0.9 fC at the same
+vctrl and setting. The level shifter's edge takes 79 ps from 10 to 90% at tt against 34 ps for
+`ref`, and the flip-flop's clock-to-Q follows its clock edge: for the same pin time the `fb`
+flip-flop answered 11.6 ps later (scratch deck, both drives into one PFD with the pump as load,
+vctrl 0.65 V, tt, schematic). That is about 2.3 fC at 200 uA, most of the difference.
+Fix: four inverters of our own before each clock pin, the first with a 3 um NMOS and a 0.42 um
+PMOS. A scan of the first stage with both drives (scratch, each chain loaded by a flip-flop) gave
+9.7 / 13.0 / 6.5 ps of difference at tt / ss_hot / ff_cold with a 0.42 um NMOS, 3.7 / 5.1 / 1.6 ps
+with 2 um and 0.8 / 2.0 / -1.0 ps with 3 um; a 4 to 6 um NMOS or an lvt NMOS moved ff_cold
+below -2 ps.

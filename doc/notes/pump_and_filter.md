@@ -11,6 +11,18 @@ now hold the reset about two gate delays longer. They add nothing to the falling
 so the up/dn overlap is still the nand delay plus the flip-flop's reset-to-Q time. Each
 Q drives two `inv_2` stages, which give `upb`/`up` and `dnb`/`dn`.
 
+Each of `ref` and `fb` reaches its clock pin through four inverters of our own. In the loop
+`ref` comes from a kit `inv_4` (34 ps from 10 to 90% at tt) and `fb` from the level shifter
+(79 ps), and the flip-flop's clock-to-Q follows its own clock edge. Straight on the pins the `fb`
+flip-flop answered 11.6 ps later than the `ref` flip-flop for the same pin time, which the pump
+bench cannot see, because both of its inputs come through a kit `inv_1`. The first inverter has a
+3 um NMOS against a 0.42 um PMOS, so it switches early on the rising edge, where a slow edge gains
+about as much as the stage's own delay loses. The two drives then reach the clock pins 0.8, 2.0 and
+-1.0 ps apart at tt, ss_hot and ff_cold (scratch deck, each chain loaded by a flip-flop,
+schematic), against 9.7, 13.0 and 6.5 ps with a minimum first stage. The reset path is still the
+kit loop, so the reset pulse still spreads with the kit flip-flop's reset-to-Q (Pump and PFD
+failures, section Reset pulse).
+
 The `late` output tells the lock detector of the logic whether the last up or dn pulse
 was long. A `dfxtp_1` samples `up` at the end of a five-cell chain from `ref`, a second
 samples `dn` at the end of the same chain from `fb`, and an `or2_1` of the two drives
@@ -118,7 +130,7 @@ small because the cores and the pump already put about 1 pF on `vctrl`.
 
 | block | own devices | kit cells |
 |---|---|---|
-| pfd | 2 MOS | 25 cells, 246 MOS (two dfrtp_1 of 28 each, two dfxtp_1 of 24 each) |
+| pfd | 18 MOS | 25 cells, 246 MOS (two dfrtp_1 of 28 each, two dfxtp_1 of 24 each) |
 | cp | 62 MOS, 2 resistors, 3 MIM plates | 15 cells, 144 MOS |
 | lpf | 1 resistor, 3 MIM plates | none |
 
@@ -185,65 +197,84 @@ ten copies.
 ## Results
 
 Bench `pump` through `signoff sim signoff/aboc.toml pump --corner CORNER --samples 0`
-(schematic, the bias block feeding `ib`). Each figure is the worst over `vctrl` 0.45, 0.9 and
-1.35 V and the four settings unless the row says otherwise; the point is given where it
-matters.
+(schematic, the bias block feeding `ib`, PFD with its own input stages). Each figure is the worst
+over `vctrl` 0.45, 0.9 and 1.35 V and the four settings unless the row says otherwise.
 
 | figure | tt | ss_hot | ff_cold | limit or budget |
 |---|---|---|---|---|
-| q_zero_fc, lowest | -1.73 (1.35 V, 00) | -2.00 (1.35 V, 00) | -1.50 (1.35 V, 00) | -1 |
-| q_zero_fc, highest | 0.56 (1.35 V, 11) | 2.33 (1.35 V, 11) | 0.74 (1.35 V, 11) | 1 |
-| mismatch_max_pct | 0.47 | 1.63 (1.4 V, 11) | 0.80 | 3 |
-| pfd_reset_ps | 254.3 | 362.0 | 187.6 | 150 to 250 |
-| pfd_skew_ps | -0.56 | -1.00 | -0.36 | 10 |
-| pfd_gain_err_pct | 23.2 (0.9 V, 00, -0.1 ns) | 26.3 (1.35 V, 11, -0.1 ns) | 28.3 (0.9 V, 00, -0.1 ns) | about 10 |
-| dz_gain_ratio (0.9 V, 10) | 0.92 | 1.20 | 1.31 | near 1 |
+| q_zero_fc, lowest | -1.77 (1.35 V, 00) | -2.03 (1.35 V, 00) | -1.62 (1.35 V, 00) | -1 |
+| q_zero_fc, highest | 0.71 (1.35 V, 11) | 2.29 (1.35 V, 11) | 0.33 (1.35 V, 11) | 1 |
+| mismatch_max_pct | 0.47 | 1.63 | 0.80 | 3 |
+| pfd_reset_ps | 254.8 | 362.2 | 187.5 | 150 to 250 |
+| pfd_skew_ps | -0.61 | -0.95 | -0.40 | 10 |
+| pfd_gain_err_pct | 23.7 | 24.5 | 29.5 | about 10 |
+| dz_gain_ratio (0.9 V, 10) | 0.92 | 0.74 | 2.10 | near 1 |
 | late_long, late_short | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
 | filter_ratio | 24.5 | 28.8 | 20.5 | 20 |
 | cvctrl_pf (cores and pump) | 0.919 | 0.833 | 1.014 | |
 | cvctrl_pump_pf | 0.263 | 0.268 | 0.267 | |
 | icp_up_ua, icp_dn_ua (0.9 V, 10) | 201.0, 200.9 | 224.7, 224.8 | 189.7, 189.1 | |
 | icp_r_v | 3.41 | 4.45 | 2.76 | |
-| dual_spur_dbc | -64.7 (0.9 V, 11) | -58.5 (1.35 V, 11) | -68.2 (0.9 V, 10) | -42 |
-| single_spur_dbc | -65.1 | -59.4 | -68.5 | -42 |
+| dual_spur_dbc | -64.8 | -58.5 | -67.5 | -42 |
+| single_spur_dbc | -65.6 | -59.4 | -67.9 | -42 |
 | start_settle_ns | 0.80 | 1.07 | 0.66 | 20 |
-| first_charge_err_pct | 2.64 | 3.75 | 2.83 | 5 |
-| bench CPU (s) | 475 | 469 | 542 | about 480 |
+| first_charge_err_pct | 3.04 | 3.68 | 2.78 | 5 |
+| bench CPU (s) | 572 | 561 | 653 | about 480 |
 
-The CPU times were taken with a second bench beside each run on the same machine. The run at
-ff_cold is 60 s over the bench's budget of about 8 core-minutes, tt and ss_hot just under it.
+The CPU times were taken with a second bench beside each run on a machine shared with other
+work; the same bench before the input stages read 475, 469 and 542 s in the same way. All three
+are over the bench's budget of about 8 core-minutes, ff_cold by 170 s.
 
 Charge at equal phase (fC) by point and setting:
 
 | vctrl, isel | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0.45 V, 00 / 01 / 10 / 11 | 0.05 / -0.19 / -0.43 / -0.65 | 0.67 / 0.69 / 0.95 / 1.47 | -0.19 / -0.31 / -0.49 / -0.72 |
-| 0.9 V, 00 / 01 / 10 / 11 | -1.24 / -1.40 / -1.45 / -1.34 | -0.75 / -0.84 / -0.68 / -0.17 | -1.31 / -1.25 / -1.13 / -0.94 |
-| 1.35 V, 00 / 01 / 10 / 11 | -1.73 / -1.38 / -0.62 / 0.56 | -2.00 / -1.22 / 0.20 / 2.33 | -1.50 / -1.10 / -0.34 / 0.74 |
-
-Before the trim and servo loops the same sweep at tt read +7.4 fC at 0.45 V and -9.3 fC at
-1.35 V (isel 11, scratch decks with the bench's drive, schematic), and the pump was proven at
-0.9 V and isel 10 only.
+| 0.45 V, 00 / 01 / 10 / 11 | 0.23 / 0.03 / -0.18 / -0.36 | 0.69 / 0.73 / 1.01 / 1.55 | -0.21 / -0.33 / -0.51 / -0.74 |
+| 0.9 V, 00 / 01 / 10 / 11 | -1.14 / -1.20 / -1.16 / -0.99 | -0.78 / -0.89 / -0.72 / -0.18 | -1.33 / -1.35 / -1.30 / -1.16 |
+| 1.35 V, 00 / 01 / 10 / 11 | -1.77 / -1.39 / -0.56 / 0.71 | -2.02 / -1.26 / 0.15 / 2.29 | -1.62 / -1.31 / -0.66 / 0.33 |
 
 Notes on these figures:
 
-- The charge at equal phase is within 1 fC at 0.45 V at tt and ff_cold and at 0.9 V at
-  ss_hot, and misses by up to 0.45 fC at 0.9 V at tt, 0.47 fC at 0.45 V and isel 11 at ss_hot
-  and 0.31 fC at 0.9 V at ff_cold. At 1.35 V it moves with the current setting by 2.3 fC at
-  tt, 4.3 fC at ss_hot and 2.2 fC at ff_cold from isel 00 to 11. That part grows with the current, so it is a width difference of
-  about 15 ps (tt) to 25 ps (ss_hot) between the up and dn pulses as the pump passes them on:
-  at 1.35 V the sink switch works as a cascode (`sn` about 0.7 V), so it conducts only near the
-  top of its gate swing, while the source switch is in triode. The rest, about -1 fC at every
-  setting, is the dummy node's remaining 2 mV below `vctrl` and the 30 um source switches'
-  own charge. The row stays open (Pump and PFD failures, section Charge at equal phase).
-- The reset pulse does not depend on the pump's state and reads the same at every point.
-- `pfd_gain_err_pct` is larger than before (14.6% at tt) because the worst point is now
-  searched over every window point: the +-0.1 ns steps carry the charge at equal phase, 1 to
-  2 fC of 10 to 28 fC, and the sink's cascode width loss at 1.35 V.
-- The spur is now a bound (the static offset's pulse is added at its largest) and is taken
-  at every point and setting, so it reads 7 to 8 dB higher than the lock runs at one point did.
-- The first cycle after acquire is within 3.8% of the settled cycle of the same sign in the same
-  copy, where the former bench compared charge at two `vctrl` levels and read 7.1% at ss_hot.
+- The charge at equal phase is within 1 fC at 0.45 V at tt and ff_cold, and at 0.9 V at ss_hot.
+  It misses by up to 0.35 fC at 0.9 V at ff_cold, 0.55 fC at 0.45 V and isel 11 at ss_hot, and by
+  0.6 to 1.3 fC at 1.35 V, where it moves with the current setting by 2.5 fC at tt, 4.3 fC at
+  ss_hot and 2.0 fC at ff_cold from isel 00 to 11. That part grows with the current, so it is a
+  width difference between the up and dn pulses as the pump passes them on, which the switch
+  drivers set (Pump and PFD failures, section Charge at equal phase). The rest, about -1 fC at
+  every setting at 0.9 and 1.35 V, is the 30 um source switches' own charge: with 20 um switches
+  a scratch run read -0.21 fC at 0.9 V and isel 10 at tt, where these read -1.16 fC. The row
+  stays open.
+- The reset pulse does not depend on the pump's state and reads the same at every point. It is
+  still the kit loop's, and misses at tt and ss_hot. A reset path of our own met the window at
+  every corner, but the pump then missed the first-cycle charge row (same section).
+- The spur is a bound (the static offset's pulse is added at its largest) over every point and
+  setting.
+
+### Static phase error in the model bench
+
+The model bench reads the pump's charge at equal phase at the lock point (vctrl 0.639 V at tt,
+isel 10) with the loop's own PFD edges, refers it to equal phase at the PFD's pins, and the model
+adds it once a cycle (`signoff sim signoff/aboc.toml model --corner CORNER`, schematic, the
+oscillator in this tree).
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| pump_q_zero_c (fC), before the input stages | 2.88 | | | |
+| pump_q_zero_c (fC) | 1.09 | SSQ | FFQ | |
+| static phase error at 200 uA (ps) | about 5.5 | SSE | FFE | 5 (the plan's aim) |
+| cold_lock_us | 46.6 | SSC | FFC | 100 |
+| relock_single_us | 53.6 | SSR | FFR | 100 |
+| relock_dual_us | 44.7 | SSD | FFD | 100 |
+| pins apart, fb after ref (ps) | 11.9 | | | |
+| bench CPU (s) | 485.5 | SSU | FFU | |
+
+Before the input stages the same bench read 2.88 fC at tt (about -14 ps of static phase error),
+and the cold-lock and relock rows ran to the end of the 300 us run. Most of that was the `fb`
+flip-flop's later clock-to-Q on the level shifter's slower edge (Pump and PFD failures, section
+Static phase error). What is left at tt is about 5.5 ps: the pump's own charge at that vctrl
+(about -0.7 fC in the pump bench) and the PFD's remaining difference between the two drives. The
+pump and PFD runs of the model bench took 17 and 56 s of wall time beside a pump bench, against
+17 and 48 s in the run before.
 
 ## Start
 
