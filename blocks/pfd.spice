@@ -1,10 +1,34 @@
 .subckt pfd vdd vss ref fb up upb dn dnb late
-* Junction areas: nf=1 uses ad=as=0.29*W and pd=ps=2*(W+0.29).
+* Junction areas: nf=1 uses ad=as=0.29*W and pd=ps=2*(W+0.29); even nf halves
+* them to ad=as=0.145*W and pd=ps=W+0.29.
+
+* INPUT STAGES
+* ref comes from a kit inverter and fb from the level shifter, whose edge is about twice as slow,
+* and the flip-flop's clock-to-Q follows its clock edge: straight on the pins, fb's flip-flop
+* answered 11.6 ps later at tt. Each input therefore passes four inverters of our own before its
+* clock pin. The first has a strong NMOS, so it switches low on the rising edge, where a slow edge
+* gains as much as its own delay loses.
+xin_ref_1 ref_1 ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.29 ps=3.29 $ slow and fast edges within 2 ps of each other at every corner
+xip_ref_1 ref_1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only resets the stage
+xin_ref_2 ref_2 ref_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the first stage
+xip_ref_2 ref_2 ref_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin_ref_3 ref_3 ref_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip_ref_3 ref_3 ref_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xin_ref_4 clk_up ref_3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives one clock pin
+xip_ref_4 clk_up ref_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin_fb_1 fb_1 fb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.29 ps=3.29 $ as the ref stages
+xip_fb_1 fb_1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin_fb_2 fb_2 fb_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip_fb_2 fb_2 fb_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin_fb_3 fb_3 fb_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip_fb_3 fb_3 fb_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xin_fb_4 clk_dn fb_3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xip_fb_4 clk_dn fb_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FLIP-FLOPS
 xtie vss vss vdd vdd high tie_low sky130_fd_sc_hd__conb_1
-xff_up ref high reset_b vss vss vdd vdd q_up sky130_fd_sc_hd__dfrtp_1
-xff_dn fb high reset_b vss vss vdd vdd q_dn sky130_fd_sc_hd__dfrtp_1
+xff_up clk_up high reset_b vss vss vdd vdd q_up sky130_fd_sc_hd__dfrtp_1
+xff_dn clk_dn high reset_b vss vss vdd vdd q_dn sky130_fd_sc_hd__dfrtp_1
 
 * RESET
 * The nand alone releases the reset as soon as the first Q falls, which is before the
@@ -50,6 +74,8 @@ xdummy_dnb dnb vss vss vdd vdd dnb_dummy sky130_fd_sc_hd__dlygate4sd3_1 $ as xdu
 * WIRE LOADS
 cw_ref ref vss 3f $ wire load, about 30 um of met1
 cw_fb fb vss 3f $ wire load, about 30 um of met1
+cw_clk_up clk_up vss 1f $ wire load, about 10 um of met1 to the clock pin
+cw_clk_dn clk_dn vss 1f $ wire load, about 10 um of met1 to the clock pin
 cw_up up vss 4f $ wire load, about 40 um of met2 to the pump
 cw_upb upb vss 4f $ wire load, about 40 um of met2 to the pump
 cw_dn dn vss 4f $ wire load, about 40 um of met2 to the pump
