@@ -60,9 +60,12 @@ awk -v v="$(value rail_idle.txt vib_cml)" 'BEGIN { exit !(v > 0.3) }' || { echo 
 # POWER-UP AT BOTH LOADS
 # Supply ramp from 0 to VDD in 1 us, settle high until 2 us, the idle clock path on the rail.
 # The light load is that path alone, and the heavy load adds the current above less the idle
-# path's own. The settling time is the last time, from the start of the ramp, at which vddclk
-# lies outside 1% of its mean over 3.5 to 4 us, which must agree with its mean over 3 to
-# 3.5 us within 0.2%.
+# path's own. The run first ends at 4 us; vddclk's mean over its last eighth must agree with its
+# mean over the eighth before within 0.2%, or the run is made twice as long, at most
+# RAIL_LONGER times (to 128 us), and the bench fails if it still has not settled. The settling
+# time is the last time, from the start of the ramp, at which vddclk lies outside 1% of its
+# mean over the last eighth.
+RAIL_LONGER=5
 for load in light heavy; do
   if [ $load = light ]; then
     extra=0
@@ -71,11 +74,22 @@ for load in light heavy; do
     extra=$(calc "$i_heavy - $i_light")
     vsteady=$vclk_light
   fi
-  fill rail_run.sp rail_run_$load.sp IEXTRA="$extra" VSTEADY="$vsteady" OUT=rail_tran_$load.txt
-  run_spice rail_run_$load.sp
-  before=$(measure amp rail_tran_$load.txt mean --signal 'v(vddclk)' --from 3e-6 --to 3.5e-6)
-  final=$(measure amp rail_tran_$load.txt mean --signal 'v(vddclk)' --from 3.5e-6 --to 4e-6)
-  agree "$before" "$final" "$(calc "0.002 * $final")" "vddclk after power-up with the $load load"
+  stop=4e-6
+  longer=0
+  while :; do
+    fill rail_run.sp rail_run_$load.sp IEXTRA="$extra" VSTEADY="$vsteady" OUT=rail_tran_$load.txt \
+      STOP="$stop" STEP="$(calc "$stop / 4000")" TMAX="$(calc "$stop / 2000")"
+    run_spice rail_run_$load.sp
+    before=$(measure amp rail_tran_$load.txt mean --signal 'v(vddclk)' --from "$(calc "0.75 * $stop")" --to "$(calc "0.875 * $stop")")
+    final=$(measure amp rail_tran_$load.txt mean --signal 'v(vddclk)' --from "$(calc "0.875 * $stop")" --to "$stop")
+    if awk -v a="$before" -v b="$final" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= 0.002 * b) }'; then
+      break
+    fi
+    [ "$longer" -lt "$RAIL_LONGER" ] || agree "$before" "$final" "$(calc "0.002 * $final")" "vddclk after power-up with the $load load"
+    echo "rail: vddclk with the $load load has not settled by $stop s ($before against $final V), run twice as long" >&2
+    longer=$((longer + 1))
+    stop=$(calc "2 * $stop")
+  done
   settled=$(awk -v f="$final" '
     NR == 1 { for (k = 1; k <= NF; k++) if ($k == "v(vddclk)") c = k; next }
     { e = $c - f; if (e < 0) e = -e; if (e > 0.01 * f) last = $1 }

@@ -1,4 +1,5 @@
 * Rail bench: power-up with settle, clock path load
+* The run ends at @STOP@ s; the bench lengthens it until vddclk's last two windows agree.
 .include cells_and_corner.spice
 .include @TOP@/clkpath.spice
 .include @STDCELLS@
@@ -42,7 +43,7 @@ bextra vddclk 0 i={@IEXTRA@*v(vddclk)/@VSTEADY@}
 .option method=trap xmu=0.495
 
 .control
-tran 1n 4u 0 2n
+tran @STEP@ @STOP@ 0 @TMAX@
 set wr_singlescale
 set wr_vecnames
 wrdata @OUT@ v(vddclk) v(settle) v(xrail.ref) v(xrail.gate)
