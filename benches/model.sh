@@ -239,7 +239,7 @@ echo "model: lock point at vctrl $lock_v V" >&2
 # One DC sweep of vctrl at each current setting. Each current is read at the lock point; the
 # compliance ends are where a current falls to half its value at park, the narrowest over the
 # settings.
-fill model_pump_dc.sp model_pump_dc.sp VDD="$supply"
+fill model_pump_dc.sp model_pump_dc.sp VDD="$supply" STEP="$(calc "$supply / 20")" SWEEP_END="$(calc "$supply * 1.025")"
 run_spice model_pump_dc.sp
 pump_currents=""
 for isel in 0 1 2 3; do

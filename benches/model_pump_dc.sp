@@ -44,6 +44,8 @@ xsdb_d hi 0 0 vdd vdd dnb_d sky130_fd_sc_hd__inv_2
 xcp_d vdd 0 ib_d up_d upb_d dn_d dnb_d park_d en_d isel1_d isel0_d vctrl_d cp
 
 * VCTRL SWEEP
+* From 0 to VDD in 20 steps (the stop lies half a step above VDD), so the last point lies on the
+* supply, past either compliance end
 * Each pin is held through its own kit resistor (about 0.5 kohm), and the current is read at
 * the pin's own voltage, because the drop has opposite signs for up and dn.
 xhold_u vctrl_u hold_u 0 sky130_fd_pr__res_high_po_1p41 l=1
@@ -55,17 +57,17 @@ vset vset 0 0.9
 .control
 set wr_singlescale
 set wr_vecnames
-dc vset 0 @VDD@ 0.1
+dc vset 0 @SWEEP_END@ @STEP@
 wrdata model_pump_dc_0.txt v(vctrl_u) i(vmeas_u) v(vctrl_d) i(vmeas_d)
 alter vbit_s0 dc = @VDD@
-dc vset 0 @VDD@ 0.1
+dc vset 0 @SWEEP_END@ @STEP@
 wrdata model_pump_dc_1.txt v(vctrl_u) i(vmeas_u) v(vctrl_d) i(vmeas_d)
 alter vbit_s1 dc = @VDD@
 alter vbit_s0 dc = 0
-dc vset 0 @VDD@ 0.1
+dc vset 0 @SWEEP_END@ @STEP@
 wrdata model_pump_dc_2.txt v(vctrl_u) i(vmeas_u) v(vctrl_d) i(vmeas_d)
 alter vbit_s0 dc = @VDD@
-dc vset 0 @VDD@ 0.1
+dc vset 0 @SWEEP_END@ @STEP@
 wrdata model_pump_dc_3.txt v(vctrl_u) i(vmeas_u) v(vctrl_d) i(vmeas_d)
 .endc
 .end
