@@ -2,7 +2,6 @@
 . benches/common.sh
 
 started=$(date +%s)
-KIT_CELLS="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TOP="$ROOT/top/clkpath.spice"
 RANGE_GHZ="3.3 3.5 4.0 4.6 5.0"    # 4.0 is the main run
 HEAVY_GHZ=4.6                      # top of the tuning range, the heaviest load
@@ -102,8 +101,6 @@ meas_value() {
   [ -n "$value" ] || { echo "aboc_meas gave no $key: $*" >&2; exit 1; }
   printf '%s\n' "$value"
 }
-
-calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 
 # agree A B TOLERANCE WHAT: stops the bench when two successive windows differ
 agree() {

@@ -63,6 +63,27 @@ check_spice_log() {
   fi
 }
 
+# The kit's standard cells, for decks that use them
+KIT_CELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+# calc EXPRESSION: awk arithmetic, printed to six significant digits
+calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+
+# fill DECK OUT KEY=VALUE...: the committed deck benches/DECK with its @KEY@ fields filled in,
+# and @STDCELLS@ and @TOP@ always; a field left unfilled stops the bench
+fill() {
+  local deck=$1 out=$2 pair script=""
+  shift 2
+  for pair in "$@"; do
+    script="$script;s#@${pair%%=*}@#${pair#*=}#g"
+  done
+  sed -e "s#@STDCELLS@#$KIT_CELLS#g" -e "s#@TOP@#$ROOT/top#g" -e "${script#;}" "$ROOT/benches/$deck" > "$out"
+  if grep -q '@[A-Z_0-9]*@' "$out"; then
+    echo "unfilled field in $out: $(grep -o '@[A-Z_0-9]*@' "$out" | head -1)" >&2
+    exit 1
+  fi
+}
+
 # figure NAME VALUE: one line that signoff reads
 figure() {
   printf '%s = %s\n' "$1" "$2"

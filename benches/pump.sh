@@ -1,7 +1,6 @@
 #!/bin/bash
 . benches/common.sh
 
-LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 WINDOW_V="0.45 0.9 1.35"          # vctrl points of the lock window (R3-3)
 NOMINAL_V=0.9
 NOMINAL_ISEL=2                    # isel 10, the setting the filter was sized for
@@ -26,22 +25,7 @@ for cell in pfd cp lpf bias_beta vco_core coil mode_sw; do
   fi
 done
 
-calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 ns() { awk -v t="$1" 'BEGIN { printf "%.6e", t * 1e-9 }'; }
-
-# fill DECK OUT KEY=VALUE...: a committed deck with its @KEY@ fields filled in
-fill() {
-  local deck=$1 out=$2 pair script=""
-  shift 2
-  for pair in "$@"; do
-    script="$script;s#@${pair%%=*}@#${pair#*=}#g"
-  done
-  sed -e "s#@STDCELLS@#$LIB#g" -e "${script#;}" "$ROOT/benches/$deck" > "$out"
-  if grep -q '@[A-Z_0-9]*@' "$out"; then
-    echo "unfilled field in $out: $(grep -o '@[A-Z_0-9]*@' "$out" | head -1)" >&2
-    exit 1
-  fi
-}
 
 # STATIC CURRENTS
 # A sample's only row is the spur, which needs no static current

@@ -1,24 +1,7 @@
 #!/bin/bash
 . benches/common.sh
 start=$(date +%s)
-STDCELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 HEAVY_HZ=4.6e9                     # top of the tuning range, the clock path's heaviest load
-
-calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
-
-# fill TEMPLATE DECK KEY=VALUE...: a committed deck with its @KEY@ fields filled in
-fill() {
-  local template=$1 deck=$2 pair script=""
-  shift 2
-  for pair in "$@"; do
-    script="$script;s#@${pair%%=*}@#${pair#*=}#g"
-  done
-  sed -e "s#@STDCELLS@#$STDCELLS#g" -e "s#@TOP@#$ROOT/top#g" -e "${script#;}" "$ROOT/benches/$template" > "$deck"
-  if grep -q '@[A-Z_]*@' "$deck"; then
-    echo "rail: unfilled field in $deck: $(grep -o '@[A-Z_]*@' "$deck" | head -1)" >&2
-    exit 1
-  fi
-}
 
 # value FILE NAME: a line NAME = VALUE printed by ngspice
 value() {

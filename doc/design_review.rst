@@ -207,8 +207,12 @@ part that will bring them and stand in ``signoff/pending``.
      - high
      - Pump figures and spur at 0.45, 0.9 and 1.35 V, worst printed. Less capacitance on the
        source and sink nodes and a dummy-node buffer that holds over the whole window.
-     - Comes with the pump repair: ``pump`` bench at every corner and in its ten mismatch
-       samples (pending).
+     - ``pump`` bench at every corner: every figure at vctrl 0.45, 0.9 and 1.35 V and at the
+       four current settings, worst printed, and the ten mismatch samples at tt on the spur's
+       own decks. Run of the schematic (``signoff sim signoff/aboc.toml pump --corner
+       CORNER``): spur −64.8, −58.5 and −67.5 dBc dual-core at tt, ss_hot and ff_cold; charge
+       at equal phase −1.77 to +0.71, −2.03 to +2.29 and −1.62 to +0.33 fC, missed at 1.35 V
+       (row ``pump_q_zero``, pending).
    * - R3-4
      - The trim searched the tail DAC from its top bit, so it tried codes above the one it
        kept (24 against a final 20 at ff_cold), and the device voltage was judged against an
@@ -245,8 +249,11 @@ part that will bring them and stand in ``signoff/pending``.
      - medium
      - CML loads on ``vddclk``, the buffer's taper ahead of its level shift, only the last
        stage on ``vdd``.
-     - The model takes the delay pushing of the output and fb paths by rail from the ``model``
-       bench. The repair and the ``clkpath`` readings by rail follow (pending).
+     - ``clkpath`` bench at every corner (schematic): the CML divider's loads are on
+       ``vddclk``, the buffer's inverters ahead of the level shift too, and only the last
+       driver is on ``vdd``. The pin's delay pushing is −44, −57 and −35 ps/V from ``vdd`` and
+       −778, −970 and −556 ps/V from ``vddclk`` at tt, ss_hot and ff_cold, which the model
+       takes by rail.
    * - R3-8
      - The whole CI run took 58 minutes on a busy machine and 92 core-minutes on an idle one,
        with the logic, model and layout benches still to come.
@@ -262,8 +269,9 @@ part that will bring them and stand in ``signoff/pending``.
      - The pump holds those nodes at vctrl while parked or off, with its buffer running.
      - ``pump`` bench, start stage, at every corner: ``pump_first.sp`` acquires the pump from
        park and off half way between PFD edges and reads the charge of every reference cycle
-       for a 0.5 ns error of each sign; ``first_charge_err_pct`` (row ``pump_first_charge``,
-       5% at most) compares the first cycle with the settled one.
+       for a 0.5 ns error whose sign alternates, so vctrl stays at one level;
+       ``first_charge_err_pct`` (row ``pump_first_charge``, 5% at most) compares the first
+       cycle with the settled one: 3.04, 3.68 and 2.78% at tt, ss_hot and ff_cold.
    * - R3-10
      - A series regulator for the oscillator cannot fit in 1.71 V at ss_hot, and ``reg_clk``
        rejects only 21 to 23 dB where 34 dB would be needed.
