@@ -28,6 +28,7 @@ const char* usage =
     "  aboc_meas delay FILE --from-signal A --to-signal B --level V [--level-to V]\n"
     "                       [--from T] [--to T]\n"
     "  aboc_meas tone  FILE --signal S --freq F [--minus S] [--from T] [--to T]\n"
+    "  aboc_meas fm    FILE --signal S --freq F [--minus S] [--level V] [--from T] [--to T]\n"
     "  aboc_meas power FILE --voltage S --current S [--from T] [--to T]\n"
     "  aboc_meas phase FILE --ref S --fb S --level V [--cycles N] [--series OUT]\n"
     "                       [--from T] [--to T]\n"
@@ -256,6 +257,20 @@ int run(int argc, char** argv)
         const Waveform wave = read_waveform(path, wanted(options, {"--signal", "--minus"}));
         print("tone_amp", tone_amplitude(wave.time(), signal(wave, options, "--signal", "--minus"),
                                          options.number("--freq"), options.window()));
+        return 0;
+    }
+
+    if (command == "fm") {
+        const Options options = allow({"--signal", "--minus", "--freq", "--level"});
+        const Waveform wave = read_waveform(path, wanted(options, {"--signal", "--minus"}));
+        const FrequencyTone result = frequency_tone(
+            wave.time(), signal(wave, options, "--signal", "--minus"),
+            options.number("--level", 0.0), options.number("--freq"), options.window());
+        print("carrier_hz", result.carrier);
+        print("fm_sin_hz", result.sine);
+        print("fm_cos_hz", result.cosine);
+        print("fm_hz", result.amplitude);
+        print("cycles", static_cast<double>(result.cycles));
         return 0;
     }
 

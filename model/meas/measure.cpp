@@ -251,6 +251,111 @@ Settling settling(const Samples& time, const Samples& value, const SettleSetting
     return result;
 }
 
+namespace {
+
+// Least squares by modified Gram-Schmidt on the columns, each scaled to unit norm first
+std::vector<double> least_squares(std::vector<Samples> columns, Samples target)
+{
+    const std::size_t unknowns = columns.size();
+    const std::size_t rows = target.size();
+    std::vector<double> scale(unknowns);
+    for (std::size_t j = 0; j < unknowns; ++j) {
+        double norm = 0;
+        for (const double x : columns[j])
+            norm += x * x;
+        norm = std::sqrt(norm);
+        if (!(norm > 0))
+            throw MeasureError("fit column " + std::to_string(j) + " is zero");
+        scale[j] = norm;
+        for (double& x : columns[j])
+            x /= norm;
+    }
+
+    std::vector<std::vector<double>> upper(unknowns, std::vector<double>(unknowns, 0));
+    for (std::size_t j = 0; j < unknowns; ++j) {
+        for (std::size_t i = 0; i < j; ++i) {
+            double dot = 0;
+            for (std::size_t r = 0; r < rows; ++r)
+                dot += columns[i][r] * columns[j][r];
+            upper[i][j] = dot;
+            for (std::size_t r = 0; r < rows; ++r)
+                columns[j][r] -= dot * columns[i][r];
+        }
+        double norm = 0;
+        for (const double x : columns[j])
+            norm += x * x;
+        norm = std::sqrt(norm);
+        if (!(norm > 1e-9))
+            throw MeasureError("fit columns are not independent in this window");
+        upper[j][j] = norm;
+        for (double& x : columns[j])
+            x /= norm;
+    }
+
+    std::vector<double> projected(unknowns);
+    for (std::size_t j = 0; j < unknowns; ++j) {
+        double dot = 0;
+        for (std::size_t r = 0; r < rows; ++r)
+            dot += columns[j][r] * target[r];
+        projected[j] = dot;
+        for (std::size_t r = 0; r < rows; ++r)
+            target[r] -= dot * columns[j][r];
+    }
+
+    std::vector<double> solution(unknowns);
+    for (std::size_t j = unknowns; j-- > 0;) {
+        double sum = projected[j];
+        for (std::size_t i = j + 1; i < unknowns; ++i)
+            sum -= upper[j][i] * solution[i];
+        solution[j] = sum / upper[j][j];
+    }
+    for (std::size_t j = 0; j < unknowns; ++j)
+        solution[j] /= scale[j];
+    return solution;
+}
+
+}  // namespace
+
+FrequencyTone frequency_tone(const Samples& time, const Samples& value, double level, double tone,
+                             Window window)
+{
+    check_lengths(time, value);
+    if (!(tone > 0) || !std::isfinite(tone))
+        throw MeasureError("fm needs a positive tone frequency");
+    const Samples edges = crossings(time, value, level, Slope::rising, window);
+    if (edges.size() < 20)
+        throw MeasureError("fm needs at least 20 rising crossings, found " +
+                           std::to_string(edges.size()));
+    const double span = edges.back() - edges.front();
+    if (span * tone < 1)
+        throw MeasureError("fm needs a whole period of the tone between the first and the last "
+                           "crossing of the window");
+
+    // Cycle count against time, centred in the window
+    const double middle = 0.5 * (edges.front() + edges.back());
+    const double omega = 2 * std::acos(-1.0) * tone;
+    std::vector<Samples> columns(5);
+    Samples count;
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        const double tau = edges[k] - middle;
+        columns[0].push_back(1);
+        columns[1].push_back(tau);
+        columns[2].push_back(tau * tau);
+        columns[3].push_back(-std::cos(omega * edges[k]) / omega);
+        columns[4].push_back(std::sin(omega * edges[k]) / omega);
+        count.push_back(static_cast<double>(k));
+    }
+    const std::vector<double> fit = least_squares(columns, count);
+
+    FrequencyTone result{};
+    result.carrier = fit[1];
+    result.sine = fit[3];
+    result.cosine = fit[4];
+    result.amplitude = std::hypot(result.sine, result.cosine);
+    result.cycles = edges.size() - 1;
+    return result;
+}
+
 EdgeStats edge_stats(const Samples& time, const Samples& value, double level, Slope slope,
                      Window window)
 {

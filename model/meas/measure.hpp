@@ -119,6 +119,21 @@ BandEntry band_entry(const Samples& time, const Samples& value, double tolerance
 Settling settling(const Samples& time, const Samples& value, const SettleSettings& settings,
                   Window window = {});
 
+struct FrequencyTone {
+    double carrier;    // mean frequency over the window, Hz
+    double sine;       // frequency deviation in phase with sin(2 pi tone t), Hz
+    double cosine;     // frequency deviation in phase with cos(2 pi tone t), Hz
+    double amplitude;  // hypot(sine, cosine)
+    std::size_t cycles;
+};
+
+// Frequency modulation of an oscillator at TONE, from its rising crossings of LEVEL. The cycle
+// count at each crossing is fitted by least squares with an offset, a carrier, a linear drift of
+// the carrier and the integrals of sin and cos at the tone, whose phase counts from t = 0. The
+// window must hold at least one whole period of the tone.
+FrequencyTone frequency_tone(const Samples& time, const Samples& value, double level, double tone,
+                             Window window = {});
+
 struct PhaseSample {
     double time;   // ref edge, seconds
     double error;  // paired fb edge minus the ref edge, seconds

@@ -608,6 +608,69 @@ Samples tank(const Samples& time, const std::function<double(double)>& envelope,
     return value;
 }
 
+void test_frequency_tone()
+{
+    // 4 GHz with 50 kHz of deviation in phase with sin and -20 kHz with cos at 10 MHz, on an
+    // uneven grid of about 50 points a cycle
+    Random random;
+    const double carrier = 4.0e9;
+    const double tone = 10e6;
+    const double omega = 2 * pi * tone;
+    const Samples time = uneven_grid(230e-9, 1.0 / carrier / 50, random);
+    const auto modulated = [&](double sine, double cosine, double drift) {
+        return tank(time, [](double) { return 1.3; }, [&](double t) {
+            return carrier + drift * t + sine * std::sin(omega * t) + cosine * std::cos(omega * t);
+        });
+    };
+    const Window window{20e-9, 220e-9};
+
+    const FrequencyTone result = frequency_tone(time, modulated(50e3, -20e3, 0), 0.0, tone, window);
+    CHECK_NEAR(result.sine, 50e3, 300);
+    CHECK_NEAR(result.cosine, -20e3, 300);
+    CHECK_NEAR(result.amplitude, std::hypot(50e3, 20e3), 300);
+    CHECK_NEAR(result.carrier, carrier, 2e3);
+    CHECK(result.cycles > 790 && result.cycles < 810);
+
+    // Swapped components and signs come back as they went in
+    const FrequencyTone swapped = frequency_tone(time, modulated(-20e3, 50e3, 0), 0.0, tone, window);
+    CHECK_NEAR(swapped.sine, -20e3, 300);
+    CHECK_NEAR(swapped.cosine, 50e3, 300);
+
+    // A carrier drifting by 2 MHz over the record stays out of the tone
+    const FrequencyTone drifting =
+        frequency_tone(time, modulated(10e3, 0, 2e6 / 230e-9), 0.0, tone, window);
+    CHECK_NEAR(drifting.sine, 10e3, 300);
+    CHECK_NEAR(drifting.cosine, 0, 300);
+    CHECK_NEAR(drifting.carrier, carrier + 2e6 * 120.0 / 230.0, 5e3);
+
+    // No tone, no deviation
+    const FrequencyTone clean = frequency_tone(time, modulated(0, 0, 0), 0.0, tone, window);
+    CHECK(clean.amplitude < 100);
+
+    CHECK_THROWS(frequency_tone(time, modulated(50e3, 0, 0), 0.0, tone, {20e-9, 110e-9}));
+    CHECK_THROWS(frequency_tone(time, modulated(50e3, 0, 0), 0.0, -tone, window));
+    CHECK_THROWS(frequency_tone(time, modulated(50e3, 0, 0), 2.0, tone, window));
+
+    // The command takes the difference of two columns and prints every figure
+    const Samples positive = modulated(-30e3, 10e3, 0);
+    Samples negative;
+    for (const double v : positive)
+        negative.push_back(-v);
+    const std::string file = write_file(scratch + "/fm.txt",
+                                        wrdata_text({"time", "v(p)", "v(n)"}, {time, positive, negative}));
+    Result command = run_tool("fm " + file + " --signal 'v(p)' --minus 'v(n)' --freq 10meg --from 20n --to 220n");
+    CHECK(command.status == 0);
+    CHECK_NEAR(command.figures["fm_sin_hz"], -30e3, 300);
+    CHECK_NEAR(command.figures["fm_cos_hz"], 10e3, 300);
+    CHECK_NEAR(command.figures["carrier_hz"], carrier, 2e3);
+    for (const std::string arguments : {" --signal 'v(p)' --from 20n --to 220n",
+                                        " --signal 'v(q)' --freq 10meg",
+                                        " --signal 'v(p)' --freq 10meg --from 20n --to 100n"}) {
+        command = run_tool("fm " + file + arguments);
+        check(command.status == 1 && command.figures.empty(), "fm fails:" + arguments, __LINE__);
+    }
+}
+
 SettleSettings rule()
 {
     SettleSettings settings;
@@ -1063,7 +1126,8 @@ int main(int argc, char** argv)
         {"lock", test_lock},           {"phase", test_phase},
         {"cycle count", test_cycle_count}, {"step shape", test_step_shape},
         {"agreement", test_agreement},
-        {"tone", test_tone},           {"power", test_power},
+        {"tone", test_tone},           {"frequency tone", test_frequency_tone},
+        {"power", test_power},
         {"settle known", test_settle_known}, {"settle envelope", test_settle_envelope},
         {"settle drift", test_settle_drift}, {"settle failures", test_settle_failures},
         {"band", test_band},
