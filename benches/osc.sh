@@ -15,7 +15,7 @@ band_low=3.9e9
 band_high=4.1e9
 trim_start=20
 declare -A gain_freq=()
-printf '| corner | mode | code | trim | amplitude (V) |\n|---|---|---|---|---|\n' > osc_trim.md
+printf '| corner | mode | code | trim | amplitude (V) | amplitude at trim + 1 (V) |\n|---|---|---|---|---|---|\n' > osc_trim.md
 
 # calc EXPRESSION: awk arithmetic with 6 significant digits kept for figures
 calc() {
@@ -24,30 +24,44 @@ calc() {
 
 # DEVICE VOLTAGE
 # Largest difference over the terminal pairs that one oscillator device spans, over the run's
-# settled windows
+# settled windows. Every node named must be in the run's record.
+vdev_pairs() {
+  local tank core
+  for tank in "v(ap) v(an)" "v(xvco.bp) v(xvco.bn)"; do
+    set -- $tank
+    echo "$1 $2"
+    for core in "$1" "$2"; do
+      echo "$core 0"; echo "$core v(vdd)"; echo "$core v(vctrl)"
+    done
+  done
+  echo "v(ap) v(xvco.bp)"; echo "v(an) v(xvco.bn)"
+  for core in a b; do
+    tank=$([ $core = a ] && echo "v(ap) v(an)" || echo "v(xvco.bp) v(xvco.bn)")
+    set -- $tank
+    echo "$1 v(xvco.xcore_$core.top)"; echo "$2 v(xvco.xcore_$core.top)"
+    echo "v(vdd) v(xvco.xcore_$core.top)"
+  done
+  echo "v(xvco.xcore_a.vp3) v(vctrl)"; echo "v(xvco.xcore_a.vp2) v(vctrl)"
+  echo "v(ap) v(xvco.xcore_a.vp3)"; echo "v(ap) v(xvco.xcore_a.vp2)"
+  echo "v(xvco.xbank_a.xp5) 0"; echo "v(xvco.xbank_a.xp5) v(vdd)"
+  echo "v(xvco.xbank_a.xp5) v(xvco.xbank_a.xn5)"; echo "v(ap) v(xvco.xbank_a.xp5)"
+  echo "v(xvco.xbank_a.xp0) 0"; echo "v(xvco.xbank_a.xp0) v(vdd)"
+}
 vdev_of() {
-  awk -v from="$(osc_settled_from "$1")" '
-    NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; next }
+  vdev_pairs | awk -v from="$(osc_settled_from "$1")" -v record="$1.dat" '
+    FILENAME == "-" { a[++pairs] = $1; b[pairs] = $2; next }
+    FNR == 1 {
+      for (i = 1; i <= NF; i++) col[$i] = i
+      for (k = 1; k <= pairs; k++)
+        if ((a[k] != "0" && !(a[k] in col)) || (b[k] != "0" && !(b[k] in col))) {
+          print "no " a[k] " or " b[k] " in " record > "/dev/stderr"; exit 1 }
+      next
+    }
     $1 < from { next }
     function v(name) { return name == "0" ? 0 : $(col[name]) }
-    function check(a, b,   d) { d = v(a) - v(b); if (d < 0) d = -d; if (d > worst) worst = d }
-    {
-      split("v(ap) v(an) v(xvco.bp) v(xvco.bn)", tank, " ")
-      for (i in tank) { check(tank[i], "0"); check(tank[i], "v(vdd)"); check(tank[i], "v(vctrl)") }
-      check("v(ap)", "v(an)"); check("v(xvco.bp)", "v(xvco.bn)")
-      check("v(ap)", "v(xvco.bp)"); check("v(an)", "v(xvco.bn)")
-      check("v(ap)", "v(xvco.xcore_a.top)"); check("v(an)", "v(xvco.xcore_a.top)")
-      check("v(vdd)", "v(xvco.xcore_a.top)")
-      check("v(xvco.bp)", "v(xvco.xcore_b.top)"); check("v(xvco.bn)", "v(xvco.xcore_b.top)")
-      check("v(vdd)", "v(xvco.xcore_b.top)")
-      check("v(xvco.xcore_a.vp3)", "v(vctrl)"); check("v(xvco.xcore_a.vp2)", "v(vctrl)")
-      check("v(ap)", "v(xvco.xcore_a.vp3)"); check("v(ap)", "v(xvco.xcore_a.vp2)")
-      check("v(xvco.xbank_a.xp5)", "0"); check("v(xvco.xbank_a.xp5)", "v(vdd)")
-      check("v(xvco.xbank_a.xp5)", "v(xvco.xbank_a.xn5)"); check("v(ap)", "v(xvco.xbank_a.xp5)")
-      check("v(xvco.xbank_a.xp0)", "0"); check("v(xvco.xbank_a.xp0)", "v(vdd)")
-    }
-    END { if (NR < 10 || worst == "") exit 1; printf "%.4f\n", worst }
-  ' "$1.dat"
+    { rows++; for (k = 1; k <= pairs; k++) { d = v(a[k]) - v(b[k]); if (d < 0) d = -d; if (d > worst) worst = d } }
+    END { if (rows < 10 || worst == "") exit 1; printf "%.4f\n", worst }
+  ' - "$1.dat"
 }
 
 vdev_max=0
@@ -56,7 +70,7 @@ for dual in 1 0; do
 
   # CODE AND TRIM AT PARK
   # Trim again after the search, because R_p of the tank follows the code (DR-8), then
-  # check the neighbouring code at the new trim
+  # check the neighbouring code at the new trim. The ideal trip only guides the trim search.
   code=$(osc_find_code "$dual" 4.0e9 "$park" "$trim_start")
   trim=$(osc_trim_search "$dual" "$code" "$park" "$trip" "$trim_start")
   freq_park=$(osc_freq "park_${mode}_$code" "$code" "$dual" "$park" "$trim" 50)
@@ -65,16 +79,24 @@ for dual in 1 0; do
     freq_next=$(osc_freq "park_${mode}_$neighbour" "$neighbour" "$dual" "$park" "$trim" 50)
     if awk -v a="$freq_next" -v b="$freq_park" 'BEGIN { d = a - 4.0e9; e = b - 4.0e9; exit !(d * d < e * e) }'; then
       code=$neighbour
-      freq_park=$freq_next
     fi
   fi
+
+  # TRIM AS THE DETECTOR DECIDES IT (R3-4)
+  trim=$(osc_trim_ramp "ramp_$mode" "$code" "$dual" "$park" "$trim" "$supply")
+  highest=$((trim < 31 ? trim + 1 : 31))
+  freq_park=$(osc_freq "park_${mode}_$code" "$code" "$dual" "$park" "$trim" 50)
   amplitude=$(osc_amp "park_${mode}_$code")
+  freq_above=$(osc_freq "above_${mode}_$code" "$code" "$dual" "$park" "$highest" 50)
+  amplitude_above=$(osc_amp "above_${mode}_$code")
+  trim_step=$(calc "($freq_above - $freq_park) / 1e6")
   echo "$mode: code $code trim $trim amplitude $amplitude V at $freq_park Hz" >&2
-  printf '| %s | %s | %s | %s | %s |\n' "$SIGNOFF_CORNER" "$mode" "$code" "$trim" "$amplitude" >> osc_trim.md
+  printf '| %s | %s | %s | %s | %s | %s |\n' "$SIGNOFF_CORNER" "$mode" "$code" "$trim" "$amplitude" \
+    "$amplitude_above" >> osc_trim.md
 
   # POWER OF THE CORES
   if [ "$dual" = 1 ]; then
-    output=$("$MEAS" power "park_${mode}_$code.dat" --voltage 'v(vdd)' --current 'i(vsup)' \
+    output=$("$MEAS" power "park_${mode}_$code.dat" --voltage 'v(vdd)' --current 'i_osc' \
       --from "$(osc_settled_from "park_${mode}_$code")")
     power_dual=$(calc "$(osc_value "$output" power_w) * 1000")
   fi
@@ -87,14 +109,27 @@ for dual in 1 0; do
   kvco_park=$(calc "(${gain_freq[1.15]} - ${gain_freq[0.65]}) / 0.5 / 1e6")
   kvco_low=$(calc "(${gain_freq[0.65]} - ${gain_freq[0.4]}) / 0.25 / 1e6")
   kvco_high=$(calc "(${gain_freq[1.4]} - ${gain_freq[1.15]}) / 0.25 / 1e6")
+  kvco_spread=$(calc "$(printf '%s\n' "$kvco_park" "$kvco_low" "$kvco_high" | sort -g | tail -1) / $(printf '%s\n' "$kvco_park" "$kvco_low" "$kvco_high" | sort -g | head -1)")
 
-  # SUPPLY PUSHING, 50 MV EITHER WAY
-  OSC_VDD_OFFSET=0.05
-  push_up=$(osc_freq "push_${mode}_up" "$code" "$dual" "$park" "$trim" 50)
-  OSC_VDD_OFFSET=-0.05
-  push_down=$(osc_freq "push_${mode}_down" "$code" "$dual" "$park" "$trim" 50)
-  OSC_VDD_OFFSET=0
-  push=$(calc "($push_up - $push_down) / 0.1 / 1e6")
+  # SUPPLY PUSHING BY PATH AND TONE FREQUENCY (R3-6, R3-13)
+  osc_push_static "path_$mode" "$code" "$dual" "$park" "$trim" > "push_${mode}.static"
+  osc_push_transfer "transfer_$mode" "$code" "$dual" "$park" "$trim"
+  osc_push_sum "push_${mode}.static" "transfer_$mode.transfer" "$(osc_tones)" > "push_${mode}.tones"
+  osc_push_sum "push_${mode}.static" "transfer_$mode.transfer" "$OSC_TONE_HZ" > "push_${mode}.check"
+  push=$(calc "$(osc_push_worst "push_${mode}.tones") / 1e6")
+  echo "$mode pushing by path (Hz/V): $(tr '\n' ' ' < "push_${mode}.static")" >&2
+  echo "$mode pushing by tone (Hz, re, im in Hz/V):" >&2
+  cat "push_${mode}.tones" >&2
+  eval "$(awk -v m="$mode" '{ printf "%s_static_%s=%.6g\n", m, $1, $2 / 1e6 }' "push_${mode}.static")"
+
+  # One transient with the tone on every path confirms the sum at the tone's frequency
+  if [ "$dual" = 1 ]; then
+    read tone_re tone_im < <(osc_push_tone "tone_$mode" "$code" "$dual" "$park" "$trim")
+    read sum_re sum_im < <(awk '{ print $2, $3 }' "push_${mode}.check")
+    tone_ratio=$(calc "sqrt($tone_re ^ 2 + $tone_im ^ 2) / sqrt($sum_re ^ 2 + $sum_im ^ 2)")
+    echo "$mode tone check at $OSC_TONE_HZ Hz: transient $tone_re $tone_im, sum of the paths $sum_re $sum_im (Hz/V)" >&2
+    push_tone=$(calc "($tone_re < 0 ? -1 : 1) * sqrt($tone_re ^ 2 + $tone_im ^ 2) / 1e6")
+  fi
 
   # RANGE AT 200 STEPS A CYCLE
   # Walk down in code until the top of a code's reach passes the band, then up until the
@@ -129,8 +164,10 @@ for dual in 1 0; do
   low_ghz=$(calc "${reach_low[$last]} / 1e9")
   high_ghz=$(calc "${reach_high[$first]} / 1e9")
 
-  # DEVICE VOLTAGE AT THE TRIMMED AMPLITUDE
-  for name in "range_${mode}_${code}_low" "range_${mode}_${code}_high"; do
+  # DEVICE VOLTAGE AT THE HIGHEST CODE THE RAMP APPLIES (R3-4)
+  # At the first code that trips the detector, at park, and at the final code over the range
+  osc_run "vdev_${mode}_$code" "$code" "$dual" "$park" "$highest" 200
+  for name in "vdev_${mode}_$code" "range_${mode}_${code}_low" "range_${mode}_${code}_high"; do
     vdev=$(vdev_of "$name") || { echo "no device voltage from $name" >&2; exit 1; }
     vdev_max=$(calc "($vdev > $vdev_max) ? $vdev : $vdev_max")
   done
@@ -145,6 +182,7 @@ for dual in 1 0; do
   eval "${mode}_code=\$code ${mode}_trim=\$trim ${mode}_amp=\$amplitude"
   eval "${mode}_low=\$low_ghz ${mode}_high=\$high_ghz ${mode}_overlap=\$overlap"
   eval "${mode}_kvco=\$kvco_park ${mode}_kvco_low=\$kvco_low ${mode}_kvco_high=\$kvco_high ${mode}_push=\$push"
+  eval "${mode}_kvco_spread=\$kvco_spread ${mode}_trim_step=\$trim_step"
 done
 
 # MODE STEP (DR-1)
@@ -170,8 +208,19 @@ figure kvco_dual_high_mhz_v "$dual_kvco_high"
 figure kvco_single_mhz_v "$single_kvco"
 figure kvco_single_low_mhz_v "$single_kvco_low"
 figure kvco_single_high_mhz_v "$single_kvco_high"
+figure kvco_dual_spread "$dual_kvco_spread"
+figure kvco_single_spread "$single_kvco_spread"
 figure push_dual_mhz_v "$dual_push"
 figure push_single_mhz_v "$single_push"
+for mode in dual single; do
+  for path in $OSC_PATHS; do
+    eval "figure push_${mode}_${path}_static_mhz_v \"\$${mode}_static_$path\""
+  done
+done
+figure push_dual_tone_mhz_v "$push_tone"
+figure push_tone_ratio "$tone_ratio"
+figure trim_step_dual_mhz "$dual_trim_step"
+figure trim_step_single_mhz "$single_trim_step"
 figure amp_dual_v "$dual_amp"
 figure amp_single_v "$single_amp"
 figure power_dual_mw "$power_dual"

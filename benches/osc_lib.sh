@@ -7,7 +7,21 @@ OSC_KIT_CELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 OSC_NOMINAL_HZ=4.0e9
 OSC_SETTLE=${OSC_SETTLE:-1.4e-9}
 OSC_CYCLES=${OSC_CYCLES:-5}
-OSC_VDD_OFFSET=${OSC_VDD_OFFSET:-0}
+OSC_VDD_OFFSET=${OSC_VDD_OFFSET:-0}      # every VDD path
+OSC_PATH=${OSC_PATH:-}                   # one path moved alone: tail, ladder, cores or bias
+OSC_PATH_OFFSET=${OSC_PATH_OFFSET:-0}
+OSC_TONE=${OSC_TONE:-}                   # "FREQUENCY AMPLITUDE" of a sine on every VDD path
+
+# SUPPLY PATHS (R3-6)
+# The bench's copy of vco_core takes the vdd connections of these devices from pins of their
+# own, vdd_tail and vdd_ladder, and passes the tail's output through vsense_tail. Every other
+# vdd connection of the oscillator is the cores path; the bias block's supply is the bias path.
+OSC_TAIL_DEVICES="xmt0 xmt1 xmt2 xmt3 xmt4 xmpd xmpen xps0 xps1 xps2 xps3 xps4 xpu0 xpu1 xpu2
+  xpu3 xpu4 xiv0p xiv1p xiv2p xiv3p xiv4p"
+OSC_LADDER_DEVICES="xml"
+OSC_TAIL_OUTPUTS="xmt0 xmt1 xmt2 xmt3 xmt4"
+OSC_TAIL_NODE=top
+OSC_LADDER_NODES="lad2 lad3"             # the quantity each ladder moves, in core A
 
 # SETTLING RULE (R3-1)
 # A run passes when its last two windows of five cycles agree within 0.5 MHz and 5 mV. A run
@@ -19,6 +33,7 @@ OSC_FIRST_STOP=${OSC_FIRST_STOP:-6e-9}    # nothing settled to start from
 OSC_PRESET_CYCLES_DUAL=13.2              # cycles of the preset's frequency a run lasts
 OSC_PRESET_CYCLES_SINGLE=12
 OSC_STOP_LIMIT=${OSC_STOP_LIMIT:-30e-9}
+OSC_KICKS="0.02 0.04 0.03"               # half the differential kick on each tank, in turn
 OSC_WINDING_OHM=3.66                      # DC resistance of one coil winding, two 1.83 ohm halves
 OSC_COIL='l.xvco.xcoil.la1#branch'
 
@@ -53,106 +68,143 @@ osc_slow_nodes() {
   done
 }
 
-# osc_deck NAME CODE DUAL VCTRL TRIM STEPS [STOP [IC_FILE]]: writes NAME.sp, which leaves
-# NAME.dat. Without STOP the run lasts OSC_SETTLE plus OSC_CYCLES cycles; without IC_FILE the
-# tanks start from a small kick.
+# osc_fill DECK OUT KEY=VALUE...: a committed deck with its @KEY@ fields filled in. Values are
+# taken literally, so they may hold any character.
+osc_fill() {
+  local deck=$1 out=$2 pair
+  shift 2
+  for pair in "$@"; do
+    printf '%s\n' "$pair"
+  done | awk -v deck="$ROOT/benches/$deck" '
+    FILENAME == "-" { at = index($0, "="); key[++n] = "@" substr($0, 1, at - 1) "@"; value[n] = substr($0, at + 1); next }
+    {
+      line = $0
+      for (k = 1; k <= n; k++)
+        while ((at = index(line, key[k])) > 0)
+          line = substr(line, 1, at - 1) value[k] substr(line, at + length(key[k]))
+      print line
+    }' - "$ROOT/benches/$deck" > "$out"
+  if grep -q '@[A-Z0-9_]*@' "$out"; then
+    echo "unfilled field in $out: $(grep -o '@[A-Z0-9_]*@' "$out" | head -1)" >&2
+    exit 1
+  fi
+}
+
+# osc_split_netlist: osc_cells.spice, the cells with the bench's copy of vco_core, and
+# osc_vco.spice, the top level passing the two extra pins. Every listed device must be found
+# with a vdd connection, so a renamed device cannot drop out of its path unseen.
+osc_split_netlist() {
+  [ -s osc_cells.spice ] && [ -s osc_vco.spice ] && return 0
+  awk -v tail="$OSC_TAIL_DEVICES" -v ladder="$OSC_LADDER_DEVICES" -v outputs="$OSC_TAIL_OUTPUTS" \
+      -v node="$OSC_TAIL_NODE" '
+    BEGIN {
+      n = split(tail, list, " "); for (k = 1; k <= n; k++) pin[list[k]] = "vdd_tail"
+      n = split(ladder, list, " "); for (k = 1; k <= n; k++) pin[list[k]] = "vdd_ladder"
+      n = split(outputs, list, " "); for (k = 1; k <= n; k++) sense[list[k]] = 1
+    }
+    tolower($1) == ".subckt" && $2 == "vco_core" { inside = 1; found = 1; print $0 " vdd_tail vdd_ladder"; next }
+    inside && tolower($1) == ".ends" { print "vsense_tail " node "_sense " node " 0"; inside = 0 }
+    inside && /^\+/ { print "vco_core has a continued line, which the split cannot follow" > "/dev/stderr"; bad = 1 }
+    inside && (($1 in pin) || ($1 in sense)) {
+      last = NF
+      for (k = 2; k <= NF; k++) if ($k ~ /=/) { last = k - 1; break }
+      moved = 0
+      for (k = 2; k < last; k++) {
+        if (($1 in pin) && $k == "vdd") { $k = pin[$1]; moved++ }
+        if (($1 in sense) && $k == node) { $k = node "_sense"; sensed[$1] = 1 }
+      }
+      if (($1 in pin) && moved == 0) { print $1 " has no vdd connection" > "/dev/stderr"; bad = 1 }
+      seen[$1] = 1
+    }
+    { print }
+    END {
+      if (!found) { print "no vco_core in the cells" > "/dev/stderr"; exit 1 }
+      for (name in pin) if (!(name in seen)) { print "no " name " in vco_core" > "/dev/stderr"; bad = 1 }
+      for (name in sense) if (!(name in sensed)) { print name " has no " node " node" > "/dev/stderr"; bad = 1 }
+      exit bad
+    }' cells_and_corner.spice > osc_cells.spice || { rm -f osc_cells.spice; echo "cannot split vco_core" >&2; exit 1; }
+  awk '
+    tolower($1) == ".subckt" && $2 == "vco" { print $0 " vdd_tail vdd_ladder"; top++; next }
+    $1 ~ /^x/ && $NF == "vco_core" { $NF = "vdd_tail vdd_ladder vco_core"; cores++ }
+    { print }
+    END { if (top != 1 || cores != 2) { print "top/vco.spice: expected one vco and two vco_core" > "/dev/stderr"; exit 1 } }
+  ' "$ROOT/top/vco.spice" > osc_vco.spice || { rm -f osc_vco.spice; exit 1; }
+}
+
+# osc_supply PATH: the source value of one supply path in this run's settings
+osc_supply() {
+  local value="vdd+$OSC_VDD_OFFSET"
+  [ "$OSC_PATH" = "$1" ] && value="$value+$OSC_PATH_OFFSET"
+  if [ -n "$OSC_TONE" ]; then
+    echo "sin({$value} ${OSC_TONE#* } ${OSC_TONE% *})"
+  else
+    echo "{$value}"
+  fi
+}
+
+# osc_supply_key: the supply settings as one word, for run names and presets
+osc_supply_key() {
+  local key=$OSC_VDD_OFFSET
+  [ -z "$OSC_PATH" ] || key="${key}_${OSC_PATH}${OSC_PATH_OFFSET}"
+  [ -z "$OSC_TONE" ] || key="${key}_tone${OSC_TONE// /_}"
+  echo "$key"
+}
+
+# osc_level_fields LETTER VALUE WIDTH: LETTER4=... fields of a code, MSB first, at logic levels
+osc_level_fields() {
+  local letter=$1 value=$2 width=$3 bit
+  for ((bit = width - 1; bit >= 0; bit--)); do
+    echo "$letter$bit=$([ $(((value >> bit) & 1)) = 1 ] && echo '{vdd}' || echo 0)"
+  done
+}
+
+# osc_trim_fields TRIM: the trim sources, which step to OSC_TRIM_NEXT at OSC_TRIM_AT when set
+osc_trim_fields() {
+  local trim=$1 bit now next
+  if [ -z "${OSC_TRIM_NEXT:-}" ]; then
+    osc_level_fields T "$trim" 5
+    return
+  fi
+  for ((bit = 4; bit >= 0; bit--)); do
+    now=$([ $(((trim >> bit) & 1)) = 1 ] && echo '{vdd}' || echo 0)
+    next=$([ $(((OSC_TRIM_NEXT >> bit) & 1)) = 1 ] && echo '{vdd}' || echo 0)
+    if [ "$now" = "$next" ]; then
+      echo "T$bit=$now"
+    else
+      echo "T$bit=pwl(0 $now $OSC_TRIM_AT $now $(awk -v t="$OSC_TRIM_AT" 'BEGIN { printf "%.6g", t + 1e-10 }') $next)"
+    fi
+  done
+}
+
+# osc_deck NAME CODE DUAL VCTRL TRIM STEPS [STOP [IC_FILE]]: writes NAME.sp from osc_run.sp,
+# which leaves NAME.dat. Without STOP the run lasts OSC_SETTLE plus OSC_CYCLES cycles; without
+# IC_FILE the tanks start from a small kick.
 osc_deck() {
   local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 steps=$6 stop=${7:-} initial=${8:-}
-  local step bits index
+  local step start controls
   step=$(awk -v f=$OSC_NOMINAL_HZ -v n="$steps" 'BEGIN { printf "%.4g", 1 / (f * n) }')
   if [ -z "$stop" ]; then
     stop=$(awk -v s=$OSC_SETTLE -v c=$OSC_CYCLES -v f=$OSC_NOMINAL_HZ 'BEGIN { printf "%.4g", s + c / f }')
   fi
+  osc_split_netlist
 
-  {
-    echo "* oscillator $name: code $code dual $dual vctrl $vctrl trim $trim, $steps steps a cycle"
-    echo ".include cells_and_corner.spice"
-    echo ".include $ROOT/top/vco.spice"
-    echo ".include $OSC_KIT_CELLS"
-    echo ".param vsup={vdd+$OSC_VDD_OFFSET}"
-    echo "vsup vdd 0 {vsup}"
-    echo "vaux vdda 0 {vsup}"
-    echo "vctl vctrl 0 $vctrl"
-    echo
+  # Small in-phase kick on both tanks. In fallback core B is held at vss, where its short puts it
+  start=$initial
+  if [ -z "$start" ]; then
+    start=$name.kick
+    awk -v k="${OSC_KICK:-0.02}" -v dual="$dual" 'BEGIN {
+      printf ".ic v(ap)=%.3f v(an)=%.3f", 0.6 + k, 0.6 - k
+      if (dual == 1) printf " v(xvco.bp)=%.3f v(xvco.bn)=%.3f\n", 0.6 + k, 0.6 - k
+      else printf " v(xvco.bp)=0 v(xvco.bn)=0\n" }' > "$start"
+  fi
 
-    echo "* BIAS"
-    if grep -qi '^\.subckt bias_beta ' cells_and_corner.spice; then
-      # ib_vco carries both cores' reference current, as in the top level. Outputs with no
-      # receiver here end in a kit NMOS diode.
-      echo "xen 0 0 vdda vdda en_bias tie_low sky130_fd_sc_hd__conb_1"
-      echo "xbias vdda 0 en_bias ib_cp ib_vco ib_cml ib_c2c ib_pd ib_reg bias_beta"
-      echo "vsense_a ib_vco ib_a 0"
-      echo "vsense_b ib_vco ib_b 0"
-      for sink in ib_cp ib_c2c ib_reg; do
-        echo "xd_$sink $sink $sink 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-      done
-    else
-      # Stand-in until the bias block exists: an ideal 20 uA source behind a kit resistor
-      echo "iba vdda iba 20u"
-      echo "ibb vdda ibb 20u"
-      echo "ibc vdda ibc 20u"
-      echo "ibp vdda ibp 20u"
-      echo "xra iba ib_a 0 sky130_fd_pr__res_high_po_0p35 l=3"
-      echo "xrb ibb ib_b 0 sky130_fd_pr__res_high_po_0p35 l=3"
-      echo "xrc ibc ib_cml 0 sky130_fd_pr__res_high_po_0p35 l=3"
-      echo "xrp ibp ib_pd 0 sky130_fd_pr__res_high_po_0p35 l=3"
-    fi
-    echo
-
-    echo "* CONTROLS"
-    bits=($(osc_bits "$trim" 5))
-    for index in 0 1 2 3 4; do
-      echo "vt$((4 - index)) t$((4 - index)) 0 $([ "${bits[$index]}" = 1 ] && echo '{vsup}' || echo 0)"
-    done
-    bits=($(osc_bits "$code" 6))
-    for index in 0 1 2 3 4 5; do
-      echo "vc$((5 - index)) c$((5 - index)) 0 $([ "${bits[$index]}" = 1 ] && echo '{vsup}' || echo 0)"
-    done
-    echo "vdual dual 0 $([ "$dual" = 1 ] && echo '{vsup}' || echo 0)"
-    echo
-
-    # The loads and the bias run from their own source so that i(vsup) is the oscillator alone
-    echo "* OSCILLATOR AND CORE A LOADS"
-    echo "xvco vdd 0 vctrl ib_a ib_b t4 t3 t2 t1 t0 c5 c4 c3 c2 c1 c0 dual ap an vco"
-    if grep -qi '^\.subckt div_cml2 ' cells_and_corner.spice; then
-      echo "xdiv vdda 0 ap an ib_cml qp qn div_cml2"
-      echo "xlqp qp 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2"
-      echo "xlqn qn 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2"
-    else
-      echo "xldp ap 0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7"
-      echo "xldn an 0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7"
-    fi
-    if grep -qi '^\.subckt peak_det ' cells_and_corner.spice; then
-      echo "xpeak vdda 0 ap an ib_pd amp_hi peak_det"
-    else
-      echo "xlpp ap 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6"
-      echo "xlpn an 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6"
-    fi
-    echo
-
-    # Small in-phase kick on both tanks. In fallback core B is held at vss, where its short puts it
-    if [ -n "$initial" ]; then
-      cat "$initial"
-    elif [ "$dual" = 1 ]; then
-      echo ".ic v(ap)=0.62 v(an)=0.58 v(xvco.bp)=0.62 v(xvco.bn)=0.58"
-    else
-      echo ".ic v(ap)=0.62 v(an)=0.58 v(xvco.bp)=0 v(xvco.bn)=0"
-    fi
-    # Straight to gmin stepping: a plain first Newton pass on the idle core B can throw the
-    # varactor's charge expression out of range, and ngspice logs that as an error. KLU gives the
-    # same waveforms as the default solver here at about 15% less time a step.
-    echo ".options method=trap noopiter klu"
-    echo ".tran $step $stop 0 $step"
-    echo ".control"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "run"
-    echo "wrdata $name.dat v(ap) v(an) v(xvco.bp) v(xvco.bn) i(vsup) v(vdd) v(vctrl)" \
-      "v(amp_hi) $OSC_COIL" \
-      "$(osc_slow_nodes | awk '{ printf "%s ", $2 }')"
-    echo ".endc"
-    echo ".end"
-  } > "$name.sp"
+  mapfile -t controls < <(osc_trim_fields "$trim"; osc_level_fields C "$code" 6)
+  osc_fill osc_run.sp "$name.sp" NAME="$name" CODE="$code" DUAL="$dual" VCTRL="$vctrl" TRIM="$trim" \
+    STEPS="$steps" STDCELLS="$OSC_KIT_CELLS" SUPPLY_CORES="$(osc_supply cores)" \
+    SUPPLY_TAIL="$(osc_supply tail)" SUPPLY_LADDER="$(osc_supply ladder)" \
+    SUPPLY_BIAS="$(osc_supply bias)" VCTRL_SOURCE="$vctrl" "${controls[@]}" \
+    DUAL_LEVEL="$([ "$dual" = 1 ] && echo '{vdd}' || echo 0)" START="$start" STEP="$step" STOP="$stop" \
+    SAVES="$OSC_COIL $(osc_slow_nodes | awk '{ printf "%s ", $2 }')"
 }
 
 # osc_value TOOL_OUTPUT KEY: one value from the measurement tool's output
@@ -224,15 +276,15 @@ osc_preset_for() {
   local dual=$1 code=$2 vctrl=$3 trim=$4 files
   files=$(ls osc_preset_"$dual"_*.txt 2>/dev/null) || true
   [ -n "$files" ] || return 0
-  awk -v c="$code" -v v="$vctrl" -v t="$trim" -v o="$OSC_VDD_OFFSET" '
+  awk -v c="$code" -v v="$vctrl" -v t="$trim" -v o="$(osc_supply_key)" '
     function size(x) { return x < 0 ? -x : x }
     $1 == "code" { code[FILENAME] = $3 }
     $1 == "vctrl" { vctrl[FILENAME] = $3 }
     $1 == "trim" { trim[FILENAME] = $3 }
-    $1 == "supply_offset" { offset[FILENAME] = $3 }
+    $1 == "supply" { supply[FILENAME] = $3 }
     END {
       for (f in code)
-        if (offset[f] == o)
+        if (supply[f] "" == o "")
           printf "%.6f %s\n", size(code[f] - c) + 20 * size(vctrl[f] - v) + 0.5 * size(trim[f] - t), f
     }' $files | sort -g | awk '{ print $2 }'
 }
@@ -256,7 +308,7 @@ osc_keep_preset() {
     echo "code = $code"
     echo "vctrl = $vctrl"
     echo "trim = $trim"
-    echo "supply_offset = $OSC_VDD_OFFSET"
+    echo "supply = $(osc_supply_key)"
   } > "$file.new"
 
   if [ -n "$source" ]; then
@@ -289,7 +341,8 @@ osc_keep_preset() {
 # too small within two steps of STOP returns 1, and the caller tries once more with a stop a
 # third of a step later. ngspice sometimes shortens the last step to 1e-23 s to land on the
 # stop, and in fallback the idle core's varactor expression overflows on it. Any other failure
-# of a run started from presets returns 2, and the caller starts it again from the kick.
+# of a run started from presets returns 2, and the caller starts it again from the kick; a
+# failure from the kick returns 3, and the caller tries the next kick.
 osc_spice() {
   local name=$1 stop=$2 failed
   if ngspice -b "$name.sp" > "$name.log" 2>&1; then
@@ -306,9 +359,8 @@ osc_spice() {
     echo "$name: ngspice failed from the presets at ${failed:-its start}, see $SIGNOFF_DIR/$name.log" >&2
     return 2
   fi
-  echo "ngspice failed on $name.sp, see $SIGNOFF_DIR/$name.log" >&2
-  tail -20 "$name.log" >&2
-  exit 1
+  echo "$name: ngspice failed from the kick at ${failed:-its start}, see $SIGNOFF_DIR/$name.log" >&2
+  return 3
 }
 
 # osc_run NAME CODE DUAL VCTRL TRIM STEPS: a settled run that leaves NAME.dat and NAME.settle.
@@ -316,8 +368,8 @@ osc_spice() {
 # the settings as hard links, so a later run that reuses a name does not overwrite them.
 osc_run() {
   local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 steps=$6
-  local key presets stop end status=0
-  key=$(echo "osc_done_${code}_${dual}_${vctrl}_${trim}_${steps}_$OSC_VDD_OFFSET" | tr -c 'A-Za-z0-9._\n-' '_')
+  local key presets stop end status=0 kicks
+  key=$(echo "osc_done_${code}_${dual}_${vctrl}_${trim}_${steps}_$(osc_supply_key)" | tr -c 'A-Za-z0-9._\n-' '_')
   rm -f "$name.dat" "$name.settle"
   if [ -f "$key.settle" ]; then
     ln "$key.dat" "$name.dat"
@@ -335,6 +387,7 @@ osc_run() {
       -v n="$([ "$dual" = 1 ] && echo $OSC_PRESET_CYCLES_DUAL || echo $OSC_PRESET_CYCLES_SINGLE)" \
       'BEGIN { if (f < 1e9) exit 1; printf "%.4g", n / f }') || { echo "preset without a frequency" >&2; exit 1; }
   fi
+  kicks=($OSC_KICKS)
   while :; do
     if [ -n "$presets" ]; then
       osc_initial "$code" "$dual" "$trim" $presets > "$name.ic"
@@ -344,14 +397,28 @@ osc_run() {
     # In fallback at the ends of vctrl, a start from the presets of a run at another vctrl has
     # thrown the idle core's varactor expression out of range at the first step (ff_cold)
     for attempt in 1 2; do
-      osc_deck "$name" "$code" "$dual" "$vctrl" "$trim" "$steps" "$stop" "$([ -f "$name.ic" ] && echo "$name.ic")"
+      OSC_KICK=${kicks[0]} osc_deck "$name" "$code" "$dual" "$vctrl" "$trim" "$steps" "$stop" \
+        "$([ -f "$name.ic" ] && echo "$name.ic")"
       status=0
       osc_spice "$name" "$stop" || status=$?
       [ $status = 0 ] && break
       [ $status = 2 ] && break
+      [ $status = 3 ] && break
       [ $attempt = 1 ] || { echo "$name failed again at the stop" >&2; exit 1; }
       stop=$(awk -v s="$stop" -v h="$(awk '$1 == ".tran" { print $2 }' "$name.sp")" 'BEGIN { printf "%.6g", s + h / 3 }')
     done
+    # A kick that fails in its first steps is a numerical accident of that start, not of the
+    # circuit: the idle core's varactor expression or the coil's substrate node can stall the
+    # time step. The next kick is tried, and the last one that fails stops the bench.
+    if [ $status = 3 ]; then
+      kicks=("${kicks[@]:1}")
+      if [ ${#kicks[@]} = 0 ]; then
+        tail -20 "$name.log" >&2
+        exit 1
+      fi
+      echo "$name: trying a kick of ${kicks[0]} V" >&2
+      continue
+    fi
     if [ $status = 2 ]; then
       echo "$name: starting again from the kick" >&2
       presets=""
@@ -497,4 +564,219 @@ osc_trim_search() {
     trim=$((trim + 1))
   done
   echo "$trim"
+}
+
+# PUSHING BY PATH (R3-6, R3-13)
+# Each path's static sensitivity, from settled runs with its supply 50 mV either way, times its
+# own transfer from VDD to the quantity it moves, normalised to the transfer at 1 Hz: the tail
+# current for the tail and the bias block, the ladder taps for the ladder, and VDD itself for
+# the cores. The sum is taken at each tone frequency as complex numbers.
+OSC_PATHS="tail ladder cores bias"
+OSC_PUSH_V=0.05
+OSC_TONE_AMPLITUDE=0.01
+OSC_TONE_HZ=10e6
+OSC_TONE_LEAD=20e-9                      # before the first window, for the start of the tone
+OSC_TONE_PERIODS_LIMIT=5
+OSC_TONE_TOL=0.1                         # windows agree within this part of the pushing
+
+# osc_tones: the tone frequencies, 12 log spaced from 100 kHz to 50 MHz
+osc_tones() {
+  awk 'BEGIN { for (k = 0; k < 12; k++) printf "%.4g ", 1e5 * 500 ^ (k / 11) }'
+}
+
+# osc_push_static NAME CODE DUAL VCTRL TRIM: "PATH HZ_PER_V" for each path
+osc_push_static() {
+  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 path up down
+  for path in $OSC_PATHS; do
+    OSC_PATH=$path
+    OSC_PATH_OFFSET=$OSC_PUSH_V
+    up=$(osc_freq "${name}_${path}_up" "$code" "$dual" "$vctrl" "$trim" 50)
+    OSC_PATH_OFFSET=-$OSC_PUSH_V
+    down=$(osc_freq "${name}_${path}_down" "$code" "$dual" "$vctrl" "$trim" 50)
+    OSC_PATH=""
+    OSC_PATH_OFFSET=0
+    awk -v p="$path" -v a="$up" -v b="$down" -v v=$OSC_PUSH_V 'BEGIN { printf "%s %.6g\n", p, (a - b) / (2 * v) }'
+  done
+}
+
+# osc_push_transfer NAME CODE DUAL VCTRL TRIM: runs NAME.sp from osc_paths.sp, which writes
+# NAME.transfer
+osc_push_transfer() {
+  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 nodes="" node controls
+  osc_split_netlist
+  mapfile -t controls < <(osc_level_fields T "$trim" 5; osc_level_fields C "$code" 6)
+  for node in $OSC_LADDER_NODES; do nodes="$nodes xvco.xcore_a.$node"; done
+  osc_fill osc_paths.sp "$name.sp" NAME="$name" CODE="$code" DUAL="$dual" VCTRL="$vctrl" \
+    TRIM="$trim" STDCELLS="$OSC_KIT_CELLS" TONES="$(osc_tones) $OSC_TONE_HZ" LADDER_NODES="$nodes" \
+    TAIL_CURRENT="i(v.xvco.xcore_a.vsense_tail)" "${controls[@]}" \
+    DUAL_LEVEL="$([ "$dual" = 1 ] && echo '{vdd}' || echo 0)"
+  rm -f "$name.transfer"
+  run_spice "$name.sp"
+  [ -f "$name.transfer" ] || { echo "$name wrote no transfer lines" >&2; exit 1; }
+  # three paths, 14 frequencies, the tail and each ladder node
+  if [ "$(wc -l < "$name.transfer")" != $((3 * 14 * (1 + $(echo $OSC_LADDER_NODES | wc -w)))) ]; then
+    echo "$name: the transfer run printed $(wc -l < "$name.transfer") lines" >&2
+    exit 1
+  fi
+}
+
+# osc_push_sum STATIC_FILE TRANSFER_FILE TONES: "TONE_HZ RE IM" of the pushing at each tone (Hz/V)
+osc_push_sum() {
+  awk -v tones="$3" -v paths="$OSC_PATHS" '
+    function bad(text) { print text > "/dev/stderr"; failed = 1; exit 1 }
+    FILENAME == ARGV[1] { static[$1] = $2; next }
+    $1 != "transfer" || NF != 6 || $5 + 0 != $5 || $6 + 0 != $6 { bad("garbled transfer line: " $0) }
+    {
+      path = $2; tone = sprintf("%.4g", $3); quantity = ($4 == "tail") ? "tail" : "ladder"
+      if (path == "vladder" && quantity == "tail") next
+      if (path != "vladder" && quantity == "ladder") next
+      key = path SUBSEP tone SUBSEP $4
+      re[key] = $5; im[key] = $6; names[path SUBSEP $4] = 1
+    }
+    END {
+      if (failed) exit 1
+      n = split(paths, list, " ")
+      for (k = 1; k <= n; k++) if (!(list[k] in static)) bad("no static pushing of the " list[k] " path")
+      source["tail"] = "vtail"; source["ladder"] = "vladder"; source["bias"] = "vaux"
+      count = split(tones, wanted, " ")
+      for (t = 1; t <= count; t++) {
+        f = sprintf("%.4g", wanted[t])
+        sum_re = static["cores"]; sum_im = 0
+        for (k = 1; k <= n; k++) {
+          p = list[k]
+          if (p == "cores") continue
+          # mean of the normalised transfers of the quantities this path moves
+          h_re = 0; h_im = 0; m = 0
+          for (pair in names) {
+            split(pair, part, SUBSEP)
+            if (part[1] != source[p]) continue
+            a = source[p] SUBSEP f SUBSEP part[2]; z = source[p] SUBSEP 1 SUBSEP part[2]
+            if (!(a in re) || !(z in re)) bad("no transfer of " part[2] " at " f " Hz on " p)
+            d = re[z] ^ 2 + im[z] ^ 2
+            if (d == 0) bad("zero DC transfer of " part[2] " on " p)
+            h_re += (re[a] * re[z] + im[a] * im[z]) / d
+            h_im += (im[a] * re[z] - re[a] * im[z]) / d
+            m++
+          }
+          if (m == 0) bad("no transfer for the " p " path")
+          sum_re += static[p] * h_re / m; sum_im += static[p] * h_im / m
+        }
+        printf "%.4g %.6g %.6g\n", f, sum_re, sum_im
+      }
+    }' "$1" "$2"
+}
+
+# osc_push_worst PUSH_FILE: the largest magnitude over the tones, with the sign of its real part
+osc_push_worst() {
+  awk '{ m = sqrt($2 ^ 2 + $3 ^ 2); if (m >= worst) { worst = m; sign = ($2 < 0) ? -1 : 1 } n++ }
+    END { if (n != 12) { print "expected 12 tones" > "/dev/stderr"; exit 1 }; printf "%.6g\n", sign * worst }' "$1"
+}
+
+# osc_push_tone NAME CODE DUAL VCTRL TRIM: "RE IM" of the pushing that one transient with a
+# sine on every VDD path reads, from the settled run of the same settings without the tone. The
+# last two periods of the tone must agree within OSC_TONE_TOL of the pushing, or the run is
+# made one period longer, up to OSC_TONE_PERIODS_LIMIT periods.
+osc_push_tone() {
+  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 preset periods=2 stop period last
+  local window_a window_b
+  preset=$(osc_preset_for "$dual" "$code" "$vctrl" "$trim" | head -1)
+  if [ -z "$preset" ] || ! grep -q "^code = $code\$" "$preset" || ! grep -q "^trim = $trim\$" "$preset"; then
+    echo "$name: no settled run of code $code trim $trim to start the tone from" >&2
+    exit 1
+  fi
+  period=$(awk -v f=$OSC_TONE_HZ 'BEGIN { printf "%.6g", 1 / f }')
+  while :; do
+    stop=$(awk -v l=$OSC_TONE_LEAD -v p="$period" -v n=$periods 'BEGIN { printf "%.6g", l + n * p }')
+    osc_initial "$code" "$dual" "$trim" "$preset" > "$name.ic"
+    OSC_TONE="$OSC_TONE_HZ $OSC_TONE_AMPLITUDE" osc_deck "$name" "$code" "$dual" "$vctrl" "$trim" 50 "$stop" "$name.ic"
+    run_spice "$name.sp"
+    last=$(awk 'NR > 1 { t = $1 } END { print t }' "$name.dat")
+    window_a=$("$MEAS" fm "$name.dat" --signal 'v(ap)' --minus 'v(an)' --freq $OSC_TONE_HZ \
+      --from "$(awk -v t="$last" -v p="$period" 'BEGIN { print t - 2 * p }')" \
+      --to "$(awk -v t="$last" -v p="$period" 'BEGIN { print t - p }')")
+    window_b=$("$MEAS" fm "$name.dat" --signal 'v(ap)' --minus 'v(an)' --freq $OSC_TONE_HZ \
+      --from "$(awk -v t="$last" -v p="$period" 'BEGIN { print t - p }')" --to "$last")
+    if awk -v as="$(osc_value "$window_a" fm_sin_hz)" -v ac="$(osc_value "$window_a" fm_cos_hz)" \
+        -v bs="$(osc_value "$window_b" fm_sin_hz)" -v bc="$(osc_value "$window_b" fm_cos_hz)" \
+        -v tol=$OSC_TONE_TOL 'BEGIN { d = sqrt((as - bs) ^ 2 + (ac - bc) ^ 2); m = sqrt(bs ^ 2 + bc ^ 2)
+          exit !(d <= tol * m) }'; then
+      break
+    fi
+    echo "$name: the last two periods of the tone disagree: $(echo $window_a) against $(echo $window_b)" >&2
+    periods=$((periods + 1))
+    if [ $periods -gt $OSC_TONE_PERIODS_LIMIT ]; then
+      echo "$name has not settled within $OSC_TONE_PERIODS_LIMIT periods of the tone" >&2
+      exit 1
+    fi
+  done
+  # Both periods together; the supply's sine is sin(2 pi f t), so the deviation in phase with
+  # it over the tone's amplitude is the real part
+  window_b=$("$MEAS" fm "$name.dat" --signal 'v(ap)' --minus 'v(an)' --freq $OSC_TONE_HZ \
+    --from "$(awk -v t="$last" -v p="$period" 'BEGIN { print t - 2 * p }')" --to "$last")
+  awk -v s="$(osc_value "$window_b" fm_sin_hz)" -v c="$(osc_value "$window_b" fm_cos_hz)" \
+    -v a=$OSC_TONE_AMPLITUDE 'BEGIN { printf "%.6g %.6g\n", s / a, c / a }'
+}
+
+# DETECTOR DECISION (R3-4)
+# The logic raises the tail code one step at a time and keeps the code below the first at which
+# amp_hi is set, about 190 ns after each step. Here a run holds a code for OSC_DETECTOR_HOLD and
+# then the next code for as long, from a settled run at the first, and amp_hi must be low over
+# the last 5 ns of the first hold and high over those of the second. A code that the detector
+# would trip only later than that counts as untripped, which can only raise the highest code
+# read for device voltage.
+OSC_DETECTOR_HOLD=50e-9
+
+# osc_detector_level NAME FROM TO SUPPLY: 1 when amp_hi stays high over the window, 0 when it
+# stays low, nothing when it moves
+osc_detector_level() {
+  awk -v from="$2" -v to="$3" -v vdd="$4" '
+    NR == 1 { for (k = 1; k <= NF; k++) if ($k == "v(amp_hi)") column = k; next }
+    $1 < from || $1 > to { next }
+    { n++; if ($column > 0.9 * vdd) high++; if ($column < 0.1 * vdd) low++ }
+    END {
+      if (!column || n < 10) { print "no amp_hi in the window" > "/dev/stderr"; exit 1 }
+      if (high == n) print 1
+      else if (low == n) print 0
+    }' "$1.dat"
+}
+
+# osc_trim_ramp NAME CODE DUAL VCTRL GUESS SUPPLY: the final trim at this code as the detector
+# decides it, starting the search from the pair GUESS, GUESS + 1
+osc_trim_ramp() {
+  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 supply=$6 preset stop first second tried=""
+  declare -A seen=()
+  [ "$trim" -le 30 ] || trim=30
+  while :; do
+    if [ -n "${seen[$trim]:-}" ]; then
+      echo "$name: the detector's decision at codes $trim and $((trim + 1)) contradicts an earlier pair" >&2
+      exit 1
+    fi
+    seen[$trim]=1
+    osc_run "${name}_$trim" "$code" "$dual" "$vctrl" "$trim" 50
+    preset=$(osc_preset_for "$dual" "$code" "$vctrl" "$trim" | head -1)
+    stop=$(awk -v h=$OSC_DETECTOR_HOLD 'BEGIN { printf "%.6g", 2 * h }')
+    osc_initial "$code" "$dual" "$trim" "$preset" > "${name}_ramp_$trim.ic"
+    OSC_TRIM_NEXT=$((trim + 1)) OSC_TRIM_AT=$OSC_DETECTOR_HOLD \
+      osc_deck "${name}_ramp_$trim" "$code" "$dual" "$vctrl" "$trim" 50 "$stop" "${name}_ramp_$trim.ic"
+    run_spice "${name}_ramp_$trim.sp"
+    first=$(osc_detector_level "${name}_ramp_$trim" \
+      "$(awk -v h=$OSC_DETECTOR_HOLD 'BEGIN { print h - 5e-9 }')" "$OSC_DETECTOR_HOLD" "$supply")
+    second=$(osc_detector_level "${name}_ramp_$trim" \
+      "$(awk -v s="$stop" 'BEGIN { print s - 5e-9 }')" "$stop" "$supply")
+    echo "mode $dual code $code: amp_hi ${first:-moving} at trim $trim, ${second:-moving} at $((trim + 1))" >&2
+    if [ -z "$first" ] || [ -z "$second" ]; then
+      echo "$name: amp_hi has not settled within $OSC_DETECTOR_HOLD s of a code step" >&2
+      exit 1
+    fi
+    if [ "$first" = 1 ]; then
+      if [ "$trim" -le 0 ]; then echo 0; return; fi
+      trim=$((trim - 1))
+    elif [ "$second" = 0 ]; then
+      if [ "$((trim + 1))" -ge 31 ]; then echo 31; return; fi
+      trim=$((trim + 1))
+    else
+      echo "$trim"
+      return
+    fi
+  done
 }
