@@ -21,7 +21,6 @@ RATIO=32
 TARGET_HZ=4.0e9
 OSC_STEPS=50                       # the loop run's step, 5 ps at 4 GHz (DR-10)
 VCTRL_POINTS="0.4 0.65 PARK 1.15 1.4"
-PUSH_V=0.05
 TONE_COUNT=12                      # log spaced from 100 kHz to 50 MHz
 LATE_FALLBACK=1e-9
 
@@ -209,13 +208,15 @@ for mode in $modes; do
     freqs="$freqs $(osc_freq_of "${mode}_v$point")"
   done
 
-  # SUPPLY PUSHING, 50 MV EITHER WAY
-  OSC_VDD_OFFSET=$PUSH_V
-  osc_run "${mode}_push_up" "$ref_code" "$dual" "$park" "$final_trim" $OSC_STEPS
-  OSC_VDD_OFFSET=-$PUSH_V
-  osc_run "${mode}_push_down" "$ref_code" "$dual" "$park" "$final_trim" $OSC_STEPS
-  OSC_VDD_OFFSET=0
-  push=$(calc "($(osc_freq_of "${mode}_push_up") - $(osc_freq_of "${mode}_push_down")) / (2 * $PUSH_V)")
+  # SUPPLY PUSHING BY PATH AND TONE FREQUENCY (R3-13)
+  # The gain from tail current to frequency comes from the final trim and its neighbour
+  neighbour=$((final_trim < 31 ? final_trim + 1 : final_trim - 1))
+  swing_at "${mode}_ref" "$ref_code" "$dual" "$neighbour"
+  tail_gain=$(osc_tail_gain "${mode}_ref_t$final_trim" "${mode}_ref_t$neighbour")
+  osc_push_static "${mode}_path" "$ref_code" "$dual" "$park" "$final_trim" > "${mode}_push.static"
+  osc_push_transfer "${mode}_transfer" "$ref_code" "$dual" "$park" "$final_trim"
+  osc_push_sum "${mode}_push.static" "${mode}_transfer.transfer" "$tones" "$tail_gain" > "${mode}_push.tones"
+  push=$(awk '{ m = sqrt($2 ^ 2 + $3 ^ 2); printf "%.6g ", ($2 < 0) ? -m : m }' "${mode}_push.tones")
 
   eval "${mode}_ref_code=\$ref_code ${mode}_inv2=\$inv2 ${mode}_trims=\$trims ${mode}_amps=\$amps"
   eval "${mode}_vctrls=\$vctrls ${mode}_freqs=\$freqs ${mode}_push=\$push"
@@ -536,8 +537,8 @@ fi
   echo "# Model table at $SIGNOFF_CORNER, measured by benches/model.sh from the schematics"
   echo "# $late_note"
   echo "# $div_note"
-  echo "# MODE_push_hz_v repeats the static pushing from +-50 mV on vdd at every tone frequency;"
-  echo "# pushing is not yet read per tone frequency"
+  echo "# MODE_push_hz_v is the oscillator's supply pushing at each tone_hz, summed over its supply"
+  echo "# paths: the magnitude with the sign of the real part"
 } > "$TABLE.new"
 head_rows
 for mode in dual single; do
@@ -549,7 +550,7 @@ for mode in dual single; do
   row "${mode}_bit_inv2" $inv2
   row "${mode}_trim" $trims
   row "${mode}_amp_v" $amps
-  row "${mode}_push_hz_v" $(for tone in $tones; do echo "$push"; done)
+  row "${mode}_push_hz_v" $push
 done
 row amp_trip_v "$trip"
 loop_rows

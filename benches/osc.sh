@@ -41,8 +41,10 @@ vdev_pairs() {
     echo "$1 v(xvco.xcore_$core.top)"; echo "$2 v(xvco.xcore_$core.top)"
     echo "v(vdd) v(xvco.xcore_$core.top)"
   done
-  echo "v(xvco.xcore_a.vp3) v(vctrl)"; echo "v(xvco.xcore_a.vp2) v(vctrl)"
-  echo "v(ap) v(xvco.xcore_a.vp3)"; echo "v(ap) v(xvco.xcore_a.vp2)"
+  for slice in 1 2 3; do
+    echo "v(xvco.xcore_a.vp$slice) v(vctrl)"; echo "v(ap) v(xvco.xcore_a.vp$slice)"
+  done
+  echo "v(vdd) v(xvco.xcore_a.pbias)"; echo "v(xvco.xcore_a.top) v(xvco.xcore_a.pbias)"
   echo "v(xvco.xbank_a.xp5) 0"; echo "v(xvco.xbank_a.xp5) v(vdd)"
   echo "v(xvco.xbank_a.xp5) v(xvco.xbank_a.xn5)"; echo "v(ap) v(xvco.xbank_a.xp5)"
   echo "v(xvco.xbank_a.xp0) 0"; echo "v(xvco.xbank_a.xp0) v(vdd)"
@@ -114,10 +116,11 @@ for dual in 1 0; do
   # SUPPLY PUSHING BY PATH AND TONE FREQUENCY (R3-6, R3-13)
   osc_push_static "path_$mode" "$code" "$dual" "$park" "$trim" > "push_${mode}.static"
   osc_push_transfer "transfer_$mode" "$code" "$dual" "$park" "$trim"
-  osc_push_sum "push_${mode}.static" "transfer_$mode.transfer" "$(osc_tones)" > "push_${mode}.tones"
-  osc_push_sum "push_${mode}.static" "transfer_$mode.transfer" "$OSC_TONE_HZ" > "push_${mode}.check"
+  tail_gain=$(osc_tail_gain "park_${mode}_$code" "above_${mode}_$code")
+  osc_push_sum "push_${mode}.static" "transfer_$mode.transfer" "$(osc_tones)" "$tail_gain" > "push_${mode}.tones"
+  osc_push_sum "push_${mode}.static" "transfer_$mode.transfer" "$OSC_TONE_HZ" "$tail_gain" > "push_${mode}.check"
   push=$(calc "$(osc_push_worst "push_${mode}.tones") / 1e6")
-  echo "$mode pushing by path (Hz/V): $(tr '\n' ' ' < "push_${mode}.static")" >&2
+  echo "$mode pushing by path (Hz/V): $(tr '\n' ' ' < "push_${mode}.static"), $tail_gain Hz/A of tail current" >&2
   echo "$mode pushing by tone (Hz, re, im in Hz/V):" >&2
   cat "push_${mode}.tones" >&2
   eval "$(awk -v m="$mode" '{ printf "%s_static_%s=%.6g\n", m, $1, $2 / 1e6 }' "push_${mode}.static")"

@@ -16,12 +16,13 @@ OSC_TONE=${OSC_TONE:-}                   # "FREQUENCY AMPLITUDE" of a sine on ev
 # The bench's copy of vco_core takes the vdd connections of these devices from pins of their
 # own, vdd_tail and vdd_ladder, and passes the tail's output through vsense_tail. Every other
 # vdd connection of the oscillator is the cores path; the bias block's supply is the bias path.
-OSC_TAIL_DEVICES="xmt0 xmt1 xmt2 xmt3 xmt4 xmpd xmpen xps0 xps1 xps2 xps3 xps4 xpu0 xpu1 xpu2
+OSC_TAIL_DEVICES="xmr xmtb xmt0 xmt1 xmt2 xmt3 xmt4 xmpen xps0 xps1 xps2 xps3 xps4 xpu0 xpu1 xpu2
   xpu3 xpu4 xiv0p xiv1p xiv2p xiv3p xiv4p"
-OSC_LADDER_DEVICES="xml"
-OSC_TAIL_OUTPUTS="xmt0 xmt1 xmt2 xmt3 xmt4"
+OSC_LADDER_DEVICES="xmsd xmso xmsr"
+OSC_TAIL_OUTPUTS="xmtb xmt0 xmt1 xmt2 xmt3 xmt4"
 OSC_TAIL_NODE=top
-OSC_LADDER_NODES="lad2 lad3"             # the quantity each ladder moves, in core A
+OSC_LADDER_NODES="tap1 tap2 tap3 vrm"    # the quantities the ladder's supply moves, in core A
+OSC_LADDER_MIRROR=m.xvco.xcore_a.xmso.msky130_fd_pr__pfet_01v8_lvt   # feeds the top tap
 
 # SETTLING RULE (R3-1)
 # A run passes when its last two windows of five cycles agree within 0.5 MHz and 5 mV. A run
@@ -48,19 +49,19 @@ osc_bits() {
 
 # osc_slow_nodes: the nodes a run starts from settled values, each after the tank node it hangs
 # on ("-" for a node taken as it is). The varactor slices and the bank's switch nodes are coupled
-# to the tank through MIM, so they start at an offset from their tank node; the ladder taps,
-# which settle over about 80 ns, and the tail node start at their own values.
+# to the tank through MIM, so they start at an offset from their tank node; the taps, the tail's
+# reference, the tail node and the servo's nodes start at their own values.
 osc_slow_nodes() {
   local core p n bit
   for core in a b; do
     if [ $core = a ]; then p='v(ap)'; n='v(an)'; else p='v(xvco.bp)'; n='v(xvco.bn)'; fi
-    echo "$p v(xvco.xcore_$core.vp2)"
-    echo "$n v(xvco.xcore_$core.vn2)"
-    echo "$p v(xvco.xcore_$core.vp3)"
-    echo "$n v(xvco.xcore_$core.vn3)"
-    echo "- v(xvco.xcore_$core.lad2)"
-    echo "- v(xvco.xcore_$core.lad3)"
-    echo "- v(xvco.xcore_$core.top)"
+    for slice in 1 2 3; do
+      echo "$p v(xvco.xcore_$core.vp$slice)"
+      echo "$n v(xvco.xcore_$core.vn$slice)"
+    done
+    for node in tap1 tap2 tap3 vrm top pbias vgs; do
+      echo "- v(xvco.xcore_$core.$node)"
+    done
     for bit in 0 1 2 3 4 5; do
       echo "$p v(xvco.xbank_$core.xp$bit)"
       echo "$n v(xvco.xbank_$core.xn$bit)"
@@ -188,13 +189,14 @@ osc_deck() {
   fi
   osc_split_netlist
 
-  # Small in-phase kick on both tanks. In fallback core B is held at vss, where its short puts it
+  # Small in-phase kick on both tanks, near the tank common mode so that the coupled slices start
+  # close to their levels. In fallback core B is held at vss, where its short puts it.
   start=$initial
   if [ -z "$start" ]; then
     start=$name.kick
     awk -v k="${OSC_KICK:-0.02}" -v dual="$dual" 'BEGIN {
-      printf ".ic v(ap)=%.3f v(an)=%.3f", 0.6 + k, 0.6 - k
-      if (dual == 1) printf " v(xvco.bp)=%.3f v(xvco.bn)=%.3f\n", 0.6 + k, 0.6 - k
+      printf ".ic v(ap)=%.3f v(an)=%.3f", 0.7 + k, 0.7 - k
+      if (dual == 1) printf " v(xvco.bp)=%.3f v(xvco.bn)=%.3f\n", 0.7 + k, 0.7 - k
       else printf " v(xvco.bp)=0 v(xvco.bn)=0\n" }' > "$start"
   fi
 
@@ -567,10 +569,14 @@ osc_trim_search() {
 }
 
 # PUSHING BY PATH (R3-6, R3-13)
-# Each path's static sensitivity, from settled runs with its supply 50 mV either way, times its
-# own transfer from VDD to the quantity it moves, normalised to the transfer at 1 Hz: the tail
-# current for the tail and the bias block, the ladder taps for the ladder, and VDD itself for
-# the cores. The sum is taken at each tone frequency as complex numbers.
+# Each path's static sensitivity comes from settled runs with its supply 50 mV either way. Its
+# change with tone frequency comes from the .ac transfer of the quantities it moves, taken from
+# the path's supply: the tail current, with the oscillator's own gain from tail current to
+# frequency (two adjacent trim codes), and for the ladder the mean of its taps' transfers
+# normalised to 1 Hz, for what the tail current leaves of the static reading. The paths are
+# summed at each tone frequency as complex numbers. The servo holds the tail current's DC
+# transfer near zero, so a static reading scaled by a normalised tail transfer would be
+# ill-conditioned; the tail current's change from DC is used instead.
 OSC_PATHS="tail ladder cores bias"
 OSC_PUSH_V=0.05
 OSC_TONE_AMPLITUDE=0.01
@@ -608,7 +614,7 @@ osc_push_transfer() {
   for node in $OSC_LADDER_NODES; do nodes="$nodes xvco.xcore_a.$node"; done
   osc_fill osc_paths.sp "$name.sp" NAME="$name" CODE="$code" DUAL="$dual" VCTRL="$vctrl" \
     TRIM="$trim" STDCELLS="$OSC_KIT_CELLS" TONES="$(osc_tones) $OSC_TONE_HZ" LADDER_NODES="$nodes" \
-    TAIL_CURRENT="i(v.xvco.xcore_a.vsense_tail)" "${controls[@]}" \
+    TAIL_CURRENT="i(v.xvco.xcore_a.vsense_tail)" MIRROR="$OSC_LADDER_MIRROR" "${controls[@]}" \
     DUAL_LEVEL="$([ "$dual" = 1 ] && echo '{vdd}' || echo 0)"
   rm -f "$name.transfer"
   run_spice "$name.sp"
@@ -620,21 +626,35 @@ osc_push_transfer() {
   fi
 }
 
-# osc_push_sum STATIC_FILE TRANSFER_FILE TONES: "TONE_HZ RE IM" of the pushing at each tone (Hz/V)
+# osc_tail_gain NAME NAME_NEXT: Hz per A of core A's tail current, from two settled runs at
+# adjacent trim codes
+osc_tail_gain() {
+  local first second
+  first=$("$MEAS" mean "$1.dat" --signals 'i(v.xvco.xcore_a.vsense_tail)' --from "$(osc_settled_from "$1")")
+  second=$("$MEAS" mean "$2.dat" --signals 'i(v.xvco.xcore_a.vsense_tail)' --from "$(osc_settled_from "$2")")
+  awk -v fa="$(osc_freq_of "$1")" -v fb="$(osc_freq_of "$2")" \
+    -v ia="$(osc_value "$first" 'i(v.xvco.xcore_a.vsense_tail)')" \
+    -v ib="$(osc_value "$second" 'i(v.xvco.xcore_a.vsense_tail)')" 'BEGIN {
+      d = ib - ia; if (d < 0) d = -d
+      if (d < 1e-6) { print "the two trim codes give the same tail current" > "/dev/stderr"; exit 1 }
+      printf "%.6g\n", (fb - fa) / (ib - ia) }'
+}
+
+# osc_push_sum STATIC_FILE TRANSFER_FILE TONES HZ_PER_A: "TONE_HZ RE IM" of the pushing at each
+# tone (Hz/V)
 osc_push_sum() {
-  awk -v tones="$3" -v paths="$OSC_PATHS" '
+  awk -v tones="$3" -v paths="$OSC_PATHS" -v gain="$4" '
     function bad(text) { print text > "/dev/stderr"; failed = 1; exit 1 }
     FILENAME == ARGV[1] { static[$1] = $2; next }
     $1 != "transfer" || NF != 6 || $5 + 0 != $5 || $6 + 0 != $6 { bad("garbled transfer line: " $0) }
     {
-      path = $2; tone = sprintf("%.4g", $3); quantity = ($4 == "tail") ? "tail" : "ladder"
-      if (path == "vladder" && quantity == "tail") next
-      if (path != "vladder" && quantity == "ladder") next
-      key = path SUBSEP tone SUBSEP $4
-      re[key] = $5; im[key] = $6; names[path SUBSEP $4] = 1
+      key = $2 SUBSEP sprintf("%.4g", $3) SUBSEP $4
+      re[key] = $5; im[key] = $6
+      if ($4 != "tail") nodes[$4] = 1
     }
     END {
       if (failed) exit 1
+      if (gain + 0 != gain) bad("no gain from tail current to frequency")
       n = split(paths, list, " ")
       for (k = 1; k <= n; k++) if (!(list[k] in static)) bad("no static pushing of the " list[k] " path")
       source["tail"] = "vtail"; source["ladder"] = "vladder"; source["bias"] = "vaux"
@@ -645,21 +665,24 @@ osc_push_sum() {
         for (k = 1; k <= n; k++) {
           p = list[k]
           if (p == "cores") continue
-          # mean of the normalised transfers of the quantities this path moves
+          a = source[p] SUBSEP f SUBSEP "tail"; z = source[p] SUBSEP 1 SUBSEP "tail"
+          if (!(a in re) || !(z in re)) bad("no tail transfer at " f " Hz on the " p " path")
+          sum_re += static[p] + gain * (re[a] - re[z]); sum_im += gain * (im[a] - im[z])
+          if (p != "ladder") continue
+          # what the tail current leaves of the static reading follows the taps
+          rest = static[p] - gain * re[z]
           h_re = 0; h_im = 0; m = 0
-          for (pair in names) {
-            split(pair, part, SUBSEP)
-            if (part[1] != source[p]) continue
-            a = source[p] SUBSEP f SUBSEP part[2]; z = source[p] SUBSEP 1 SUBSEP part[2]
-            if (!(a in re) || !(z in re)) bad("no transfer of " part[2] " at " f " Hz on " p)
+          for (node in nodes) {
+            a = source[p] SUBSEP f SUBSEP node; z = source[p] SUBSEP 1 SUBSEP node
+            if (!(a in re) || !(z in re)) bad("no transfer of " node " at " f " Hz")
             d = re[z] ^ 2 + im[z] ^ 2
-            if (d == 0) bad("zero DC transfer of " part[2] " on " p)
+            if (d == 0) bad("zero DC transfer of " node)
             h_re += (re[a] * re[z] + im[a] * im[z]) / d
             h_im += (im[a] * re[z] - re[a] * im[z]) / d
             m++
           }
-          if (m == 0) bad("no transfer for the " p " path")
-          sum_re += static[p] * h_re / m; sum_im += static[p] * h_im / m
+          if (m == 0) bad("no ladder quantity in the transfer run")
+          sum_re += rest * (h_re / m - 1); sum_im += rest * h_im / m
         }
         printf "%.4g %.6g %.6g\n", f, sum_re, sum_im
       }
@@ -721,10 +744,12 @@ osc_push_tone() {
 # The logic raises the tail code one step at a time and keeps the code below the first at which
 # amp_hi is set, about 190 ns after each step. Here a run holds a code for OSC_DETECTOR_HOLD and
 # then the next code for as long, from a settled run at the first, and amp_hi must be low over
-# the last 5 ns of the first hold and high over those of the second. A code that the detector
-# would trip only later than that counts as untripped, which can only raise the highest code
-# read for device voltage.
+# the last 5 ns of the first hold and high over those of the second. While amp_hi still moves
+# at the end of a hold, the pair runs again with holds twice as long, up to the logic's own
+# wait. A code that the detector would trip only later than that counts as untripped, which
+# can only raise the highest code read for device voltage.
 OSC_DETECTOR_HOLD=50e-9
+OSC_DETECTOR_HOLD_LIMIT=200e-9
 
 # osc_detector_level NAME FROM TO SUPPLY: 1 when amp_hi stays high over the window, 0 when it
 # stays low, nothing when it moves
@@ -743,31 +768,34 @@ osc_detector_level() {
 # osc_trim_ramp NAME CODE DUAL VCTRL GUESS SUPPLY: the final trim at this code as the detector
 # decides it, starting the search from the pair GUESS, GUESS + 1
 osc_trim_ramp() {
-  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 supply=$6 preset stop first second tried=""
+  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 supply=$6 preset stop first second hold run
   declare -A seen=()
   [ "$trim" -le 30 ] || trim=30
+  hold=$OSC_DETECTOR_HOLD
   while :; do
     if [ -n "${seen[$trim]:-}" ]; then
       echo "$name: the detector's decision at codes $trim and $((trim + 1)) contradicts an earlier pair" >&2
       exit 1
     fi
-    seen[$trim]=1
     osc_run "${name}_$trim" "$code" "$dual" "$vctrl" "$trim" 50
     preset=$(osc_preset_for "$dual" "$code" "$vctrl" "$trim" | head -1)
-    stop=$(awk -v h=$OSC_DETECTOR_HOLD 'BEGIN { printf "%.6g", 2 * h }')
-    osc_initial "$code" "$dual" "$trim" "$preset" > "${name}_ramp_$trim.ic"
-    OSC_TRIM_NEXT=$((trim + 1)) OSC_TRIM_AT=$OSC_DETECTOR_HOLD \
-      osc_deck "${name}_ramp_$trim" "$code" "$dual" "$vctrl" "$trim" 50 "$stop" "${name}_ramp_$trim.ic"
-    run_spice "${name}_ramp_$trim.sp"
-    first=$(osc_detector_level "${name}_ramp_$trim" \
-      "$(awk -v h=$OSC_DETECTOR_HOLD 'BEGIN { print h - 5e-9 }')" "$OSC_DETECTOR_HOLD" "$supply")
-    second=$(osc_detector_level "${name}_ramp_$trim" \
-      "$(awk -v s="$stop" 'BEGIN { print s - 5e-9 }')" "$stop" "$supply")
-    echo "mode $dual code $code: amp_hi ${first:-moving} at trim $trim, ${second:-moving} at $((trim + 1))" >&2
+    run="${name}_ramp_$trim"
+    stop=$(awk -v h="$hold" 'BEGIN { printf "%.6g", 2 * h }')
+    osc_initial "$code" "$dual" "$trim" "$preset" > "$run.ic"
+    OSC_TRIM_NEXT=$((trim + 1)) OSC_TRIM_AT=$hold osc_deck "$run" "$code" "$dual" "$vctrl" "$trim" 50 "$stop" "$run.ic"
+    run_spice "$run.sp"
+    first=$(osc_detector_level "$run" "$(awk -v h="$hold" 'BEGIN { print h - 5e-9 }')" "$hold" "$supply")
+    second=$(osc_detector_level "$run" "$(awk -v s="$stop" 'BEGIN { print s - 5e-9 }')" "$stop" "$supply")
+    echo "mode $dual code $code: amp_hi ${first:-moving} at trim $trim, ${second:-moving} at $((trim + 1)) after $hold s" >&2
     if [ -z "$first" ] || [ -z "$second" ]; then
-      echo "$name: amp_hi has not settled within $OSC_DETECTOR_HOLD s of a code step" >&2
-      exit 1
+      hold=$(awk -v h="$hold" 'BEGIN { printf "%.6g", 2 * h }')
+      if awk -v h="$hold" -v l=$OSC_DETECTOR_HOLD_LIMIT 'BEGIN { exit !(h > l) }'; then
+        echo "$name: amp_hi has not settled within $OSC_DETECTOR_HOLD_LIMIT s of a code step" >&2
+        exit 1
+      fi
+      continue
     fi
+    seen[$trim]=1
     if [ "$first" = 1 ]; then
       if [ "$trim" -le 0 ]; then echo 0; return; fi
       trim=$((trim - 1))

@@ -45,11 +45,14 @@ xpeak vddp 0 ap an ib_pd amp_hi peak_det
 
 .options noopiter klu
 
-* The transfer at 1 Hz stands for the DC value that each path's transfer is normalised to.
+* The ladder mirror's saturation voltage at the operating point goes to @NAME@.mirror. The
+* transfer at 1 Hz stands for the DC value that each path's transfer is normalised to.
 * Every line of @NAME@.transfer holds the path, the frequency and the quantity, then the real
 * and imaginary parts.
 .control
 op
+let vdsat = abs(@@MIRROR@[vdsat])
+echo "mirror_vdsat $&vdsat" > @NAME@.mirror
 foreach path vtail vladder vaux
   alter $path acmag=1
   foreach tone 1 @TONES@

@@ -327,9 +327,9 @@ FrequencyTone frequency_tone(const Samples& time, const Samples& value, double l
         throw MeasureError("fm needs at least 20 rising crossings, found " +
                            std::to_string(edges.size()));
     const double span = edges.back() - edges.front();
-    if (span * tone < 1)
-        throw MeasureError("fm needs a whole period of the tone between the first and the last "
-                           "crossing of the window");
+    // A window of one period holds a little less between its first and last crossing
+    if (span * tone < 0.95)
+        throw MeasureError("fm needs a period of the tone in the window");
 
     // Cycle count against time, centred in the window
     const double middle = 0.5 * (edges.front() + edges.back());

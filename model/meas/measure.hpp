@@ -130,7 +130,7 @@ struct FrequencyTone {
 // Frequency modulation of an oscillator at TONE, from its rising crossings of LEVEL. The cycle
 // count at each crossing is fitted by least squares with an offset, a carrier, a linear drift of
 // the carrier and the integrals of sin and cos at the tone, whose phase counts from t = 0. The
-// window must hold at least one whole period of the tone.
+// crossings in the window must span at least 0.95 of a period of the tone.
 FrequencyTone frequency_tone(const Samples& time, const Samples& value, double level, double tone,
                              Window window = {});
 

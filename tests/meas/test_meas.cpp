@@ -648,6 +648,11 @@ void test_frequency_tone()
     CHECK(clean.amplitude < 100);
 
     CHECK_THROWS(frequency_tone(time, modulated(50e3, 0, 0), 0.0, tone, {20e-9, 110e-9}));
+
+    // One period of the tone is enough
+    const FrequencyTone single = frequency_tone(time, modulated(50e3, -20e3, 0), 0.0, tone, {20e-9, 120e-9});
+    CHECK_NEAR(single.sine, 50e3, 500);
+    CHECK_NEAR(single.cosine, -20e3, 500);
     CHECK_THROWS(frequency_tone(time, modulated(50e3, 0, 0), 0.0, -tone, window));
     CHECK_THROWS(frequency_tone(time, modulated(50e3, 0, 0), 2.0, tone, window));
 
