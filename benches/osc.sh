@@ -125,6 +125,21 @@ for dual in 1 0; do
   cat "push_${mode}.tones" >&2
   eval "$(awk -v m="$mode" '{ printf "%s_static_%s=%.6g\n", m, $1, $2 / 1e6 }' "push_${mode}.static")"
 
+  # LADDER TAPS AND THEIR MIRROR (R3-2)
+  # Settled levels at the 4.0 GHz code, and the top tap's mirror: V_DS less its saturation
+  # voltage at the operating point
+  if [ "$dual" = 1 ]; then
+    for node in $OSC_LADDER_TAPS; do
+      output=$("$MEAS" mean "park_${mode}_$code.dat" --signals "v(xvco.xcore_a.$node)" \
+        --from "$(osc_settled_from "park_${mode}_$code")")
+      eval "tap_$node=\$(osc_value \"\$output\" 'v(xvco.xcore_a.$node)')"
+    done
+    eval "top_tap=\$tap_${OSC_LADDER_TAPS##* }"
+    margin=$(awk -v v="$supply" -v t="$top_tap" '$1 == "mirror_vdsat" { m = v - t - $2; found = 1 }
+      END { if (!found) exit 1; printf "%.4f\n", m }' "transfer_$mode.mirror") ||
+      { echo "no mirror reading in transfer_$mode.mirror" >&2; exit 1; }
+  fi
+
   # One transient with the tone on every path confirms the sum at the tone's frequency
   if [ "$dual" = 1 ]; then
     read tone_re tone_im < <(osc_push_tone "tone_$mode" "$code" "$dual" "$park" "$trim")
@@ -220,6 +235,10 @@ for mode in dual single; do
     eval "figure push_${mode}_${path}_static_mhz_v \"\$${mode}_static_$path\""
   done
 done
+for node in $OSC_LADDER_TAPS; do
+  eval "figure ${node}_v \"\$tap_$node\""
+done
+figure ladder_mirror_margin_v "$margin"
 figure push_dual_tone_mhz_v "$push_tone"
 figure push_tone_ratio "$tone_ratio"
 figure trim_step_dual_mhz "$dual_trim_step"

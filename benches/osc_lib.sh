@@ -23,6 +23,7 @@ OSC_TAIL_OUTPUTS="xmtb xmt0 xmt1 xmt2 xmt3 xmt4"
 OSC_TAIL_NODE=top
 OSC_LADDER_NODES="tap1 tap2 tap3 vrm"    # the quantities the ladder's supply moves, in core A
 OSC_LADDER_MIRROR=m.xvco.xcore_a.xmso.msky130_fd_pr__pfet_01v8_lvt   # feeds the top tap
+OSC_LADDER_TAPS="tap1 tap2 tap3"         # lowest first
 
 # SETTLING RULE (R3-1)
 # A run passes when its last two windows of five cycles agree within 0.5 MHz and 5 mV. A run
