@@ -13,7 +13,7 @@ vctrl_low=0.4
 vctrl_high=1.4
 band_low=3.9e9
 band_high=4.1e9
-trim_start=20
+trim_start=10
 declare -A gain_freq=()
 printf '| corner | mode | code | trim | amplitude (V) | amplitude at trim + 1 (V) |\n|---|---|---|---|---|---|\n' > osc_trim.md
 

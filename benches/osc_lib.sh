@@ -531,10 +531,10 @@ osc_find_code() {
 
 # osc_trim_search DUAL CODE VCTRL TRIP [START]: largest tail code whose differential peak stays at
 # or below the detector trip. The swing is close to linear in the code near the trip, so the code
-# is interpolated from START (20, the code search's own trim, so that run is taken again) and a
+# is interpolated from START (the code search's own trim, so that run is taken again) and a
 # point four codes towards the trip, and then checked against its upper neighbour.
 osc_trim_search() {
-  local dual=$1 code=$2 vctrl=$3 trip=$4 start=${5:-20} other trim
+  local dual=$1 code=$2 vctrl=$3 trip=$4 start=${5:-10} other trim
   declare -A swing=()
   trim_amplitude() {
     if [ -z "${swing[$1]:-}" ]; then
