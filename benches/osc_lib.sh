@@ -748,7 +748,8 @@ osc_push_tone() {
 # the last 5 ns of the first hold and high over those of the second. While amp_hi still moves
 # at the end of a hold, the pair runs again with holds twice as long, up to the logic's own
 # wait. A code that the detector would trip only later than that counts as untripped, which
-# can only raise the highest code read for device voltage.
+# can only raise the highest code read for device voltage. When a code is decided both from its
+# own settled start and just after a step, the start decides.
 OSC_DETECTOR_HOLD=50e-9
 OSC_DETECTOR_HOLD_LIMIT=200e-9
 
@@ -770,14 +771,11 @@ osc_detector_level() {
 # decides it, starting the search from the pair GUESS, GUESS + 1
 osc_trim_ramp() {
   local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 supply=$6 preset stop first second hold run
-  declare -A seen=()
+  local below above
+  declare -A from_start=() after_step=()
   [ "$trim" -le 30 ] || trim=30
   hold=$OSC_DETECTOR_HOLD
   while :; do
-    if [ -n "${seen[$trim]:-}" ]; then
-      echo "$name: the detector's decision at codes $trim and $((trim + 1)) contradicts an earlier pair" >&2
-      exit 1
-    fi
     osc_run "${name}_$trim" "$code" "$dual" "$vctrl" "$trim" 50
     preset=$(osc_preset_for "$dual" "$code" "$vctrl" "$trim" | head -1)
     run="${name}_ramp_$trim"
@@ -796,11 +794,18 @@ osc_trim_ramp() {
       fi
       continue
     fi
-    seen[$trim]=1
-    if [ "$first" = 1 ]; then
+    from_start[$trim]=$first
+    after_step[$((trim + 1))]=$second
+
+    # A code held from a settled start has had longer than one held just after a step, so its
+    # own run decides when the two disagree
+    below=${from_start[$trim]}
+    above=${from_start[$((trim + 1))]:-${after_step[$((trim + 1))]}}
+    if [ "$below" = 1 ]; then
       if [ "$trim" -le 0 ]; then echo 0; return; fi
+      if [ "${from_start[$((trim - 1))]:-}" = 0 ]; then echo $((trim - 1)); return; fi
       trim=$((trim - 1))
-    elif [ "$second" = 0 ]; then
+    elif [ "$above" = 0 ]; then
       if [ "$((trim + 1))" -ge 31 ]; then echo 31; return; fi
       trim=$((trim + 1))
     else
