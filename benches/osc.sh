@@ -72,7 +72,8 @@ for dual in 1 0; do
 
   # CODE AND TRIM AT PARK
   # Trim again after the search, because R_p of the tank follows the code (DR-8), then
-  # check the neighbouring code at the new trim. The ideal trip only guides the trim search.
+  # check the neighbouring code at the new trim, and trim again if it moves. The ideal trip
+  # only guides the trim search, so the detector's ramp below starts next to its answer.
   code=$(osc_find_code "$dual" 4.0e9 "$park" "$trim_start")
   trim=$(osc_trim_search "$dual" "$code" "$park" "$trip" "$trim_start")
   freq_park=$(osc_freq "park_${mode}_$code" "$code" "$dual" "$park" "$trim" 50)
@@ -81,6 +82,7 @@ for dual in 1 0; do
     freq_next=$(osc_freq "park_${mode}_$neighbour" "$neighbour" "$dual" "$park" "$trim" 50)
     if awk -v a="$freq_next" -v b="$freq_park" 'BEGIN { d = a - 4.0e9; e = b - 4.0e9; exit !(d * d < e * e) }'; then
       code=$neighbour
+      trim=$(osc_trim_search "$dual" "$code" "$park" "$trip" "$trim")
     fi
   fi
 

@@ -35,7 +35,7 @@ xrrf vrm vrf vss sky130_fd_pr__res_high_po_0p35 l=53 $ 50 kohm into the sinks' 1
 * Degenerated long NMOS sinks from the tail's reference diode, filtered, so the reference
 * follows neither VDD nor the bias current's own supply sensitivity. Their high output
 * resistance keeps the current fixed while pbias moves with VDD.
-xmri pref vrf sref vss sky130_fd_pr__nfet_01v8_lvt w=320 l=4 nf=32 ad=46.4 as=46.4 pd=320.29 ps=320.29 $ 0.6 uA/um, near weak inversion, leaves about 0.25 V across xrri
+xmri pref vrf sref vss sky130_fd_pr__nfet_01v8_lvt w=320 l=4 nf=32 ad=46.4 as=46.4 pd=320.29 ps=320.29 $ 0.6 uA/um, near weak inversion, leaves about 0.22 V across xrri
 xrri sref vss vss sky130_fd_pr__res_high_po_0p69 l=1.5 $ 1.2 kohm, 180 uA at tt
 xmvi vgs vrf svg vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=5.8 pd=40.29 ps=40.29 $ an eighth of xmri, 25 uA for the level shifter
 xrvi svg vss vss sky130_fd_pr__res_high_po_0p69 l=19.8 $ 9.9 kohm, eight times xrri
