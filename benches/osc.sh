@@ -146,9 +146,9 @@ for dual in 1 0; do
   if [ "$dual" = 1 ]; then
     read tone_re tone_im < <(osc_push_tone "tone_$mode" "$code" "$dual" "$park" "$trim")
     read sum_re sum_im < <(awk '{ print $2, $3 }' "push_${mode}.check")
-    tone_ratio=$(calc "sqrt($tone_re ^ 2 + $tone_im ^ 2) / sqrt($sum_re ^ 2 + $sum_im ^ 2)")
+    tone_ratio=$(calc "sqrt(($tone_re) ^ 2 + ($tone_im) ^ 2) / sqrt(($sum_re) ^ 2 + ($sum_im) ^ 2)")
     echo "$mode tone check at $OSC_TONE_HZ Hz: transient $tone_re $tone_im, sum of the paths $sum_re $sum_im (Hz/V)" >&2
-    push_tone=$(calc "($tone_re < 0 ? -1 : 1) * sqrt($tone_re ^ 2 + $tone_im ^ 2) / 1e6")
+    push_tone=$(calc "($tone_re < 0 ? -1 : 1) * sqrt(($tone_re) ^ 2 + ($tone_im) ^ 2) / 1e6")
   fi
 
   # RANGE AT 200 STEPS A CYCLE
