@@ -35,7 +35,7 @@ OSC_FIRST_STOP=${OSC_FIRST_STOP:-6e-9}    # nothing settled to start from
 OSC_PRESET_CYCLES_DUAL=13.2              # cycles of the preset's frequency a run lasts
 OSC_PRESET_CYCLES_SINGLE=12
 OSC_STOP_LIMIT=${OSC_STOP_LIMIT:-30e-9}
-OSC_KICKS="0.02 0.04 0.03"               # half the differential kick on each tank, in turn
+OSC_KICKS="0.7/0.02 0.6/0.02 0.7/0.04 0.6/0.04"   # common mode and half kick of each tank, in turn
 OSC_WINDING_OHM=3.66                      # DC resistance of one coil winding, two 1.83 ohm halves
 OSC_COIL='l.xvco.xcoil.la1#branch'
 
@@ -195,9 +195,10 @@ osc_deck() {
   start=$initial
   if [ -z "$start" ]; then
     start=$name.kick
-    awk -v k="${OSC_KICK:-0.02}" -v dual="$dual" 'BEGIN {
-      printf ".ic v(ap)=%.3f v(an)=%.3f", 0.7 + k, 0.7 - k
-      if (dual == 1) printf " v(xvco.bp)=%.3f v(xvco.bn)=%.3f\n", 0.7 + k, 0.7 - k
+    awk -v kick="${OSC_KICK:-0.7/0.02}" -v dual="$dual" 'BEGIN {
+      split(kick, part, "/"); m = part[1]; k = part[2]
+      printf ".ic v(ap)=%.3f v(an)=%.3f", m + k, m - k
+      if (dual == 1) printf " v(xvco.bp)=%.3f v(xvco.bn)=%.3f\n", m + k, m - k
       else printf " v(xvco.bp)=0 v(xvco.bn)=0\n" }' > "$start"
   fi
 
@@ -419,7 +420,7 @@ osc_run() {
         tail -20 "$name.log" >&2
         exit 1
       fi
-      echo "$name: trying a kick of ${kicks[0]} V" >&2
+      echo "$name: trying a kick of ${kicks[0]#*/} V about ${kicks[0]%/*} V" >&2
       continue
     fi
     if [ $status = 2 ]; then

@@ -26,7 +26,14 @@ Even with the clamps, a plain Newton pass at ff_cold sometimes threw the varacto
 
 ## Supply pushing (open)
 
-Pushing reads -187 to -258 MHz/V against 5 MHz/V. The tail current rises about 5% per 100 mV of VDD and the core converts amplitude to frequency at about -390 MHz/V. A longer tail and a fixed bias supply each removed less than 15% of it. Not fixed yet.
+The first core pushed at -187 to -258 MHz/V. Read by path, its tail and ladder moved together
+because the ladder mirror's gate was the tail's gate, the bias current rose 8% per volt of the
+bias block's supply, and the core turns swing into frequency at about -380 MHz/V, mostly in the
+cross-coupled pair's own channel charge. The new core servoes the tail, takes its references
+from diode stacks and couples every slice through MIM. Its static sum is near -25 MHz/V at tt,
+but above the servo's bandwidth the tail's output conductance still moves the swing, and the
+worst tone reads 150 to 250 MHz/V. Three attempts are recorded in the pushing note; the row
+stays open.
 
 ## Ladder taps settle over about 80 ns
 
@@ -64,3 +71,54 @@ collapsed. The kick start that the runs used before presets existed had passed t
 whose start from presets fails before its stop now starts again from the kick, and that start
 is judged by the settling rule as every other run is. The rerun at ff_cold passed, and its band
 ends lie within 3 MHz of those of the previous revision, which read before the slow nodes settled.
+
+## Stack mirror in triode
+
+The first reference stack was fed by a PMOS mirror of 32/4 um at 80 uA, 10 uA a square, which
+needs about 0.55 V of V_DS; it had 0.43 V. Its current then followed VDD, and the ladder path
+read -84 MHz/V. The mirror is now 384/4 um, near weak inversion, and saturates from about
+0.2 V.
+
+## Reference sink behind its enable switch
+
+The tail's reference sink first sat below a 4/0.15 um enable switch whose gate is `en`, driven
+from the cores' supply. The switch dropped 0.31 V, which put the sink in triode, so the
+reference current followed the cores' supply through the switch: the cores path read -42 to
+-71 MHz/V where the bank alone gives about -1. The switch is now 20/0.15 um and the sink a long
+degenerated device with 0.6 V of V_DS to spare.
+
+## Servo cascode without output resistance
+
+With the replica's cascode at L = 0.5 the replica's drain moved 6% of VDD, so the servo held
+the tail current to only a fifth of its open-loop supply sensitivity. At L = 1 the DC transfer
+fell from 0.64 mA/V to 3 uA/V at tt. At ss_hot the tail runs at 0.28 V of V_DS with the tail
+node's 8 GHz ripple on it, and the tail path still reads -60 MHz/V there.
+
+## Pushing sum normalised to DC
+
+Scaling each path's static reading by its transfer normalised to 1 Hz works while the quantity
+moves at DC. Once the servo held the tail current's DC transfer near zero, the ratio grew to
+tens of GHz/V at the upper tones, although the tail path's static reading came from other
+effects. The sum now adds, for each path, the oscillator's measured gain from tail current to
+frequency times the change of the tail current's transfer from DC.
+
+## Short high-po resistor
+
+A `res_high_po_0p35` of 1.1 um reads 2.06 kohm, not 1.2 kohm, because the contacts weigh as
+much as a micron of body. The reference then gave 105 uA against 180 uA. The 1.2 kohm is now a
+`res_high_po_0p69` of 1.5 um.
+
+## Kick start that stalls
+
+Some kicks of the tank stalled the time step in the first picoseconds, on the coil's
+substrate node or on the idle core's varactor expression, and another kick of the same run
+went through. A kick that fails now tries the next of four before the bench stops. The first
+is centred at 0.7 V, near the tank's common mode, because the MIM-coupled slices took the
+kick's common-mode jump onto their taps and needed some 20 ns to recover; the first core's
+fallback only started from kicks about 0.6 V.
+
+## Detector slower than a run
+
+The peak detector's hold node and comparator need 20 to 50 ns to decide near the trip, while
+an oscillator run lasts about 3 ns. The trim is now decided by `amp_hi` in a run that holds a
+code and then the next for 50 ns each, longer while `amp_hi` still moves.

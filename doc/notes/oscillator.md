@@ -58,22 +58,41 @@ needs more current for the same swing because R_p follows ωL.
 |---|---|---|
 | NMOS pair (lvt) | 48/0.15 | 37 uA/um at 1.8 mA, its V_GS (about 0.74 V) sets the tank common mode |
 | PMOS pair (lvt, bulk on the tail node) | 180/0.35 | Vsg near 0.66 V, leaves the tail 0.3 V at ss_hot |
-| tail DAC (lvt PMOS, L = 0.5) | 40 um a step, binary to 640 um | 250 uA a step, 7.75 mA at full code |
-| bias | 20 uA NMOS diode, 5x mirror, PMOS diode | the DAC mirrors 100 uA at 6 uA/um |
-| enable | series NMOS in the mirror, PMOS pull-up on the tail gates | en = 0 turns every tail unit off |
+| tail DAC (lvt PMOS, L = 1) | 1240 um fixed, then 52 um a step, binary to 832 um | 3.5 mA plus 150 uA a step at tt, 8.2 mA at full code |
+| replica and cascode (lvt PMOS) | 64/1 and 256/1 | the replica carries the reference at the tail's V_DS |
+| level shifter (lvt PMOS) | 32/1 from the tail node | sets the cascode's gate an eighth of its current below the tail node |
+| reference sinks (lvt NMOS, L = 4) | 320/4 with 1.2 kohm, 40/4 with 9.9 kohm | 180 uA and 25 uA at tt, filtered from the reference diode |
+| reference mirror (lvt PMOS, L = 4) | 96/4 diode, 384/4 and 96/4 outputs | 80 uA into the tap stack, 20 uA into the reference diode |
+| tap stack | std NMOS 56/1 under lvt NMOS 32/1, 5.9 kohm divider | taps near 0.69, 1.03 and 1.36 V |
+| enable | series NMOS 20/0.15 below pbias, PMOS pull-up | en = 0 parks every tail gate at vdd |
 | fixed tank cap | 87 fF MIM across the tank | centres the bank |
 
-Each DAC unit's gate is steered between the PMOS diode and vdd by a pass device and a pull-up,
-so there is no switch in series with the tail and no headroom is lost.
+The tail's gate node pbias is servoed so that a replica, one 20th of the fixed part, carries
+the reference current at the tail's own V_DS: a level shifter from the tail node sets the gate
+of a cascode on the replica's drain, so the replica's drain sits at the tail node whatever VDD
+does. Every tail unit then carries a fixed multiple of the reference. The gates' capacitance is
+mostly to vdd, so above the servo's bandwidth they hold their V_SG. A series regulator cannot
+fit, because the pair and a saturated tail already take 1.7 V of the 1.71 V at ss_hot (R3-10).
 
-The varactor is three slices of `sky130_fd_pr__cap_var_lvt` with the wells on vctrl. The
-first slice (16 fingers of 2/0.25 a side) sits on the tank, so its gate bias is the tank common
-mode. The other two (16 and 24 fingers) are coupled through MIM caps of four times their
-largest capacitance and biased at 0.95 V and 1.4 V through 10 kohm from a ladder fed by a
-mirrored bias current. The steep parts of the three C-V curves therefore fall near vctrl 0.35,
-0.7 and 1.1 V. Narrow short fingers are needed because a wide kit varactor has a Q near 1 at
-4 GHz. Every node that sets tank capacitance (the tank common mode, the ladder and the bank's
-off-state bias) hangs on the bias current or on ground.
+The reference current comes from long degenerated NMOS sinks whose gate is a diode fed by a
+mirror of ib, through 50 kohm into their 11 pF of gate (300 kHz). The diode's V_GS moves with
+the logarithm of its current, so the reference follows neither VDD nor most of ib's own supply
+sensitivity, and its CTAT V_GS against the sink's roughly offsets the resistor's corner spread
+(180, 175 and 195 uA at tt, ss_hot and ff_cold).
+
+Each DAC unit's gate is steered between pbias and vdd by a pass device and a pull-up, so there
+is no switch in series with the tail and no headroom is lost. The pass devices scale with their
+units.
+
+The varactor is three slices of `sky130_fd_pr__cap_var_lvt` with the wells on vctrl, 12, 12
+and 40 fingers of 2/0.25 a side. Every slice is coupled through MIM caps of four times its
+largest capacitance and biased through 5.6 kohm from its own tap of a stack of two NMOS diodes
+(tap1 and tap3) with a divider for tap2. The steep parts of the three C-V curves fall near
+vctrl 0.45, 0.8 and 1.1 V. The upper slice carries the most fingers because tap3 must stay
+under 1.4 V at 1.71 V and 125 C, which keeps its steep part below the window's upper end.
+Narrow short fingers are needed because a wide kit varactor has a Q near 1 at 4 GHz. Every
+node that sets tank capacitance hangs on the tank common mode (the pair and the bank's
+off-state bias), on the tap stack or on ground.
 
 ## Bank
 
@@ -102,91 +121,104 @@ idle core B otherwise has no DC level.
 
 ## Results
 
-The figures below come from the `osc` bench (`benches/osc.sh`) on the schematic, read in the
-first-cut window before the settling rule; the settled tt figures follow the table. At tt and
-ff_cold the runs went through `signoff sim` (bench osc). The ss_hot run used the same script
-and block files with the ss_hot corner header, outside signoff. Core A is loaded by the real
-`div_cml2` and `peak_det`. In these runs each core's ib pin was fed by its own `bias_beta`,
-whose ib_vco then gave 20 uA. The bias block now gives 40 uA on ib_vco for both cores, so the
-bench ties ib_a and ib_b to one instance as the top level does. A check at tt (code 23, trim 17,
-park) reads 4.0131 GHz and 1.297 V with 20.09 uA into each core, the same as before.
+The figures below come from the `osc` bench through `signoff sim signoff/aboc.toml osc` at each
+corner on the schematic, with the core of commit 56d2c35. The tt and ss_hot runs used the
+bench of commit e8ef736 and the ff_cold run that of commit 2f2486d. The two fixes in between
+trim the code again when the neighbouring code is taken, and square the tone check's negative
+parts in parentheses; the tt and ss_hot tone figures below are worked out from the transient
+and the sum those runs printed. Core A is loaded by the real `div_cml2` on a 0.85 VDD bench rail
+and the real `peak_det`, and both cores take their reference from one `bias_beta`.
 
 | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|
-| dual-core code for 4.0 GHz at park | 23 | 17 | 28 | |
-| fallback code for 4.0 GHz at park | 38 | 30 | 48 | |
-| dual-core band (GHz) | 3.890 to 4.111 | 3.890 to 4.121 | 3.889 to 4.106 | 3.9 to 4.1 |
-| dual-core least overlap (MHz) | 66.3 | 54.1 | 79.3 | 1 or more |
-| fallback band (GHz) | 3.892 to 4.114 | 3.884 to 4.114 | 3.897 to 4.109 | 3.9 to 4.1 |
-| fallback least overlap (MHz) | 64.0 | 51.5 | 77.4 | 1 or more |
-| largest device voltage (V) | 1.854 | 1.777 | 1.926 | 1.95 |
-| mode step at the dual-core code (%) | 7.54 | 7.55 | 7.70 | trim added above 8 |
-| Kvco dual-core, 0.4 / park / 1.4 V end (MHz/V) | 88.5 / 100.2 / 64.0 | 81.7 / 86.4 / 52.9 | 95.0 / 115.9 / 76.5 | within 1.5x |
-| Kvco fallback, 0.4 / park / 1.4 V end (MHz/V) | 79.9 / 94.1 / 63.3 | 73.9 / 82.8 / 54.6 | 84.6 / 104.9 / 71.8 | within 1.5x |
-| supply pushing dual-core (MHz/V) | -198.5 | -253.5 | -209.6 | 5 |
-| supply pushing fallback (MHz/V) | -201.7 | -257.7 | -187.1 | 5 |
-| trimmed amplitude dual-core (V, differential peak) | 1.297 | 1.247 | 1.390 | near 0.74 VDD |
-| trimmed amplitude fallback (V) | 1.319 | 1.262 | 1.381 | near 0.74 VDD |
-| power of the two cores (mW) | 14.1 | 13.3 | 16.7 | 13 (typical) |
-| 50 against 200 steps a cycle (ppm) | -1159 | -1183 | -1100 | |
+| dual-core code for 4.0 GHz at park | 22 | 16 | 26 | |
+| fallback code for 4.0 GHz at park | 38 | 30 | 45 | |
+| dual-core band (GHz) | 3.8996 to 4.1076 | 3.8986 to 4.1079 | 3.8978 to 4.1105 | 3.9 to 4.1 |
+| dual-core least overlap (MHz) | 87.1 | 70.7 | 93.0 | 1 or more |
+| fallback band (GHz) | 3.8940 to 4.1171 | 3.8853 to 4.1138 | 3.8937 to 4.1129 | 3.9 to 4.1 |
+| fallback least overlap (MHz) | 79.1 | 66.7 | 81.5 | 1 or more |
+| largest device voltage (V) | 1.854 | 1.779 | 1.927 | 1.95 |
+| mode step at the dual-core code (%) | 7.62 | 7.67 | 7.70 | trim added above 8 |
+| Kvco dual-core, 0.4 / park / 1.4 V end (MHz/V) | 87.2 / 125.6 / 85.5 | 103.3 / 107.6 / 59.7 | 68.1 / 131.7 / 114.3 | within 1.5x |
+| Kvco dual-core spread | 1.47 | 1.80 | 1.93 | 1.5 |
+| Kvco fallback, 0.4 / park / 1.4 V end (MHz/V) | 74.5 / 115.4 / 79.7 | 91.3 / 102.1 / 59.3 | 57.2 / 115.9 / 102.5 | within 1.5x |
+| Kvco fallback spread | 1.55 | 1.72 | 2.03 | 1.5 |
+| trim and trimmed amplitude, dual-core (V) | 9, 1.335 | 9, 1.269 | 9, 1.382 | |
+| trim and trimmed amplitude, fallback (V) | 16, 1.328 | 18, 1.241 | 16, 1.399 | |
+| frequency step of one trim code, dual-core / fallback (MHz) | -6.46 / -4.68 | -1.72 / -1.19 | -8.41 / -6.39 | under 7.8 (R4-2) |
+| taps 1 / 2 / 3 (V) | 0.692 / 1.025 / 1.361 | 0.677 / 1.015 / 1.353 | 0.705 / 1.036 / 1.370 | tap3 at most 1.4 at ss_hot |
+| top tap mirror's V_DS less V_DSAT (V) | 0.244 | 0.119 | 0.351 | above 0 |
+| supply pushing, dual-core, worst tone (MHz/V) | -175 | -366 | -91 | 5 |
+| supply pushing, fallback, worst tone (MHz/V) | -250 | -374 | -111 | 5 |
+| power of the two cores (mW) | 16.1 | 14.8 | 18.1 | 13 (typical) |
+| 50 against 200 steps a cycle (ppm) | -1155 | -1128 | -1103 | |
+| CPU time of the bench (s) | 1341 | 2461 | 1340 | about 600 |
 
-Kvco is the slope over 0.25 V at each end of the lock window and over 0.65 to 1.15 V at park.
-Pushing is the frequency change for VDD moved 50 mV either way, with the bias block on the same
-supply.
+Kvco is the slope over 0.25 V at each end of the lock window and over 0.65 to 1.15 V at park;
+the spread is the largest of the three over the smallest. The trim is the one the detector's
+`amp_hi` gives at park (see below), and device voltage is read at one code above it at park and
+at the trim over both ends of the range. Pushing is read by path and tone frequency; the
+pushing note has the method, the paths and the tone check.
 
 ### Amplitude trim
 
-The bench picks the largest tail code whose differential peak stays at or below 0.74 VDD
-(1.332 V at tt, 1.265 V at ss_hot, 1.399 V at ff_cold). It searches first at the bank code
-found with tail code 20, and the bank code is then checked against its neighbour at the new
-trim (DR-8).
+The logic raises the tail code one step at a time and keeps the code below the first at which
+`amp_hi` is set. The bench does the same with the detector in the deck: a run holds a code and
+then the next for 50 ns each, from a settled run at the first, and reads `amp_hi` over the last
+5 ns of each hold. A code decided from its own settled start overrules its reading just after
+a step, and a hold is doubled while `amp_hi` still moves, up to 200 ns. The search for the
+pair starts from the largest code under 0.74 VDD by amplitude, which only guides it. The code
+and the trim are both taken again at the neighbouring code when it lies nearer 4.0 GHz (DR-8).
 
-| corner | mode | code | trim | amplitude (V) |
-|---|---|---|---|---|
-| tt | dual | 23 | 17 | 1.297 |
-| tt | fallback | 38 | 22 | 1.319 |
-| ss_hot | dual | 17 | 17 | 1.247 |
-| ss_hot | fallback | 30 | 27 | 1.262 |
-| ff_cold | dual | 28 | 20 | 1.390 |
-| ff_cold | fallback | 48 | 24 | 1.381 |
+| corner | mode | code | trim | amplitude (V) | amplitude at trim + 1 (V) |
+|---|---|---|---|---|---|
+| tt | dual | 22 | 9 | 1.335 | 1.356 |
+| tt | fallback | 38 | 16 | 1.328 | 1.345 |
+| ss_hot | dual | 16 | 9 | 1.269 | 1.276 |
+| ss_hot | fallback | 30 | 18 | 1.241 | 1.246 |
+| ff_cold | dual | 26 | 9 | 1.382 | 1.404 |
+| ff_cold | fallback | 45 | 16 | 1.399 | 1.417 |
+
+At ss_hot the swing runs into the supply near the trip, so a code moves it by only 5 to 8 mV
+and the detector trips at the fallback's 1.246 V, a little under its ramp trip of 1.264 V.
 
 ### Readings against their budgets
 
-- The range, overlap and device-voltage rows are met at all three corners. The margins are
-  small: the fallback band reaches 3.897 GHz at ff_cold and the device voltage is 1.926 V there.
-- The mode step (DR-1) is 7.5 to 7.7% at the three corners, under the 8% at which the fallback
-  would need a fixed trim on core A, so none is fitted. The fallback band closes at every corner,
-  but ff_cold leaves only 3 MHz below 3.9 GHz and a step near 8% would need that trim.
-- Supply pushing (DR-4) misses its 5 MHz/V budget by a factor of 40 at tt and 50 at ss_hot.
-  The current of the two cores rises from 7.64 mA to 8.04 mA between 1.75 V and 1.85 V and the
-  amplitude follows at about +0.34 V per volt. Stepping the tail code from 16 to 18 at a fixed
-  supply moves the frequency by -390 MHz per volt of amplitude, which accounts for about three
-  quarters of the reading. Holding the bias block on a fixed supply changed the tt reading only
-  to -177 MHz/V, and a tail of twice the length gave -171 MHz/V, so neither the bias nor the
-  tail's output resistance is the main path. The amplitude-to-frequency conversion of the core
-  has to come down, or the cores need a regulated supply. The remedy is still open. The
-  reading is -187 to -258 MHz/V over the corners.
-- Kvco spreads 1.57x (dual-core) at tt, 1.63x at ss_hot and 1.52x at ff_cold over the lock
-  window, just outside the 1.5x target. The upper end is the weak one, so the third slice needs
-  more weight.
-- The two cores take 14.1 mW at tt against a 13 mW budget (16.7 mW at ff_cold).
-- The 50-step runs read 1160 ppm (about 4.6 MHz) low, as DR-10 predicts, so the range rows use
-  200 steps.
+- The range, overlap and device-voltage rows are met at all three corners. The dual-core band
+  reaches 3.8996 GHz at tt, 0.4 MHz inside the row, and device voltage is 1.927 V at ff_cold.
+- The mode step is 7.6 to 7.7%, under the 8% at which the fallback would need a fixed trim.
+- Supply pushing misses 5 MHz/V at every corner and in both modes (open, see the pushing
+  note). The static sum is -26 MHz/V at tt against -200 MHz/V on the first core, but the
+  worst tone is 91 to 374 MHz/V, set by the tail's output conductance above the servo's
+  bandwidth and, at ss_hot, by the tail running at 0.28 V of V_DS.
+- Kvco stays within 1.5x only in dual-core mode at tt. At ss_hot the upper end is weak and at
+  ff_cold the lower end, because the taps now stay put over temperature while the varactor's
+  C-V curve and the tank's common mode move. The first core's PTAT ladder moved with them
+  (1.52 to 1.63x). This is open.
+- One trim code moves the frequency by under 7.8 MHz except in dual-core mode at ff_cold
+  (8.4 MHz), where R4-2 is missed by 0.6 MHz.
+- The two cores take 16.1 mW at tt against 13 mW (18.1 mW at ff_cold), 2 mW more than the
+  first core: the fixed part of the DAC and the references.
+- The bench takes 22 to 41 core-minutes a corner against about 10. The range runs at 200 steps
+  a cycle still take about 6 minutes; the detector's ramp runs, the path runs from the kick and
+  the 220 ns tone run add the rest, and at ss_hot the fallback's ramp walked down five codes at
+  100 ns holds before the code was trimmed again.
 
 ### Settled runs
 
-The table above was read from 1.4 to 2.65 ns after the kick. Every oscillator run now lasts until
-two successive windows of five cycles agree within 0.5 MHz and 5 mV (R3-1), and fails when the
-next attempt would pass 30 ns. `benches/osc_lib.sh` does this for every bench that runs the
-oscillator (`osc`, `pump`, `loop` and `model`):
+Every oscillator run lasts until two successive windows of five cycles agree within 0.5 MHz and
+5 mV (R3-1), and fails when the next attempt would pass 30 ns. `benches/osc_lib.sh` does this
+for every bench that runs the oscillator (`osc`, `pump`, `loop` and `model`), each run filling
+the committed deck `benches/osc_run.sp`:
 
 - The measurement tool's `settle` command judges each run on its last two windows. Frequency
   and amplitude are read from the last window, and power and device voltage over the last two.
 - A run that has not settled is simulated again with twice the stop time, starting where the
   last attempt ended. The rule is never loosened.
 - A run starts from the nearest settled run of the same mode on the same supply (nearest in
-  code, vctrl and trim). Its slow nodes start at their settled values: each core's two ladder
-  taps and tail node as they are, and the slice and bank nodes as offsets from their tank node. A bank node
+  code, vctrl and trim). Its slow nodes start at their settled values: each core's three taps,
+  reference diode, tail node and servo nodes as they are, and the slice and bank nodes as
+  offsets from their tank node. A bank node
   whose bit differs from that run's takes the next run whose bit matches. The tanks start at
   their settled common mode with the coil current of the settled swing, which puts the swing
   within about 0.3% of its final value in the first cycle.
@@ -195,18 +227,19 @@ oscillator (`osc`, `pump`, `loop` and `model`):
 - A run lasts 13.2 cycles of its preset's frequency in dual-core mode and 12 in fallback. The
   first cycles of a dual-core run are a few MHz fast while the cores settle against each other,
   which a start from DC cannot preset. A mode's first run, with nothing to start from, lasts
-  6 ns.
+  6 ns and starts from a kick of 20 mV either side of 0.7 V on each tank; a kick that stalls
+  the time step in its first steps is tried again about 0.6 V and at 40 mV.
 - A run with the same code, mode, vctrl, trim, step and supply as an earlier one in the bench is
   taken as it is.
 
 The code search interpolates 1/f² between the nearest codes tried on either side, from code 32,
-and the trim search interpolates the swing from trim 20 (the code search's own trim) and a point
-four codes towards the trip, then checks the neighbours. Both give the same codes as the binary
+and the trim search interpolates the swing from the code search's own trim (10 with the present
+DAC) and a point four codes towards the trip, then checks the neighbours. Both give the same codes as the binary
 searches did in fewer runs. The decks use KLU, which gives the same waveforms at about 15% less
 time a step.
 
-The osc bench at tt before and after the change, both through `signoff sim signoff/aboc.toml
-osc --corner tt` on the schematic:
+The first core's osc bench at tt before and after the rule, both through `signoff sim
+signoff/aboc.toml osc --corner tt` on the schematic:
 
 | figure | first-cut window | settled |
 |---|---|---|
