@@ -122,3 +122,13 @@ fallback only started from kicks about 0.6 V.
 The peak detector's hold node and comparator need 20 to 50 ns to decide near the trip, while
 an oscillator run lasts about 3 ns. The trim is now decided by `amp_hi` in a run that holds a
 code and then the next for 50 ns each, longer while `amp_hi` still moves.
+
+## Loads deck of the model bench (open)
+
+With the new core the operating point of `benches/model_loads.sp` (model and loop benches) no
+longer converges by plain Newton. It converges by gmin stepping, but on the way ngspice logs
+"out of range for cosh" from core B's third varactor slice, and the benches' log check stops
+on that line. The first core converged at once. Nodesets on the taps, the servo's nodes and the
+slice nodes, `noopiter`, KLU and `rshunt` all left the lines in place; tying the upper stack
+diode's gate to vdd removed them, so the diode stack feeding tap3 is what throws the first
+iterations. The osc bench's own decks start with `noopiter` and log nothing. Not fixed yet.

@@ -123,12 +123,64 @@ the 170 µA units of the row above gave 8.4 MHz.
 
 ## Results
 
-RESULTS
+The osc bench through `signoff sim signoff/aboc.toml osc` at each corner on the schematic.
+Before is the first core with the same bench (its device lists for the paths set to the first
+core's devices), after is the core of commit 56d2c35; the bench commits are given in the
+oscillator note. The first core's fallback at tt and its whole ff_cold run stopped when every
+kick of the fallback's first run stalled on the idle core's varactor expression, so those
+cells are empty; its static reading with every pin moved was -204 and -187 MHz/V there in the
+first-cut bench.
+
+Static readings by path (MHz/V):
+
+| corner | mode | | tail | ladder | cores | bias |
+|---|---|---|---|---|---|---|
+| tt | dual | before | +136.6 | -311.7 | -16.0 | -21.2 |
+| tt | dual | after | -10.2 | -8.4 | -0.1 | -7.4 |
+| tt | fallback | after | -21.6 | -6.9 | -0.9 | -6.0 |
+| ss_hot | dual | before | -82.0 | -156.2 | -6.6 | -7.6 |
+| ss_hot | dual | after | -60.3 | -8.2 | +1.3 | -4.0 |
+| ss_hot | fallback | before | -107.6 | -143.5 | +0.6 | -4.0 |
+| ss_hot | fallback | after | -80.4 | -7.5 | +4.1 | -3.2 |
+| ff_cold | dual | after | -8.7 | -10.3 | +1.9 | -10.4 |
+| ff_cold | fallback | after | -10.9 | -7.6 | -0.6 | -7.8 |
+
+Magnitude of the sum at some of the tones and the row's figure (MHz/V):
+
+| corner | mode | | 100 kHz | 1 MHz | 9.2 MHz | 50 MHz | row figure |
+|---|---|---|---|---|---|---|---|
+| tt | dual | before | 214 | 298 | 242 | 103 | -368 |
+| tt | dual | after | 29 | 65 | 103 | 175 | -175 |
+| tt | fallback | after | 38 | 75 | 193 | 250 | -250 |
+| ss_hot | dual | before | 253 | 299 | 203 | 118 | -327 |
+| ss_hot | dual | after | 74 | 121 | 334 | 366 | -366 |
+| ss_hot | fallback | before | 255 | 276 | 187 | 134 | -285 |
+| ss_hot | fallback | after | 99 | 270 | 372 | 374 | -374 |
+| ff_cold | dual | after | 30 | 69 | 42 | 91 | -91 |
+| ff_cold | fallback | after | 30 | 74 | 61 | 111 | -111 |
+
+Tone check, dual-core, 10 mV at 10 MHz on every pin (MHz/V):
+
+| corner | | transient | sum of the paths | ratio |
+|---|---|---|---|---|
+| tt | before | 334 | 229 | 1.45 |
+| tt | after | 62.5 | 110 | 0.57 |
+| ss_hot | before | 254 | 194 | 1.31 |
+| ss_hot | after | 163 | 339 | 0.48 |
+| ff_cold | after | 52.6 | 45.3 | 1.16 |
+
+The first core's ladder mirror reads -0.13 V of V_DS beyond saturation at ss_hot, so it has
+left its compliance as R3-2 said; the new top tap's mirror keeps 0.12 V (ss_hot) to 0.35 V
+(ff_cold) in hand, with tap3 at 1.353 V at ss_hot.
+
+Below about 1 MHz the new core pushes 30 to 120 MHz/V less than the first; at ff_cold it is
+better at every tone. Above a few MHz it is no better, and at ss_hot, where the tail runs at
+0.28 V of V_DS and the servo holds little even at DC, it is worse than the first core.
 
 ## What limits it
 
-The static sum is now -20 to -30 MHz/V at tt against -200 MHz/V before, but above a few MHz
-the pushing rises again to 150 to 250 MHz/V. The servo corrects the tail current only within
+The static sum is now -26 MHz/V at tt against -212 MHz/V before, but above a few MHz the
+pushing rises again to 90 to 370 MHz/V. The servo corrects the tail current only within
 its bandwidth. Above it the tail holds its V_SG, and its output conductance at 0.3 to 0.4 V of
 V_DS lets the current follow VDD by about 0.5 mA/V (50 MHz), which the core turns into about
 -70 MHz per mA. Reaching 5 MHz/V at 50 MHz would need a servo bandwidth near 1 GHz, a tail
@@ -149,4 +201,5 @@ prints the sum as the row's figure, and the transient beside it.
 | 2 | longer mirror for the stacks | -244 MHz/V |
 | 3 | tail at L = 1 (and, kept, the filtered reference and the finer DAC) | -167 MHz/V, -211 MHz/V as kept |
 
-The row stays open at every corner.
+The row stays open at every corner, with -175, -366 and -91 MHz/V (dual-core) and -250, -374
+and -111 MHz/V (fallback) at tt, ss_hot and ff_cold.
