@@ -56,6 +56,14 @@ xcp_p vdd 0 ib_p up_p upb_p dn_p dnb_p park_p cpen_p isel1_p isel0_p vctrl_p cp
 xfilter_p vctrl_p 0 lpf
 iac_p 0 vctrl_p dc 0 ac 1
 
+* OPERATING POINT
+* Found by source stepping alone. From zero, the first Newton step leaves each core's tap stack
+* with almost no conductance under its mirror, so tap3 and the slices biased from it land near
+* -150 V, where the cosh in the kit varactor's charge expression overflows. Gmin stepping
+* overflows it as well on its way. Ramping the sources keeps the mirror's current small while the
+* stack is off.
+.options noopiter gminsteps=0
+
 .control
 set wr_singlescale
 set wr_vecnames

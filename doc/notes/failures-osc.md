@@ -123,12 +123,22 @@ The peak detector's hold node and comparator need 20 to 50 ns to decide near the
 an oscillator run lasts about 3 ns. The trim is now decided by `amp_hi` in a run that holds a
 code and then the next for 50 ns each, longer while `amp_hi` still moves.
 
-## Loads deck of the model bench (open)
+## Loads deck of the model bench
 
-With the new core the operating point of `benches/model_loads.sp` (model and loop benches) no
-longer converges by plain Newton. It converges by gmin stepping, but on the way ngspice logs
-"out of range for cosh" from core B's third varactor slice, and the benches' log check stops
-on that line. The first core converged at once. Nodesets on the taps, the servo's nodes and the
-slice nodes, `noopiter`, KLU and `rshunt` all left the lines in place; tying the upper stack
-diode's gate to vdd removed them, so the diode stack feeding tap3 is what throws the first
-iterations. The osc bench's own decks start with `noopiter` and log nothing. Not fixed yet.
+With the new core the operating point of `benches/model_loads.sp` logged "out of range for
+cosh" from core B's third varactor slice, and the benches' log check stopped on that line. The
+first Newton step from zero linearises each core's tap stack while both diodes are off, so the
+only conductance left on tap3 is the long PMOS mirror's output and gmin. tap3, and through
+5.6 kohm the slice nodes it biases, landed near -150 V (a nodeset on tap3 alone removed this
+first error, one on tap1 moved it to -100 V), and the kit varactor's charge expression takes the
+cosh of that voltage over 0.125 V. The MOSFETs limit their own voltage steps, the varactor's
+expression does not. Newton then failed and gmin stepping overflowed the same expression on its
+way. The first core fed its slices from a resistor ladder, which holds the taps from the first
+step. Tying the upper diode's gate to vdd also removed the error because it turns that device on
+from the start.
+
+The deck now finds its operating point by source stepping alone (`noopiter`, `gminsteps=0`).
+With the sources ramped from zero the mirror carries little current while the stack is off,
+and no node leaves the rails. The operating point, the filter values, the vctrl load and the
+park figures agree with the gmin-stepped ones to 1 ppm at tt, and the deck's CPU time went from
+3.6 s to 7.9 s.
