@@ -209,13 +209,14 @@ for mode in $modes; do
   done
 
   # SUPPLY PUSHING BY PATH AND TONE FREQUENCY (R3-13)
-  # The gain from tail current to frequency comes from the final trim and its neighbour
+  # As the osc bench forms it; the core's gain and tail node response come from the final trim
+  # and its neighbour
   neighbour=$((final_trim < 31 ? final_trim + 1 : final_trim - 1))
   swing_at "${mode}_ref" "$ref_code" "$dual" "$neighbour"
-  tail_gain=$(osc_tail_gain "${mode}_ref_t$final_trim" "${mode}_ref_t$neighbour")
+  core_gain=$(osc_core_gain "${mode}_ref_t$final_trim" "${mode}_ref_t$neighbour")
   osc_push_static "${mode}_path" "$ref_code" "$dual" "$park" "$final_trim" > "${mode}_push.static"
-  osc_push_transfer "${mode}_transfer" "$ref_code" "$dual" "$park" "$final_trim"
-  osc_push_sum "${mode}_push.static" "${mode}_transfer.transfer" "$tones" "$tail_gain" > "${mode}_push.tones"
+  osc_push_transfer "${mode}_transfer" "$ref_code" "$dual" "$park" "$final_trim" "${mode}_ref_t$final_trim"
+  osc_push_sum "${mode}_push.static" "${mode}_transfer.transfer" "$tones" "$core_gain" > "${mode}_push.tones"
   push=$(awk '{ m = sqrt($2 ^ 2 + $3 ^ 2); printf "%.6g ", ($2 < 0) ? -m : m }' "${mode}_push.tones")
 
   eval "${mode}_ref_code=\$ref_code ${mode}_inv2=\$inv2 ${mode}_trims=\$trims ${mode}_amps=\$amps"

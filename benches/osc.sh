@@ -116,16 +116,29 @@ for dual in 1 0; do
   kvco_spread=$(calc "$(printf '%s\n' "$kvco_park" "$kvco_low" "$kvco_high" | sort -g | tail -1) / $(printf '%s\n' "$kvco_park" "$kvco_low" "$kvco_high" | sort -g | head -1)")
 
   # SUPPLY PUSHING BY PATH AND TONE FREQUENCY (R3-6, R3-13)
+  # Each path's static figure is the sum's own value at 1 Hz
   osc_push_static "path_$mode" "$code" "$dual" "$park" "$trim" > "push_${mode}.static"
-  osc_push_transfer "transfer_$mode" "$code" "$dual" "$park" "$trim"
-  tail_gain=$(osc_tail_gain "park_${mode}_$code" "above_${mode}_$code")
-  osc_push_sum "push_${mode}.static" "transfer_$mode.transfer" "$(osc_tones)" "$tail_gain" > "push_${mode}.tones"
-  osc_push_sum "push_${mode}.static" "transfer_$mode.transfer" "$OSC_TONE_HZ" "$tail_gain" > "push_${mode}.check"
+  core_gain=$(osc_core_gain "park_${mode}_$code" "above_${mode}_$code")
+  osc_push_transfer "transfer_$mode" "$code" "$dual" "$park" "$trim" "park_${mode}_$code"
+  osc_push_sum "push_${mode}.static" "transfer_$mode.transfer" "$(osc_tones)" "$core_gain" > "push_${mode}.tones"
+  osc_push_sum "push_${mode}.static" "transfer_$mode.transfer" 1 "$core_gain" > "push_${mode}.dc"
+  osc_push_sum "push_${mode}.static" "transfer_$mode.transfer" "$OSC_TONE_HZ" "$core_gain" > "push_${mode}.check"
   push=$(calc "$(osc_push_worst "push_${mode}.tones") / 1e6")
-  echo "$mode pushing by path (Hz/V): $(tr '\n' ' ' < "push_${mode}.static"), $tail_gain Hz/A of tail current" >&2
-  echo "$mode pushing by tone (Hz, re, im in Hz/V):" >&2
+  echo "$mode readings by path (PATH Hz/V A/V V/V): $(tr '\n' ' ' < "push_${mode}.static")" >&2
+  echo "$mode core: $core_gain (Hz/A, ohm)" >&2
+  echo "$mode pushing by tone (Hz, then re and im of the sum, tail, ladder, cores and bias in Hz/V):" >&2
   cat "push_${mode}.tones" >&2
-  eval "$(awk -v m="$mode" '{ printf "%s_static_%s=%.6g\n", m, $1, $2 / 1e6 }' "push_${mode}.static")"
+  eval "$(awk -v m="$mode" -v paths="$OSC_PATHS" '{ n = split(paths, p, " ")
+    for (k = 1; k <= n; k++) printf "%s_static_%s=%.6g\n", m, p[k], $(2 + 2 * k) / 1e6 }' "push_${mode}.dc")"
+
+  # One transient with the tone on every path confirms the sum at the tone's frequency
+  osc_push_tone "tone_$mode" "$code" "$dual" "$park" "$trim" > "tone_$mode.fm"
+  read tone_re tone_im < "tone_$mode.fm"
+  read tone_hz sum_re sum_im rest < "push_${mode}.check"
+  echo "$mode tone check at $OSC_TONE_HZ Hz: transient $tone_re $tone_im, sum of the paths $sum_re $sum_im (Hz/V)" >&2
+  eval "${mode}_tone=\$(calc \"(\$tone_re < 0 ? -1 : 1) * sqrt((\$tone_re) ^ 2 + (\$tone_im) ^ 2) / 1e6\")"
+  eval "${mode}_tone_ratio=\$(calc \"sqrt((\$tone_re) ^ 2 + (\$tone_im) ^ 2) / sqrt((\$sum_re) ^ 2 + (\$sum_im) ^ 2)\")"
+  eval "${mode}_tone_error=\$(calc \"100 * sqrt((\$sum_re - (\$tone_re)) ^ 2 + (\$sum_im - (\$tone_im)) ^ 2) / sqrt((\$tone_re) ^ 2 + (\$tone_im) ^ 2)\")"
 
   # LADDER TAPS AND THEIR MIRROR (R3-2)
   # Settled levels at the 4.0 GHz code, and the top tap's mirror: V_DS less its saturation
@@ -140,15 +153,6 @@ for dual in 1 0; do
     margin=$(awk -v v="$supply" -v t="$top_tap" '$1 == "mirror_vdsat" { m = v - t - $2; found = 1 }
       END { if (!found) exit 1; printf "%.4f\n", m }' "transfer_$mode.mirror") ||
       { echo "no mirror reading in transfer_$mode.mirror" >&2; exit 1; }
-  fi
-
-  # One transient with the tone on every path confirms the sum at the tone's frequency
-  if [ "$dual" = 1 ]; then
-    read tone_re tone_im < <(osc_push_tone "tone_$mode" "$code" "$dual" "$park" "$trim")
-    read sum_re sum_im < <(awk '{ print $2, $3 }' "push_${mode}.check")
-    tone_ratio=$(calc "sqrt(($tone_re) ^ 2 + ($tone_im) ^ 2) / sqrt(($sum_re) ^ 2 + ($sum_im) ^ 2)")
-    echo "$mode tone check at $OSC_TONE_HZ Hz: transient $tone_re $tone_im, sum of the paths $sum_re $sum_im (Hz/V)" >&2
-    push_tone=$(calc "($tone_re < 0 ? -1 : 1) * sqrt(($tone_re) ^ 2 + ($tone_im) ^ 2) / 1e6")
   fi
 
   # RANGE AT 200 STEPS A CYCLE
@@ -241,8 +245,11 @@ for node in $OSC_LADDER_TAPS; do
   eval "figure ${node}_v \"\$tap_$node\""
 done
 figure ladder_mirror_margin_v "$margin"
-figure push_dual_tone_mhz_v "$push_tone"
-figure push_tone_ratio "$tone_ratio"
+for mode in dual single; do
+  eval "figure push_${mode}_tone_mhz_v \"\$${mode}_tone\""
+  eval "figure push_${mode}_tone_ratio \"\$${mode}_tone_ratio\""
+  eval "figure push_${mode}_tone_error_pct \"\$${mode}_tone_error\""
+done
 figure trim_step_dual_mhz "$dual_trim_step"
 figure trim_step_single_mhz "$single_trim_step"
 figure amp_dual_v "$dual_amp"

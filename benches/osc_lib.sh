@@ -571,14 +571,20 @@ osc_trim_search() {
 }
 
 # PUSHING BY PATH (R3-6, R3-13)
-# Each path's static sensitivity comes from settled runs with its supply 50 mV either way. Its
-# change with tone frequency comes from the .ac transfer of the quantities it moves, taken from
-# the path's supply: the tail current, with the oscillator's own gain from tail current to
-# frequency (two adjacent trim codes), and for the ladder the mean of its taps' transfers
-# normalised to 1 Hz, for what the tail current leaves of the static reading. The paths are
-# summed at each tone frequency as complex numbers. The servo holds the tail current's DC
-# transfer near zero, so a static reading scaled by a normalised tail transfer would be
-# ill-conditioned; the tail current's change from DC is used instead.
+# Settled runs with each path's supply 50 mV either way give its static reading and the change
+# of core A's tail current and of its taps' sum. An .ac run at the operating point, with each
+# core's tail node held at its mean while the tank swings, gives each path's transfer to the same
+# two quantities with the tail and its servo at their own V_DS. The swinging core answers a
+# change of tail current at the tail node by Z (ohm) and in frequency by G (Hz/A), both from the
+# settled runs at the final trim and one code above it, and Z closes the loop around the held
+# node. The taps move the varactor slices, and their weight S (Hz/V) is what the ladder's static
+# reading leaves after G. For each path and tone f:
+#   I(f) = Y(f) / (1 - Y_hold(f) Z), T(f) = T_open(f) + T_hold(f) Z I(f)
+#   P(f) = R + G I(f) + S T(f), R = static - G I_static - S T_static
+# with Y and T_open the path's transfers to the tail current and the taps' sum and Y_hold and
+# T_hold those from the held tail node. R is what neither explains. A short run does not settle
+# the servo, so its own tail current is used to take the current's share out of its reading.
+# The paths are summed at each tone as complex numbers.
 OSC_PATHS="tail ladder cores bias"
 OSC_PUSH_V=0.05
 OSC_TONE_AMPLITUDE=0.01
@@ -586,107 +592,169 @@ OSC_TONE_HZ=10e6
 OSC_TONE_LEAD=20e-9                      # before the first window, for the start of the tone
 OSC_TONE_PERIODS_LIMIT=5
 OSC_TONE_TOL=0.1                         # windows agree within this part of the pushing
+OSC_TAIL_CURRENT='i(v.xvco.xcore_a.vsense_tail)'
 
 # osc_tones: the tone frequencies, 12 log spaced from 100 kHz to 50 MHz
 osc_tones() {
   awk 'BEGIN { for (k = 0; k < 12; k++) printf "%.4g ", 1e5 * 500 ^ (k / 11) }'
 }
 
-# osc_push_static NAME CODE DUAL VCTRL TRIM: "PATH HZ_PER_V" for each path
+# osc_settled_means NAME SIGNALS: "SIGNAL VALUE" lines, means over the settled windows of a run
+osc_settled_means() {
+  "$MEAS" mean "$1.dat" --signals "$2" --from "$(osc_settled_from "$1")" |
+    awk '$2 == "=" { print $1, $3; n++ } END { if (n == 0) exit 1 }'
+}
+
+# osc_tail_taps NAME: "TAIL_A TAPS_V" of a settled run, core A's tail current and its taps' sum
+osc_tail_taps() {
+  local signals node
+  signals=$OSC_TAIL_CURRENT
+  for node in $OSC_LADDER_TAPS; do signals="$signals v(xvco.xcore_a.$node)"; done
+  osc_settled_means "$1" "$signals" | awk -v tail="$OSC_TAIL_CURRENT" -v want="$(echo $OSC_LADDER_TAPS | wc -w)" '
+    $1 == tail { current = $2; found = 1; next }
+    { taps += $2; n++ }
+    END { if (!found || n != want) exit 1; printf "%.9g %.9g\n", current, taps }' ||
+    { echo "no tail current or taps in $1" >&2; exit 1; }
+}
+
+# osc_push_static NAME CODE DUAL VCTRL TRIM: "PATH HZ_PER_V TAIL_A_PER_V TAPS_V_PER_V" for each
+# path
 osc_push_static() {
   local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 path up down
   for path in $OSC_PATHS; do
     OSC_PATH=$path
     OSC_PATH_OFFSET=$OSC_PUSH_V
     up=$(osc_freq "${name}_${path}_up" "$code" "$dual" "$vctrl" "$trim" 50)
+    up="$up $(osc_tail_taps "${name}_${path}_up")"
     OSC_PATH_OFFSET=-$OSC_PUSH_V
     down=$(osc_freq "${name}_${path}_down" "$code" "$dual" "$vctrl" "$trim" 50)
+    down="$down $(osc_tail_taps "${name}_${path}_down")"
     OSC_PATH=""
     OSC_PATH_OFFSET=0
-    awk -v p="$path" -v a="$up" -v b="$down" -v v=$OSC_PUSH_V 'BEGIN { printf "%s %.6g\n", p, (a - b) / (2 * v) }'
+    echo "$up $down" | awk -v p="$path" -v v=$OSC_PUSH_V '{
+      printf "%s %.6g %.6g %.6g\n", p, ($1 - $4) / (2 * v), ($2 - $5) / (2 * v), ($3 - $6) / (2 * v) }'
   done
 }
 
-# osc_push_transfer NAME CODE DUAL VCTRL TRIM: runs NAME.sp from osc_paths.sp, which writes
-# NAME.transfer
+# osc_core_gain NAME NAME_NEXT: "G_HZ_PER_A Z_OHM" of the swinging core, from two settled runs at
+# adjacent trim codes: frequency and core A's tail node against core A's tail current
+osc_core_gain() {
+  local first second
+  first=$(osc_settled_means "$1" "$OSC_TAIL_CURRENT v(xvco.xcore_a.top)") || exit 1
+  second=$(osc_settled_means "$2" "$OSC_TAIL_CURRENT v(xvco.xcore_a.top)") || exit 1
+  printf '%s\n%s\n' "$first" "$second" | awk -v fa="$(osc_freq_of "$1")" -v fb="$(osc_freq_of "$2")" \
+      -v tail="$OSC_TAIL_CURRENT" '
+    NR <= 2 { value[($1 == tail) ? "ia" : "va"] = $2; next }
+    { value[($1 == tail) ? "ib" : "vb"] = $2 }
+    END {
+      if (!("ia" in value) || !("ib" in value) || !("va" in value) || !("vb" in value)) {
+        print "no tail current or tail node in the gain runs" > "/dev/stderr"; exit 1 }
+      d = value["ib"] - value["ia"]
+      if (d * d < 1e-12) { print "the two trim codes give the same tail current" > "/dev/stderr"; exit 1 }
+      printf "%.6g %.6g\n", (fb - fa) / d, (value["vb"] - value["va"]) / d }'
+}
+
+# osc_push_transfer NAME CODE DUAL VCTRL TRIM SETTLED: runs NAME.sp from osc_paths.sp with the
+# tail nodes held at their means over the settled run SETTLED, which writes NAME.transfer
 osc_push_transfer() {
-  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 nodes="" node controls
+  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 settled=$6 nodes="" node controls top
   osc_split_netlist
+  osc_held_netlist
+  top=$(osc_settled_means "$settled" "v(xvco.xcore_a.top)" | awk '{ print $2 }')
+  [ -n "$top" ] || { echo "no tail node in $settled" >&2; exit 1; }
   mapfile -t controls < <(osc_level_fields T "$trim" 5; osc_level_fields C "$code" 6)
   for node in $OSC_LADDER_NODES; do nodes="$nodes xvco.xcore_a.$node"; done
   osc_fill osc_paths.sp "$name.sp" NAME="$name" CODE="$code" DUAL="$dual" VCTRL="$vctrl" \
     TRIM="$trim" STDCELLS="$OSC_KIT_CELLS" TONES="$(osc_tones) $OSC_TONE_HZ" LADDER_NODES="$nodes" \
-    TAIL_CURRENT="i(v.xvco.xcore_a.vsense_tail)" MIRROR="$OSC_LADDER_MIRROR" "${controls[@]}" \
-    DUAL_LEVEL="$([ "$dual" = 1 ] && echo '{vdd}' || echo 0)"
+    TAIL_CURRENT="$OSC_TAIL_CURRENT" MIRROR="$OSC_LADDER_MIRROR" "${controls[@]}" \
+    DUAL_LEVEL="$([ "$dual" = 1 ] && echo '{vdd}' || echo 0)" TOP_A="$top"
   rm -f "$name.transfer"
   run_spice "$name.sp"
   [ -f "$name.transfer" ] || { echo "$name wrote no transfer lines" >&2; exit 1; }
-  # three paths, 14 frequencies, the tail and each ladder node
-  if [ "$(wc -l < "$name.transfer")" != $((3 * 14 * (1 + $(echo $OSC_LADDER_NODES | wc -w)))) ]; then
+  # four supply paths and the held tail node, 14 frequencies, the tail and each ladder node
+  if [ "$(wc -l < "$name.transfer")" != $((5 * 14 * (1 + $(echo $OSC_LADDER_NODES | wc -w)))) ]; then
     echo "$name: the transfer run printed $(wc -l < "$name.transfer") lines" >&2
     exit 1
   fi
 }
 
-# osc_tail_gain NAME NAME_NEXT: Hz per A of core A's tail current, from two settled runs at
-# adjacent trim codes
-osc_tail_gain() {
-  local first second
-  first=$("$MEAS" mean "$1.dat" --signals 'i(v.xvco.xcore_a.vsense_tail)' --from "$(osc_settled_from "$1")")
-  second=$("$MEAS" mean "$2.dat" --signals 'i(v.xvco.xcore_a.vsense_tail)' --from "$(osc_settled_from "$2")")
-  awk -v fa="$(osc_freq_of "$1")" -v fb="$(osc_freq_of "$2")" \
-    -v ia="$(osc_value "$first" 'i(v.xvco.xcore_a.vsense_tail)')" \
-    -v ib="$(osc_value "$second" 'i(v.xvco.xcore_a.vsense_tail)')" 'BEGIN {
-      d = ib - ia; if (d < 0) d = -d
-      if (d < 1e-6) { print "the two trim codes give the same tail current" > "/dev/stderr"; exit 1 }
-      printf "%.6g\n", (fb - fa) / (ib - ia) }'
+# osc_held_netlist: osc_cells_held.spice and osc_vco_held.spice, the bench's copies with each
+# core's tail node brought out as a pin (top_a, top_b)
+osc_held_netlist() {
+  [ -s osc_cells_held.spice ] && [ -s osc_vco_held.spice ] && return 0
+  awk -v node="$OSC_TAIL_NODE" '
+    tolower($1) == ".subckt" && $2 == "vco_core" { print $0 " " node; found = 1; next }
+    { print }
+    END { if (!found) { print "no vco_core in osc_cells.spice" > "/dev/stderr"; exit 1 } }
+  ' osc_cells.spice > osc_cells_held.spice || { rm -f osc_cells_held.spice; exit 1; }
+  awk '
+    tolower($1) == ".subckt" && $2 == "vco" { print $0 " top_a top_b"; top++; next }
+    $1 ~ /^x/ && $NF == "vco_core" { $NF = "top_" substr($1, length($1)) " vco_core"; name[substr($1, length($1))]++ }
+    { print }
+    END { if (top != 1 || name["a"] != 1 || name["b"] != 1) {
+      print "osc_vco.spice: expected one vco and the cores xcore_a and xcore_b" > "/dev/stderr"; exit 1 } }
+  ' osc_vco.spice > osc_vco_held.spice || { rm -f osc_vco_held.spice; exit 1; }
 }
 
-# osc_push_sum STATIC_FILE TRANSFER_FILE TONES HZ_PER_A: "TONE_HZ RE IM" of the pushing at each
-# tone (Hz/V)
+# osc_push_sum STATIC_FILE TRANSFER_FILE TONES "G Z": a line "TONE_HZ RE IM" of the pushing at
+# each tone (Hz/V), followed by the real and imaginary parts of the tail, ladder, cores and bias
+# paths
 osc_push_sum() {
-  awk -v tones="$3" -v paths="$OSC_PATHS" -v gain="$4" '
+  awk -v tones="$3" -v paths="$OSC_PATHS" -v gain="${4% *}" -v ohm="${4#* }" -v taps="$OSC_LADDER_TAPS" '
     function bad(text) { print text > "/dev/stderr"; failed = 1; exit 1 }
-    FILENAME == ARGV[1] { static[$1] = $2; next }
+    function get(src, f, q, part,   key) {
+      key = src SUBSEP f SUBSEP q
+      if (!(key in re)) bad("no transfer of " q " from " src " at " f " Hz")
+      return part == "re" ? re[key] : im[key]
+    }
+    # sum of the taps from one source at one frequency, as tre and tim
+    function tapsum(src, f,   k) {
+      tre = 0; tim = 0
+      for (k = 1; k <= ntap; k++) { tre += get(src, f, tapname[k], "re"); tim += get(src, f, tapname[k], "im") }
+    }
+    # closed-loop tail current and taps of one path at one frequency, as ire, iim, sre, sim
+    function closed(src, f,   yre, yim, hre, him, dre, dim, d, tre0, tim0) {
+      yre = get(src, f, "tail", "re"); yim = get(src, f, "tail", "im")
+      hre = get("vhold", f, "tail", "re"); him = get("vhold", f, "tail", "im")
+      dre = 1 - hre * ohm; dim = -him * ohm; d = dre ^ 2 + dim ^ 2
+      ire = (yre * dre + yim * dim) / d; iim = (yim * dre - yre * dim) / d
+      tapsum(src, f); tre0 = tre; tim0 = tim
+      tapsum("vhold", f)
+      sre = tre0 + ohm * (tre * ire - tim * iim); sim = tim0 + ohm * (tre * iim + tim * ire)
+    }
+    FILENAME == ARGV[1] {
+      if (NF != 4 || $2 + 0 != $2 || $3 + 0 != $3 || $4 + 0 != $4) bad("garbled static line: " $0)
+      static[$1] = $2; current[$1] = $3; tapmove[$1] = $4; next
+    }
     $1 != "transfer" || NF != 6 || $5 + 0 != $5 || $6 + 0 != $6 { bad("garbled transfer line: " $0) }
     {
-      key = $2 SUBSEP sprintf("%.4g", $3) SUBSEP $4
+      q = $4; sub(/.*\./, "", q)
+      key = $2 SUBSEP sprintf("%.4g", $3) SUBSEP q
       re[key] = $5; im[key] = $6
-      if ($4 != "tail") nodes[$4] = 1
     }
     END {
       if (failed) exit 1
-      if (gain + 0 != gain) bad("no gain from tail current to frequency")
+      if (gain + 0 != gain || gain == 0) bad("no gain from tail current to frequency")
+      if (ohm + 0 != ohm) bad("no tail node response")
+      ntap = split(taps, tapname, " ")
       n = split(paths, list, " ")
       for (k = 1; k <= n; k++) if (!(list[k] in static)) bad("no static pushing of the " list[k] " path")
-      source["tail"] = "vtail"; source["ladder"] = "vladder"; source["bias"] = "vaux"
+      if (tapmove["ladder"] ^ 2 < 1e-10) bad("the ladder path does not move the taps")
+      weight = (static["ladder"] - gain * current["ladder"]) / tapmove["ladder"]
+      source["tail"] = "vtail"; source["ladder"] = "vladder"; source["cores"] = "vsup"; source["bias"] = "vaux"
       count = split(tones, wanted, " ")
       for (t = 1; t <= count; t++) {
         f = sprintf("%.4g", wanted[t])
-        sum_re = static["cores"]; sum_im = 0
+        sum_re = 0; sum_im = 0; line = ""
         for (k = 1; k <= n; k++) {
           p = list[k]
-          if (p == "cores") continue
-          a = source[p] SUBSEP f SUBSEP "tail"; z = source[p] SUBSEP 1 SUBSEP "tail"
-          if (!(a in re) || !(z in re)) bad("no tail transfer at " f " Hz on the " p " path")
-          sum_re += static[p] + gain * (re[a] - re[z]); sum_im += gain * (im[a] - im[z])
-          if (p != "ladder") continue
-          # what the tail current leaves of the static reading follows the taps
-          rest = static[p] - gain * re[z]
-          h_re = 0; h_im = 0; m = 0
-          for (node in nodes) {
-            a = source[p] SUBSEP f SUBSEP node; z = source[p] SUBSEP 1 SUBSEP node
-            if (!(a in re) || !(z in re)) bad("no transfer of " node " at " f " Hz")
-            d = re[z] ^ 2 + im[z] ^ 2
-            if (d == 0) bad("zero DC transfer of " node)
-            h_re += (re[a] * re[z] + im[a] * im[z]) / d
-            h_im += (im[a] * re[z] - re[a] * im[z]) / d
-            m++
-          }
-          if (m == 0) bad("no ladder quantity in the transfer run")
-          sum_re += rest * (h_re / m - 1); sum_im += rest * h_im / m
+          closed(source[p], f)
+          pre = static[p] - gain * current[p] - weight * tapmove[p] + gain * ire + weight * sre
+          pim = gain * iim + weight * sim
+          sum_re += pre; sum_im += pim
+          line = line sprintf(" %.6g %.6g", pre, pim)
         }
-        printf "%.4g %.6g %.6g\n", f, sum_re, sum_im
+        printf "%.4g %.6g %.6g%s\n", f, sum_re, sum_im, line
       }
     }' "$1" "$2"
 }

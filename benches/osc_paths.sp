@@ -1,17 +1,26 @@
 * Oscillator supply paths @NAME@: code @CODE@, dual @DUAL@, vctrl @VCTRL@, trim @TRIM@
-.include osc_cells.spice
-.include osc_vco.spice
+.include osc_cells_held.spice
+.include osc_vco_held.spice
 .include @STDCELLS@
 
 * SUPPLIES
-* As in osc_run.sp. The control script gives one path at a time an AC magnitude of 1.
+* As in osc_run.sp, with the detector's supply on the cores path. The control script gives one
+* path at a time an AC magnitude of 1.
 vsup vdd 0 dc {vdd} ac 0
-vpeak vddp 0 dc {vdd} ac 0
+vpeak vddp vdd 0
 vtail vdd_tail 0 dc {vdd} ac 0
 vladder vdd_ladder 0 dc {vdd} ac 0
 vaux vdda 0 dc {vdd} ac 0
 vclk vddclk 0 {0.85*vdd}
 vctl vctrl 0 @VCTRL@
+
+* TAIL NODE HELD
+* Core A's tail node is held at its mean over the settled run of the same settings, so its tail
+* and servo sit at the V_DS they have while the tank swings. Core A's tail current and taps then
+* depend on core B only through the tank, which the hold cuts off from the tail. The swinging
+* core's own response at the tail node comes from the settled runs and closes the loop in the
+* bench script.
+vhold top_a 0 dc @TOP_A@ ac 0
 
 * BIAS
 xen 0 0 vdda vdda en_bias tie_low sky130_fd_sc_hd__conb_1
@@ -37,7 +46,7 @@ vc0 c0 0 @C0@
 vdual dual 0 @DUAL_LEVEL@
 
 * OSCILLATOR AND CORE A LOADS
-xvco vdd 0 vctrl ib_a ib_b t4 t3 t2 t1 t0 c5 c4 c3 c2 c1 c0 dual ap an vdd_tail vdd_ladder vco
+xvco vdd 0 vctrl ib_a ib_b t4 t3 t2 t1 t0 c5 c4 c3 c2 c1 c0 dual ap an vdd_tail vdd_ladder top_a top_b vco
 xdiv vddclk 0 ap an ib_cml qp qn div_cml2
 xlqp qp 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xlqn qn 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
@@ -53,7 +62,7 @@ xpeak vddp 0 ap an ib_pd amp_hi peak_det
 op
 let vdsat = abs(@@MIRROR@[vdsat])
 echo "mirror_vdsat $&vdsat" > @NAME@.mirror
-foreach path vtail vladder vaux
+foreach path vsup vtail vladder vaux vhold
   alter $path acmag=1
   foreach tone 1 @TONES@
     ac lin 1 $tone $tone
