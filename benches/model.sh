@@ -104,15 +104,16 @@ under() {
 }
 
 # trip_trim NAME CODE DUAL: sets last_trim to the last trim under the trip at this code, as the
-# logic's trim ramp ends. It is interpolated from 20 and a point four codes towards the trip,
-# then walked down while it trips and up while its neighbour does not.
+# logic's trim ramp ends. It is interpolated from TRIP_TRIM_START and a point four codes towards
+# the trip, then walked down while it trips and up while its neighbour does not.
+TRIP_TRIM_START=10                       # near the trip with the present tail DAC
 trip_trim() {
-  local name=$1 code=$2 dual=$3 other trim
-  swing_at "$name" "$code" "$dual" 20
-  if under 20; then other=24; else other=16; fi
+  local name=$1 code=$2 dual=$3 start=$TRIP_TRIM_START other trim
+  swing_at "$name" "$code" "$dual" $start
+  if under $start; then other=$((start + 4)); else other=$((start - 4)); fi
   swing_at "$name" "$code" "$dual" $other
-  trim=$(awk -v a="${swing[20]}" -v tb=$other -v b="${swing[$other]}" -v t="$trip" 'BEGIN {
-    c = (b != a) ? 20 + (t - a) * (tb - 20) / (b - a) : 20
+  trim=$(awk -v ta=$start -v a="${swing[$start]}" -v tb=$other -v b="${swing[$other]}" -v t="$trip" 'BEGIN {
+    c = (b != a) ? ta + (t - a) * (tb - ta) / (b - a) : ta
     c = int(c); if (c < 1) c = 1; if (c > 30) c = 30; print c }')
   swing_at "$name" "$code" "$dual" "$trim"
   while ! under "$trim"; do

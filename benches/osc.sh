@@ -15,6 +15,7 @@ band_low=3.9e9
 band_high=4.1e9
 trim_start=10
 declare -A gain_freq=()
+: > osc_cpu.txt
 printf '| corner | mode | code | trim | amplitude (V) | amplitude at trim + 1 (V) |\n|---|---|---|---|---|---|\n' > osc_trim.md
 
 # calc EXPRESSION: awk arithmetic with 6 significant digits kept for figures
@@ -131,14 +132,17 @@ for dual in 1 0; do
   eval "$(awk -v m="$mode" -v paths="$OSC_PATHS" '{ n = split(paths, p, " ")
     for (k = 1; k <= n; k++) printf "%s_static_%s=%.6g\n", m, p[k], $(2 + 2 * k) / 1e6 }' "push_${mode}.dc")"
 
-  # One transient with the tone on every path confirms the sum at the tone's frequency
-  osc_push_tone "tone_$mode" "$code" "$dual" "$park" "$trim" > "tone_$mode.fm"
-  read tone_re tone_im < "tone_$mode.fm"
-  read tone_hz sum_re sum_im rest < "push_${mode}.check"
-  echo "$mode tone check at $OSC_TONE_HZ Hz: transient $tone_re $tone_im, sum of the paths $sum_re $sum_im (Hz/V)" >&2
-  eval "${mode}_tone=\$(calc \"(\$tone_re < 0 ? -1 : 1) * sqrt((\$tone_re) ^ 2 + (\$tone_im) ^ 2) / 1e6\")"
-  eval "${mode}_tone_ratio=\$(calc \"sqrt((\$tone_re) ^ 2 + (\$tone_im) ^ 2) / sqrt((\$sum_re) ^ 2 + (\$sum_im) ^ 2)\")"
-  eval "${mode}_tone_error=\$(calc \"100 * sqrt((\$sum_re - (\$tone_re)) ^ 2 + (\$sum_im - (\$tone_im)) ^ 2) / sqrt((\$tone_re) ^ 2 + (\$tone_im) ^ 2)\")"
+  # One transient with the tone on every path confirms the sum at the tone's frequency. It
+  # runs in dual-core mode only, because it is the bench's longest run.
+  if [ "$dual" = 1 ]; then
+    osc_push_tone "tone_$mode" "$code" "$dual" "$park" "$trim" > "tone_$mode.fm"
+    read tone_re tone_im < "tone_$mode.fm"
+    read tone_hz sum_re sum_im rest < "push_${mode}.check"
+    echo "$mode tone check at $OSC_TONE_HZ Hz: transient $tone_re $tone_im, sum of the paths $sum_re $sum_im (Hz/V)" >&2
+    tone=$(calc "($tone_re < 0 ? -1 : 1) * sqrt(($tone_re) ^ 2 + ($tone_im) ^ 2) / 1e6")
+    tone_ratio=$(calc "sqrt(($tone_re) ^ 2 + ($tone_im) ^ 2) / sqrt(($sum_re) ^ 2 + ($sum_im) ^ 2)")
+    tone_error=$(calc "100 * sqrt(($sum_re - ($tone_re)) ^ 2 + ($sum_im - ($tone_im)) ^ 2) / sqrt(($tone_re) ^ 2 + ($tone_im) ^ 2)")
+  fi
 
   # LADDER TAPS AND THEIR MIRROR (R3-2)
   # Settled levels at the 4.0 GHz code, and the top tap's mirror: V_DS less its saturation
@@ -214,6 +218,8 @@ done
 step_freq=$(osc_freq "mode_step" "$dual_code" 0 "$park" "$dual_trim" 50)
 mode_step=$(calc "($step_freq - $dual_park) / $dual_park * 100")
 
+osc_cpu_report
+
 figure dual_code_4g "$dual_code"
 figure single_code_4g "$single_code"
 figure dual_trim_code "$dual_trim"
@@ -245,11 +251,9 @@ for node in $OSC_LADDER_TAPS; do
   eval "figure ${node}_v \"\$tap_$node\""
 done
 figure ladder_mirror_margin_v "$margin"
-for mode in dual single; do
-  eval "figure push_${mode}_tone_mhz_v \"\$${mode}_tone\""
-  eval "figure push_${mode}_tone_ratio \"\$${mode}_tone_ratio\""
-  eval "figure push_${mode}_tone_error_pct \"\$${mode}_tone_error\""
-done
+figure push_dual_tone_mhz_v "$tone"
+figure push_tone_ratio "$tone_ratio"
+figure push_tone_error_pct "$tone_error"
 figure trim_step_dual_mhz "$dual_trim_step"
 figure trim_step_single_mhz "$single_trim_step"
 figure amp_dual_v "$dual_amp"

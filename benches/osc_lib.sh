@@ -160,24 +160,6 @@ osc_level_fields() {
   done
 }
 
-# osc_trim_fields TRIM: the trim sources, which step to OSC_TRIM_NEXT at OSC_TRIM_AT when set
-osc_trim_fields() {
-  local trim=$1 bit now next
-  if [ -z "${OSC_TRIM_NEXT:-}" ]; then
-    osc_level_fields T "$trim" 5
-    return
-  fi
-  for ((bit = 4; bit >= 0; bit--)); do
-    now=$([ $(((trim >> bit) & 1)) = 1 ] && echo '{vdd}' || echo 0)
-    next=$([ $(((OSC_TRIM_NEXT >> bit) & 1)) = 1 ] && echo '{vdd}' || echo 0)
-    if [ "$now" = "$next" ]; then
-      echo "T$bit=$now"
-    else
-      echo "T$bit=pwl(0 $now $OSC_TRIM_AT $now $(awk -v t="$OSC_TRIM_AT" 'BEGIN { printf "%.6g", t + 1e-10 }') $next)"
-    fi
-  done
-}
-
 # osc_deck NAME CODE DUAL VCTRL TRIM STEPS [STOP [IC_FILE]]: writes NAME.sp from osc_run.sp,
 # which leaves NAME.dat. Without STOP the run lasts OSC_SETTLE plus OSC_CYCLES cycles; without
 # IC_FILE the tanks start from a small kick.
@@ -202,7 +184,7 @@ osc_deck() {
       else printf " v(xvco.bp)=0 v(xvco.bn)=0\n" }' > "$start"
   fi
 
-  mapfile -t controls < <(osc_trim_fields "$trim"; osc_level_fields C "$code" 6)
+  mapfile -t controls < <(osc_level_fields T "$trim" 5; osc_level_fields C "$code" 6)
   osc_fill osc_run.sp "$name.sp" NAME="$name" CODE="$code" DUAL="$dual" VCTRL="$vctrl" TRIM="$trim" \
     STEPS="$steps" STDCELLS="$OSC_KIT_CELLS" SUPPLY_CORES="$(osc_supply cores)" \
     SUPPLY_TAIL="$(osc_supply tail)" SUPPLY_LADDER="$(osc_supply ladder)" \
@@ -341,6 +323,43 @@ osc_keep_preset() {
   mv "$file.new" "$file"
 }
 
+# osc_ngspice DECK LOG: ngspice in batch, whose CPU time (user and system) goes on a line of
+# osc_cpu.txt under the deck's name
+osc_ngspice() {
+  local status=0 TIMEFORMAT='%U %S'
+  { time ngspice -b "$1" > "$2" 2>&1 || status=$?; } 2> "${1%.*}.cpu"
+  awk -v name="${1%.*}" 'NF == 2 { printf "%s %.2f\n", name, $1 + $2; found = 1 }
+    END { if (!found) exit 1 }' "${1%.*}.cpu" >> osc_cpu.txt ||
+    { echo "no CPU time for $1" >&2; exit 1; }
+  return $status
+}
+
+# osc_run_spice DECK: run_spice with the CPU time kept
+osc_run_spice() {
+  local log=${1%.*}.log
+  if ! osc_ngspice "$1" "$log"; then
+    echo "ngspice failed on $1, see $SIGNOFF_DIR/$log" >&2
+    tail -20 "$log" >&2
+    exit 1
+  fi
+  check_spice_log "$log"
+}
+
+# osc_cpu_report: every ngspice run's CPU time, then the sums by kind of run (the name without
+# its mode, codes and settings), largest first
+osc_cpu_report() {
+  [ -s osc_cpu.txt ] || { echo "no ngspice runs in osc_cpu.txt" >&2; exit 1; }
+  echo "CPU time of each ngspice run (s):" >&2
+  awk '{ printf "  %s %s\n", $1, $2 }' osc_cpu.txt >&2
+  echo "CPU time by kind of run (s, runs):" >&2
+  awk '{ n = split($1, part, "_"); kind = ""
+         for (k = 1; k <= n; k++)
+           if (part[k] != "dual" && part[k] != "single" && part[k] !~ /^[-0-9.e]+$/) kind = kind (kind == "" ? "" : "_") part[k]
+         sum[kind] += $2; count[kind]++; total += $2 }
+    END { for (k in sum) printf "  %-24s %8.1f %4d\n", k, sum[k], count[k]
+          printf "  %-24s %8.1f %4d\n", "all ngspice runs", total, NR }' osc_cpu.txt | sort -k2 -gr >&2
+}
+
 # osc_spice NAME STOP: runs NAME.sp as run_spice does, except that a run stopped by a time step
 # too small within two steps of STOP returns 1, and the caller tries once more with a stop a
 # third of a step later. ngspice sometimes shortens the last step to 1e-23 s to land on the
@@ -349,7 +368,7 @@ osc_keep_preset() {
 # failure from the kick returns 3, and the caller tries the next kick.
 osc_spice() {
   local name=$1 stop=$2 failed
-  if ngspice -b "$name.sp" > "$name.log" 2>&1; then
+  if osc_ngspice "$name.sp" "$name.log"; then
     check_spice_log "$name.log"
     return 0
   fi
@@ -669,7 +688,7 @@ osc_push_transfer() {
     TAIL_CURRENT="$OSC_TAIL_CURRENT" MIRROR="$OSC_LADDER_MIRROR" "${controls[@]}" \
     DUAL_LEVEL="$([ "$dual" = 1 ] && echo '{vdd}' || echo 0)" TOP_A="$top"
   rm -f "$name.transfer"
-  run_spice "$name.sp"
+  osc_run_spice "$name.sp"
   [ -f "$name.transfer" ] || { echo "$name wrote no transfer lines" >&2; exit 1; }
   # four supply paths and the held tail node, 14 frequencies, the tail and each ladder node
   if [ "$(wc -l < "$name.transfer")" != $((5 * 14 * (1 + $(echo $OSC_LADDER_NODES | wc -w)))) ]; then
@@ -782,7 +801,7 @@ osc_push_tone() {
     stop=$(awk -v l=$OSC_TONE_LEAD -v p="$period" -v n=$periods 'BEGIN { printf "%.6g", l + n * p }')
     osc_initial "$code" "$dual" "$trim" "$preset" > "$name.ic"
     OSC_TONE="$OSC_TONE_HZ $OSC_TONE_AMPLITUDE" osc_deck "$name" "$code" "$dual" "$vctrl" "$trim" 50 "$stop" "$name.ic"
-    run_spice "$name.sp"
+    osc_run_spice "$name.sp"
     last=$(awk 'NR > 1 { t = $1 } END { print t }' "$name.dat")
     window_a=$("$MEAS" fm "$name.dat" --signal 'v(ap)' --minus 'v(an)' --freq $OSC_TONE_HZ \
       --from "$(awk -v t="$last" -v p="$period" 'BEGIN { print t - 2 * p }')" \
@@ -812,13 +831,12 @@ osc_push_tone() {
 
 # DETECTOR DECISION (R3-4)
 # The logic raises the tail code one step at a time and keeps the code below the first at which
-# amp_hi is set, about 190 ns after each step. Here a run holds a code for OSC_DETECTOR_HOLD and
-# then the next code for as long, from a settled run at the first, and amp_hi must be low over
-# the last 5 ns of the first hold and high over those of the second. While amp_hi still moves
-# at the end of a hold, the pair runs again with holds twice as long, up to the logic's own
-# wait. A code that the detector would trip only later than that counts as untripped, which
-# can only raise the highest code read for device voltage. When a code is decided both from its
-# own settled start and just after a step, the start decides.
+# amp_hi is set, about 190 ns after each step. Here each code is held for OSC_DETECTOR_HOLD from
+# a settled run at that code, and amp_hi is read over the last 5 ns. While amp_hi still moves
+# there, the code runs again with a hold twice as long, up to the logic's own wait, and later
+# codes keep the longer hold. The trim is the code that leaves amp_hi low below one that sets
+# it. Every code is read from its own settled start, because a code held just after a step has
+# had less time to decide.
 OSC_DETECTOR_HOLD=50e-9
 OSC_DETECTOR_HOLD_LIMIT=200e-9
 
@@ -837,49 +855,38 @@ osc_detector_level() {
 }
 
 # osc_trim_ramp NAME CODE DUAL VCTRL GUESS SUPPLY: the final trim at this code as the detector
-# decides it, starting the search from the pair GUESS, GUESS + 1
+# decides it, starting the search at GUESS
 osc_trim_ramp() {
-  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 supply=$6 preset stop first second hold run
-  local below above
-  declare -A from_start=() after_step=()
-  [ "$trim" -le 30 ] || trim=30
+  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 supply=$6 preset hold run reading
+  declare -A level=()
   hold=$OSC_DETECTOR_HOLD
   while :; do
     osc_run "${name}_$trim" "$code" "$dual" "$vctrl" "$trim" 50
     preset=$(osc_preset_for "$dual" "$code" "$vctrl" "$trim" | head -1)
-    run="${name}_ramp_$trim"
-    stop=$(awk -v h="$hold" 'BEGIN { printf "%.6g", 2 * h }')
+    run="${name}_hold_$trim"
     osc_initial "$code" "$dual" "$trim" "$preset" > "$run.ic"
-    OSC_TRIM_NEXT=$((trim + 1)) OSC_TRIM_AT=$hold osc_deck "$run" "$code" "$dual" "$vctrl" "$trim" 50 "$stop" "$run.ic"
-    run_spice "$run.sp"
-    first=$(osc_detector_level "$run" "$(awk -v h="$hold" 'BEGIN { print h - 5e-9 }')" "$hold" "$supply")
-    second=$(osc_detector_level "$run" "$(awk -v s="$stop" 'BEGIN { print s - 5e-9 }')" "$stop" "$supply")
-    echo "mode $dual code $code: amp_hi ${first:-moving} at trim $trim, ${second:-moving} at $((trim + 1)) after $hold s" >&2
-    if [ -z "$first" ] || [ -z "$second" ]; then
+    osc_deck "$run" "$code" "$dual" "$vctrl" "$trim" 50 "$hold" "$run.ic"
+    osc_run_spice "$run.sp"
+    reading=$(osc_detector_level "$run" "$(awk -v h="$hold" 'BEGIN { print h - 5e-9 }')" "$hold" "$supply")
+    echo "mode $dual code $code: amp_hi ${reading:-moving} at trim $trim after $hold s" >&2
+    if [ -z "$reading" ]; then
       hold=$(awk -v h="$hold" 'BEGIN { printf "%.6g", 2 * h }')
       if awk -v h="$hold" -v l=$OSC_DETECTOR_HOLD_LIMIT 'BEGIN { exit !(h > l) }'; then
-        echo "$name: amp_hi has not settled within $OSC_DETECTOR_HOLD_LIMIT s of a code step" >&2
+        echo "$name: amp_hi has not settled within $OSC_DETECTOR_HOLD_LIMIT s of the start" >&2
         exit 1
       fi
       continue
     fi
-    from_start[$trim]=$first
-    after_step[$((trim + 1))]=$second
+    level[$trim]=$reading
 
-    # A code held from a settled start has had longer than one held just after a step, so its
-    # own run decides when the two disagree
-    below=${from_start[$trim]}
-    above=${from_start[$((trim + 1))]:-${after_step[$((trim + 1))]}}
-    if [ "$below" = 1 ]; then
+    if [ "$reading" = 1 ]; then
       if [ "$trim" -le 0 ]; then echo 0; return; fi
-      if [ "${from_start[$((trim - 1))]:-}" = 0 ]; then echo $((trim - 1)); return; fi
+      if [ "${level[$((trim - 1))]:-}" = 0 ]; then echo $((trim - 1)); return; fi
       trim=$((trim - 1))
-    elif [ "$above" = 0 ]; then
-      if [ "$((trim + 1))" -ge 31 ]; then echo 31; return; fi
-      trim=$((trim + 1))
     else
-      echo "$trim"
-      return
+      if [ "$trim" -ge 31 ]; then echo 31; return; fi
+      if [ "${level[$((trim + 1))]:-}" = 1 ]; then echo "$trim"; return; fi
+      trim=$((trim + 1))
     fi
   done
 }
