@@ -56,15 +56,13 @@ xcp_p vdd 0 ib_p up_p upb_p dn_p dnb_p park_p cpen_p isel1_p isel0_p vctrl_p cp
 xfilter_p vctrl_p 0 lpf
 iac_p 0 vctrl_p dc 0 ac 1
 
-* OPERATING POINT
-* Found by source stepping alone. From zero, the first Newton step leaves each core's tap stack
-* with almost no conductance under its mirror, so tap3 and the slices biased from it land near
-* -150 V, where the cosh in the kit varactor's charge expression overflows. Gmin stepping
-* overflows it as well on its way. Ramping the sources keeps the mirror's current small while the
-* stack is off.
-.options noopiter gminsteps=0
-
 .control
+* Operating point by a transient of 200 us from zero, with Newton, gmin and source stepping off.
+* From zero, Newton's first step leaves each core's tap stack with almost no conductance under
+* its mirror, so tap3 and the slices biased from it land near -150 V, where the cosh in the kit
+* varactor's charge expression overflows. Gmin stepping and source stepping each do the same at
+* some corner. In the transient every node moves from zero at a finite rate.
+optran 0 0 0 100n 200u 0
 set wr_singlescale
 set wr_vecnames
 op

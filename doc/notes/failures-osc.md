@@ -137,8 +137,19 @@ way. The first core fed its slices from a resistor ladder, which holds the taps 
 step. Tying the upper diode's gate to vdd also removed the error because it turns that device on
 from the start.
 
-The deck now finds its operating point by source stepping alone (`noopiter`, `gminsteps=0`).
-With the sources ramped from zero the mirror carries little current while the stack is off,
-and no node leaves the rails. The operating point, the filter values, the vctrl load and the
-park figures agree with the gmin-stepped ones to 1 ppm at tt, and the deck's CPU time went from
-3.6 s to 7.9 s.
+Source stepping alone (`noopiter`, `gminsteps=0`) removed the lines at tt and ss_hot, but at
+ff_cold it overflowed the same expression once, and a nodeset on tap3 with the default steps
+still overflowed in gmin stepping at tt. The deck now takes its operating point from a transient
+of 200 us from zero with Newton, gmin and source stepping off (`optran 0 0 0 100n 200u 0`), in
+which every node moves at a finite rate. No corner logs the line. Side runs of the deck alone
+(schematic) against the gmin-stepped operating point:
+
+| corner | park source resistance, gmin stepped / transient (kohm) | vctrl load (pF) | deck CPU (s) |
+|---|---|---|---|
+| tt | 20.165 / 20.171 | 0.9662 / 0.9662 | 57 |
+| ss_hot | 24.033 / 24.043 | 0.8133 / 0.8133 | 54 |
+| ff_cold | 17.059 / 17.059 | 1.1394 / 1.1394 | 58 |
+
+The filter values agree to all printed digits. A transient of 10 us left the park resistance
+0.16% off at ff_cold, so the deck runs 200 us. The gmin-stepped column at ff_cold and ss_hot
+comes from the default steps, which log nothing there.
