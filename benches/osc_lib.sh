@@ -591,8 +591,8 @@ osc_trim_search() {
 
 # PUSHING BY PATH (R3-6, R3-13)
 # Settled runs with each path's supply 50 mV either way give its static reading and the change
-# of core A's tail current and of its taps' sum. An .ac run at the operating point, with each
-# core's tail node held at its mean while the tank swings, gives each path's transfer to the same
+# of core A's tail current and of its taps' sum. An .ac run at the operating point, with core
+# A's tail node held at its mean while the tank swings, gives each path's transfer to the same
 # two quantities with the tail and its servo at their own V_DS. The swinging core answers a
 # change of tail current at the tail node by Z (ohm) and in frequency by G (Hz/A), both from the
 # settled runs at the final trim and one code above it, and Z closes the loop around the held
