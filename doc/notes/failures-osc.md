@@ -30,10 +30,10 @@ The first core pushed at -187 to -258 MHz/V. Read by path, its tail and ladder m
 because the ladder mirror's gate was the tail's gate, the bias current rose 8% per volt of the
 bias block's supply, and the core turns swing into frequency at about -380 MHz/V, mostly in the
 cross-coupled pair's own channel charge. The new core servoes the tail, takes its references
-from diode stacks and couples every slice through MIM. Its static sum is near -25 MHz/V at tt,
+from diode stacks and couples every slice through MIM. Its static sum is near -21 MHz/V at tt,
 but above the servo's bandwidth the tail's output conductance still moves the swing, and the
-worst tone reads 150 to 250 MHz/V. Three attempts are recorded in the pushing note; the row
-stays open.
+worst tone reads 99 to 222 MHz/V over the corners and modes. Three attempts are recorded in the
+pushing note; the row stays open.
 
 ## Ladder taps settle over about 80 ns
 
@@ -122,6 +122,35 @@ fallback only started from kicks about 0.6 V.
 The peak detector's hold node and comparator need 20 to 50 ns to decide near the trip, while
 an oscillator run lasts about 3 ns. The trim is now decided by `amp_hi` in a run that holds a
 code and then the next for 50 ns each, longer while `amp_hi` still moves.
+
+## Pushing sum against the tone transient
+
+The first form of the sum took each path's tail-current transfer at the operating point, where
+the tank does not swing and the tail node sits at another V_DS. The 10 MHz tone transient read
+0.57, 0.48 and 1.16 times that sum at tt, ss_hot and ff_cold. The transfers are now taken with
+core A's tail node held at its mean over the settled run, and closed through the swinging
+core's own tail-node response and gain. The ratio is 0.96, 0.96 and 1.20, and the error of the
+sum is 5.8% and 5.3% at tt and ss_hot. At ff_cold the phases differ by 19 degrees and the error
+is 34%, which stays open (see the pushing note).
+
+## Bench CPU time (open)
+
+The osc bench took 1341, 2461 and 1340 s at tt, ss_hot and ff_cold against about 600. It now
+prints each ngspice run's CPU time. Attempts, each a full bench run on the schematic:
+
+| attempt | change | CPU (s) |
+|---|---|---|
+| 1 | transfers with the tail node held, tone check in both modes | 1560 at tt |
+| 2 | tone check in dual-core mode only, each code read from its own start by the detector | 979 at tt, 1779 at ss_hot, 1195 at ff_cold |
+| 3 | `.save` of only the written signals (one range run alone) | 3.5% less on that run, not kept |
+
+The range runs at 200 steps a cycle take 319 to 444 s, the detector holds 183 to 533 s and the
+tone check 161 to 410 s. The oscillator note lists the rest and the next steps.
+
+The model bench's own trim search still started at trim 20, far above the trip of the present
+DAC, so each of its runs started from a preset several codes away and 24 of them had to run
+again. It now starts at 10 as the osc bench does: 787 s became 556 s at tt, and 697 s with the
+loads deck's transient (below), on a machine running three oscillator benches beside it.
 
 ## Loads deck of the model bench
 

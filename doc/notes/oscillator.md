@@ -121,13 +121,10 @@ idle core B otherwise has no DC level.
 
 ## Results
 
-The figures below come from the `osc` bench through `signoff sim signoff/aboc.toml osc` at each
-corner on the schematic, with the core of commit 56d2c35. The tt and ss_hot runs used the
-bench of commit e8ef736 and the ff_cold run that of commit 2f2486d. The two fixes in between
-trim the code again when the neighbouring code is taken, and square the tone check's negative
-parts in parentheses; the tt and ss_hot tone figures below are worked out from the transient
-and the sum those runs printed. Core A is loaded by the real `div_cml2` on a 0.85 VDD bench rail
-and the real `peak_det`, and both cores take their reference from one `bias_beta`.
+The figures below come from the `osc` bench through `signoff sim signoff/aboc.toml osc --corner C
+--samples 0` at each corner on the schematic, with the core of commit 56d2c35 and the bench of
+commit f04494f. Core A is loaded by the real `div_cml2` on a 0.85 VDD bench rail and the real
+`peak_det`, and both cores take their reference from one `bias_beta`.
 
 | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|
@@ -135,24 +132,25 @@ and the real `peak_det`, and both cores take their reference from one `bias_beta
 | fallback code for 4.0 GHz at park | 38 | 30 | 45 | |
 | dual-core band (GHz) | 3.8996 to 4.1076 | 3.8986 to 4.1079 | 3.8978 to 4.1105 | 3.9 to 4.1 |
 | dual-core least overlap (MHz) | 87.1 | 70.7 | 93.0 | 1 or more |
-| fallback band (GHz) | 3.8940 to 4.1171 | 3.8853 to 4.1138 | 3.8937 to 4.1129 | 3.9 to 4.1 |
+| fallback band (GHz) | 3.8940 to 4.1171 | 3.8864 to 4.1150 | 3.8937 to 4.1129 | 3.9 to 4.1 |
 | fallback least overlap (MHz) | 79.1 | 66.7 | 81.5 | 1 or more |
-| largest device voltage (V) | 1.854 | 1.779 | 1.927 | 1.95 |
+| largest device voltage (V) | 1.854 | 1.778 | 1.927 | 1.95 |
 | mode step at the dual-core code (%) | 7.62 | 7.67 | 7.70 | trim added above 8 |
 | Kvco dual-core, 0.4 / park / 1.4 V end (MHz/V) | 87.2 / 125.6 / 85.5 | 103.3 / 107.6 / 59.7 | 68.1 / 131.7 / 114.3 | within 1.5x |
 | Kvco dual-core spread | 1.47 | 1.80 | 1.93 | 1.5 |
-| Kvco fallback, 0.4 / park / 1.4 V end (MHz/V) | 74.5 / 115.4 / 79.7 | 91.3 / 102.1 / 59.3 | 57.2 / 115.9 / 102.5 | within 1.5x |
+| Kvco fallback, 0.4 / park / 1.4 V end (MHz/V) | 74.5 / 115.4 / 79.7 | 92.1 / 101.9 / 59.2 | 57.2 / 115.9 / 102.5 | within 1.5x |
 | Kvco fallback spread | 1.55 | 1.72 | 2.03 | 1.5 |
 | trim and trimmed amplitude, dual-core (V) | 9, 1.335 | 9, 1.269 | 9, 1.382 | |
-| trim and trimmed amplitude, fallback (V) | 16, 1.328 | 18, 1.241 | 16, 1.399 | |
-| frequency step of one trim code, dual-core / fallback (MHz) | -6.46 / -4.68 | -1.72 / -1.19 | -8.41 / -6.39 | under 7.8 (R4-2) |
+| trim and trimmed amplitude, fallback (V) | 16, 1.328 | 18, 1.230 | 16, 1.399 | |
+| frequency step of one trim code, dual-core / fallback (MHz) | -6.46 / -4.68 | -1.72 / -1.23 | -8.41 / -6.39 | under 7.8 (R4-2) |
 | taps 1 / 2 / 3 (V) | 0.692 / 1.025 / 1.361 | 0.677 / 1.015 / 1.353 | 0.705 / 1.036 / 1.370 | tap3 at most 1.4 at ss_hot |
 | top tap mirror's V_DS less V_DSAT (V) | 0.244 | 0.119 | 0.351 | above 0 |
-| supply pushing, dual-core, worst tone (MHz/V) | -175 | -366 | -91 | 5 |
-| supply pushing, fallback, worst tone (MHz/V) | -250 | -374 | -111 | 5 |
+| supply pushing, dual-core, worst tone (MHz/V) | -119.0 | -204.5 | -118.9 | 5 |
+| supply pushing, fallback, worst tone (MHz/V) | -130.8 | -222.2 | -99.4 | 5 |
+| error of the pushing sum against the 10 MHz tone, dual-core (%) | 5.8 | 5.3 | 34.1 | 20 |
 | power of the two cores (mW) | 16.1 | 14.8 | 18.1 | 13 (typical) |
 | 50 against 200 steps a cycle (ppm) | -1155 | -1128 | -1103 | |
-| CPU time of the bench (s) | 1341 | 2461 | 1340 | about 600 |
+| CPU time of the bench (s) | 979 | 1779 | 1195 | about 600 |
 
 Kvco is the slope over 0.25 V at each end of the lock window and over 0.65 to 1.15 V at park;
 the spread is the largest of the three over the smallest. The trim is the one the detector's
@@ -163,24 +161,32 @@ pushing note has the method, the paths and the tone check.
 ### Amplitude trim
 
 The logic raises the tail code one step at a time and keeps the code below the first at which
-`amp_hi` is set. The bench does the same with the detector in the deck: a run holds a code and
-then the next for 50 ns each, from a settled run at the first, and reads `amp_hi` over the last
-5 ns of each hold. A code decided from its own settled start overrules its reading just after
-a step, and a hold is doubled while `amp_hi` still moves, up to 200 ns. The search for the
-pair starts from the largest code under 0.74 VDD by amplitude, which only guides it. The code
-and the trim are both taken again at the neighbouring code when it lies nearer 4.0 GHz (DR-8).
+`amp_hi` is set. The bench does the same with the detector in the deck: a run holds one code
+for 50 ns from a settled run at that code and reads `amp_hi` over the last 5 ns, and the trim
+is the code that leaves it low below one that sets it. A hold is doubled while `amp_hi` still
+moves, up to 200 ns. The search starts from the largest code under 0.74 VDD by amplitude,
+which only guides it. The code and the trim are both taken again at the neighbouring code when
+it lies nearer 4.0 GHz (DR-8).
+
+Until this revision each run held a code and then the next, and the reading just after the
+step decided only when the next code had no run of its own. Where both existed, the code's own
+start decided, and at tt the two disagreed at trim 10 (low after the step, high from its own
+start). Every code is now read from its own start, which gives the same trims at tt (9 and 16)
+in half the detector time.
 
 | corner | mode | code | trim | amplitude (V) | amplitude at trim + 1 (V) |
 |---|---|---|---|---|---|
 | tt | dual | 22 | 9 | 1.335 | 1.356 |
 | tt | fallback | 38 | 16 | 1.328 | 1.345 |
 | ss_hot | dual | 16 | 9 | 1.269 | 1.276 |
-| ss_hot | fallback | 30 | 18 | 1.241 | 1.246 |
+| ss_hot | fallback | 30 | 18 | 1.230 | 1.235 |
 | ff_cold | dual | 26 | 9 | 1.382 | 1.404 |
 | ff_cold | fallback | 45 | 16 | 1.399 | 1.417 |
 
-At ss_hot the swing runs into the supply near the trip, so a code moves it by only 5 to 8 mV
-and the detector trips at the fallback's 1.246 V, a little under its ramp trip of 1.264 V.
+At ss_hot the swing runs into the supply near the trip, so a code moves it by only 5 to 8 mV,
+and the detector trips between the fallback's 1.230 and 1.235 V, 30 mV under 0.74 VDD. The
+search by amplitude therefore starts the fallback's detector at 23, five codes high there, and
+the reading walks down to 18.
 
 ### Readings against their budgets
 
@@ -188,9 +194,11 @@ and the detector trips at the fallback's 1.246 V, a little under its ramp trip o
   reaches 3.8996 GHz at tt, 0.4 MHz inside the row, and device voltage is 1.927 V at ff_cold.
 - The mode step is 7.6 to 7.7%, under the 8% at which the fallback would need a fixed trim.
 - Supply pushing misses 5 MHz/V at every corner and in both modes (open, see the pushing
-  note). The static sum is -26 MHz/V at tt against -200 MHz/V on the first core, but the
-  worst tone is 91 to 374 MHz/V, set by the tail's output conductance above the servo's
+  note). The static sum is -21 MHz/V at tt against -200 MHz/V on the first core, but the
+  worst tone is 99 to 222 MHz/V, set by the tail's output conductance above the servo's
   bandwidth and, at ss_hot, by the tail running at 0.28 V of V_DS.
+- The pushing sum agrees with the 10 MHz tone transient within 20% at tt and ss_hot. At
+  ff_cold the magnitudes agree (1.20) but the phases do not, and the error is 34%.
 - Kvco stays within 1.5x only in dual-core mode at tt. At ss_hot the upper end is weak and at
   ff_cold the lower end, because the taps now stay put over temperature while the varactor's
   C-V curve and the tank's common mode move. The first core's PTAT ladder moved with them
@@ -199,10 +207,37 @@ and the detector trips at the fallback's 1.246 V, a little under its ramp trip o
   (8.4 MHz), where R4-2 is missed by 0.6 MHz.
 - The two cores take 16.1 mW at tt against 13 mW (18.1 mW at ff_cold), 2 mW more than the
   first core: the fixed part of the DAC and the references.
-- The bench takes 22 to 41 core-minutes a corner against about 10. The range runs at 200 steps
-  a cycle still take about 6 minutes; the detector's ramp runs, the path runs from the kick and
-  the 220 ns tone run add the rest, and at ss_hot the fallback's ramp walked down five codes at
-  100 ns holds before the code was trimmed again.
+- The bench takes 979, 1779 and 1195 s at tt, ss_hot and ff_cold against about 600 (open).
+
+### CPU time of the bench
+
+The bench prints the CPU time of every ngspice run and the sums by kind of run at its end. From
+the runs above (s, runs in parentheses):
+
+| kind of run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| range, 200 steps a cycle | 319 (32) | 444 (40) | 358 (36) |
+| detector holds | 183 (5) | 533 (10) | 259 (6) |
+| tone check | 161 (1) | 410 (2) | 182 (1) |
+| trim and code searches | 111 (26) | 116 (26) | 114 (23) |
+| pushing by path and transfers | 118 (18) | 128 (18) | 176 (18) |
+| other settled runs (park, gain, device voltage, mode step, detector starts) | 61 (14) | 112 (21) | 77 (16) |
+| all ngspice runs | 953 | 1743 | 1166 |
+
+The state before this revision took 1341, 2461 and 1340 s, and 1560 s at tt with the pushing
+transfers of this revision and the tone check in both modes. Three changes brought it down:
+
+- The tone check runs in dual-core mode only. The fallback's took 370 s at tt, because its two
+  periods disagreed and it ran a third.
+- Each code is read from its own start by the detector, as above. At tt the holds took 183 s
+  against 434 s for the pairs.
+- A `.save` of only the written signals took 3.5% off a range run, and was not kept.
+
+At ss_hot the fallback's holds walked down from 23, the last four codes at 100 ns because
+trim 21 doubled the hold for every later code, and the tone run needed a third period. The range runs
+are a third of the time at every corner and already settle in one attempt each. A faster bench
+needs the detector to start nearer its trip (its own threshold rather than 0.74 VDD) and a
+hold that is doubled only for the code that moves. We have not run either.
 
 ### Settled runs
 

@@ -19,33 +19,45 @@ supply in every run.
 
 ## Method
 
-- Static sensitivity of each path: two settled runs with that pin 50 mV up and down, at the
-  4.0 GHz code, the final trim and park.
-- Transfer of each path: one `.ac` run (`benches/osc_paths.sp`) at the operating point, from
-  1 Hz and at the 12 tone frequencies (log spaced from 100 kHz to 50 MHz) and 10 MHz. It reads
-  core A's tail current through a 0 V source the bench inserts between the DAC drains and the
-  tail node, the three taps and the tail's reference diode.
-- The oscillator's own gain from tail current to frequency, from the settled runs at the final
-  trim and one code above it.
+- Static readings of each path: two settled runs with that pin 50 mV up and down, at the
+  4.0 GHz code, the final trim and park. Each gives the change of the frequency, of core A's
+  tail current and of the sum of its three taps.
+- Transfers: one `.ac` run (`benches/osc_paths.sp`) at the operating point, at 1 Hz, at the 12
+  tone frequencies (log spaced from 100 kHz to 50 MHz) and at 10 MHz. Core A's tail node is
+  held by a source at its mean over the settled run at the same settings, so the tail and the
+  servo sit at the V_DS they have while the tank swings. The run reads the tail current and the
+  taps from each path's pin and from the held node itself.
+- The swinging core's own response, from the settled runs at the final trim and one code
+  above it: the change of frequency (G, Hz/A) and of the tail node (Z, ohm) per ampere of tail
+  current.
 
-The pushing of a path at tone frequency f is its static sensitivity plus that gain times the
-change of its tail-current transfer from 1 Hz to f. For the ladder, what the tail current does
-not explain of the static reading is scaled by the mean of the taps' transfers normalised to
-1 Hz. The cores path is flat. The four are added as complex numbers, and the bench prints the
-largest magnitude over the 12 tones with the sign of its real part (`push_dual_mhz_v`,
-`push_single_mhz_v`), the four static figures and the tone check. The model table takes the
-same sum at every tone (`MODE_push_hz_v`).
+At the operating point the tank does not swing, so the tail node there sits at another V_DS
+and answers a change of tail current as a bare node would. The hold removes that node, and Z
+closes the loop as the swinging core does. For a path with transfers Y (tail current) and T
+(taps' sum), and Y_h and T_h from the held node, at tone frequency f:
 
-We first scaled each static reading by its path's transfer normalised to DC. With the servo
-the tail current's DC transfer falls to a few µA/V, so that ratio blew up to tens of GHz/V at
-the upper tones, although the tail path's static reading was set by other effects. The change
-of the tail current from DC, times a gain measured on its own, stays well conditioned.
+| quantity | expression |
+|---|---|
+| tail current | I(f) = Y(f) / (1 - Y_h(f) Z) |
+| taps' sum | T_c(f) = T(f) + T_h(f) Z I(f) |
+| pushing | P(f) = R + G I(f) + S T_c(f) |
 
-One transient confirms the sum: every supply pin carries a 10 mV sine at 10 MHz, the run starts
+S is the taps' weight, what the ladder's static reading leaves after G, divided by its taps'
+change. R is the part of each static reading that neither the tail current nor the taps
+explain. The short static runs do not settle the servo, so their own tail current and taps are
+used to take those shares out, and the static figure printed for each path is P at 1 Hz. The
+paths are added as complex numbers at every tone, and the bench prints the largest magnitude
+over the 12 tones with the sign of its real part (`push_dual_mhz_v`, `push_single_mhz_v`).
+The model table takes the same sum at every tone (`MODE_push_hz_v`). The detector's supply
+is on the cores path in both decks.
+
+One transient checks the sum: every supply pin carries a 10 mV sine at 10 MHz, the run starts
 from the settled run at the same settings, and `aboc_meas fm` fits the frequency deviation in
 phase with the tone and in quadrature over the last two periods. The two periods must agree
-within 10%, or the run is made one period longer. The bench prints the transient's pushing
-and its ratio to the sum (`push_dual_tone_mhz_v`, `push_tone_ratio`).
+within 10%, or the run is made one period longer. The bench prints the transient's pushing,
+its ratio to the sum and the error of the sum against it (`push_dual_tone_mhz_v`,
+`push_tone_ratio`, `push_tone_error_pct`). It runs in dual-core mode only, because at 220 to
+320 ns it is the bench's longest run.
 
 ## What moves the frequency
 
@@ -123,77 +135,92 @@ the 170 µA units of the row above gave 8.4 MHz.
 
 ## Results
 
-The osc bench through `signoff sim signoff/aboc.toml osc` at each corner on the schematic.
-Before is the first core with the same bench (its device lists for the paths set to the first
-core's devices), after is the core of commit 56d2c35; the bench commits are given in the
-oscillator note. The first core's fallback at tt and its whole ff_cold run stopped when every
-kick of the fallback's first run stalled on the idle core's varactor expression, so those
-cells are empty; its static reading with every pin moved was -204 and -187 MHz/V there in the
-first-cut bench.
+The osc bench through `signoff sim signoff/aboc.toml osc --corner C` at each corner on the
+schematic, with the core of commit 56d2c35 and the bench of commit f04494f (runs at tt, ss_hot
+and ff_cold, `--samples 0`). The tail node's response and the gain come from the final trim
+and one code above it:
 
-Static readings by path (MHz/V):
+| corner | mode | G (MHz/mA) | Z (ohm) |
+|---|---|---|---|
+| tt | dual | -61.5 | 147 |
+| tt | fallback | -47.0 | 126 |
+| ss_hot | dual | -53.0 | 156 |
+| ss_hot | fallback | -37.8 | 123 |
+| ff_cold | dual | -57.9 | 110 |
+| ff_cold | fallback | -54.0 | 119 |
 
-| corner | mode | | tail | ladder | cores | bias |
-|---|---|---|---|---|---|---|
-| tt | dual | before | +136.6 | -311.7 | -16.0 | -21.2 |
-| tt | dual | after | -10.2 | -8.4 | -0.1 | -7.4 |
-| tt | fallback | after | -21.6 | -6.9 | -0.9 | -6.0 |
-| ss_hot | dual | before | -82.0 | -156.2 | -6.6 | -7.6 |
-| ss_hot | dual | after | -60.3 | -8.2 | +1.3 | -4.0 |
-| ss_hot | fallback | before | -107.6 | -143.5 | +0.6 | -4.0 |
-| ss_hot | fallback | after | -80.4 | -7.5 | +4.1 | -3.2 |
-| ff_cold | dual | after | -8.7 | -10.3 | +1.9 | -10.4 |
-| ff_cold | fallback | after | -10.9 | -7.6 | -0.6 | -7.8 |
+Static figures by path, the sum's value at 1 Hz (MHz/V):
+
+| corner | mode | tail | ladder | cores | bias |
+|---|---|---|---|---|---|
+| tt | dual | -4.1 | -8.9 | -0.5 | -8.0 |
+| tt | fallback | -3.9 | -7.7 | -2.2 | -6.9 |
+| ss_hot | dual | -7.9 | -9.6 | -0.8 | -5.5 |
+| ss_hot | fallback | -14.5 | -8.8 | +0.7 | -5.0 |
+| ff_cold | dual | -8.7 | -10.6 | +2.2 | -10.7 |
+| ff_cold | fallback | -7.4 | -8.3 | -1.2 | -8.5 |
 
 Magnitude of the sum at some of the tones and the row's figure (MHz/V):
 
-| corner | mode | | 100 kHz | 1 MHz | 9.2 MHz | 50 MHz | row figure |
-|---|---|---|---|---|---|---|---|
-| tt | dual | before | 214 | 298 | 242 | 103 | -368 |
-| tt | dual | after | 29 | 65 | 103 | 175 | -175 |
-| tt | fallback | after | 38 | 75 | 193 | 250 | -250 |
-| ss_hot | dual | before | 253 | 299 | 203 | 118 | -327 |
-| ss_hot | dual | after | 74 | 121 | 334 | 366 | -366 |
-| ss_hot | fallback | before | 255 | 276 | 187 | 134 | -285 |
-| ss_hot | fallback | after | 99 | 270 | 372 | 374 | -374 |
-| ff_cold | dual | after | 30 | 69 | 42 | 91 | -91 |
-| ff_cold | fallback | after | 30 | 74 | 61 | 111 | -111 |
+| corner | mode | 100 kHz | 958 kHz | 9.2 MHz | 50 MHz | row figure |
+|---|---|---|---|---|---|---|
+| tt | dual | 27 | 91 | 61 | 119 | -119.0 |
+| tt | fallback | 26 | 82 | 86 | 131 | -130.8 |
+| ss_hot | dual | 29 | 84 | 167 | 204 | -204.5 |
+| ss_hot | fallback | 34 | 111 | 205 | 222 | -222.2 |
+| ff_cold | dual | 33 | 111 | 44 | 93 | -118.9 (1.7 MHz) |
+| ff_cold | fallback | 30 | 94 | 60 | 99 | -99.4 |
 
-Tone check, dual-core, 10 mV at 10 MHz on every pin (MHz/V):
+The row of 5 MHz/V is missed at every corner and in both modes. With the earlier form of the
+sum the same core read -175, -366 and -91 MHz/V (dual-core) and -250, -374 and -111 MHz/V
+(fallback) at tt, ss_hot and ff_cold, and the first core read -368 and -327 MHz/V (dual-core,
+tt and ss_hot).
 
-| corner | | transient | sum of the paths | ratio |
+Tone check, dual-core, 10 mV at 10 MHz on every pin, from the same runs (MHz/V):
+
+| corner | transient | sum of the paths | magnitude ratio | error of the sum |
 |---|---|---|---|---|
-| tt | before | 334 | 229 | 1.45 |
-| tt | after | 62.5 | 110 | 0.57 |
-| ss_hot | before | 254 | 194 | 1.31 |
-| ss_hot | after | 163 | 339 | 0.48 |
-| ff_cold | after | 52.6 | 45.3 | 1.16 |
+| tt | -53.2 - j32.8 (62.5) | -56.8 - j32.0 (65.2) | 0.96 | 5.8% |
+| ss_hot | -152.0 - j60.3 (163.5) | -157.2 - j67.2 (171.0) | 0.96 | 5.3% |
+| ff_cold | -49.5 - j18.0 (52.6) | -44.0 - j1.0 (44.0) | 1.20 | 34.1% |
 
-The first core's ladder mirror reads -0.13 V of V_DS beyond saturation at ss_hot, so it has
-left its compliance as R3-2 said; the new top tap's mirror keeps 0.12 V (ss_hot) to 0.35 V
-(ff_cold) in hand, with tap3 at 1.353 V at ss_hot.
+The error is the magnitude of the difference over the transient's magnitude. The sum agrees
+within 20% at tt and ss_hot. At ff_cold the magnitudes agree within 20% (just) but the phases
+differ by 19 degrees, so the check is missed there with 34%. The
+fallback was checked once, in a side run at tt with the tone check in both modes (osc bench,
+schematic): -83.5 MHz/V by the transient, a ratio of 0.93 and an error of 7.8%.
 
-Below about 1 MHz the new core pushes 30 to 120 MHz/V less than the first; at ff_cold it is
-better at every tone. Above a few MHz it is no better, and at ss_hot, where the tail runs at
-0.28 V of V_DS and the servo holds little even at DC, it is worse than the first core.
+The top tap's mirror keeps 0.24 V (tt), 0.12 V (ss_hot) and 0.35 V (ff_cold) of V_DS beyond
+saturation, with tap3 at 1.353 V at ss_hot.
 
 ## What limits it
 
-The static sum is now -26 MHz/V at tt against -212 MHz/V before, but above a few MHz the
-pushing rises again to 90 to 370 MHz/V. The servo corrects the tail current only within
+The static sum is -21 MHz/V at tt against -212 MHz/V on the first core, but above about a MHz
+the pushing rises again to 90 to 220 MHz/V. The servo corrects the tail current only within
 its bandwidth. Above it the tail holds its V_SG, and its output conductance at 0.3 to 0.4 V of
-V_DS lets the current follow VDD by about 0.5 mA/V (50 MHz), which the core turns into about
--70 MHz per mA. Reaching 5 MHz/V at 50 MHz would need a servo bandwidth near 1 GHz, a tail
-whose output conductance is 30 times lower, or a core whose swing moves its frequency 30 times
-less. The tail has no headroom for a cascode (R3-10), and the conversion sits in the pair's
-own channel charge, not in the varactor.
+V_DS lets the current follow VDD, which the core turns into -38 to -62 MHz per mA. Reaching
+5 MHz/V at 50 MHz would need a servo bandwidth near 1 GHz, a tail whose output conductance is
+30 times lower, or a core whose swing moves its frequency 30 times less. The tail has no
+headroom for a cascode (R3-10), and the conversion sits in the pair's own channel charge, not
+in the varactor. At ss_hot the tail runs at 0.28 V of V_DS and the servo holds little even at
+DC, which makes it the worst corner.
 
-The sum of the paths rests on `.ac` transfers at the operating point, where the tank does not
-swing and the tail sits at another V_DS. The 10 MHz transient therefore reads 0.5 to 1.3 times
-the sum, depending on the design and corner, and the check of 20% is not met. The bench still
-prints the sum as the row's figure, and the transient beside it.
+## Transfer method
 
-## Attempts
+| attempt | transfers | tone ratio (tt / ss_hot / ff_cold) | error of the sum at tt |
+|---|---|---|---|
+| 1 | at the operating point, the sum from the change of the tail current from DC (commit 01fb136) | 0.57 / 0.48 / 1.16 | not printed |
+| 2 | core A's tail node held at its settled mean, closed through the swinging core's Z and G | 0.96 / 0.96 / 1.20 | 5.8% |
+
+The first read the tail current at the operating point, where the tank does not swing and the
+tail node sits at another V_DS, so the sum ran up to twice the transient. The second is kept.
+Its residue at ff_cold is in the quadrature part. There the bias path gives +7 + j27 MHz/V at
+10 MHz against the tail path's -29 - j29 MHz/V, so the sum is nearly real while the transient
+is not. Only core A's tail node is held, and the bias path reaches both cores, so it is the
+first place to look, but we have not shown it. The row's figures come from the second method,
+and the tone check at ff_cold stays a printed miss.
+
+## Attempts at the pushing
 
 | attempt | change | figure (tt, dual-core) |
 |---|---|---|
@@ -201,5 +228,6 @@ prints the sum as the row's figure, and the transient beside it.
 | 2 | longer mirror for the stacks | -244 MHz/V |
 | 3 | tail at L = 1 (and, kept, the filtered reference and the finer DAC) | -167 MHz/V, -211 MHz/V as kept |
 
-The row stays open at every corner, with -175, -366 and -91 MHz/V (dual-core) and -250, -374
-and -111 MHz/V (fallback) at tt, ss_hot and ff_cold.
+These figures come from side runs with the first form of the sum. The row stays open at every
+corner, with -119.0, -204.5 and -118.9 MHz/V (dual-core) and -130.8, -222.2 and -99.4 MHz/V
+(fallback) at tt, ss_hot and ff_cold.
