@@ -57,6 +57,12 @@ xfilter_p vctrl_p 0 lpf
 iac_p 0 vctrl_p dc 0 ac 1
 
 .control
+* Operating point by a transient of 200 us from zero, with Newton, gmin and source stepping off.
+* From zero, Newton's first step leaves each core's tap stack with almost no conductance under
+* its mirror, so tap3 and the slices biased from it land near -150 V, where the cosh in the kit
+* varactor's charge expression overflows. Gmin stepping and source stepping each do the same at
+* some corner. In the transient every node moves from zero at a finite rate.
+optran 0 0 0 100n 200u 0
 set wr_singlescale
 set wr_vecnames
 op

@@ -26,7 +26,14 @@ Even with the clamps, a plain Newton pass at ff_cold sometimes threw the varacto
 
 ## Supply pushing (open)
 
-Pushing reads -187 to -258 MHz/V against 5 MHz/V. The tail current rises about 5% per 100 mV of VDD and the core converts amplitude to frequency at about -390 MHz/V. A longer tail and a fixed bias supply each removed less than 15% of it. Not fixed yet.
+The first core pushed at -187 to -258 MHz/V. Read by path, its tail and ladder moved together
+because the ladder mirror's gate was the tail's gate, the bias current rose 8% per volt of the
+bias block's supply, and the core turns swing into frequency at about -380 MHz/V, mostly in the
+cross-coupled pair's own channel charge. The new core servoes the tail, takes its references
+from diode stacks and couples every slice through MIM. Its static sum is near -21 MHz/V at tt,
+but above the servo's bandwidth the tail's output conductance still moves the swing, and the
+worst tone reads 99 to 222 MHz/V over the corners and modes. Three attempts are recorded in the
+pushing note; the row stays open.
 
 ## Ladder taps settle over about 80 ns
 
@@ -64,3 +71,114 @@ collapsed. The kick start that the runs used before presets existed had passed t
 whose start from presets fails before its stop now starts again from the kick, and that start
 is judged by the settling rule as every other run is. The rerun at ff_cold passed, and its band
 ends lie within 3 MHz of those of the previous revision, which read before the slow nodes settled.
+
+## Stack mirror in triode
+
+The first reference stack was fed by a PMOS mirror of 32/4 um at 80 uA, 10 uA a square, which
+needs about 0.55 V of V_DS; it had 0.43 V. Its current then followed VDD, and the ladder path
+read -84 MHz/V. The mirror is now 384/4 um, near weak inversion, and saturates from about
+0.2 V.
+
+## Reference sink behind its enable switch
+
+The tail's reference sink first sat below a 4/0.15 um enable switch whose gate is `en`, driven
+from the cores' supply. The switch dropped 0.31 V, which put the sink in triode, so the
+reference current followed the cores' supply through the switch: the cores path read -42 to
+-71 MHz/V where the bank alone gives about -1. The switch is now 20/0.15 um and the sink a long
+degenerated device with 0.6 V of V_DS to spare.
+
+## Servo cascode without output resistance
+
+With the replica's cascode at L = 0.5 the replica's drain moved 6% of VDD, so the servo held
+the tail current to only a fifth of its open-loop supply sensitivity. At L = 1 the DC transfer
+fell from 0.64 mA/V to 3 uA/V at tt. At ss_hot the tail runs at 0.28 V of V_DS with the tail
+node's 8 GHz ripple on it, and the tail path still reads -60 MHz/V there.
+
+## Pushing sum normalised to DC
+
+Scaling each path's static reading by its transfer normalised to 1 Hz works while the quantity
+moves at DC. Once the servo held the tail current's DC transfer near zero, the ratio grew to
+tens of GHz/V at the upper tones, although the tail path's static reading came from other
+effects. The sum now adds, for each path, the oscillator's measured gain from tail current to
+frequency times the change of the tail current's transfer from DC.
+
+## Short high-po resistor
+
+A `res_high_po_0p35` of 1.1 um reads 2.06 kohm, not 1.2 kohm, because the contacts weigh as
+much as a micron of body. The reference then gave 105 uA against 180 uA. The 1.2 kohm is now a
+`res_high_po_0p69` of 1.5 um.
+
+## Kick start that stalls
+
+Some kicks of the tank stalled the time step in the first picoseconds, on the coil's
+substrate node or on the idle core's varactor expression, and another kick of the same run
+went through. A kick that fails now tries the next of four before the bench stops. The first
+is centred at 0.7 V, near the tank's common mode, because the MIM-coupled slices took the
+kick's common-mode jump onto their taps and needed some 20 ns to recover; the first core's
+fallback only started from kicks about 0.6 V.
+
+## Detector slower than a run
+
+The peak detector's hold node and comparator need 20 to 50 ns to decide near the trip, while
+an oscillator run lasts about 3 ns. The trim is now decided by `amp_hi` in a run that holds a
+code and then the next for 50 ns each, longer while `amp_hi` still moves.
+
+## Pushing sum against the tone transient
+
+The first form of the sum took each path's tail-current transfer at the operating point, where
+the tank does not swing and the tail node sits at another V_DS. The 10 MHz tone transient read
+0.57, 0.48 and 1.16 times that sum at tt, ss_hot and ff_cold. The transfers are now taken with
+core A's tail node held at its mean over the settled run, and closed through the swinging
+core's own tail-node response and gain. The ratio is 0.96, 0.96 and 1.20, and the error of the
+sum is 5.8% and 5.3% at tt and ss_hot. At ff_cold the phases differ by 19 degrees and the error
+is 34%, which stays open (see the pushing note).
+
+## Bench CPU time (open)
+
+The osc bench took 1341, 2461 and 1340 s at tt, ss_hot and ff_cold against about 600. It now
+prints each ngspice run's CPU time. Attempts, each a full bench run on the schematic:
+
+| attempt | change | CPU (s) |
+|---|---|---|
+| 1 | transfers with the tail node held, tone check in both modes | 1560 at tt |
+| 2 | tone check in dual-core mode only, each code read from its own start by the detector | 979 at tt, 1779 at ss_hot, 1195 at ff_cold |
+| 3 | `.save` of only the written signals (one range run alone) | 3.5% less on that run, not kept |
+
+The range runs at 200 steps a cycle take 319 to 444 s, the detector holds 183 to 533 s and the
+tone check 161 to 410 s. The oscillator note lists the rest and the next steps.
+
+The model bench's own trim search still started at trim 20, far above the trip of the present
+DAC, so each of its runs started from a preset several codes away and 24 of them had to run
+again. It now starts at 10 as the osc bench does: 787 s became 556 s at tt, and 697 s with the
+loads deck's transient (below), on a machine running three oscillator benches beside it.
+
+## Loads deck of the model bench
+
+With the new core the operating point of `benches/model_loads.sp` logged "out of range for
+cosh" from core B's third varactor slice, and the benches' log check stopped on that line. The
+first Newton step from zero linearises each core's tap stack while both diodes are off, so the
+only conductance left on tap3 is the long PMOS mirror's output and gmin. tap3, and through
+5.6 kohm the slice nodes it biases, landed near -150 V (a nodeset on tap3 alone removed this
+first error, one on tap1 moved it to -100 V), and the kit varactor's charge expression takes the
+cosh of that voltage over 0.125 V. The MOSFETs limit their own voltage steps, the varactor's
+expression does not. Newton then failed and gmin stepping overflowed the same expression on its
+way. The first core fed its slices from a resistor ladder, which holds the taps from the first
+step. Tying the upper diode's gate to vdd also removed the error because it turns that device on
+from the start.
+
+Source stepping alone (`noopiter`, `gminsteps=0`) removed the lines at tt and ss_hot, but at
+ff_cold it overflowed the same expression once, and a nodeset on tap3 with the default steps
+still overflowed in gmin stepping at tt. The deck now takes its operating point from a transient
+of 200 us from zero with Newton, gmin and source stepping off (`optran 0 0 0 100n 200u 0`), in
+which every node moves at a finite rate. No corner logs the line. Side runs of the deck alone
+(schematic) against the gmin-stepped operating point:
+
+| corner | park source resistance, gmin stepped / transient (kohm) | vctrl load (pF) | deck CPU (s) |
+|---|---|---|---|
+| tt | 20.165 / 20.171 | 0.9662 / 0.9662 | 57 |
+| ss_hot | 24.033 / 24.043 | 0.8133 / 0.8133 | 54 |
+| ff_cold | 17.059 / 17.059 | 1.1394 / 1.1394 | 58 |
+
+The filter values agree to all printed digits. A transient of 10 us left the park resistance
+0.16% off at ff_cold, so the deck runs 200 us. The gmin-stepped column at ff_cold and ss_hot
+comes from the default steps, which log nothing there.
