@@ -199,8 +199,10 @@ part that will bring them and stand in ``signoff/pending``.
      - high
      - The ladder and every tank bias hang on a flat reference, top tap at most 1.4 V at
        1.71 V and 125 °C.
-     - Comes with the oscillator repair: ``osc`` prints both taps and the mirror's V_DS margin
-       at every corner (pending).
+     - ``osc`` bench at every corner (schematic): the taps hang on a stack of NMOS diodes fed
+       by a mirror of the bias current, and read 0.692 / 1.025 / 1.361 V at tt, 0.677 / 1.015 /
+       1.353 V at ss_hot (1.71 V, 125 °C) and 0.705 / 1.036 / 1.370 V at ff_cold; the top tap's
+       mirror keeps 0.244, 0.119 and 0.351 V of V_DS beyond saturation.
    * - R3-3
      - Pump figures and the spur were run only at vctrl 0.9 V. At 1.4 V the charge at equal
        phase was −16 fC a cycle, and one mismatch sample reads −41.7 dBc at 0.9 V.
@@ -222,7 +224,9 @@ part that will bring them and stand in ``signoff/pending``.
        voltage is read at the final code plus one with the real detector deciding the trip.
      - ``aboc_amp_trim`` in the logic. The ``logic`` bench checks in every case that trims that
        each ramp reads 0, 1, ..., m and ends at m − 1. The device-voltage reading at the
-       final code plus one comes with the oscillator repair (pending).
+       final code plus one, with the peak detector in the deck deciding the trip, is the
+       ``osc`` bench's device-voltage row: 1.854, 1.778 and 1.927 V at tt, ss_hot and ff_cold
+       (schematic), against 1.95 V.
    * - R3-5
      - The transistor run started about 6 MHz off 4.0 GHz, its count over 320 cycles resolved
        only about ±12 MHz, and at ss_hot and ff_cold no operating point was found.
@@ -241,8 +245,12 @@ part that will bring them and stand in ``signoff/pending``.
      - high
      - A replica-servoed tail, the flat ladder of R3-2, and every varactor slice coupled
        through MIM and biased away from the tank common mode, each path measured alone.
-     - The model's tone rows print the effect now (about 100 ps peak-to-peak at tt); the
-       repair and the ``osc`` pushing per path follow (pending).
+     - ``osc`` bench rows ``osc_pushing_dual`` and ``osc_pushing_single`` at every corner
+       (schematic): the worst over twelve tones from 100 kHz to 50 MHz is −119.0, −204.5 and
+       −118.9 MHz/V dual-core at tt, ss_hot and ff_cold (−130.8, −222.2 and −99.4 MHz/V in the
+       fallback); the static sum came from about −200 to about −21 MHz/V at tt, but above the
+       servo's bandwidth the tail's output conductance lets its current follow VDD. Missed,
+       pending with three recorded attempts. The model's tone rows take it per tone.
    * - R3-7
      - The CML divider and the final output driver sit on ``vdd`` and give 5.5 to 7.9 ps for a
        10 mV tone, a term the tone budget left out.
@@ -278,7 +286,10 @@ part that will bring them and stand in ``signoff/pending``.
      - high
      - The tail's gate is servoed so a replica at the tail's own V_DS carries the reference
        current.
-     - Comes with the oscillator repair: ``osc`` pushing per path at every corner (pending).
+     - ``osc`` bench, pushing by path at every corner (schematic): the tail path's static
+       figure is −4.1, −7.9 and −8.7 MHz/V dual-core at tt, ss_hot and ff_cold, where the tail
+       alone gave most of −200 MHz/V before. Above the servo's bandwidth the tail's current
+       follows VDD again (R3-6, pending).
    * - R3-11
      - The jitter rows read ``model.*`` and benches share no results, so a separate noise bench
        could never give them a figure, and a characterisation run in both ``model`` and
@@ -307,8 +318,12 @@ part that will bring them and stand in ``signoff/pending``.
      - medium
      - Each path's sensitivity times its own .ac transfer from VDD over 100 kHz to 50 MHz,
        confirmed by one transient tone. The model takes pushing per tone frequency.
-     - The model table carries pushing per tone frequency. Until the oscillator repair it
-       repeats the static value, which the table says (pending).
+     - ``osc`` bench at every corner: each path's static reading times its .ac transfer from
+       VDD (100 kHz to 50 MHz, with core A's tail node held at its settled mean while the tank
+       swings), summed as complex numbers, and one 10 mV, 10 MHz tone transient: the sum agrees
+       within 5.8% at tt and 5.3% at ss_hot and differs by 34.1% at ff_cold (dual-core,
+       schematic, a printed miss). The ``model`` bench forms the same sum, and the model table
+       carries pushing per tone frequency.
    * - R3-14
      - One step of work for the logic, the model, the corners and every circuit repair would
        leave later steps built on the old oscillator if the pushing repair slipped.
