@@ -179,6 +179,19 @@ Samples signal(const Waveform& wave, const Options& options, const std::string& 
     return difference(plus, wave.column(options.text(minus_key)));
 }
 
+// The names of --signals, split at spaces; an empty list fails
+std::vector<std::string> signal_list(const Options& options)
+{
+    std::vector<std::string> names;
+    std::istringstream list(options.text("--signals"));
+    std::string name;
+    while (list >> name)
+        names.push_back(name);
+    if (names.empty())
+        throw MeasureError("option --signals names no signal");
+    return names;
+}
+
 std::vector<std::string> wanted(const Options& options, const std::vector<std::string>& keys)
 {
     std::vector<std::string> names;
@@ -400,15 +413,7 @@ int run(int argc, char** argv)
 
     if (command == "mean") {
         const Options options = allow({"--signals"});
-        std::vector<std::string> names;
-        {
-            std::istringstream list(options.text("--signals"));
-            std::string name;
-            while (list >> name)
-                names.push_back(name);
-        }
-        if (names.empty())
-            throw MeasureError("option --signals names no signal");
+        const std::vector<std::string> names = signal_list(options);
         const Waveform wave = read_waveform(path, names);
         const Window window = options.window();
         std::vector<double> means;
@@ -421,15 +426,7 @@ int run(int argc, char** argv)
 
     if (command == "peak") {
         const Options options = allow({"--signals"});
-        std::vector<std::string> names;
-        {
-            std::istringstream list(options.text("--signals"));
-            std::string name;
-            while (list >> name)
-                names.push_back(name);
-        }
-        if (names.empty())
-            throw MeasureError("option --signals names no signal");
+        const std::vector<std::string> names = signal_list(options);
         const Waveform wave = read_waveform(path, names);
         const Window window = options.window();
         std::vector<double> peaks;
