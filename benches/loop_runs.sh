@@ -143,18 +143,13 @@ for setting in "0 0 0 1n 200n 0" "0 0 0 20n 4u 0" "0 0 0 100n 10u 0"; do
 done
 [ -n "$OPTRAN" ] || { echo "loop: no operating point for the transistor run" >&2; exit 1; }
 # Block operating points: the oscillator with its bias, divider and detector at the preset
-# (gmin stepping, as in the oscillator bench), and the loop core with the clock path's mean
+# (Newton from the preset run's settled slow nodes), and the loop core with the clock path's mean
 # current on the rail. That current is read from each pre-run's regulator and carried to the next.
 vco_bits=$(awk -v t="$trim" -v c="$code" 'BEGIN {
   for (b = 4; b >= 0; b--) printf "vt%d t%d 0 %s\\n", b, b, (int(t / 2 ^ b) % 2) ? "{vdd}" : 0
   for (b = 5; b >= 0; b--) printf "vc%d c%d 0 %s\\n", b, b, (int(c / 2 ^ b) % 2) ? "{vdd}" : 0 }')
 # start_state: loop_ic.spice for the present vset and iload
 start_state() {
-  fill loop_vco_op.sp loop_vco_op.sp VSET="$vset" BITS="$vco_bits"
-  run_spice loop_vco_op.sp
-  fill loop_start_op.sp loop_start_op.sp VSET="$vset" ILOAD="$iload"
-  run_spice loop_start_op.sp
-
   # The tanks and the nodes coupled to them settle to levels of their own while the oscillator
   # runs, through resistors far slower than a run, so they come from the last windows of the
   # preset's settled oscillator run nearest vset, as the oscillator bench starts its runs.
@@ -165,6 +160,17 @@ start_state() {
     --signals "v(ap) v(an) v(xvco.bp) v(xvco.bn) $(awk '{ printf "%s ", $2 }' osc_slow_nodes.txt)" \
     --from "$(osc_settled_from "preset_v$osc_point")" > osc_start.txt ||
     { echo "loop: no settled oscillator levels from preset_v$osc_point.dat" >&2; exit 1; }
+
+  # The oscillator's operating point starts Newton from those levels of the slow nodes (taps,
+  # slices, tail and servo nodes, bank switches), one .nodeset line each
+  awk 'FILENAME == ARGV[1] { slow[$2] = 1; next }
+    $2 == "=" && ($1 in slow) { printf ".nodeset %s=%s\n", $1, $3; n++ }
+    END { if (n < 40) exit 1 }' osc_slow_nodes.txt osc_start.txt > loop_vco_nodesets.spice ||
+    { echo "loop: too few settled slow nodes in osc_start.txt for the oscillator's operating point" >&2; exit 1; }
+  fill loop_vco_op.sp loop_vco_op.sp VSET="$vset" BITS="$vco_bits" NODESETS=loop_vco_nodesets.spice
+  run_spice loop_vco_op.sp
+  fill loop_start_op.sp loop_start_op.sp VSET="$vset" ILOAD="$iload"
+  run_spice loop_start_op.sp
 
   # Every node of the whole loop: the oscillator's settled levels, then the block operating
   # points where a block holds the node, else the whole loop's; the tanks get a small in-phase

@@ -21,9 +21,11 @@ vdivclk vddclk 0 {0.85*vdd}
 xdiv vddclk 0 ap an ib_cml qp qn div_cml2
 xpeak vdd 0 ap an ib_pd amp_hi peak_det
 
-* A plain first Newton pass can throw the kit varactor's charge expression out of range, so the
-* operating point goes straight to gmin stepping, as in the oscillator bench
-.options method=trap noopiter klu
+* Newton starts from the slow nodes' levels in the preset's settled oscillator run. From zero,
+* or by gmin stepping, the tap stacks lose their conductance under their mirrors and the slices
+* biased from tap3 swing far enough negative that the kit varactor's cosh overflows (ff_cold).
+.include @NODESETS@
+.options method=trap klu
 .control
 op
 set wr_singlescale

@@ -34,13 +34,19 @@ xcore_b vdd 0 pb nb vctrl_c ibc_c trim4 trim3 trim2 trim1 trim0 en_c vco_core
 xcoil pa na pb nb 0 coil
 xmode pa na pb nb on onb short_b vdd 0 mode_sw
 vac_c vctrl_c 0 dc @VSET@ ac 1
-* Operating point started near the cores' own: the tanks at their common mode and every
-* varactor slice at its ladder tap, because a first Newton step far from it throws the kit
-* varactor's cosh out of range
+* Operating point started near the cores' own, from a settled oscillator run (ff_cold,
+* schematic): the tanks at their common mode, each core's three taps, the varactor slices at
+* their taps, and the tail's servo nodes. From zero, a first Newton step leaves the tap stacks
+* with almost no conductance under their mirrors and throws the kit varactor's cosh out of range.
 .nodeset v(pa)=0.7 v(na)=0.7 v(pb)=0.7 v(nb)=0.7
-.nodeset v(xcore_a.top)=1.35 v(xcore_a.lad2)=1.0 v(xcore_a.lad3)=1.45 v(xcore_b.top)=1.35 v(xcore_b.lad2)=1.0 v(xcore_b.lad3)=1.45
-.nodeset v(xcore_a.vp2)=1.0 v(xcore_a.vn2)=1.0 v(xcore_a.vp3)=1.45 v(xcore_a.vn3)=1.45
-.nodeset v(xcore_b.vp2)=1.0 v(xcore_b.vn2)=1.0 v(xcore_b.vp3)=1.45 v(xcore_b.vn3)=1.45
+.nodeset v(xcore_a.tap1)=0.70 v(xcore_a.tap2)=1.03 v(xcore_a.tap3)=1.37
+.nodeset v(xcore_b.tap1)=0.70 v(xcore_b.tap2)=1.03 v(xcore_b.tap3)=1.37
+.nodeset v(xcore_a.vp1)=0.70 v(xcore_a.vn1)=0.70 v(xcore_a.vp2)=1.03 v(xcore_a.vn2)=1.03
+.nodeset v(xcore_a.vp3)=1.37 v(xcore_a.vn3)=1.37
+.nodeset v(xcore_b.vp1)=0.70 v(xcore_b.vn1)=0.70 v(xcore_b.vp2)=1.03 v(xcore_b.vn2)=1.03
+.nodeset v(xcore_b.vp3)=1.37 v(xcore_b.vn3)=1.37
+.nodeset v(xcore_a.vrm)=0.77 v(xcore_a.top)=1.39 v(xcore_a.pbias)=1.11 v(xcore_a.vgs)=0.76
+.nodeset v(xcore_b.vrm)=0.77 v(xcore_b.top)=1.39 v(xcore_b.pbias)=1.11 v(xcore_b.vgs)=0.76
 
 * PUMP ALONE
 xbias_o vdd 0 hi ib_o ibv_o ibm_o ibc_o ibp_o ibr_o bias_beta

@@ -25,27 +25,27 @@ from the gm/ID and delay tables in `doc/tables/`.
    └─ 125M ◄─ TSPC ÷2 ◄─ 250M ◄─ TSPC ÷2 ◄─ 500M ◄─┘
                  └─► TSPC ÷2 ─► level_up ─► TAP 62.5M (to the logic)
 
- beta-multiplier bias to every block; reg_clk makes vddclk for the converter, TSPC stages and
- the inner buffer stages
+ beta-multiplier bias to every block; reg_clk makes vddclk for the CML divider, the converter,
+ the TSPC stages and the buffer ahead of its level shift
 ```
 
 | block | file | function |
 |---|---|---|
 | `bias_beta` | `blocks/bias_beta.spice` | weak-inversion beta multiplier, Icp·R tracks absolute temperature only |
 | `reg_clk` | `blocks/reg_clk.spice` | regulated `vddclk` rail with a filter bypass (`settle`) for start-up |
-| `pfd` | `blocks/pfd.spice` | three-state PFD of two kit reset flip-flops, `late` flag from kit delay cells and samplers |
-| `cp` | `blocks/cp.spice` | current-steering pump, four current settings, park switch to mid-rail |
+| `pfd` | `blocks/pfd.spice` | three-state PFD of two kit reset flip-flops behind input stages of our own, `late` flag from kit delay cells and samplers |
+| `cp` | `blocks/cp.spice` | current-steering pump, four current settings, up/dn current servo and dummy-node trim loop, park switch to mid-rail |
 | `lpf` | `blocks/lpf.spice` | second-order passive filter |
-| `vco_core` | `blocks/vco_core.spice` | complementary core, 5-bit PMOS tail DAC, staggered varactor |
+| `vco_core` | `blocks/vco_core.spice` | complementary core, replica-servoed PMOS tail DAC, staggered MIM-coupled varactor slices on a diode-stack reference |
 | `bank6` | `blocks/bank6.spice` | 6-bit binary MIM bank with differential switches |
 | `mode_sw` | `blocks/mode_sw.spice` | transmission gates between the cores, tank short for the fallback |
 | `coil` | `blocks/coil.spice` | pi model of the coupled coil, Q = 10 at 4 GHz (not a kit device) |
 | `peak_det` | `blocks/peak_det.spice` | rectifier, replica and comparator, trip from a VDD divider |
-| `div_cml2` | `blocks/div_cml2.spice` | CML divide-by-2 |
+| `div_cml2` | `blocks/div_cml2.spice` | CML divide-by-2, loads on `vddclk` |
 | `cml2cmos` | `blocks/cml2cmos.spice` | CML-to-CMOS converter |
 | `tspc_div2` | `blocks/tspc_div2.spice` | TSPC divide-by-2, five instances |
 | `level_up` | `blocks/level_up.spice` | level shifter from `vddclk` to `vdd` for fb and TAP |
-| `outbuf` | `blocks/outbuf.spice` | tapered buffer with a final stage on `vdd` |
+| `outbuf` | `blocks/outbuf.spice` | tapered buffer on `vddclk`, level shift, final driver alone on `vdd` |
 
 The levels above the leaves are in `top/` (`vco`, `clkpath`, `loop_core`, `aboc`) and are
 included by the benches, never listed as cells. The coil model is a leaf file and is listed as a
