@@ -584,9 +584,38 @@ LockFigures lock_figures(const Samples& ref_edges, const Samples& fb_edges,
     for (const double ref : last)
         errors.push_back(nearest_fb_error(near_fb, ref));
 
-    // Oscillator count over the same cycles
-    const auto osc_begin = std::lower_bound(osc_edges.begin(), osc_edges.end(), last.front());
-    const auto osc_end = std::lower_bound(osc_edges.begin(), osc_edges.end(), last.back());
+    // Oscillator count over the same cycles. The count windows start at the reference edges
+    // moved by less than half an oscillator period, so that their bounds fall half way between
+    // oscillator edges on average: an oscillator edge within the phase's own wander of a
+    // reference edge would otherwise fall on either side of it from one cycle to the next and
+    // read as a slip. The shift is the circular mean of where the first oscillator edge after
+    // each reference edge lies in its period, less half a period.
+    double sum_sin = 0, sum_cos = 0, sum_period = 0;
+    std::size_t placed = 0;
+    for (const double ref : last) {
+        const auto after = std::lower_bound(osc_edges.begin(), osc_edges.end(), ref);
+        if (after == osc_edges.end() || osc_edges.size() < 2)
+            continue;
+        // the period that ends at that edge, or the next one at the first oscillator edge
+        const double osc_period = after == osc_edges.begin() ? *(after + 1) - *after
+                                                            : *after - *(after - 1);
+        if (!(osc_period > 0))
+            throw MeasureError("lock found two oscillator edges at one time");
+        const double angle = 2 * M_PI * (*after - ref) / osc_period;
+        sum_sin += std::sin(angle);
+        sum_cos += std::cos(angle);
+        sum_period += osc_period;
+        ++placed;
+    }
+    if (placed == 0)
+        throw MeasureError("lock found no oscillator edge after the counted ref edges");
+    const double mean_period = sum_period / static_cast<double>(placed);
+    double mean_angle = std::atan2(sum_sin, sum_cos);
+    if (mean_angle < 0)
+        mean_angle += 2 * M_PI;
+    const double shift = (mean_angle / (2 * M_PI) - 0.5) * mean_period;
+    const auto osc_begin = std::lower_bound(osc_edges.begin(), osc_edges.end(), last.front() + shift);
+    const auto osc_end = std::lower_bound(osc_edges.begin(), osc_edges.end(), last.back() + shift);
     const double counted = static_cast<double>(osc_end - osc_begin);
 
     LockFigures result{};
@@ -599,8 +628,8 @@ LockFigures lock_figures(const Samples& ref_edges, const Samples& fb_edges,
     // Oscillator count in each reference cycle
     result.cycle_count_error = 0;
     for (std::size_t k = 1; k < last.size(); ++k) {
-        const auto from = std::lower_bound(osc_edges.begin(), osc_edges.end(), last[k - 1]);
-        const auto to = std::lower_bound(osc_edges.begin(), osc_edges.end(), last[k]);
+        const auto from = std::lower_bound(osc_edges.begin(), osc_edges.end(), last[k - 1] + shift);
+        const auto to = std::lower_bound(osc_edges.begin(), osc_edges.end(), last[k] + shift);
         const double cycle = static_cast<double>(to - from) - settings.ratio;
         result.cycle_count_error = std::max(result.cycle_count_error, std::fabs(cycle));
     }

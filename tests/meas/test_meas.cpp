@@ -505,6 +505,36 @@ void test_lock()
     CHECK_THROWS(lock_figures(ref, short_fb, osc, start, stop, {}));
 }
 
+void test_count_window()
+{
+    // Oscillator edges that straddle the reference edges: the phase wanders by +-12 ps around
+    // an edge that coincides with each reference edge. Counted from the reference edges
+    // themselves, edges would fall on either side from cycle to cycle and read as 31 and 33.
+    const double period = 8e-9;
+    Samples ref, fb;
+    for (int k = 1; k <= 14; ++k) {
+        ref.push_back(k * period);
+        fb.push_back(k * period + 1e-12);
+    }
+    for (int slip : {0, 1, -1}) {
+        const double osc_period = 10 * period / (320 + slip);
+        Samples osc;
+        for (int j = 1; j * osc_period < 14.4 * period; ++j) {
+            const double t = j * osc_period;
+            osc.push_back(t + 12e-12 * std::sin(2 * M_PI * t / (5 * period)));
+        }
+        const LockFigures lock = lock_figures(ref, fb, osc, 0.0, 14.4 * period, {});
+        CHECK_NEAR(lock.count_error, std::abs(slip), 0.0);
+        CHECK(lock.cycle_count_error <= 1.0);
+        if (slip == 0)
+            CHECK_NEAR(lock.cycle_count_error, 0.0, 0.0);
+    }
+
+    // No oscillator edge at all, or none after the counted reference edges
+    CHECK_THROWS(lock_figures(ref, fb, Samples{}, 0.0, 14.4 * period, {}));
+    CHECK_THROWS(lock_figures(ref, fb, Samples{0.1 * period, 0.2 * period}, 0.0, 14.4 * period, {}));
+}
+
 void test_cycle_count()
 {
     // 31 and 33 oscillator edges in turn: the ten-cycle count holds, a single cycle does not
@@ -1301,7 +1331,7 @@ int main(int argc, char** argv)
         {"amplitude", test_amplitude}, {"edges", test_edges},
         {"delay", test_delay},         {"transition", test_transition},         {"worst pick", test_worst_pick},
         {"lock", test_lock},           {"phase", test_phase},
-        {"cycle count", test_cycle_count}, {"step shape", test_step_shape},
+        {"cycle count", test_cycle_count}, {"count window", test_count_window}, {"step shape", test_step_shape},
         {"agreement", test_agreement},
         {"tone", test_tone},           {"frequency tone", test_frequency_tone},
         {"power", test_power},

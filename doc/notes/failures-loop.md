@@ -230,3 +230,20 @@ where the bench before the changes took 1654 s at tt. Attempts, each on the sche
 What is left is the loop core's cost in the settling run at its 40 ps step limit, the whole
 loop's at its 5 ps step, and the characterisation in the model script's shared sections (about
 200 s at tt). Open, best figure 904 s at tt.
+
+## A count window's bound on an oscillator edge
+
+With the replica-servoed core the transistor run at ss_hot (`signoff sim signoff/aboc.toml loop
+--corner ss_hot --samples 0`, schematic) read `count_err = 1` and `cycle_count_err = 1`. The
+oscillator's edge nearest each reference edge lay 1 to 12 ps before it (the phase moved about
+12 ps over the ten cycles), and between the reference edges at 84.67 and 92.67 ns it passed to
+the other side: the window from one reference edge to the next then held 33 edges, although the
+phase never moved by a whole oscillator period.
+
+Fix: `aboc_meas lock` moves every count window by the same shift of less than half an oscillator
+period, the circular mean of where the first oscillator edge after each reference edge lies in
+its period, less half a period, so the windows' bounds fall half way between oscillator edges.
+A slip of a whole period over the ten cycles still reads 1. The measurement test `count window`
+holds edges that straddle the reference edges with a 12 ps wander (0 without a slip, 1 with one
+either way), which the former count read as 1 cycle in a single window; the same waveform of the
+ss_hot run reads `count_err = 0` and `cycle_count_err = 0`.
