@@ -35,7 +35,11 @@ OSC_FIRST_STOP=${OSC_FIRST_STOP:-6e-9}    # nothing settled to start from
 OSC_PRESET_CYCLES_DUAL=13.2              # cycles of the preset's frequency a run lasts
 OSC_PRESET_CYCLES_SINGLE=12
 OSC_STOP_LIMIT=${OSC_STOP_LIMIT:-30e-9}
-OSC_KICKS="0.7/0.02 0.6/0.02 0.7/0.04 0.6/0.04"   # common mode and half kick of each tank, in turn
+# Common mode and half kick of each tank, in turn; the last also starts each core's taps and
+# varactor slices at the reference's levels (OSC_TAP_START), for a part whose taps run away in
+# the operating point from the plain kicks (seen in mismatch samples at tt)
+OSC_KICKS="0.7/0.02 0.6/0.02 0.7/0.04 0.6/0.04 0.7/0.02/taps"
+OSC_TAP_START="0.69 1.03 1.36"           # tap1, tap2, tap3 of the diode-stack reference at tt
 OSC_WINDING_OHM=3.66                      # DC resistance of one coil winding, two 1.83 ohm halves
 OSC_COIL='l.xvco.xcoil.la1#branch'
 
@@ -177,11 +181,18 @@ osc_deck() {
   start=$initial
   if [ -z "$start" ]; then
     start=$name.kick
-    awk -v kick="${OSC_KICK:-0.7/0.02}" -v dual="$dual" 'BEGIN {
+    awk -v kick="${OSC_KICK:-0.7/0.02}" -v dual="$dual" -v taps="$OSC_TAP_START" 'BEGIN {
       split(kick, part, "/"); m = part[1]; k = part[2]
       printf ".ic v(ap)=%.3f v(an)=%.3f", m + k, m - k
       if (dual == 1) printf " v(xvco.bp)=%.3f v(xvco.bn)=%.3f\n", m + k, m - k
-      else printf " v(xvco.bp)=0 v(xvco.bn)=0\n" }' > "$start"
+      else printf " v(xvco.bp)=0 v(xvco.bn)=0\n"
+      if (part[3] == "taps") {
+        split(taps, tap, " ")
+        for (c = 1; c <= 2; c++)
+          for (n = 1; n <= 3; n++)
+            printf ".ic v(xvco.xcore_%s.tap%d)=%.3f v(xvco.xcore_%s.vp%d)=%.3f v(xvco.xcore_%s.vn%d)=%.3f\n",
+              substr("ab", c, 1), n, tap[n], substr("ab", c, 1), n, tap[n], substr("ab", c, 1), n, tap[n]
+      } }' > "$start"
   fi
 
   mapfile -t controls < <(osc_level_fields T "$trim" 5; osc_level_fields C "$code" 6)
