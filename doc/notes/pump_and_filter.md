@@ -225,6 +225,26 @@ The CPU times were taken with a second bench beside each run on a machine shared
 work; the same bench before the input stages read 475, 469 and 542 s in the same way. All three
 are over the bench's budget of about 8 core-minutes, ff_cold by 170 s.
 
+With the repaired oscillator (replica-servoed tail, MIM-coupled varactor slices) on `vctrl`, the
+same bench (`signoff sim signoff/aboc.toml pump --corner CORNER --samples 0`, schematic, after the
+oscillator repair was merged) read the figures that the oscillator moves as follows; the pump's
+own figures (charge at equal phase, reset pulse, skew, mismatch, first-cycle charge) came out
+within 0.1 fC, 0.1 ps and 0.1% of the table above.
+
+| figure | tt | ss_hot | ff_cold | limit or budget |
+|---|---|---|---|---|
+| cvctrl_pf (cores and pump) | 1.210 | 1.020 | 1.421 | |
+| filter_ratio | 19.5 | 24.5 | 15.3 | 20 |
+| dual_spur_dbc | -64.8 | -58.7 | -67.8 | -42 |
+| single_spur_dbc | -65.5 | -59.1 | -68.3 | -42 |
+| pfd_gain_err_pct | 23.7 | 24.5 | 29.5 | about 10 |
+| bench CPU (s) | 518 | 629 | 603 | about 480 |
+
+The new core's slices put about 0.3 pF more on `vctrl` at tt and 0.4 pF more at ff_cold, so the
+filter ratio no longer reaches 20 at tt and ff_cold (open in `signoff/pending`). The pump's AC
+deck now takes its operating point from a 200 us transient, because with the new core some
+mismatch samples threw the kit varactor's cosh out of range from Newton and from gmin stepping.
+
 Charge at equal phase (fC) by point and setting:
 
 | vctrl, isel | tt | ss_hot | ff_cold |
