@@ -380,6 +380,12 @@ osc_cpu_report() {
 osc_spice() {
   local name=$1 stop=$2 failed
   if osc_ngspice "$name.sp" "$name.log"; then
+    # From a kick, an operating point that threw the kit varactor's cosh out of range on its way
+    # is a failed start even where ngspice went on: the next kick is tried
+    if [ ! -f "$name.ic" ] && grep -q 'out of range for cosh' "$name.log"; then
+      echo "$name: the operating point from the kick threw the varactor's cosh out of range, see $SIGNOFF_DIR/$name.log" >&2
+      return 3
+    fi
     check_spice_log "$name.log"
     return 0
   fi
@@ -450,7 +456,7 @@ osc_run() {
         tail -20 "$name.log" >&2
         exit 1
       fi
-      echo "$name: trying a kick of ${kicks[0]#*/} V about ${kicks[0]%/*} V" >&2
+      echo "$name: trying the next kick ($(echo "${kicks[0]}" | awk -F/ '{ printf "%s V about %s V%s", $2, $1, ($3 == "taps") ? ", taps and slices at the reference" : "" }'))" >&2
       continue
     fi
     if [ $status = 2 ]; then
