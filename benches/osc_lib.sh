@@ -832,19 +832,13 @@ osc_push_tone() {
 # DETECTOR DECISION (R3-4)
 # The logic raises the tail code one step at a time and keeps the code below the first at which
 # amp_hi is set, about 190 ns after each step. Here each code is held for OSC_DETECTOR_HOLD from
-# a settled run at that code, and amp_hi is read over the last two windows of 5 ns. While it
-# moves there or the windows disagree, the code runs again with a hold twice as long, up to the
-# logic's own wait. The trim is the code that leaves amp_hi low below one that sets it. Every code
-# is read from its own settled start, because a code held just after a step has had less time to
-# decide.
-# The detector's hold node starts at its threshold, the replica's level at the operating point.
-# From the operating point it starts 0.4 V low and takes 40 to 75 ns to reach a level near the
-# trip, where the logic's detector already sits when the code steps.
-OSC_DETECTOR_HOLD=25e-9
+# a settled run at that code, and amp_hi is read over the last 5 ns. While amp_hi still moves
+# there, the code runs again with a hold twice as long, up to the logic's own wait, and later
+# codes keep the longer hold. The trim is the code that leaves amp_hi low below one that sets
+# it. Every code is read from its own settled start, because a code held just after a step has
+# had less time to decide.
+OSC_DETECTOR_HOLD=50e-9
 OSC_DETECTOR_HOLD_LIMIT=200e-9
-OSC_DETECTOR_WINDOW=5e-9
-OSC_DETECTOR_NODE='v(xpeak.rm)'
-OSC_DETECTOR_THRESHOLD='v(xpeak.rr)'
 
 # osc_detector_level NAME FROM TO SUPPLY: 1 when amp_hi stays high over the window, 0 when it
 # stays low, nothing when it moves
@@ -860,40 +854,23 @@ osc_detector_level() {
     }' "$1.dat"
 }
 
-# osc_detector_start NAME: the .ic line that puts the detector's hold node at the threshold of the
-# settled run NAME's operating point
-osc_detector_start() {
-  awk -v node="$OSC_DETECTOR_NODE" -v threshold="$OSC_DETECTOR_THRESHOLD" '
-    NR == 1 { for (k = 1; k <= NF; k++) if ($k == threshold) column = k; next }
-    NR == 2 && column && $column + 0 == $column { printf ".ic %s=%.6f\n", node, $column; found = 1 }
-    { exit }
-    END { if (!found) { print "no " threshold " at the start of " FILENAME > "/dev/stderr"; exit 1 } }
-  ' "$1.dat"
-}
-
 # osc_trim_ramp NAME CODE DUAL VCTRL GUESS SUPPLY: the final trim at this code as the detector
 # decides it, starting the search at GUESS
 osc_trim_ramp() {
-  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 supply=$6 preset hold run reading earlier
+  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 supply=$6 preset hold run reading
   declare -A level=()
   hold=$OSC_DETECTOR_HOLD
   while :; do
     osc_run "${name}_$trim" "$code" "$dual" "$vctrl" "$trim" 50
     preset=$(osc_preset_for "$dual" "$code" "$vctrl" "$trim" | head -1)
     run="${name}_hold_$trim"
-    {
-      osc_initial "$code" "$dual" "$trim" "$preset"
-      osc_detector_start "${name}_$trim"
-    } > "$run.ic"
+    osc_initial "$code" "$dual" "$trim" "$preset" > "$run.ic"
     osc_deck "$run" "$code" "$dual" "$vctrl" "$trim" 50 "$hold" "$run.ic"
     osc_run_spice "$run.sp"
-    earlier=$(osc_detector_level "$run" "$(calc "$hold - 2 * $OSC_DETECTOR_WINDOW")" \
-      "$(calc "$hold - $OSC_DETECTOR_WINDOW")" "$supply")
-    reading=$(osc_detector_level "$run" "$(calc "$hold - $OSC_DETECTOR_WINDOW")" "$hold" "$supply")
-    [ "$earlier" = "$reading" ] || reading=""
+    reading=$(osc_detector_level "$run" "$(awk -v h="$hold" 'BEGIN { print h - 5e-9 }')" "$hold" "$supply")
     echo "mode $dual code $code: amp_hi ${reading:-moving} at trim $trim after $hold s" >&2
     if [ -z "$reading" ]; then
-      hold=$(calc "2 * $hold")
+      hold=$(awk -v h="$hold" 'BEGIN { printf "%.6g", 2 * h }')
       if awk -v h="$hold" -v l=$OSC_DETECTOR_HOLD_LIMIT 'BEGIN { exit !(h > l) }'; then
         echo "$name: amp_hi has not settled within $OSC_DETECTOR_HOLD_LIMIT s of the start" >&2
         exit 1
@@ -901,7 +878,6 @@ osc_trim_ramp() {
       continue
     fi
     level[$trim]=$reading
-    hold=$OSC_DETECTOR_HOLD
 
     if [ "$reading" = 1 ]; then
       if [ "$trim" -le 0 ]; then echo 0; return; fi

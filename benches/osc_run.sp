@@ -64,6 +64,6 @@ set wr_singlescale
 set wr_vecnames
 run
 let i_osc = i(vsup) + i(vtail) + i(vladder)
-wrdata @NAME@.dat v(ap) v(an) v(xvco.bp) v(xvco.bn) i_osc v(vdd) v(vctrl) v(amp_hi) v(xpeak.rm) v(xpeak.rr) i(v.xvco.xcore_a.vsense_tail) @SAVES@
+wrdata @NAME@.dat v(ap) v(an) v(xvco.bp) v(xvco.bn) i_osc v(vdd) v(vctrl) v(amp_hi) i(v.xvco.xcore_a.vsense_tail) @SAVES@
 .endc
 .end
