@@ -123,6 +123,49 @@ The peak detector's hold node and comparator need 20 to 50 ns to decide near the
 an oscillator run lasts about 3 ns. The trim is now decided by `amp_hi` in a run that holds a
 code and then the next for 50 ns each, longer while `amp_hi` still moves.
 
+## Detector hold started at its threshold (not kept)
+
+Each detector hold starts from the operating point, where the hold node `rm` sits 0.4 V under
+the replica's level `rr`, and most of the 50 ns goes into bringing it up. We tried starting
+`rm` at `rr`'s operating-point value, holding 25 ns, reading `amp_hi` over two windows of 5 ns
+that must agree, and doubling the hold for the moving code only. In side runs of the bench's
+own hold decks (schematic) at tt, dual-core code 22, trim 10 set `amp_hi` after 12.5 ns instead
+of 42 ns and trim 9 stayed low, and `rm - rr` settled at +5.8 and -3.0 mV, as after 50 ns from
+the operating point (+5.9 and -2.9 mV). Full bench runs then gave:
+
+| corner | trims, dual-core / fallback | against | detector holds (s) | against |
+|---|---|---|---|---|
+| tt | 9 / 16 | 9 / 16 | 114 (5 runs) | 183 (5 runs) |
+| ss_hot (stopped after the fallback's holds) | 9 / 21 | 9 / 18 | 251 (9 runs) | 533 (10 runs) |
+| ff_cold | 9 / 15 | 9 / 16 | 134 (5 runs) | 259 (6 runs) |
+
+The change was reverted, because two trims moved. Two side runs show why neither reading is a
+settled one:
+
+- ff_cold, fallback code 45, trim 16, held 200 ns from the operating point: `amp_hi` is high
+  from 58 to 130 ns and low after it. `rm - rr` overshoots to +2.8 mV and settles near +1.4 mV,
+  where the comparator's output (0.85 V) sits just under the inverter's trip. The 50 ns hold
+  reads it low before it rises, and a start at the threshold reads it high in the overshoot
+  (+2.9 mV at 25 ns).
+- ss_hot, fallback code 30, trim 19, held 50 ns from the threshold: the differential peak
+  rises from 1.245 to 1.270 V while the tail's gate node pbias falls from 0.9645 to 0.9406 V.
+  The servo settles over some 100 ns, which the 5-cycle windows of a 3 ns run do not see, so the
+  detector's answer follows the hold's length. After 21 moved at 50 ns, the bench's hold of
+  100 ns carried on to 20, 19 and 18, and 18 is the trim this carried hold gives.
+
+The trims therefore depend on the hold's start and length. Doubling the hold only for the
+moving code (with the start at the operating point) would read code 20 at ss_hot after 50 ns,
+before it trips at 59 ns, and move that trim to 20. We have not run that variant.
+
+## Amplitude still moving at ss_hot (open)
+
+A run counts as settled when two windows of five cycles agree within 0.5 MHz and 5 mV, and
+most runs last about 3 ns. At ss_hot in fallback the servo drifts the amplitude by about
+0.5 mV/ns after that (see above), so the amplitudes of the trim search and the detector's
+decision come from a tail that has not settled. The logic waits about 190 ns a code, from the
+previous code's settled state. Reading it properly needs a longer hold or a start from a
+settled servo, and is open.
+
 ## Pushing sum against the tone transient
 
 The first form of the sum took each path's tail-current transfer at the operating point, where
@@ -143,9 +186,19 @@ prints each ngspice run's CPU time. Attempts, each a full bench run on the schem
 | 1 | transfers with the tail node held, tone check in both modes | 1560 at tt |
 | 2 | tone check in dual-core mode only, each code read from its own start by the detector | 979 at tt, 1779 at ss_hot, 1195 at ff_cold |
 | 3 | `.save` of only the written signals (one range run alone) | 3.5% less on that run, not kept |
+| 4 | detector holds started at the threshold, 25 ns, doubled for the moving code only (above) | 971 at tt, 1137 at ff_cold (holds 114 and 134 s), ss_hot stopped with 251 s of holds; trims moved at ss_hot and ff_cold, reverted |
 
 The range runs at 200 steps a cycle take 319 to 444 s, the detector holds 183 to 533 s and the
-tone check 161 to 410 s. The oscillator note lists the rest and the next steps.
+tone check 161 to 410 s. The oscillator note lists the rest.
+
+Two more cuts were looked at and not taken:
+
+- A tone run continued by a period where its windows disagree, instead of run again from the
+  start (172 s at ss_hot). ngspice can pause at a time and resume, but it logs "simulation
+  interrupted" at each pause, and the benches' log check stops on that line. Tried on a small RC
+  deck only.
+- `.save` of only the written signals, again on `range_dual_21_low` at tt: 8.78 s against
+  8.90 s, with the same record.
 
 The model bench's own trim search still started at trim 20, far above the trip of the present
 DAC, so each of its runs started from a preset several codes away and 24 of them had to run
