@@ -126,6 +126,11 @@ The figures below come from the `osc` bench through `signoff sim signoff/aboc.to
 commit f04494f. Core A is loaded by the real `div_cml2` on a 0.85 VDD bench rail and the real
 `peak_det`, and both cores take their reference from one `bias_beta`.
 
+The final runs of this revision (listed under the bench's CPU time below) are on the design with
+the clock path's divider as merged. Codes and trims are the same, and every figure in the table is
+within 2.2% of the final runs. The largest differences are the tone check's error at ss_hot
+(5.4 against 5.3%) and the fallback's worst-tone pushing at ff_cold (-97.8 against -99.4 MHz/V).
+
 | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|
 | dual-core code for 4.0 GHz at park | 22 | 16 | 26 | |
@@ -207,37 +212,107 @@ the reading walks down to 18.
   (8.4 MHz), where R4-2 is missed by 0.6 MHz.
 - The two cores take 16.1 mW at tt against 13 mW (18.1 mW at ff_cold), 2 mW more than the
   first core: the fixed part of the DAC and the references.
-- The bench takes 979, 1779 and 1195 s at tt, ss_hot and ff_cold against about 600 (open).
+- The bench takes 979, 1779 and 1195 s at tt, ss_hot and ff_cold against about 600, and more
+  on a loaded machine (open, see the CPU time below).
 
 ### CPU time of the bench
 
-The bench prints the CPU time of every ngspice run and the sums by kind of run at its end. From
-the runs above (s, runs in parentheses):
+The bench prints the CPU time of every ngspice run and the sums by kind of run at its end. The
+table gives them for the runs above ("before") and for the final runs of this revision
+("final", `signoff sim signoff/aboc.toml osc --corner C --samples 0 --out build/signoff/f_C` on
+the schematic, bench unchanged), in s with the number of runs in parentheses. The final runs
+shared the machine with each other and with other jobs at a load of 7 to 9 on 8 cores, and the
+same runs read 20 to 30% more CPU time there.
 
-| kind of run | tt | ss_hot | ff_cold |
+| kind of run | tt, before / final | ss_hot, before / final | ff_cold, before / final |
 |---|---|---|---|
-| range, 200 steps a cycle | 319 (32) | 444 (40) | 358 (36) |
-| detector holds | 183 (5) | 533 (10) | 259 (6) |
-| tone check | 161 (1) | 410 (2) | 182 (1) |
-| trim and code searches | 111 (26) | 116 (26) | 114 (23) |
-| pushing by path and transfers | 118 (18) | 128 (18) | 176 (18) |
-| other settled runs (park, gain, device voltage, mode step, detector starts) | 61 (14) | 112 (21) | 77 (16) |
-| all ngspice runs | 953 | 1743 | 1166 |
+| range, 200 steps a cycle | 319 (32) / 421 (32) | 444 (40) / 538 (40) | 358 (36) / 442 (36) |
+| detector holds | 183 (5) / 225 (5) | 533 (10) / 608 (10) | 259 (6) / 288 (5) |
+| tone check | 161 (1) / 204 (1) | 410 (2) / 509 (2) | 182 (1) / 214 (1) |
+| trim and code searches | 111 (26) / 139 (26) | 116 (26) / 150 (26) | 114 (23) / 124 (22) |
+| pushing by path and transfers | 118 (18) / 158 (18) | 128 (18) / 164 (18) | 176 (18) / 200 (18) |
+| other settled runs (park, gain, device voltage, mode step, detector starts) | 61 (14) / 89 (14) | 112 (21) / 136 (21) | 77 (16) / 123 (17) |
+| all ngspice runs | 953 (96) / 1236 (96) | 1743 (117) / 2105 (117) | 1166 (100) / 1391 (99) |
+| bench (`cpu_s`) | 979.4 / 1266.6 | 1778.8 / 2143.8 | 1195.1 / 1422.0 |
 
-The state before this revision took 1341, 2461 and 1340 s, and 1560 s at tt with the pushing
-transfers of this revision and the tone check in both modes. Three changes brought it down:
+The state before the previous revision took 1341, 2461 and 1340 s, and 1560 s at tt with the
+pushing transfers and the tone check in both modes. Three changes brought it to the "before"
+column:
 
 - The tone check runs in dual-core mode only. The fallback's took 370 s at tt, because its two
   periods disagreed and it ran a third.
 - Each code is read from its own start by the detector, as above. At tt the holds took 183 s
   against 434 s for the pairs.
-- A `.save` of only the written signals took 3.5% off a range run, and was not kept.
+- A `.save` of only the written signals took 3.5% off a range run (1% in a second try), and was
+  not kept.
 
-At ss_hot the fallback's holds walked down from 23, the last four codes at 100 ns because
-trim 21 doubled the hold for every later code, and the tone run needed a third period. The range runs
-are a third of the time at every corner and already settle in one attempt each. A faster bench
-needs the detector to start nearer its trip (its own threshold rather than 0.74 VDD) and a
-hold that is doubled only for the code that moves. We have not run either.
+This revision cut nothing that was kept, and the bench stays at 979, 1779 and 1195 s on a
+quieter machine against about 600 (open):
+
+- Detector holds. Starting the hold node at its threshold, holding 25 ns and doubling only the
+  moving code took the holds to 114 s at tt and 134 s at ff_cold, but moved the fallback's trim
+  from 16 to 15 at ff_cold and from 18 to 21 at ss_hot, so it was reverted. Near the trip the
+  detector's answer follows the hold's start and length. At ff_cold code 16 sets `amp_hi` from
+  58 to 130 ns and then settles low, and at ss_hot the fallback's amplitude still rises by
+  about 0.5 mV/ns after a run has settled by the 5-cycle windows. A shorter hold needs a reading
+  that is settled on the logic's 190 ns first (see the failure notes).
+- Range runs. Both ends of every code between the band's edges enter the overlap or an edge, so
+  none can be left out, and each run already starts from the neighbouring code's settled state.
+  A run lasts 13.2 cycles, of which the windows take ten. At ss_hot 9 of the 18 dual-core runs
+  ran again (0.52 to 0.66 MHz between their windows), which costs about 165 s.
+- Tone check. Two tone periods after a 20 ns lead are the shortest reading, because each window
+  must hold one period of the 10 MHz tone. At ss_hot the two periods differ by 14%, and the run
+  is made again with three periods (172 s of the 410 s). Continuing the first run instead needs
+  ngspice's pause and resume, which log "simulation interrupted", a line the benches' log check
+  stops on.
+
+Every row figure of the final runs:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `dual_code_4g` | 22 | 16 | 26 |
+| `single_code_4g` | 38 | 30 | 45 |
+| `dual_trim_code` | 9 | 9 | 9 |
+| `single_trim_code` | 16 | 18 | 16 |
+| `dual_low_ghz` | 3.8996 | 3.8986 | 3.8977 |
+| `dual_high_ghz` | 4.1076 | 4.1079 | 4.1105 |
+| `dual_overlap_mhz` | 87.123 | 70.668 | 92.983 |
+| `single_low_ghz` | 3.894 | 3.8864 | 3.8937 |
+| `single_high_ghz` | 4.117 | 4.115 | 4.1129 |
+| `single_overlap_mhz` | 79.086 | 66.66 | 81.428 |
+| `vdev_max_v` | 1.8544 | 1.7781 | 1.9264 |
+| `mode_step_pct` | 7.6213 | 7.6669 | 7.7042 |
+| `kvco_dual_mhz_v` | 125.58 | 107.59 | 131.67 |
+| `kvco_dual_low_mhz_v` | 87.236 | 103.32 | 68.123 |
+| `kvco_dual_high_mhz_v` | 85.54 | 59.687 | 114.3 |
+| `kvco_single_mhz_v` | 115.36 | 101.88 | 116.14 |
+| `kvco_single_low_mhz_v` | 74.49 | 92.11 | 57.265 |
+| `kvco_single_high_mhz_v` | 79.698 | 59.186 | 101.61 |
+| `kvco_dual_spread` | 1.4681 | 1.8027 | 1.9328 |
+| `kvco_single_spread` | 1.5486 | 1.7213 | 2.0281 |
+| `push_dual_mhz_v` | -118.97 | -204.53 | -118.58 |
+| `push_single_mhz_v` | -130.79 | -222.17 | -97.839 |
+| `push_dual_tail_static_mhz_v` | -4.0781 | -7.9062 | -8.6446 |
+| `push_dual_ladder_static_mhz_v` | -8.9339 | -9.6192 | -10.569 |
+| `push_dual_cores_static_mhz_v` | -0.55341 | -0.835 | 2.1937 |
+| `push_dual_bias_static_mhz_v` | -7.9528 | -5.5228 | -10.698 |
+| `push_single_tail_static_mhz_v` | -3.9157 | -14.473 | -7.5124 |
+| `push_single_ladder_static_mhz_v` | -7.6795 | -8.8122 | -8.3052 |
+| `push_single_cores_static_mhz_v` | -2.1818 | 0.68741 | -1.1355 |
+| `push_single_bias_static_mhz_v` | -6.8825 | -4.9481 | -8.4445 |
+| `tap1_v` | 0.69155 | 0.67718 | 0.70473 |
+| `tap2_v` | 1.0248 | 1.0148 | 1.0361 |
+| `tap3_v` | 1.3607 | 1.3525 | 1.3696 |
+| `ladder_mirror_margin_v` | 0.2442 | 0.1192 | 0.3509 |
+| `push_dual_tone_mhz_v` | -62.539 | -163.22 | -52.654 |
+| `push_tone_ratio` | 0.95989 | 0.95436 | 1.1979 |
+| `push_tone_error_pct` | 5.8143 | 5.4232 | 33.638 |
+| `trim_step_dual_mhz` | -6.4543 | -1.7232 | -8.4063 |
+| `trim_step_single_mhz` | -4.6744 | -1.2262 | -6.4273 |
+| `amp_dual_v` | 1.335 | 1.2686 | 1.3818 |
+| `amp_single_v` | 1.3277 | 1.2298 | 1.3968 |
+| `power_dual_mw` | 16.113 | 14.76 | 18.054 |
+| `f50_vs_200_ppm` | -1154.9 | -1128 | -1102.9 |
 
 ### Settled runs
 
