@@ -258,8 +258,8 @@ quieter machine against about 600 (open):
   that is settled on the logic's 190 ns first (see the failure notes).
 - Range runs. Both ends of every code between the band's edges enter the overlap or an edge, so
   none can be left out, and each run already starts from the neighbouring code's settled state.
-  A run lasts 13.2 cycles, of which the windows take ten. At ss_hot 9 of the 18 dual-core runs
-  ran again (0.52 to 0.66 MHz between their windows), which costs about 165 s.
+  A run lasts 13.2 cycles, of which the windows take ten. At ss_hot 8 of the 14 dual-core runs
+  ran again (0.52 to 0.66 MHz between their windows), which costs about 145 s.
 - Tone check. Two tone periods after a 20 ns lead are the shortest reading, because each window
   must hold one period of the 10 MHz tone. At ss_hot the two periods differ by 14%, and the run
   is made again with three periods (172 s of the 410 s). Continuing the first run instead needs
