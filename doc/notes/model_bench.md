@@ -85,7 +85,16 @@ time, on the schematic.
 | ss_hot | 384 | 7 |
 | ff_cold | 416 | 8 |
 
-All three are under the 10 core-minutes a corner we hold the bench to. The oscillator takes
+Those runs were of the first core. With the repaired oscillator (replica-servoed tail, MIM-coupled
+slices, pushing by path) and the pump over its window, the same bench read 895 s at tt (run beside
+three oscillator benches), 810 s at ss_hot and 603 s at ff_cold (each beside five to eight other
+ngspice jobs on 8 cores, so above an idle machine's figures); the CI run's figures are in the
+README. The oscillator part grew from about 210 to about 390 s at tt, from longer settling of the
+servoed tail and the four pushing transfer runs, and the loads deck takes about 57 s for its
+transient operating point (Oscillator failures). That is above the 10 core-minutes a corner we
+hold the bench to; it stays open with the CI time.
+
+At the first core, all three were under the 10 core-minutes a corner. The oscillator takes
 about 40 runs a corner at 50 steps a cycle, and the detector ramp, the divider ramp, the PFD
 run and the delay run take 25 to 45 s each; the rest is a few seconds. An extended run is one
 that had to be simulated again for longer before it settled.
@@ -93,7 +102,11 @@ that had to be simulated again for longer before it settled.
 ## Tables
 
 The tables of the three runs are kept as `tests/cases/model_tt.table`, `model_ss_hot.table` and
-`model_ff_cold.table` for the logic bench. Key values from them (schematic, model bench,
+`model_ff_cold.table` for the logic bench. They and the figures below are the first core's (runs
+of 2026-12-22). With the repaired oscillator's tables three of the logic bench's final-code checks
+fail (R4-2), so the committed tables stay until the calibration work takes the fine count at the
+final trim (open in `signoff/pending`); the model's figures with the repaired oscillator are in the
+datasheet. Key values from them (schematic, model bench,
 signoff sim at each corner):
 
 | key | tt | ss_hot | ff_cold |
