@@ -247,7 +247,7 @@ part that will bring them and stand in ``signoff/pending``.
        through MIM and biased away from the tank common mode, each path measured alone.
      - ``osc`` bench rows ``osc_pushing_dual`` and ``osc_pushing_single`` at every corner
        (schematic): the worst over twelve tones from 100 kHz to 50 MHz is −119.0, −204.5 and
-       −118.9 MHz/V dual-core at tt, ss_hot and ff_cold (−130.8, −222.2 and −99.4 MHz/V in the
+       −118.6 MHz/V dual-core at tt, ss_hot and ff_cold (−130.8, −222.2 and −97.8 MHz/V in the
        fallback); the static sum came from about −200 to about −21 MHz/V at tt, but above the
        servo's bandwidth the tail's output conductance lets its current follow VDD. Missed,
        pending with three recorded attempts. The model's tone rows take it per tone.
@@ -287,7 +287,7 @@ part that will bring them and stand in ``signoff/pending``.
      - The tail's gate is servoed so a replica at the tail's own V_DS carries the reference
        current.
      - ``osc`` bench, pushing by path at every corner (schematic): the tail path's static
-       figure is −4.1, −7.9 and −8.7 MHz/V dual-core at tt, ss_hot and ff_cold, where the tail
+       figure is −4.1, −7.9 and −8.6 MHz/V dual-core at tt, ss_hot and ff_cold, where the tail
        alone gave most of −200 MHz/V before. Above the servo's bandwidth the tail's current
        follows VDD again (R3-6, pending).
    * - R3-11
@@ -321,7 +321,7 @@ part that will bring them and stand in ``signoff/pending``.
      - ``osc`` bench at every corner: each path's static reading times its .ac transfer from
        VDD (100 kHz to 50 MHz, with core A's tail node held at its settled mean while the tank
        swings), summed as complex numbers, and one 10 mV, 10 MHz tone transient: the sum agrees
-       within 5.8% at tt and 5.3% at ss_hot and differs by 34.1% at ff_cold (dual-core,
+       within 5.8% at tt and 5.4% at ss_hot and differs by 33.6% at ff_cold (dual-core,
        schematic, a printed miss). The ``model`` bench forms the same sum, and the model table
        carries pushing per tone frequency.
    * - R3-14
@@ -346,3 +346,92 @@ part that will bring them and stand in ``signoff/pending``.
        and first zero crossing beside those of the event calculation from its own table
        (``settle_overshoot_pct``, ``model_overshoot_pct``, ``settle_zero_cross_us``,
        ``model_zero_cross_us``) and ``model_err_pct`` (row ``model_agreement``).
+
+Review after the logic, the model and the pump start
+----------------------------------------------------
+
+The review after the logic, the model and the pump start read the pump at the loop's own PFD
+edges, the rail benches' loads, the calibration sequence against the oscillator's conversion of
+swing into frequency, the peak detector's view of the two cores, and the CI run's time. R4-2,
+R4-3 and R4-5 change the calibration and come with that work; they stand in ``signoff/pending``
+through the rows they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4-1
+     - The pump's charge at equal phase with the loop's own PFD edges (3.3, 3.9 and 1.9 fC at tt,
+       ss_hot and ff_cold) put the static phase error near −16, −17 and −10 ps, so the model's
+       cold-lock and relock rows printed the run length (300 µs).
+     - high
+     - A trim loop holds the dummy node at vctrl and a servo matches the up and dn currents at the
+       output voltage; the source switches are 30 µm and C2 is 0.2 pF; each of ``ref`` and ``fb``
+       reaches its flip-flop through four inverters of our own, whose first stage switches early
+       on the rising edge, so the level shifter's slower ``fb`` edge no longer delays its flip-
+       flop by 11.6 ps. No skew or current imbalance is added to cancel it.
+     - ``pump`` bench row ``pump_q_zero`` over vctrl 0.45, 0.9 and 1.35 V, the four settings and
+       every corner: −1.77 to +0.71 fC at tt, −2.03 to +2.29 fC at ss_hot and −1.62 to +0.33 fC at
+       ff_cold (schematic) (missed at 1.35 V, pending, eight attempts recorded in the pump failure
+       notes). ``model`` bench at every corner: the charge at the lock point with the loop's own
+       edges reads 0.56, 0.54 and 0.17 fC at tt, ss_hot and ff_cold, and the cold-lock row reads
+       52.7, 54.2 and 51.2 µs (relock within 56 µs), met. ``loop`` bench: the settling run locks
+       at +2.3 ps (tt), −5.1 ps (ss_hot) and +3.1 ps (ff_cold), against −21.4, −16.3 and −8.4 ps
+       before.
+   * - R4-2
+     - The search and the fine step count TAP at the coarse trim taken at code 32, and the final
+       trim then changes the amplitude and so the frequency.
+     - high
+     - The final trim runs before the fine step; the model's frequency follows the trim.
+     - Comes with the calibration work (pending: the cold-lock and relock rows are read from a
+       model whose frequency has no trim term yet). The ``osc`` bench prints the frequency step of
+       one trim code at the 4.0 GHz code: −6.45, −1.72 and −8.41 MHz dual-core at tt, ss_hot and
+       ff_cold (schematic), more than one fine count at ff_cold (pending).
+   * - R4-3
+     - The coarse trim found at code 32 stays on through every search trial, so at ff_cold the
+       first trials swing about 0.2 V more than at the final trim.
+     - high
+     - The tail steps down one code whenever ``amp_hi`` is set during the search and the fine
+       step; device voltage is read at the highest trial.
+     - Comes with the calibration work. The ``osc`` bench reads device voltage at the final code
+       plus one with the detector in the deck deciding the trip (R3-4): 1.854, 1.778 and 1.926 V
+       at tt, ss_hot and ff_cold (schematic), against 1.95 V.
+   * - R4-4
+     - The rail benches loaded ``vddclk`` with 4 to 6 mA, 13 times the clock path's own current.
+     - medium
+     - The CML divider's loads moved onto ``vddclk`` and ``reg_clk`` was resized for its current:
+       a 5000/1 pass device, a 440 µA bleeder, and 1.8 nF behind 150 Ω beside 200 pF, compensated
+       at the idle clock path. The rail benches load the rail with the idle clock path itself
+       (light) and with the current it draws at 4.6 GHz (heavy).
+     - ``rail`` bench at every corner (schematic): idle load 0.099, 0.146 and 0.089 mA, heavy load
+       2.15, 1.83 and 2.43 mA at tt, ss_hot and ff_cold; rejection at the worse load 24.5, 22.1
+       and 26.1 dB (20 dB row); settling 1.78, 1.97 and 1.57 µs (2 µs row); dropout margin 0.141,
+       0.109 and 0.169 V. The model's rail runs take the same two loads.
+   * - R4-5
+     - The peak detector watches core A alone, so core B can cross 1.95 V unseen.
+     - medium
+     - Device voltage of both cores with the 2% offset, or a detector on the larger core.
+     - Comes with the calibration work and the coupling bench (pending).
+   * - R4-6
+     - A whole run took 52.8 minutes and 204 core-minutes of CPU.
+     - high
+     - The settling run's stand-in is a phase-domain oscillator and divider; the settling and
+       transistor runs run side by side with KLU and 20 ns pre-runs; mismatch samples run only the
+       decks of their row.
+     - The whole CI run of 2026-12-23 (commit 12a1244): 65.5 minutes on 8 cores and 282
+       core-minutes, above the 150 (open in ``signoff/pending``); CPU by bench in the README.
+   * - R4-7
+     - At ss_hot the transistor run started 4.7 ps ahead of the settling run's lock position,
+       inside the two runs' difference, so the sign of the first charge said nothing.
+     - medium
+     - The run starts ahead of the model's lock position by 20 ps, more than the settling run's
+       and the whole loop's lock positions differ, and prints both.
+     - ``loop`` bench at every corner: the run starts 20 ps ahead of the model's lock position,
+       which put it 43.0, 26.7 and 26.3 ps ahead of the settling run's lock position at tt, ss_hot
+       and ff_cold, where the settling run's and the whole loop's lock positions differ by 0.6,
+       1.8 and 2.7 ps; ``correction_ok`` is 1 at every corner (schematic).

@@ -130,7 +130,7 @@ def lock_transient(folder, whole_folder=None):
     start = settle[0][0]
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
     label = "settling run, transistors" if whole else \
-        "settling run (transistors, behavioural oscillator and dividers)"
+        "settling run (transistors, phase-domain oscillator and divider)"
     axes.plot([(t - start) * 1e6 for t, _ in settle], [e for _, e in settle], "C0.-", markersize=2,
               label=label)
     model = read_trajectory(os.path.join(folder, "model_step.txt"))
@@ -150,7 +150,7 @@ def lock_transient(folder, whole_folder=None):
         points = read_series(os.path.join(folder, "loop.series"))
         offset = points[0][0]
         axes.plot([(t - offset) * 1e6 for t, _ in points], [e for _, e in points], "C3.-",
-                  markersize=3, label="transistor run, started in lock")
+                  markersize=3, label="transistor run, started 20 ps ahead of the model's lock")
     finish(figure, axes, "time after release (us)", "fb minus ref (ps)",
            "1 ns phase step at tt, loop bench, schematic", "lock_tt.png")
 

@@ -64,8 +64,8 @@ rows.
 
 ## Results
 
-Every figure is from the whole CI run of 2026-12-22 (`.ci/run` on a clean clone of commit
-ee7d1a9, `signoff run` at the corner named). Circuit figures are from schematic runs, with
+Every figure is from the whole CI run of 2026-12-23 (`.ci/run` on a clean clone of commit
+12a1244, `signoff run` at the corner named). Circuit figures are from schematic runs, with
 estimated wire loads and junction areas; nothing is drawn or extracted yet. Rows marked model
 come from the loop model around the Verilated logic, on the table that the `model` bench measured
 from the schematics at that corner. Random jitter is not estimated yet (the model's noise stage
@@ -74,23 +74,28 @@ side by side.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lock, peak-to-peak phase error over the last 10 reference cycles (ps) | 0.51 | 0.48 | 0.008 | 10 | loop bench, settling run, 2.2 µs after a 1 ns step |
-| oscillator cycles over 10 reference cycles, minus 320; worst single cycle | 0; 0 | 0; 0 | 0; 0 | 0 | loop bench, transistor run started in lock |
-| correction sign (pump charge over the first two cycles, fC) | right (-3.2) | wrong (+5.5) | right (-2.6) | right | loop bench, transistor run, missed at ss_hot |
-| model against the settling run, rms error over rms error (%) | 9.1 | 8.9 | 10.0 | 20 | loop bench, model from its own table |
-| supply power, dual-core, in lock (mW) | 21.1 | | | 45 (tt) | loop bench, transistor run |
-| open-loop unity-gain frequency, dual-core / fallback (MHz) | 1.56 / 1.51 | 1.98 / 1.89 | 1.49 / 1.42 | 1 to 3 | model, nearest bound over the Kvco window |
-| phase margin, dual-core / fallback (°) | 64.5 / 64.7 | 63.6 / 64.1 | 62.7 / 62.4 | 50 | model, least over the Kvco window |
-| 10 mV supply tone, worst peak-to-peak, dual-core / fallback (ps) | 96 / 102 | 108 / 125 | 120 / 114 | 10 | model, twelve tones 100 kHz to 50 MHz, missed |
-| cold lock, dual-core (µs) | 300 | 300 | 300 | 100 | model, whole sequence; the static phase error (about -16, -17 and -10 ps) never stays under 10 ps, missed |
-| relock into single-core / back into dual-core (µs) | 300 / 300 | 300 / 300 | 300 / 300 | 100 | model, new bank search each; missed for the same reason |
-| dual-core band around 4.0 GHz (GHz) | 3.886 to 4.109 | 3.888 to 4.122 | 3.887 to 4.105 | 3.9 to 4.1 | osc bench, 200 steps a cycle |
-| fallback band (GHz) | 3.891 to 4.114 | 3.884 to 4.117 | 3.894 to 4.109 | 3.9 to 4.1 | osc bench |
-| largest oscillator device voltage (V) | 1.85 | 1.78 | 1.93 | 1.95 | osc bench |
-| reference spur, dual-core / fallback (dBc) | -72.0 / -72.6 | -66.4 / -65.8 | -76.1 / -76.6 | -42 | pump bench, Kvco from the oscillator in the same run |
-| pump current within 5% after acquire, park exit, isel change, enable (ns) | 0.78 | 0.99 | 0.61 | 20 | pump bench, start stage, real filter and vctrl load |
-| first cycle's charge after acquire against the settled cycle (%) | 3.9 | 7.1 | 1.8 | 5 | pump bench, start stage, missed at ss_hot |
-| oscillator supply pushing, dual-core (MHz/V) | -200 | -254 | -213 | 5 (plan) | osc bench, missed |
+| lock, peak-to-peak phase error over the last 10 reference cycles (ps) | 0.145 | 0.338 | 0.071 | 10 | loop bench, settling run, 2.2 µs after a 1 ns step |
+| oscillator cycles over 10 reference cycles, minus 320; worst single cycle | 0; 0 | 0; 0 | 0; 0 | 0 | loop bench, transistor run started ahead of lock |
+| correction sign (pump charge over the first two cycles, fC) | right (-14.8) | right (-9.2) | right (-14.1) | right | loop bench, transistor run |
+| model against the settling run, rms error over rms error (%) | 7.5 | 8.9 | 5.6 | 20 | loop bench, model from its own table |
+| supply power, dual-core, in lock (mW) | 22.9 | 21.8 | 26.9 | 45 (tt) | loop bench, transistor run |
+| open-loop unity-gain frequency, dual-core / fallback (MHz) | 2.08 / 1.91 | 2.45 / 2.33 | 1.65 / 1.47 | 1 to 3 | model, nearest bound over the Kvco window |
+| phase margin, dual-core / fallback (°) | 61.5 / 62.2 | 60.2 / 61.0 | 60.2 / 60.1 | 50 | model, least over the Kvco window |
+| 10 mV supply tone, worst peak-to-peak, dual-core / fallback (ps) | 33.6 / 37.8 | 28.2 / 55.7 | 70.2 / 59.1 | 10 | model, twelve tones 100 kHz to 50 MHz with pushing per tone, missed |
+| cold lock, dual-core (µs) | 52.7 | 54.2 | 51.2 | 100 | model, whole sequence |
+| relock into single-core / back into dual-core (µs) | 50.7 / 50.3 | 55.1 / 53.2 | 50.0 / 49.1 | 100 | model, new bank search each |
+| dual-core band around 4.0 GHz (GHz) | 3.8996 to 4.1076 | 3.8986 to 4.1079 | 3.8977 to 4.1105 | 3.9 to 4.1 | osc bench, 200 steps a cycle |
+| fallback band (GHz) | 3.8940 to 4.1171 | 3.8864 to 4.1150 | 3.8937 to 4.1129 | 3.9 to 4.1 | osc bench |
+| largest oscillator device voltage (V) | 1.854 | 1.778 | 1.926 | 1.95 | osc bench, final trim plus one, detector in the deck |
+| oscillator supply pushing, worst tone, dual-core / fallback (MHz/V) | -119 / -131 | -205 / -222 | -119 / -98 | 5 (plan) | osc bench, sum of the supply paths, missed |
+| reference spur, dual-core / fallback (dBc) | -64.8 / -65.5 | -58.7 / -59.1 | -67.8 / -68.3 | -42 | pump bench, worst over vctrl 0.45, 0.9, 1.35 V and the four settings |
+| reference spur, ten mismatch samples at tt, dual-core (dBc) | -55.1 to -66.9 | | | -42 | pump bench on the spur's own decks; 9 of 10 give a value, sample 4 stops (pending) |
+| pump charge at equal phase, lowest to highest (fC) | -1.77 to 0.71 | -2.03 to 2.29 | -1.62 to 0.33 | ±1 (own row) | pump bench, same window, missed at 1.35 V |
+| PFD reset pulse (ps) | 254.9 | 362.2 | 187.5 | 150 to 250 | pump bench, missed at tt and ss_hot |
+| pump current within 5% after acquire, park exit, isel change, enable (ns) | 0.80 | 1.07 | 0.66 | 20 | pump bench, start stage, real filter and vctrl load |
+| first cycle's charge after acquire against the settled cycle (%) | 3.0 | 3.7 | 2.7 | 5 | pump bench, start stage, error alternating in sign |
+| `vddclk` rejection at the worse load, 100 kHz to 50 MHz (dB) | 24.5 | 22.1 | 26.1 | 20 | rail bench, idle clock path and its current at 4.6 GHz |
+| `vddclk` settling after power-up (µs) | 1.78 | 1.97 | 1.57 | 2 | rail bench, the worse of the two loads |
 | logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench around the model; Icarus reset test |
 
 The loop is run in the specification's two-run form, because one step of the whole transistor
@@ -98,11 +103,14 @@ loop takes about 30 ms and a 2.2 µs settling run at 50 steps a cycle takes abou
 half a corner. The `loop` bench is the model bench's script run as `benches/model.sh loop`. It
 characterises the dual-core tuning at its preset code, the pump, the PFD and the loads, and
 runs the model's phase step from that table. The settling run keeps the PFD, pump, filter,
-bias, clock rail and fb level shifter on transistors and stands in a behavioural oscillator and
-divider (`benches/standin/`) at 4.0 GHz at the whole loop's preset vctrl. The transistor run is
+bias, clock rail and fb level shifter on transistors and stands in a phase-domain oscillator and
+divide-by-32 (`benches/standin/vco_div.spice`) that emits the fb edge with no 4 GHz cycles to
+resolve, with the tuning slope at the preset as its Kvco, at 4.0 GHz at the pre-runs' vctrl; it runs beside the transistor
+run. The transistor run is
 the whole loop on transistors, started from block operating points within 1 MHz of 4.0 GHz and
-5 ps ahead of the settling run's lock position, for ten reference cycles after its release. It
-gives the count per cycle and over ten, the sign of the correction and the power, with the
+20 ps ahead of the model's lock position, for ten reference cycles after its release; the bench
+prints the settling run's and the whole loop's lock positions and checks that the start lies
+beyond their difference. It gives the count per cycle and over ten, the sign of the correction and the power, with the
 output buffer driving 300 fF behind an estimated 150 µm of met3. `model_err_pct` compares the
 model with the settling run over its 275 reference edges (`doc/notes/loop.md`).
 
@@ -129,18 +137,20 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 | `make tables` | the gm/ID and delay tables |
 | `make plots` | the tuning and lock plots in `doc/plots/`, from the run folders of `make loop` and the osc bench at tt (needs matplotlib) |
 
-`.ci/run` installs what the project uses and calls `make test`. The whole run of 2026-12-22 on
-commit ee7d1a9 took 47.1 minutes of wall time on 8 cores and 176 core-minutes of CPU (10322 s
-user, 235 s system), with one more ngspice job of `make loop-whole` and one of `make loop` on the
-same machine. CPU time a bench at tt / ss_hot / ff_cold, as each bench prints it: `loop` 1108 /
-1047 / 1346 s (the longest bench), `osc` 445 / 468 / 457 s, `model` 365 / 378 / 419 s, `pump`
-392 / 385 / 452 s and 116 to 128 s for each of the ten mismatch samples at tt, `clkpath` 184 /
-283 / 133 s, `peak` about 83 s, `rail` about 10 s, `bias` under 2 s and the logic bench with the
-reset test under 4 s; the three planted faults took 796 s. That run ended in `SIGNOFF FAIL`,
-because four rows it missed (the model's cold lock and two relocks, the correction sign at
-ss_hot) were not yet in `signoff/pending`; they were added after it, and the run's failing
-items now match the pending rows one for one. The wall time is over the 30 minutes we aim for
-because each loop bench runs about 20 minutes on one core.
+`.ci/run` installs what the project uses and calls `make test`. The whole run of 2026-12-23 on
+commit 12a1244 (a clean clone, empty HOME) took 65.5 minutes of wall time on 8 cores and 282
+core-minutes of CPU (16510 s user, 393 s system), with one more ngspice job (a loop bench at tt)
+on the same machine for its first 25 minutes. It ended in `SIGNOFF OPEN`: every failing item is
+in `signoff/pending`, and the three planted faults were caught. CPU time a bench at tt / ss_hot /
+ff_cold, as each bench prints it: `loop` 1362 / 1309 / 1503 s, `osc` 1050 / 1785 / 1191 s,
+`model` 834 / 834 / 979 s, `pump` 594 / 590 / 561 s and 98 to 116 s for each of the ten mismatch
+samples at tt, `clkpath` 173 / 181 / 184 s, `peak` 77 / 79 / 80 s, `rail` 27 / 39 / 27 s, `bias`
+under 2 s and the logic bench with the reset test under 4 s; the planted faults took 1487 s of
+wall time, most of it the filter fault's three model runs (714 / 699 / 789 s). That is far above
+the 150 core-minutes the run is held to until the layout, coupling, noise and flow benches come
+(open in `signoff/pending`): the repaired oscillator's servoed tail settles slowly, so the
+oscillator, model and loop benches all grew, and on a 2-core machine the run would take longer
+than CI's 120 minutes.
 
 ## Tools
 

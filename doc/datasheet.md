@@ -2,14 +2,15 @@
 
 ABOC is a 4.0 GHz integer-N charge-pump PLL for SKY130 with a dual-core, in-phase coupled LC
 oscillator and a single-core fallback. It takes a 125 MHz reference and delivers a 1.0 GHz
-CMOS clock into 300 fF. This datasheet covers the first closed loop, the calibration logic and
-the loop model. Every circuit figure below is from a schematic run, with estimated wire loads and
-junction areas, and names its bench and corner. Unless a line says otherwise, the figures come
-from the whole CI run of 2026-12-22 (`.ci/run` on a clean clone of commit ee7d1a9, `signoff run`
-at tt, ss_hot and ff_cold). The model's figures come from the event-driven
-model around the Verilated logic, run on the table that the `model` bench measured from the
-schematics at that corner. Nothing is drawn or extracted yet. Random jitter is not estimated
-yet, because the model's noise stage is not built.
+CMOS clock into 300 fF. This datasheet covers the loop with the repaired oscillator
+(replica-servoed tail, flat tap references, MIM-coupled varactor slices), the pump over its lock
+window, the clock path on `vddclk`, the calibration logic and the loop model. Every circuit figure
+below is from a schematic run, with estimated wire loads and junction areas, and names its bench
+and corner. Unless a line says otherwise, the figures come from the whole CI run of 2026-12-23
+(`.ci/run` on a clean clone of commit 12a1244, `signoff run` at tt, ss_hot and ff_cold). The
+model's figures come from the event-driven model around the Verilated logic, run on the table
+that the `model` bench measured from the schematics at that corner. Nothing is drawn or
+extracted yet. Random jitter is not estimated yet, because the model's noise stage is not built.
 
 ## Operating conditions
 
@@ -25,19 +26,34 @@ yet, because the model's noise stage is not built.
 ## Oscillator, both modes
 
 From the `osc` bench at 200 steps a cycle for the band and 50 steps for the rest (schematic).
+Pushing is the sum over the supply paths (the tail, the tap ladder, the cores and the bias), each
+path's static reading times its .ac transfer from VDD, at twelve tone frequencies from 100 kHz to
+50 MHz; the figure is the largest magnitude, with the sign of its real part.
 
 | figure | dual-core tt | dual-core ss_hot | dual-core ff_cold | fallback tt | fallback ss_hot | fallback ff_cold | limit |
 |---|---|---|---|---|---|---|---|
-| band around 4.0 GHz, low end (GHz) | 3.886 | 3.888 | 3.887 | 3.891 | 3.884 | 3.894 | 3.9 or lower |
-| band, high end (GHz) | 4.109 | 4.122 | 4.105 | 4.114 | 4.117 | 4.109 | 4.1 or higher |
-| least overlap of adjacent codes (MHz) | 67.1 | 55.0 | 80.3 | 64.8 | 53.0 | 79.1 | 1 or more |
-| code for 4.0 GHz at park | 23 | 17 | 28 | 38 | 30 | 48 | |
-| Kvco at park (MHz/V) | 101.2 | 87.4 | 116.4 | 95.0 | 84.1 | 108.7 | |
-| supply pushing (MHz/V) | -200.1 | -253.7 | -212.7 | -204.0 | -256.3 | -189.4 | 5 (plan) |
-| trimmed amplitude, differential peak (V) | 1.305 | 1.255 | 1.395 | 1.323 | 1.268 | 1.385 | |
-| largest device voltage (V), either mode | 1.854 | 1.779 | 1.926 | | | | 1.95 |
+| band around 4.0 GHz, low end (GHz) | 3.8996 | 3.8986 | 3.8977 | 3.8940 | 3.8864 | 3.8937 | 3.9 or lower |
+| band, high end (GHz) | 4.1076 | 4.1079 | 4.1105 | 4.1171 | 4.1150 | 4.1129 | 4.1 or higher |
+| least overlap of adjacent codes (MHz) | 87.1 | 70.7 | 93.0 | 79.1 | 66.7 | 81.4 | 1 or more |
+| code for 4.0 GHz at park | 22 | 16 | 26 | 38 | 30 | 45 | |
+| trim code (detector in the deck) | 9 | 9 | 9 | 16 | 18 | 16 | |
+| Kvco at park (MHz/V) | 125.6 | 107.6 | 131.7 | 115.4 | 101.9 | 116.1 | |
+| Kvco spread over the lock window | 1.47 | 1.80 | 1.93 | 1.55 | 1.72 | 2.03 | 1.5 (plan) |
+| supply pushing, worst tone (MHz/V) | -119.0 | -204.5 | -118.6 | -130.8 | -222.2 | -97.8 | 5 (plan) |
+| static pushing by path: tail / ladder / cores / bias (MHz/V) | -4.1 / -8.9 / -0.6 / -8.0 | -7.9 / -9.6 / -0.8 / -5.5 | -8.6 / -10.6 / +2.2 / -10.7 | -3.9 / -7.7 / -2.2 / -6.9 | -14.5 / -8.8 / +0.7 / -4.9 | -7.5 / -8.3 / -1.1 / -8.4 | |
+| frequency step of one trim code at the 4.0 GHz code (MHz) | -6.45 | -1.72 | -8.41 | -4.67 | -1.23 | -6.43 | 7.8 (one fine count) |
+| trimmed amplitude, differential peak (V) | 1.335 | 1.269 | 1.382 | 1.328 | 1.230 | 1.397 | |
+| largest device voltage (V), final trim plus one, either mode | 1.854 | 1.778 | 1.926 | | | | 1.95 |
+| two cores' supply power (mW) | 16.1 | 14.8 | 18.1 | | | | 13 (plan) |
 
-The fallback runs 7.5 to 7.7% above dual-core mode at the same code (DR-1).
+The taps of the varactor ladder read 0.692 / 1.025 / 1.361 V at tt, 0.677 / 1.015 / 1.353 V at
+ss_hot (1.71 V, 125 °C) and 0.705 / 1.036 / 1.370 V at ff_cold; the top tap's mirror keeps 0.244,
+0.119 and 0.351 V of V_DS beyond saturation. The fallback runs 7.62 to 7.70% above dual-core mode
+at the same code (DR-1). A 10 mV, 10 MHz tone transient in dual-core mode reads -62.5, -163.2 and
+-52.7 MHz/V; the sum of the paths agrees within 5.8% and 5.4% at tt and ss_hot and differs by
+33.6% at ff_cold, where the phases differ by 19° (open in `signoff/pending`). Pushing misses its
+5 MHz/V at every corner: above the tail servo's bandwidth the tail's output conductance lets its
+current follow VDD (Supply pushing by path, section What limits it).
 
 ## Loop
 
@@ -45,25 +61,22 @@ From the `loop` bench (`benches/model.sh loop`), schematic.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| lock, peak-to-peak phase error over the last 10 reference cycles (ps), settling run | 0.51 | 0.48 | 0.008 | 10 |
-| static phase error at lock (ps), settling run | -21.4 | -16.3 | -8.4 | |
-| overshoot of a 1 ns step, settling run / model (%) | 13.8 / 13.5 | 10.2 / 10.7 | 16.5 / 16.8 | |
-| first zero crossing, settling run / model (µs) | 0.190 / 0.176 | 0.174 / 0.157 | 0.195 / 0.173 | |
-| model against the settling run (%) | 9.1 | 8.9 | 10.0 | 20 |
-| transistor run: start frequency error (MHz), first error (ps) | 0.63, -26.6 | 0.58, -21.0 | -0.04, -12.8 | 1 MHz |
+| lock, peak-to-peak phase error over the last 10 reference cycles (ps), settling run | 0.145 | 0.34 | 0.071 | 10 |
+| lock position (ps): settling run / whole loop / model | 2.3 / 2.9 / -4.4 | -5.1 / -3.4 / 1.0 | 3.1 / 5.7 / -2.2 | |
+| overshoot of a 1 ns step, settling run / model (%) | 12.3 / 13.0 | 12.0 / 11.0 | 18.6 / 18.0 | |
+| first zero crossing, settling run / model (µs) | 0.150 / 0.141 | 0.131 / 0.125 | 0.172 / 0.170 | |
+| model against the settling run (%) | 7.5 | 8.9 | 5.6 | 20 |
+| transistor run: start ahead of the settling run's lock position (ps) | 43.0 | 26.7 | 26.3 | more than the lock positions' difference |
 | transistor run: cycles over 10 minus 320; worst single cycle | 0; 0 | 0; 0 | 0; 0 | 0 |
-| transistor run: peak-to-peak error over the last 10 cycles (ps) | 17.3 | 13.4 | 32.9 | |
-| transistor run: pump charge over the first two cycles (fC) | -3.2 | +5.5 (wrong sign) | -2.6 | negative |
-| supply power, dual-core, in lock (mW), transistor run | 21.1 | 19.5 | 24.7 | 45 at tt |
-| preset: bank code, trim code, vctrl (V) | 24, 17, 0.893 | 17, 17, 0.773 | 28, 20, 0.892 | |
-| preset gate's charge at release (fC) | 0.15 | 0.18 | 0.09 | |
+| transistor run: pump charge over the first two cycles (fC) | -14.8 | -9.2 | -14.1 | negative |
+| supply power, dual-core, in lock (mW), transistor run | 22.9 | 21.8 | 26.9 | 45 at tt |
+| preset: bank code, trim code, vctrl (V) | 23, 7, 0.910 | 16, 8, 0.784 | 26, 9, 0.905 | |
 
-The settling run has the behavioural oscillator and dividers of the two-run form, running at
-4.0 GHz at the whole loop's preset vctrl. The transistor run starts 5 ps ahead of the settling
-run's lock position; its phase still moves by 13 to 33 ps over ten cycles, which is the
-remaining slow settling of its start state. At ss_hot its first charge has the wrong sign, which
-puts the whole loop's own lock position about 12 ps beyond the settling run's (open in
-`signoff/pending`).
+The settling run has the phase-domain oscillator and divider of the two-run form, running at
+4.0 GHz at the pre-runs' vctrl. The transistor run starts 20 ps ahead of the model's lock
+position. The count of the transistor run is taken in windows that start at the reference edges
+moved by less than half an oscillator period, so that their bounds fall between oscillator edges
+(Loop failures, section A count window's bound on an oscillator edge).
 
 ## Loop model, both modes
 
@@ -72,60 +85,69 @@ measured from their schematics at the corner and the model runs the RTL through 
 sequence. Bandwidth and phase margin are taken at both ends of the Kvco window the calibrated
 loop can lock in (the code's frequency LSB/2 plus one fine count either side of park), and the
 table gives the bandwidth nearest a bound and the least margin. The tone is the worst of twelve
-10 mV supply tones from 100 kHz to 50 MHz, with static pushing at every tone frequency (the
-pushing per tone frequency is not measured yet). Lock and relock times run to a phase error
-under 10 ps with lock asserted and no restart after.
+10 mV supply tones from 100 kHz to 50 MHz, with the oscillator's pushing at each tone frequency
+as the model bench forms it from the supply paths. The model carries the pump's charge at equal
+phase read with the loop's own PFD edges at the lock point. Lock and relock times run to a phase
+error under 10 ps with lock asserted and no restart after.
 
 | figure (model) | dual tt | dual ss_hot | dual ff_cold | fallback tt | fallback ss_hot | fallback ff_cold | limit |
 |---|---|---|---|---|---|---|---|
-| bank code / trim code chosen | 23 / 18 | 17 / 17 | 28 / 20 | 38 / 22 | 30 / 26 | 45 / 24 | |
+| bank code / trim code chosen | 21 / 9 | 17 / 8 | 25 / 10 | 37 / 16 | 29 / 23 | 43 / 16 | |
 | pump setting (isel) | 2 | 2 | 2 | 2 | 2 | 2 | |
-| bank LSB at the code (MHz) | 16.2 | 19.4 | 12.4 | 14.7 | 17.8 | 11.8 | |
-| lock window, vctrl (V) | 0.75 to 1.07 | 0.67 to 1.07 | 0.83 to 1.07 | 0.75 to 1.07 | 0.67 to 1.07 | 0.82 to 1.08 | |
-| Kvco at the window ends (MHz/V) | 106 / 96 | 96 / 81 | 121 / 110 | 98 / 92 | 91 / 80 | 111 / 105 | |
-| bandwidth (MHz) | 1.56 | 1.98 | 1.49 | 1.51 | 1.89 | 1.42 | 1 to 3 |
-| phase margin (°) | 64.5 | 63.6 | 62.7 | 64.7 | 64.1 | 62.4 | 50 or more |
-| supply tone, worst, peak-to-peak (ps) | 96 | 108 | 120 | 102 | 125 | 114 | 10 |
-| worst tone frequency (MHz) | 0.96 | 0.96 | 0.96 | 0.96 | 0.96 | 0.96 | |
+| bank LSB at the code (MHz) | 18.3 | 22.2 | 15.6 | 15.5 | 18.7 | 13.6 | |
+| lock window, vctrl (V) | 0.77 to 1.04 | 0.70 to 1.05 | 0.82 to 1.06 | 0.77 to 1.04 | 0.71 to 1.04 | 0.82 to 1.06 | |
+| Kvco at the window ends (MHz/V) | 133 / 122 | 122 / 101 | 126 / 137 | 120 / 110 | 116 / 93 | 111 / 127 | |
+| bandwidth (MHz) | 2.08 | 2.45 | 1.65 | 1.91 | 2.33 | 1.47 | 1 to 3 |
+| phase margin (°) | 61.5 | 60.2 | 60.2 | 62.2 | 61.0 | 60.1 | 50 or more |
+| supply tone, worst, peak-to-peak (ps) | 33.6 | 28.2 | 70.2 | 37.8 | 55.7 | 59.1 | 10 |
+| worst tone frequency (MHz) | 0.96 | 0.96 | 0.96 | 0.96 | 1.69 | 0.96 | |
 
 | figure (model) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| cold lock, dual-core (µs) | 300 (missed) | 300 (missed) | 300 (missed) | 100 |
-| relock into single-core, new bank search (µs) | 300 (missed) | 300 (missed) | 300 (missed) | 100 |
-| relock into dual-core, new bank search (µs) | 300 (missed) | 300 (missed) | 300 (missed) | 100 |
-| 1 ns phase step, overshoot (%) | 14.4 | 11.1 | 16.8 | |
-| 1 ns phase step, first zero crossing (µs) | 0.177 | 0.156 | 0.174 | |
+| cold lock, dual-core (µs) | 52.7 | 54.2 | 51.2 | 100 |
+| relock into single-core, new bank search (µs) | 50.7 | 55.1 | 50.0 | 100 |
+| relock into dual-core, new bank search (µs) | 50.3 | 53.2 | 49.1 | 100 |
+| pump charge at equal phase at the lock point, loop's own edges (fC) | 0.56 | 0.54 | 0.17 | |
+| PFD late flag threshold (ns) | 1.20 | 1.11 | 0.84 | 1 (plan) |
+| 1 ns phase step, overshoot (%) | 14.5 | 10.2 | 18.0 | |
+| 1 ns phase step, first zero crossing (µs) | 0.153 | 0.127 | 0.166 | |
 
-The tone rows miss by a factor of ten because the oscillator pushes at about −200 to −258 MHz/V.
-The model now carries the pump's charge at equal phase (3.3, 3.9 and 1.9 fC), so its static
-phase error is about -16, -17 and -10 ps; the lock rule's 10 ps is never held, and the lock
-rows print the run length. The table's other model figures come from the same run.
+The tone rows still miss by a factor of three to seven, from the oscillator's pushing above the
+tail servo's bandwidth. With the pump's charge at equal phase now near 0.5 fC at the lock point,
+the cold-lock and relock rows are met at every corner.
 
 ## Blocks
 
 | figure | bench | tt | ss_hot | ff_cold | plan |
 |---|---|---|---|---|---|
-| pump current, isel 10 (uA) | pump | 201 | 226 | 189 | |
-| up/dn mismatch over vctrl 0.4 to 1.4 V (%) | pump | 1.93 | 2.70 | 2.38 | under 3 |
-| PFD reset pulse (ps) | pump | 254 | 362 | 188 | 150 to 250 |
-| Icp·R (V) | pump | 3.42 | 4.46 | 2.76 | within 1.75x |
-| reference spur, dual-core (dBc) | pump | -72.0 | -66.4 | -76.1 | -42 or lower |
-| reference spur, fallback (dBc) | pump | -72.6 | -65.8 | -76.6 | -42 or lower |
-| pump current settling after acquire, park exit, isel change, enable (ns) | pump | 0.78 | 0.99 | 0.61 | under 20 |
-| first cycle against settled cycle after acquire (%) | pump | 3.9 | 7.1 | 1.8 | under 5 |
-| `vddclk` (V) | rail | 1.535 | 1.459 | 1.611 | about 0.85 VDD |
-| rail rejection, 100 kHz to 50 MHz (dB) | rail | 22.6 | 21.4 | 22.9 | 20 or more |
-| rail settling after power-up (us) | rail | 1.66 | 1.84 | 1.61 | under 2 |
-| amplitude trip over VDD | peak | 0.745 | 0.739 | 0.750 | near 0.74 |
+| pump current, isel 10 (uA) | pump | 201.0 | 224.7 | 189.7 | |
+| up/dn mismatch over vctrl 0.4 to 1.4 V (%) | pump | 0.47 | 1.63 | 0.80 | under 3 |
+| charge at equal phase over vctrl 0.45 to 1.35 V and the settings (fC) | pump | -1.77 to 0.71 | -2.03 to 2.29 | -1.62 to 0.33 | within 1 |
+| PFD reset pulse (ps) | pump | 254.9 | 362.2 | 187.5 | 150 to 250 |
+| PFD up/dn skew (ps) | pump | -0.61 | -0.95 | -0.40 | within 10 |
+| charge against Icp times the error at 0.1 ns, worst (%) | pump | 23.7 | 24.5 | 29.5 | about 10 |
+| Icp·R (V) | pump | 3.41 | 4.45 | 2.76 | within 1.75x |
+| C1/(C2 + C_vctrl) | pump | 19.5 | 24.5 | 15.3 | 20 or more |
+| reference spur, dual-core, worst over the window (dBc) | pump | -64.8 | -58.7 | -67.8 | -42 or lower |
+| reference spur, fallback (dBc) | pump | -65.5 | -59.1 | -68.3 | -42 or lower |
+| pump current settling after acquire, park exit, isel change, enable (ns) | pump | 0.80 | 1.07 | 0.66 | under 20 |
+| first cycle against settled cycle after acquire (%) | pump | 3.0 | 3.7 | 2.7 | under 5 |
+| `vddclk` (V) | rail | 1.534 | 1.457 | 1.610 | about 0.85 VDD |
+| clock path's current on `vddclk`, idle / at 4.6 GHz (mA) | rail | 0.099 / 2.15 | 0.146 / 1.83 | 0.089 / 2.43 | |
+| rail rejection, 100 kHz to 50 MHz, idle / heavy load (dB) | rail | 29.0 / 24.5 | 30.3 / 22.1 | 27.8 / 26.1 | 20 or more |
+| rail settling after power-up, idle / heavy load (us) | rail | 1.78 / 1.57 | 1.97 / 1.78 | 1.57 / 1.37 | under 2 |
+| pass device's margin above saturation, worse load (V) | rail | 0.141 | 0.109 | 0.169 | above 0 |
 | divider chain, correct division (GHz) | clkpath | 3.3 to 5.0 | 3.3 to 5.0 | 3.3 to 5.0 | 3.5 to 4.6 |
-| 1 GHz rise / fall into 300 fF (ps) | clkpath | 60 / 52 | 78 / 73 | 46 / 37 | under 100 |
-| 1 GHz duty (%) | clkpath | 48.7 | 48.7 | 48.8 | 45 to 55 |
-| 1 GHz pin levels (V) | clkpath | -0.03 / 1.86 | -0.02 / 1.76 | -0.02 / 1.95 | rail to rail |
-| clock-path power (mW) | clkpath | 5.05 | 4.39 | 5.66 | 7 |
-| two oscillator cores (mW) | osc | 14.2 | 13.3 | 16.7 | 13 |
+| 1 GHz rise / fall into 300 fF (ps) | clkpath | 67.5 / 56.2 | 85.1 / 82.0 | 57.3 / 41.0 | under 100 |
+| 1 GHz duty (%) | clkpath | 50.9 | 48.3 | 52.3 | 45 to 55 |
+| 1 GHz pin levels (V) | clkpath | -0.020 / 1.831 | -0.020 / 1.739 | -0.017 / 1.922 | rail to rail |
+| output edge alternation (ps) | clkpath | 0.71 | 0.47 | 0.53 | 1.2 (own row) |
+| output buffer's largest device voltage (V) | clkpath | 1.838 | 1.741 | 1.926 | 1.95 |
+| pin delay pushing from `vdd` / from `vddclk` (ps/V) | clkpath | -44 / -778 | -57 / -970 | -35 / -556 | |
+| clock-path power (mW) / of it the output buffer | clkpath | 4.57 / 2.29 | 3.95 / 2.22 | 5.19 / 2.40 | 9 / 2 |
 
-The pin levels are the extremes, including the
-switching kick above the supply.
+The pin levels are the extremes, including the switching kick above the supply. The pump figures
+are the worst over vctrl 0.45, 0.9 and 1.35 V and the four current settings.
 
 ## Plots
 
@@ -135,4 +157,6 @@ switching kick above the supply.
   bench's own table and a linear continuous-time loop of the same table, and the transistor run,
   tt (`loop` bench).
 
-Both are made by `make plots` from the run folders of those benches.
+Both are made by `make plots` (`doc/plots/make_plots.py`) from the run folders of
+`signoff sim signoff/aboc.toml osc --corner tt` and `signoff sim signoff/aboc.toml loop --corner tt`
+on the repaired oscillator (2026-12-23, schematic), not from the CI run.

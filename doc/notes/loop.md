@@ -161,3 +161,36 @@ signoff/aboc.toml loop --corner C --samples 0` at ss_hot and ff_cold.
 
 The start rule held at the first try at every corner, so no run was repeated. `make loop-whole`
 was not run.
+
+## Figures with the repaired oscillator
+
+Runs of `signoff sim signoff/aboc.toml loop --corner C --samples 0` on the schematic after the
+oscillator repair (replica-servoed tail, MIM-coupled slices), the pump over its window and the
+clock path on `vddclk` were merged, each beside five to eight other ngspice jobs on 8 cores. The
+ss_hot run was taken before the count windows were moved off the reference edges (Loop failures,
+section A count window's bound on an oscillator edge); its count is shown as read then and as
+`aboc_meas lock` reads the same waveform now.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock_pp_ps | 0.145 | 0.338 | 0.071 |
+| lock_static_ps | +2.27 | −5.15 | +3.08 |
+| lock_whole_ps | +2.87 | −3.38 | +5.74 |
+| lock_model_ps | −4.39 | +1.00 | −2.16 |
+| lock_gap_ps | 0.61 | 1.77 | 2.66 |
+| transistor_start_ps | −40.7 | −31.9 | −23.2 |
+| start_lead_ps | 43.0 | 26.7 | 26.3 |
+| correction_fc | −14.8 | −9.2 | −14.1 |
+| correction_ok | 1 | 1 | 1 |
+| count_err, cycle_count_err | 0, 0 | 1, 1 then; 0, 0 now | 0, 0 |
+| pre_run_err_mhz | 0.05 | 0.31 | −0.71 |
+| fb_rise_ps | 74.5 | 87.4 | 62.7 |
+| power_mw | 22.9 | 21.8 | 26.9 |
+| model_err_pct | 7.5 | 8.9 | 5.6 |
+| CPU (s): characterisation / pre-runs / transistor / settling / total | 344 / 452 / 337 / 398 / 1408 | 404 / 385 / 357 / 493 / 1664 | 426 / 428 / 479 / 685 / 2048 |
+
+With the pump's charge at equal phase near 0.5 fC at the lock point, the settling run now locks
+within 5.2 ps of zero at every corner, where it locked at −21.4, −16.3 and −8.4 ps before. The
+servoed tail settles more slowly than the first core's, so every corner took four pre-runs (one
+whose windows disagree is lengthened to 32 or 44 ns) to reach 1 MHz, and the bench is 2.3 to 3.4
+times over its 600 s budget in these runs (open in `signoff/pending` with the CI time).

@@ -193,6 +193,12 @@ schematic): -83.5 MHz/V by the transient, a ratio of 0.93 and an error of 7.8%.
 The top tap's mirror keeps 0.24 V (tt), 0.12 V (ss_hot) and 0.35 V (ff_cold) of V_DS beyond
 saturation, with tap3 at 1.353 V at ss_hot.
 
+The whole CI run of 2026-12-23 (`.ci/run` on commit 12a1244, after the divider and pump changes
+were merged) read the same codes and trims, and the row figures within 2.2% of these: -119.0,
+-204.5 and -118.6 MHz/V dual-core and -130.8, -222.2 and -97.8 MHz/V in the fallback at tt,
+ss_hot and ff_cold, and a tone check within 5.8% and 5.4% at tt and ss_hot and 33.6% off at
+ff_cold.
+
 ## What limits it
 
 The static sum is -21 MHz/V at tt against -212 MHz/V on the first core, but above about a MHz
