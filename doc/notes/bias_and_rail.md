@@ -129,8 +129,13 @@ loads the rail with the clock path at two loads:
 The power-up run (`rail_run.sp`) ramps both supplies from 0 to VDD in 1 us with `settle` = 1
 until 2 us, with the idle clock path itself on the rail and the heavy load's difference as a
 current that scales with `vddclk`. `settle_us` is the last time, counted from the start of the
-ramp, at which `vddclk` lies outside 1% of its mean over 3.5 to 4 us, which must agree with its
-mean over 3 to 3.5 us within 0.2%. The AC run (`rail_ac.sp`) takes the worst gain from vdd to
+ramp, at which `vddclk` lies outside 1% of its mean over the run's last eighth (3.5 to 4 us),
+which must agree with its mean over the eighth before within 0.2%; otherwise the run is made
+twice as long, at most five times (to 128 us), and the bench fails if it still has not settled.
+With the filter bypass on the inverted settle signal (the planted fault) the windows of the 4 us
+run disagree at every corner, the 8 us run settles, and the bench reads 3.04, 3.26 and
+3.24 us at tt, ss_hot and ff_cold (CI run of 2026-12-23, commit 12a1244), where the row allows
+2 us. The AC run (`rail_ac.sp`) takes the worst gain from vdd to
 `vddclk` between 100 kHz and 50 MHz and reads the pass device at the operating point. It loads
 the rail with the measured current as a constant current, because a conductance would soften the
 rejection peak, and because with the idle clock path in the deck ngspice cannot reach an
