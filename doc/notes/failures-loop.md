@@ -133,7 +133,7 @@ the whole loop's vctrl with the rail settled and the start aligned on the edge a
 (−21.9 ps: +4.3 fC; −21.0 ps: +5.5 fC). tt and ff_cold give the right sign. Fix: the run now
 starts 20 ps ahead of the model's lock position, the whole loop's own lock position is read from
 the run's ten cycles, and the start must lead the settling run's by more than the two differ.
-At ss_hot they differ by 1.3 ps, the lead is 18.3 ps and the charge is −7.2 fC (commit bd082bb,
+At ss_hot they differ by 1.3 ps, the run starts 18.3 ps ahead and the charge is −7.2 fC (commit bd082bb,
 schematic).
 
 ## Static phase error over the lock rule
@@ -247,3 +247,15 @@ A slip of a whole period over the ten cycles still reads 1. The measurement test
 holds edges that straddle the reference edges with a 12 ps wander (0 without a slip, 1 with one
 either way), which the former count read as 1 cycle in a single window; the same waveform of the
 ss_hot run reads `count_err = 0` and `cycle_count_err = 0`.
+
+## The oscillator's operating point at ff_cold with the servoed tail
+
+With the repaired core, the loop bench at ff_cold stopped in `loop_vco_op.sp` on "out of range
+for cosh" from the kit varactor of a slice of core B (`signoff sim signoff/aboc.toml loop --corner
+ff_cold`, schematic). The deck went straight to gmin stepping, which leaves the tap stacks with
+almost no conductance under their mirrors, so the slices biased from tap3 swing far negative. A
+200 us transient operating point, as in the model bench's loads deck, ran for eight minutes with
+the cores oscillating and failed the same way. Fix: the deck starts Newton from the slow nodes'
+levels (taps, slices, tail and servo nodes, bank switches) in the preset's settled oscillator run,
+one `.nodeset` each; the same operating point then came out at tt (the same start state and
+pre-run frequencies as before), and ss_hot and ff_cold ran to their ends.

@@ -29,3 +29,12 @@ The first table meant to leave no code at 4.0 GHz had the reference code at 4.55
 single-core calibration still locked at code 60, because the bank spans about 700 MHz below the
 reference code. The test table now puts the reference code at 5.05 GHz, above `div_max_hz`, and
 the sequence ends in ERROR in both modes.
+
+## The pump's DC sweep ended short of the supply
+
+With the current servo of the repaired pump, the model bench stopped at ff_cold (`signoff sim
+signoff/aboc.toml model --corner ff_cold`, schematic) with "no compliance end in the sweep": the
+sweep of `model_pump_dc.sp` went from 0 to VDD in 0.1 V steps, so its last point was 1.8 V, where
+the up current still held 62.6 uA of its 93 uA at isel 00. Fix: 20 steps from 0 to VDD with the
+stop half a step above it, so the last point lies on the supply (the up current reads 0 there)
+and the compliance end is found between the last two points.

@@ -235,3 +235,16 @@ which every node moves at a finite rate. No corner logs the line. Side runs of t
 The filter values agree to all printed digits. A transient of 10 us left the park resistance
 0.16% off at ff_cold, so the deck runs 200 us. The gmin-stepped column at ff_cold and ss_hot
 comes from the default steps, which log nothing there.
+
+## Mismatch samples whose first oscillator run would not start
+
+In the pump bench's mismatch samples at tt (`signoff sim signoff/aboc.toml pump --corner tt
+--samples 10`, schematic) the first oscillator run (`find_1_32`) of samples 4 and 9 threw the kit
+varactor's cosh out of range. In sample 9 the operating point from the first kick logged the
+error and ngspice went on, so the log check stopped the bench before the next kick was tried.
+Fix: a run from a kick whose log holds that error is a failed start, and the kicks end with one
+that also starts each core's taps and slices at the reference's levels; sample 9 then ran (CI run
+of commit 12a1244). Sample 4 fails from every kick about 2.5 ns into the transient on a slice
+node; a scratch run of its deck with gear integration in place of trap ran to its end, so it is
+the trapezoidal rule's ringing at the varactor's stiff internal node. No fallback is built for
+it yet, and the spur row's sample stays open in `signoff/pending`.

@@ -76,7 +76,7 @@ The run starts 20 ps, twice the lock rule, ahead of `lock_model_ps`. Once both r
 its lead over `lock_static_ps` (`start_lead_ps`) must exceed `lock_gap_ps`. If it does not, the
 run is repeated from `lock_static_ps` with twice the gap or 20 ps of lead, whichever is more.
 `correction_ok` is 1 when the pump's net charge over the first two cycles after the release
-(`correction_fc`, read at its switch channels) lowers vctrl and the lead exceeds the gap. The
+(`correction_fc`, read at its switch channels) lowers vctrl and the start lies further ahead than the gap. The
 start moves only with the measured lock positions, never with the sign of the charge.
 
 ## Preset gate
