@@ -141,10 +141,8 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 commit 12a1244 (a clean clone, empty HOME) took 65.5 minutes of wall time on 8 cores and 282
 core-minutes of CPU (16510 s user, 393 s system), with one more ngspice job (a loop bench at tt)
 on the same machine for its first 25 minutes. It ended in `SIGNOFF OPEN`: every failing item is
-in `signoff/pending`, and the three planted faults were caught. The commits after it change the
-docs, the plots and `signoff/pending`, and drop the model bench's own copies of `calc`, `fill` and
-the kit's cell list, which `benches/common.sh` holds; the model bench at tt, run after that
-(`signoff sim signoff/aboc.toml model --corner tt`), printed the CI run's figures. CPU time a bench at tt / ss_hot /
+in `signoff/pending`, and the three planted faults were caught. The commits after it change only
+the docs, the plots and the reasons in `signoff/pending`. CPU time a bench at tt / ss_hot /
 ff_cold, as each bench prints it: `loop` 1362 / 1309 / 1503 s, `osc` 1050 / 1785 / 1191 s,
 `model` 834 / 834 / 979 s, `pump` 594 / 590 / 561 s and 98 to 116 s for each of the ten mismatch
 samples at tt, `clkpath` 173 / 181 / 184 s, `peak` 77 / 79 / 80 s, `rail` 27 / 39 / 27 s, `bias`
