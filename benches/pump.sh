@@ -74,9 +74,16 @@ fill pump_ac.sp pump_ac.sp VSET="$NOMINAL_V"
 run_spice pump_ac.sp
 val() { awk -v k="$1" '$1 == k && $2 == "=" { print $3 }' pump_ac.log | tail -1; }
 cv_all=$(val cv_all); cv_pump=$(val cv_pump); c1=$(val c1); rzero=$(val rzero); c2=$(val c2)
-for v in "$cv_all" "$cv_pump" "$c1" "$rzero" "$c2"; do
+cv_all_first=$(val cv_all_first); cv_pump_first=$(val cv_pump_first)
+for v in "$cv_all" "$cv_pump" "$c1" "$rzero" "$c2" "$cv_all_first" "$cv_pump_first"; do
   [ -n "$v" ] || { echo "no small-signal result in pump_ac.log" >&2; exit 1; }
 done
+# the loads after 10 and 20 us of the operating point's transient must agree within 0.1%
+awk -v a="$cv_all_first" -v b="$cv_all" -v c="$cv_pump_first" -v d="$cv_pump" 'BEGIN {
+    off = (a - b) / b; if (off < 0) off = -off; worst = off
+    off = (c - d) / d; if (off < 0) off = -off; if (off > worst) worst = off
+    exit !(b > 0 && d > 0 && worst <= 1e-3) }' || {
+  echo "vctrl load not settled: $cv_all_first then $cv_all F, pump $cv_pump_first then $cv_pump F" >&2; exit 1; }
 echo "filter at this corner: R $rzero ohm, C1 $c1 F, C2 $c2 F" >&2
 figure cvctrl_pf "$(calc "$cv_all * 1e12")"
 figure cvctrl_pump_pf "$(calc "$cv_pump * 1e12")"
