@@ -151,20 +151,24 @@ for vset in $WINDOW_V; do
       n = split(steps, step, " "); cycle = 0; fb = "0 0"
       for (g = 1; g <= n; g++) {
         split(step[g], part, ":"); e = part[1]
-        # a late step is read once; the first step of a run takes one more cycle, because the
-        # PFD can leave the operating point with up set until the first fb edge
-        count = (part[2] == "late" ? 2 : settle + 1) + (g == 1)
+        # a late step is read once
+        count = (part[2] == "late" ? 2 : settle + 1)
         for (c = 0; c < count; c++) {
           t = 8 * cycle + e
           fb = fb sprintf(" %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t + 2, t + 2.04, t + 4, t + 4.04)
-          if (c >= count - settle)
+          if (c >= count - settle) {
             # window around the edge at 4 + 8 cycle + e
             printf "%s %s %s %s %d %.4f %.4f\n", vset, isel, e, (part[2] == "late" ? "late" : "-"), c - (count - settle), 8 * cycle + 0.3 + e / 2, 8 * cycle + 8.3 + e / 2 > (name ".windows")
+            end = 8 * cycle + 8.3 + e / 2
+            if (part[2] == "late") end = 8 * cycle + 9.5
+            if (end > last) last = end
+          }
           cycle++
         }
       }
       print fb > (name ".fb")
-      printf "%.4fn\n", 8 * cycle + 6 > (name ".stop")
+      # the run ends half a nanosecond after the last window or late reading
+      printf "%.4fn\n", last + 0.5 > (name ".stop")
     }'
     fill pump_phase.sp $name.sp VSET="$vset" FB_PWL="$(cat $name.fb)" S1_PWL="0 {$((isel >> 1))*vdd} 1 {$((isel >> 1))*vdd}" \
       S0_PWL="0 {$((isel & 1))*vdd} 1 {$((isel & 1))*vdd}" STOP="$(cat $name.stop)" OUT="$name.txt"

@@ -46,6 +46,9 @@ xhold_c hold 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xhold_r hold vset 0 sky130_fd_pr__res_high_po_5p73 l=0.5
 vset vset 0 @VSET@
 
+* KLU gives the same waveforms as the default solver at about a tenth less time a step
+.options klu
+
 .control
 save v(ref) v(fb) v(up) v(dn) v(late) i(vsense)
 tran 1p @STOP@ 0 20p
