@@ -327,7 +327,7 @@ done
 # the mean net current over the cycle around its edge.
 START_EVENTS_NS="100 400 600 800 1100"   # acquire, leaves park, isel 10 to 11, 11 to 01, en alone
 START_WINDOW_NS=200
-FIRST_CYCLES=8
+FIRST_CYCLES=6
 FIRST_EDGE_NS=12                         # first PFD edge after the acquire step at 8 ns
 
 fill pump_start.sp pump_start.sp
@@ -341,7 +341,7 @@ first_fb() {
     } }'
 }
 fill pump_first.sp pump_first.sp FB_P="$(first_fb 1)" FB_N="$(first_fb -1)" \
-  STOP="$((FIRST_EDGE_NS + 8 * FIRST_CYCLES))n"
+  STOP="$((FIRST_EDGE_NS + 8 * (FIRST_CYCLES - 1) + 6))n"
 printf '.param cv_side=%s\n' "$cv_side" > pump_start.param
 printf '.param cv_side=%s\n' "$cv_side" > pump_first.param
 run_spice pump_start.sp

@@ -63,6 +63,9 @@ xcp_n vdd 0 ib_n up_n upb_n dn_n dnb_n park_n en_n isel1_n isel0_n vctrl_n cp
 xfilter_n vctrl_n 0 lpf
 xcores_n vctrl_n 0 sky130_fd_pr__cap_mim_m3_1 w={cv_side} l={cv_side}
 
+* KLU gives the same waveforms as the default solver in less time
+.options klu
+
 .control
 save v(vctrl_p) v(vctrl_n) @m.xcp_p.xup.msky130_fd_pr__pfet_01v8[id] @m.xcp_p.xdn.msky130_fd_pr__nfet_01v8[id] @m.xcp_n.xup.msky130_fd_pr__pfet_01v8[id] @m.xcp_n.xdn.msky130_fd_pr__nfet_01v8[id]
 tran 5p @STOP@ 0 20p
