@@ -51,6 +51,10 @@ vmeas_u vset hold_u 0
 vmeas_d vset hold_d 0
 vset vset 0 0.9
 
+* Every point ends in gmin stepping, because Newton from the point before does not converge with
+* the trim and servo loops. noopiter skips the plain Newton pass that fails ahead of it.
+.options noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames
