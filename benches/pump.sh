@@ -100,73 +100,9 @@ park=$(calc "$SIGNOFF_VDD / 2")
 trim=20
 modes="dual single"
 [ "$SAMPLE" = 0 ] || modes=dual
-
-# nearest_code DUAL TARGET_HZ VCTRL TRIM START: the bank code whose frequency is nearest the
-# target, by the same choice as osc_find_code, searched from START instead of code 32. The
-# frequency falls as the code rises. The search steps from START towards the target, extrapolates
-# 1/f^2 once two codes lie on the same side and interpolates it once both sides are known, until
-# two adjacent codes bracket the target. A start far from the answer costs runs, never the answer.
-nearest_code() {
-  local dual=$1 target=$2 vctrl=$3 trim=$4 code=$5 below=-1 above=64 last="" next
-  local -A seen=()
-  while :; do
-    if [ -z "${seen[$code]:-}" ]; then
-      seen[$code]=$(osc_freq "find_${dual}_$code" "$code" "$dual" "$vctrl" "$trim" 50)
-    fi
-    if awk -v f="${seen[$code]}" -v t="$target" 'BEGIN { exit !(f > t) }'; then
-      [ "$code" -le "$below" ] || below=$code
-    else
-      [ "$code" -ge "$above" ] || above=$code
-    fi
-    [ $((above - below)) -gt 1 ] || break
-    if [ "$below" -lt 0 ] && [ "$above" -eq 0 ]; then break; fi
-    if [ "$above" -gt 63 ] && [ "$below" -eq 63 ]; then break; fi
-
-    if [ "$below" -ge 0 ] && [ "$above" -le 63 ]; then
-      next=$(awk -v a="$below" -v fa="${seen[$below]}" -v b="$above" -v fb="${seen[$above]}" -v t="$target" '
-        BEGIN { ya = 1 / fa ^ 2; yb = 1 / fb ^ 2; y = 1 / t ^ 2
-                c = a + (y - ya) * (b - a) / (yb - ya); print int(c + 0.5) }')
-      [ "$next" -gt "$below" ] || next=$((below + 1))
-      [ "$next" -lt "$above" ] || next=$((above - 1))
-    else
-      # one side only: up from a code above the target frequency, down from one under it
-      next=$(awk -v c="$code" -v f="${seen[$code]}" -v l="${last:--1}" -v fl="${last:+${seen[$last]:-}}" \
-          -v t="$target" -v up="$([ "$below" -ge 0 ] && echo 1 || echo 0)" '
-        BEGIN {
-          n = up ? c + 1 : c - 1
-          if (l >= 0 && fl != "" && fl != f) {
-            y = 1 / t ^ 2; yc = 1 / f ^ 2; yl = 1 / fl ^ 2
-            e = int(c + (y - yc) * (c - l) / (yc - yl) + 0.5)
-            if (up && e > n) n = e
-            if (!up && e < n) n = e
-          }
-          if (n > 63) n = 63; if (n < 0) n = 0
-          print n }')
-    fi
-    last=$code
-    code=$next
-  done
-
-  if [ "$below" -lt 0 ]; then echo "$above"; return; fi
-  if [ "$above" -gt 63 ]; then echo "$below"; return; fi
-  if awk -v a="${seen[$below]}" -v b="${seen[$above]}" -v t="$target" 'BEGIN { exit !(a - t < t - b) }'; then
-    echo "$below"
-  else
-    echo "$above"
-  fi
-}
-
-# Search starts: the codes this bench found at each corner. Mismatch samples run at tt.
-case $SIGNOFF_CORNER in
-  ss_hot*) start_dual=15 start_single=29 ;;
-  ff_cold*) start_dual=20 start_single=41 ;;
-  *) start_dual=19 start_single=36 ;;
-esac
-
 for mode in $modes; do
   dual=$([ "$mode" = dual ] && echo 1 || echo 0)
-  eval "start=\$start_$mode"
-  code=$(nearest_code "$dual" 4.0e9 "$park" "$trim" "$start")
+  code=$(osc_find_code "$dual" 4.0e9 "$park" "$trim")
   freqs=""
   for point in 0.35 "$park" 1.45; do
     freqs="$freqs $(osc_freq "kvco_${mode}_$point" "$code" "$dual" "$point" "$trim" 50)"
