@@ -349,3 +349,63 @@ PMOS. A scan of the first stage with both drives (scratch, each chain loaded by 
 9.7 / 13.0 / 6.5 ps of difference at tt / ss_hot / ff_cold with a 0.42 um NMOS, 3.7 / 5.1 / 1.6 ps
 with 2 um and 0.8 / 2.0 / -1.0 ps with 3 um; a 4 to 6 um NMOS or an lvt NMOS moved ff_cold
 below -2 ps.
+
+## Mismatch sample 4 stopped in its first oscillator run
+
+In the CI run of commit 54bc9de the pump bench's sample 4 at tt stopped in `find_1_32`, the first
+run of the oscillator's code search, with "out of range for cosh" on a varactor slice and a time
+step too small at 2.51 ns on `xvco.xcore_a.xvp1.p2`, the kit varactor's internal node. Every kick
+failed at the same point. Scratch runs of the sample's own deck (schematic, the sample's header)
+showed that the start is not the cause: code 19 at 0.9 and 0.35 V failed the same way, so a
+search that avoided code 32 would not help. The same deck with `xmu=0.495` added to its
+`.options` line ran to its 6 ns stop without an error in 4.6 s of CPU, and a scratch copy of the
+tree with that option in the oscillator deck ran the whole bench on the sample's header to its
+end (-63.47 dBc, outside signoff). The trapezoidal rule
+leaves the stiff internal node of the varactor undamped, and xmu below 0.5 damps it, as in the
+bias, rail and peak decks (Bias, rail and peak detector failures, section Trapezoidal ringing).
+
+The fix belongs in the oscillator deck that the pump bench shares with the osc, model and loop
+benches (`.options method=trap xmu=0.495 noopiter klu`), for every run, sample and corner. It
+is not made in the pump bench's own files, so sample 4 still stops in the runs recorded in PFD,
+charge pump and loop filter, section Mismatch samples.
+
+## Bench CPU over its budget
+
+In the CI run of commit 54bc9de the bench took 594 / 590 / 561 s of CPU at tt / ss_hot / ff_cold
+and 98 to 116 s a mismatch sample. Timing the decks one by one outside signoff at tt (schematic,
+the CI run's decks, a lightly loaded machine) gave about 240 s for the twelve phase runs, 68 s for
+the oscillator runs, 58 s for `pump_first.sp`, 35 s each for `pump_dc.sp` and `pump_start.sp` and
+22 s for `pump_ac.sp`. Almost every phase-run step sits at the 20 ps largest step, so a run costs
+in proportion to its length. The changes kept, each checked against the CI run's figures:
+
+- `pump_ac.sp` took 22 s, 18 s of it in the last 180 us of the 200 us transient. The loads after
+  10 and 20 us agree within 3e-5 of each other and of the 200 us reading (cv_all 1.20962,
+  1.20963 and 1.20966 pF at tt), and the deck now reads both and takes 4.6 s.
+- KLU in the phase and first-cycle decks gave identical charges to 0.01 fC at about a tenth to a
+  quarter less CPU (8.7 against 12.7 s on one 38 ns run, 56 against 78 s on `pump_first.sp`, each
+  pair side by side). It gave nothing on the DC sweep or the start deck, which keep the default.
+- The first step of each phase run held four cycles, one for a PFD that could start set. The PFD
+  starts reset since the note Samples upset by the PFD's starting state, and over every CI run the
+  second and third cycles agree within 0.03 fC, so the first step holds three.
+- Each phase run went on 5.7 ns past its last window and now stops 0.5 ns after it (after the last
+  `late` reading at 0.9 V and isel 10).
+- `pump_first.sp` ran eight reference cycles. The cycles from the third on agree within 0.1 fC, so
+  six keep the 1% check on the last two of each sign.
+- `noopiter` in `pump_dc.sp` skips the Newton pass that fails ahead of gmin stepping at every
+  point: 29.8 against 35.8 s side by side, currents within 1e-14 A.
+
+Tried and not kept:
+
+- A code search started at the code each corner finds (19/36, 15/29 and 20/41) instead of the
+  logic's search from 32. It gave the same code in the nominal runs but 19 in place of 18 in
+  samples 2, 7 and 9: the same code settled 1.2 to 4.2 MHz higher on the search from 19 than on
+  the search from 32, whose runs start from other presets (sample 9, code 18: 4008.9 against
+  4006.1 MHz), far more than the oscillator's 0.5 MHz settling tolerance. The search is the logic's
+  again, which gives the CI run's codes and Kvco exactly.
+- Starting the PFD with `ref` and `fb` low at the operating point, so that the first edge is a
+  clean one. The first cycle still read 0.3 to 0.4 fC away from the settled charge (0.45 V,
+  isel 11, ss_hot and ff_cold, scratch), so no cycle was saved.
+- A 50 ps largest step with `trtol=1` in the phase deck moved the charge at equal phase by
+  -0.21 fC (0.45 V, isel 01, tt, scratch).
+- `itl2` of 200 and 1000 in the DC sweep still fell back to gmin stepping at every point and took
+  56 and 139 s; `itl2=5` with `noopiter` took 598 s.

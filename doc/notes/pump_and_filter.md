@@ -158,21 +158,25 @@ The `pump` bench (benches/pump.sh) runs these committed decks, all on the schema
 
 - `pump_dc.sp` holds `vctrl` of two copies through small kit resistors and sweeps it in
   0.1 V steps at each setting, one copy with up held on and one with dn. `mismatch_max_pct`
-  is the largest |Iup - Idn| over their mean from 0.4 to 1.4 V over all settings.
+  is the largest |Iup - Idn| over their mean from 0.4 to 1.4 V over all settings. Every point
+  needs gmin stepping, so the deck sets `noopiter` to skip the plain Newton pass that fails
+  first.
 - `pump_ac.sp` reads the capacitance on `vctrl` at 10 MHz with the pump idle and both
   oscillator cores on it, and with the pump alone, and R, C1 and C2 of the filter at the
   zero. `filter_ratio` is C1/(C2 + C_vctrl). The operating point starts from `.nodeset`
   values at every varactor slice, because a first Newton step far from them throws the kit
-  varactor's cosh out of range.
+  varactor's cosh out of range. It is taken from a transient twice, after 10 us and after
+  20 us, and the bench stops unless both loads read the same within 0.1%.
 - The oscillator runs at the code nearest 4.0 GHz at park and at `vctrl` 0.35 and 1.45 V.
   0.45 V takes the slope below park as its Kvco, 1.35 V the slope above it and 0.9 V the larger
   of the two.
 - `pump_phase.sp` runs once for each window point and setting, because a setting changed
   inside a run left the slow loops moving for hundreds of ns. The PFD and the pump work into a
   20 pF plate tied to the point through about 0.2 kohm. Each step holds an fb error for three
-  reference cycles (the first step four), and the charge of each of the last two (the mean
-  pump current over the cycle around its edge) must agree within 0.2 fC or 2%, or the bench
-  stops. Every run reads equal phase, isel 00 and 11 also +-0.1 ns. At 0.9 V and isel 10 the
+  reference cycles, and the charge of each of the last two (the mean pump current over the
+  cycle around its edge) must agree within 0.2 fC or 2%, or the bench stops. The first cycle
+  of a run carries the start from the operating point and is never read. A run ends 0.5 ns
+  after its last window or `late` reading. Every run reads equal phase, isel 00 and 11 also +-0.1 ns. At 0.9 V and isel 10 the
   run goes on through +-0.3 and +-0.005 ns, and then through the late flag's +-1.5 and
   +-0.5 ns, where `late` is read 5.5 ns after the last reference edge of each.
 - From the equal-phase steps: `q_zero_fc`, the reset pulse (the up pulse width) and the
@@ -196,67 +200,69 @@ ten copies.
 
 ## Results
 
-Bench `pump` through `signoff sim signoff/aboc.toml pump --corner CORNER --samples 0`
-(schematic, the bias block feeding `ib`, PFD with its own input stages). Each figure is the worst
-over `vctrl` 0.45, 0.9 and 1.35 V and the four settings unless the row says otherwise.
+Bench `pump` through `signoff sim signoff/aboc.toml pump --corner CORNER --samples 0` at commit
+baceb93 (schematic, the bias block feeding `ib`, PFD with its own input stages, the oscillator
+with its replica-servoed tail and MIM-coupled varactor slices). The tt column is the nominal run
+of `--samples 10 -j 2`. Each figure is the worst over `vctrl` 0.45, 0.9 and 1.35 V and the four
+settings unless the row says otherwise.
 
 | figure | tt | ss_hot | ff_cold | limit or budget |
 |---|---|---|---|---|
-| q_zero_fc, lowest | -1.77 (1.35 V, 00) | -2.03 (1.35 V, 00) | -1.62 (1.35 V, 00) | -1 |
-| q_zero_fc, highest | 0.71 (1.35 V, 11) | 2.29 (1.35 V, 11) | 0.33 (1.35 V, 11) | 1 |
+| q_zero_fc, lowest | -1.77 (1.35 V, 00) | -2.02 (1.35 V, 00) | -1.61 (1.35 V, 00) | -1 |
+| q_zero_fc, highest | 0.72 (1.35 V, 11) | 2.31 (1.35 V, 11) | 0.33 (1.35 V, 11) | 1 |
 | mismatch_max_pct | 0.47 | 1.63 | 0.80 | 3 |
-| pfd_reset_ps | 254.8 | 362.2 | 187.5 | 150 to 250 |
+| pfd_reset_ps | 254.8 to 254.9 | 362.2 | 187.5 | 150 to 250 |
 | pfd_skew_ps | -0.61 | -0.95 | -0.40 | 10 |
 | pfd_gain_err_pct | 23.7 | 24.5 | 29.5 | about 10 |
 | dz_gain_ratio (0.9 V, 10) | 0.92 | 0.74 | 2.10 | near 1 |
 | late_long, late_short | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| filter_ratio | 24.5 | 28.8 | 20.5 | 20 |
-| cvctrl_pf (cores and pump) | 0.919 | 0.833 | 1.014 | |
+| filter_ratio | 19.5 | 24.5 | 15.3 | 20 |
+| cvctrl_pf (cores and pump) | 1.210 | 1.020 | 1.421 | |
 | cvctrl_pump_pf | 0.263 | 0.268 | 0.267 | |
 | icp_up_ua, icp_dn_ua (0.9 V, 10) | 201.0, 200.9 | 224.7, 224.8 | 189.7, 189.1 | |
 | icp_r_v | 3.41 | 4.45 | 2.76 | |
-| dual_spur_dbc | -64.8 | -58.5 | -67.5 | -42 |
-| single_spur_dbc | -65.6 | -59.4 | -67.9 | -42 |
-| start_settle_ns | 0.80 | 1.07 | 0.66 | 20 |
-| first_charge_err_pct | 3.04 | 3.68 | 2.78 | 5 |
-| bench CPU (s) | 572 | 561 | 653 | about 480 |
-
-The CPU times were taken with a second bench beside each run on a machine shared with other
-work; the same bench before the input stages read 475, 469 and 542 s in the same way. All three
-are over the bench's budget of about 8 core-minutes, ff_cold by 170 s.
-
-With the repaired oscillator (replica-servoed tail, MIM-coupled varactor slices) on `vctrl`, the
-same bench (`signoff sim signoff/aboc.toml pump --corner CORNER --samples 0`, schematic, after the
-oscillator repair was merged) read the figures that the oscillator moves as follows; the pump's
-own figures (charge at equal phase, reset pulse, skew, mismatch, first-cycle charge) came out
-within 0.1 fC, 0.1 ps and 0.1% of the table above.
-
-| figure | tt | ss_hot | ff_cold | limit or budget |
-|---|---|---|---|---|
-| cvctrl_pf (cores and pump) | 1.210 | 1.020 | 1.421 | |
-| filter_ratio | 19.5 | 24.5 | 15.3 | 20 |
 | dual_spur_dbc | -64.8 | -58.7 | -67.8 | -42 |
-| single_spur_dbc | -65.5 | -59.1 | -68.3 | -42 |
-| pfd_gain_err_pct | 23.7 | 24.5 | 29.5 | about 10 |
-| bench CPU (s) | 518 | 629 | 603 | about 480 |
+| single_spur_dbc | -65.4 | -59.1 | -68.3 | -42 |
+| start_settle_ns | 0.80 | 1.07 | 0.66 | 20 |
+| first_charge_err_pct | 2.99 | 3.75 | 2.64 | 5 |
+| bench CPU (s) | 374.4 | 359.3 | 387.9 | 350 |
 
-The new core's slices put about 0.3 pF more on `vctrl` at tt and 0.4 pF more at ff_cold, so the
-filter ratio no longer reaches 20 at tt and ff_cold (open in `signoff/pending`). The pump's AC
-deck now takes its operating point from a 200 us transient, because with the new core some
-mismatch samples threw the kit varactor's cosh out of range from Newton and from gmin stepping.
+Every figure is within its settling tolerance of the CI run of commit 54bc9de, and the codes,
+isel choices and Kvco are the same to every printed digit. The charge at equal phase moved by at
+most 0.015 fC, the loads by 3e-5 of their value and the first-cycle error by 0.08 points (the
+settled cycle is now the fifth rather than the seventh). The filter ratio misses 20 at tt and
+ff_cold because of the cores' load (open in `signoff/pending`).
+
+### Bench CPU
+
+| run | tt | ss_hot | ff_cold | a sample |
+|---|---|---|---|---|
+| CI run of commit 54bc9de | 593.8 | 589.8 | 561.1 | 97.5 to 115.5 |
+| commit baceb93 | 374.4 | 359.3 | 387.9 | 60.4 to 83.8 |
+
+The figures after are the bench's own `cpu_s` on a machine running two of these benches and
+other designers' benches beside them, with a load average of 6 to 8 on its 8 cores. Run by run
+they spread by about 10% (the tt bench read 335.1 s in an earlier run with the same decks). None
+of the three corners reaches 350 s in these runs, and only two samples come near 60 s. Per deck
+at ff_cold (wall time of each run): the twelve phase runs 200 s, the oscillator runs 61 s of
+CPU, `pump_first.sp` 40 s, `pump_start.sp` 36 s, `pump_dc.sp` 30 s and `pump_ac.sp` 7.5 s. A
+sample spends about 42 s in its oscillator runs, which follow the logic's code search from code
+32 and the oscillator's own settling, 20 s in its three phase runs and 6 s in `pump_ac.sp`. The
+cuts and the attempts that were not kept are in Pump and PFD failures, section Bench CPU over
+its budget.
 
 Charge at equal phase (fC) by point and setting:
 
 | vctrl, isel | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0.45 V, 00 / 01 / 10 / 11 | 0.23 / 0.03 / -0.18 / -0.36 | 0.69 / 0.73 / 1.01 / 1.55 | -0.21 / -0.33 / -0.51 / -0.74 |
-| 0.9 V, 00 / 01 / 10 / 11 | -1.14 / -1.20 / -1.16 / -0.99 | -0.78 / -0.89 / -0.72 / -0.18 | -1.33 / -1.35 / -1.30 / -1.16 |
-| 1.35 V, 00 / 01 / 10 / 11 | -1.77 / -1.39 / -0.56 / 0.71 | -2.02 / -1.26 / 0.15 / 2.29 | -1.62 / -1.31 / -0.66 / 0.33 |
+| 0.45 V, 00 / 01 / 10 / 11 | 0.23 / 0.03 / -0.18 / -0.36 | 0.69 / 0.74 / 1.02 / 1.57 | -0.21 / -0.33 / -0.51 / -0.74 |
+| 0.9 V, 00 / 01 / 10 / 11 | -1.14 / -1.20 / -1.16 / -0.99 | -0.78 / -0.89 / -0.71 / -0.18 | -1.33 / -1.35 / -1.29 / -1.16 |
+| 1.35 V, 00 / 01 / 10 / 11 | -1.77 / -1.39 / -0.56 / 0.72 | -2.02 / -1.26 / 0.16 / 2.30 | -1.61 / -1.31 / -0.66 / 0.33 |
 
 Notes on these figures:
 
 - The charge at equal phase is within 1 fC at 0.45 V at tt and ff_cold, and at 0.9 V at ss_hot.
-  It misses by up to 0.35 fC at 0.9 V at ff_cold, 0.55 fC at 0.45 V and isel 11 at ss_hot, and by
+  It misses by up to 0.35 fC at 0.9 V at ff_cold, 0.57 fC at 0.45 V and isel 11 at ss_hot, and by
   0.6 to 1.3 fC at 1.35 V, where it moves with the current setting by 2.5 fC at tt, 4.3 fC at
   ss_hot and 2.0 fC at ff_cold from isel 00 to 11. That part grows with the current, so it is a
   width difference between the up and dn pulses as the pump passes them on, which the switch
@@ -330,7 +336,7 @@ stage.
   reference edges. From then on fb is 0.5 ns late and 0.5 ns early in turn, so `vctrl` stays
   put; one copy starts late (an up pulse first), the other early. The charge of each reference
   cycle is the mean net switch current over 3 ns before to 5 ns after the edge, times 8 ns, for
-  the eight edges from 12 to 68 ns. Each copy's first cycle is compared with its own last cycle
+  the six edges from 12 to 52 ns. Each copy's first cycle is compared with its own last cycle
   of the same sign, and the bench stops if that sign's last two cycles differ by more than 1%.
 
 | figure | tt | ss_hot | ff_cold | budget |
@@ -348,20 +354,25 @@ take as the main part.
 
 ## Mismatch samples
 
-The ten fixed-seed samples at tt (`signoff sim signoff/aboc.toml pump --corner tt --samples 10`,
-schematic, two at a time) read a dual-core spur of -65.8 to -56.4 dBc against -42 dBc, and took
-60 to 81 s of CPU each. None stopped in `pump_ac.sp`: the varactor's cosh overflow came from the
-operating point's first Newton steps far from the cores' own bias, and every varactor slice and
-ladder tap now starts from a `.nodeset` near its value (it appeared at ff_cold without mismatch
-too, once the pump's new loops had changed the path of the solver).
+The ten fixed-seed samples at tt (`signoff sim signoff/aboc.toml pump --corner tt --samples 10
+-j 2` at commit baceb93, schematic) read a dual-core spur of -66.9 to -55.1 dBc against -42 dBc,
+the same as the CI run of commit 54bc9de within 0.02 dB, and took 60.4 to 83.8 s of CPU each on
+the busy machine of the Results runs. Sample 4 stopped in its first oscillator run, as in the CI
+run, on the trapezoidal rule's ringing at a varactor's internal node (Pump and PFD failures,
+section Mismatch sample 4). A scratch copy of the tree with `xmu=0.495` in the oscillator deck
+ran the bench on sample 4's header to its end (outside signoff, not committed): -63.47 dBc, code
+18, 59.9 s. The same copy read -62.96 dBc on sample 1, against -62.73 dBc without the damping,
+so the damping moves the oscillator's Kvco by a few percent and its own bench must be rerun with
+it.
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dual_spur_dbc | -62.4 | -64.4 | -65.2 | -56.4 | -63.5 | -65.8 | -61.9 | -58.3 | -64.8 | -62.7 |
-| worst charge at equal phase (fC) | -2.06 | -1.60 | -1.32 | -6.75 | -1.77 | 0.56 | 3.41 | 6.05 | -1.61 | 3.05 |
+| dual_spur_dbc | -62.7 | -57.9 | -66.9 | stopped | -65.5 | -62.3 | -59.7 | -60.8 | -61.1 | -55.1 |
+| worst charge at equal phase (fC) | 2.42 | -6.42 | 1.26 | | -1.35 | 3.32 | -4.53 | -4.13 | -3.68 | -9.08 |
+| CPU (s) | 64.8 | 60.4 | 83.8 | | 76.6 | 75.0 | 62.8 | 74.0 | 73.6 | 65.5 |
 
-The reset pulse spreads from 242.8 to 268.5 ps over the samples and the skew from -14.4 to
-14.0 ps.
+The reset pulse spreads from 240.6 to 263.4 ps over the nine samples and the skew from -12.99 to
+27.1 ps.
 
 The former bench read -42.8 and -42.4 dBc in two samples, 30 dB worse than the rest. It set the
 lock run's fb delay to minus the charge at equal phase over the gain between +-5 ps, and that
