@@ -314,6 +314,7 @@ unless a point is named:
 | 6 | sink switches 4 um | -1.47 (0.9 V, 10), -3.17 (0.45 V, 11), -2.14 (1.35 V, 00) | | | as 4 |
 | 7 | source switches 20 um | -0.21 (0.9 V, 10), -0.07 (0.45 V, 11), +0.12 (1.35 V, 00); pump bench -2.37 to +0.43 | pump bench -1.54 to +6.89 | | as 4; pump bench with reset attempt 6 |
 | 8 | as 7, the up switch's gate inverter of our own with a 3.9 or 5.2 um PMOS | -1.55 or -2.46 (0.9 V, 10) | +7.0 or -2.6 (0.9 V, 10) | | as 4 |
+| 9 | sink switches 12 um (main and dummy), so that the sink pair switches with more overdrive at 1.35 V | -1.00 to +4.54 (-1.77 to +0.72 before) | -1.43 to +7.28 (-2.02 to +2.30) | -0.51 to +2.41 (-1.61 to +0.33) | scratch decks of the pump bench's equal-phase run at commit baceb93, isel 00 and 11 at 0.45, 0.9 and 1.35 V |
 
 Attempt 4 put the same kind of channel charge on both sides at the window ends, so the two no
 longer offset each other. Attempt 7 removed most of the offset at tt, but the pump bench with it
@@ -322,8 +323,12 @@ showed how the charge at ss_hot depends on the switch drivers: a third more PMOS
 moved it by 9.6 fC. The up switch turns off through that inverter's PMOS pull-up and the dn switch
 turns on through the `a21oi_4`'s two series PMOS, and both slow edges lengthen up against dn, more
 so at ss_hot. Drivers whose turn-on and turn-off edges pass the same kinds of device on both sides
-are the next step. The final figures (PFD input stages, kit reset loop, 30 um switches) are in
-PFD, charge pump and loop filter, section Results.
+are the next step. Attempt 9 tested whether the sink switch's small overdrive near 1.35 V sets
+the setting-dependent part there. Doubling its width shifted the charge up by 2.5 to 5.7 fC at
+0.45 V and by 0.5 to 1.3 fC at 1.35 V, while the rise from isel 00 to 11 at 1.35 V stayed at 2.2 to
+4.7 fC, so the wider switch adds charge of its own and leaves the pulse-width difference as it
+was. The block was not changed. The final figures (PFD input stages, kit reset loop, 30 um
+switches) are in PFD, charge pump and loop filter, section Results.
 
 ## Samples upset by the PFD's starting state
 
