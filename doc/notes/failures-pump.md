@@ -324,10 +324,10 @@ moved it by 9.6 fC. The up switch turns off through that inverter's PMOS pull-up
 turns on through the `a21oi_4`'s two series PMOS, and both slow edges lengthen up against dn, more
 so at ss_hot. Drivers whose turn-on and turn-off edges pass the same kinds of device on both sides
 are the next step. Attempt 9 tested whether the sink switch's small overdrive near 1.35 V sets
-the setting-dependent part there. Doubling its width shifted the charge up by 2.5 to 5.7 fC at
-0.45 V and by 0.5 to 1.3 fC at 1.35 V, while the rise from isel 00 to 11 at 1.35 V stayed at 2.2 to
-4.7 fC, so the wider switch adds charge of its own and leaves the pulse-width difference as it
-was. The block was not changed. The final figures (PFD input stages, kit reset loop, 30 um
+the setting-dependent part there. Doubling its width shifted the charge up by 1.6 to 5.7 fC at
+0.45 V and by 0.6 to 1.4 fC at 1.35 V, and the rise from isel 00 to 11 at 1.35 V grew from 1.9 to
+4.3 fC to 2.2 to 4.7 fC, so the wider switch adds charge of its own and does not shorten the
+pulse-width difference. The block was not changed. The final figures (PFD input stages, kit reset loop, 30 um
 switches) are in PFD, charge pump and loop filter, section Results.
 
 ## Samples upset by the PFD's starting state
