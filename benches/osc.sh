@@ -133,9 +133,11 @@ for dual in 1 0; do
     for (k = 1; k <= n; k++) printf "%s_static_%s=%.6g\n", m, p[k], $(2 + 2 * k) / 1e6 }' "push_${mode}.dc")"
 
   # One transient with the tone on every path confirms the sum at the tone's frequency. It
-  # runs in dual-core mode only, because it is the bench's longest run.
+  # runs in dual-core mode only, because it is the bench's longest run. It starts from the end
+  # of the detector's hold at the final trim, because from a short run the servo's settling at
+  # ss_hot moved the carrier by 0.5 MHz over a period and the first two periods disagreed.
   if [ "$dual" = 1 ]; then
-    osc_push_tone "tone_$mode" "$code" "$dual" "$park" "$trim" > "tone_$mode.fm"
+    osc_push_tone "tone_$mode" "$code" "$dual" "$park" "$trim" "ramp_${mode}_hold_$trim.held" > "tone_$mode.fm"
     read tone_re tone_im < "tone_$mode.fm"
     read tone_hz sum_re sum_im rest < "push_${mode}.check"
     echo "$mode tone check at $OSC_TONE_HZ Hz: transient $tone_re $tone_im, sum of the paths $sum_re $sum_im (Hz/V)" >&2

@@ -801,15 +801,16 @@ osc_push_worst() {
     END { if (n != 12) { print "expected 12 tones" > "/dev/stderr"; exit 1 }; printf "%.6g\n", sign * worst }' "$1"
 }
 
-# osc_push_tone NAME CODE DUAL VCTRL TRIM: "RE IM" of the pushing that one transient with a
-# sine on every VDD path reads, from the settled run of the same settings without the tone. The
-# last two periods of the tone must agree within OSC_TONE_TOL of the pushing, or the run is
-# made one period longer, up to OSC_TONE_PERIODS_LIMIT periods.
+# osc_push_tone NAME CODE DUAL VCTRL TRIM [PRESET]: "RE IM" of the pushing that one transient
+# with a sine on every VDD path reads, from PRESET or else the settled run of the same settings
+# without the tone. The last two periods of the tone must agree within OSC_TONE_TOL of the
+# pushing, or the run is made one period longer, up to OSC_TONE_PERIODS_LIMIT periods.
 osc_push_tone() {
-  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 preset periods=2 stop period last
+  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 preset=${6:-} periods=2 stop period last
   local window_a window_b
-  preset=$(osc_preset_for "$dual" "$code" "$vctrl" "$trim" | head -1)
-  if [ -z "$preset" ] || ! grep -q "^code = $code\$" "$preset" || ! grep -q "^trim = $trim\$" "$preset"; then
+  [ -n "$preset" ] || preset=$(osc_preset_for "$dual" "$code" "$vctrl" "$trim" | head -1)
+  if [ -z "$preset" ] || ! grep -q "^code = $code\$" "$preset" || ! grep -q "^trim = $trim\$" "$preset" ||
+      ! grep -q "^vctrl = $vctrl\$" "$preset"; then
     echo "$name: no settled run of code $code trim $trim to start the tone from" >&2
     exit 1
   fi
@@ -885,6 +886,12 @@ osc_trim_ramp() {
     osc_deck "$run" "$code" "$dual" "$vctrl" "$trim" 50 "$hold" "$run.ic"
     osc_run_spice "$run.sp"
     reading=$(osc_detector_level "$run" "$(awk -v h="$hold" 'BEGIN { print h - 5e-9 }')" "$hold" "$supply")
+
+    # The held run's last two windows, with its servo and ladder far more settled than in a
+    # short run, start the supply tone's run at the final trim
+    osc_keep_preset "$run" "$code" "$dual" "$vctrl" "$trim" \
+      "$(awk -v h="$hold" -v f=$OSC_NOMINAL_HZ -v n=$OSC_WINDOW 'BEGIN { print h - 2 * n / f }')" \
+      "$hold" "$run.held" "$preset"
     echo "mode $dual code $code: amp_hi ${reading:-moving} at trim $trim after $hold s" >&2
     if [ -z "$reading" ]; then
       hold=$(awk -v h="$hold" 'BEGIN { printf "%.6g", 2 * h }')
