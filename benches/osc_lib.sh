@@ -693,15 +693,20 @@ osc_core_gain() {
 # osc_push_transfer NAME CODE DUAL VCTRL TRIM SETTLED: runs NAME.sp from osc_paths.sp with the
 # tail nodes held at their means over the settled run SETTLED, which writes NAME.transfer
 osc_push_transfer() {
-  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 settled=$6 nodes="" node controls top
+  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 settled=$6 nodes="" node controls top tones
   osc_split_netlist
   osc_held_netlist
   top=$(osc_settled_means "$settled" "v(xvco.xcore_a.top)" | awk '{ print $2 }')
   [ -n "$top" ] || { echo "no tail node in $settled" >&2; exit 1; }
   mapfile -t controls < <(osc_level_fields T "$trim" 5; osc_level_fields C "$code" 6)
   for node in $OSC_LADDER_NODES; do nodes="$nodes xvco.xcore_a.$node"; done
+
+  # 1 Hz, the tones and the check's tone, ascending, in pairs of a sweep's two ends
+  tones=$(printf '%s\n' 1 $(osc_tones) $OSC_TONE_HZ | sort -g | awk '{ printf "%s%s", $0, (NR % 2) ? " " : "\n" }
+    END { if (NR % 2) { print "an odd number of transfer frequencies" > "/dev/stderr"; exit 1 } }') || exit 1
   osc_fill osc_paths.sp "$name.sp" NAME="$name" CODE="$code" DUAL="$dual" VCTRL="$vctrl" \
-    TRIM="$trim" STDCELLS="$OSC_KIT_CELLS" TONES="$(osc_tones) $OSC_TONE_HZ" LADDER_NODES="$nodes" \
+    TRIM="$trim" STDCELLS="$OSC_KIT_CELLS" LADDER_NODES="$nodes" \
+    TONES_LOW="$(echo "$tones" | awk '{ printf "%s ", $1 }')" TONES_HIGH="$(echo "$tones" | awk '{ printf "%s ", $2 }')" \
     TAIL_CURRENT="$OSC_TAIL_CURRENT" MIRROR="$OSC_LADDER_MIRROR" "${controls[@]}" \
     DUAL_LEVEL="$([ "$dual" = 1 ] && echo '{vdd}' || echo 0)" TOP_A="$top"
   rm -f "$name.transfer"

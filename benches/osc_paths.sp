@@ -58,22 +58,34 @@ xpeak vddp 0 ap an ib_pd amp_hi peak_det
 * transfer at 1 Hz stands for the DC value that each path's transfer is normalised to.
 * Every line of @NAME@.transfer holds the path, the frequency and the quantity, then the real
 * and imaginary parts.
+* Each ac sweep takes two of the frequencies as the ends of three linear points, because every
+* ac command solves the operating point again and that takes most of the run. A sweep of two
+* points would give only its start.
 .control
 op
 let vdsat = abs(@@MIRROR@[vdsat])
 echo "mirror_vdsat $&vdsat" > @NAME@.mirror
+set highs = ( @TONES_HIGH@ )
 foreach path vsup vtail vladder vaux vhold
   alter $path acmag=1
-  foreach tone 1 @TONES@
-    ac lin 1 $tone $tone
-    let tail_re = real(@TAIL_CURRENT@)
-    let tail_im = imag(@TAIL_CURRENT@)
-    echo "transfer $path $tone tail $&tail_re $&tail_im" >> @NAME@.transfer
-    foreach node @LADDER_NODES@
-      let node_re = real(v($node))
-      let node_im = imag(v($node))
-      echo "transfer $path $tone $node $&node_re $&node_im" >> @NAME@.transfer
+  set pair = 1
+  foreach low @TONES_LOW@
+    set high = $highs[$pair]
+    ac lin 3 $low $high
+    set tone = $low
+    foreach point 0 2
+      let tail_re = real(@TAIL_CURRENT@[$point])
+      let tail_im = imag(@TAIL_CURRENT@[$point])
+      echo "transfer $path $tone tail $&tail_re $&tail_im" >> @NAME@.transfer
+      foreach node @LADDER_NODES@
+        let node_re = real(v($node)[$point])
+        let node_im = imag(v($node)[$point])
+        echo "transfer $path $tone $node $&node_re $&node_im" >> @NAME@.transfer
+      end
+      set tone = $high
     end
+    let next = $pair + 1
+    set pair = "$&next"
   end
   alter $path acmag=0
 end
