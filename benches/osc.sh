@@ -1,6 +1,7 @@
 #!/bin/bash
 . benches/common.sh
 . "$ROOT/benches/osc_lib.sh"
+OSC_SAVE_WRITTEN=1
 
 supply=$(awk -F= 'tolower($1) == ".param vdd" { print $2 + 0 }' cells_and_corner.spice | tail -1)
 if [ -z "$supply" ]; then

@@ -11,6 +11,7 @@ OSC_VDD_OFFSET=${OSC_VDD_OFFSET:-0}      # every VDD path
 OSC_PATH=${OSC_PATH:-}                   # one path moved alone: tail, ladder, cores or bias
 OSC_PATH_OFFSET=${OSC_PATH_OFFSET:-0}
 OSC_TONE=${OSC_TONE:-}                   # "FREQUENCY AMPLITUDE" of a sine on every VDD path
+OSC_SAVE_WRITTEN=${OSC_SAVE_WRITTEN:-0}  # 1: keep only the vectors that the run's record holds
 
 # SUPPLY PATHS (R3-6)
 # The bench's copy of vco_core takes the vdd connections of these devices from pins of their
@@ -169,7 +170,7 @@ osc_level_fields() {
 # IC_FILE the tanks start from a small kick.
 osc_deck() {
   local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 steps=$6 stop=${7:-} initial=${8:-}
-  local step start controls
+  local step start controls saves save_line
   step=$(awk -v f=$OSC_NOMINAL_HZ -v n="$steps" 'BEGIN { printf "%.4g", 1 / (f * n) }')
   if [ -z "$stop" ]; then
     stop=$(awk -v s=$OSC_SETTLE -v c=$OSC_CYCLES -v f=$OSC_NOMINAL_HZ 'BEGIN { printf "%.4g", s + c / f }')
@@ -195,13 +196,21 @@ osc_deck() {
       } }' > "$start"
   fi
 
+  # Keeping every vector of a 50 ns run costs about 10% of its CPU time. A bench that adds a
+  # signal to the record after the deck is written leaves OSC_SAVE_WRITTEN at 0.
+  saves="$OSC_COIL $(osc_slow_nodes | awk '{ printf "%s ", $2 }')"
+  save_line="* every vector kept"
+  if [ "$OSC_SAVE_WRITTEN" = 1 ]; then
+    save_line=".save v(ap) v(an) v(xvco.bp) v(xvco.bn) i(vsup) i(vtail) i(vladder) v(vdd) v(vctrl) v(amp_hi) i(v.xvco.xcore_a.vsense_tail) $saves"
+  fi
+
   mapfile -t controls < <(osc_level_fields T "$trim" 5; osc_level_fields C "$code" 6)
   osc_fill osc_run.sp "$name.sp" NAME="$name" CODE="$code" DUAL="$dual" VCTRL="$vctrl" TRIM="$trim" \
     STEPS="$steps" STDCELLS="$OSC_KIT_CELLS" SUPPLY_CORES="$(osc_supply cores)" \
     SUPPLY_TAIL="$(osc_supply tail)" SUPPLY_LADDER="$(osc_supply ladder)" \
     SUPPLY_BIAS="$(osc_supply bias)" VCTRL_SOURCE="$vctrl" "${controls[@]}" \
     DUAL_LEVEL="$([ "$dual" = 1 ] && echo '{vdd}' || echo 0)" START="$start" STEP="$step" STOP="$stop" \
-    SAVES="$OSC_COIL $(osc_slow_nodes | awk '{ printf "%s ", $2 }')"
+    SAVES="$saves" SAVE="$save_line"
 }
 
 # osc_value TOOL_OUTPUT KEY: one value from the measurement tool's output

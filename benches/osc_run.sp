@@ -53,6 +53,9 @@ xpeak vddp 0 ap an ib_pd amp_hi peak_det
 * Either a small in-phase kick on both tanks or the settled state of an earlier run
 .include @START@
 
+* SAVED VECTORS
+@SAVE@
+
 * Straight to gmin stepping: a plain first Newton pass on the idle core B can throw the
 * varactor's charge expression out of range, and ngspice logs that as an error. KLU gives the
 * same waveforms as the default solver here at about 15% less time a step.
