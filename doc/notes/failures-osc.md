@@ -187,9 +187,31 @@ prints each ngspice run's CPU time. Attempts, each a full bench run on the schem
 | 2 | tone check in dual-core mode only, each code read from its own start by the detector | 979 at tt, 1779 at ss_hot, 1195 at ff_cold |
 | 3 | `.save` of only the written signals (one range run alone) | 3.5% less on that run, not kept |
 | 4 | detector holds started at the threshold, 25 ns, doubled for the moving code only (above) | 971 at tt, 1137 at ff_cold (holds 114 and 134 s), ss_hot stopped with 251 s of holds; trims moved at ss_hot and ff_cold, reverted |
+| 5 | tone check started from the end of the detector's hold at the final trim, so its first two periods agree at ss_hot | side runs: ss_hot 161 s against 172 + 265 s, tt 156 s against 173 s; kept |
+| 6 | range runs of 15 cycles instead of 13.2 once a range run of the mode had needed a second window (with 5) | 1303 at ss_hot, range 308 s against 427 s; high ends crept up to 0.97 MHz over the walk, not kept |
+| 7 | `.save` of the written signals in the osc bench's own runs only | a 50 ns hold 32.9 s against 36.7 s, same record; kept |
+| 8 | supply-path transfers with two frequencies to each ac sweep (three linear points) | 7.3 s against 18.4 s at tt, same transfers to the printed digits; kept |
+| 5, 7, 8 | final runs of this revision | 884 at tt, 1338 at ss_hot, 979 at ff_cold |
 
-The range runs at 200 steps a cycle take 319 to 444 s, the detector holds 183 to 533 s and the
-tone check 161 to 410 s. The oscillator note lists the rest.
+The before figures of attempts 5 to 8 are from the whole CI run of commit 12a1244, on a busier
+machine. About 10% of the cut in the final runs is the quieter machine (the oscillator note has
+the runs by kind). Codes, trims and range ends are the same at every corner, and only the tone
+check's three figures moved (its pushing by +0.06%, +1.5% and -0.8% at tt, ss_hot and ff_cold).
+
+Attempt 6 was the only one that changed a range figure. At ss_hot the dual-core range runs of
+13.2 cycles leave 0.51 to 0.66 MHz between their windows because of the start transient, and the
+bench ran each again for 26.4 cycles from where it ended. Reading the doubled runs' own records
+at 15 cycles gave under 0.2 MHz, so the walk's later runs were started at 15 cycles. Each of them
+passed, but it started from the previous code's 15-cycle state, which had not settled as far as
+a doubled run, and the high ends rose by 0.35, 0.68 and 0.97 MHz over codes 15, 14 and 13
+(`dual_high_ghz` 4.10883 against 4.10786 GHz, `dual_overlap_mhz` 71.15 against 70.67). That is
+more than the rule's 0.5 MHz, so the doubled runs stay.
+
+The limit is still missed at every corner. The detector holds (168 to 462 s), the range runs
+(273 to 388 s) and the tone check (144 to 154 s) take 595 s at tt and 999 s at ss_hot in the
+final runs, and each is held by its own reading: the trims follow the hold's start and length
+(attempt 4), every code between the band's edges enters a row, and the tone needs two agreeing
+periods after its lead.
 
 Two more cuts were looked at and not taken:
 
@@ -199,6 +221,10 @@ Two more cuts were looked at and not taken:
   deck only.
 - `.save` of only the written signals, again on `range_dual_21_low` at tt: 8.78 s against
   8.90 s, with the same record.
+- A detector ramp that starts one code above the search's answer in dual-core mode, where the
+  detector trips above 0.74 VDD at every corner. It would save one hold at tt and ss_hot, but at
+  ff_cold trim 10 moves at 50 ns and the doubled hold would then read trim 9 at 100 ns, which
+  the present walk reads at 50 ns, so it could move that trim.
 
 The model bench's own trim search still started at trim 20, far above the trip of the present
 DAC, so each of its runs started from a preset several codes away and 24 of them had to run

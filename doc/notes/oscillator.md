@@ -127,9 +127,10 @@ commit f04494f. Core A is loaded by the real `div_cml2` on a 0.85 VDD bench rail
 `peak_det`, and both cores take their reference from one `bias_beta`.
 
 The final runs of this revision (listed under the bench's CPU time below) are on the design with
-the clock path's divider as merged. Codes and trims are the same, and every figure in the table is
-within 2.2% of the final runs. The largest differences are the tone check's error at ss_hot
-(5.4 against 5.3%) and the fallback's worst-tone pushing at ff_cold (-97.8 against -99.4 MHz/V).
+the clock path's divider as merged. Codes and trims are the same, the tone check's error and the
+bench's CPU time in the table are those of the final runs, and every other figure is within 2.2%
+of them. The largest difference is the fallback's worst-tone pushing at ff_cold (-97.8 against
+-99.4 MHz/V).
 
 | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|
@@ -152,10 +153,10 @@ within 2.2% of the final runs. The largest differences are the tone check's erro
 | top tap mirror's V_DS less V_DSAT (V) | 0.244 | 0.119 | 0.351 | above 0 |
 | supply pushing, dual-core, worst tone (MHz/V) | -119.0 | -204.5 | -118.9 | 5 |
 | supply pushing, fallback, worst tone (MHz/V) | -130.8 | -222.2 | -99.4 | 5 |
-| error of the pushing sum against the 10 MHz tone, dual-core (%) | 5.8 | 5.3 | 34.1 | 20 |
+| error of the pushing sum against the 10 MHz tone, dual-core (%) | 5.8 | 3.6 | 33.2 | 20 |
 | power of the two cores (mW) | 16.1 | 14.8 | 18.1 | 13 (typical) |
 | 50 against 200 steps a cycle (ppm) | -1155 | -1128 | -1103 | |
-| CPU time of the bench (s) | 979 | 1779 | 1195 | about 600 |
+| CPU time of the bench (s) | 884 | 1338 | 979 | 550 |
 
 Kvco is the slope over 0.25 V at each end of the lock window and over 0.65 to 1.15 V at park;
 the spread is the largest of the three over the smallest. The trim is the one the detector's
@@ -203,7 +204,7 @@ the reading walks down to 18.
   worst tone is 99 to 222 MHz/V, set by the tail's output conductance above the servo's
   bandwidth and, at ss_hot, by the tail running at 0.28 V of V_DS.
 - The pushing sum agrees with the 10 MHz tone transient within 20% at tt and ss_hot. At
-  ff_cold the magnitudes agree (1.20) but the phases do not, and the error is 34%.
+  ff_cold the magnitudes agree (1.19) but the phases do not, and the error is 33%.
 - Kvco stays within 1.5x only in dual-core mode at tt. At ss_hot the upper end is weak and at
   ff_cold the lower end, because the taps now stay put over temperature while the varactor's
   C-V curve and the tank's common mode move. The first core's PTAT ladder moved with them
@@ -212,61 +213,68 @@ the reading walks down to 18.
   (8.4 MHz), where R4-2 is missed by 0.6 MHz.
 - The two cores take 16.1 mW at tt against 13 mW (18.1 mW at ff_cold), 2 mW more than the
   first core: the fixed part of the DAC and the references.
-- The bench takes 979, 1779 and 1195 s at tt, ss_hot and ff_cold against about 600, and more
-  on a loaded machine (open, see the CPU time below).
+- The bench takes 884, 1338 and 979 s at tt, ss_hot and ff_cold against 550, and 20 to 30%
+  more on a loaded machine (open, see the CPU time below).
 
 ### CPU time of the bench
 
 The bench prints the CPU time of every ngspice run and the sums by kind of run at its end. The
-table gives them for the runs above ("before") and for the final runs of this revision
-("final", `signoff sim signoff/aboc.toml osc --corner C --samples 0 --out build/signoff/f_C` on
-the schematic, bench unchanged), in s with the number of runs in parentheses. The final runs
-shared the machine with each other and with other jobs at a load of 7 to 9 on 8 cores, and the
-same runs read 20 to 30% more CPU time there.
+table gives them for the whole CI run of commit 12a1244, where every bench ran side by side
+("before"), and for the final runs of this revision ("after", `signoff sim signoff/aboc.toml osc
+--corner C --samples 0 --out build/signoff/o_C` on the schematic, two at a time beside other
+benches at a load of about 4 on 8 cores), in s with the number of runs in parentheses.
 
-| kind of run | tt, before / final | ss_hot, before / final | ff_cold, before / final |
+| kind of run | tt, before / after | ss_hot, before / after | ff_cold, before / after |
 |---|---|---|---|
-| range, 200 steps a cycle | 319 (32) / 421 (32) | 444 (40) / 538 (40) | 358 (36) / 442 (36) |
-| detector holds | 183 (5) / 225 (5) | 533 (10) / 608 (10) | 259 (6) / 288 (5) |
-| tone check | 161 (1) / 204 (1) | 410 (2) / 509 (2) | 182 (1) / 214 (1) |
-| trim and code searches | 111 (26) / 139 (26) | 116 (26) / 150 (26) | 114 (23) / 124 (22) |
-| pushing by path and transfers | 118 (18) / 158 (18) | 128 (18) / 164 (18) | 176 (18) / 200 (18) |
-| other settled runs (park, gain, device voltage, mode step, detector starts) | 61 (14) / 89 (14) | 112 (21) / 136 (21) | 77 (16) / 123 (17) |
-| all ngspice runs | 953 (96) / 1236 (96) | 1743 (117) / 2105 (117) | 1166 (100) / 1391 (99) |
-| bench (`cpu_s`) | 979.4 / 1266.6 | 1778.8 / 2143.8 | 1195.1 / 1422.0 |
+| range, 200 steps a cycle | 307 (32) / 273 (32) | 427 (40) / 388 (40) | 356 (36) / 303 (36) |
+| detector holds | 219 (5) / 168 (5) | 527 (10) / 462 (10) | 259 (5) / 223 (5) |
+| tone check | 173 (1) / 154 (1) | 437 (2) / 149 (1) | 175 (1) / 144 (1) |
+| trim and code searches | 131 (26) / 106 (26) | 116 (26) / 102 (26) | 115 (22) / 92 (22) |
+| pushing by path and transfers | 126 (18) / 95 (18) | 136 (18) / 103 (18) | 174 (18) / 115 (18) |
+| of which the two transfer runs | 32 / 14 | 39 / 19 | 74 / 33 |
+| other settled runs (park, gain, device voltage, mode step, detector starts) | 72 (14) / 59 (14) | 113 (21) / 97 (21) | 89 (17) / 74 (17) |
+| all ngspice runs | 1027 (96) / 856 (96) | 1756 (117) / 1301 (116) | 1168 (99) / 952 (99) |
+| bench (`cpu_s`) | 1049.5 / 883.7 | 1785.0 / 1338.3 | 1190.9 / 979.4 |
 
-The state before the previous revision took 1341, 2461 and 1340 s, and 1560 s at tt with the
-pushing transfers and the tone check in both modes. Three changes brought it to the "before"
-column:
+Part of the difference is the quieter machine. The range runs, whose decks changed only in the
+vectors they keep (about 2%), read 9 to 15% less in the final runs, so we count about 10% of
+every column as the machine's. Three changes were kept, and every code, trim and range end is
+the same as before:
 
-- The tone check runs in dual-core mode only. The fallback's took 370 s at tt, because its two
-  periods disagreed and it ran a third.
-- Each code is read from its own start by the detector, as above. At tt the holds took 183 s
-  against 434 s for the pairs.
-- A `.save` of only the written signals took 3.5% off a range run (1% in a second try), and was
-  not kept.
+- The tone check starts from the last two windows of the detector's hold at the final trim
+  (50 ns, or longer where the hold was doubled), kept as a start of its own outside the presets
+  that other runs choose from. From the short park run the servo still moved the carrier by
+  0.5 MHz over a tone period at ss_hot, the two periods differed by 16%, and the run was made
+  again with three periods (172 s and 265 s). From the hold's end the two periods agree at every
+  corner. The tone's pushing moved by +0.06%, +1.5% and -0.8% at tt, ss_hot and ff_cold, and the
+  error of the sum against it from 5.4 to 3.6% at ss_hot.
+- The supply-path transfers run each ac sweep over three linear points with two of the
+  frequencies at its ends. Every ac command solves the operating point again, about 115
+  iterations of gmin stepping, which took most of the run. The transfer file is the same to the
+  printed digits (2 of 350 values differ in the sixth).
+- The bench's own runs keep only the vectors their record holds (`OSC_SAVE_WRITTEN`). A 50 ns
+  hold at ss_hot took 32.9 s against 36.7 s, and a range run 2% less, with identical records.
+  The pump and model benches keep every vector, because the loop bench adds a vector to the
+  record after the deck is written.
 
-This revision cut nothing that was kept, and the bench stays at 979, 1779 and 1195 s on a
-quieter machine against about 600 (open):
+The bench stays above its 550 s at every corner (open). Three kinds of run take 595 s at tt and
+999 s at ss_hot in the final runs, and each is set by the reading it gives:
 
-- Detector holds. Starting the hold node at its threshold, holding 25 ns and doubling only the
-  moving code took the holds to 114 s at tt and 134 s at ff_cold, but moved the fallback's trim
-  from 16 to 15 at ff_cold and from 18 to 21 at ss_hot, so it was reverted. Near the trip the
-  detector's answer follows the hold's start and length. At ff_cold code 16 sets `amp_hi` from
-  58 to 130 ns and then settles low, and at ss_hot the fallback's amplitude still rises by
-  about 0.5 mV/ns after a run has settled by the 5-cycle windows. A shorter hold needs a reading
-  that is settled on the logic's 190 ns first (see the failure notes).
-- Range runs. Both ends of every code between the band's edges enter the overlap or an edge, so
-  none can be left out, and each run already starts from the neighbouring code's settled state.
-  A run lasts 13.2 cycles, of which the windows take ten. At ss_hot 8 of the 14 dual-core runs
-  ran again (0.52 to 0.66 MHz between their windows), which costs about 145 s.
-- Tone check. Two tone periods after a 20 ns lead are the shortest reading, because each window
-  must hold one period of the 10 MHz tone. At ss_hot the two periods differ by 14%, and the run
-  is made again with three periods (172 s of the 410 s). Continuing the first run instead needs
-  ngspice's pause and resume, which log "simulation interrupted", a line the benches' log check
-  stops on.
+- Detector holds. Each trim read holds 50 ns at 50 steps a cycle, 100 ns once a code has moved.
+  The trims depend on the hold's start and length (see the failure notes), so a hold can only be
+  shortened by a start that gives the same readings, and none that we tried does.
+- Range runs. Both ends of every code between the band's edges enter the overlap or an edge, and
+  each run already starts from the neighbouring code's settled state. At ss_hot 8 of the 14
+  dual-core runs still run a second window. Running them 15 cycles instead of 13.2 once one had
+  needed a second window cut the range to 308 s, but the high ends crept by up to 0.97 MHz over
+  the walk (`dual_high_ghz` 4.10883 against 4.10786), which is more than the settling rule's
+  0.5 MHz, so it was not kept.
+- Tone check. Two periods of the 10 MHz tone after a 20 ns lead, 44 000 steps, are the shortest
+  reading that the rule of two agreeing periods allows.
 
-Every row figure of the final runs:
+Every row figure of the final runs (the model bench at tt, `signoff sim signoff/aboc.toml model
+--corner tt --samples 0 --out build/signoff/m_tt`, gave the same figures as the CI run with the
+new transfers):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -304,9 +312,9 @@ Every row figure of the final runs:
 | `tap2_v` | 1.0248 | 1.0148 | 1.0361 |
 | `tap3_v` | 1.3607 | 1.3525 | 1.3696 |
 | `ladder_mirror_margin_v` | 0.2442 | 0.1192 | 0.3509 |
-| `push_dual_tone_mhz_v` | -62.539 | -163.22 | -52.654 |
-| `push_tone_ratio` | 0.95989 | 0.95436 | 1.1979 |
-| `push_tone_error_pct` | 5.8143 | 5.4232 | 33.638 |
+| `push_dual_tone_mhz_v` | -62.574 | -165.7 | -52.223 |
+| `push_tone_ratio` | 0.96042 | 0.96884 | 1.1881 |
+| `push_tone_error_pct` | 5.7599 | 3.5573 | 33.153 |
 | `trim_step_dual_mhz` | -6.4543 | -1.7232 | -8.4063 |
 | `trim_step_single_mhz` | -4.6744 | -1.2262 | -6.4273 |
 | `amp_dual_v` | 1.335 | 1.2686 | 1.3818 |
