@@ -11,6 +11,7 @@ OSC_VDD_OFFSET=${OSC_VDD_OFFSET:-0}      # every VDD path
 OSC_PATH=${OSC_PATH:-}                   # one path moved alone: tail, ladder, cores or bias
 OSC_PATH_OFFSET=${OSC_PATH_OFFSET:-0}
 OSC_TONE=${OSC_TONE:-}                   # "FREQUENCY AMPLITUDE" of a sine on every VDD path
+OSC_SAVE_WRITTEN=${OSC_SAVE_WRITTEN:-0}  # 1: keep only the vectors that the run's record holds
 
 # SUPPLY PATHS (R3-6)
 # The bench's copy of vco_core takes the vdd connections of these devices from pins of their
@@ -169,7 +170,7 @@ osc_level_fields() {
 # IC_FILE the tanks start from a small kick.
 osc_deck() {
   local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 steps=$6 stop=${7:-} initial=${8:-}
-  local step start controls
+  local step start controls saves save_line
   step=$(awk -v f=$OSC_NOMINAL_HZ -v n="$steps" 'BEGIN { printf "%.4g", 1 / (f * n) }')
   if [ -z "$stop" ]; then
     stop=$(awk -v s=$OSC_SETTLE -v c=$OSC_CYCLES -v f=$OSC_NOMINAL_HZ 'BEGIN { printf "%.4g", s + c / f }')
@@ -195,13 +196,21 @@ osc_deck() {
       } }' > "$start"
   fi
 
+  # Keeping every vector of a 50 ns run costs about 10% of its CPU time. A bench that adds a
+  # signal to the record after the deck is written leaves OSC_SAVE_WRITTEN at 0.
+  saves="$OSC_COIL $(osc_slow_nodes | awk '{ printf "%s ", $2 }')"
+  save_line="* every vector kept"
+  if [ "$OSC_SAVE_WRITTEN" = 1 ]; then
+    save_line=".save v(ap) v(an) v(xvco.bp) v(xvco.bn) i(vsup) i(vtail) i(vladder) v(vdd) v(vctrl) v(amp_hi) i(v.xvco.xcore_a.vsense_tail) $saves"
+  fi
+
   mapfile -t controls < <(osc_level_fields T "$trim" 5; osc_level_fields C "$code" 6)
   osc_fill osc_run.sp "$name.sp" NAME="$name" CODE="$code" DUAL="$dual" VCTRL="$vctrl" TRIM="$trim" \
     STEPS="$steps" STDCELLS="$OSC_KIT_CELLS" SUPPLY_CORES="$(osc_supply cores)" \
     SUPPLY_TAIL="$(osc_supply tail)" SUPPLY_LADDER="$(osc_supply ladder)" \
     SUPPLY_BIAS="$(osc_supply bias)" VCTRL_SOURCE="$vctrl" "${controls[@]}" \
     DUAL_LEVEL="$([ "$dual" = 1 ] && echo '{vdd}' || echo 0)" START="$start" STEP="$step" STOP="$stop" \
-    SAVES="$OSC_COIL $(osc_slow_nodes | awk '{ printf "%s ", $2 }')"
+    SAVES="$saves" SAVE="$save_line"
 }
 
 # osc_value TOOL_OUTPUT KEY: one value from the measurement tool's output
@@ -693,15 +702,20 @@ osc_core_gain() {
 # osc_push_transfer NAME CODE DUAL VCTRL TRIM SETTLED: runs NAME.sp from osc_paths.sp with the
 # tail nodes held at their means over the settled run SETTLED, which writes NAME.transfer
 osc_push_transfer() {
-  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 settled=$6 nodes="" node controls top
+  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 settled=$6 nodes="" node controls top tones
   osc_split_netlist
   osc_held_netlist
   top=$(osc_settled_means "$settled" "v(xvco.xcore_a.top)" | awk '{ print $2 }')
   [ -n "$top" ] || { echo "no tail node in $settled" >&2; exit 1; }
   mapfile -t controls < <(osc_level_fields T "$trim" 5; osc_level_fields C "$code" 6)
   for node in $OSC_LADDER_NODES; do nodes="$nodes xvco.xcore_a.$node"; done
+
+  # 1 Hz, the tones and the check's tone, ascending, in pairs of a sweep's two ends
+  tones=$(printf '%s\n' 1 $(osc_tones) $OSC_TONE_HZ | sort -g | awk '{ printf "%s%s", $0, (NR % 2) ? " " : "\n" }
+    END { if (NR % 2) { print "an odd number of transfer frequencies" > "/dev/stderr"; exit 1 } }') || exit 1
   osc_fill osc_paths.sp "$name.sp" NAME="$name" CODE="$code" DUAL="$dual" VCTRL="$vctrl" \
-    TRIM="$trim" STDCELLS="$OSC_KIT_CELLS" TONES="$(osc_tones) $OSC_TONE_HZ" LADDER_NODES="$nodes" \
+    TRIM="$trim" STDCELLS="$OSC_KIT_CELLS" LADDER_NODES="$nodes" \
+    TONES_LOW="$(echo "$tones" | awk '{ printf "%s ", $1 }')" TONES_HIGH="$(echo "$tones" | awk '{ printf "%s ", $2 }')" \
     TAIL_CURRENT="$OSC_TAIL_CURRENT" MIRROR="$OSC_LADDER_MIRROR" "${controls[@]}" \
     DUAL_LEVEL="$([ "$dual" = 1 ] && echo '{vdd}' || echo 0)" TOP_A="$top"
   rm -f "$name.transfer"
@@ -801,15 +815,16 @@ osc_push_worst() {
     END { if (n != 12) { print "expected 12 tones" > "/dev/stderr"; exit 1 }; printf "%.6g\n", sign * worst }' "$1"
 }
 
-# osc_push_tone NAME CODE DUAL VCTRL TRIM: "RE IM" of the pushing that one transient with a
-# sine on every VDD path reads, from the settled run of the same settings without the tone. The
-# last two periods of the tone must agree within OSC_TONE_TOL of the pushing, or the run is
-# made one period longer, up to OSC_TONE_PERIODS_LIMIT periods.
+# osc_push_tone NAME CODE DUAL VCTRL TRIM [PRESET]: "RE IM" of the pushing that one transient
+# with a sine on every VDD path reads, from PRESET or else the settled run of the same settings
+# without the tone. The last two periods of the tone must agree within OSC_TONE_TOL of the
+# pushing, or the run is made one period longer, up to OSC_TONE_PERIODS_LIMIT periods.
 osc_push_tone() {
-  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 preset periods=2 stop period last
+  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 preset=${6:-} periods=2 stop period last
   local window_a window_b
-  preset=$(osc_preset_for "$dual" "$code" "$vctrl" "$trim" | head -1)
-  if [ -z "$preset" ] || ! grep -q "^code = $code\$" "$preset" || ! grep -q "^trim = $trim\$" "$preset"; then
+  [ -n "$preset" ] || preset=$(osc_preset_for "$dual" "$code" "$vctrl" "$trim" | head -1)
+  if [ -z "$preset" ] || ! grep -q "^code = $code\$" "$preset" || ! grep -q "^trim = $trim\$" "$preset" ||
+      ! grep -q "^vctrl = $vctrl\$" "$preset"; then
     echo "$name: no settled run of code $code trim $trim to start the tone from" >&2
     exit 1
   fi
@@ -885,6 +900,12 @@ osc_trim_ramp() {
     osc_deck "$run" "$code" "$dual" "$vctrl" "$trim" 50 "$hold" "$run.ic"
     osc_run_spice "$run.sp"
     reading=$(osc_detector_level "$run" "$(awk -v h="$hold" 'BEGIN { print h - 5e-9 }')" "$hold" "$supply")
+
+    # The held run's last two windows, with its servo and ladder far more settled than in a
+    # short run, start the supply tone's run at the final trim
+    osc_keep_preset "$run" "$code" "$dual" "$vctrl" "$trim" \
+      "$(awk -v h="$hold" -v f=$OSC_NOMINAL_HZ -v n=$OSC_WINDOW 'BEGIN { print h - 2 * n / f }')" \
+      "$hold" "$run.held" "$preset"
     echo "mode $dual code $code: amp_hi ${reading:-moving} at trim $trim after $hold s" >&2
     if [ -z "$reading" ]; then
       hold=$(awk -v h="$hold" 'BEGIN { printf "%.6g", 2 * h }')
