@@ -13,7 +13,6 @@ esac
 BENCH=$FORM
 . "$ROOT/benches/osc_lib.sh"
 
-KIT_CELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 TABLE=model_table.txt
 [ "$FORM" = model ] || TABLE=step_table.txt
 REF_HZ=125e6
@@ -23,22 +22,6 @@ OSC_STEPS=50                       # the loop run's step, 5 ps at 4 GHz (DR-10)
 VCTRL_POINTS="0.4 0.65 PARK 1.15 1.4"
 TONE_COUNT=12                      # log spaced from 100 kHz to 50 MHz
 LATE_FALLBACK=1e-9
-
-calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
-
-# fill DECK OUT KEY=VALUE...: a committed deck with its @KEY@ fields filled in
-fill() {
-  local deck=$1 out=$2 pair script=""
-  shift 2
-  for pair in "$@"; do
-    script="$script;s#@${pair%%=*}@#${pair#*=}#g"
-  done
-  sed -e "s#@STDCELLS@#$KIT_CELLS#g" -e "s#@TOP@#$ROOT/top#g" -e "${script#;}" "$ROOT/benches/$deck" > "$out"
-  if grep -q '@[A-Z_]*@' "$out"; then
-    echo "unfilled field in $out: $(grep -o '@[A-Z_]*@' "$out" | head -1)" >&2
-    exit 1
-  fi
-}
 
 # printed FILE NAME: a value that ngspice printed as NAME = VALUE
 printed() {
