@@ -266,12 +266,14 @@ icp_dn=${icp_dn//,/ }
 # FILTER, VCTRL LOAD AND PARK
 fill model_loads.sp model_loads.sp
 run_spice model_loads.sp
-filter_r=$(printed model_loads_filter.txt filter_r_ohm)
-filter_c1=$(printed model_loads_filter.txt filter_c1_f)
-filter_c2=$(printed model_loads_filter.txt filter_c2_f)
+fill model_park.sp model_park.sp
+run_spice model_park.sp
+filter_r=$(printed model_park_filter.txt filter_r_ohm)
+filter_c1=$(printed model_park_filter.txt filter_c1_f)
+filter_c2=$(printed model_park_filter.txt filter_c2_f)
 cvctrl=$(printed model_loads_cv.txt cvctrl_f)
-park_v=$(printed model_loads_op.txt park_v)
-park_r=$(printed model_loads_park.txt park_r_ohm)
+park_v=$(printed model_park_op.txt park_v)
+park_r=$(printed model_park_r.txt park_r_ohm)
 
 # PUMP CHARGE AT EQUAL PHASE
 # With ref and fb driven as in the loop, so the PFD's pins see the loop's own edges. The charge
@@ -486,14 +488,14 @@ rail_gains=$(awk -v tones="$tones" '
 # above, each from its own operating point so the bias has settled
 # at its vdd. Each clk1g edge (both ways, at half of vdd) and each fb rising edge is read as
 # its phase against the drive, modulo a tank period, over two windows of one tap period (the
-# pattern of the chain's loads) from 24 ns, which must agree within 0.2 ps. The output figure
+# pattern of the chain's loads) from 16 ns, which must agree within 0.2 ps. The output figure
 # is the clk1g edge that moves most.
 step_clk=0.015
 step_v=0.03
 for push_run in clk_lo:$supply:$(calc "$rail_nominal - $step_clk") clk_hi:$supply:$(calc "$rail_nominal + $step_clk") \
     vdd_lo:$(calc "$supply - $step_v"):$rail_nominal vdd_hi:$(calc "$supply + $step_v"):$rail_nominal; do
   IFS=: read push_name push_vdd push_vddclk <<< "$push_run"
-  fill model_clk_push.sp model_push_$push_name.sp STOP=56n VDD="$push_vdd" VDDCLK="$push_vddclk"
+  fill model_clk_push.sp model_push_$push_name.sp STOP=48n VDD="$push_vdd" VDDCLK="$push_vddclk"
   run_spice model_push_$push_name.sp
   mv model_clk_push.txt model_push_$push_name.txt
 done
@@ -512,9 +514,9 @@ slopes() {
   local run first means=""
   push_reference=""
   for run in clk_lo clk_hi vdd_lo vdd_hi; do
-    push_phase model_push_$run.txt "$1" 24e-9 40e-9 "${2:-}"
+    push_phase model_push_$run.txt "$1" 16e-9 32e-9 "${2:-}"
     first=$push_value
-    push_phase model_push_$run.txt "$1" 40e-9 56e-9 "${2:-}"
+    push_phase model_push_$run.txt "$1" 32e-9 48e-9 "${2:-}"
     awk -v a="$first" -v b="$push_value" 'BEGIN { d = a - b; exit !(d <= 0.2e-12 && -d <= 0.2e-12) }' || {
       echo "model: the $1${2:+ ($2)} delay in run $run has not settled: $first against $push_value" >&2
       exit 1

@@ -54,6 +54,10 @@ vmeas_u vset hold_u 0
 vmeas_d vset hold_d 0
 vset vset 0 0.9
 
+* Every point of the sweep ends in gmin stepping, so each starts there. KLU solves the same
+* points faster.
+.options noopiter klu
+
 .control
 set wr_singlescale
 set wr_vecnames
