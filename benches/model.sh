@@ -48,10 +48,11 @@ tones=$(awk -v n=$TONE_COUNT 'BEGIN { for (k = 0; k < n; k++) printf "%.4g ", 1e
 # The peak ramps from 0.68 to 0.80 of VDD and back at 1.35 mV/ns, the rate of the peak bench,
 # and the trip is the mean of the peaks at the rising and the falling crossing of amp_hi, which
 # cancels the detector's delay.
+# The run first stops where the peak is back at 0.70 of VDD, below every corner's falling
+# crossing, and runs to the end of the ramp only when amp_hi has not fallen by then. Both runs
+# drive the same waveform, so the crossings read the same.
 ramp_ns=$(calc "0.12 * $supply / 1.35e-3")
-fill model_peak.sp model_peak.sp LOW=0.68 HIGH=0.80 RAMP="$ramp_ns ns" \
-  TURN="$(calc "20 + $ramp_ns")n" STOP="$(calc "20 + 2 * $ramp_ns")n"
-run_spice model_peak.sp
+turn=$(calc "(20 + $ramp_ns) * 1e-9")
 peak_crossing() {
   awk -v rising="$1" -v from="$2" -v to="$3" -v level="$(calc "$supply / 2")" '
     NR == 1 { for (k = 1; k <= NF; k++) if ($k == "v(amp_hi)") column = k; next }
@@ -61,9 +62,16 @@ peak_crossing() {
     { last = $column; time = $1 }
     END { if (!found) exit 1 }' model_peak.txt
 }
-turn=$(calc "(20 + $ramp_ns) * 1e-9")
-trip_rise=$(peak_crossing 1 5e-9 "$turn") || { echo "amp_hi does not rise on the ramp" >&2; exit 1; }
-trip_fall=$(peak_crossing 0 "$turn" 1) || { echo "amp_hi does not fall on the ramp" >&2; exit 1; }
+for peak_stop in "$(calc "20 + $ramp_ns * 22 / 12")n" "$(calc "20 + 2 * $ramp_ns")n"; do
+  fill model_peak.sp model_peak.sp LOW=0.68 HIGH=0.80 RAMP="$ramp_ns ns" \
+    TURN="$(calc "20 + $ramp_ns")n" STOP="$(calc "20 + 2 * $ramp_ns")n" RUN="$peak_stop"
+  run_spice model_peak.sp
+  trip_rise=$(peak_crossing 1 5e-9 "$turn") || { echo "amp_hi does not rise on the ramp" >&2; exit 1; }
+  trip_fall=$(peak_crossing 0 "$turn" 1) && break
+  trip_fall=""
+  echo "model: amp_hi has not fallen by $peak_stop s" >&2
+done
+[ -n "$trip_fall" ] || { echo "amp_hi does not fall on the ramp" >&2; exit 1; }
 peak_rise=$(measure amp model_peak.txt amp_pk --signal 'v(p)' --minus 'v(n)' \
   --from "$(calc "$trip_rise - 2e-9")" --to "$trip_rise")
 peak_fall=$(measure amp model_peak.txt amp_pk --signal 'v(p)' --minus 'v(n)' \
@@ -299,38 +307,47 @@ pin_skew=$(measure delay model_pump_zero.txt delay_s --from-signal 'v(ref)' --to
 # the last four. With the late output in the PFD, fb then lags by 0.5 to 1.7 ns in 0.1 ns steps,
 # and late_s is the reset pulse plus the lag half way between the last that leaves late clear
 # and the first that sets it.
+# The lags first stop at 1.1 ns, past the late lag of every corner, and the whole sweep runs
+# only when late is still clear there. The short run is the start of the whole one, with the
+# same edges, so it reads the same figures.
 pfd_ports=$(awk 'tolower($1) == ".subckt" && $2 == "pfd" { print NF - 2 }' cells_and_corner.spice)
-lags="0 0 0 0 0 0"
 if [ "$pfd_ports" = 9 ]; then
-  lags="$lags $(awk 'BEGIN { for (k = 0; k <= 12; k++) printf "%.3f ", 0.5 + 0.1 * k }') 0"
+  last_lags="1.1 1.7"
   late_fields=(LATE=late LATE_LOAD="xlate_load 0 late vdd 0 0 vdd vdd late_q sky130_fd_sc_hd__dfrtp_1" \
     LATE_VECTOR="v(late)")
 elif [ "$pfd_ports" = 8 ]; then
+  last_lags=none
   late_fields=(LATE= LATE_LOAD= LATE_VECTOR=)
 else
   echo "pfd has $pfd_ports ports, expected 8 or 9" >&2
   exit 1
 fi
-fb_pwl=$(awk -v lags="$lags" 'BEGIN {
-  n = split(lags, lag, " ")
-  printf "0 0"
-  for (k = 1; k <= n; k++) {
-    t = 6 + 8 * (k - 1) + lag[k]
-    printf " %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t, t + 0.04, t + 4, t + 4.04
-  }
-}')
-cycles=$(echo $lags | wc -w)
-fill model_pfd.sp model_pfd.sp FB_PWL="$fb_pwl" STOP="$((6 + 8 * cycles))n" "${late_fields[@]}"
-run_spice model_pfd.sp
 half=$(calc "$supply / 2")
-widths=""
-for pulse in up dn; do
-  edges=$("$MEAS" edges model_pfd.txt --signal "v($pulse)" --level "$half" --from 21e-9 --to 53e-9)
-  widths="$widths $(calc "$(osc_value "$edges" duty) * $(osc_value "$edges" period_s)")"
-done
-pfd_reset=$(echo $widths | awk '{ printf "%.6e", ($1 + $2) / 2 }')
 late_note="late_s from the PFD's late output, to within 50 ps"
-if [ "$pfd_ports" = 9 ]; then
+for last_lag in $last_lags; do
+  lags="0 0 0 0 0 0"
+  if [ "$last_lag" != none ]; then
+    lags="$lags $(awk -v last="$last_lag" 'BEGIN { for (k = 0; 0.5 + 0.1 * k <= last + 0.01; k++) printf "%.3f ", 0.5 + 0.1 * k }') 0"
+  fi
+  fb_pwl=$(awk -v lags="$lags" 'BEGIN {
+    n = split(lags, lag, " ")
+    printf "0 0"
+    for (k = 1; k <= n; k++) {
+      t = 6 + 8 * (k - 1) + lag[k]
+      printf " %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t, t + 0.04, t + 4, t + 4.04
+    }
+  }')
+  cycles=$(echo $lags | wc -w)
+  fill model_pfd.sp model_pfd.sp FB_PWL="$fb_pwl" STOP="$((6 + 8 * cycles))n" "${late_fields[@]}"
+  run_spice model_pfd.sp
+  widths=""
+  for pulse in up dn; do
+    edges=$("$MEAS" edges model_pfd.txt --signal "v($pulse)" --level "$half" --from 21e-9 --to 53e-9)
+    widths="$widths $(calc "$(osc_value "$edges" duty) * $(osc_value "$edges" period_s)")"
+  done
+  pfd_reset=$(echo $widths | awk '{ printf "%.6e", ($1 + $2) / 2 }')
+  [ "$last_lag" != none ] || break
+
   # The PFD sees reference edge k at about 10 + 8k ns, late samples about 1 ns later, and it is
   # read 5 ns after the edge
   late_lag=""
@@ -343,6 +360,10 @@ if [ "$pfd_ports" = 9 ]; then
       break
     fi
   done
+  [ -z "$late_lag" ] || break
+  echo "model: late is still clear at an fb lag of $last_lag ns" >&2
+done
+if [ "$pfd_ports" = 9 ]; then
   if [ -z "$late_lag" ]; then
     echo "late never sets for fb lags up to 1.7 ns" >&2
     exit 1
