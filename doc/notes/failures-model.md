@@ -38,3 +38,40 @@ sweep of `model_pump_dc.sp` went from 0 to VDD in 0.1 V steps, so its last point
 the up current still held 62.6 uA of its 93 uA at isel 00. Fix: 20 steps from 0 to VDD with the
 stop half a step above it, so the last point lies on the supply (the up current reads 0 there)
 and the compliance end is found between the last two points.
+
+## Bench CPU above 380 s a corner
+
+The CI run of commit 12a1244 read 834, 834 and 979 s for the model bench at tt, ss_hot and
+ff_cold, and we hold it to 380 s. Three attempts, each a `signoff sim signoff/aboc.toml model
+--samples 0` run on the schematic:
+
+1. The loads deck ran its 200 us pseudo-transient operating point four times, once for each
+   analysis, although only the lock circuit needs it. The lock circuit now has its own deck and
+   the filter and the parked pump another with a plain operating point. The pump's DC sweep went
+   to gmin stepping at every point after a failed Newton pass, so it starts there, with KLU. The
+   clock pushing windows moved from 24 to 16 ns, where the four runs at all three corners still
+   agree within 0.06 ps (0.2 ps allowed). Result at tt: 636 s.
+2. The detector ramp stops where the peak is back at 0.70 of VDD, and the PFD's fb lags stop at
+   1.1 ns, each running in full only when its reading is not there. The figures are bit for bit
+   those of the full runs. Result at tt: 604 s, run beside the loop bench.
+3. Runs whose nearest preset lies two trims or eight codes away got a first pass twice as long
+   (13.2 to 26.4 cycles dual-core, 12 to 24 single-core), in the trim searches and bit runs. At tt
+   the oscillator's ngspice time fell from 334 to 308 s and the run read 567.5 s with the table
+   only. Codes and trims stayed, but the dual-core swing at trim 24 moved by 10 mV and the bit
+   weights and pushing rows by up to 2%, beyond the settling tolerance, so it was not committed.
+
+What is left is the oscillator part, 334 s of ngspice at tt, and it lives in the oscillator's
+shared code. The limit stays open at 604.2 s (tt), 574.0 s (ss_hot) and 707.1 s (ff_cold). The
+pushing runs from the kick and the transfer runs are its largest pieces (see below).
+
+## Pushing runs started from the settled run
+
+We started the ±50 mV path runs from the preset of the settled run at the final trim instead of
+the kick, to skip the 6 ns start (tt, dual-core, code 21, trim 9). The tail-path runs then needed
+four passes, to 26 ns, and read 4.01276 and 4.01619 GHz, where the runs from the kick read 4.01597
+and 4.01718 GHz and the settled run without a step reads 4.01466 GHz. The static tail pushing
+would go from -11.5 to -34 MHz/V. The runs from the kick pass the settling rule while they still
+drift about 2 MHz above the settled frequency, so up and down share most of the error and only
+part of it cancels in their difference. The bench keeps the kick starts, because the task was to
+cut time with the figures unchanged. The pushing figures need a longer look in the oscillator's
+own work.

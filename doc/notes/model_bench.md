@@ -19,23 +19,23 @@ and any failed run or measurement stops the bench.
 
 | table keys | how | deck |
 |---|---|---|
-| `amp_trip_v` | peak ramped from 0.68 to 0.80 of VDD and back at 1.35 mV/ns (the peak bench's rate) through 500 ohm a side; mean of the peaks at the rising and falling crossing of `amp_hi` | `model_peak.sp` |
+| `amp_trip_v` | peak ramped from 0.68 to 0.80 of VDD and back at 1.35 mV/ns (the peak bench's rate) through 500 ohm a side; mean of the peaks at the rising and falling crossing of `amp_hi`. The run stops where the peak is back at 0.70 of VDD and goes on to the end of the ramp only when `amp_hi` has not fallen by then | `model_peak.sp` |
 | `MODE_bit_inv2` | code 32 and code 32 with each bit toggled, at park and at the search trim | oscillator |
 | `MODE_ref_code` | the code the bit model puts nearest 4.0 GHz | none |
 | `MODE_trim`, `MODE_amp_v` | differential peak at the reference code at park: the trims the trip search reads, and 12 and 24 | oscillator |
 | `MODE_vctrl_v`, `MODE_freq_hz` | reference code at the final trim, vctrl 0.4, 0.65, park, 1.15 and 1.4 V | oscillator |
 | `MODE_push_hz_v` | reference code, final trim, park, vdd moved 50 mV either way (bias included) | oscillator |
 | `icp_up_a`, `icp_dn_a`, `pump_vmin_v`, `pump_vmax_v` | DC sweep of vctrl through 0.5 kohm at each isel, up held on in one copy and dn in another | `model_pump_dc.sp` |
-| `filter_r_ohm`, `filter_c1_f`, `filter_c2_f` | filter alone, AC at 340 kHz, R and C1 from the zero node | `model_loads.sp` |
-| `cvctrl_f` | pump enabled and out of park plus the whole oscillator (both cores, dual-core, trim 16, code 32), AC at 10 MHz | `model_loads.sp` |
-| `park_v`, `park_r_ohm` | pump parked with the filter on vctrl: DC operating point, and 1/Re(1/Z) at 100 Hz | `model_loads.sp` |
+| `filter_r_ohm`, `filter_c1_f`, `filter_c2_f` | filter alone, AC at 340 kHz, R and C1 from the zero node | `model_park.sp` |
+| `cvctrl_f` | pump enabled and out of park plus the whole oscillator (both cores, dual-core, trim 16, code 32), AC at 10 MHz from a 200 us pseudo-transient operating point | `model_loads.sp` |
+| `park_v`, `park_r_ohm` | pump parked with the filter on vctrl: DC operating point, and 1/Re(1/Z) at 100 Hz | `model_park.sp` |
 | `pfd_reset_s` | PFD loaded by the pump and filter, six reference cycles at equal phase; mean up and dn width over the last four | `model_pfd.sp` |
 | `pump_q_zero_c` | PFD, pump, bias and the real filter with a MIM plate for the cores' load, acquired from park; ref through 50 ohm, an inv_2 and an inv_4 and fb from a clock on a bench rail through the fb level shifter, as in the loop; the net switch-channel charge of the last of seven cycles, referred to equal phase at the PFD pins by Icp times their skew, less (Iup − Idn) times the reset pulse | `model_pump_zero.sp` |
-| `late_s` | same run: fb then lags by 0.5 to 1.7 ns in 0.1 ns steps; the reset pulse plus the lag half way between the last that leaves `late` clear and the first that sets it | `model_pfd.sp` |
+| `late_s` | same run: fb then lags by 0.5 to 1.1 ns in 0.1 ns steps, and by up to 1.7 ns in a second run when `late` is still clear at 1.1 ns; the reset pulse plus the lag half way between the last that leaves `late` clear and the first that sets it | `model_pfd.sp` |
 | `div_max_hz` | the whole clock path, its input rising from 4.4 to 5.8 GHz at 28 MHz/ns after 12 ns at 4.4 GHz; each stage on its own edges: two input edges between output edges of a divider, one for the converter and the shifters; the input frequency at the first period that holds a wrong count | `model_div.sp` |
 | `rail_settle_s`, `rail_slow_settle_s` | rail and bias from a 1 us supply ramp with bias_en following the supply, settle held high or held low; entry into 1% of the final value | `model_rail_up.sp` |
 | `tone_hz`, `rail_gain` | AC gain from vdd to vddclk with the steady load, at twelve log-spaced tones from 100 kHz to 50 MHz | `model_rail_ac.sp` |
-| `out_delay_*`, `fb_delay_*` | the clock path on a bench rail at 4 GHz: vddclk 30 mV down then up, vdd 30 mV down then up, 12 ns a step; clk1g and fb edges read against the drive's own zero crossings in the last 8 ns of each step | `model_clk_push.sp` |
+| `out_delay_*`, `fb_delay_*` | the clock path on a bench rail at 4 GHz, four runs of 48 ns from their own operating points: vddclk 15 mV below and above 0.85 VDD, vdd 30 mV below and above; clk1g edges both ways and fb rising edges read against the drive's zero crossings over 16 to 32 and 32 to 48 ns, which must agree within 0.2 ps | `model_clk_push.sp` |
 
 The rail runs carry the toggling part of the clock-path load as a current that scales with
 vddclk, as the rail bench does. Its value comes from a 6 ns run of the rail with six inv_4 cells
@@ -98,6 +98,50 @@ At the first core, all three were under the 10 core-minutes a corner. The oscill
 about 40 runs a corner at 50 steps a cycle, and the detector ramp, the divider ramp, the PFD
 run and the delay run take 25 to 45 s each; the rest is a few seconds. An extended run is one
 that had to be simulated again for longer before it settled.
+
+### CPU by part after the cut
+
+The CI run of commit 12a1244 read 834, 834 and 979 s at tt, ss_hot and ff_cold, on a loaded
+machine. After the cut the bench reads 604.2 s at tt, 574.0 s at ss_hot and 707.1 s at ff_cold
+(`signoff sim signoff/aboc.toml model --corner C --samples 0`, schematic, each run beside one
+other ngspice job). The parts at tt, in seconds from the run folders' file times:
+
+| part | CI run (loaded) | same decks alone | after |
+|---|---|---|---|
+| detector ramp | 61 | 44 | 37 |
+| oscillator table | 479 | | 349 (334 of ngspice) |
+| pump DC sweep | 63 | 49 | 28 |
+| loads (lock, then filter and park) | 91 | 68 | 9 |
+| pump charge at equal phase | 23 | 16 | 17 |
+| PFD | 67 | 44 | 36 |
+| divider chain | 45 | 29 | 29 |
+| rail | 41 | 32 | 31 |
+| clock pushing | 100 | 83 | 66 |
+
+The oscillator part is unchanged by the cut, and its ngspice time reads 334, 322 and 416 s at the
+three corners. It is the shared oscillator code's and holds the bench above 380 s a corner
+(Loop model failures, bench CPU). The loop bench's characterisation at tt read 231 s by its own
+count, against 314 s in the CI run (`signoff sim signoff/aboc.toml loop --corner tt --samples 0`,
+1104.8 s in all with the loop's own runs unchanged).
+
+Every oscillator, pump, PFD, detector, divider and rail figure of the final runs is bit for bit
+the CI run's, and so are the codes and trims. Only these rows moved, within the solver's or the
+window's tolerance:
+
+| row | corner | CI run | after |
+|---|---|---|---|
+| `cvctrl_f` | tt / ss_hot / ff_cold | 1.16791 / 1.01549 / 1.34254 pF | 1.16790 / 1.01549 / 1.34253 pF |
+| `park_v` | tt / ss_hot / ff_cold | 0.902256 / 0.857828 / 0.946922 V | 0.902264 / 0.857823 / 0.946922 V |
+| `park_r_ohm` | tt / ss_hot / ff_cold | 20169 / 24026 / 17059 | 20165 / 24033 / 17059 |
+| `out_delay_vddclk_s_v` | tt / ss_hot / ff_cold | -778.32 / -970.01 / -556.34 ps/V | -778.33 / -970.01 / -556.35 ps/V |
+| `out_delay_vdd_s_v` | tt / ss_hot / ff_cold | -43.84 / -57.31 / -35.24 ps/V | -43.85 / -57.39 / -35.23 ps/V |
+| `fb_delay_vddclk_s_v` | tt / ss_hot / ff_cold | -1281.28 / -1809.97 / -844.05 ps/V | -1281.28 / -1809.60 / -844.10 ps/V |
+| `fb_delay_vdd_s_v` | tt / ss_hot / ff_cold | -5.79 / 7.55 / -9.40 ps/V | -5.79 / 7.56 / -9.38 ps/V |
+
+The operating points differ because the lock circuit and the parked pump no longer share one
+Newton solve. The loop model's figures moved in the fifth or sixth digit with them, for example
+the cold lock at tt from 52.672 to 52.664 us and the dual-core tone at ss_hot from 28.2323 to
+28.2303 ps.
 
 ## Tables
 
