@@ -58,8 +58,10 @@ xpeak vddp 0 ap an ib_pd amp_hi peak_det
 
 * Straight to gmin stepping: a plain first Newton pass on the idle core B can throw the
 * varactor's charge expression out of range, and ngspice logs that as an error. KLU gives the
-* same waveforms as the default solver here at about 15% less time a step.
-.options method=trap noopiter klu
+* same waveforms as the default solver here at about 15% less time a step. xmu just under 0.5
+* damps the trapezoidal rule's point-to-point ringing, which in one pump mismatch sample drove a
+* varactor's inner node out of the model's range; it moves the frequency by about 0.2 MHz.
+.options method=trap xmu=0.495 noopiter klu
 .tran @STEP@ @STOP@ 0 @STEP@
 
 .control
