@@ -272,5 +272,20 @@ Fix: a run from a kick whose log holds that error is a failed start, and the kic
 that also starts each core's taps and slices at the reference's levels; sample 9 then ran (CI run
 of commit 12a1244). Sample 4 fails from every kick about 2.5 ns into the transient on a slice
 node; a scratch run of its deck with gear integration in place of trap ran to its end, so it is
-the trapezoidal rule's ringing at the varactor's stiff internal node. No fallback is built for
-it yet, and the spur row's sample stays open in `signoff/pending`.
+the trapezoidal rule's ringing at the varactor's stiff internal node. The oscillator deck now runs with
+`xmu=0.495`, which damps that ringing, and sample 4 runs to its end (-63.47 dBc, code 18).
+
+## Damped trapezoidal rule in the oscillator deck
+
+With `xmu=0.495` in `benches/osc_run.sp`, `range_dual_16_low` at ss_hot read 3.95701 GHz and
+1.2552 V against 3.95680 GHz and 1.2566 V (the CI run's deck, rerun alone). The osc bench at
+ss_hot kept every code and trim, and every range end moved by less than 0.4 MHz. At ff_cold the
+detector's held run at the dual-core 4.0 GHz code now decides trim 10 where it decided 9 (the
+fallback's code went from 45 to 46), so the dual-core band moved down by one trim step:
+3.88964 to 4.10072 GHz against 3.89773 to 4.11047 GHz, still meeting both ends, the high one by
+0.7 MHz. The trim lands on the detector's threshold at this corner, so a change of a fraction of
+a MHz in the held run moves it; the calibration at the loop's amplitude comes with the work on
+the search sequence (Design review, R4-2 and R4-3). The tone check at ff_cold agreed with the sum
+of the paths within 5.9%, against 33.6% before; the damping and the new trim both changed, and
+the run does not separate the two.
+

@@ -369,10 +369,11 @@ end (-63.47 dBc, outside signoff). The trapezoidal rule
 leaves the stiff internal node of the varactor undamped, and xmu below 0.5 damps it, as in the
 bias, rail and peak decks (Bias, rail and peak detector failures, section Trapezoidal ringing).
 
-The fix belongs in the oscillator deck that the pump bench shares with the osc, model and loop
-benches (`.options method=trap xmu=0.495 noopiter klu`), for every run, sample and corner. It
-is not made in the pump bench's own files, so sample 4 still stops in the runs recorded in PFD,
-charge pump and loop filter, section Mismatch samples.
+Fix: the oscillator deck that the pump bench shares with the osc, model and loop benches
+(`benches/osc_run.sp`) now runs with `.options method=trap xmu=0.495 noopiter klu`, for every run,
+sample and corner, and the loop's transistor run takes the same option. The ten samples at tt then
+all ran (`signoff sim signoff/aboc.toml pump --corner tt --samples 10 -j 2`, schematic): sample 4
+reads -63.47 dBc at code 18, and the worst of the ten is -55.13 dBc (sample 10).
 
 ## Bench CPU over its budget
 

@@ -355,19 +355,15 @@ take as the main part.
 ## Mismatch samples
 
 The ten fixed-seed samples at tt (`signoff sim signoff/aboc.toml pump --corner tt --samples 10
--j 2` at commit baceb93, schematic) read a dual-core spur of -66.9 to -55.1 dBc against -42 dBc,
-the same as the CI run of commit 54bc9de within 0.02 dB, and took 60.4 to 83.8 s of CPU each on
-the busy machine of the Results runs. Sample 4 stopped in its first oscillator run, as in the CI
-run, on the trapezoidal rule's ringing at a varactor's internal node (Pump and PFD failures,
-section Mismatch sample 4). A scratch copy of the tree with `xmu=0.495` in the oscillator deck
-ran the bench on sample 4's header to its end (outside signoff, not committed): -63.47 dBc, code
-18, 59.9 s. The same copy read -62.96 dBc on sample 1, against -62.73 dBc without the damping,
-so the damping moves the oscillator's Kvco by a few percent and its own bench must be rerun with
-it.
+-j 2` on the main line with the oscillator deck's `xmu=0.495`, schematic) read a dual-core spur of
+-66.9 to -55.1 dBc against -42 dBc and took 54.6 to 83.9 s of CPU each. Before the damping, sample
+4 stopped in its first oscillator run on the trapezoidal rule's ringing at a varactor's internal
+node (Pump and PFD failures, section Mismatch sample 4); the other nine read the same within
+0.3 dB with and without it (sample 1: -62.73 dBc without, -62.96 dBc with).
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dual_spur_dbc | -62.7 | -57.9 | -66.9 | stopped | -65.5 | -62.3 | -59.7 | -60.8 | -61.1 | -55.1 |
+| dual_spur_dbc | -63.0 | -57.9 | -66.9 | -63.5 | -65.6 | -62.2 | -59.7 | -60.8 | -61.4 | -55.1 |
 | worst charge at equal phase (fC) | 2.42 | -6.42 | 1.26 | | -1.35 | 3.32 | -4.53 | -4.13 | -3.68 | -9.08 |
 | CPU (s) | 64.8 | 60.4 | 83.8 | | 76.6 | 75.0 | 62.8 | 74.0 | 73.6 | 65.5 |
 
