@@ -141,8 +141,10 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 commit 12a1244 (a clean clone, empty HOME) took 65.5 minutes of wall time on 8 cores and 282
 core-minutes of CPU (16510 s user, 393 s system), with one more ngspice job (a loop bench at tt)
 on the same machine for its first 25 minutes. It ended in `SIGNOFF OPEN`: every failing item is
-in `signoff/pending`, and the three planted faults were caught. The commits after it change only
-the docs, the plots and the reasons in `signoff/pending`. CPU time a bench at tt / ss_hot /
+in `signoff/pending`, and the three planted faults were caught. The commits after it cut the CPU
+time of the osc, model and pump benches and damp the trapezoidal rule in the oscillator deck
+(`xmu=0.495`); those were run bench by bench at single corners, not yet in a whole CI run, and
+the figures here are still the CI run's. CPU time a bench at tt / ss_hot /
 ff_cold, as each bench prints it: `loop` 1362 / 1309 / 1503 s, `osc` 1050 / 1785 / 1191 s,
 `model` 834 / 834 / 979 s, `pump` 594 / 590 / 561 s and 98 to 116 s for each of the ten mismatch
 samples at tt, `clkpath` 173 / 181 / 184 s, `peak` 77 / 79 / 80 s, `rail` 27 / 39 / 27 s, `bias`
