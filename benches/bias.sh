@@ -16,7 +16,8 @@ dc() {
   fi
   echo "$value"
 }
-rref=$(dc rref_ohm)
+rref=$(awk '$1 == "rref_ohm" && $2 == "=" { print $3 }' bias_filter.txt)
+[ -n "$rref" ] || { echo "no rref_ohm in bias_filter.txt" >&2; exit 1; }
 
 # START-UP CHECK
 # Every output, after the supply ramp (copy a, from 5 us) and after the enable step at 1 us

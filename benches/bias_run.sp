@@ -59,9 +59,12 @@ xrc_c2c c2cc_d c2cc_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 p
 xrc_pd pdc_d pdc_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrc_reg regc_d regc_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Reference resistor of the loop-filter type, 0.35 x 16.1 um (17 kohm at tt)
-vref rref 0 1
-xrref rref 0 0 sky130_fd_pr__res_high_po_0p35 l=16.1
+* THE LOOP FILTER
+* Icp*R is the pump's reference current times the filter's own resistor, read by AC at the zero
+* (340 kHz): with the filter's R, C1 and C2 unknown, the current into vctrl and the voltage on
+* the zero node give all three
+xfilter vctrl_f 0 lpf
+vac_f vctrl_f 0 dc 0 ac 1
 
 * xmu below 0.5 damps the step-to-step ringing that the trapezoidal rule leaves on the
 * stiff logic nodes after the enable edge.
@@ -75,8 +78,15 @@ let cml_dc = i(vmc_cml)
 let c2c_dc = i(vmc_c2c)
 let pd_dc = i(vmc_pd)
 let reg_dc = i(vmc_reg)
-let rref_ohm = -1/i(vref)
-print cp_dc vco_dc cml_dc c2c_dc pd_dc reg_dc rref_ohm > bias_op.txt
+print cp_dc vco_dc cml_dc c2c_dc pd_dc reg_dc > bias_op.txt
+
+ac lin 1 340e3 340e3
+let w = 2*pi*340e3
+let h = v(xfilter.zero)
+let iin = -i(vac_f)
+let filter_c1_f = real(iin) / (-w * imag(h))
+let rref_ohm = imag(1 / h) / (w * filter_c1_f)
+print rref_ohm filter_c1_f > bias_filter.txt
 
 tran 2n 10u 0 10n
 set wr_singlescale

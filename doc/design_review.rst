@@ -62,8 +62,8 @@ First review
      - Icp·R comes from a weak-inversion beta multiplier whose resistor is the filter's type,
        so only absolute temperature is left. The pump has a current setting per mode and the
        varactor is staggered.
-     - ``pump`` bench: ``icp_r_v`` at every corner. ``bias`` bench: ``icp_r_v`` of the
-       reference. Bandwidth and phase margin rows come with the model (pending).
+     - ``pump`` bench: ``icp_r_v`` at every corner. ``bias`` bench: ``icp_r_v`` on the filter's
+       own resistor, row ``budget_icp_r``. Bandwidth and phase margin rows come with the model (pending).
    * - DR-6
      - C2 was sized without the varactor gates, pump output and park switch on vctrl, which
        add 0.3 to 0.6 pF and cut the phase margin to 39 to 48°.

@@ -46,7 +46,12 @@ All rows are schematic results from the bias bench (`benches/bias.sh` with
 with receiver diodes (2/1 um for `ib_cp`, 4/1 um for the others). `start_ok` requires every
 output to stay within 10% of its DC value from 5 us after a supply ramp of 0 to VDD in 1 us,
 and from 5 us after an `en` step that comes through a `buf_2`. `icp_r_v` is `ib_cp` times the
-resistance of a 0.35 x 16.1 um `res_high_po` read in the same deck.
+loop filter's own resistor, read by an AC run at 340 kHz on an `lpf` instance in the same deck
+(the current into `vctrl` and the voltage on the zero node give R, C1 and C2). An earlier form
+of the deck read a separate 0.35 x 16.1 um `res_high_po` instead; the bias bench runs of
+2026-12-23 at the three corners read the same resistance to 0.01 kohm from the filter itself.
+The row `budget_icp_r` holds `icp_r_v` within the plan's 1.75x spread about the filter's design
+value (3.42 V at Icp 200 uA, 0.171 V at the 10 uA reference): 0.1293 to 0.2262 V.
 
 | corner | start_ok | ib_cp (uA) | ib_vco (uA) | R ref (kohm) | icp_r_v (V) | power (mW) | ib_cp with en=0 |
 |---|---|---|---|---|---|---|---|
