@@ -14,8 +14,9 @@ FREQ_AGREE=0.5e6                        # the pre-run's two windows, as the osci
 PRESET_TRIES=4
 RAIL_RATE=2.5e5                         # rail drift in a pre-run, 5 mV over 20 ns
 PRE_WINDOW=6e-9
-PRE_STOP=20e-9                          # a pre-run: two windows after 8 ns of start
-PRE_STOP_LIMIT=44e-9
+PRE_STOP=44e-9                          # a pre-run: two windows after 32 ns of start; in the loop
+                                        # bench runs of 2026-12-23 no 20 or 32 ns pre-run agreed
+PRE_STOP_LIMIT=68e-9
 PRE_REF_BEFORE=2e-9                     # the pre-run's first ref edge, before its stop
 NEVER=1e-6                              # acquire and release of a pre-run, after its stop
 ISEL=2                                  # the bench's pump setting, isel 10

@@ -227,9 +227,16 @@ where the bench before the changes took 1654 s at tt. Attempts, each on the sche
 4. Looser abstol (1e-9) and vntol (1e-5) on the pump's equal-phase deck at a 40 ps limit (tt):
    7168 Newton iterations against 6967, the same charge. Nothing to gain.
 
+5. Pre-runs started at 44 ns (loop bench, schematic, 2026-12-23). With the damped oscillator deck
+   the bench took 988, 943 and 1099 s at tt, ss_hot and ff_cold, and at every corner the 20 ns
+   and 32 ns pre-runs failed the 0.5 MHz window rule and the 44 ns one passed; each pre-run
+   starts again from the start state, so the first two were spent. Starting at 44 ns gives the
+   same pre-runs from the third on: at tt every figure came out the same and the bench took
+   878 s (pre-runs 153 s against 254 s).
+
 What is left is the loop core's cost in the settling run at its 40 ps step limit, the whole
 loop's at its 5 ps step, and the characterisation in the model script's shared sections (about
-200 s at tt). Open, best figure 904 s at tt.
+215 s at tt). Open, best figure 878 s at tt.
 
 ## A count window's bound on an oscillator edge
 

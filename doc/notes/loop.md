@@ -28,12 +28,12 @@ The decks are `benches/loop_transistor.sp`, `benches/loop_settle.sp` and `benche
 They share the reference, control bits and preset gate of `benches/loop_drive.sp`, and the
 script fills in their fields.
 
-- The pre-runs are the whole loop of `top/aboc.spice` for 20 ns with vctrl held and the pump
-  parked, from the start state below. The oscillator's frequency over 8 to 14 ns and 14 to 20 ns
-  must agree within 0.5 MHz (else the pre-run is made 12 ns longer), and vctrl is preset again
-  until the second window is within 1 MHz of 4.0 GHz and the rail drifts by less than 5 mV in
-  20 ns. The first new preset shifts the oscillator bench's curve by the offset read, later ones
-  take the secant through the last two pre-runs.
+- The pre-runs are the whole loop of `top/aboc.spice` for 44 ns with vctrl held and the pump
+  parked, from the start state below. The oscillator's frequency over 32 to 38 ns and 38 to 44 ns
+  must agree within 0.5 MHz (else the pre-run is made 12 ns longer, up to 68 ns), and vctrl is
+  preset again until the second window is within 1 MHz of 4.0 GHz and the rail drifts by less
+  than 5 mV in 20 ns. The first new preset shifts the oscillator bench's curve by the offset
+  read, later ones take the secant through the last two pre-runs.
 - The settling run keeps the bias, the clock rail, the PFD, the pump, the filter and the fb
   level shifter on transistors, and stands in a phase-domain oscillator and divide-by-32
   (`benches/standin/vco_div.spice`, never part of the product netlist). Its Kvco is the tuning
