@@ -287,5 +287,7 @@ fallback's code went from 45 to 46), so the dual-core band moved down by one tri
 a MHz in the held run moves it; the calibration at the loop's amplitude comes with the work on
 the search sequence (Design review, R4-2 and R4-3). The tone check at ff_cold agreed with the sum
 of the paths within 5.9%, against 33.6% before; the damping and the new trim both changed, and
-the run does not separate the two.
+the run does not separate the two. The osc bench runs of 2026-12-23 on this deck read the tone
+check within 4.7%, 3.2% and 5.9% at tt, ss_hot and ff_cold (schematic), inside the 20% the
+pushing sum must be confirmed to.
 
