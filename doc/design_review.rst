@@ -246,9 +246,9 @@ part that will bring them and stand in ``signoff/pending``.
      - A replica-servoed tail, the flat ladder of R3-2, and every varactor slice coupled
        through MIM and biased away from the tank common mode, each path measured alone.
      - ``osc`` bench rows ``osc_pushing_dual`` and ``osc_pushing_single`` at every corner
-       (schematic): the worst over twelve tones from 100 kHz to 50 MHz is −119.0, −204.5 and
-       −118.6 MHz/V dual-core at tt, ss_hot and ff_cold (−130.8, −222.2 and −97.8 MHz/V in the
-       fallback); the static sum came from about −200 to about −21 MHz/V at tt, but above the
+       (schematic, CI run of commit 8444381): the worst over twelve tones from 100 kHz to 50 MHz
+       is −117.9, −203.3 and −105.8 MHz/V dual-core at tt, ss_hot and ff_cold (−129.9, −221.4
+       and −96.6 MHz/V in the fallback); the static sum came from about −200 to about −21 MHz/V at tt, but above the
        servo's bandwidth the tail's output conductance lets its current follow VDD. Missed,
        pending with three recorded attempts. The model's tone rows take it per tone.
    * - R3-7
@@ -321,8 +321,9 @@ part that will bring them and stand in ``signoff/pending``.
      - ``osc`` bench at every corner: each path's static reading times its .ac transfer from
        VDD (100 kHz to 50 MHz, with core A's tail node held at its settled mean while the tank
        swings), summed as complex numbers, and one 10 mV, 10 MHz tone transient: the sum agrees
-       within 5.8% at tt and 5.4% at ss_hot and differs by 33.6% at ff_cold (dual-core,
-       schematic, a printed miss). The ``model`` bench forms the same sum, and the model table
+       within 4.7%, 3.2% and 5.9% at tt, ss_hot and ff_cold (dual-core, schematic, CI run of
+       commit 8444381; 33.6% at ff_cold before the oscillator deck's trapezoidal rule was
+       damped). The ``model`` bench forms the same sum, and the model table
        carries pushing per tone frequency.
    * - R3-14
      - One step of work for the logic, the model, the corners and every circuit repair would
@@ -378,11 +379,11 @@ through the rows they name.
      - ``pump`` bench row ``pump_q_zero`` over vctrl 0.45, 0.9 and 1.35 V, the four settings and
        every corner: −1.77 to +0.71 fC at tt, −2.03 to +2.29 fC at ss_hot and −1.62 to +0.33 fC at
        ff_cold (schematic) (missed at 1.35 V, pending, eight attempts recorded in the pump failure
-       notes). ``model`` bench at every corner: the charge at the lock point with the loop's own
-       edges reads 0.56, 0.54 and 0.17 fC at tt, ss_hot and ff_cold, and the cold-lock row reads
-       52.7, 54.2 and 51.2 µs (relock within 56 µs), met. ``loop`` bench: the settling run locks
-       at +2.3 ps (tt), −5.1 ps (ss_hot) and +3.1 ps (ff_cold), against −21.4, −16.3 and −8.4 ps
-       before.
+       notes). ``model`` bench at every corner (CI run of commit 8444381): the charge at the lock point
+       with the loop's own edges reads 0.56, 0.46 and 0.15 fC at tt, ss_hot and ff_cold, and the
+       cold-lock row reads 51.9, 55.3 and 51.9 µs (relock within 55.3 µs), met. ``loop`` bench:
+       the settling run locks at +3.0 ps (tt), −5.0 ps (ss_hot) and +3.1 ps (ff_cold), against
+       −21.4, −16.3 and −8.4 ps before.
    * - R4-2
      - The search and the fine step count TAP at the coarse trim taken at code 32, and the final
        trim then changes the amplitude and so the frequency.
@@ -390,8 +391,9 @@ through the rows they name.
      - The final trim runs before the fine step; the model's frequency follows the trim.
      - Comes with the calibration work (pending: the cold-lock and relock rows are read from a
        model whose frequency has no trim term yet). The ``osc`` bench prints the frequency step of
-       one trim code at the 4.0 GHz code: −6.45, −1.72 and −8.41 MHz dual-core at tt, ss_hot and
-       ff_cold (schematic), more than one fine count at ff_cold (pending).
+       one trim code at the 4.0 GHz code: −6.52, −1.81 and −8.88 MHz dual-core at tt, ss_hot and
+       ff_cold (schematic, CI run of commit 8444381), more than one fine count at ff_cold
+       (pending).
    * - R4-3
      - The coarse trim found at code 32 stays on through every search trial, so at ff_cold the
        first trials swing about 0.2 V more than at the final trim.
@@ -423,15 +425,21 @@ through the rows they name.
      - The settling run's stand-in is a phase-domain oscillator and divider; the settling and
        transistor runs run side by side with KLU and 20 ns pre-runs; mismatch samples run only the
        decks of their row.
-     - The whole CI run of 2026-12-23 (commit 12a1244): 65.5 minutes on 8 cores and 282
-       core-minutes, above the 150 (open in ``signoff/pending``); CPU by bench in the README.
+     - The whole CI run of 2026-12-23 on commit 12a1244 took 65.5 minutes on 8 cores and 282
+       core-minutes. The oscillator bench then took its tone check from the detector's hold and
+       paired its transfers, the model bench stopped its detector and PFD runs early, the pump
+       bench dropped repeated decks, the loop bench's pre-runs start at 44 ns, and the filter
+       fault is caught by the bias bench's Icp·R row on the filter's own resistor. The whole CI
+       run on commit 8444381 took 26.1 minutes and 167 core-minutes, still above the 150 (open in
+       ``signoff/pending``); CPU by bench in the README.
    * - R4-7
      - At ss_hot the transistor run started 4.7 ps ahead of the settling run's lock position,
        inside the two runs' difference, so the sign of the first charge said nothing.
      - medium
      - The run starts ahead of the model's lock position by 20 ps, more than the settling run's
        and the whole loop's lock positions differ, and prints both.
-     - ``loop`` bench at every corner: the run starts 20 ps ahead of the model's lock position,
-       which put it 43.0, 26.7 and 26.3 ps ahead of the settling run's lock position at tt, ss_hot
-       and ff_cold, where the settling run's and the whole loop's lock positions differ by 0.6,
-       1.8 and 2.7 ps; ``correction_ok`` is 1 at every corner (schematic).
+     - ``loop`` bench at every corner (CI run of commit 8444381): the run starts 20 ps ahead of
+       the model's lock position, which put it 38.5, 27.8 and 26.3 ps ahead of the settling run's
+       lock position at tt, ss_hot and ff_cold, where the settling run's and the whole loop's
+       lock positions differ by 2.2, 1.7 and 4.2 ps; ``correction_ok`` is 1 at every corner
+       (schematic).

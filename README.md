@@ -65,7 +65,7 @@ rows.
 ## Results
 
 Every figure is from the whole CI run of 2026-12-23 (`.ci/run` on a clean clone of commit
-12a1244, `signoff run` at the corner named). Circuit figures are from schematic runs, with
+8444381, `signoff run` at the corner named). Circuit figures are from schematic runs, with
 estimated wire loads and junction areas; nothing is drawn or extracted yet. Rows marked model
 come from the loop model around the Verilated logic, on the table that the `model` bench measured
 from the schematics at that corner. Random jitter is not estimated yet (the model's noise stage
@@ -74,26 +74,26 @@ side by side.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lock, peak-to-peak phase error over the last 10 reference cycles (ps) | 0.145 | 0.338 | 0.071 | 10 | loop bench, settling run, 2.2 µs after a 1 ns step |
+| lock, peak-to-peak phase error over the last 10 reference cycles (ps) | 0.471 | 0.332 | 0.073 | 10 | loop bench, settling run, 2.2 µs after a 1 ns step |
 | oscillator cycles over 10 reference cycles, minus 320; worst single cycle | 0; 0 | 0; 0 | 0; 0 | 0 | loop bench, transistor run started ahead of lock |
-| correction sign (pump charge over the first two cycles, fC) | right (-14.8) | right (-9.2) | right (-14.1) | right | loop bench, transistor run |
-| model against the settling run, rms error over rms error (%) | 7.5 | 8.9 | 5.6 | 20 | loop bench, model from its own table |
-| supply power, dual-core, in lock (mW) | 22.9 | 21.8 | 26.9 | 45 (tt) | loop bench, transistor run |
-| open-loop unity-gain frequency, dual-core / fallback (MHz) | 2.08 / 1.91 | 2.45 / 2.33 | 1.65 / 1.47 | 1 to 3 | model, nearest bound over the Kvco window |
-| phase margin, dual-core / fallback (°) | 61.5 / 62.2 | 60.2 / 61.0 | 60.2 / 60.1 | 50 | model, least over the Kvco window |
-| 10 mV supply tone, worst peak-to-peak, dual-core / fallback (ps) | 33.6 / 37.8 | 28.2 / 55.7 | 70.2 / 59.1 | 10 | model, twelve tones 100 kHz to 50 MHz with pushing per tone, missed |
-| cold lock, dual-core (µs) | 52.7 | 54.2 | 51.2 | 100 | model, whole sequence |
-| relock into single-core / back into dual-core (µs) | 50.7 / 50.3 | 55.1 / 53.2 | 50.0 / 49.1 | 100 | model, new bank search each |
-| dual-core band around 4.0 GHz (GHz) | 3.8996 to 4.1076 | 3.8986 to 4.1079 | 3.8977 to 4.1105 | 3.9 to 4.1 | osc bench, 200 steps a cycle |
-| fallback band (GHz) | 3.8940 to 4.1171 | 3.8864 to 4.1150 | 3.8937 to 4.1129 | 3.9 to 4.1 | osc bench |
+| correction sign (pump charge over the first two cycles, fC) | right (-12.4) | right (-9.6) | right (-14.4) | right | loop bench, transistor run |
+| model against the settling run, rms error over rms error (%) | 7.7 | 8.8 | 5.9 | 20 | loop bench, model from its own table |
+| supply power, dual-core, in lock (mW) | 23.5 | 21.8 | 26.9 | 45 (tt) | loop bench, transistor run |
+| open-loop unity-gain frequency, dual-core / fallback (MHz) | 2.06 / 1.92 | 2.49 / 2.34 | 1.70 / 1.49 | 1 to 3 | model, nearest bound over the Kvco window |
+| phase margin, dual-core / fallback (°) | 61.6 / 62.2 | 60.0 / 60.9 | 60.3 / 60.1 | 50 | model, least over the Kvco window |
+| 10 mV supply tone, worst peak-to-peak, dual-core / fallback (ps) | 36.4 / 37.6 | 23.9 / 55.2 | 57.4 / 56.3 | 10 | model, twelve tones 100 kHz to 50 MHz with pushing per tone, missed |
+| cold lock, dual-core (µs) | 51.9 | 55.3 | 51.9 | 100 | model, whole sequence |
+| relock into single-core / back into dual-core (µs) | 50.9 / 49.5 | 55.3 / 44.7 | 50.4 / 49.7 | 100 | model, new bank search each |
+| dual-core band around 4.0 GHz (GHz) | 3.8933 to 4.1169 | 3.8987 to 4.1083 | 3.8896 to 4.1007 | 3.9 to 4.1 | osc bench, 200 steps a cycle |
+| fallback band (GHz) | 3.8943 to 4.1175 | 3.8870 to 4.1157 | 3.8943 to 4.1133 | 3.9 to 4.1 | osc bench |
 | largest oscillator device voltage (V) | 1.854 | 1.778 | 1.926 | 1.95 | osc bench, final trim plus one, detector in the deck |
-| oscillator supply pushing, worst tone, dual-core / fallback (MHz/V) | -119 / -131 | -205 / -222 | -119 / -98 | 5 (plan) | osc bench, sum of the supply paths, missed |
-| reference spur, dual-core / fallback (dBc) | -64.8 / -65.5 | -58.7 / -59.1 | -67.8 / -68.3 | -42 | pump bench, worst over vctrl 0.45, 0.9, 1.35 V and the four settings |
-| reference spur, ten mismatch samples at tt, dual-core (dBc) | -55.1 to -66.9 | | | -42 | pump bench on the spur's own decks; 9 of 10 give a value, sample 4 stops (pending) |
-| pump charge at equal phase, lowest to highest (fC) | -1.77 to 0.71 | -2.03 to 2.29 | -1.62 to 0.33 | ±1 (own row) | pump bench, same window, missed at 1.35 V |
+| oscillator supply pushing, worst tone, dual-core / fallback (MHz/V) | -118 / -130 | -203 / -221 | -106 / -97 | 5 (plan) | osc bench, sum of the supply paths, missed |
+| reference spur, dual-core / fallback (dBc) | -65.1 / -65.4 | -58.7 / -59.1 | -68.0 / -68.5 | -42 | pump bench, worst over vctrl 0.45, 0.9, 1.35 V and the four settings |
+| reference spur, ten mismatch samples at tt, dual-core (dBc) | -55.1 to -66.9 | | | -42 | pump bench on the spur's own decks, every sample |
+| pump charge at equal phase, lowest to highest (fC) | -1.77 to 0.72 | -2.02 to 2.31 | -1.61 to 0.33 | ±1 (own row) | pump bench, same window, missed at 1.35 V |
 | PFD reset pulse (ps) | 254.9 | 362.2 | 187.5 | 150 to 250 | pump bench, missed at tt and ss_hot |
 | pump current within 5% after acquire, park exit, isel change, enable (ns) | 0.80 | 1.07 | 0.66 | 20 | pump bench, start stage, real filter and vctrl load |
-| first cycle's charge after acquire against the settled cycle (%) | 3.0 | 3.7 | 2.7 | 5 | pump bench, start stage, error alternating in sign |
+| first cycle's charge after acquire against the settled cycle (%) | 3.0 | 3.7 | 2.6 | 5 | pump bench, start stage, error alternating in sign |
 | `vddclk` rejection at the worse load, 100 kHz to 50 MHz (dB) | 24.5 | 22.1 | 26.1 | 20 | rail bench, idle clock path and its current at 4.6 GHz |
 | `vddclk` settling after power-up (µs) | 1.78 | 1.97 | 1.57 | 2 | rail bench, the worse of the two loads |
 | logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench around the model; Icarus reset test |
@@ -138,22 +138,17 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 | `make plots` | the tuning and lock plots in `doc/plots/`, from the run folders of `make loop` and the osc bench at tt (needs matplotlib) |
 
 `.ci/run` installs what the project uses and calls `make test`. The whole run of 2026-12-23 on
-commit 12a1244 (a clean clone, empty HOME) took 65.5 minutes of wall time on 8 cores and 282
-core-minutes of CPU (16510 s user, 393 s system), with one more ngspice job (a loop bench at tt)
-on the same machine for its first 25 minutes. It ended in `SIGNOFF OPEN`: every failing item is
-in `signoff/pending`, and the three planted faults were caught. The commits after it cut the CPU
-time of the osc, model and pump benches and damp the trapezoidal rule in the oscillator deck
-(`xmu=0.495`); those were run bench by bench at single corners, not yet in a whole CI run, and
-the figures here are still the CI run's. CPU time a bench at tt / ss_hot /
-ff_cold, as each bench prints it: `loop` 1362 / 1309 / 1503 s, `osc` 1050 / 1785 / 1191 s,
-`model` 834 / 834 / 979 s, `pump` 594 / 590 / 561 s and 98 to 116 s for each of the ten mismatch
-samples at tt, `clkpath` 173 / 181 / 184 s, `peak` 77 / 79 / 80 s, `rail` 27 / 39 / 27 s, `bias`
-under 2 s and the logic bench with the reset test under 4 s; the planted faults took 1487 s of
-wall time, most of it the filter fault's three model runs (714 / 699 / 789 s). That is far above
-the 150 core-minutes the run is held to until the layout, coupling, noise and flow benches come
-(open in `signoff/pending`): the repaired oscillator's servoed tail settles slowly, so the
-oscillator, model and loop benches all grew, and on a 2-core machine the run would take longer
-than CI's 120 minutes.
+commit 8444381 (a clean clone, empty HOME, nothing else running on an 8-core machine) took 26.1
+minutes of wall time and 167 core-minutes of CPU (9757 s user, 250 s system). It ended in
+`SIGNOFF OPEN`: every failing item is in `signoff/pending`, and the three planted faults were
+caught in 66 s. CPU time a bench at tt / ss_hot / ff_cold, as each bench prints it: `osc` 881 /
+1242 / 825 s, `loop` 894 / 867 / 1019 s, `model` 531 / 545 / 616 s, `pump` 314 / 311 / 350 s and
+51 to 74 s for each of the ten mismatch samples at tt, `clkpath` 155 / 160 / 166 s, `peak` 75 /
+74 / 76 s, `rail` 24 / 36 / 26 s, `bias` under 2 s and the logic bench with the reset test under
+4 s. The oscillator bench (2948 s in all) and the loop bench (2779 s) take 57% of it. The run is
+still above the 150 core-minutes it is held to until the layout, coupling, noise and flow benches
+come (open in `signoff/pending`); on a 2-core machine it would take about 85 minutes, inside
+CI's 120.
 
 ## Tools
 

@@ -199,6 +199,12 @@ were merged) read the same codes and trims, and the row figures within 2.2% of t
 ss_hot and ff_cold, and a tone check within 5.8% and 5.4% at tt and ss_hot and 33.6% off at
 ff_cold.
 
+The whole CI run of 2026-12-23 on commit 8444381, with the trapezoidal rule of the oscillator
+deck damped (`xmu=0.495`), read -117.9, -203.3 and -105.8 MHz/V dual-core and -129.9, -221.4
+and -96.6 MHz/V in the fallback at tt, ss_hot and ff_cold (osc bench, schematic), and the tone
+check within 4.7%, 3.2% and 5.9%. The dual-core trim at tt and ff_cold is now 10 where it was 9,
+which moves the ff_cold figure most.
+
 ## What limits it
 
 The static sum is -21 MHz/V at tt against -212 MHz/V on the first core, but above about a MHz
@@ -235,5 +241,5 @@ and the tone check at ff_cold stays a printed miss.
 | 3 | tail at L = 1 (and, kept, the filtered reference and the finer DAC) | -167 MHz/V, -211 MHz/V as kept |
 
 These figures come from side runs with the first form of the sum. The row stays open at every
-corner, with -119.0, -204.5 and -118.9 MHz/V (dual-core) and -130.8, -222.2 and -99.4 MHz/V
-(fallback) at tt, ss_hot and ff_cold.
+corner, with -117.9, -203.3 and -105.8 MHz/V (dual-core) and -129.9, -221.4 and -96.6 MHz/V
+(fallback) at tt, ss_hot and ff_cold (CI run of commit 8444381).
