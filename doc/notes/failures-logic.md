@@ -25,3 +25,26 @@ on a rising amplitude. The trim's result was registered before it saw its new st
 the sequencer took it for the new ramp's. A scratch bench that forced the restart into that
 cycle showed it. The sequencer now ignores a trim result in the cycle that its own start pulse
 is high, and the same bench then stayed in COARSE_TRIM.
+
+## Sequence counted at the coarse trim (not landed)
+
+With the loop model's frequency following the applied trim (the model table then holds frequency
+against trim at the 4.0 GHz code from the model bench's own runs) and this oscillator's tables
+(model bench runs of 2026-12-23 at tt, ss_hot and ff_cold, schematic), the present sequence, which
+counts the search and the fine step at the coarse trim of code 32 and trims again afterwards,
+loses dual-core mode at ss_hot: the model bench there ended with the sequencer in ERROR and both
+relocks not met in 300 µs, while tt and ff_cold locked (cold lock 43.6 and 51.6 µs). Cause: the
+oscillator moves -1.8 to -8.9 MHz per trim code (osc bench), so the counts are taken at another
+frequency than the loop runs at (Design review, R4-2).
+
+A repair was built on a branch and not landed: the final trim before the fine step, each search
+and fine window starting from the last ramp result and stepping the tail down while `amp_hi` is
+set, a coarse trim that ends at 31 without failing the mode when code 32 cannot trip, and a fine
+step that counts up to three codes in one direction and keeps the smallest error (1195 cells).
+On the three corner tables every cold lock and relock was met in the model (61.8 / 43.6 / 58.5 µs
+at tt, 76.9 / 64.1 / 74.8 µs at ss_hot, 57.3 / 51.5 / 46.9 µs at ff_cold, dual-core at every
+corner), but the logic bench still failed 2 of 550 checks: `search_trip_single_ff_cold` keeps a
+code 12.9 MHz fast that reads +1, inside FINE_TOL, and `dr2_bit2_below` keeps code 20, 15.6 MHz
+slow at its own ramp result, because the three counts are taken at the searched code's final
+trim. With the logic bench row failing, the planted fault on that row could not be caught, so
+the repair waits for these two.
