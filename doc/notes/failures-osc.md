@@ -213,6 +213,10 @@ final runs, and each is held by its own reading: the trims follow the hold's sta
 (attempt 4), every code between the band's edges enters a row, and the tone needs two agreeing
 periods after its lead.
 
+The whole CI run of commit 8444381, with the damped deck, read 881, 1242 and 825 s at tt, ss_hot
+and ff_cold: detector holds 218, 436 and 128 s (6, 9 and 4 holds), range runs 262, 381 and 285 s,
+tone check 131, 128 and 133 s.
+
 Two more cuts were looked at and not taken:
 
 - A tone run continued by a period where its windows disagree, instead of run again from the

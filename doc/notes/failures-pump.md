@@ -378,7 +378,8 @@ reads -63.47 dBc at code 18, and the worst of the ten is -55.13 dBc (sample 10).
 ## Bench CPU over its budget
 
 In the CI run of commit 54bc9de the bench took 594 / 590 / 561 s of CPU at tt / ss_hot / ff_cold
-and 98 to 116 s a mismatch sample. Timing the decks one by one outside signoff at tt (schematic,
+and 98 to 116 s a mismatch sample. The whole CI run of commit 8444381 read 314 / 311 / 350 s and 51 to 74 s a
+sample. Timing the decks one by one outside signoff at tt (schematic,
 the CI run's decks, a lightly loaded machine) gave about 240 s for the twelve phase runs, 68 s for
 the oscillator runs, 58 s for `pump_first.sp`, 35 s each for `pump_dc.sp` and `pump_start.sp` and
 22 s for `pump_ac.sp`. Almost every phase-run step sits at the 20 ps largest step, so a run costs
