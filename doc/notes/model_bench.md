@@ -102,10 +102,10 @@ that had to be simulated again for longer before it settled.
 ### CPU by part after the cut
 
 The CI run of commit 12a1244 read 834, 834 and 979 s at tt, ss_hot and ff_cold, on a loaded
-machine. The whole CI run of commit 8444381 read 530.6, 545.1 and 615.5 s, of which the
-oscillator runs took 280, 307 and 339 s. After the cut the bench reads 604.2 s at tt, 574.0 s at ss_hot and 707.1 s at ff_cold
+machine. After the cut the bench reads 604.2 s at tt, 574.0 s at ss_hot and 707.1 s at ff_cold
 (`signoff sim signoff/aboc.toml model --corner C --samples 0`, schematic, each run beside one
-other ngspice job). The parts at tt, in seconds from the run folders' file times:
+other ngspice job), and the whole CI run of commit 8444381, with the damped oscillator deck, read
+530.6, 545.1 and 615.5 s, of which the oscillator runs took 280, 307 and 339 s. The parts at tt, in seconds from the run folders' file times:
 
 | part | CI run (loaded) | same decks alone | after |
 |---|---|---|---|
