@@ -8,16 +8,17 @@ run_spice bias_run.sp
 
 
 # DC VALUES
+# dc NAME [FILE]: a value that ngspice printed as NAME = VALUE, from bias_op.txt by default
 dc() {
-  value=$(awk -v name="$1" '$1 == name && $2 == "=" {print $3}' bias_op.txt)
+  local file=${2:-bias_op.txt}
+  value=$(awk -v name="$1" '$1 == name && $2 == "=" {print $3}' "$file")
   if [ -z "$value" ]; then
-    echo "no $1 in bias_op.txt" >&2
+    echo "no $1 in $file" >&2
     exit 1
   fi
   echo "$value"
 }
-rref=$(awk '$1 == "rref_ohm" && $2 == "=" { print $3 }' bias_filter.txt)
-[ -n "$rref" ] || { echo "no rref_ohm in bias_filter.txt" >&2; exit 1; }
+rref=$(dc rref_ohm bias_filter.txt)
 
 # START-UP CHECK
 # Every output, after the supply ramp (copy a, from 5 us) and after the enable step at 1 us

@@ -61,8 +61,7 @@ xrc_reg regc_d regc_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 p
 
 * THE LOOP FILTER
 * Icp*R is the pump's reference current times the filter's own resistor, read by AC at the zero
-* (340 kHz): with the filter's R, C1 and C2 unknown, the current into vctrl and the voltage on
-* the zero node give all three
+* (340 kHz): the voltage on the zero node gives C1 from the current into vctrl, and then R
 xfilter vctrl_f 0 lpf
 vac_f vctrl_f 0 dc 0 ac 1
 

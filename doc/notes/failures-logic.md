@@ -47,4 +47,6 @@ corner), but the logic bench still failed 2 of 550 checks: `search_trip_single_f
 code 12.9 MHz fast that reads +1, inside FINE_TOL, and `dr2_bit2_below` keeps code 20, 15.6 MHz
 slow at its own ramp result, because the three counts are taken at the searched code's final
 trim. With the logic bench row failing, the planted fault on that row could not be caught, so
-the repair waits for these two.
+the repair waits for these two. FINE_TOL 0 after reset, tried on a copy of the branch, made the fine
+step move on from every code that read -1 or +1 and failed six of the bench's fine-step checks,
+so it was not kept.

@@ -233,6 +233,10 @@ where the bench before the changes took 1654 s at tt. Attempts, each on the sche
    starts again from the start state, so the first two were spent. Starting at 44 ns gives the
    same pre-runs from the third on: at tt every figure came out the same and the bench took
    878 s (pre-runs 153 s against 254 s).
+6. Stricter time-step control in the settling run (its deck from the tt run above, run alone in
+   ngspice, 2026-12-23): `trtol=1` with 100 ps and 200 ps step limits took 489 s and 471 s
+   against 319 s with the bench's 40 ps limit and the default `trtol`, so the limit is not what
+   sets the step count there. Not used.
 
 What is left is the loop core's cost in the settling run at its 40 ps step limit, the whole
 loop's at its 5 ps step, and the characterisation in the model script's shared sections (about
