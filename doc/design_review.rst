@@ -430,8 +430,9 @@ through the rows they name.
        paired its transfers, the model bench stopped its detector and PFD runs early, the pump
        bench dropped repeated decks, the loop bench's pre-runs start at 44 ns, and the filter
        fault is caught by the bias bench's Icp·R row on the filter's own resistor. The whole CI
-       run on commit 8444381 took 26.1 minutes and 167 core-minutes, still above the 150 (open in
-       ``signoff/pending``); CPU by bench in the README.
+       run on commit 8444381 took 26.1 minutes and 167 core-minutes, and the run on commit 2c209ee
+       took 30.9 minutes and 196 core-minutes for the same figures on a slower machine state,
+       both above the 150 (open in ``signoff/pending``); CPU by bench in the README.
    * - R4-7
      - At ss_hot the transistor run started 4.7 ps ahead of the settling run's lock position,
        inside the two runs' difference, so the sign of the first charge said nothing.

@@ -64,8 +64,8 @@ rows.
 
 ## Results
 
-Every figure is from the whole CI run of 2026-12-23 (`.ci/run` on a clean clone of commit
-8444381, `signoff run` at the corner named). Circuit figures are from schematic runs, with
+Every figure is from the whole CI run of 2026-12-23 on commit 8444381 (`.ci/run` on a clean
+clone, `signoff run` at the corner named); the run on commit 2c209ee printed the same figures. Circuit figures are from schematic runs, with
 estimated wire loads and junction areas; nothing is drawn or extracted yet. Rows marked model
 come from the loop model around the Verilated logic, on the table that the `model` bench measured
 from the schematics at that corner. Random jitter is not estimated yet (the model's noise stage
@@ -137,18 +137,23 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 | `make tables` | the gm/ID and delay tables |
 | `make plots` | the tuning and lock plots in `doc/plots/`, from the run folders of `make loop` and the osc bench at tt (needs matplotlib) |
 
-`.ci/run` installs what the project uses and calls `make test`. The whole run of 2026-12-23 on
-commit 8444381 (a clean clone, empty HOME, nothing else running on an 8-core machine) took 26.1
-minutes of wall time and 167 core-minutes of CPU (9757 s user, 250 s system). It ended in
-`SIGNOFF OPEN`: every failing item is in `signoff/pending`, and the three planted faults were
-caught in 66 s. CPU time a bench at tt / ss_hot / ff_cold, as each bench prints it: `osc` 881 /
-1242 / 825 s, `loop` 894 / 867 / 1019 s, `model` 531 / 545 / 616 s, `pump` 314 / 311 / 350 s and
-51 to 74 s for each of the ten mismatch samples at tt, `clkpath` 155 / 160 / 166 s, `peak` 75 /
-74 / 76 s, `rail` 24 / 36 / 26 s, `bias` under 2 s and the logic bench with the reset test under
-4 s. The oscillator bench (2948 s in all) and the loop bench (2779 s) take 57% of it. The run is
-still above the 150 core-minutes it is held to until the layout, coupling, noise and flow benches
-come (open in `signoff/pending`); on a 2-core machine it would take about 85 minutes, inside
-CI's 120.
+`.ci/run` installs what the project uses and calls `make test`. Two whole runs were made on
+2026-12-23, each on a clean clone with an empty HOME and nothing else running on an 8-core
+machine. Both ended in `SIGNOFF OPEN`: every failing item is in `signoff/pending`, and the three
+planted faults were caught. The run on commit 8444381 took 26.1 minutes of wall time and 167
+core-minutes of CPU (9757 s user, 250 s system). The run on commit 2c209ee, which changed only
+how the bias bench reads one of its values, printed the same figures but took 30.9 minutes and
+196 core-minutes (11467 s user, 283 s system). Every bench took 7 to 27% more CPU for the same
+work, so the machine, not the project, moved between the two. CPU time a bench at tt / ss_hot /
+ff_cold in the run on 8444381 (the run on 2c209ee in brackets), as each bench prints it: `osc`
+881 / 1242 / 825 s (985 / 1412 / 946), `loop` 894 / 867 / 1019 s (1138 / 1158 / 1291), `model`
+531 / 545 / 616 s (604 / 615 / 688), `pump` 314 / 311 / 350 s (355 / 355 / 392) and 51 to 74 s
+(57 to 86 s) for each of the ten mismatch samples at tt, `clkpath` 155 / 160 / 166 s (169 / 176 /
+186), `peak` 75 / 74 / 76 s (85 / 85 / 80), `rail` 24 / 36 / 26 s (26 / 37 / 27), `bias` under 2 s
+and the logic bench with the reset test under 4 s. The oscillator and loop benches take 57 to 59%
+of it. Both runs are above the 150 core-minutes the run is held to until the layout, coupling,
+noise and flow benches come (open in `signoff/pending`); on a 2-core machine the slower run would
+take about 100 minutes, inside CI's 120.
 
 ## Tools
 

@@ -7,7 +7,8 @@ CMOS clock into 300 fF. This datasheet covers the loop with the repaired oscilla
 window, the clock path on `vddclk`, the calibration logic and the loop model. Every circuit figure
 below is from a schematic run, with estimated wire loads and junction areas, and names its bench
 and corner. Unless a line says otherwise, the figures come from the whole CI run of 2026-12-23
-(`.ci/run` on a clean clone of commit 8444381, `signoff run` at tt, ss_hot and ff_cold). The
+(`.ci/run` on a clean clone of commit 8444381, `signoff run` at tt, ss_hot and ff_cold; the run
+on commit 2c209ee printed the same figures). The
 model's figures come from the event-driven model around the Verilated logic, run on the table
 that the `model` bench measured from the schematics at that corner. Nothing is drawn or
 extracted yet. Random jitter is not estimated yet, because the model's noise stage is not built.
