@@ -2,7 +2,7 @@
 . benches/common.sh
 start=$(date +%s)
 
-STDCELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+STDCELLS=$KIT_CELLS
 sed "s#@STDCELLS@#$STDCELLS#" "$ROOT/benches/bias_run.sp" > bias_run.sp
 run_spice bias_run.sp
 

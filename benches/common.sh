@@ -13,16 +13,33 @@ MEAS="$ROOT/build/bin/aboc_meas"
 BENCH=$(basename "$0" .sh)
 cd "$SIGNOFF_DIR"
 
-# CPU TIME AT EXIT (R3-8)
+# CPU TIME BY STAGE (R3-8, R5-1)
 # User and system time of the script and of every child it has waited for, ngspice included.
 # times runs in this shell, because in a command substitution it would read the subshell's own.
-# The figure is printed only when the bench exits 0.
+# stage NAME closes the running stage and opens NAME; a name used twice adds up. At exit the
+# bench prints its CPU time by stage, and the figure cpu_s only when it exits 0.
 bench_start=$SECONDS
-bench_times() {
-  local status=$? cpu
+stage_name="set-up"
+stage_mark=0
+: > bench_stages.txt
+cpu_now() {
   times > bench_times.txt
   cpu=$(awk '{ for (k = 1; k <= NF; k++) { split($k, part, "m"); sub(/s$/, "", part[2])
                total += part[1] * 60 + part[2] } } END { printf "%.1f", total }' bench_times.txt)
+}
+stage() {
+  cpu_now
+  [ -z "$stage_name" ] ||
+    awk -v name="$stage_name" -v a="$stage_mark" -v b="$cpu" 'BEGIN { printf "%s\t%.1f\n", name, b - a }' >> bench_stages.txt
+  stage_name=$1
+  stage_mark=$cpu
+}
+bench_times() {
+  local status=$?
+  stage ""
+  echo "$BENCH at $SIGNOFF_CORNER: cpu by stage: $(awk -F'\t' '
+    !($1 in sum) { order[++n] = $1 } { sum[$1] += $2 }
+    END { for (k = 1; k <= n; k++) printf "%s%s %.1f s", (k > 1) ? ", " : "", order[k], sum[order[k]] }' bench_stages.txt)" >&2
   echo "$BENCH at $SIGNOFF_CORNER: cpu $cpu s, wall $((SECONDS - bench_start)) s" >&2
   if [ $status = 0 ]; then
     printf 'cpu_s = %s\n' "$cpu"
@@ -63,8 +80,20 @@ check_spice_log() {
   fi
 }
 
-# The kit's standard cells, for decks that use them
-KIT_CELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+# KIT STANDARD CELLS
+# Parsing the kit's whole cell library costs about 0.4 s of every ngspice run, so the decks
+# include a copy of only the cells that the benches, the top levels and the netlist name
+KIT_LIBRARY=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_CELLS=$SIGNOFF_DIR/kit_cells.spice
+[ -f "$KIT_LIBRARY" ] || { echo "no $KIT_LIBRARY" >&2; exit 1; }
+cat "$ROOT"/benches/*.sp "$ROOT"/benches/*.sh "$ROOT"/benches/standin/*.spice "$ROOT"/top/*.spice \
+  cells_and_corner.spice | grep -oE 'sky130_fd_sc_hd__[a-z0-9_]+' | sort -u > kit_cells.names
+awk 'FILENAME == ARGV[1] { want[$1] = 1; next }
+  tolower($1) == ".subckt" { take = ($2 in want); if (take) found[$2] = 1 }
+  take { print }
+  tolower($1) == ".ends" { take = 0 }
+  END { for (cell in want) if (!(cell in found)) { print "no " cell " in the kit library" > "/dev/stderr"; bad = 1 }
+        exit bad }' kit_cells.names "$KIT_LIBRARY" > "$KIT_CELLS" || exit 1
 
 # calc EXPRESSION: awk arithmetic, printed to six significant digits
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }

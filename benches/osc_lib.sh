@@ -3,7 +3,7 @@
 # A failed run or measure inside a command substitution must stop the caller too
 shopt -s inherit_errexit
 
-OSC_KIT_CELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+OSC_KIT_CELLS=$KIT_CELLS
 OSC_NOMINAL_HZ=4.0e9
 OSC_SETTLE=${OSC_SETTLE:-1.4e-9}
 OSC_CYCLES=${OSC_CYCLES:-5}

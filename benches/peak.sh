@@ -1,7 +1,7 @@
 #!/bin/bash
 . benches/common.sh
 start=$(date +%s)
-STDCELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+STDCELLS=$KIT_CELLS
 RAMP_NS=400
 
 # INPUT CAPACITANCE
