@@ -2,12 +2,14 @@
 . benches/common.sh
 start=$(date +%s)
 
+stage run
 STDCELLS=$KIT_CELLS
 sed "s#@STDCELLS@#$STDCELLS#" "$ROOT/benches/bias_run.sp" > bias_run.sp
 run_spice bias_run.sp
 
 
 # DC VALUES
+stage readings
 # dc NAME [FILE]: a value that ngspice printed as NAME = VALUE, from bias_op.txt by default
 dc() {
   local file=${2:-bias_op.txt}

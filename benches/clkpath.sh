@@ -130,6 +130,7 @@ vclk_nom=$(calc "0.85 * $vdd_nom")
 half_vdd=$(calc "$vdd_nom / 2")
 
 # LIGHTEST LOAD
+stage idle
 # Oscillator stopped, its tank at vss: the operating point of the whole clock path. The bias
 # must be up, because a dead bias would read as a light load.
 {
@@ -178,6 +179,7 @@ stress_lets() {
 }
 
 # MAIN RUN AT 4 GHZ
+stage main
 # The blocks are wired here as in top/clkpath.spice, with a zero-volt source in every supply
 # branch so that power can be split by block. Figures are read from 18 ns, after the AC
 # coupling of cml2cmos and the chain have settled, and the rail current must agree over the
@@ -217,6 +219,7 @@ $(stress_lets)" | sed 's/^\.ic .*/.ic v(qp)=1.4 v(qn)=1.0/'
 } > clkpath_main.sp
 run_spice clkpath_main.sp
 
+stage readings
 from=18e-9
 i_first=$(meas_value mean amp main.txt --signal 'i(vamclk)' --from $from --to 34e-9)
 iclk=$(meas_value mean amp main.txt --signal 'i(vamclk)' --from 34e-9)
@@ -297,6 +300,7 @@ figure outbuf_mw "$outbuf_mw"
 figure iclk_ma "$(calc "-1e3 * $iclk")"
 
 # DIVISION RANGE
+stage range
 # Every other frequency runs the whole top level, long enough for two tap periods after
 # settling, and 4 GHz is read from the main run. The range is the contiguous run of passing
 # frequencies around 4 GHz. The run at the top of the tuning range gives the heaviest load,
@@ -367,6 +371,7 @@ push_run() {
   run_spice "$1.sp"
   mv model_clk_push.txt "$1.txt"
 }
+stage pushing
 push_run push_clk_lo "$vdd_nom" "$(calc "$vclk_nom - $STEP_VDDCLK")"
 push_run push_clk_hi "$vdd_nom" "$(calc "$vclk_nom + $STEP_VDDCLK")"
 push_run push_vdd_lo "$(calc "$vdd_nom - $STEP_VDD")" "$vclk_nom"

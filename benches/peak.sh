@@ -5,6 +5,7 @@ STDCELLS=$KIT_CELLS
 RAMP_NS=400
 
 # INPUT CAPACITANCE
+stage cin
 sed "s#@STDCELLS@#$STDCELLS#" "$ROOT/benches/peak_cin.sp" > peak_cin.sp
 run_spice peak_cin.sp
 cin=$(awk '$1 == "cin" && $2 == "=" {print $3}' peak_cin.txt)
@@ -14,6 +15,7 @@ if [ -z "$cin" ]; then
 fi
 
 # AMPLITUDE RAMP
+stage ramp
 # The trip is taken as the mean of the rising and the falling crossing, which cancels the
 # comparator delay, and their difference is reported as the hysteresis of the whole path.
 top=$(awk -v r=$RAMP_NS 'BEGIN {printf "%gn", 20 + r}')
@@ -21,6 +23,7 @@ stop=$(awk -v r=$RAMP_NS 'BEGIN {printf "%gn", 20 + 2*r}')
 sed -e "s#@STDCELLS@#$STDCELLS#" -e "s#@RAMP@#${RAMP_NS} ns#" -e "s#@TOP@#$top#" -e "s#@STOP@#$stop#g" \
   "$ROOT/benches/peak_run.sp" > peak_run.sp
 run_spice peak_run.sp
+stage readings
 vdd=$(measure amp peak_tran.txt mean --signal 'v(vddpeak)' --from 1e-9 --to 10e-9)
 half=$(awk -v v="$vdd" 'BEGIN {print v/2}')
 mid=$(awk -v r=$RAMP_NS 'BEGIN {print (20 + r)*1e-9}')

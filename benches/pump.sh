@@ -29,6 +29,7 @@ ns() { awk -v t="$1" 'BEGIN { printf "%.6e", t * 1e-9 }'; }
 
 # STATIC CURRENTS
 # A sample's only row is the spur, which needs no static current
+stage static
 if [ "$SAMPLE" = 0 ]; then
 # Both copies sweep vctrl at each setting in 0.1 V steps, because every point of the servo and
 # trim loops needs gmin stepping; the mismatch is the largest |Iup - Idn| over their mean from
@@ -69,6 +70,7 @@ figure mismatch_max_pct "$(awk 'BEGIN { w = -1 } $4 > w { w = $4 } END { print w
 fi
 
 # SMALL-SIGNAL LOADS
+stage loads
 # C_vctrl of both cores and the idle pump at 10 MHz; C1, R and C2 of the filter at the zero
 fill pump_ac.sp pump_ac.sp VSET="$NOMINAL_V"
 run_spice pump_ac.sp
@@ -92,6 +94,7 @@ figure filter_ratio "$(calc "$c1 / ($c2 + $cv_all)")"
 cv_side=$(calc "sqrt($cv_all / 2e-15)")
 
 # OSCILLATOR GAIN OVER THE WINDOW
+stage oscillator
 # The code nearest 4.0 GHz at park, then vctrl 0.35 and 1.45 V; 0.45 V takes the slope below
 # park, 1.35 V the slope above it and 0.9 V the larger of the two. Each mode then gets the isel
 # whose Icp*Kvco at 0.9 V is nearest 200 uA times 100 MHz/V, the product the filter was sized for.
@@ -131,6 +134,7 @@ done
 # nominal point and setting the run goes on through the table's errors, then the late flag's
 # errors (late read 5.5 ns after the last reference edge). A positive error is feedback later
 # than reference.
+stage phase
 TABLE_ERRORS="-0.3 -0.005 0.005 0.3"
 LATE_ERRORS="1.5 0.5 -1.5 -0.5"
 vhalf=$(calc "$SIGNOFF_VDD / 2")
@@ -205,6 +209,7 @@ awk '$3 == 0 && $4 == "-" && $5 == 1 && (NF < 9 || $7 == "" || $7 + 0 <= 0) { pr
      END { exit bad }' pump_steps.txt
 
 # SETTLING AND FIGURES OF THE PHASE RUNS
+stage figures
 awk -v tol=$CHARGE_TOL '
   function stop(message) { print message > "/dev/stderr"; exit 1 }
   { key = $1 " " $2 " " $3 " " $4; q[key, $5] = $6; keys[key] = 1
@@ -325,6 +330,7 @@ done
 # changes its current. pump_first.sp drives two copies from the PFD with fb alternately late and
 # early by FIRST_LAG from the acquire step on, so vctrl stays put; each reference cycle's charge is
 # the mean net current over the cycle around its edge.
+stage start
 START_EVENTS_NS="100 400 600 800 1100"   # acquire, leaves park, isel 10 to 11, 11 to 01, en alone
 START_WINDOW_NS=200
 FIRST_CYCLES=6
@@ -345,12 +351,14 @@ fill pump_first.sp pump_first.sp FB_P="$(first_fb 1)" FB_N="$(first_fb -1)" \
 printf '.param cv_side=%s\n' "$cv_side" > pump_start.param
 printf '.param cv_side=%s\n' "$cv_side" > pump_first.param
 run_spice pump_start.sp
+stage first
 run_spice pump_first.sp
 for record in pump_start.txt pump_first.txt; do
   [ -s "$record" ] || { echo "ngspice wrote no $record" >&2; exit 1; }
 done
 
 # settling after each event, both switches
+stage start
 settle_worst=""
 for event in $START_EVENTS_NS; do
   slice=start_$event.txt
@@ -376,6 +384,7 @@ done
 figure start_settle_ns "$settle_worst"
 
 # charge per reference cycle of each copy
+stage first
 : > pump_first.charge
 for ((k = 0; k < FIRST_CYCLES; k++)); do
   edge=$((FIRST_EDGE_NS + 8 * k))

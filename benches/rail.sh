@@ -22,6 +22,7 @@ agree() {
 }
 
 # HEAVIEST LOAD
+stage heavy
 # The clock path at the top of the tuning range on a bench rail, its mean current over each of
 # the last two tap periods
 tap=$(calc "64 / $HEAVY_HZ")
@@ -33,6 +34,7 @@ i_heavy=$(measure amp rail_steady.txt mean --signal iclk --from "$(calc "$stop -
 agree "$i_first" "$i_heavy" "$(calc "0.01 * $i_heavy")" "the clock path current at 4.6 GHz"
 
 # LIGHTEST LOAD
+stage idle
 # The idle clock path's operating point, oscillator stopped. The bias must be up, because a
 # dead bias would read as a light load.
 fill rail_idle.sp rail_idle_run.sp
@@ -41,6 +43,7 @@ i_light=$(value rail_idle.txt iclk)
 awk -v v="$(value rail_idle.txt vib_cml)" 'BEGIN { exit !(v > 0.3) }' || { echo "rail: bias is off in the idle run" >&2; exit 1; }
 
 # POWER-UP AT BOTH LOADS
+stage power-up
 # Supply ramp from 0 to VDD in 1 us, settle high until 2 us, the idle clock path on the rail.
 # The light load is that path alone, and the heavy load adds the current above less the idle
 # path's own. The run first ends at 4 us; vddclk's mean over its last eighth must agree with its
@@ -85,6 +88,7 @@ for load in light heavy; do
 done
 
 # REJECTION AND DROPOUT AT BOTH LOADS
+stage rejection
 for load in light heavy; do
   eval "iload=\$i_$load"
   fill rail_ac.sp rail_ac_$load.sp ILOAD="$iload" TAG=$load
