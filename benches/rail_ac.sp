@@ -23,6 +23,7 @@ xrail vddreg 0 ibreg en settle vddclk reg_clk
 vmload vddclk load 0
 iload load 0 @ILOAD@
 
+.options klu
 .control
 op
 let vds = @m.xrail.xmpass.msky130_fd_pr__pfet_01v8[vds]

@@ -67,7 +67,7 @@ xfffb fb 0 vdd 0 0 vdd vdd qfb sky130_fd_sc_hd__dfrtp_1
 xfftap tap 0 vdd 0 0 vdd vdd qtap sky130_fd_sc_hd__dfrtp_1
 
 .ic v(x1.qp)=1.4 v(x1.qn)=1.0
-.options method=trap
+.options method=trap klu
 .tran {1/fin/50} @STOP@
 * gmin and source stepping fail on the chain, so the operating point goes straight to a
 * pseudo-transient of 1 us, long enough for the bias to start
