@@ -80,7 +80,7 @@ cv_all_first=$(val cv_all_first); cv_pump_first=$(val cv_pump_first)
 for v in "$cv_all" "$cv_pump" "$c1" "$rzero" "$c2" "$cv_all_first" "$cv_pump_first"; do
   [ -n "$v" ] || { echo "no small-signal result in pump_ac.log" >&2; exit 1; }
 done
-# the loads after 10 and 20 us of the operating point's transient must agree within 0.1%
+# the loads after 5 and 10 us of the operating point's transient must agree within 0.1%
 awk -v a="$cv_all_first" -v b="$cv_all" -v c="$cv_pump_first" -v d="$cv_pump" 'BEGIN {
     off = (a - b) / b; if (off < 0) off = -off; worst = off
     off = (c - d) / d; if (off < 0) off = -off; if (off > worst) worst = off
@@ -98,6 +98,8 @@ stage oscillator
 # The code nearest 4.0 GHz at park, then vctrl 0.35 and 1.45 V; 0.45 V takes the slope below
 # park, 1.35 V the slope above it and 0.9 V the larger of the two. Each mode then gets the isel
 # whose Icp*Kvco at 0.9 V is nearest 200 uA times 100 MHz/V, the product the filter was sized for.
+# The oscillator runs keep only the vectors their records hold, as in the oscillator bench
+OSC_SAVE_WRITTEN=1
 . "$ROOT/benches/osc_lib.sh"
 park=$(calc "$SIGNOFF_VDD / 2")
 trim=20
@@ -331,12 +333,26 @@ done
 # early by FIRST_LAG from the acquire step on, so vctrl stays put; each reference cycle's charge is
 # the mean net current over the cycle around its edge.
 stage start
-START_EVENTS_NS="100 400 600 800 1100"   # acquire, leaves park, isel 10 to 11, 11 to 01, en alone
-START_WINDOW_NS=200
-FIRST_CYCLES=6
+START_ACQUIRE_NS=20      # the operating point is the parked, disabled pump, so little lead is needed
+START_WINDOW_NS=100      # each read event to the next step, five times the row's 20 ns
+START_HOLD_NS=100        # parked again, and en low, before the steps that leave them
+FIRST_CYCLES=5                           # the last two of the first cycle's sign are compared
 FIRST_EDGE_NS=12                         # first PFD edge after the acquire step at 8 ns
 
-fill pump_start.sp pump_start.sp
+# acquire, park, leave park, isel 10 to 11, 11 to 01, en falls, en rises alone
+start_acquire=$START_ACQUIRE_NS
+start_park=$((start_acquire + START_WINDOW_NS))
+start_leave=$((start_park + START_HOLD_NS))
+start_up=$((start_leave + START_WINDOW_NS))
+start_down=$((start_up + START_WINDOW_NS))
+start_off=$((start_down + START_WINDOW_NS))
+start_on=$((start_off + START_HOLD_NS))
+START_EVENTS_NS="$start_acquire $start_leave $start_up $start_down $start_on"
+edge() { printf '%sn %s %s.05n %s' "$1" "$2" "$1" "$3"; }
+fill pump_start.sp pump_start.sp STOP="$((start_on + START_WINDOW_NS))n" \
+  EN_PWL="0 0 $(edge $start_acquire 0 '{vdd}') $(edge $start_off '{vdd}' 0) $(edge $start_on 0 '{vdd}')" \
+  PARK_PWL="0 {vdd} $(edge $start_acquire '{vdd}' 0) $(edge $start_park 0 '{vdd}') $(edge $start_leave '{vdd}' 0)" \
+  S1_PWL="0 {vdd} $(edge $start_down '{vdd}' 0)" S0_PWL="0 0 $(edge $start_up 0 '{vdd}')"
 first_fb() {
   awk -v sign=$1 -v lag="$FIRST_LAG" -v n=$FIRST_CYCLES 'BEGIN {
     printf "0 0"
@@ -399,12 +415,12 @@ awk '
   function off(a, b,   d) { d = (a - b) / b; return d < 0 ? -d : d }
   { n++; p[n] = $2; m[n] = $3 }
   END {
-    if (n < 6 || n % 2) stop("pump_first.txt needs an even number of six or more cycles")
+    if (n < 5 || n % 2 == 0) stop("pump_first.txt needs an odd number of five or more cycles")
     # each copy is compared with itself: copy p has its up cycles at odd counts, copy n its dn cycles
-    if (off(p[n - 3], p[n - 1]) > 0.01 || off(m[n - 3], m[n - 1]) > 0.01)
+    if (off(p[n - 2], p[n]) > 0.01 || off(m[n - 2], m[n]) > 0.01)
       stop("per-cycle charge still moving over the last cycles, run pump_first.sp longer")
     if (p[1] <= 0 || m[1] >= 0) stop("first-cycle charge has the wrong sign")
-    up_first = p[1]; up_settled = p[n - 1]; dn_first = m[1]; dn_settled = m[n - 1]
+    up_first = p[1]; up_settled = p[n]; dn_first = m[1]; dn_settled = m[n]
     worst = 100 * (off(up_first, up_settled) > off(dn_first, dn_settled) ? off(up_first, up_settled) : off(dn_first, dn_settled))
     printf "%.4g %.4g %.4g %.4g %.4g\n", worst, up_first * 1e15, dn_first * 1e15, up_settled * 1e15, dn_settled * 1e15
   }' pump_first.charge > pump_first.fig

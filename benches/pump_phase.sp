@@ -46,8 +46,9 @@ xhold_c hold 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xhold_r hold vset 0 sky130_fd_pr__res_high_po_5p73 l=0.5
 vset vset 0 @VSET@
 
-* KLU gives the same waveforms as the default solver at about a tenth less time a step
-.options klu
+* KLU gives the same waveforms as the default solver at about a tenth less time a step. The
+* operating point goes straight to gmin stepping, where the plain Newton pass ends anyway.
+.options klu noopiter
 
 .control
 save v(ref) v(fb) v(up) v(dn) v(late) i(vsense)

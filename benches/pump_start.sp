@@ -7,20 +7,21 @@
 .include pump_start.param
 
 * SUPPLY AND CONTROL BITS
-* The bits come from bench sources through kit buffers, as from the logic's flip-flops. Up to
-* 100 ns the pump is off and parked with isel 10, as the logic holds it through calibration.
-*   100 ns  acquire: park falls and en rises together, as the sequencer does
-*   300 ns  park again (en stays high)
-*   400 ns  leaves park
-*   600 ns  isel 10 -> 11
-*   800 ns  isel 11 -> 01
-*  1000 ns  en falls (park stays low)
-*  1100 ns  en rises alone
+* The bits come from bench sources through kit buffers, as from the logic's flip-flops. Until
+* the acquire step the pump is off and parked with isel 10, as the logic holds it through
+* calibration. The bench sets the times of these steps, in order:
+*   acquire: park falls and en rises together, as the sequencer does
+*   park again (en stays high)
+*   leaves park
+*   isel 10 -> 11
+*   isel 11 -> 01
+*   en falls (park stays low)
+*   en rises alone
 vdd vdd 0 {vdd}
-vbit_en bit_en 0 pwl(0 0 100n 0 100.05n {vdd} 1000n {vdd} 1000.05n 0 1100n 0 1100.05n {vdd})
-vbit_park bit_park 0 pwl(0 {vdd} 100n {vdd} 100.05n 0 300n 0 300.05n {vdd} 400n {vdd} 400.05n 0)
-vbit_s1 bit_s1 0 pwl(0 {vdd} 800n {vdd} 800.05n 0)
-vbit_s0 bit_s0 0 pwl(0 0 600n 0 600.05n {vdd})
+vbit_en bit_en 0 pwl(@EN_PWL@)
+vbit_park bit_park 0 pwl(@PARK_PWL@)
+vbit_s1 bit_s1 0 pwl(@S1_PWL@)
+vbit_s0 bit_s0 0 pwl(@S0_PWL@)
 xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
 xb_en bit_en 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 xb_pk bit_park 0 0 vdd vdd park sky130_fd_sc_hd__buf_1
@@ -48,9 +49,12 @@ xcp vdd 0 ib up upb dn dnb park en isel1 isel0 vctrl cp
 xfilter vctrl 0 lpf
 xcores vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={cv_side} l={cv_side}
 
+* KLU gives the same currents as the default solver (within 0.1 pA)
+.options klu
+
 .control
 save v(vctrl) v(xcp.sp) v(xcp.sn) v(xcp.dummy) v(ib) v(en) v(park) @m.xcp.xup.msky130_fd_pr__pfet_01v8[id] @m.xcp.xdn.msky130_fd_pr__nfet_01v8[id]
-tran 20p 1300n 0 50p
+tran 20p @STOP@ 0 50p
 let i_up = @m.xcp.xup.msky130_fd_pr__pfet_01v8[id]
 let i_dn = @m.xcp.xdn.msky130_fd_pr__nfet_01v8[id]
 set wr_singlescale
