@@ -74,11 +74,12 @@ EOF
 
 # deck_tail FIN TSTOP FILE VECTORS LETS: trap at 50 steps a cycle of the tank clock. gmin and
 # source stepping fail on the chain, so the operating point goes straight to a pseudo-transient
-# of 1 us, long enough for the bias to start.
+# of 1 us, long enough for the bias to start. KLU gives the same waveforms as the default solver
+# (within 0.3 nV on a 56 ns pushing run) at about a third less time.
 deck_tail() {
   cat <<EOF
 .ic v(x1.qp)=1.4 v(x1.qn)=1.0
-.options method=trap
+.options method=trap klu
 .tran {1/($1)/50} $2
 .control
 optran 0 0 0 10n 1u 0
@@ -140,6 +141,7 @@ stage idle
   echo "x1 vdd vddclk 0 ckp ckn ib_cml ib_c2c clk1g fb tap clkpath"
   pin_loads
   cat <<EOF
+.options klu
 .control
 optran 0 0 0 10n 1u 0
 op
@@ -359,11 +361,15 @@ figure iclk_heavy_ma "$(calc "1e3 * $i_heavy")"
 # operating point, so the bias has settled at its vdd. Each pin edge (both ways, at half of
 # vdd) and each fb rising edge is read as its phase against the 4 GHz drive, modulo a tank
 # period, over two windows of one tap period (16 ns, the pattern of the chain's loads) from
-# 24 ns. The two windows must agree, and their mean is the run's delay.
+# 16 ns, where the pin's phase has settled within 0.2 ps and fb's within 0.1 ps. The two windows
+# must agree, and their mean is the run's delay. The runs take KLU, as the other decks here do.
+PUSH_FROM=16e-9
+PUSH_STOP="$(calc "($PUSH_FROM + 32e-9) * 1e9")n"
 push_run() {
   # push_run NAME VDD VDDCLK
-  sed -e "s#@STDCELLS@#$KIT_CELLS#g" -e "s#@TOP@#$ROOT/top#g" -e "s#@STOP@#56n#" \
-    -e "s#@VDD@#$2#" -e "s#@VDDCLK@#$3#" "$ROOT/benches/model_clk_push.sp" > "$1.sp"
+  sed -e "s#@STDCELLS@#$KIT_CELLS#g" -e "s#@TOP@#$ROOT/top#g" -e "s#@STOP@#$PUSH_STOP#" \
+    -e "s#@VDD@#$2#" -e "s#@VDDCLK@#$3#" -e 's#^\.options method=trap$#.options method=trap klu#' \
+    "$ROOT/benches/model_clk_push.sp" > "$1.sp"
   if grep -q '@[A-Z_]*@' "$1.sp"; then
     echo "clkpath: unfilled field in $1.sp" >&2
     exit 1
@@ -397,9 +403,9 @@ push_slopes() {
   local run first means=""
   reference=""
   for run in push_clk_lo push_clk_hi push_vdd_lo push_vdd_hi; do
-    window_phase $run.txt "$1" 24e-9 40e-9 "${2:-}"
+    window_phase $run.txt "$1" $PUSH_FROM "$(calc "$PUSH_FROM + 16e-9")" "${2:-}"
     first=$phase
-    window_phase $run.txt "$1" 40e-9 56e-9 "${2:-}"
+    window_phase $run.txt "$1" "$(calc "$PUSH_FROM + 16e-9")" "$(calc "$PUSH_FROM + 32e-9")" "${2:-}"
     agree "$first" "$phase" $PUSH_TOL "the $1${2:+ ($2)} delay in $run"
     means="$means $(calc "($first + $phase) / 2")"
   done
