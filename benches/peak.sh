@@ -18,10 +18,15 @@ fi
 stage ramp
 # The trip is taken as the mean of the rising and the falling crossing, which cancels the
 # comparator delay, and their difference is reported as the hysteresis of the whole path.
+# The run ends when the falling ramp reaches 0.66*VDD, below the falling crossing of the lowest
+# trip the trip row allows (about 0.68*VDD). The ramp's rate and its turn at 0.9*VDD stay, because the
+# detector's hold and bias nodes remember about 100 ns of the ramp's history: a ramp turned
+# at 0.82*VDD read the falling crossing 0.9 mV lower.
 top=$(awk -v r=$RAMP_NS 'BEGIN {printf "%gn", 20 + r}')
 stop=$(awk -v r=$RAMP_NS 'BEGIN {printf "%gn", 20 + 2*r}')
+end_ns=$(awk -v r=$RAMP_NS 'BEGIN {printf "%g", 20 + r + r * (0.9 - 0.66) / 0.3}')
 sed -e "s#@STDCELLS@#$STDCELLS#" -e "s#@RAMP@#${RAMP_NS} ns#" -e "s#@TOP@#$top#" -e "s#@STOP@#$stop#g" \
-  "$ROOT/benches/peak_run.sp" > peak_run.sp
+  -e "s#@END@#${end_ns}n#" "$ROOT/benches/peak_run.sp" > peak_run.sp
 run_spice peak_run.sp
 stage readings
 vdd=$(measure amp peak_tran.txt mean --signal 'v(vddpeak)' --from 1e-9 --to 10e-9)
@@ -42,7 +47,7 @@ crossing() {
   fi
   echo "$t"
 }
-end=$(awk -v r=$RAMP_NS 'BEGIN {print (20 + 2*r)*1e-9}')
+end=$(awk -v e=$end_ns 'BEGIN {print e*1e-9}')
 rise=$(crossing rise 5e-9 "$mid")
 fall=$(crossing fall "$mid" "$end")
 win_rise=$(awk -v t="$rise" 'BEGIN {print t - 2e-9}')

@@ -10,6 +10,7 @@ vp p 0 dc 0.75 ac 1
 vn n 0 dc 0.75
 xpeak vddpeak 0 p n ibpd amp_hi peak_det
 
+.options klu
 .control
 op
 ac lin 1 4e9 4e9

@@ -29,10 +29,11 @@ xrsn srcn n 0 sky130_fd_pr__res_high_po_1p41 l=1
 xpeak vddpeak 0 p n ibpd amp_hi peak_det
 xload amp_hi 0 0 vddpeak vddpeak load_out sky130_fd_sc_hd__inv_1
 
-.option method=trap xmu=0.495
+* KLU gives the same crossings as the default solver to the last printed digit
+.option method=trap xmu=0.495 klu
 
 .control
-tran 5p @STOP@ 0 5p
+tran 5p @END@ 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata peak_tran.txt v(p) v(n) v(amp_hi) v(vddpeak) i(vspeak)
