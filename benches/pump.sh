@@ -80,7 +80,7 @@ cv_all_first=$(val cv_all_first); cv_pump_first=$(val cv_pump_first)
 for v in "$cv_all" "$cv_pump" "$c1" "$rzero" "$c2" "$cv_all_first" "$cv_pump_first"; do
   [ -n "$v" ] || { echo "no small-signal result in pump_ac.log" >&2; exit 1; }
 done
-# the loads after 5 and 10 us of the operating point's transient must agree within 0.1%
+# the loads after 10 and 20 us of the operating point's transient must agree within 0.1%
 awk -v a="$cv_all_first" -v b="$cv_all" -v c="$cv_pump_first" -v d="$cv_pump" 'BEGIN {
     off = (a - b) / b; if (off < 0) off = -off; worst = off
     off = (c - d) / d; if (off < 0) off = -off; if (off > worst) worst = off
@@ -134,8 +134,9 @@ done
 # the reset pulse, the skew and the 125 MHz content of the pump current come from the
 # equal-phase steps; the gain from the +-0.1 ns steps at the lowest and highest setting. At the
 # nominal point and setting the run goes on through the table's errors, then the late flag's
-# errors (late read 5.5 ns after the last reference edge). A positive error is feedback later
-# than reference.
+# errors, each held for one cycle and read 5.5 ns after its reference edge. Every edge rewrites
+# the flag's sampling flip-flops, so the flag holds the verdict on the last cycle alone; a second
+# cycle read the same level at tt. A positive error is feedback later than reference.
 stage phase
 TABLE_ERRORS="-0.3 -0.005 0.005 0.3"
 LATE_ERRORS="1.5 0.5 -1.5 -0.5"
@@ -157,8 +158,7 @@ for vset in $WINDOW_V; do
       n = split(steps, step, " "); cycle = 0; fb = "0 0"
       for (g = 1; g <= n; g++) {
         split(step[g], part, ":"); e = part[1]
-        # a late step is read once
-        count = (part[2] == "late" ? 2 : settle + 1)
+        count = (part[2] == "late" ? 1 : settle + 1)
         for (c = 0; c < count; c++) {
           t = 8 * cycle + e
           fb = fb sprintf(" %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t + 2, t + 2.04, t + 4, t + 4.04)
@@ -219,9 +219,9 @@ awk -v tol=$CHARGE_TOL '
     if ($4 == "late" && $5 == 1) late[$3] = $7 }
   END {
     for (key in keys) {
-      if (!((key, 0) in q) || !((key, 1) in q)) stop("step " key " has fewer than two cycles")
-      # a late step changes the error from the step before, so only its last cycle counts
+      # the charge of a late step is not a figure
       if (key ~ / late$/) continue
+      if (!((key, 0) in q) || !((key, 1) in q)) stop("step " key " has fewer than two cycles")
       d = q[key, 1] - q[key, 0]; if (d < 0) d = -d; m = q[key, 1]; if (m < 0) m = -m
       if (d > tol && d > 0.02 * m) stop("charge not settled at vctrl, isel, error " key ": " q[key, 0] " then " q[key, 1] " C")
       printf "step %s %.6g", key, q[key, 1]

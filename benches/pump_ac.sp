@@ -37,7 +37,7 @@ vac_c vctrl_c 0 dc @VSET@ ac 1
 * Operating point by a transient from the starting values below (the tanks at their common mode,
 * each core's taps, the slices at their taps, the tail's servo nodes, from a settled oscillator
 * run at ff_cold, schematic), with Newton, gmin and source stepping off, as in the model bench's
-* loads deck. The loads are read after 5 and after 10 us, and the bench stops unless the two
+* loads deck. The loads are read after 10 and after 20 us, and the bench stops unless the two
 * agree. Newton or gmin stepping from these values still threw the kit
 * varactor's cosh out of range in some mismatch samples at tt: the tap stacks lose their
 * conductance under their mirrors and the slices biased from tap3 swing far negative.
@@ -74,12 +74,12 @@ xfilter vctrl_f 0 lpf
 vac_f vctrl_f 0 dc @VSET@ ac 1
 
 .control
-optran 0 0 0 100n 5u 0
+optran 0 0 0 100n 10u 0
 ac lin 1 10e6 10e6
 let cv_all_first = imag(-i(vac_c)) / (2*pi*10e6)
 let cv_pump_first = imag(-i(vac_o)) / (2*pi*10e6)
 print cv_all_first cv_pump_first
-optran 0 0 0 100n 10u 0
+optran 0 0 0 100n 20u 0
 ac lin 1 10e6 10e6
 let cv_all = imag(-i(vac_c)) / (2*pi*10e6)
 let cv_pump = imag(-i(vac_o)) / (2*pi*10e6)

@@ -325,18 +325,18 @@ stage.
 
 - `pump_start.sp` holds up and dn on through kit buffers, so the source current flows through
   `vctrl` into the sink and each switch channel current can be read alone. The pump is off
-  and parked with isel 10 until 100 ns, where park falls and en rises together (acquire).
-  It parks again at 300 ns, leaves park at 400 ns, goes to isel 11 at 600 ns and to isel 01
-  at 800 ns, and en falls at 1000 ns and rises alone at 1100 ns. The bench cuts 200 ns after
-  each of the five turn-on and setting events and stops unless the means over 100 to 150 ns
-  and 150 to 200 ns agree within 1%. `start_settle_ns` is the worst time, over the events
-  and both switches, until the current stays within 5% of its mean over the last 50 ns
+  and parked with isel 10 until 20 ns, where park falls and en rises together (acquire).
+  It parks again at 120 ns, leaves park at 220 ns, goes to isel 11 at 320 ns and to isel 01
+  at 420 ns, and en falls at 520 ns and rises alone at 620 ns. The bench cuts 100 ns after
+  each of the five turn-on and setting events and stops unless the means over 50 to 75 ns
+  and 75 to 100 ns agree within 1%. `start_settle_ns` is the worst time, over the events
+  and both switches, until the current stays within 5% of its mean over the last 25 ns
   (`aboc_meas band`).
 - `pump_first.sp` runs two copies from the PFD and acquires both at 8 ns, half way between
   reference edges. From then on fb is 0.5 ns late and 0.5 ns early in turn, so `vctrl` stays
   put; one copy starts late (an up pulse first), the other early. The charge of each reference
   cycle is the mean net switch current over 3 ns before to 5 ns after the edge, times 8 ns, for
-  the six edges from 12 to 52 ns. Each copy's first cycle is compared with its own last cycle
+  the five edges from 12 to 44 ns. Each copy's first cycle is compared with its own last cycle
   of the same sign, and the bench stops if that sign's last two cycles differ by more than 1%.
 
 | figure | tt | ss_hot | ff_cold | budget |
