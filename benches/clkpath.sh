@@ -133,7 +133,9 @@ half_vdd=$(calc "$vdd_nom / 2")
 # LIGHTEST LOAD
 stage idle
 # Oscillator stopped, its tank at vss: the operating point of the whole clock path. The bias
-# must be up, because a dead bias would read as a light load.
+# must be up, because a dead bias would read as a light load. The deck keeps the default
+# solver: the idle TSPC stages' dynamic nodes end the pseudo-transient elsewhere with KLU (the
+# rail bench's copy of this deck read 0.173 instead of 0.146 mA at ss_hot).
 {
   deck_head "idle, no clock"
   supplies "$vdd_nom" "$vclk_nom"
@@ -141,7 +143,6 @@ stage idle
   echo "x1 vdd vddclk 0 ckp ckn ib_cml ib_c2c clk1g fb tap clkpath"
   pin_loads
   cat <<EOF
-.options klu
 .control
 optran 0 0 0 10n 1u 0
 op

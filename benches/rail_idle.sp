@@ -63,11 +63,11 @@ xcload pin 0 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xfffb fb 0 vdd 0 0 vdd vdd qfb sky130_fd_sc_hd__dfrtp_1
 xfftap tap 0 vdd 0 0 vdd vdd qtap sky130_fd_sc_hd__dfrtp_1
 
-.options klu
-
 * gmin and source stepping fail on the chain, so the operating point comes from a 1 us
 * pseudo-transient. The idle TSPC stages' dynamic nodes keep leaking after that, which at
-* 125 C raises the current by about 10% over the next 30 us, so this is the lower reading.
+* 125 C raises the current by about 10% over the next 30 us, so this is the lower reading. The
+* deck keeps the default solver, because with KLU the same pseudo-transient left those nodes
+* elsewhere and the idle current read 0.173 instead of 0.146 mA at ss_hot.
 .control
 optran 0 0 0 10n 1u 0
 op

@@ -40,8 +40,9 @@ xfftap tap 0 vddreg 0 0 vddreg vddreg qtap sky130_fd_sc_hd__dfrtp_1
 bextra vddclk 0 i={@IEXTRA@*v(vddclk)/@VSTEADY@}
 
 * xmu below 0.5 damps the step-to-step ringing of the trapezoidal rule on stiff logic nodes.
-* KLU gives the same waveform as the default solver (within 2 nV) at about a quarter less time.
-.option method=trap xmu=0.495 klu
+* The deck keeps the default solver: with KLU the idle chain's dynamic nodes powered up
+* differently at ss_hot and the light load's settling read 1.929 instead of 1.965 us.
+.option method=trap xmu=0.495
 
 .control
 tran @STEP@ @STOP@ 0 @TMAX@
