@@ -74,8 +74,8 @@ EOF
 
 # deck_tail FIN TSTOP FILE VECTORS LETS: trap at 50 steps a cycle of the tank clock. gmin and
 # source stepping fail on the chain, so the operating point goes straight to a pseudo-transient
-# of 1 us, long enough for the bias to start. KLU gives the same waveforms as the default solver
-# (within 0.3 nV on a 56 ns pushing run) at about a third less time.
+# of 1 us, long enough for the bias to start. KLU gives the same figures as the default solver
+# here at about a third less time.
 deck_tail() {
   cat <<EOF
 .ic v(x1.qp)=1.4 v(x1.qn)=1.0
@@ -363,14 +363,14 @@ figure iclk_heavy_ma "$(calc "1e3 * $i_heavy")"
 # vdd) and each fb rising edge is read as its phase against the 4 GHz drive, modulo a tank
 # period, over two windows of one tap period (16 ns, the pattern of the chain's loads) from
 # 16 ns, where the pin's phase has settled within 0.2 ps and fb's within 0.1 ps. The two windows
-# must agree, and their mean is the run's delay. The runs take KLU, as the other decks here do.
+# must agree, and their mean is the run's delay. The runs keep the default solver: with KLU the
+# fb delay moved by about 0.02 ps at ss_hot, which is 0.3 ps/V of push_fb_vdd_ps_per_v.
 PUSH_FROM=16e-9
 PUSH_STOP="$(calc "($PUSH_FROM + 32e-9) * 1e9")n"
 push_run() {
   # push_run NAME VDD VDDCLK
   sed -e "s#@STDCELLS@#$KIT_CELLS#g" -e "s#@TOP@#$ROOT/top#g" -e "s#@STOP@#$PUSH_STOP#" \
-    -e "s#@VDD@#$2#" -e "s#@VDDCLK@#$3#" -e 's#^\.options method=trap$#.options method=trap klu#' \
-    "$ROOT/benches/model_clk_push.sp" > "$1.sp"
+    -e "s#@VDD@#$2#" -e "s#@VDDCLK@#$3#" "$ROOT/benches/model_clk_push.sp" > "$1.sp"
   if grep -q '@[A-Z_]*@' "$1.sp"; then
     echo "clkpath: unfilled field in $1.sp" >&2
     exit 1
