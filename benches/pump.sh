@@ -31,28 +31,33 @@ ns() { awk -v t="$1" 'BEGIN { printf "%.6e", t * 1e-9 }'; }
 # A sample's only row is the spur, which needs no static current
 stage static
 if [ "$SAMPLE" = 0 ]; then
-# Both copies sweep vctrl at each setting in 0.1 V steps, because every point of the servo and
-# trim loops needs gmin stepping; the mismatch is the largest |Iup - Idn| over their mean from
-# 0.4 to 1.4 V, each copy read at its own pin voltage
-fill pump_dc.sp pump_dc.sp VDD="$SIGNOFF_VDD"
-run_spice pump_dc.sp
+# Up held on and dn held on sweep vctrl at each setting in 0.1 V steps, because every point of
+# the servo and trim loops needs gmin stepping; the mismatch is the largest |Iup - Idn| over
+# their mean from 0.4 to 1.4 V, each side read at its own pin voltage. Up's pin sits above vset
+# and dn's below it, by less than 0.2 V, so up sweeps vset from 0.2 to 1.4 V and dn from 0.4 to
+# 1.6 V.
+fill pump_dc.sp pump_dc_up.sp VDD="$SIGNOFF_VDD" UP=hi DN=lo FROM=0.2 TO=1.4 OUT=pump_dc_up
+fill pump_dc.sp pump_dc_dn.sp VDD="$SIGNOFF_VDD" UP=lo DN=hi FROM=0.4 TO=1.6 OUT=pump_dc_dn
+run_spice pump_dc_up.sp
+run_spice pump_dc_dn.sp
 for isel in 0 1 2 3; do
   awk -v isel=$isel '
-    NR == 1 { next }
-    NF < 5 { bad = 1; next }
-    { n++; vu[n] = $2; iu[n] = -$3; vd[n] = $4; id[n] = $5 }
-    function at(v, x, y,   k) {
+    FNR == 1 { next }
+    NF < 3 { bad = 1; next }
+    FILENAME == ARGV[1] { nu++; vu[nu] = $2; iu[nu] = -$3; next }
+    { nd++; vd[nd] = $2; id[nd] = $3 }
+    function at(v, x, y, n,   k) {
       for (k = 1; k < n; k++)
         if ((x[k] - v) * (x[k + 1] - v) <= 0 && x[k] != x[k + 1])
           return y[k] + (y[k + 1] - y[k]) * (v - x[k]) / (x[k + 1] - x[k])
       return "nan"
     }
     END {
-      if (bad || n < 11) { print "short or garbled pump_dc_" isel ".txt" > "/dev/stderr"; exit 1 }
+      if (bad || nu < 11 || nd < 11) { print "short or garbled pump_dc_up_" isel ".txt or pump_dc_dn_" isel ".txt" > "/dev/stderr"; exit 1 }
       worst = -1
       for (step = 0; step <= 10; step++) {
         v = 0.4 + 0.1 * step
-        up = at(v, vu, iu); dn = at(v, vd, id)
+        up = at(v, vu, iu, nu); dn = at(v, vd, id, nd)
         if (up == "nan" || dn == "nan") { print "no point at " v " V" > "/dev/stderr"; exit 1 }
         if (up <= 0 || dn <= 0) { print "pump current has the wrong sign at " v " V" > "/dev/stderr"; exit 1 }
         mm = 200 * (up - dn) / (up + dn); if (mm < 0) mm = -mm
@@ -60,7 +65,7 @@ for isel in 0 1 2 3; do
         if (step == 5) { up09 = up; dn09 = dn }
       }
       printf "%d %.6g %.6g %.6g %s\n", isel, up09 * 1e6, dn09 * 1e6, worst, where
-    }' pump_dc_$isel.txt >> pump_dc.fig
+    }' pump_dc_up_$isel.txt pump_dc_dn_$isel.txt >> pump_dc.fig
 done
 awk '{ printf "pump at isel %d: up %.2f uA, dn %.2f uA at 0.9 V, mismatch %.3f%% worst at %s V\n", $1, $2, $3, $4, $5 }' pump_dc.fig >&2
 read icp_up icp_dn <<< "$(awk -v s=$NOMINAL_ISEL '$1 == s { print $2, $3 }' pump_dc.fig)"

@@ -1,4 +1,4 @@
-* Pump bench: source and sink currents against vctrl at every current setting
+* Pump bench: source or sink current against vctrl at every current setting
 .include cells_and_corner.spice
 .include @STDCELLS@
 
@@ -8,47 +8,32 @@ vbit_s1 bit_s1 0 0
 vbit_s0 bit_s0 0 0
 xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
 
-* SOURCE COPY: UP HELD ON
-xbias_u vdd 0 hi ib_u ibv_u ibm_u ibc_u ibp_u ibr_u bias_beta
-xld_v_u ibv_u ibv_u 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xld_m_u ibm_u ibm_u 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xld_c_u ibc_u ibc_u 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xld_p_u ibp_u ibp_u 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xld_r_u ibr_u ibr_u 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xb_en_u hi 0 0 vdd vdd en_u sky130_fd_sc_hd__buf_1
-xb_pk_u lo 0 0 vdd vdd park_u sky130_fd_sc_hd__buf_1
-xb_s1_u bit_s1 0 0 vdd vdd isel1_u sky130_fd_sc_hd__buf_1
-xb_s0_u bit_s0 0 0 vdd vdd isel0_u sky130_fd_sc_hd__buf_1
-xsu_u hi 0 0 vdd vdd up_u sky130_fd_sc_hd__buf_2
-xsub_u hi 0 0 vdd vdd upb_u sky130_fd_sc_hd__inv_2
-xsd_u lo 0 0 vdd vdd dn_u sky130_fd_sc_hd__buf_2
-xsdb_u lo 0 0 vdd vdd dnb_u sky130_fd_sc_hd__inv_2
-xcp_u vdd 0 ib_u up_u upb_u dn_u dnb_u park_u en_u isel1_u isel0_u vctrl_u cp
-
-* SINK COPY: DN HELD ON
-xbias_d vdd 0 hi ib_d ibv_d ibm_d ibc_d ibp_d ibr_d bias_beta
-xld_v_d ibv_d ibv_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xld_m_d ibm_d ibm_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xld_c_d ibc_d ibc_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xld_p_d ibp_d ibp_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xld_r_d ibr_d ibr_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xb_en_d hi 0 0 vdd vdd en_d sky130_fd_sc_hd__buf_1
-xb_pk_d lo 0 0 vdd vdd park_d sky130_fd_sc_hd__buf_1
-xb_s1_d bit_s1 0 0 vdd vdd isel1_d sky130_fd_sc_hd__buf_1
-xb_s0_d bit_s0 0 0 vdd vdd isel0_d sky130_fd_sc_hd__buf_1
-xsu_d lo 0 0 vdd vdd up_d sky130_fd_sc_hd__buf_2
-xsub_d lo 0 0 vdd vdd upb_d sky130_fd_sc_hd__inv_2
-xsd_d hi 0 0 vdd vdd dn_d sky130_fd_sc_hd__buf_2
-xsdb_d hi 0 0 vdd vdd dnb_d sky130_fd_sc_hd__inv_2
-xcp_d vdd 0 ib_d up_d upb_d dn_d dnb_d park_d en_d isel1_d isel0_d vctrl_d cp
+* PUMP WITH ONE SWITCH HELD ON
+* The bench runs this deck once with up held on (UP hi, DN lo) and once with dn held on. One
+* copy a run, because gmin stepping on both copies together took about 2.4 times the CPU of one
+* per iteration.
+xbias vdd 0 hi ib ibv ibm ibc ibp ibr bias_beta
+xld_v ibv ibv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xld_m ibm ibm 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xld_c ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xld_p ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xld_r ibr ibr 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xb_en hi 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
+xb_pk lo 0 0 vdd vdd park sky130_fd_sc_hd__buf_1
+xb_s1 bit_s1 0 0 vdd vdd isel1 sky130_fd_sc_hd__buf_1
+xb_s0 bit_s0 0 0 vdd vdd isel0 sky130_fd_sc_hd__buf_1
+xsu @UP@ 0 0 vdd vdd up sky130_fd_sc_hd__buf_2
+xsub @UP@ 0 0 vdd vdd upb sky130_fd_sc_hd__inv_2
+xsd @DN@ 0 0 vdd vdd dn sky130_fd_sc_hd__buf_2
+xsdb @DN@ 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
+xcp vdd 0 ib up upb dn dnb park en isel1 isel0 vctrl cp
 
 * VCTRL SWEEP
-* Each pin is held through its own kit resistor (about 0.5 kohm) and read at its own voltage,
-* because the drop has opposite signs for up and dn
-xhold_u vctrl_u hold_u 0 sky130_fd_pr__res_high_po_1p41 l=1
-xhold_d vctrl_d hold_d 0 sky130_fd_pr__res_high_po_1p41 l=1
-vmeas_u vset hold_u 0
-vmeas_d vset hold_d 0
+* The pin is held through a kit resistor (about 0.5 kohm) and read at its own voltage, because
+* the drop moves it 0.05 to 0.15 V above vset for up and below it for dn. The bench sweeps each
+* side over the vset range that covers 0.4 to 1.4 V at the pin.
+xhold vctrl hold 0 sky130_fd_pr__res_high_po_1p41 l=1
+vmeas vset hold 0
 vset vset 0 0.9
 
 * Every point ends in gmin stepping, because Newton from the point before does not converge with
@@ -58,17 +43,17 @@ vset vset 0 0.9
 .control
 set wr_singlescale
 set wr_vecnames
-dc vset 0.2 1.6 0.1
-wrdata pump_dc_0.txt v(vctrl_u) i(vmeas_u) v(vctrl_d) i(vmeas_d)
+dc vset @FROM@ @TO@ 0.1
+wrdata @OUT@_0.txt v(vctrl) i(vmeas)
 alter vbit_s0 dc = @VDD@
-dc vset 0.2 1.6 0.1
-wrdata pump_dc_1.txt v(vctrl_u) i(vmeas_u) v(vctrl_d) i(vmeas_d)
+dc vset @FROM@ @TO@ 0.1
+wrdata @OUT@_1.txt v(vctrl) i(vmeas)
 alter vbit_s1 dc = @VDD@
 alter vbit_s0 dc = 0
-dc vset 0.2 1.6 0.1
-wrdata pump_dc_2.txt v(vctrl_u) i(vmeas_u) v(vctrl_d) i(vmeas_d)
+dc vset @FROM@ @TO@ 0.1
+wrdata @OUT@_2.txt v(vctrl) i(vmeas)
 alter vbit_s0 dc = @VDD@
-dc vset 0.2 1.6 0.1
-wrdata pump_dc_3.txt v(vctrl_u) i(vmeas_u) v(vctrl_d) i(vmeas_d)
+dc vset @FROM@ @TO@ 0.1
+wrdata @OUT@_3.txt v(vctrl) i(vmeas)
 .endc
 .end
