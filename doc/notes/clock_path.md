@@ -168,7 +168,7 @@ the chain.
   times: `vddclk` 15 mV below and above nominal, then vdd 30 mV below and above. Each run starts
   from its own operating point, so the bias has settled at its vdd. Every pin edge (both ways,
   at half of vdd) and every fb rising edge is read as its phase against the 4 GHz drive, modulo
-  a tank period, over two windows of one tap period from 24 ns. The chain's loads repeat with
+  a tank period, over two windows of one tap period from 16 ns. The chain's loads repeat with
   the tap period, so shorter windows read a different part of the pattern. The two windows
   must agree within 0.2 ps, and a delay that moves by over 100 ps between runs stops the bench.
 

@@ -81,3 +81,70 @@ path, and the power-up runs carry the idle clock path itself.
 With 1.2 nF behind 200 ohm the rejection at ss_hot and 1.73 mA was 20.6 dB, because the rail
 looks like the damping resistor near the crossing and the pass device's gds injects the supply
 there. 1.8 nF behind 150 ohm gives 22.1 dB.
+
+## Bench CPU by stage
+The rail, peak and bias benches print their CPU by stage. The machine was shared, so each change
+was checked by its timepoints and by runs of the old and the new bench started in the same
+minute (`signoff sim signoff/aboc.toml BENCH`, schematic).
+
+Rail bench, kept: KLU in `rail_steady.sp` and `rail_ac.sp`. The heavy load read 1.8250 instead
+of 1.8252 mA at ss_hot, which moved `settle_heavy_us` from 1.7809 to 1.7791 us and
+`psrr_heavy_db` from 22.051 to 22.052 dB. Every other figure is unchanged at tt, ss_hot and
+ff_cold.
+
+Rail bench, tried and not kept:
+
+- KLU in `rail_idle.sp`: at tt nothing moved, but at ss_hot the idle current read 0.173 instead
+  of 0.146 mA. The operating point is a 1 us pseudo-transient after which the idle TSPC stages'
+  dynamic nodes are still leaking (Rail operating point with the idle clock path), and another
+  solver leaves them elsewhere.
+- KLU in `rail_run.sp`: the power-up run at tt agreed within 2 nV in 5.3 against 7.1 s side by
+  side, but at ss_hot the light load's settling read 1.929 instead of 1.965 us, for the same
+  reason in the idle chain's power-up.
+
+CPU by stage of the rail bench in the same-minute runs (s, before / after):
+
+| stage | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| heavy | 17.1 / 15.6 | 26.3 / 22.2 | 19.1 / 17.8 |
+| idle | 0.8 / 0.9 | 3.2 / 2.4 | 1.2 / 1.2 |
+| power-up | 8.2 / 8.5 | 28.1 / 27.2 | 8.8 / 8.9 |
+| rejection | 0.9 / 0.9 | 1.1 / 1.3 | 0.8 / 0.8 |
+| whole bench | 27.0 / 25.9 | 58.7 / 53.1 | 29.9 / 28.7 |
+
+The ss_hot pair ran a few minutes apart rather than side by side.
+
+Peak bench, kept:
+
+- KLU in both decks. The ramp run gave the same crossings to every printed digit (164014
+  timepoints either way), in 117 against 126 s side by side.
+- The ramp run ends when the falling ramp reaches 0.66*VDD, 740 ns instead of 820 ns. The
+  falling crossing lies at 0.72 to 0.74*VDD over the corners, and at about 0.68*VDD for the
+  lowest trip the row allows. The figures are those of the longer run, because nothing before
+  the stop changes.
+
+Peak bench, tried and not kept (tt, scratch copies of the ramp deck with KLU):
+
+| ramp | rise / fall crossing (V) | trip_vpk (V) | hysteresis (mV) | timepoints |
+|---|---|---|---|---|
+| 0.6 to 0.9 to 0.6*VDD at 1.35 mV/ns (the bench) | 1.37095 / 1.31256 | 1.34176 | 58.39 | 164014 |
+| 0.66 to 0.82 to 0.66*VDD at the same rate | 1.37079 / 1.31164 | 1.34121 | 59.15 | 89348 |
+| 0.6 to 0.69*VDD in 12 ns, 0.69 to 0.8*VDD at the same rate, 0.8 to 0.9 to 0.8*VDD in 27 ns, 0.8 to 0.69*VDD at the same rate | 1.37062 / 1.31125 | 1.34093 | 59.37 | 70423 |
+
+The detector remembers the ramp for about 100 ns (the falling crossing moved by 0.9 and 1.3 mV
+with 110 and 84 ns of ramp before it), so a shorter ramp moves the trip even at the same rate.
+The 0.66 to 0.82*VDD ramp also started higher, which moved the power read before the ramp from
+0.0668 to 0.0657 mW.
+
+CPU by stage of the peak bench in the same-minute runs (s, before / after):
+
+| stage | tt | ff_cold |
+|---|---|---|
+| cin | 0.4 / 0.3 | 0.4 / 0.4 |
+| ramp | 82.8 / 77.0 | 81.0 / 75.3 |
+| readings | 0.8 / 0.8 | 0.8 / 0.8 |
+| whole bench | 84.0 / 78.1 | 82.2 / 76.5 |
+
+At ss_hot the bench read 99.2 s alone, with the same figures as the CI run. The ramp run is
+148014 timepoints (164014 before) at the 50 steps a 4 GHz cycle the row needs, which keeps the
+bench near 75 s, above the 45 s aimed at.

@@ -128,3 +128,49 @@ a2's pull-up (13 um) brings the duty to 48.3% at ss_hot.
 `printf "%.6g", a > b ? a : b` in an awk program wrote the value to a file named after it, and
 the bench printed an empty `out_device_v`, which signoff reported as no value. The expression is
 now in parentheses.
+
+## Bench CPU by stage
+The bench prints its CPU by stage. The machine was shared, and the same deck read up to twice
+the CPU from one run to the next, so every change below was checked by its timepoints and by
+runs of the old and the new bench started in the same minute (`signoff sim signoff/aboc.toml
+clkpath`, schematic). Kept:
+
+- KLU in the main and range decks. On a 56 ns pushing run at tt it gave the same waveforms
+  (within 0.3 nV) with the same 36883 iterations and 11208 timepoints, in 21.0 against 30.1 s
+  of analysis time side by side. Every figure of the main and range runs is unchanged at tt,
+  ss_hot and ff_cold.
+- The pushing runs read their two windows from 16 ns and stop at 48 ns instead of 24 and 56 ns.
+  In `push_clk_lo` at tt the pin's phase has settled within 0.2 ps by 13 ns and fb's within
+  0.1 ps by 17 ns. Read both ways from the same records, the four slopes moved by 0.01 ps/V or
+  less at tt. In the bench runs the largest move is `push_out_vdd_ps_per_v` at ss_hot, -57.31
+  to -57.39 ps/V (a delay change of 0.005 ps between runs 60 mV apart).
+
+Tried and not kept:
+
+- KLU in the pushing runs moved `push_fb_vdd_ps_per_v` at ss_hot from 7.55 to 7.85 ps/V. The
+  slope is the difference of two fb delays 60 mV apart, so 0.02 ps of solver noise in one delay
+  is 0.3 ps/V. The pushing runs keep the default solver.
+- KLU in the idle deck: the same circuit in the rail bench read 0.173 instead of 0.146 mA at
+  ss_hot (see Bias, rail and peak detector failures, section Bench CPU by stage). The idle deck
+  keeps the default solver.
+- Main-run windows from 12 or 16 ns (stop at 44 or 48 ns): every figure but one stayed within
+  its last printed digit, but `out_alternation_ps` read 0.834 and 0.838 instead of 0.707 ps at
+  tt, because a window that starts elsewhere in the 16 ns pattern pairs other edges. The main
+  run keeps 18 to 50 ns.
+
+CPU by stage in the same-minute runs (s, before / after):
+
+| stage | tt | ss_hot | ff_cold | timepoints at tt, before / after |
+|---|---|---|---|---|
+| idle | 1.0 / 1.0 | 2.4 / 2.3 | 1.4 / 1.3 | operating point only |
+| main | 21.0 / 19.3 | 27.1 / 19.5 | 23.1 / 18.8 | 10008 / 10008 |
+| readings | 1.7 / 1.8 | 1.8 / 1.7 | 1.8 / 1.8 | |
+| range | 71.4 / 66.1 | 78.6 / 67.8 | 79.9 / 77.1 | 36392 / 36392 |
+| pushing | 90.3 / 79.4 | 91.7 / 87.0 | 99.5 / 89.0 | 44832 / 38432 |
+| whole bench | 185.4 / 167.6 | 201.6 / 178.3 | 205.7 / 188.0 | 91232 / 84832 |
+
+KLU in the main deck alone, run twice in turn on a scratch copy: 20.5 and 20.2 s of analysis
+time without, 18.4 and 16.3 s with, 32752 iterations either way. The bench stays near 170 to
+190 s under the machine's load, above the 100 s aimed at: every run is at the 50 steps a tank
+cycle that its row needs, and the range and pushing runs are already as short as their two
+tap periods after settling allow.

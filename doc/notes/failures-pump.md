@@ -416,3 +416,106 @@ Tried and not kept:
   -0.21 fC (0.45 V, isel 01, tt, scratch).
 - `itl2` of 200 and 1000 in the DC sweep still fell back to gmin stepping at every point and took
   56 and 139 s; `itl2=5` with `noopiter` took 598 s.
+
+## Bench CPU by stage, second pass
+
+The bench prints its CPU by stage. On the shared machine the same deck read up to twice the
+CPU from one run to the next (`pump_ac.sp` 6.9 and 13.3 s), so every change was checked by the
+timepoints it removes and by runs of the old and the new bench started in the same minute
+(`signoff sim signoff/aboc.toml pump --samples 0`, schematic). Kept:
+
+- `pump_dc.sp` holds one copy of the pump and runs twice, up held on over vset 0.2 to 1.4 V and
+  dn over 0.4 to 1.6 V, instead of both copies over 0.2 to 1.6 V. Each point is a gmin
+  stepping, and on both copies together it took 2.4 times the CPU of one copy per iteration
+  (one setting: 7.0 s for 15 points of both copies, 2.3 s for 13 points of one, in the same
+  minute). The currents agree within 1e-14 A and the pins still cover 0.4 to 1.4 V, because
+  each pin sits less than 0.2 V from vset.
+- `pump_start.sp` acquires at 20 ns instead of 100 ns, and each read event is followed by the
+  next step after 100 ns instead of 200 ns (park and en low still last 100 ns). The settling
+  check compares 50 to 75 ns with 75 to 100 ns after each event, five times the row's 20 ns.
+  Read on the old run's record, the shorter windows gave the same settling times within 0.4 ps
+  and window means within 0.09%. The run is 720 ns instead of 1300 ns (14458 timepoints instead
+  of 26058) and `start_settle_ns` reads 0.8022 instead of 0.8018 ns at tt. KLU gave the same
+  currents within 0.1 pA at tt.
+- `pump_first.sp` runs five cycles instead of six. The sixth was never read: the check and the
+  settled charge use the last two cycles of the first cycle's sign, which are the third and
+  fifth either way. The charges are the same to six digits, and the run is 50 instead of 58 ns.
+- The late flag's four steps hold one cycle each instead of two. Every edge rewrites the flag's
+  sampling flip-flops, and the first cycle of each step already read the same level as the
+  second (1.8 V and under 10 nV at tt). The nominal phase run is 19 cycles instead of 23.
+- The phase runs' operating point goes straight to gmin stepping (`noopiter`), as the DC
+  sweep's does: 372 instead of 473 iterations, the same charges.
+- The oscillator runs keep only the vectors their records hold (`OSC_SAVE_WRITTEN=1`), as in
+  the oscillator bench: the same iterations, 2 to 7% less CPU side by side.
+
+CPU by stage in the same-minute runs (s, before / after), and the work at tt:
+
+| stage | tt | ss_hot | ff_cold | work at tt, before / after |
+|---|---|---|---|---|
+| static | 39.7 / 21.8 | 20.2 / 12.0 | 49.1 / 30.1 | 60 points of two copies / 104 of one |
+| loads | 7.7 / 9.3 | 6.1 / 6.0 | 13.0 / 8.4 | same deck |
+| oscillator | 61.9 / 62.5 | 73.6 / 71.1 | 89.3 / 85.5 | same runs |
+| phase | 223.3 / 213.5 | 228.7 / 217.3 | 240.3 / 234.9 | 39530 / 37834 timepoints |
+| start | 40.6 / 22.9 | 42.9 / 23.9 | 49.6 / 23.2 | 26058 / 14458 timepoints |
+| first | 52.4 / 44.4 | 47.1 / 50.6 | 70.4 / 61.1 | 3152 / 2716 timepoints |
+| whole bench | 425.6 / 374.5 | 418.6 / 380.9 | 511.7 / 443.3 | |
+
+Every figure is the same at every corner but `start_settle_ns`: 0.8018 to 0.8022 ns at tt,
+1.074 to 1.079 ns at ss_hot (the event from isel 11 to 01, whose final current now comes from
+75 to 100 ns after it and reads 0.15% higher) and 0.6598 to 0.661 ns at ff_cold. Mismatch
+samples 1 and 2 at tt read the same spur (-62.96 and -57.91 dBc) in 81.6 / 80.8 and 69.6 /
+68.9 s, of which 34 to 46 s is the oscillator's code search and 23 s the three phase runs.
+The bench stays at 375 to 445 s a corner and 70 to 80 s a sample, well above the 200 and 40 s
+aimed at: the phase runs hold their cycles and their 20 ps step for the reasons below and in
+the next section, and the oscillator runs are the oscillator bench's own.
+
+Tried and not kept:
+
+- Steps set by the truncation error instead of a 20 ps cap (largest step 200 or 500 ps, with
+  `trtol` 1 or 2, `chgtol` 1e-15 or 1e-16, `reltol` 1e-4, or Gear): from 745 to 12746
+  timepoints for the 1309 of the 0.9 V, isel 01 run, and charges 0.05 to 1.1 fC away from the
+  5 ps reference of the next section. At 0.45 V and isel 11, `trtol=2` read +0.445 fC at equal
+  phase where 5 ps reads -0.686 fC.
+- A dummy node driven by a 10 GHz sine during the 2.7 ns around each edge, so that the
+  truncation error holds steps near 14 ps there and lets them grow elsewhere (0.45 V, isel 11):
+  2971 timepoints and 12787 iterations instead of 3850 and 15414, but 0.09 to 0.43 fC from the
+  5 ps charges.
+- `bypass=1` read 189 fC for a cycle of -1.20 fC. `abstol=1e-10` and `vntol=1e-5` left the
+  iterations the same.
+- Reading the first cycle after each error change instead of holding it unread. At 0.9 and
+  1.35 V it lies within 0.08 fC of the next, but at 0.45 V 0.11 to 0.47 fC (isel 11, -0.1 ns:
+  -27.17 against -27.65 fC at tt), close to the 2% tolerance, so a slower corner would stop.
+- The DC sweep over 0.4 to 1.4 V only. The currents at the swept points are the same, but each
+  pin sits 0.1 V (0.14 V at isel 11) above or below the swept point through its resistor, so
+  0.4 and 1.4 V at the pins need the sweep's ends. `gminsteps=0` (source stepping) took 97
+  against 12 s for one setting, and `gminfactor=100` the same iterations.
+- `pump_start.sp` with a largest step of 0.5 or 2 ns instead of 50 ps: 2765 or 844 timepoints
+  and window means within 1e-6, but the settling time after en rose alone read 1.30 instead of
+  0.71 ns, because the band is read on the timepoints.
+- `pump_ac.sp` read at 5 and 10 us instead of 10 and 20 us: the loads at tt agreed within 3e-5,
+  but in mismatch sample 2 at tt the pump's own load moved 0.12% between 5 and 10 us and the
+  bench stopped. 2 and 4 us differed by 0.54% at tt.
+
+## Phase runs not converged in the time step
+
+The note Time step moved the charge at equal phase found 5, 10 and 20 ps alike on an earlier
+pump. On the present blocks the bench's 20 ps largest step reads 0.2 to 0.33 fC above the
+converged charge at equal phase (scratch copies of the CI run's phase decks, tt, schematic,
+second read cycle):
+
+| largest step | 0.9 V, isel 01 (fC) | 0.9 V, isel 10 (fC) | 0.45 V, isel 11, at 0 / +0.1 / -0.1 ns (fC) | timepoints, 0.9 V isel 01 run |
+|---|---|---|---|---|
+| 2.5 ps | -1.403 | | | 9986 |
+| 5 ps | -1.401 | -1.453 | -0.686 / 27.004 / -27.527 | 5027 |
+| 10 ps | -1.394 | | | 2548 |
+| 20 ps (the bench) | -1.202 | -1.156 | -0.356 / 27.113 / -27.587 | 1309 |
+| 40 ps | -1.636 | | | 691 |
+| 80 ps | -1.784 | | | 431 |
+
+The difference builds up in the 1.5 ns of each pulse (-6.86, -7.25 and -8.54 fC over 20.5 to
+21 ns at 10, 20 and 40 ps), where a 20 ps step does not follow the switches' edges, and the
+quiet rest of the cycle contributes under 0.06 fC. So `q_zero_fc`, `pfd_gain_err_pct` and the
+spur's charge term are good to about 0.3 fC, coarser than the 0.01 fC they are printed to, and
+the charge at equal phase is probably 0.2 to 0.3 fC lower than the Results give. A 10 ps step
+reads within 0.01 fC of 5 ps but takes 1.7 times the iterations (8855 against 5210), which would
+add about 150 s a corner. The bench keeps 20 ps, so that its figures stay those of the CI runs.

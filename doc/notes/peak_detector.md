@@ -37,9 +37,10 @@ All rows are schematic results from the peak bench (`benches/peak.sh` with
 `benches/peak_run.sp` and `benches/peak_cin.sp`), cells `peak_det` and `bias_beta`, with
 `ib_pd` from the bias block and an `inv_1` as the logic load. Each tank node is driven through
 a 1.41/1 um `res_high_po` of about 500 ohm from a 4 GHz sine at 0.75 V common mode. The
-differential peak ramps from 0.6*VDD to 0.9*VDD in 400 ns and back in 400 ns. `trip_vpk` is the
-mean of the differential peak at the pins when `amp_hi` rises and when it falls, which cancels
-the comparator delay. The difference between the two is listed as the ramp hysteresis and is
+differential peak ramps from 0.6*VDD to 0.9*VDD in 400 ns and back at the same rate. The run
+ends at 0.66*VDD on the way down, below the falling crossing of any trip the row allows.
+`trip_vpk` is the mean of the differential peak at the pins when `amp_hi` rises and when it
+falls, which cancels the comparator delay. The difference between the two is listed as the ramp hysteresis and is
 mostly that delay (58 mV at 1.35 mV/ns is about 20 ns each way). The input capacitance is read
 per side at 4 GHz by an AC run at 0.75 V on both inputs and includes the 3 fF wire load.
 

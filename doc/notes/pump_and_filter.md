@@ -156,11 +156,11 @@ R*C1 and the zero stay put.
 The `pump` bench (benches/pump.sh) runs these committed decks, all on the schematic, at
 `vctrl` 0.45, 0.9 and 1.35 V and every current setting the register can choose:
 
-- `pump_dc.sp` holds `vctrl` of two copies through small kit resistors and sweeps it in
-  0.1 V steps at each setting, one copy with up held on and one with dn. `mismatch_max_pct`
-  is the largest |Iup - Idn| over their mean from 0.4 to 1.4 V over all settings. Every point
-  needs gmin stepping, so the deck sets `noopiter` to skip the plain Newton pass that fails
-  first.
+- `pump_dc.sp` holds `vctrl` through a small kit resistor and sweeps it in 0.1 V steps at
+  each setting, run once with up held on (0.2 to 1.4 V) and once with dn (0.4 to 1.6 V), each
+  read at its own pin voltage. `mismatch_max_pct` is the largest |Iup - Idn| over their mean
+  from 0.4 to 1.4 V over all settings. Every point needs gmin stepping, so the deck sets
+  `noopiter` to skip the plain Newton pass that fails first.
 - `pump_ac.sp` reads the capacitance on `vctrl` at 10 MHz with the pump idle and both
   oscillator cores on it, and with the pump alone, and R, C1 and C2 of the filter at the
   zero. `filter_ratio` is C1/(C2 + C_vctrl). The operating point starts from `.nodeset`
@@ -178,7 +178,8 @@ The `pump` bench (benches/pump.sh) runs these committed decks, all on the schema
   of a run carries the start from the operating point and is never read. A run ends 0.5 ns
   after its last window or `late` reading. Every run reads equal phase, isel 00 and 11 also +-0.1 ns. At 0.9 V and isel 10 the
   run goes on through +-0.3 and +-0.005 ns, and then through the late flag's +-1.5 and
-  +-0.5 ns, where `late` is read 5.5 ns after the last reference edge of each.
+  +-0.5 ns, each held for one cycle, where `late` is read 5.5 ns after the reference edge.
+  Every edge rewrites the flag's sampling flip-flops, so one cycle gives the verdict.
 - From the equal-phase steps: `q_zero_fc`, the reset pulse (the up pulse width) and the
   up/dn skew, each printed at both of its extremes so that every row sees the worst over
   the window. From the +-0.1 ns steps and the table: `pfd_gain_err_pct`, the worst
@@ -250,6 +251,13 @@ sample spends about 42 s in its oscillator runs, which follow the logic's code s
 32 and the oscillator's own settling, 20 s in its three phase runs and 6 s in `pump_ac.sp`. The
 cuts and the attempts that were not kept are in Pump and PFD failures, section Bench CPU over
 its budget.
+
+The bench now prints its CPU by stage. With the static sweep split by side, the start deck's
+events 100 ns apart, five first-cycle edges and one cycle for each late step, it took 374.5 s
+at tt where the bench before took 425.6 s beside it, with the same figures but
+`start_settle_ns` (0.8018 to 0.8022 ns). About 60% of it is the twelve phase runs at their
+20 ps step, and a sample still spends most of its 70 to 80 s in the oscillator's code search
+(Pump and PFD failures, section Bench CPU by stage, second pass).
 
 Charge at equal phase (fC) by point and setting:
 
