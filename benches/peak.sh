@@ -19,9 +19,9 @@ stage ramp
 # The trip is taken as the mean of the rising and the falling crossing, which cancels the
 # comparator delay, and their difference is reported as the hysteresis of the whole path.
 # The run ends when the falling ramp reaches 0.66*VDD, below the falling crossing of the lowest
-# trip the trip row allows (about 0.68*VDD). The ramp's rate and its turn at 0.9*VDD stay, because the
-# detector's hold and bias nodes remember about 100 ns of the ramp's history: a ramp turned
-# at 0.82*VDD read the falling crossing 0.9 mV lower.
+# trip the row allows (about 0.68*VDD). The rate and the turn at 0.9*VDD stay, because the
+# detector remembers about 100 ns of the ramp: a ramp turned at 0.82*VDD read the falling
+# crossing 0.9 mV lower.
 top=$(awk -v r=$RAMP_NS 'BEGIN {printf "%gn", 20 + r}')
 stop=$(awk -v r=$RAMP_NS 'BEGIN {printf "%gn", 20 + 2*r}')
 end_ns=$(awk -v r=$RAMP_NS 'BEGIN {printf "%g", 20 + r + r * (0.9 - 0.66) / 0.3}')

@@ -40,9 +40,10 @@ a 1.41/1 um `res_high_po` of about 500 ohm from a 4 GHz sine at 0.75 V common mo
 differential peak ramps from 0.6*VDD to 0.9*VDD in 400 ns and back at the same rate. The run
 ends at 0.66*VDD on the way down, below the falling crossing of any trip the row allows.
 `trip_vpk` is the mean of the differential peak at the pins when `amp_hi` rises and when it
-falls, which cancels the comparator delay. The difference between the two is listed as the ramp hysteresis and is
-mostly that delay (58 mV at 1.35 mV/ns is about 20 ns each way). The input capacitance is read
-per side at 4 GHz by an AC run at 0.75 V on both inputs and includes the 3 fF wire load.
+falls, which cancels the comparator delay. The difference between the two is listed as the
+ramp hysteresis and is mostly that delay (58 mV at 1.35 mV/ns is about 20 ns each way). The
+input capacitance is read per side at 4 GHz by an AC run at 0.75 V on both inputs and includes
+the 3 fF wire load.
 
 | corner | trip_vpk (V) | trip_ratio | ramp hysteresis (mV) | input C (fF) | power (mW) |
 |---|---|---|---|---|---|
