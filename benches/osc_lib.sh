@@ -12,6 +12,8 @@ OSC_PATH=${OSC_PATH:-}                   # one path moved alone: tail, ladder, c
 OSC_PATH_OFFSET=${OSC_PATH_OFFSET:-0}
 OSC_TONE=${OSC_TONE:-}                   # "FREQUENCY AMPLITUDE" of a sine on every VDD path
 OSC_SAVE_WRITTEN=${OSC_SAVE_WRITTEN:-0}  # 1: keep only the vectors that the run's record holds
+OSC_RUN_FILE=${OSC_RUN_FILE:-}           # control lines that take the place of the deck's run
+OSC_RESUME=${OSC_RESUME:-0}              # 1: an unsettled run goes on by a window, see osc_run
 
 # SUPPLY PATHS (R3-6)
 # The bench's copy of vco_core takes the vdd connections of these devices from pins of their
@@ -211,6 +213,12 @@ osc_deck() {
     SUPPLY_BIAS="$(osc_supply bias)" VCTRL_SOURCE="$vctrl" "${controls[@]}" \
     DUAL_LEVEL="$([ "$dual" = 1 ] && echo '{vdd}' || echo 0)" START="$start" STEP="$step" STOP="$stop" \
     SAVES="$saves" SAVE="$save_line"
+  if [ -n "$OSC_RUN_FILE" ]; then
+    awk -v file="$OSC_RUN_FILE" '$0 == "run" && !done { while ((getline line < file) > 0) print line; done = 1; next }
+      { print } END { if (!done) exit 1 }' "$name.sp" > "$name.sp.new" ||
+      { echo "no run line in $name.sp" >&2; exit 1; }
+    mv "$name.sp.new" "$name.sp"
+  fi
 }
 
 # osc_value TOOL_OUTPUT KEY: one value from the measurement tool's output
@@ -362,7 +370,106 @@ osc_run_spice() {
     tail -20 "$log" >&2
     exit 1
   fi
-  check_spice_log "$log"
+  osc_check_log "$log"
+}
+
+# osc_check_log LOG: check_spice_log, except that each "simulation interrupted" line that answers
+# a pause the deck asked for (and echoed as "osc pause") is taken out first
+osc_check_log() {
+  local pauses interrupts
+  pauses=$(grep -c '^osc pause$' "$1" || true)
+  if [ "$pauses" = 0 ]; then
+    check_spice_log "$1"
+    return
+  fi
+  interrupts=$(grep -c 'simulation interrupted' "$1" || true)
+  if [ "$pauses" != "$interrupts" ]; then
+    echo "$1: $interrupts interrupted runs against $pauses pauses asked for" >&2
+    check_spice_log "$1"
+    exit 1
+  fi
+  grep -v 'simulation interrupted' "$1" > "$1.checked" || true
+  check_spice_log "$1.checked"
+}
+
+# PAUSED RUNS
+# A run can pause, have the bench judge its record so far, and go on only while that is not
+# settled. ngspice's control language cannot read the measurement tool's output, so the
+# verdict comes back through a raw file of one point (NAME.verdict, vector "settled": 1 settled,
+# 0 not yet, -1 the measurement failed), which osc_verdict.sh writes.
+
+# osc_verdict_script: osc_verdict.sh in the run folder, called as KIND NAME TIME [PERIOD] at a
+# pause at TIME. "settle" judges NAME.part by the settling rule, and "tone" the two periods of
+# the tone before TIME as osc_push_tone does.
+osc_verdict_script() {
+  cat > osc_verdict.sh.new <<SCRIPT
+#!/bin/bash
+set -u
+verdict=-1
+case \$1 in
+  settle)
+    status=0
+    "$MEAS" settle "\$2.part" --signal 'v(ap)' --minus 'v(an)' --cycles $OSC_WINDOW \\
+      --freq-tol $OSC_FREQ_TOL --amp-tol $OSC_AMP_TOL > /dev/null 2>&1 || status=\$?
+    [ \$status = 0 ] && verdict=1
+    [ \$status = 2 ] && verdict=0
+    ;;
+  tone)
+    last=\$3
+    window() {
+      "$MEAS" fm "\$2.part" --signal 'v(ap)' --minus 'v(an)' --freq $OSC_TONE_HZ \\
+        --from "\$(awk -v t="\$last" -v p="\$3" -v k="\$1" 'BEGIN { print t - k * p }')" \\
+        --to "\$(awk -v t="\$last" -v p="\$3" -v k="\$1" 'BEGIN { print t - (k - 1) * p }')" |
+        awk '\$2 == "=" { value[\$1] = \$3 } END { if (!("fm_sin_hz" in value) || !("fm_cos_hz" in value)) exit 1
+          print value["fm_sin_hz"], value["fm_cos_hz"] }'
+    }
+    if first=\$(window 2 "\$2" "\$4") && second=\$(window 1 "\$2" "\$4"); then
+      verdict=\$(echo "\$first \$second" | awk -v tol=$OSC_TONE_TOL '{ d = sqrt((\$1 - \$3) ^ 2 + (\$2 - \$4) ^ 2)
+        m = sqrt(\$3 ^ 2 + \$4 ^ 2); print (d <= tol * m) ? 1 : 0 }')
+    fi
+    ;;
+esac
+printf 'Title: verdict\nDate: none\nPlotname: verdict\nFlags: real\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tsettled\tvoltage\nValues:\n0\t%s\n' "\$verdict" > "\$2.verdict"
+SCRIPT
+  mv osc_verdict.sh.new osc_verdict.sh
+}
+
+# osc_paused_commands NAME KIND FIRST STEP COUNT [ARGUMENT]: control lines in place of a run
+# line that pause at FIRST, ask osc_verdict.sh KIND NAME [ARGUMENT] about the record so far, and
+# go on by STEP while the verdict is 0, at most COUNT times. The deck's own stop ends the last.
+osc_paused_commands() {
+  local name=$1 kind=$2 first=$3 step=$4 count=$5 argument=${6:-} ask
+  osc_verdict_script
+  ask="wrdata $name.part v(ap) v(an)
+shell /bin/bash $SIGNOFF_DIR/osc_verdict.sh $kind $name \$&osc_next $argument
+load $name.verdict
+set osc_answer = \$&settled
+destroy \$curplot
+setplot \$osc_plot
+let osc_verdict = \$osc_answer
+echo \"osc verdict \$&osc_next \$osc_answer\""
+  cat <<COMMANDS
+let osc_next = $first
+let osc_count = 0
+stop when time > \$&osc_next
+run
+echo "osc pause"
+set osc_plot = \$curplot
+$ask
+while osc_verdict eq 0 and osc_count lt $count
+  let osc_count = osc_count + 1
+  let osc_next = $first + osc_count * $step
+  delete all
+  if osc_count lt $count
+    stop when time > \$&osc_next
+  end
+  resume
+  if osc_count lt $count
+    echo "osc pause"
+  end
+$ask
+end
+COMMANDS
 }
 
 # osc_cpu_report: every ngspice run's CPU time, then the sums by kind of run (the name without
@@ -395,7 +502,7 @@ osc_spice() {
       echo "$name: the operating point from the kick threw the varactor's cosh out of range, see $SIGNOFF_DIR/$name.log" >&2
       return 3
     fi
-    check_spice_log "$name.log"
+    osc_check_log "$name.log"
     return 0
   fi
   failed=$(awk '/Timestep too small; time = / { sub(/.*time = /, ""); sub(/,.*/, ""); print }' "$name.log")
@@ -417,7 +524,7 @@ osc_spice() {
 # the settings as hard links, so a later run that reuses a name does not overwrite them.
 osc_run() {
   local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 steps=$6
-  local key presets stop end status=0 kicks
+  local key presets stop end status=0 kicks run_file deck_stop
   key=$(echo "osc_done_${code}_${dual}_${vctrl}_${trim}_${steps}_$(osc_supply_key)" | tr -c 'A-Za-z0-9._\n-' '_')
   rm -f "$name.dat" "$name.settle"
   if [ -f "$key.settle" ]; then
@@ -438,6 +545,15 @@ osc_run() {
   fi
   kicks=($OSC_KICKS)
   while :; do
+    # A resumed run lasts up to the limit and pauses at the stop and at each window after it
+    run_file=""
+    deck_stop=$stop
+    if [ "$OSC_RESUME" = 1 ]; then
+      run_file=$name.control
+      deck_stop=$OSC_STOP_LIMIT
+      osc_paused_commands "$name" settle "$stop" "$(awk -v n=$OSC_WINDOW -v f=$OSC_NOMINAL_HZ 'BEGIN { printf "%.6g", n / f }')" \
+        "$(awk -v s="$stop" -v l=$OSC_STOP_LIMIT -v n=$OSC_WINDOW -v f=$OSC_NOMINAL_HZ 'BEGIN { printf "%d", (l - s) * f / n }')" > "$run_file"
+    fi
     if [ -n "$presets" ]; then
       osc_initial "$code" "$dual" "$trim" $presets > "$name.ic"
     else
@@ -446,15 +562,16 @@ osc_run() {
     # In fallback at the ends of vctrl, a start from the presets of a run at another vctrl has
     # thrown the idle core's varactor expression out of range at the first step (ff_cold)
     for attempt in 1 2; do
-      OSC_KICK=${kicks[0]} osc_deck "$name" "$code" "$dual" "$vctrl" "$trim" "$steps" "$stop" \
-        "$([ -f "$name.ic" ] && echo "$name.ic")"
+      OSC_KICK=${kicks[0]} OSC_RUN_FILE=$run_file osc_deck "$name" "$code" "$dual" "$vctrl" "$trim" "$steps" \
+        "$deck_stop" "$([ -f "$name.ic" ] && echo "$name.ic")"
       status=0
-      osc_spice "$name" "$stop" || status=$?
+      osc_spice "$name" "$deck_stop" || status=$?
       [ $status = 0 ] && break
       [ $status = 2 ] && break
       [ $status = 3 ] && break
       [ $attempt = 1 ] || { echo "$name failed again at the stop" >&2; exit 1; }
-      stop=$(awk -v s="$stop" -v h="$(awk '$1 == ".tran" { print $2 }' "$name.sp")" 'BEGIN { printf "%.6g", s + h / 3 }')
+      deck_stop=$(awk -v s="$deck_stop" -v h="$(awk '$1 == ".tran" { print $2 }' "$name.sp")" 'BEGIN { printf "%.6g", s + h / 3 }')
+      [ "$OSC_RESUME" = 1 ] || stop=$deck_stop
     done
     # A kick that fails in its first steps is a numerical accident of that start, not of the
     # circuit: the idle core's varactor expression or the coil's substrate node can stall the
@@ -481,6 +598,10 @@ osc_run() {
     cat "$name.unsettled" >&2
     if [ $status != 2 ]; then
       echo "settling measurement failed on $name" >&2
+      exit 1
+    fi
+    if [ "$OSC_RESUME" = 1 ]; then
+      echo "$name has not settled within $OSC_STOP_LIMIT s" >&2
       exit 1
     fi
 
@@ -818,10 +939,9 @@ osc_push_worst() {
 # osc_push_tone NAME CODE DUAL VCTRL TRIM [PRESET]: "RE IM" of the pushing that one transient
 # with a sine on every VDD path reads, from PRESET or else the settled run of the same settings
 # without the tone. The last two periods of the tone must agree within OSC_TONE_TOL of the
-# pushing, or the run is made one period longer, up to OSC_TONE_PERIODS_LIMIT periods.
+# pushing, or the run goes on by one period, up to OSC_TONE_PERIODS_LIMIT periods.
 osc_push_tone() {
-  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 preset=${6:-} periods=2 stop period last
-  local window_a window_b
+  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 preset=${6:-} stop period last verdict window
   [ -n "$preset" ] || preset=$(osc_preset_for "$dual" "$code" "$vctrl" "$trim" | head -1)
   if [ -z "$preset" ] || ! grep -q "^code = $code\$" "$preset" || ! grep -q "^trim = $trim\$" "$preset" ||
       ! grep -q "^vctrl = $vctrl\$" "$preset"; then
@@ -829,35 +949,30 @@ osc_push_tone() {
     exit 1
   fi
   period=$(awk -v f=$OSC_TONE_HZ 'BEGIN { printf "%.6g", 1 / f }')
-  while :; do
-    stop=$(awk -v l=$OSC_TONE_LEAD -v p="$period" -v n=$periods 'BEGIN { printf "%.6g", l + n * p }')
-    osc_initial "$code" "$dual" "$trim" "$preset" > "$name.ic"
-    OSC_TONE="$OSC_TONE_HZ $OSC_TONE_AMPLITUDE" osc_deck "$name" "$code" "$dual" "$vctrl" "$trim" 50 "$stop" "$name.ic"
-    osc_run_spice "$name.sp"
-    last=$(awk 'NR > 1 { t = $1 } END { print t }' "$name.dat")
-    window_a=$("$MEAS" fm "$name.dat" --signal 'v(ap)' --minus 'v(an)' --freq $OSC_TONE_HZ \
-      --from "$(awk -v t="$last" -v p="$period" 'BEGIN { print t - 2 * p }')" \
-      --to "$(awk -v t="$last" -v p="$period" 'BEGIN { print t - p }')")
-    window_b=$("$MEAS" fm "$name.dat" --signal 'v(ap)' --minus 'v(an)' --freq $OSC_TONE_HZ \
-      --from "$(awk -v t="$last" -v p="$period" 'BEGIN { print t - p }')" --to "$last")
-    if awk -v as="$(osc_value "$window_a" fm_sin_hz)" -v ac="$(osc_value "$window_a" fm_cos_hz)" \
-        -v bs="$(osc_value "$window_b" fm_sin_hz)" -v bc="$(osc_value "$window_b" fm_cos_hz)" \
-        -v tol=$OSC_TONE_TOL 'BEGIN { d = sqrt((as - bs) ^ 2 + (ac - bc) ^ 2); m = sqrt(bs ^ 2 + bc ^ 2)
-          exit !(d <= tol * m) }'; then
-      break
-    fi
-    echo "$name: the last two periods of the tone disagree: $(echo $window_a) against $(echo $window_b)" >&2
-    periods=$((periods + 1))
-    if [ $periods -gt $OSC_TONE_PERIODS_LIMIT ]; then
-      echo "$name has not settled within $OSC_TONE_PERIODS_LIMIT periods of the tone" >&2
+  stop=$(awk -v l=$OSC_TONE_LEAD -v p="$period" -v n=$OSC_TONE_PERIODS_LIMIT 'BEGIN { printf "%.6g", l + n * p }')
+  osc_initial "$code" "$dual" "$trim" "$preset" > "$name.ic"
+  osc_paused_commands "$name" tone "$(awk -v l=$OSC_TONE_LEAD -v p="$period" 'BEGIN { printf "%.6g", l + 2 * p }')" \
+    "$period" $((OSC_TONE_PERIODS_LIMIT - 2)) "$period" > "$name.control"
+  OSC_TONE="$OSC_TONE_HZ $OSC_TONE_AMPLITUDE" OSC_RUN_FILE=$name.control \
+    osc_deck "$name" "$code" "$dual" "$vctrl" "$trim" 50 "$stop" "$name.ic"
+  osc_run_spice "$name.sp"
+  while read last verdict; do
+    if [ "$verdict" = 1 ]; then break; fi
+    if [ "$verdict" != 0 ]; then
+      echo "$name: the tone's windows could not be measured at $last s" >&2
       exit 1
     fi
-  done
+    echo "$name: the two periods of the tone before $last s disagree" >&2
+  done < <(awk '$1 == "osc" && $2 == "verdict" { print $3, $4 }' "$name.log")
+  if [ "$verdict" != 1 ]; then
+    echo "$name has not settled within $OSC_TONE_PERIODS_LIMIT periods of the tone" >&2
+    exit 1
+  fi
   # Both periods together; the supply's sine is sin(2 pi f t), so the deviation in phase with
   # it over the tone's amplitude is the real part
-  window_b=$("$MEAS" fm "$name.dat" --signal 'v(ap)' --minus 'v(an)' --freq $OSC_TONE_HZ \
+  window=$("$MEAS" fm "$name.dat" --signal 'v(ap)' --minus 'v(an)' --freq $OSC_TONE_HZ \
     --from "$(awk -v t="$last" -v p="$period" 'BEGIN { print t - 2 * p }')" --to "$last")
-  awk -v s="$(osc_value "$window_b" fm_sin_hz)" -v c="$(osc_value "$window_b" fm_cos_hz)" \
+  awk -v s="$(osc_value "$window" fm_sin_hz)" -v c="$(osc_value "$window" fm_cos_hz)" \
     -v a=$OSC_TONE_AMPLITUDE 'BEGIN { printf "%.6g %.6g\n", s / a, c / a }'
 }
 
@@ -886,10 +1001,36 @@ osc_detector_level() {
     }' "$1.dat"
 }
 
+# osc_hold_commands HOLD SUPPLY: control lines for a held run that pauses at HOLD, reads amp_hi
+# over the last 5 ns as osc_detector_level does, and goes on to twice the hold while it moves,
+# up to OSC_DETECTOR_HOLD_LIMIT, where the deck's own stop lies.
+osc_hold_commands() {
+  awk -v hold="$1" -v vdd="$2" -v limit=$OSC_DETECTOR_HOLD_LIMIT 'BEGIN {
+    depth = 0
+    while (1) {
+      pad = sprintf("%" (2 * depth) "s", "")
+      if (hold < limit) print pad "stop when time > " hold
+      print pad (depth == 0 ? "run" : "resume")
+      if (hold < limit) print pad "echo \"osc pause\""
+      printf "%slet inside = time ge %.6g and time le %.6g\n", pad, hold - 5e-9, hold
+      print pad "let top = vecmax(v(amp_hi) * inside)"
+      print pad "let bottom = vecmin(v(amp_hi) + 10 * (1 - inside))"
+      printf "%sif bottom le %.6g and top ge %.6g\n", pad, 0.9 * vdd, 0.1 * vdd
+      print pad "  echo \"osc hold " hold " moving\""
+      next_hold = 2 * hold
+      if (next_hold > limit) break
+      print pad "  delete all"
+      hold = next_hold
+      depth++
+    }
+    for (; depth >= 0; depth--) { print sprintf("%" (2 * depth) "s", "") "end" }
+  }'
+}
+
 # osc_trim_ramp NAME CODE DUAL VCTRL GUESS SUPPLY: the final trim at this code as the detector
 # decides it, starting the search at GUESS
 osc_trim_ramp() {
-  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 supply=$6 preset hold run reading
+  local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 supply=$6 preset hold run reading log_hold
   declare -A level=()
   hold=$OSC_DETECTOR_HOLD
   while :; do
@@ -897,8 +1038,26 @@ osc_trim_ramp() {
     preset=$(osc_preset_for "$dual" "$code" "$vctrl" "$trim" | head -1)
     run="${name}_hold_$trim"
     osc_initial "$code" "$dual" "$trim" "$preset" > "$run.ic"
-    osc_deck "$run" "$code" "$dual" "$vctrl" "$trim" 50 "$hold" "$run.ic"
-    osc_run_spice "$run.sp"
+
+    # One run per code: it pauses at the hold and goes on while amp_hi moves. ngspice puts a
+    # time point on each pause, so the record after a pause differs from that of a run started
+    # again with the longer hold only in the numerical noise.
+    osc_hold_commands "$hold" "$supply" > "$run.control"
+    OSC_RUN_FILE=$run.control osc_deck "$run" "$code" "$dual" "$vctrl" "$trim" 50 $OSC_DETECTOR_HOLD_LIMIT "$run.ic"
+    if ! osc_ngspice "$run.sp" "$run.log"; then
+      echo "ngspice failed on $run.sp, see $SIGNOFF_DIR/$run.log" >&2
+      tail -20 "$run.log" >&2
+      exit 1
+    fi
+    osc_check_log "$run.log"
+    for log_hold in $(awk '$1 == "osc" && $2 == "hold" && $4 == "moving" { print $3 }' "$run.log"); do
+      echo "mode $dual code $code: amp_hi moving at trim $trim after $log_hold s" >&2
+      hold=$(awk -v h="$log_hold" 'BEGIN { printf "%.6g", 2 * h }')
+    done
+    if awk -v h="$hold" -v l=$OSC_DETECTOR_HOLD_LIMIT 'BEGIN { exit !(h > l) }'; then
+      echo "$name: amp_hi has not settled within $OSC_DETECTOR_HOLD_LIMIT s of the start" >&2
+      exit 1
+    fi
     reading=$(osc_detector_level "$run" "$(awk -v h="$hold" 'BEGIN { print h - 5e-9 }')" "$hold" "$supply")
 
     # The held run's last two windows, with its servo and ladder far more settled than in a
@@ -908,12 +1067,8 @@ osc_trim_ramp() {
       "$hold" "$run.held" "$preset"
     echo "mode $dual code $code: amp_hi ${reading:-moving} at trim $trim after $hold s" >&2
     if [ -z "$reading" ]; then
-      hold=$(awk -v h="$hold" 'BEGIN { printf "%.6g", 2 * h }')
-      if awk -v h="$hold" -v l=$OSC_DETECTOR_HOLD_LIMIT 'BEGIN { exit !(h > l) }'; then
-        echo "$name: amp_hi has not settled within $OSC_DETECTOR_HOLD_LIMIT s of the start" >&2
-        exit 1
-      fi
-      continue
+      echo "$run: amp_hi moves in its record at $hold s, where the run read it settled" >&2
+      exit 1
     fi
     level[$trim]=$reading
 
