@@ -15,6 +15,7 @@ vctrl_high=1.4
 band_low=3.9e9
 band_high=4.1e9
 trim_start=10
+range_margin_share=0.25      # of the larger 50/200 shift at the code's own ends
 declare -A gain_freq=()
 : > osc_cpu.txt
 printf '| corner | mode | code | trim | amplitude (V) | amplitude at trim + 1 (V) |\n|---|---|---|---|---|---|\n' > osc_trim.md
@@ -73,6 +74,7 @@ for dual in 1 0; do
   mode=$([ "$dual" = 1 ] && echo dual || echo single)
 
   # CODE AND TRIM AT PARK
+  stage "code and trim"
   # Trim again after the search, because R_p of the tank follows the code (DR-8), then
   # check the neighbouring code at the new trim, and trim again if it moves. The ideal trip
   # only guides the trim search, so the detector's ramp below starts next to its answer.
@@ -89,6 +91,7 @@ for dual in 1 0; do
   fi
 
   # TRIM AS THE DETECTOR DECIDES IT (R3-4)
+  stage detector
   trim=$(osc_trim_ramp "ramp_$mode" "$code" "$dual" "$park" "$trim" "$supply")
   highest=$((trim < 31 ? trim + 1 : 31))
   freq_park=$(osc_freq "park_${mode}_$code" "$code" "$dual" "$park" "$trim" 50)
@@ -108,6 +111,7 @@ for dual in 1 0; do
   fi
 
   # GAIN AT PARK AND AT THE WINDOW ENDS
+  stage gain
   # Slopes over 0.25 V: the lower end, around park, and the upper end
   for point in 0.4 0.65 1.15 1.4; do
     gain_freq[$point]=$(osc_freq "gain_${mode}_$point" "$code" "$dual" "$point" "$trim" 50)
@@ -118,6 +122,7 @@ for dual in 1 0; do
   kvco_spread=$(calc "$(printf '%s\n' "$kvco_park" "$kvco_low" "$kvco_high" | sort -g | tail -1) / $(printf '%s\n' "$kvco_park" "$kvco_low" "$kvco_high" | sort -g | head -1)")
 
   # SUPPLY PUSHING BY PATH AND TONE FREQUENCY (R3-6, R3-13)
+  stage pushing
   # Each path's static figure is the sum's own value at 1 Hz
   osc_push_static "path_$mode" "$code" "$dual" "$park" "$trim" > "push_${mode}.static"
   core_gain=$(osc_core_gain "park_${mode}_$code" "above_${mode}_$code")
@@ -138,6 +143,7 @@ for dual in 1 0; do
   # of the detector's hold at the final trim, because from a short run the servo's settling at
   # ss_hot moved the carrier by 0.5 MHz over a period and the first two periods disagreed.
   if [ "$dual" = 1 ]; then
+    stage "tone check"
     osc_push_tone "tone_$mode" "$code" "$dual" "$park" "$trim" "ramp_${mode}_hold_$trim.held" > "tone_$mode.fm"
     read tone_re tone_im < "tone_$mode.fm"
     read tone_hz sum_re sum_im rest < "push_${mode}.check"
@@ -162,40 +168,105 @@ for dual in 1 0; do
       { echo "no mirror reading in transfer_$mode.mirror" >&2; exit 1; }
   fi
 
-  # RANGE AT 200 STEPS A CYCLE
-  # Walk down in code until the top of a code's reach passes the band, then up until the
-  # bottom passes it. Both ends of every code in between are simulated.
-  declare -A reach_low=() reach_high=()
-  range_point() {
-    reach_low[$1]=$(osc_freq "range_${mode}_${1}_low" "$1" "$dual" "$vctrl_low" "$trim" 200)
-    reach_high[$1]=$(osc_freq "range_${mode}_${1}_high" "$1" "$dual" "$vctrl_high" "$trim" 200)
-    echo "$mode code $1: ${reach_low[$1]} to ${reach_high[$1]} Hz" >&2
+  # RANGE AT 200 STEPS A CYCLE (DR-10)
+  stage range
+  # The code's own ends run first at 200 steps. The other codes are walked at 50 steps, down
+  # until the top of a code's reach passes the band and up until the bottom does, and each end
+  # is estimated at 200 steps from the code's own 50/200 ratio, scaled with the square of the
+  # frequency as the trapezoidal rule's error is. An end runs at 200 steps where its estimate
+  # lies within the margin of the band's edge, and both ends of a pair where its estimated
+  # overlap less the two margins could lie under the least overlap read at 200 steps. Every
+  # range figure comes from 200-step runs.
+  declare -A reach_low=() reach_high=() walk_low=() walk_high=() walk_error=()
+  reach_point() {
+    local vctrl=$vctrl_low estimate
+    local -n reach=reach_$2
+    [ "$2" = low ] || vctrl=$vctrl_high
+    [ -z "${reach[$1]:-}" ] || return 0
+    [ "$1" = "$code" ] || estimate=$(end_at "$1" "$2")
+    reach[$1]=$(OSC_RESUME=$([ "$1" = "$code" ] && echo 0 || echo 1) \
+      osc_freq "range_${mode}_${1}_$2" "$1" "$dual" "$vctrl" "$trim" 200)
+    echo "$mode code $1 $2 end: ${reach[$1]} Hz at 200 steps${estimate:+, estimated $estimate Hz}" >&2
   }
+  walk_point() {
+    [ -z "${walk_low[$1]:-}" ] || return 0
+    walk_low[$1]=$(OSC_RESUME=1 osc_freq "walk_${mode}_${1}_low" "$1" "$dual" "$vctrl_low" "$trim" 50)
+    walk_high[$1]=$(OSC_RESUME=1 osc_freq "walk_${mode}_${1}_high" "$1" "$dual" "$vctrl_high" "$trim" 50)
+    echo "$mode code $1: ${walk_low[$1]} to ${walk_high[$1]} Hz at 50 steps" >&2
+  }
+  # end_at CODE END: the end at 200 steps, as run or else as estimated from the walk
+  end_at() {
+    local -n reach=reach_$2 walk=walk_$2
+    if [ -n "${reach[$1]:-}" ]; then echo "${reach[$1]}"; return; fi
+    awk -v f="${walk[$1]}" -v f0="${walk[$code]}" -v e="${walk_error[$2]}" \
+      'BEGIN { printf "%.9g", f / (1 + e * (f / f0) ^ 2) }'
+  }
+  margin_of() {
+    local -n reach=reach_$2
+    if [ -n "${reach[$1]:-}" ]; then echo 0; else echo "$range_margin"; fi
+  }
+
+  reach_point "$code" low
+  reach_point "$code" high
+  walk_point "$code"
+  walk_error[low]=$(calc "${walk_low[$code]} / ${reach_low[$code]} - 1")
+  walk_error[high]=$(calc "${walk_high[$code]} / ${reach_high[$code]} - 1")
+  range_margin=$(awk -v a="${reach_low[$code]}" -v b="${walk_low[$code]}" -v c="${reach_high[$code]}" \
+    -v d="${walk_high[$code]}" -v k=$range_margin_share 'BEGIN { a -= b; c -= d; if (a < 0) a = -a; if (c < 0) c = -c
+      printf "%.6g", k * (a > c ? a : c) }')
+  echo "$mode: 50/200 steps less 1 ${walk_error[low]} at $vctrl_low V and ${walk_error[high]} at $vctrl_high V, margin $range_margin Hz" >&2
+
   first=$code
-  range_point "$first"
-  while awk -v f="${reach_high[$first]}" -v b=$band_high 'BEGIN { exit !(f < b) }' && [ "$first" -gt 0 ]; do
+  while [ "$first" -gt 0 ] && ! awk -v f="${reach_high[$first]:-0}" -v b=$band_high 'BEGIN { exit !(f >= b) }'; do
     first=$((first - 1))
-    range_point "$first"
+    walk_point "$first"
+    if awk -v f="$(end_at "$first" high)" -v b=$band_high -v m="$range_margin" 'BEGIN { exit !(f >= b - m) }'; then
+      reach_point "$first" high
+    fi
   done
   last=$code
-  while awk -v f="${reach_low[$last]}" -v b=$band_low 'BEGIN { exit !(f > b) }' && [ "$last" -lt 63 ]; do
+  while [ "$last" -lt 63 ] && ! awk -v f="${reach_low[$last]:-1e99}" -v b=$band_low 'BEGIN { exit !(f <= b) }'; do
     last=$((last + 1))
-    range_point "$last"
+    walk_point "$last"
+    if awk -v f="$(end_at "$last" low)" -v b=$band_low -v m="$range_margin" 'BEGIN { exit !(f <= b + m) }'; then
+      reach_point "$last" low
+    fi
   done
+  reach_point "$first" high
+  reach_point "$last" low
 
   # The band is unbroken while each code's reach overlaps the next code's
-  overlap=""
-  for ((index = first; index < last; index++)); do
-    gap=$(calc "(${reach_high[$((index + 1))]} - ${reach_low[$index]}) / 1e6")
-    if [ -z "$overlap" ] || awk -v g="$gap" -v o="$overlap" 'BEGIN { exit !(g < o) }'; then
-      overlap=$gap
-    fi
+  while :; do
+    overlap=""
+    for ((index = first; index < last; index++)); do
+      [ -n "${reach_low[$index]:-}" ] && [ -n "${reach_high[$((index + 1))]:-}" ] || continue
+      gap=$(calc "(${reach_high[$((index + 1))]} - ${reach_low[$index]}) / 1e6")
+      if [ -z "$overlap" ] || awk -v g="$gap" -v o="$overlap" 'BEGIN { exit !(g < o) }'; then
+        overlap=$gap
+      fi
+    done
+    pair=""
+    nearest=""
+    for ((index = first; index < last; index++)); do
+      [ -z "${reach_low[$index]:-}" ] || [ -z "${reach_high[$((index + 1))]:-}" ] || continue
+      gap=$(calc "($(end_at $((index + 1)) high) - $(end_at "$index" low)) / 1e6")
+      bound=$(calc "$gap - ($(margin_of $((index + 1)) high) + $(margin_of "$index" low)) / 1e6")
+      [ -z "$overlap" ] || awk -v g="$bound" -v o="$overlap" 'BEGIN { exit !(g < o) }' || continue
+      if [ -z "$nearest" ] || awk -v g="$gap" -v o="$nearest" 'BEGIN { exit !(g < o) }'; then
+        pair=$index
+        nearest=$gap
+      fi
+    done
+    [ -n "$pair" ] || break
+    reach_point "$pair" low
+    reach_point $((pair + 1)) high
   done
   [ -n "$overlap" ] || overlap=0
   low_ghz=$(calc "${reach_low[$last]} / 1e9")
   high_ghz=$(calc "${reach_high[$first]} / 1e9")
 
   # DEVICE VOLTAGE AT THE HIGHEST CODE THE RAMP APPLIES (R3-4)
+  stage "device voltage"
   # At the first code that trips the detector, at park, and at the final code over the range
   osc_run "vdev_${mode}_$code" "$code" "$dual" "$park" "$highest" 200
   for name in "vdev_${mode}_$code" "range_${mode}_${code}_low" "range_${mode}_${code}_high"; do
@@ -217,10 +288,12 @@ for dual in 1 0; do
 done
 
 # MODE STEP (DR-1)
+stage "mode step"
 # Fallback at the dual-core code, core B shorted, same trim as dual-core
 step_freq=$(osc_freq "mode_step" "$dual_code" 0 "$park" "$dual_trim" 50)
 mode_step=$(calc "($step_freq - $dual_park) / $dual_park * 100")
 
+stage report
 osc_cpu_report
 
 figure dual_code_4g "$dual_code"
