@@ -351,12 +351,14 @@ osc_keep_preset() {
   mv "$file.new" "$file"
 }
 
-# osc_ngspice DECK LOG: ngspice in batch, whose CPU time (user and system) goes on a line of
-# osc_cpu.txt under the deck's name
+# osc_ngspice DECK LOG: ngspice in batch, whose CPU time (user and system) and time points (the
+# rows of the record it wrote, 0 for none) go on a line of osc_cpu.txt under the deck's name.
+# CPU time on a shared machine moves by a third from run to run, the time points do not.
 osc_ngspice() {
-  local status=0 TIMEFORMAT='%U %S'
+  local status=0 TIMEFORMAT='%U %S' points=0
   { time ngspice -b "$1" > "$2" 2>&1 || status=$?; } 2> "${1%.*}.cpu"
-  awk -v name="${1%.*}" 'NF == 2 { printf "%s %.2f\n", name, $1 + $2; found = 1 }
+  [ ! "${1%.*}.dat" -nt "$1" ] || points=$(($(wc -l < "${1%.*}.dat") - 1))
+  awk -v name="${1%.*}" -v points=$points 'NF == 2 { printf "%s %.2f %d\n", name, $1 + $2, points; found = 1 }
     END { if (!found) exit 1 }' "${1%.*}.cpu" >> osc_cpu.txt ||
     { echo "no CPU time for $1" >&2; exit 1; }
   return $status
@@ -472,19 +474,19 @@ end
 COMMANDS
 }
 
-# osc_cpu_report: every ngspice run's CPU time, then the sums by kind of run (the name without
-# its mode, codes and settings), largest first
+# osc_cpu_report: every ngspice run's CPU time and time points, then the sums by kind of run
+# (the name without its mode, codes and settings), largest first
 osc_cpu_report() {
   [ -s osc_cpu.txt ] || { echo "no ngspice runs in osc_cpu.txt" >&2; exit 1; }
-  echo "CPU time of each ngspice run (s):" >&2
-  awk '{ printf "  %s %s\n", $1, $2 }' osc_cpu.txt >&2
-  echo "CPU time by kind of run (s, runs):" >&2
+  echo "CPU time (s) and time points of each ngspice run:" >&2
+  awk '{ printf "  %s %s %s\n", $1, $2, $3 }' osc_cpu.txt >&2
+  echo "CPU time by kind of run (s, runs, time points):" >&2
   awk '{ n = split($1, part, "_"); kind = ""
          for (k = 1; k <= n; k++)
            if (part[k] != "dual" && part[k] != "single" && part[k] !~ /^[-0-9.e]+$/) kind = kind (kind == "" ? "" : "_") part[k]
-         sum[kind] += $2; count[kind]++; total += $2 }
-    END { for (k in sum) printf "  %-24s %8.1f %4d\n", k, sum[k], count[k]
-          printf "  %-24s %8.1f %4d\n", "all ngspice runs", total, NR }' osc_cpu.txt | sort -k2 -gr >&2
+         sum[kind] += $2; count[kind]++; points[kind] += $3; total += $2; all += $3 }
+    END { for (k in sum) printf "  %-24s %8.1f %4d %8d\n", k, sum[k], count[k], points[k]
+          printf "  %-24s %8.1f %4d %8d\n", "all ngspice runs", total, NR, all }' osc_cpu.txt | sort -k2 -gr >&2
 }
 
 # osc_spice NAME STOP: runs NAME.sp as run_spice does, except that a run stopped by a time step
