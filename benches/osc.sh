@@ -91,8 +91,13 @@ for dual in 1 0; do
   fi
 
   # TRIM AS THE DETECTOR DECIDES IT (R3-4)
+  # In dual-core mode the detector trips at or above the ideal trip at every corner, so the
+  # ramp starts one code above the search's answer, where it reads the final trim or the one
+  # above it. In fallback it trips up to 30 mV lower (ss_hot), and the ramp starts at the answer.
   stage detector
-  trim=$(osc_trim_ramp "ramp_$mode" "$code" "$dual" "$park" "$trim" "$supply")
+  ramp_start=$trim
+  [ "$dual" != 1 ] || ramp_start=$((trim < 31 ? trim + 1 : 31))
+  trim=$(osc_trim_ramp "ramp_$mode" "$code" "$dual" "$park" "$ramp_start" "$supply")
   highest=$((trim < 31 ? trim + 1 : 31))
   freq_park=$(osc_freq "park_${mode}_$code" "$code" "$dual" "$park" "$trim" 50)
   amplitude=$(osc_amp "park_${mode}_$code")
@@ -268,7 +273,7 @@ for dual in 1 0; do
   # DEVICE VOLTAGE AT THE HIGHEST CODE THE RAMP APPLIES (R3-4)
   stage "device voltage"
   # At the first code that trips the detector, at park, and at the final code over the range
-  osc_run "vdev_${mode}_$code" "$code" "$dual" "$park" "$highest" 200
+  OSC_RESUME=1 osc_run "vdev_${mode}_$code" "$code" "$dual" "$park" "$highest" 200
   for name in "vdev_${mode}_$code" "range_${mode}_${code}_low" "range_${mode}_${code}_high"; do
     vdev=$(vdev_of "$name") || { echo "no device voltage from $name" >&2; exit 1; }
     vdev_max=$(calc "($vdev > $vdev_max) ? $vdev : $vdev_max")

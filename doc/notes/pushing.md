@@ -54,7 +54,8 @@ is on the cores path in both decks.
 One transient checks the sum: every supply pin carries a 10 mV sine at 10 MHz, the run starts
 from the end of the detector's hold at the final trim (50 ns, longer where the hold was doubled), and `aboc_meas fm` fits the frequency deviation in
 phase with the tone and in quadrature over the last two periods. The two periods must agree
-within 10%, or the run is made one period longer. The bench prints the transient's pushing,
+within 10%, or the run goes on by one more period (the run pauses after each period and the
+bench measures the record so far). The bench prints the transient's pushing,
 its ratio to the sum and the error of the sum against it (`push_dual_tone_mhz_v`,
 `push_tone_ratio`, `push_tone_error_pct`). It runs in dual-core mode only, because at 220 ns it is the
 bench's longest run.
