@@ -74,10 +74,10 @@ for dual in 1 0; do
   mode=$([ "$dual" = 1 ] && echo dual || echo single)
 
   # CODE AND TRIM AT PARK
-  stage "code and trim"
   # Trim again after the search, because R_p of the tank follows the code (DR-8), then
   # check the neighbouring code at the new trim, and trim again if it moves. The ideal trip
   # only guides the trim search, so the detector's ramp below starts next to its answer.
+  stage "code and trim"
   code=$(osc_find_code "$dual" 4.0e9 "$park" "$trim_start")
   trim=$(osc_trim_search "$dual" "$code" "$park" "$trip" "$trim_start")
   freq_park=$(osc_freq "park_${mode}_$code" "$code" "$dual" "$park" "$trim" 50)
@@ -93,7 +93,7 @@ for dual in 1 0; do
   # TRIM AS THE DETECTOR DECIDES IT (R3-4)
   # In dual-core mode the detector trips at or above the ideal trip at every corner, so the
   # ramp starts one code above the search's answer, where it reads the final trim or the one
-  # above it. In fallback it trips up to 30 mV lower (ss_hot), and the ramp starts at the answer.
+  # above it. In fallback it trips up to 40 mV lower (ss_hot), and the ramp starts at the answer.
   stage detector
   ramp_start=$trim
   [ "$dual" != 1 ] || ramp_start=$((trim < 31 ? trim + 1 : 31))
@@ -116,8 +116,8 @@ for dual in 1 0; do
   fi
 
   # GAIN AT PARK AND AT THE WINDOW ENDS
-  stage gain
   # Slopes over 0.25 V: the lower end, around park, and the upper end
+  stage gain
   for point in 0.4 0.65 1.15 1.4; do
     gain_freq[$point]=$(osc_freq "gain_${mode}_$point" "$code" "$dual" "$point" "$trim" 50)
   done
@@ -127,8 +127,8 @@ for dual in 1 0; do
   kvco_spread=$(calc "$(printf '%s\n' "$kvco_park" "$kvco_low" "$kvco_high" | sort -g | tail -1) / $(printf '%s\n' "$kvco_park" "$kvco_low" "$kvco_high" | sort -g | head -1)")
 
   # SUPPLY PUSHING BY PATH AND TONE FREQUENCY (R3-6, R3-13)
-  stage pushing
   # Each path's static figure is the sum's own value at 1 Hz
+  stage pushing
   osc_push_static "path_$mode" "$code" "$dual" "$park" "$trim" > "push_${mode}.static"
   core_gain=$(osc_core_gain "park_${mode}_$code" "above_${mode}_$code")
   osc_push_transfer "transfer_$mode" "$code" "$dual" "$park" "$trim" "park_${mode}_$code"
@@ -174,14 +174,16 @@ for dual in 1 0; do
   fi
 
   # RANGE AT 200 STEPS A CYCLE (DR-10)
-  stage range
   # The code's own ends run first at 200 steps. The other codes are walked at 50 steps, down
   # until the top of a code's reach passes the band and up until the bottom does, and each end
   # is estimated at 200 steps from the code's own 50/200 ratio, scaled with the square of the
   # frequency as the trapezoidal rule's error is. An end runs at 200 steps where its estimate
   # lies within the margin of the band's edge, and both ends of a pair where its estimated
   # overlap less the two margins could lie under the least overlap read at 200 steps. Every
-  # range figure comes from 200-step runs.
+  # range figure comes from 200-step runs. The code's own ends settle as every other run does,
+  # because the device voltage and the 50/200 figure read them; the walk and the other ends go
+  # on by a window until they settle.
+  stage range
   declare -A reach_low=() reach_high=() walk_low=() walk_high=() walk_error=()
   reach_point() {
     local vctrl=$vctrl_low estimate
@@ -271,8 +273,8 @@ for dual in 1 0; do
   high_ghz=$(calc "${reach_high[$first]} / 1e9")
 
   # DEVICE VOLTAGE AT THE HIGHEST CODE THE RAMP APPLIES (R3-4)
-  stage "device voltage"
   # At the first code that trips the detector, at park, and at the final code over the range
+  stage "device voltage"
   OSC_RESUME=1 osc_run "vdev_${mode}_$code" "$code" "$dual" "$park" "$highest" 200
   for name in "vdev_${mode}_$code" "range_${mode}_${code}_low" "range_${mode}_${code}_high"; do
     vdev=$(vdev_of "$name") || { echo "no device voltage from $name" >&2; exit 1; }
@@ -293,8 +295,8 @@ for dual in 1 0; do
 done
 
 # MODE STEP (DR-1)
-stage "mode step"
 # Fallback at the dual-core code, core B shorted, same trim as dual-core
+stage "mode step"
 step_freq=$(osc_freq "mode_step" "$dual_code" 0 "$park" "$dual_trim" 50)
 mode_step=$(calc "($step_freq - $dual_park) / $dual_park * 100")
 

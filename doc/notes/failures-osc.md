@@ -217,23 +217,128 @@ The whole CI run of commit 8444381, with the damped deck, read 881, 1242 and 825
 and ff_cold: detector holds 218, 436 and 128 s (6, 9 and 4 holds), range runs 262, 381 and 285 s,
 tone check 131, 128 and 133 s.
 
-Two more cuts were looked at and not taken:
+Three more cuts were looked at and not taken then:
 
 - A tone run continued by a period where its windows disagree, instead of run again from the
   start (172 s at ss_hot). ngspice can pause at a time and resume, but it logs "simulation
   interrupted" at each pause, and the benches' log check stops on that line. Tried on a small RC
-  deck only.
+  deck only, and taken later as attempt 10.
 - `.save` of only the written signals, again on `range_dual_21_low` at tt: 8.78 s against
   8.90 s, with the same record.
 - A detector ramp that starts one code above the search's answer in dual-core mode, where the
   detector trips above 0.74 VDD at every corner. It would save one hold at tt and ss_hot, but at
   ff_cold trim 10 moves at 50 ns and the doubled hold would then read trim 9 at 100 ns, which
-  the present walk reads at 50 ns, so it could move that trim.
+  the present walk reads at 50 ns, so it could move that trim. Taken later on the damped deck
+  as attempt 13.
 
 The model bench's own trim search still started at trim 20, far above the trip of the present
 DAC, so each of its runs started from a preset several codes away and 24 of them had to run
 again. It now starts at 10 as the osc bench does: 787 s became 556 s at tt, and 697 s with the
 loads deck's transient (below), on a machine running three oscillator benches beside it.
+
+### Paused runs and a 50-step walk of the range
+
+The next cuts remove work that the bench simulated twice, and the 200-step range runs whose
+ends enter no row. Each ngspice run now prints its time points beside its CPU time, because on
+this machine the CPU time of one and the same run moved by up to a third between the runs
+below (the tone check, the same run in every bench, read 162 and 165 s at tt, 187 and 215 s at
+ss_hot and 183 and 234 s at ff_cold), while its time points do not move.
+
+| attempt | change | result |
+|---|---|---|
+| 9 | the detector's hold pauses at its end (`stop when time > T`) and goes on in the same run to twice the hold while `amp_hi` moves | 50 045 time points of holds at tt against 70 057, the same readings; kept |
+| 10 | the tone check pauses after its two periods and goes on by a period while they disagree, instead of running again from the start | the same record to 220 ns (side run at tt: -70.3044 MHz/V as before); saves nothing while the two periods agree, as they do at every corner; kept |
+| 11 | the range walked at 50 steps, with 200-step runs only for the ends that enter a row (oscillator note, Range) | range runs 24 to 46% fewer time points; kept |
+| 12 | the range runs other than the code's own ends, and the device-voltage run, go on by a window of five cycles in the same run until they settle, instead of running again with twice the stop | device-voltage runs 6 085 time points against 10 387; moves the dual-core high end at ss_hot by +0.61 MHz (below); kept |
+| 13 | the dual-core detector ramp starts one code above the search's answer | one hold less at tt, the same trims at every corner; kept |
+
+Attempt 13 was looked at before and not taken, because at ff_cold trim 10 then moved at 50 ns.
+On the damped deck no dual-core code moves at 50 ns at any corner (tt reads trim 10 low and 11
+high, ss_hot 9 and 10, ff_cold 10 and 11), so a ramp one code up reads the same trims. It saves
+a hold only where the search's answer lies one code under the final trim (tt).
+
+A paused run logs "simulation interrupted" at each pause. The deck echoes "osc pause" after
+every pause it asked for, and the bench removes the interruption lines only when their number
+equals the number of those echoes, then runs the usual log check on the rest. ngspice puts a
+time point on each pause, so a hold that goes on past 50 ns differs from one started again
+with 100 ns in the numerical noise (3.97694 against 3.97695 GHz in the last windows of the
+fallback's hold at trim 17 at tt, the same reading of `amp_hi`).
+
+CPU time by stage before and after, in s, with the time points in thousands in parentheses.
+At tt both benches ran at the same time, the bench of commit 239a553 with the stage calls and
+the time points added against the bench of commit c35ca09. At ss_hot and ff_cold the before
+runs are the bench of commit 239a553 run on the same day, beside other benches, and the after
+runs are the final runs of this revision (all schematic). The before run at ss_hot had no stage
+calls, so its column gives the ngspice runs grouped as the stages, and its time points are
+estimated from each run's stop and step.
+
+| stage | tt, before | tt, after | ss_hot, before | ss_hot, after | ff_cold, before | ff_cold, after |
+|---|---|---|---|---|---|---|
+| code and trim | 102 (22.1) | 103 (22.1) | 112 (22.4) | 118 (23.5) | 123 (20.2) | 110 (20.2) |
+| detector | 296 (70.7) | 199 (50.7) | 657 (142.4) | 495 (132.5) | 188 (40.0) | 156 (40.0) |
+| gain | 46 (7.8) | 42 (7.8) | 52 (7.7) | 37 (7.7) | 33 (5.2) | 30 (5.2) |
+| pushing | 106 (19.3) | 112 (19.3) | 132 (19.2) | 102 (19.3) | 153 (19.3) | 136 (19.3) |
+| tone check | 163 (44.0) | 166 (44.0) | 187 (44.0) | 216 (44.0) | 184 (44.0) | 234 (44.0) |
+| range | 317 (85.8) | 281 (64.9) | 550 (127.4) | 331 (69.0) | 439 (90.7) | 309 (56.3) |
+| device voltage | 39 (10.4) | 23 (6.1) | 42 (10.3) | 30 (6.1) | 43 (10.4) | 26 (6.1) |
+| mode step | 4 (0.6) | 3 (0.6) | 10 (1.7) | 9 (1.7) | 4 (0.6) | 4 (0.6) |
+| bench (`cpu_s`) | 1073 (260.7) | 929 (215.5) | 1788 (375.0) | 1338 (304.0) | 1167 (230.4) | 1004 (191.7) |
+
+The time points fell by 17% at tt, 19% at ss_hot and 17% at ff_cold, and the CPU time by 13%,
+25% and 14%. The range's CPU time fell less than its time points at tt, because its 30 new
+50-step runs each carry about 1.1 s of parsing and operating point.
+
+Every code, trim, Kvco, pushing, tone-check, tap, power, amplitude, trim-step, mode-step and
+50/200 figure is the same to every printed digit at all three corners, and so is the device
+voltage, whose largest value comes from the code's own range ends, which run as before. The
+range figures moved:
+
+| figure | tt, before / after | ss_hot, before / after | ff_cold, before / after |
+|---|---|---|---|
+| `dual_low_ghz` | 3.89328 / 3.89339 | 3.89868 / 3.89868 | 3.88964 / 3.88975 |
+| `dual_high_ghz` | 4.11694 / 4.11673 | 4.10825 / 4.10886 | 4.10072 / 4.10058 |
+| `dual_overlap_mhz` | 85.6781 / 85.6689 | 71.0575 / 71.3916 | 91.7701 / 91.7168 |
+| `single_low_ghz` | 3.8943 / 3.89422 | 3.88704 / 3.88682 | 3.89431 / 3.89421 |
+| `single_high_ghz` | 4.11745 / 4.11703 | 4.11574 / 4.11551 | 4.11329 / 4.11319 |
+| `single_overlap_mhz` | 79.1431 / 79.1138 | 66.6899 / 66.6722 | 81.5658 / 81.5321 |
+
+At tt no range run needed a second window in either bench, so the moves there come from the
+start. A 200-step run now starts from the 50-step walk's settled state of the same code, where
+it started from the 200-step run of the neighbouring code, and its slow nodes carry another
+history: `range_single_33_high` settles 0.42 MHz lower from its third cycle on, with 2 mV more
+swing. At ss_hot most range runs need a second window. `range_dual_13_high` went on by one
+window and read its last window about 18 cycles after its start (4.10886 GHz), where the run
+again with twice the stop read it after about 40 (4.10825 GHz). A side run of 30 ns from the
+same start shows why: the frequency falls by 0.05 to 0.09 MHz every five cycles all the way
+(4.1088 GHz at 15 cycles, 4.1082 GHz at 50, 4.1074 GHz at 115), a drift that the rule's 0.5 MHz
+between windows cannot see (Ladder taps settle over about 80 ns). Both readings pass the rule,
+every move is under its 0.5 MHz, and every range row keeps its margin (the least is the
+dual-core high end at ff_cold, 0.58 MHz above 4.1 GHz).
+
+The walk's estimates fell within 0.20 and 0.22 MHz of the 200-step runs at tt (dual-core and
+fallback), within 0.66 and 0.10 MHz at ss_hot and within 0.43 and 0.12 MHz at ff_cold, against
+margins of 0.86 and 0.88, 0.87 and 1.03, and 0.68 and 0.76 MHz. At ss_hot every dual-core
+estimate lies about 0.5 MHz low, because the code's own ends, run again with twice the stop,
+read later on the drift than the other runs, which go on by a window.
+
+The bench stays above its 550 s and above half of its time before (open). What is left is held
+by the readings the rows and figures come from:
+
+- The tone check (44 000 time points, a fifth of the bench at tt) is a 20 ns lead and two
+  periods of the 10 MHz tone, the shortest reading its rule allows.
+- The detector's holds (40 000 to 132 000 time points) hold 50 ns at 50 steps a cycle, and
+  100 ns once a code has moved. In side runs at tt (dual-core trims 9 and 11 held 100 ns) the
+  hold node `rm` approaches its level with a time constant of about 10 ns, to 5.1 mV under and
+  13.0 mV over `rr`, and in the bench the fallback's trim 17 sets `amp_hi` only at 46 ns. A hold
+  that ends before then reads trim 17 low at tt, and the trims depend on the hold's length
+  (Detector hold started at its threshold), so the holds keep theirs. At ss_hot the fallback's
+  ramp starts five codes above its trim and holds four of them 100 ns.
+- The supply-path runs (19 000 time points) each start from the kick at their own supply and
+  run 6 ns, because the static pushing is the difference of two such runs 100 mV apart.
+- The searches and the park, gain and device-voltage runs (37 000 time points at tt) give
+  figures or the starts of the runs that do.
+
+Together these are 150 000 time points at tt, 70% of the present bench, before any range run.
 
 ## Loads deck of the model bench
 

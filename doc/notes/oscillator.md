@@ -121,42 +121,39 @@ idle core B otherwise has no DC level.
 
 ## Results
 
-The figures below come from the `osc` bench through `signoff sim signoff/aboc.toml osc --corner C
---samples 0` at each corner on the schematic, with the core of commit 56d2c35 and the bench of
-commit f04494f. Core A is loaded by the real `div_cml2` on a 0.85 VDD bench rail and the real
-`peak_det`, and both cores take their reference from one `bias_beta`.
-
-The final runs of this revision (listed under the bench's CPU time below) are on the design with
-the clock path's divider as merged. Codes and trims are the same, the tone check's error and the
-bench's CPU time in the table are those of the final runs, and every other figure is within 2.2%
-of them. The largest difference is the fallback's worst-tone pushing at ff_cold (-97.8 against
--99.4 MHz/V).
+The figures below come from the final runs of this revision, the `osc` bench of commit c35ca09
+through `signoff sim signoff/aboc.toml osc --corner C --samples 0` at each corner on the
+schematic, on the design of commit 239a553. Core A is loaded by the real `div_cml2` on a
+0.85 VDD bench rail and the real `peak_det`, and both cores take their reference from one
+`bias_beta`. Every figure but the range's is the same to every printed digit as the bench of
+commit 239a553 gives, run on the same day; the range figures moved by up to 0.61 MHz (Oscillator
+failures, section Bench CPU time).
 
 | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|
 | dual-core code for 4.0 GHz at park | 22 | 16 | 26 | |
-| fallback code for 4.0 GHz at park | 38 | 30 | 45 | |
-| dual-core band (GHz) | 3.8996 to 4.1076 | 3.8986 to 4.1079 | 3.8978 to 4.1105 | 3.9 to 4.1 |
-| dual-core least overlap (MHz) | 87.1 | 70.7 | 93.0 | 1 or more |
-| fallback band (GHz) | 3.8940 to 4.1171 | 3.8864 to 4.1150 | 3.8937 to 4.1129 | 3.9 to 4.1 |
+| fallback code for 4.0 GHz at park | 38 | 30 | 46 | |
+| dual-core band (GHz) | 3.8934 to 4.1167 | 3.8987 to 4.1089 | 3.8897 to 4.1006 | 3.9 to 4.1 |
+| dual-core least overlap (MHz) | 85.7 | 71.4 | 91.7 | 1 or more |
+| fallback band (GHz) | 3.8942 to 4.1170 | 3.8868 to 4.1155 | 3.8942 to 4.1132 | 3.9 to 4.1 |
 | fallback least overlap (MHz) | 79.1 | 66.7 | 81.5 | 1 or more |
-| largest device voltage (V) | 1.854 | 1.778 | 1.927 | 1.95 |
-| mode step at the dual-core code (%) | 7.62 | 7.67 | 7.70 | trim added above 8 |
-| Kvco dual-core, 0.4 / park / 1.4 V end (MHz/V) | 87.2 / 125.6 / 85.5 | 103.3 / 107.6 / 59.7 | 68.1 / 131.7 / 114.3 | within 1.5x |
-| Kvco dual-core spread | 1.47 | 1.80 | 1.93 | 1.5 |
-| Kvco fallback, 0.4 / park / 1.4 V end (MHz/V) | 74.5 / 115.4 / 79.7 | 92.1 / 101.9 / 59.2 | 57.2 / 115.9 / 102.5 | within 1.5x |
-| Kvco fallback spread | 1.55 | 1.72 | 2.03 | 1.5 |
-| trim and trimmed amplitude, dual-core (V) | 9, 1.335 | 9, 1.269 | 9, 1.382 | |
-| trim and trimmed amplitude, fallback (V) | 16, 1.328 | 18, 1.230 | 16, 1.399 | |
-| frequency step of one trim code, dual-core / fallback (MHz) | -6.46 / -4.68 | -1.72 / -1.23 | -8.41 / -6.39 | under 7.8 (R4-2) |
-| taps 1 / 2 / 3 (V) | 0.692 / 1.025 / 1.361 | 0.677 / 1.015 / 1.353 | 0.705 / 1.036 / 1.370 | tap3 at most 1.4 at ss_hot |
-| top tap mirror's V_DS less V_DSAT (V) | 0.244 | 0.119 | 0.351 | above 0 |
-| supply pushing, dual-core, worst tone (MHz/V) | -119.0 | -204.5 | -118.9 | 5 |
-| supply pushing, fallback, worst tone (MHz/V) | -130.8 | -222.2 | -99.4 | 5 |
-| error of the pushing sum against the 10 MHz tone, dual-core (%) | 5.8 | 3.6 | 33.2 | 20 |
-| power of the two cores (mW) | 16.1 | 14.8 | 18.1 | 13 (typical) |
-| 50 against 200 steps a cycle (ppm) | -1155 | -1128 | -1103 | |
-| CPU time of the bench (s) | 884 | 1338 | 979 | 550 |
+| largest device voltage (V) | 1.854 | 1.778 | 1.926 | 1.95 |
+| mode step at the dual-core code (%) | 7.61 | 7.67 | 7.72 | trim added above 8 |
+| Kvco dual-core, 0.4 / park / 1.4 V end (MHz/V) | 86.3 / 124.1 / 83.7 | 103.4 / 107.9 / 59.8 | 67.0 / 131.5 / 112.0 | within 1.5x |
+| Kvco dual-core spread | 1.48 | 1.81 | 1.96 | 1.5 |
+| Kvco fallback, 0.4 / park / 1.4 V end (MHz/V) | 74.6 / 115.6 / 80.1 | 91.9 / 102.4 / 59.1 | 56.7 / 115.2 / 102.5 | within 1.5x |
+| Kvco fallback spread | 1.55 | 1.73 | 2.03 | 1.5 |
+| trim and trimmed amplitude, dual-core (V) | 10, 1.350 | 9, 1.262 | 10, 1.398 | |
+| trim and trimmed amplitude, fallback (V) | 16, 1.322 | 18, 1.220 | 16, 1.388 | |
+| frequency step of one trim code, dual-core / fallback (MHz) | -6.52 / -4.77 | -1.81 / -1.26 | -8.88 / -6.41 | under 7.8 (R4-2) |
+| taps 1 / 2 / 3 (V) | 0.691 / 1.024 / 1.360 | 0.677 / 1.015 / 1.352 | 0.704 / 1.034 / 1.367 | tap3 at most 1.4 at ss_hot |
+| top tap mirror's V_DS less V_DSAT (V) | 0.245 | 0.119 | 0.353 | above 0 |
+| supply pushing, dual-core, worst tone (MHz/V) | -117.9 | -203.3 | -105.8 | 5 |
+| supply pushing, fallback, worst tone (MHz/V) | -129.9 | -221.4 | -96.6 | 5 |
+| error of the pushing sum against the 10 MHz tone, dual-core (%) | 4.7 | 3.2 | 5.9 | 20 |
+| power of the two cores (mW) | 16.5 | 14.8 | 18.5 | 13 (typical) |
+| 50 against 200 steps a cycle (ppm) | -862 | -877 | -694 | |
+| CPU time of the bench (s) | 929 | 1338 | 1004 | 550 |
 
 Kvco is the slope over 0.25 V at each end of the lock window and over 0.65 to 1.15 V at park;
 the spread is the largest of the three over the smallest. The trim is the one the detector's
@@ -164,163 +161,149 @@ the spread is the largest of the three over the smallest. The trim is the one th
 at the trim over both ends of the range. Pushing is read by path and tone frequency; the
 pushing note has the method, the paths and the tone check.
 
+### Range at 200 steps a cycle
+
+The range rows are read at 200 steps a cycle (DR-10), and the 4.0 GHz code's own ends run
+first, from the gain runs at 0.4 and 1.4 V. They give the 50/200 ratio at both ends of vctrl,
+and the 50/200 figure at 0.4 V. The other codes are walked at 50 steps, down until the top of a
+code's reach passes 4.1 GHz and up until its bottom passes 3.9 GHz, and each end is estimated
+at 200 steps from the ratio at the same vctrl, scaled with the square of the frequency as the
+trapezoidal rule's error is. The margin is a quarter of the larger 50/200 shift at the code's
+own ends (0.68 to 1.03 MHz over the corners and modes). An end runs at 200 steps
+
+- where its estimate lies within the margin of the band's edge, so the end code of each side
+  is the first whose 200-step run passes the edge, and
+- for both ends of a pair whose estimated overlap, less the margin of each end not yet run at
+  200 steps, could lie under the least overlap read at 200 steps.
+
+Every range figure therefore comes from 200-step runs, and every other pair overlaps by more
+than the least. The estimates fell within 0.66 MHz of the 200-step runs (0.22 MHz at tt). At tt
+this runs 18 ends at 200 steps and 30 walk runs at 50 steps, where every code's two ends ran at
+200 steps before (34 runs).
+
 ### Amplitude trim
 
 The logic raises the tail code one step at a time and keeps the code below the first at which
 `amp_hi` is set. The bench does the same with the detector in the deck: a run holds one code
 for 50 ns from a settled run at that code and reads `amp_hi` over the last 5 ns, and the trim
-is the code that leaves it low below one that sets it. A hold is doubled while `amp_hi` still
-moves, up to 200 ns. The search starts from the largest code under 0.74 VDD by amplitude,
-which only guides it. The code and the trim are both taken again at the neighbouring code when
-it lies nearer 4.0 GHz (DR-8).
-
-Until this revision each run held a code and then the next, and the reading just after the
-step decided only when the next code had no run of its own. Where both existed, the code's own
-start decided, and at tt the two disagreed at trim 10 (low after the step, high from its own
-start). Every code is now read from its own start, which gives the same trims at tt (9 and 16)
-in half the detector time.
+is the code that leaves it low below one that sets it. While `amp_hi` still moves, the run
+pauses at the hold's end and goes on in the same run to twice the hold, up to 200 ns, and later
+codes keep the longer hold. The search starts from the largest code under 0.74 VDD by
+amplitude, which only guides it; in dual-core mode, where the detector trips at or above
+0.74 VDD at every corner, it starts one code above that. The code and the trim are both taken
+again at the neighbouring code when it lies nearer 4.0 GHz (DR-8). Every code is read from its
+own settled start, because a code held just after a step has had less time to decide.
 
 | corner | mode | code | trim | amplitude (V) | amplitude at trim + 1 (V) |
 |---|---|---|---|---|---|
-| tt | dual | 22 | 9 | 1.335 | 1.356 |
-| tt | fallback | 38 | 16 | 1.328 | 1.345 |
-| ss_hot | dual | 16 | 9 | 1.269 | 1.276 |
-| ss_hot | fallback | 30 | 18 | 1.230 | 1.235 |
-| ff_cold | dual | 26 | 9 | 1.382 | 1.404 |
-| ff_cold | fallback | 45 | 16 | 1.399 | 1.417 |
+| tt | dual | 22 | 10 | 1.350 | 1.369 |
+| tt | fallback | 38 | 16 | 1.322 | 1.339 |
+| ss_hot | dual | 16 | 9 | 1.262 | 1.269 |
+| ss_hot | fallback | 30 | 18 | 1.220 | 1.225 |
+| ff_cold | dual | 26 | 10 | 1.398 | 1.418 |
+| ff_cold | fallback | 46 | 16 | 1.388 | 1.407 |
 
 At ss_hot the swing runs into the supply near the trip, so a code moves it by only 5 to 8 mV,
-and the detector trips between the fallback's 1.230 and 1.235 V, 30 mV under 0.74 VDD. The
-search by amplitude therefore starts the fallback's detector at 23, five codes high there, and
-the reading walks down to 18.
+and the detector trips between the fallback's 1.220 and 1.225 V, 40 mV under 0.74 VDD. The
+search by amplitude therefore starts the fallback's detector at 23, five codes high there.
+Trim 22 still moves at 50 ns, so 22 to 18 are held 100 ns, and the reading walks down to 18.
 
 ### Readings against their budgets
 
 - The range, overlap and device-voltage rows are met at all three corners. The dual-core band
-  reaches 3.8996 GHz at tt, 0.4 MHz inside the row, and device voltage is 1.927 V at ff_cold.
+  reaches 3.8987 GHz at ss_hot, 1.3 MHz inside the row, and 4.1006 GHz at ff_cold, 0.6 MHz
+  inside, and device voltage is 1.926 V at ff_cold.
 - The mode step is 7.6 to 7.7%, under the 8% at which the fallback would need a fixed trim.
 - Supply pushing misses 5 MHz/V at every corner and in both modes (open, see the pushing
-  note). The static sum is -21 MHz/V at tt against -200 MHz/V on the first core, but the
-  worst tone is 99 to 222 MHz/V, set by the tail's output conductance above the servo's
-  bandwidth and, at ss_hot, by the tail running at 0.28 V of V_DS.
-- The pushing sum agrees with the 10 MHz tone transient within 20% at tt and ss_hot. At
-  ff_cold the magnitudes agree (1.19) but the phases do not, and the error is 33%.
+  note). The static sum is about -21 MHz/V at tt, but the worst tone is 97 to 221 MHz/V, set by
+  the tail's output conductance above the servo's bandwidth and, at ss_hot, by the tail running
+  at 0.28 V of V_DS.
+- The pushing sum agrees with the 10 MHz tone transient within 4.7%, 3.2% and 5.9% at tt,
+  ss_hot and ff_cold, inside the 20% it must be confirmed to.
 - Kvco stays within 1.5x only in dual-core mode at tt. At ss_hot the upper end is weak and at
-  ff_cold the lower end, because the taps now stay put over temperature while the varactor's
-  C-V curve and the tank's common mode move. The first core's PTAT ladder moved with them
-  (1.52 to 1.63x). This is open.
+  ff_cold the lower end, because the taps stay put over temperature while the varactor's C-V
+  curve and the tank's common mode move. This is open.
 - One trim code moves the frequency by under 7.8 MHz except in dual-core mode at ff_cold
-  (8.4 MHz), where R4-2 is missed by 0.6 MHz.
-- The two cores take 16.1 mW at tt against 13 mW (18.1 mW at ff_cold), 2 mW more than the
-  first core: the fixed part of the DAC and the references.
-- The bench takes 884, 1338 and 979 s at tt, ss_hot and ff_cold against 550, and 20 to 30%
-  more on a loaded machine (open, see the CPU time below).
+  (8.9 MHz), where R4-2 is missed by 1.1 MHz.
+- The two cores take 16.5 mW at tt against 13 mW (18.5 mW at ff_cold): the fixed part of the
+  DAC and the references.
+- The bench takes 929, 1338 and 1004 s at tt, ss_hot and ff_cold against 550 (open, see the CPU
+  time below).
 
 ### CPU time of the bench
 
-The bench prints the CPU time of every ngspice run and the sums by kind of run at its end. The
-table gives them for the whole CI run of commit 12a1244, where every bench ran side by side
-("before"), and for the final runs of this revision ("after", `signoff sim signoff/aboc.toml osc
---corner C --samples 0 --out build/signoff/o_C` on the schematic, two at a time beside other
-benches at a load of about 4 on 8 cores), in s with the number of runs in parentheses.
+The bench prints its CPU time by stage, and the CPU time and time points of every ngspice run
+with their sums by kind of run. The time points are the better measure of the work, because the
+CPU time of one and the same run moves by up to a third on a shared machine. The final runs, in
+s with the time points in thousands:
 
-| kind of run | tt, before / after | ss_hot, before / after | ff_cold, before / after |
+| stage | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| range, 200 steps a cycle | 307 (32) / 273 (32) | 427 (40) / 388 (40) | 356 (36) / 303 (36) |
-| detector holds | 219 (5) / 168 (5) | 527 (10) / 462 (10) | 259 (5) / 223 (5) |
-| tone check | 173 (1) / 154 (1) | 437 (2) / 149 (1) | 175 (1) / 144 (1) |
-| trim and code searches | 131 (26) / 106 (26) | 116 (26) / 102 (26) | 115 (22) / 92 (22) |
-| pushing by path and transfers | 126 (18) / 95 (18) | 136 (18) / 103 (18) | 174 (18) / 115 (18) |
-| of which the two transfer runs | 32 / 14 | 39 / 19 | 74 / 33 |
-| other settled runs (park, gain, device voltage, mode step, detector starts) | 72 (14) / 59 (14) | 113 (21) / 97 (21) | 89 (17) / 74 (17) |
-| all ngspice runs | 1027 (96) / 856 (96) | 1756 (117) / 1301 (116) | 1168 (99) / 952 (99) |
-| bench (`cpu_s`) | 1049.5 / 883.7 | 1785.0 / 1338.3 | 1190.9 / 979.4 |
+| code and trim | 103 (22.1) | 118 (23.5) | 110 (20.2) |
+| detector | 199 (50.7) | 495 (132.5) | 156 (40.0) |
+| gain | 42 (7.8) | 37 (7.7) | 30 (5.2) |
+| pushing | 112 (19.3) | 102 (19.3) | 136 (19.3) |
+| tone check | 166 (44.0) | 216 (44.0) | 234 (44.0) |
+| range | 281 (64.9) | 331 (69.0) | 309 (56.3) |
+| device voltage | 23 (6.1) | 30 (6.1) | 26 (6.1) |
+| mode step | 3 (0.6) | 9 (1.7) | 4 (0.6) |
+| bench (`cpu_s`) | 929 (215.5) | 1338 (304.0) | 1004 (191.7) |
 
-Part of the difference is the quieter machine. The range runs, whose decks changed only in the
-vectors they keep (about 2%), read 9 to 15% less in the final runs, so we count about 10% of
-every column as the machine's. Three changes were kept, and every code, trim and range end is
-the same as before:
+Against the bench of commit 239a553 the time points fell by 17 to 19% and the CPU time by 13 to
+25%: the detector's holds and the tone check go on in the same run instead of starting again,
+the range is walked at 50 steps with 200-step runs only for the ends that enter a row, and the
+range and device-voltage runs go on by a window until they settle. The failure notes have the
+table before and after, the attempts and what holds the rest: the tone check, the detector's
+holds, the supply-path runs and the runs that give the other figures take 150 000 time points
+at tt before any range run, 70% of the bench.
 
-- The tone check starts from the last two windows of the detector's hold at the final trim
-  (50 ns, or longer where the hold was doubled), kept as a start of its own outside the presets
-  that other runs choose from. From the short park run the servo still moved the carrier by
-  0.5 MHz over a tone period at ss_hot, the two periods differed by 16%, and the run was made
-  again with three periods (172 s and 265 s). From the hold's end the two periods agree at every
-  corner. The tone's pushing moved by +0.06%, +1.5% and -0.8% at tt, ss_hot and ff_cold, and the
-  error of the sum against it from 5.4 to 3.6% at ss_hot.
-- The supply-path transfers run each ac sweep over three linear points with two of the
-  frequencies at its ends. Every ac command solves the operating point again, about 115
-  iterations of gmin stepping, which took most of the run. The transfer file is the same to the
-  printed digits (2 of 350 values differ in the sixth).
-- The bench's own runs keep only the vectors their record holds (`OSC_SAVE_WRITTEN`). A 50 ns
-  hold at ss_hot took 32.9 s against 36.7 s, and a range run 2% less, with identical records.
-  The pump and model benches keep every vector, because the loop bench adds a vector to the
-  record after the deck is written.
-
-The bench stays above its 550 s at every corner (open). Three kinds of run take 595 s at tt and
-999 s at ss_hot in the final runs, and each is set by the reading it gives:
-
-- Detector holds. Each trim read holds 50 ns at 50 steps a cycle, 100 ns once a code has moved.
-  The trims depend on the hold's start and length (see the failure notes), so a hold can only be
-  shortened by a start that gives the same readings, and none that we tried does.
-- Range runs. Both ends of every code between the band's edges enter the overlap or an edge, and
-  each run already starts from the neighbouring code's settled state. At ss_hot 8 of the 14
-  dual-core runs still run a second window. Running them 15 cycles instead of 13.2 once one had
-  needed a second window cut the range to 308 s, but the high ends crept by up to 0.97 MHz over
-  the walk (`dual_high_ghz` 4.10883 against 4.10786), which is more than the settling rule's
-  0.5 MHz, so it was not kept.
-- Tone check. Two periods of the 10 MHz tone after a 20 ns lead, 44 000 steps, are the shortest
-  reading that the rule of two agreeing periods allows.
-
-Every row figure of the final runs (the model bench at tt, `signoff sim signoff/aboc.toml model
---corner tt --samples 0 --out build/signoff/m_tt`, gave the same figures as the CI run with the
-new transfers):
+Every figure of the final runs:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | `dual_code_4g` | 22 | 16 | 26 |
-| `single_code_4g` | 38 | 30 | 45 |
-| `dual_trim_code` | 9 | 9 | 9 |
+| `single_code_4g` | 38 | 30 | 46 |
+| `dual_trim_code` | 10 | 9 | 10 |
 | `single_trim_code` | 16 | 18 | 16 |
-| `dual_low_ghz` | 3.8996 | 3.8986 | 3.8977 |
-| `dual_high_ghz` | 4.1076 | 4.1079 | 4.1105 |
-| `dual_overlap_mhz` | 87.123 | 70.668 | 92.983 |
-| `single_low_ghz` | 3.894 | 3.8864 | 3.8937 |
-| `single_high_ghz` | 4.117 | 4.115 | 4.1129 |
-| `single_overlap_mhz` | 79.086 | 66.66 | 81.428 |
-| `vdev_max_v` | 1.8544 | 1.7781 | 1.9264 |
-| `mode_step_pct` | 7.6213 | 7.6669 | 7.7042 |
-| `kvco_dual_mhz_v` | 125.58 | 107.59 | 131.67 |
-| `kvco_dual_low_mhz_v` | 87.236 | 103.32 | 68.123 |
-| `kvco_dual_high_mhz_v` | 85.54 | 59.687 | 114.3 |
-| `kvco_single_mhz_v` | 115.36 | 101.88 | 116.14 |
-| `kvco_single_low_mhz_v` | 74.49 | 92.11 | 57.265 |
-| `kvco_single_high_mhz_v` | 79.698 | 59.186 | 101.61 |
-| `kvco_dual_spread` | 1.4681 | 1.8027 | 1.9328 |
-| `kvco_single_spread` | 1.5486 | 1.7213 | 2.0281 |
-| `push_dual_mhz_v` | -118.97 | -204.53 | -118.58 |
-| `push_single_mhz_v` | -130.79 | -222.17 | -97.839 |
-| `push_dual_tail_static_mhz_v` | -4.0781 | -7.9062 | -8.6446 |
-| `push_dual_ladder_static_mhz_v` | -8.9339 | -9.6192 | -10.569 |
-| `push_dual_cores_static_mhz_v` | -0.55341 | -0.835 | 2.1937 |
-| `push_dual_bias_static_mhz_v` | -7.9528 | -5.5228 | -10.698 |
-| `push_single_tail_static_mhz_v` | -3.9157 | -14.473 | -7.5124 |
-| `push_single_ladder_static_mhz_v` | -7.6795 | -8.8122 | -8.3052 |
-| `push_single_cores_static_mhz_v` | -2.1818 | 0.68741 | -1.1355 |
-| `push_single_bias_static_mhz_v` | -6.8825 | -4.9481 | -8.4445 |
-| `tap1_v` | 0.69155 | 0.67718 | 0.70473 |
-| `tap2_v` | 1.0248 | 1.0148 | 1.0361 |
-| `tap3_v` | 1.3607 | 1.3525 | 1.3696 |
-| `ladder_mirror_margin_v` | 0.2442 | 0.1192 | 0.3509 |
-| `push_dual_tone_mhz_v` | -62.574 | -165.7 | -52.223 |
-| `push_tone_ratio` | 0.96042 | 0.96884 | 1.1881 |
-| `push_tone_error_pct` | 5.7599 | 3.5573 | 33.153 |
-| `trim_step_dual_mhz` | -6.4543 | -1.7232 | -8.4063 |
-| `trim_step_single_mhz` | -4.6744 | -1.2262 | -6.4273 |
-| `amp_dual_v` | 1.335 | 1.2686 | 1.3818 |
-| `amp_single_v` | 1.3277 | 1.2298 | 1.3968 |
-| `power_dual_mw` | 16.113 | 14.76 | 18.054 |
-| `f50_vs_200_ppm` | -1154.9 | -1128 | -1102.9 |
+| `dual_low_ghz` | 3.89339 | 3.89868 | 3.88975 |
+| `dual_high_ghz` | 4.11673 | 4.10886 | 4.10058 |
+| `dual_overlap_mhz` | 85.6689 | 71.3916 | 91.7168 |
+| `single_low_ghz` | 3.89422 | 3.88682 | 3.89421 |
+| `single_high_ghz` | 4.11703 | 4.11551 | 4.11319 |
+| `single_overlap_mhz` | 79.1138 | 66.6722 | 81.5321 |
+| `vdev_max_v` | 1.8543 | 1.7778 | 1.9263 |
+| `mode_step_pct` | 7.61284 | 7.66786 | 7.7246 |
+| `kvco_dual_mhz_v` | 124.093 | 107.937 | 131.524 |
+| `kvco_dual_low_mhz_v` | 86.332 | 103.439 | 67.0247 |
+| `kvco_dual_high_mhz_v` | 83.6537 | 59.7633 | 112.027 |
+| `kvco_single_mhz_v` | 115.622 | 102.429 | 115.209 |
+| `kvco_single_low_mhz_v` | 74.5928 | 91.9092 | 56.6663 |
+| `kvco_single_high_mhz_v` | 80.0703 | 59.0938 | 102.53 |
+| `kvco_dual_spread` | 1.48341 | 1.80607 | 1.96232 |
+| `kvco_single_spread` | 1.55004 | 1.73333 | 2.03311 |
+| `push_dual_mhz_v` | -117.9 | -203.283 | -105.794 |
+| `push_single_mhz_v` | -129.944 | -221.371 | -96.5814 |
+| `push_dual_tail_static_mhz_v` | -5.37184 | -7.12795 | -8.43438 |
+| `push_dual_ladder_static_mhz_v` | -7.90366 | -9.86583 | -9.75137 |
+| `push_dual_cores_static_mhz_v` | -0.984527 | -0.659877 | 1.17107 |
+| `push_dual_bias_static_mhz_v` | -7.05197 | -5.56949 | -9.90229 |
+| `push_single_tail_static_mhz_v` | -3.3281 | -11.8645 | -7.02626 |
+| `push_single_ladder_static_mhz_v` | -7.60593 | -8.55891 | -8.18728 |
+| `push_single_cores_static_mhz_v` | -2.19698 | 0.394621 | -1.10021 |
+| `push_single_bias_static_mhz_v` | -6.80372 | -4.8441 | -8.32491 |
+| `tap1_v` | 0.691203371 | 0.67714821 | 0.703946823 |
+| `tap2_v` | 1.02380503 | 1.01469716 | 1.03360702 |
+| `tap3_v` | 1.36008751 | 1.35241905 | 1.36734348 |
+| `ladder_mirror_margin_v` | 0.2448 | 0.1193 | 0.3531 |
+| `push_dual_tone_mhz_v` | -70.3044 | -163.811 | -54.6563 |
+| `push_tone_ratio` | 1.04751 | 0.972573 | 1.03138 |
+| `push_tone_error_pct` | 4.73127 | 3.15143 | 5.90787 |
+| `trim_step_dual_mhz` | -6.51993 | -1.81283 | -8.87762 |
+| `trim_step_single_mhz` | -4.7663 | -1.25973 | -6.4123 |
+| `amp_dual_v` | 1.35007179 | 1.26151316 | 1.39758391 |
+| `amp_single_v` | 1.32204055 | 1.21988859 | 1.38849761 |
+| `power_dual_mw` | 16.4842 | 14.7757 | 18.5294 |
+| `f50_vs_200_ppm` | -862.341 | -877.048 | -694.068 |
 
 ### Settled runs
 
@@ -333,6 +316,14 @@ the committed deck `benches/osc_run.sp`:
   and amplitude are read from the last window, and power and device voltage over the last two.
 - A run that has not settled is simulated again with twice the stop time, starting where the
   last attempt ended. The rule is never loosened.
+- In the osc bench the range runs other than the 4.0 GHz code's own ends, and the
+  device-voltage run, go on instead: the run pauses at its stop and after each further window of
+  five nominal cycles, and ends at the first pause where the rule passes. At each pause ngspice
+  writes the record so far and calls `osc_verdict.sh` (written into the run folder), which
+  judges it with the measurement tool and answers through a raw file of one point, because the
+  control language cannot read the tool's output. The detector's hold and the tone check pause
+  the same way. ngspice logs "simulation interrupted" at each pause, and the bench takes those
+  lines out of the log check only when their number equals the pauses that the deck echoed.
 - A run starts from the nearest settled run of the same mode on the same supply (nearest in
   code, vctrl and trim). Its slow nodes start at their settled values: each core's three taps,
   reference diode, tail node and servo nodes as they are, and the slice and bank nodes as
