@@ -315,6 +315,11 @@ between windows cannot see (Ladder taps settle over about 80 ns). Both readings 
 every move is under its 0.5 MHz, and every range row keeps its margin (the least is the
 dual-core high end at ff_cold, 0.58 MHz above 4.1 GHz).
 
+The shared functions keep their old behaviour unless a run asks for a pause. The model and
+pump benches at tt (`signoff sim signoff/aboc.toml model --corner tt --samples 0`, and the same
+for `pump`, schematic) gave the same 29 and 25 figures as before, and the same model table byte
+for byte, and `osc_deck` writes the loop bench's decks unchanged.
+
 The walk's estimates fell within 0.20 and 0.22 MHz of the 200-step runs at tt (dual-core and
 fallback), within 0.66 and 0.10 MHz at ss_hot and within 0.43 and 0.12 MHz at ff_cold, against
 margins of 0.86 and 0.88, 0.87 and 1.03, and 0.68 and 0.76 MHz. At ss_hot every dual-core
