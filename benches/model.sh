@@ -45,6 +45,7 @@ rm -f "$TABLE.new"
 tones=$(awk -v n=$TONE_COUNT 'BEGIN { for (k = 0; k < n; k++) printf "%.4g ", 1e5 * 500 ^ (k / (n - 1)) }')
 
 # AMPLITUDE DETECTOR
+stage detector
 # The peak ramps from 0.68 to 0.80 of VDD and back at 1.35 mV/ns, the rate of the peak bench,
 # and the trip is the mean of the peaks at the rising and the falling crossing of amp_hi, which
 # cancels the detector's delay.
@@ -148,6 +149,7 @@ modes="dual single"
 [ "$FORM" = model ] || modes=""
 for mode in $modes; do
   dual=$([ "$mode" = dual ] && echo 1 || echo 0)
+  stage "osc_$mode"
 
   # SEARCH TRIM AT THE FIRST SEARCH CODE
   # The logic's search runs every trial at the trim its coarse step found at code 32
@@ -230,6 +232,7 @@ lock_v=$(awk -v vs="$dual_vctrls" -v fs="$dual_freqs" -v t=$TARGET_HZ 'BEGIN {
 echo "model: lock point at vctrl $lock_v V" >&2
 
 # PUMP CURRENTS AND COMPLIANCE
+stage pump_dc
 # One DC sweep of vctrl at each current setting. Each current is read at the lock point; the
 # compliance ends are where a current falls to half its value at park, the narrowest over the
 # settings.
@@ -272,6 +275,7 @@ icp_up=${icp_up//,/ }
 icp_dn=${icp_dn//,/ }
 
 # FILTER, VCTRL LOAD AND PARK
+stage loads
 fill model_loads.sp model_loads.sp
 run_spice model_loads.sp
 fill model_park.sp model_park.sp
@@ -284,6 +288,7 @@ park_v=$(printed model_park_op.txt park_v)
 park_r=$(printed model_park_r.txt park_r_ohm)
 
 # PUMP CHARGE AT EQUAL PHASE
+stage pump_zero
 # With ref and fb driven as in the loop, so the PFD's pins see the loop's own edges. The charge
 # of the last cycle is referred to equal phase at the pins through Icp times the pins' skew, and
 # the model takes what the current mismatch over the reset pulse does not already give. The last
@@ -303,6 +308,7 @@ pin_skew=$(measure delay model_pump_zero.txt delay_s --from-signal 'v(ref)' --to
   --level "$(calc "$supply / 2")" --from 47e-9)
 
 # PFD
+stage pfd
 # Six reference cycles at equal phase give the reset pulse, as the up and dn pulse widths over
 # the last four. With the late output in the PFD, fb then lags by 0.5 to 1.7 ns in 0.1 ns steps,
 # and late_s is the reset pulse plus the lag half way between the last that leaves late clear
@@ -384,6 +390,7 @@ echo "model: pump charge at equal phase $pump_q_zero C beyond the mismatch (pins
 if [ "$FORM" = model ]; then
 
 # DIVIDER CHAIN
+stage divider
 # The whole chain while its input rises from 4.4 to 5.8 GHz, above any code the search tries.
 # Every stage is checked on its own edges: between two rising edges of a divider's output lie
 # exactly two rising edges of its input, and one for the converter and the fb shifter. Edges
@@ -450,6 +457,7 @@ else
 fi
 
 # CLOCK RAIL
+stage rail
 # The rail carries the clock path's own current, measured here: its operating point with the
 # oscillator stopped (lightest) and its mean over the last two tap periods of a run at 4.6 GHz
 # (heaviest). Settling and gain are taken at both loads and the worse is kept.
@@ -504,6 +512,7 @@ rail_gains=$(awk -v tones="$tones" '
   }' model_rail_gain_light.txt model_rail_gain_heavy.txt)
 
 # DELAY PUSHING
+stage clock_push
 # The clock path on a bench rail at 4 GHz, four runs: vddclk 15 mV below and above nominal
 # (fb moves up to 2 ns/V, and the phase is read modulo a tank period), then vdd 30 mV below and
 # above, each from its own operating point so the bias has settled
@@ -562,6 +571,7 @@ out_vdd=$(larger "$rise_vdd" "$fall_vdd")
 fi
 
 # TABLE
+stage table
 # Rows both tables hold: the run's settings, then the pump, PFD, filter and loads
 head_rows() {
   row corner "$SIGNOFF_CORNER"
@@ -642,6 +652,7 @@ if [ "${MODEL_TABLE_ONLY:-0}" = 1 ]; then
 fi
 
 # LOOP MODEL
+stage model
 # Its own cpu_s is passed on as model_cpu_s, because the bench prints cpu_s for itself
 if [ ! -x "$ROOT/build/bin/aboc_model" ]; then
   echo "no $ROOT/build/bin/aboc_model: run make model" >&2
