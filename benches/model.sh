@@ -39,6 +39,24 @@ row() {
   echo "$*" >> "$TABLE.new"
 }
 
+# run_to_stop DECK: run_spice for a deck whose run ends on a stop condition. ngspice logs the
+# stop as "simulation interrupted", which run_spice takes for a failure, so that line alone is
+# left out of the log check when the deck's own condition was met.
+run_to_stop() {
+  local deck=$1 log=${1%.*}.log
+  if ! ngspice -b "$deck" > "$log" 2>&1; then
+    echo "ngspice failed on $deck, see $SIGNOFF_DIR/$log" >&2
+    tail -20 "$log" >&2
+    exit 1
+  fi
+  if grep -q 'condition met: stop' "$log"; then
+    grep -v 'simulation interrupted' "$log" > "$log.checked"
+    check_spice_log "$log.checked"
+  else
+    check_spice_log "$log"
+  fi
+}
+
 supply=$SIGNOFF_VDD
 park=$(calc "$supply / 2")
 rm -f "$TABLE.new"
@@ -48,10 +66,7 @@ tones=$(awk -v n=$TONE_COUNT 'BEGIN { for (k = 0; k < n; k++) printf "%.4g ", 1e
 stage detector
 # The peak ramps from 0.68 to 0.80 of VDD and back at 1.35 mV/ns, the rate of the peak bench,
 # and the trip is the mean of the peaks at the rising and the falling crossing of amp_hi, which
-# cancels the detector's delay.
-# The run first stops where the peak is back at 0.70 of VDD, below every corner's falling
-# crossing, and runs to the end of the ramp only when amp_hi has not fallen by then. Both runs
-# drive the same waveform, so the crossings read the same.
+# cancels the detector's delay. The run stops at the falling crossing.
 ramp_ns=$(calc "0.12 * $supply / 1.35e-3")
 turn=$(calc "(20 + $ramp_ns) * 1e-9")
 peak_crossing() {
@@ -63,15 +78,11 @@ peak_crossing() {
     { last = $column; time = $1 }
     END { if (!found) exit 1 }' model_peak.txt
 }
-for peak_stop in "$(calc "20 + $ramp_ns * 22 / 12")n" "$(calc "20 + 2 * $ramp_ns")n"; do
-  fill model_peak.sp model_peak.sp LOW=0.68 HIGH=0.80 RAMP="$ramp_ns ns" \
-    TURN="$(calc "20 + $ramp_ns")n" STOP="$(calc "20 + 2 * $ramp_ns")n" RUN="$peak_stop"
-  run_spice model_peak.sp
-  trip_rise=$(peak_crossing 1 5e-9 "$turn") || { echo "amp_hi does not rise on the ramp" >&2; exit 1; }
-  trip_fall=$(peak_crossing 0 "$turn" 1) && break
-  trip_fall=""
-  echo "model: amp_hi has not fallen by $peak_stop s" >&2
-done
+fill model_peak.sp model_peak.sp LOW=0.68 HIGH=0.80 RAMP="$ramp_ns ns" HALF="$(calc "$supply / 2")" \
+  TURN="$(calc "20 + $ramp_ns")n" STOP="$(calc "20 + 2 * $ramp_ns")n"
+run_to_stop model_peak.sp
+trip_rise=$(peak_crossing 1 5e-9 "$turn") || { echo "amp_hi does not rise on the ramp" >&2; exit 1; }
+trip_fall=$(peak_crossing 0 "$turn" 1) || trip_fall=""
 [ -n "$trip_fall" ] || { echo "amp_hi does not fall on the ramp" >&2; exit 1; }
 peak_rise=$(measure amp model_peak.txt amp_pk --signal 'v(p)' --minus 'v(n)' \
   --from "$(calc "$trip_rise - 2e-9")" --to "$trip_rise")
@@ -287,39 +298,23 @@ cvctrl=$(printed model_loads_cv.txt cvctrl_f)
 park_v=$(printed model_park_op.txt park_v)
 park_r=$(printed model_park_r.txt park_r_ohm)
 
-# PUMP CHARGE AT EQUAL PHASE
-stage pump_zero
-# With ref and fb driven as in the loop, so the PFD's pins see the loop's own edges. The charge
-# of the last cycle is referred to equal phase at the pins through Icp times the pins' skew, and
-# the model takes what the current mismatch over the reset pulse does not already give. The last
-# two reference cycles must agree within 5% or 0.2 fC.
-fill model_pump_zero.sp model_pump_zero.sp VSET="$lock_v" \
-  CORES_SIDE="$(awk -v c="$cvctrl" 'BEGIN { printf "%.3f", sqrt(c / 2e-15) }')"
-run_spice model_pump_zero.sp
-zero_last=$(measure mean model_pump_zero.txt i_net --signals i_net --from 55e-9 --to 63e-9)
-zero_before=$(measure mean model_pump_zero.txt i_net --signals i_net --from 47e-9 --to 55e-9)
-awk -v a="$zero_before" -v b="$zero_last" 'BEGIN {
-  d = (a - b) * 8e-9; if (d < 0) d = -d; m = b * 8e-9; if (m < 0) m = -m
-  exit !(d <= 0.2e-15 || d <= 0.05 * m) }' || {
-  echo "model: the pump's charge at equal phase is not settled: $zero_before then $zero_last A" >&2
-  exit 1
-}
-pin_skew=$(measure delay model_pump_zero.txt delay_s --from-signal 'v(ref)' --to-signal 'v(fb)' \
-  --level "$(calc "$supply / 2")" --from 47e-9)
-
-# PFD
-stage pfd
-# Six reference cycles at equal phase give the reset pulse, as the up and dn pulse widths over
-# the last four. With the late output in the PFD, fb then lags by 0.5 to 1.7 ns in 0.1 ns steps,
-# and late_s is the reset pulse plus the lag half way between the last that leaves late clear
-# and the first that sets it.
-# The lags first stop at 1.1 ns, past the late lag of every corner, and the whole sweep runs
-# only when late is still clear there. The short run is the start of the whole one, with the
-# same edges, so it reads the same figures.
+# PUMP CHARGE, RESET PULSE AND LATE FLAG
+stage pfd_and_zero
+# One run with ref and fb driven as in the loop, so the PFD's pins see the loop's own edges.
+# Seven reference cycles at equal phase come first. The charge of the last is referred to equal
+# phase at the pins through Icp times the pins' skew, and the model takes what the current
+# mismatch over the reset pulse does not already give. The last two cycles must agree within 5%
+# or 0.2 fC. The reset pulse is the mean up and dn width over the last four, less half the pins'
+# skew, by which one of the two starts early.
+# With the late output in the PFD, fb then lags by 0.5 to 1.7 ns in 0.1 ns steps, and late_s is
+# the reset pulse plus the lag at the pins half way between the last that leaves late clear and
+# the first that sets it. The lags first stop at 1.1 ns, past the late lag of every corner, and
+# the whole sweep runs only when late is still clear there. The short run is the start of the
+# whole one, with the same edges, so it reads the same figures.
 pfd_ports=$(awk 'tolower($1) == ".subckt" && $2 == "pfd" { print NF - 2 }' cells_and_corner.spice)
 if [ "$pfd_ports" = 9 ]; then
   last_lags="1.1 1.7"
-  late_fields=(LATE=late LATE_LOAD="xlate_load 0 late vdd 0 0 vdd vdd late_q sky130_fd_sc_hd__dfrtp_1" \
+  late_fields=(LATE=late LATE_LOAD="xlate lo late hi 0 0 vdd vdd late_q sky130_fd_sc_hd__dfrtp_1" \
     LATE_VECTOR="v(late)")
 elif [ "$pfd_ports" = 8 ]; then
   last_lags=none
@@ -331,37 +326,34 @@ fi
 half=$(calc "$supply / 2")
 late_note="late_s from the PFD's late output, to within 50 ps"
 for last_lag in $last_lags; do
-  lags="0 0 0 0 0 0"
+  lags="0 0 0 0 0 0 0"
+  fb_lags="0 0"
   if [ "$last_lag" != none ]; then
-    lags="$lags $(awk -v last="$last_lag" 'BEGIN { for (k = 0; 0.5 + 0.1 * k <= last + 0.01; k++) printf "%.3f ", 0.5 + 0.1 * k }') 0"
+    lags="$lags $(awk -v last="$last_lag" 'BEGIN { for (k = 0; 0.5 + 0.1 * k <= last + 0.01; k++) printf "%.3f ", 0.5 + 0.1 * k }')"
+    fb_lags=$(awk -v lags="$lags" 'BEGIN {
+      n = split(lags, lag, " ")
+      printf "0 0"
+      for (k = 8; k <= n; k++) {
+        t = 10 + 8 * (k - 1) + lag[k]
+        printf " %.4fn 0 %.4fn {0.85 * vdd} %.4fn {0.85 * vdd} %.4fn 0", t, t + 0.03, t + 4, t + 4.03
+      }
+    }')
   fi
-  fb_pwl=$(awk -v lags="$lags" 'BEGIN {
-    n = split(lags, lag, " ")
-    printf "0 0"
-    for (k = 1; k <= n; k++) {
-      t = 6 + 8 * (k - 1) + lag[k]
-      printf " %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t, t + 0.04, t + 4, t + 4.04
-    }
-  }')
   cycles=$(echo $lags | wc -w)
-  fill model_pfd.sp model_pfd.sp FB_PWL="$fb_pwl" STOP="$((6 + 8 * cycles))n" "${late_fields[@]}"
-  run_spice model_pfd.sp
-  widths=""
-  for pulse in up dn; do
-    edges=$("$MEAS" edges model_pfd.txt --signal "v($pulse)" --level "$half" --from 21e-9 --to 53e-9)
-    widths="$widths $(calc "$(osc_value "$edges" duty) * $(osc_value "$edges" period_s)")"
-  done
-  pfd_reset=$(echo $widths | awk '{ printf "%.6e", ($1 + $2) / 2 }')
+  # The last lag is read 5 ns after its reference edge
+  fill model_pump_zero.sp model_pump_zero.sp VSET="$lock_v" \
+    CORES_SIDE="$(awk -v c="$cvctrl" 'BEGIN { printf "%.3f", sqrt(c / 2e-15) }')" \
+    FB_LAGS="$fb_lags" STOP="$((cycles > 7 ? 8 * cycles + 8 : 63))n" "${late_fields[@]}"
+  run_spice model_pump_zero.sp
   [ "$last_lag" != none ] || break
 
-  # The PFD sees reference edge k at about 10 + 8k ns, late samples about 1 ns later, and it is
-  # read 5 ns after the edge
+  # The PFD sees reference edge k at 10 + 8k ns, late samples about 1 ns later
   late_lag=""
-  for ((k = 6; k < cycles - 1; k++)); do
-    at=$(calc "(6 + 8 * $k + 9) * 1e-9")
-    level=$("$MEAS" mean model_pfd.txt --signals 'v(late)' --from "$(calc "$at - 0.5e-9")" --to "$at")
+  for ((k = 7; k < cycles; k++)); do
+    at=$(calc "(10 + 8 * $k + 5) * 1e-9")
+    level=$("$MEAS" mean model_pump_zero.txt --signals 'v(late)' --from "$(calc "$at - 0.5e-9")" --to "$at")
     if awk -v v="$(osc_value "$level" 'v(late)')" -v h="$half" 'BEGIN { exit !(v > h) }'; then
-      [ $k -gt 6 ] || { echo "late is already set at the shortest lag" >&2; exit 1; }
+      [ $k -gt 7 ] || { echo "late is already set at the shortest lag" >&2; exit 1; }
       late_lag=$(echo $lags | awk -v k=$k '{ print ($k + $(k + 1)) / 2 }')
       break
     fi
@@ -369,12 +361,29 @@ for last_lag in $last_lags; do
   [ -z "$late_lag" ] || break
   echo "model: late is still clear at an fb lag of $last_lag ns" >&2
 done
+
+zero_last=$(measure mean model_pump_zero.txt i_net --signals i_net --from 55e-9 --to 63e-9)
+zero_before=$(measure mean model_pump_zero.txt i_net --signals i_net --from 47e-9 --to 55e-9)
+awk -v a="$zero_before" -v b="$zero_last" 'BEGIN {
+  d = (a - b) * 8e-9; if (d < 0) d = -d; m = b * 8e-9; if (m < 0) m = -m
+  exit !(d <= 0.2e-15 || d <= 0.05 * m) }' || {
+  echo "model: the pump's charge at equal phase is not settled: $zero_before then $zero_last A" >&2
+  exit 1
+}
+pin_skew=$(measure delay model_pump_zero.txt delay_s --from-signal 'v(ref)' --to-signal 'v(fb)' \
+  --level "$half" --from 47e-9 --to 63e-9)
+widths=""
+for pulse in up dn; do
+  edges=$("$MEAS" edges model_pump_zero.txt --signal "v($pulse)" --level "$half" --from 29e-9 --to 61e-9)
+  widths="$widths $(calc "$(osc_value "$edges" duty) * $(osc_value "$edges" period_s)")"
+done
+pfd_reset=$(echo $widths | awk -v skew="$pin_skew" '{ if (skew < 0) skew = -skew; printf "%.6e", ($1 + $2 - skew) / 2 }')
 if [ "$pfd_ports" = 9 ]; then
   if [ -z "$late_lag" ]; then
     echo "late never sets for fb lags up to 1.7 ns" >&2
     exit 1
   fi
-  late_s=$(calc "$late_lag * 1e-9 + $pfd_reset")
+  late_s=$(calc "$late_lag * 1e-9 + $pin_skew + $pfd_reset")
 else
   late_s=$LATE_FALLBACK
   late_note="late_s is a stand-in of 1 ns: the PFD in this netlist has no late output"
@@ -459,14 +468,15 @@ fi
 # CLOCK RAIL
 stage rail
 # The rail carries the clock path's own current, measured here: its operating point with the
-# oscillator stopped (lightest) and its mean over the last two tap periods of a run at 4.6 GHz
-# (heaviest). Settling and gain are taken at both loads and the worse is kept.
+# oscillator stopped (lightest) and its mean over the second of two tap periods from 4 ns of a
+# run at 4.6 GHz (heaviest), which must agree within 1%. Settling and gain are taken at both
+# loads and the worse is kept.
 fill model_rail_idle.sp model_rail_idle.sp
 run_spice model_rail_idle.sp
 rail_light=$(printed model_rail_idle.txt iclk)
 awk -v v="$(printed model_rail_idle.txt vib_cml)" 'BEGIN { exit !(v > 0.3) }' || { echo "model: bias is off in the idle clock path run" >&2; exit 1; }
 rail_tap=$(calc "64 / 4.6e9")
-rail_stop=$(calc "10e-9 + 2.2 * $rail_tap")
+rail_stop=$(calc "4e-9 + 2 * $rail_tap")
 fill model_rail_steady.sp model_rail_steady.sp FIN=4.6e9 STOP="$rail_stop"
 run_spice model_rail_steady.sp
 rail_first=$(measure amp model_rail_steady.txt mean --signal iclk --from "$(calc "$rail_stop - 2 * $rail_tap")" --to "$(calc "$rail_stop - $rail_tap")")
@@ -479,7 +489,8 @@ rail_nominal=$(calc "0.85 * $supply")
 
 # Settling from the start of a 1 us supply ramp to within 1% of the final rail, with settle
 # held high (reset) and held low (the reference filter, about 40 us, in the path), then the
-# gain from vdd at each tone frequency
+# gain from vdd at each tone frequency. The final rail is the mean over the last 50 us of each
+# run; with settle low it still creeps about 0.2 mV a 100 us at 300 us, far inside the band.
 rail_settle=0
 rail_slow=0
 rm -f model_rail_gain_*.txt
@@ -491,9 +502,9 @@ for rail_load in light heavy; do
   settled=$(measure band model_rail_high_$rail_load.txt settled_s --signal 'v(vddclk)' --tolerance 0.01 --final-from 5e-6)
   rail_settle=$(awk -v a="$rail_settle" -v b="$settled" 'BEGIN { print (b > a) ? b : a }')
   fill model_rail_up.sp model_rail_low_$rail_load.sp SETTLE_STATE=low SETTLE_INPUT=0 ILOAD="$rail_current" \
-    VSTEADY="$rail_nominal" STEP=50n STOP=600u OUT=model_rail_low_$rail_load.txt
+    VSTEADY="$rail_nominal" STEP=50n STOP=400u OUT=model_rail_low_$rail_load.txt
   run_spice model_rail_low_$rail_load.sp
-  settled=$(measure band model_rail_low_$rail_load.txt settled_s --signal 'v(vddclk)' --tolerance 0.01 --final-from 550e-6)
+  settled=$(measure band model_rail_low_$rail_load.txt settled_s --signal 'v(vddclk)' --tolerance 0.01 --final-from 350e-6)
   rail_slow=$(awk -v a="$rail_slow" -v b="$settled" 'BEGIN { print (b > a) ? b : a }')
   fill model_rail_ac.sp model_rail_ac_$rail_load.sp ILOAD="$rail_current" TONES="$tones" OUT=model_rail_gain_$rail_load.txt
   run_spice model_rail_ac_$rail_load.sp
@@ -518,14 +529,14 @@ stage clock_push
 # above, each from its own operating point so the bias has settled
 # at its vdd. Each clk1g edge (both ways, at half of vdd) and each fb rising edge is read as
 # its phase against the drive, modulo a tank period, over two windows of one tap period (the
-# pattern of the chain's loads) from 16 ns, which must agree within 0.2 ps. The output figure
+# pattern of the chain's loads) from 12 ns, which must agree within 0.2 ps. The output figure
 # is the clk1g edge that moves most.
 step_clk=0.015
 step_v=0.03
 for push_run in clk_lo:$supply:$(calc "$rail_nominal - $step_clk") clk_hi:$supply:$(calc "$rail_nominal + $step_clk") \
     vdd_lo:$(calc "$supply - $step_v"):$rail_nominal vdd_hi:$(calc "$supply + $step_v"):$rail_nominal; do
   IFS=: read push_name push_vdd push_vddclk <<< "$push_run"
-  fill model_clk_push.sp model_push_$push_name.sp STOP=48n VDD="$push_vdd" VDDCLK="$push_vddclk"
+  fill model_clk_push.sp model_push_$push_name.sp STOP=44n VDD="$push_vdd" VDDCLK="$push_vddclk"
   run_spice model_push_$push_name.sp
   mv model_clk_push.txt model_push_$push_name.txt
 done
@@ -544,9 +555,9 @@ slopes() {
   local run first means=""
   push_reference=""
   for run in clk_lo clk_hi vdd_lo vdd_hi; do
-    push_phase model_push_$run.txt "$1" 16e-9 32e-9 "${2:-}"
+    push_phase model_push_$run.txt "$1" 12e-9 28e-9 "${2:-}"
     first=$push_value
-    push_phase model_push_$run.txt "$1" 32e-9 48e-9 "${2:-}"
+    push_phase model_push_$run.txt "$1" 28e-9 44e-9 "${2:-}"
     awk -v a="$first" -v b="$push_value" 'BEGIN { d = a - b; exit !(d <= 0.2e-12 && -d <= 0.2e-12) }' || {
       echo "model: the $1${2:+ ($2)} delay in run $run has not settled: $first against $push_value" >&2
       exit 1

@@ -31,13 +31,14 @@ vac_l vctrl_l 0 dc {vdd/2} ac 1
 .nodeset v(ap)=0.6 v(an)=0.6 v(xvco.bp)=0.6 v(xvco.bn)=0.6
 
 .control
-* Operating point by a transient of 200 us from zero, with Newton, gmin and source stepping off.
+* Operating point by a transient of 50 us from zero, with Newton, gmin and source stepping off.
 * From zero, Newton's first step leaves each core's tap stack with almost no conductance under
 * its mirror, so tap3 and the slices biased from it land near -150 V, where the cosh in the kit
 * varactor's charge expression overflows. Gmin stepping and source stepping each do the same at
 * some corner. In the transient every node moves from zero at a finite rate. Every analysis
 * repeats it, so the filter and the parked pump, which need none of it, run in model_park.sp.
-optran 0 0 0 100n 200u 0
+* cvctrl_f from 20, 50 and 200 us agrees within 2e-5 at tt.
+optran 0 0 0 100n 50u 0
 set wr_singlescale
 set wr_vecnames
 ac lin 1 10e6 10e6

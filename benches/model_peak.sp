@@ -18,8 +18,8 @@ xrreg ibreg ibreg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 * TANK DRIVE
 * A 4 GHz differential sine at a 0.75 V common mode, through a 1.4 um kit resistor of about
 * 500 ohm a side, near the tank's impedance at resonance. Its peak holds at @LOW@*VDD for 20 ns,
-* ramps to @HIGH@*VDD over @RAMP@ and back over the same time. The run ends at @RUN@, at the
-* end of the ramp or before it.
+* ramps to @HIGH@*VDD over @RAMP@ and back over the same time. The run ends where amp_hi falls
+* after the turn, or at @STOP@.
 vamp amp 0 pwl(0 {@LOW@*vdd} 20n {@LOW@*vdd} @TURN@ {@HIGH@*vdd} @STOP@ {@LOW@*vdd})
 bsrcp srcp 0 v={0.75 + v(amp)/2*sin(2*pi*4e9*time)}
 bsrcn srcn 0 v={0.75 - v(amp)/2*sin(2*pi*4e9*time)}
@@ -33,7 +33,8 @@ xload 0 amp_hi vddpeak 0 0 vddpeak vddpeak load_q sky130_fd_sc_hd__dfrtp_1
 .option method=trap xmu=0.495
 
 .control
-tran 5p @RUN@ 0 5p
+stop when v(amp_hi) < @HALF@ when time > @TURN@
+tran 5p @STOP@ 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata model_peak.txt v(p) v(n) v(amp_hi) v(vddpeak)

@@ -1,5 +1,6 @@
 * Model bench: the pump's net charge a reference cycle at equal phase, with the PFD, the real
-* filter and a MIM plate for the oscillator's vctrl load
+* filter and a MIM plate for the oscillator's vctrl load; then fb later by a rising lag for the
+* PFD's late flag
 .include cells_and_corner.spice
 .include @STDCELLS@
 
@@ -13,17 +14,19 @@ xb_pk bit_en 0 0 vdd vdd park sky130_fd_sc_hd__inv_1
 
 * REFERENCE AND FEEDBACK
 * Driven as in the loop: ref from a source through 50 ohm into a kit inv_2 and inv_4, fb from a
-* clock on the clock rail through the fb level shifter. Both sources rise at 10 + 8k ns; the
-* charge is referred to equal phase at the PFD's pins with the pins' own skew.
+* clock on the clock rail through the fb level shifter. Both sources rise at 10 + 8k ns for
+* seven cycles, and then fb's edges come from a second source, with the lags the bench writes.
+* The charge and the lags are referred to the PFD's pins with the pins' own skew.
 vddclk vddclk 0 {0.85 * vdd}
 vref_src ref_src 0 pulse(0 {vdd} 10n 50p 50p 3.95n 8n)
 rref ref_src ref_in 50
 xref1 ref_in 0 0 vdd vdd ref_b sky130_fd_sc_hd__inv_2
 xref2 ref_b 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4
-vfb_src fb_clk 0 pulse(0 {0.85 * vdd} 10n 30p 30p 3.97n 8n)
+vfb_src fb_equal 0 pulse(0 {0.85 * vdd} 10n 30p 30p 3.97n 8n 7)
+vfb_lag fb_clk fb_equal pwl(@FB_LAGS@)
 xshift vdd vddclk 0 fb_clk fb level_up
-xpfd vdd 0 ref fb up upb dn dnb late pfd
-xlate lo late hi 0 0 vdd vdd late_q sky130_fd_sc_hd__dfrtp_1
+xpfd vdd 0 ref fb up upb dn dnb @LATE@ pfd
+@LATE_LOAD@
 
 * BIAS, PUMP, FILTER AND LOAD
 xbias vdd 0 hi ib ibv ibm ibc ibp ibr bias_beta
@@ -38,11 +41,11 @@ xcores vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=@CORES_SIDE@ l=@CORES_SIDE@
 .ic v(vctrl)=@VSET@ v(xfilter.zero)=@VSET@
 
 .control
-save v(ref) v(fb) @m.xcp.xup.msky130_fd_pr__pfet_01v8[id] @m.xcp.xdn.msky130_fd_pr__nfet_01v8[id]
-tran 5p 63n 0 20p
+save v(ref) v(fb) v(up) v(dn) @LATE_VECTOR@ @m.xcp.xup.msky130_fd_pr__pfet_01v8[id] @m.xcp.xdn.msky130_fd_pr__nfet_01v8[id]
+tran 5p @STOP@ 0 20p
 let i_net = @m.xcp.xup.msky130_fd_pr__pfet_01v8[id] - @m.xcp.xdn.msky130_fd_pr__nfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
-wrdata model_pump_zero.txt i_net v(ref) v(fb)
+wrdata model_pump_zero.txt i_net v(ref) v(fb) v(up) v(dn) @LATE_VECTOR@
 .endc
 .end
