@@ -529,14 +529,14 @@ stage clock_push
 # above, each from its own operating point so the bias has settled
 # at its vdd. Each clk1g edge (both ways, at half of vdd) and each fb rising edge is read as
 # its phase against the drive, modulo a tank period, over two windows of one tap period (the
-# pattern of the chain's loads) from 12 ns, which must agree within 0.2 ps. The output figure
+# pattern of the chain's loads) from 16 ns, which must agree within 0.2 ps. The output figure
 # is the clk1g edge that moves most.
 step_clk=0.015
 step_v=0.03
 for push_run in clk_lo:$supply:$(calc "$rail_nominal - $step_clk") clk_hi:$supply:$(calc "$rail_nominal + $step_clk") \
     vdd_lo:$(calc "$supply - $step_v"):$rail_nominal vdd_hi:$(calc "$supply + $step_v"):$rail_nominal; do
   IFS=: read push_name push_vdd push_vddclk <<< "$push_run"
-  fill model_clk_push.sp model_push_$push_name.sp STOP=44n VDD="$push_vdd" VDDCLK="$push_vddclk"
+  fill model_clk_push.sp model_push_$push_name.sp STOP=48n VDD="$push_vdd" VDDCLK="$push_vddclk"
   run_spice model_push_$push_name.sp
   mv model_clk_push.txt model_push_$push_name.txt
 done
@@ -555,9 +555,9 @@ slopes() {
   local run first means=""
   push_reference=""
   for run in clk_lo clk_hi vdd_lo vdd_hi; do
-    push_phase model_push_$run.txt "$1" 12e-9 28e-9 "${2:-}"
+    push_phase model_push_$run.txt "$1" 16e-9 32e-9 "${2:-}"
     first=$push_value
-    push_phase model_push_$run.txt "$1" 28e-9 44e-9 "${2:-}"
+    push_phase model_push_$run.txt "$1" 32e-9 48e-9 "${2:-}"
     awk -v a="$first" -v b="$push_value" 'BEGIN { d = a - b; exit !(d <= 0.2e-12 && -d <= 0.2e-12) }' || {
       echo "model: the $1${2:+ ($2)} delay in run $run has not settled: $first against $push_value" >&2
       exit 1
