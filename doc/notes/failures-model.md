@@ -75,3 +75,114 @@ drift about 2 MHz above the settled frequency, so up and down share most of the 
 part of it cancels in their difference. The bench keeps the kick starts, because the task was to
 cut time with the figures unchanged. The pushing figures need a longer look in the oscillator's
 own work.
+
+## Bench CPU toward 200 s a corner
+
+The filter fault now reruns this bench at three corners, so we set out to bring it to about
+200 s a corner. It did not get there. The runs are `signoff sim signoff/aboc.toml model --corner
+C --samples 0` on the schematic, each beside other ngspice jobs on a busy 8-core machine, where
+the same deck read up to a third more or less CPU from one run to the next (the divider deck,
+unchanged, read 52.7 s and 38.6 s). We therefore compare the decks we changed by ngspice's
+iteration and timepoint counts (`rusage all` on copies of the decks, run side by side).
+
+| CPU (s) | tt before (f3dbf9d) | tt after (604d5af) | ss_hot after | ff_cold after |
+|---|---|---|---|---|
+| detector | 51.5 | 39.7 | 44.6 | 40.8 |
+| oscillator, dual-core | 226.6 | 206.1 | 231.6 | 221.9 |
+| oscillator, single-core | 197.8 | 184.6 | 169.9 | 196.6 |
+| pump DC sweep | 41.5 | 46.1 | 21.8 | 47.1 |
+| loads | 17.2 | 6.1 | 5.0 | 4.9 |
+| pump charge, PFD reset and late flag | 102.7 (32.3 and 70.4) | 57.3 | 49.9 | 43.0 |
+| divider chain | 52.7 | 38.6 | 37.3 | 37.9 |
+| rail | 51.1 | 32.3 | 28.7 | 30.2 |
+| clock pushing | 128.9 | 83.3 | 75.4 | 86.2 |
+| loop model | 1.3 | 1.1 | 1.2 | 1.1 |
+| bench | 871.4 | 695.2 | 665.4 | 709.7 |
+
+| deck | iterations before | after | timepoints before | after |
+|---|---|---|---|---|
+| detector ramp | 185428 | 155697 | 62681 | 52639 |
+| pump charge and PFD (two runs, now one) | 12374 + 25377 | 24455 | 3291 + 6164 | 6269 |
+| vctrl load operating point | 4473 | 1473 | | |
+| clock path at 4.6 GHz | 29971 | 23635 | 9348 | 7328 |
+| rail with settle low (each load) | 24332 | 16332 | 12032 | 8032 |
+
+Applied to the stages of the run before, these counts take about 7% off the bench at tt; the
+CI run's 531 s at tt would read about 490 s. What changed:
+
+- The detector run ends on an ngspice stop condition where amp_hi falls after the turn, so the
+  second run to the end of the ramp is gone too. The trip reads the same to the last digit.
+- The PFD's late lags follow the seven equal-phase cycles of the pump charge run, from a second
+  source in series with fb's clock. The pulse source now stops after seven pulses, so the first
+  63 ns are those of the former run and the charge reads the same. The reset pulse is taken
+  from the same cycles, less half the pins' skew.
+- The vctrl load's pseudo-transient operating point runs 50 us instead of 200 us. cvctrl_f from
+  20, 50 and 200 us agrees within 2e-5.
+- The clock path's current at 4.6 GHz is read over two tap periods from 4 ns instead of 12.8 ns.
+  Its mean from 4 ns is within 0.05% of the later one.
+- The rail runs with settle low end at 400 us and take the final rail from 350 us. The rail then
+  creeps about 0.2 mV a 100 us, against a 15 mV band.
+
+Every oscillator row, code and trim is bit for bit what it was, and so are the detector trip and
+the four pushing rows of the clock path. These rows moved:
+
+| row | corner | before | after | why |
+|---|---|---|---|---|
+| `pfd_reset_s` | tt | 254.3 ps | 250.2 ps | ref and fb now pass the loop's own drivers (inv_2 and inv_4 on ref, the level shifter on fb) instead of one kit inv_1 each |
+| `late_s` | tt | 1.204 ns | 1.112 ns | the same drive sets late at a lag of 0.9 ns where the former set it at 1.0 ns; the lag steps are 0.1 ns |
+| `late_s` | ss_hot / ff_cold | 1.11 / 0.84 ns | 1.123 / 0.842 ns | the same, within the lag step |
+| `pump_q_zero_c` | tt | 5.6412e-16 C | 5.6400e-16 C | the reset pulse it subtracts the mismatch over |
+| `cvctrl_f` | tt / ss_hot / ff_cold | 1.167900 / 1.01549 / 1.34253 pF | 1.167884 / 1.015462 / 1.342426 pF | shorter operating point |
+| `rail_slow_settle_s` | tt | 167.565 us | 167.390 us | final rail from 350 us, and the heavier load 0.004% lower |
+| `rail_gain` | tt | | sixth digit from 958 kHz up | the heavier load |
+
+The loop model's figures at the three corners agree with the README's to their printed
+resolution. The phase margins moved by 0.0002 degrees with cvctrl_f; at ss_hot the single-core
+margin now reads 60.9502 degrees against 60.9498 with the former cvctrl_f, which rounds to 61.0
+where the README prints 60.9. The loop bench runs the same detector, pump, load and PFD code, so
+its step table moves in the same rows; we have not run it.
+
+Attempts that did not work:
+
+1. KLU in the decks that had none gave the same iteration counts and CPU within the noise
+   (divider 43.7 against 42.7 s, clock path at 4.6 GHz 21.1 against 20.9 s, clock pushing 23.4
+   against 22.7 s, pump charge 29.7 against 31.0 s). Device evaluation takes 70 to 75% of each
+   run, and KLU only speeds the factor and solve.
+2. Clock pushing windows from 12 ns (44 ns runs) agreed within 0.04 ps at tt, but at ss_hot the
+   clk_lo run's pin edge read -0.564 then -0.784 ps, 0.22 ps apart, and the bench stopped. The
+   windows start at 16 ns again.
+3. Clock pushing at a 10 ps step took about a third less CPU at tt. The slopes moved by 0.15 to 0.3% (fb per
+   volt of vdd from -5.79 to -6.55 ps/V), and fb's two windows came within 0.127 ps of each
+   other against 0.015 ps at 5 ps, too near the 0.2 ps rule for the other corners.
+4. A trim search that moves from trim 10 straight to the trim where the swing meets the trip at
+   19 mV a step, without the run four codes away, and without the run at trim 12 (the oscillator
+   part alone at tt, 64 ngspice passes against 71). The dual-core rows stayed, but the single-core runs
+   started from other presets: bit 0's weight moved by 6%, the tuning by 0.04 to 0.05 MHz,
+   the single-core relock from 50.888 to 50.472 us, the dual-core relock from 49.536 to 49.792 us
+   and the single-core tone from 37.65 to 37.16 ps. Without trim 12 the run at trim 24 started
+   from trim 10 and needed a second pass, so dropping it saved nothing.
+5. The pump's DC sweep falls back on gmin stepping at every point, also for 0.1 mV steps, with
+   gshunt at 1e-12 or 1e-9, without noopiter (37678 iterations against 29194) and with itl2 at
+   400 (75066). The source and sink copies run apart took 25560 and 22480 iterations against
+   29194 together. A sweep on fewer points would save 4 of 21, because the pins lie up to
+   0.125 V from the swept source at isel 11 and the park and lock brackets move with them.
+6. A divider ramp twice as steep read 5.1975 GHz at ss_hot against 5.2197 GHz. With the warm-up
+   cut to 8 ns as well, clk62m5 gave fewer than the three edges its count needs, which stops the
+   bench at a corner where nothing miscounts.
+7. fb's whole waveform from one PWL source moved the pump's charge: its last two cycles read
+   3.345e-7 and 3.740e-7 A against 3.736e-7 and 3.669e-7 A and failed the 5% rule. The pulse
+   source with a count keeps the former time steps.
+8. Keeping only the written vectors in the oscillator decks gave the same waveforms and CPU within
+   the noise on 3 to 6 ns runs.
+
+What is left is the oscillator part, 391 of 695 s at tt (378 s of ngspice in 71 passes): 132 s
+in the 16 kick-started pushing runs and the two transfer runs, 92 s in the second and third
+passes of runs that did not settle on their first, and the rest in first passes. Each run starts
+from the presets the runs before it left, so any change in which runs are made moves the
+readings within the settling rule (attempt 4), and the model's relocks and tone move with them
+by more than their printed resolution. Those runs are the shared oscillator code's: a rerun of
+an unsettled run that goes on for one more first-pass length instead of twice the last, and
+pushing runs started from settled runs, would cut most of that, and both move the pushing and
+tuning rows (Pushing runs started from the settled run). The clock pushing's four 48 ns runs, the
+divider ramp and the pump's DC sweep are the largest of the bench's own stages, each held by
+its settling or counting rule as above.

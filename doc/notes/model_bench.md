@@ -19,7 +19,7 @@ and any failed run or measurement stops the bench.
 
 | table keys | how | deck |
 |---|---|---|
-| `amp_trip_v` | peak ramped from 0.68 to 0.80 of VDD and back at 1.35 mV/ns (the peak bench's rate) through 500 ohm a side; mean of the peaks at the rising and falling crossing of `amp_hi`. The run stops where the peak is back at 0.70 of VDD and goes on to the end of the ramp only when `amp_hi` has not fallen by then | `model_peak.sp` |
+| `amp_trip_v` | peak ramped from 0.68 to 0.80 of VDD and back at 1.35 mV/ns (the peak bench's rate) through 500 ohm a side; mean of the peaks at the rising and falling crossing of `amp_hi`. A stop condition ends the run at the falling crossing | `model_peak.sp` |
 | `MODE_bit_inv2` | code 32 and code 32 with each bit toggled, at park and at the search trim | oscillator |
 | `MODE_ref_code` | the code the bit model puts nearest 4.0 GHz | none |
 | `MODE_trim`, `MODE_amp_v` | differential peak at the reference code at park: the trims the trip search reads, and 12 and 24 | oscillator |
@@ -27,19 +27,20 @@ and any failed run or measurement stops the bench.
 | `MODE_push_hz_v` | reference code, final trim, park, vdd moved 50 mV either way (bias included) | oscillator |
 | `icp_up_a`, `icp_dn_a`, `pump_vmin_v`, `pump_vmax_v` | DC sweep of vctrl through 0.5 kohm at each isel, up held on in one copy and dn in another | `model_pump_dc.sp` |
 | `filter_r_ohm`, `filter_c1_f`, `filter_c2_f` | filter alone, AC at 340 kHz, R and C1 from the zero node | `model_park.sp` |
-| `cvctrl_f` | pump enabled and out of park plus the whole oscillator (both cores, dual-core, trim 16, code 32), AC at 10 MHz from a 200 us pseudo-transient operating point | `model_loads.sp` |
+| `cvctrl_f` | pump enabled and out of park plus the whole oscillator (both cores, dual-core, trim 16, code 32), AC at 10 MHz from a 50 us pseudo-transient operating point | `model_loads.sp` |
 | `park_v`, `park_r_ohm` | pump parked with the filter on vctrl: DC operating point, and 1/Re(1/Z) at 100 Hz | `model_park.sp` |
-| `pfd_reset_s` | PFD loaded by the pump and filter, six reference cycles at equal phase; mean up and dn width over the last four | `model_pfd.sp` |
 | `pump_q_zero_c` | PFD, pump, bias and the real filter with a MIM plate for the cores' load, acquired from park; ref through 50 ohm, an inv_2 and an inv_4 and fb from a clock on a bench rail through the fb level shifter, as in the loop; the net switch-channel charge of the last of seven cycles, referred to equal phase at the PFD pins by Icp times their skew, less (Iup − Idn) times the reset pulse | `model_pump_zero.sp` |
-| `late_s` | same run: fb then lags by 0.5 to 1.1 ns in 0.1 ns steps, and by up to 1.7 ns in a second run when `late` is still clear at 1.1 ns; the reset pulse plus the lag half way between the last that leaves `late` clear and the first that sets it | `model_pfd.sp` |
+| `pfd_reset_s` | same run: mean up and dn width over the last four of the seven cycles, less half the pins' skew, by which one pulse starts early | `model_pump_zero.sp` |
+| `late_s` | same run: after the seven cycles a second source in series with fb's clock gives it lags of 0.5 to 1.1 ns in 0.1 ns steps, and up to 1.7 ns in a second run when `late` is still clear at 1.1 ns; the reset pulse plus the lag at the pins (the lag plus the pins' skew) half way between the last that leaves `late` clear and the first that sets it | `model_pump_zero.sp` |
 | `div_max_hz` | the whole clock path, its input rising from 4.4 to 5.8 GHz at 28 MHz/ns after 12 ns at 4.4 GHz; each stage on its own edges: two input edges between output edges of a divider, one for the converter and the shifters; the input frequency at the first period that holds a wrong count | `model_div.sp` |
-| `rail_settle_s`, `rail_slow_settle_s` | rail and bias from a 1 us supply ramp with bias_en following the supply, settle held high or held low; entry into 1% of the final value | `model_rail_up.sp` |
+| `rail_settle_s`, `rail_slow_settle_s` | rail and bias from a 1 us supply ramp with bias_en following the supply, settle held high (6 us run) or held low (400 us run); entry into 1% of the final value, the mean over the run's last 50 us | `model_rail_up.sp` |
 | `tone_hz`, `rail_gain` | AC gain from vdd to vddclk with the steady load, at twelve log-spaced tones from 100 kHz to 50 MHz | `model_rail_ac.sp` |
 | `out_delay_*`, `fb_delay_*` | the clock path on a bench rail at 4 GHz, four runs of 48 ns from their own operating points: vddclk 15 mV below and above 0.85 VDD, vdd 30 mV below and above; clk1g edges both ways and fb rising edges read against the drive's zero crossings over 16 to 32 and 32 to 48 ns, which must agree within 0.2 ps | `model_clk_push.sp` |
 
-The rail runs carry the toggling part of the clock-path load as a current that scales with
-vddclk, as the rail bench does. Its value comes from a 6 ns run of the rail with six inv_4 cells
-toggling at 2 GHz (`model_rail_steady.sp`).
+The rail runs carry the clock path's own current as a load that scales with vddclk, at two
+values: the path's operating point with the oscillator stopped (`model_rail_idle.sp`) and its
+mean current in a run at 4.6 GHz on a bench rail (`model_rail_steady.sp`), over the second of two
+tap periods from 4 ns, which must agree within 1%. Settling and gain keep the worse load.
 
 ### Oscillator steps
 
@@ -143,6 +144,16 @@ The operating points differ because the lock circuit and the parked pump no long
 Newton solve. The loop model's figures moved in the fifth or sixth digit with them, for example
 the cold lock at tt from 52.672 to 52.664 us and the dual-core tone at ss_hot from 28.2323 to
 28.2303 ps.
+
+### CPU by stage
+
+The bench prints its CPU by stage at exit. On commit 604d5af it read 695.2 s at tt, 665.4 s at
+ss_hot and 709.7 s at ff_cold, on a busy machine, of which the oscillator runs took 391, 402 and
+419 s (`signoff sim signoff/aboc.toml model --corner C --samples 0`, schematic). The pump charge
+and the PFD's late flag now come from one run, the detector run stops at its falling crossing, and
+the load, rail and 4.6 GHz runs are shorter; together that is about 7% of the bench at tt. The
+stages before and after, the rows that moved and the attempts are in Loop model failures, section
+Bench CPU toward 200 s a corner.
 
 ## Tables
 
