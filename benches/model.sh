@@ -308,17 +308,17 @@ stage pfd_and_zero
 # skew, by which one of the two starts early.
 # With the late output in the PFD, fb then lags by 0.5 to 1.7 ns in 0.1 ns steps, and late_s is
 # the reset pulse plus the lag at the pins half way between the last that leaves late clear and
-# the first that sets it. The lags first stop at 1.1 ns, past the late lag of every corner, and
-# the whole sweep runs only when late is still clear there. The short run is the start of the
-# whole one, with the same edges, so it reads the same figures.
+# the first that sets it. The run stops where late rises. The lags first end at 1.1 ns, past the
+# late lag of every corner, and the whole sweep runs only when late is still clear there. The
+# short run is the start of the whole one, with the same edges, so it reads the same figures.
 pfd_ports=$(awk 'tolower($1) == ".subckt" && $2 == "pfd" { print NF - 2 }' cells_and_corner.spice)
 if [ "$pfd_ports" = 9 ]; then
   last_lags="1.1 1.7"
   late_fields=(LATE=late LATE_LOAD="xlate lo late hi 0 0 vdd vdd late_q sky130_fd_sc_hd__dfrtp_1" \
-    LATE_VECTOR="v(late)")
+    LATE_VECTOR="v(late)" LATE_STOP="stop when v(late) > $(calc "$supply / 2") when time > 66n")
 elif [ "$pfd_ports" = 8 ]; then
   last_lags=none
-  late_fields=(LATE= LATE_LOAD= LATE_VECTOR=)
+  late_fields=(LATE= LATE_LOAD= LATE_VECTOR= LATE_STOP=)
 else
   echo "pfd has $pfd_ports ports, expected 8 or 9" >&2
   exit 1
@@ -340,25 +340,21 @@ for last_lag in $last_lags; do
     }')
   fi
   cycles=$(echo $lags | wc -w)
-  # The last lag is read 5 ns after its reference edge
   fill model_pump_zero.sp model_pump_zero.sp VSET="$lock_v" \
     CORES_SIDE="$(awk -v c="$cvctrl" 'BEGIN { printf "%.3f", sqrt(c / 2e-15) }')" \
     FB_LAGS="$fb_lags" STOP="$((cycles > 7 ? 8 * cycles + 8 : 63))n" "${late_fields[@]}"
-  run_spice model_pump_zero.sp
+  run_to_stop model_pump_zero.sp
   [ "$last_lag" != none ] || break
 
-  # The PFD sees reference edge k at 10 + 8k ns, late samples about 1 ns later
+  # The PFD sees reference edge k at 10 + 8k ns and late samples about 1 ns later. The run stops
+  # where late rises, so the cycle that set it is the one the last point lies in.
   late_lag=""
-  for ((k = 7; k < cycles; k++)); do
-    at=$(calc "(10 + 8 * $k + 5) * 1e-9")
-    level=$("$MEAS" mean model_pump_zero.txt --signals 'v(late)' --from "$(calc "$at - 0.5e-9")" --to "$at")
-    if awk -v v="$(osc_value "$level" 'v(late)')" -v h="$half" 'BEGIN { exit !(v > h) }'; then
-      [ $k -gt 7 ] || { echo "late is already set at the shortest lag" >&2; exit 1; }
-      late_lag=$(echo $lags | awk -v k=$k '{ print ($k + $(k + 1)) / 2 }')
-      break
-    fi
-  done
-  [ -z "$late_lag" ] || break
+  if grep -q 'condition met: stop' model_pump_zero.log; then
+    k=$(awk 'NR > 1 { t = $1 } END { print int((t - 10e-9) / 8e-9) }' model_pump_zero.txt)
+    [ "$k" -gt 7 ] || { echo "late is already set at the shortest lag" >&2; exit 1; }
+    late_lag=$(echo $lags | awk -v k="$k" '{ print ($k + $(k + 1)) / 2 }')
+    break
+  fi
   echo "model: late is still clear at an fb lag of $last_lag ns" >&2
 done
 
