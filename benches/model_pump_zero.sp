@@ -42,6 +42,7 @@ xcores vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=@CORES_SIDE@ l=@CORES_SIDE@
 
 .control
 save v(ref) v(fb) v(up) v(dn) @LATE_VECTOR@ @m.xcp.xup.msky130_fd_pr__pfet_01v8[id] @m.xcp.xdn.msky130_fd_pr__nfet_01v8[id]
+* With the late output, the run ends where late rises during the lags
 @LATE_STOP@
 tran 5p @STOP@ 0 20p
 let i_net = @m.xcp.xup.msky130_fd_pr__pfet_01v8[id] - @m.xcp.xdn.msky130_fd_pr__nfet_01v8[id]
