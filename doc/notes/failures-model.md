@@ -85,37 +85,41 @@ the same deck read up to a third more or less CPU from one run to the next (the 
 unchanged, read 52.7 s and 38.6 s). We therefore compare the decks we changed by ngspice's
 iteration and timepoint counts (`rusage all` on copies of the decks, run side by side).
 
-| CPU (s) | tt before (f3dbf9d) | tt after (604d5af) | ss_hot after | ff_cold after |
+| CPU (s) | tt before (f3dbf9d) | tt after (c22a66e) | ss_hot after | ff_cold after |
 |---|---|---|---|---|
-| detector | 51.5 | 39.7 | 44.6 | 40.8 |
-| oscillator, dual-core | 226.6 | 206.1 | 231.6 | 221.9 |
-| oscillator, single-core | 197.8 | 184.6 | 169.9 | 196.6 |
-| pump DC sweep | 41.5 | 46.1 | 21.8 | 47.1 |
-| loads | 17.2 | 6.1 | 5.0 | 4.9 |
-| pump charge, PFD reset and late flag | 102.7 (32.3 and 70.4) | 57.3 | 49.9 | 43.0 |
-| divider chain | 52.7 | 38.6 | 37.3 | 37.9 |
-| rail | 51.1 | 32.3 | 28.7 | 30.2 |
-| clock pushing | 128.9 | 83.3 | 75.4 | 86.2 |
-| loop model | 1.3 | 1.1 | 1.2 | 1.1 |
-| bench | 871.4 | 695.2 | 665.4 | 709.7 |
+| detector | 51.5 | 45.8 | 46.9 | 37.3 |
+| oscillator, dual-core | 226.6 | 268.7 | 288.2 | 255.0 |
+| oscillator, single-core | 197.8 | 164.6 | 179.3 | 212.4 |
+| pump DC sweep | 41.5 | 37.0 | 18.2 | 50.2 |
+| loads | 17.2 | 5.1 | 5.4 | 5.7 |
+| pump charge, PFD reset and late flag | 102.7 (32.3 and 70.4) | 37.7 | 31.4 | 34.9 |
+| divider chain | 52.7 | 34.0 | 33.4 | 40.5 |
+| rail | 51.1 | 26.3 | 27.5 | 30.9 |
+| clock pushing | 128.9 | 72.9 | 74.2 | 100.4 |
+| loop model | 1.3 | 1.0 | 1.1 | 1.2 |
+| bench | 871.4 | 693.1 | 705.7 | 768.5 |
+
+The oscillator runs are the same at tt before and after, and so are the pump sweep, the divider
+and the clock pushing; their moves are the machine's.
 
 | deck | iterations before | after | timepoints before | after |
 |---|---|---|---|---|
 | detector ramp | 185428 | 155697 | 62681 | 52639 |
-| pump charge and PFD (two runs, now one) | 12374 + 25377 | 24455 | 3291 + 6164 | 6269 |
+| pump charge and PFD (two runs, now one) | 12374 + 25377 | 20229 | 3291 + 6164 | 5234 |
 | vctrl load operating point | 4473 | 1473 | | |
 | clock path at 4.6 GHz | 29971 | 23635 | 9348 | 7328 |
 | rail with settle low (each load) | 24332 | 16332 | 12032 | 8032 |
 
-Applied to the stages of the run before, these counts take about 7% off the bench at tt; the
-CI run's 531 s at tt would read about 490 s. What changed:
+Applied to the stages of the run before, these counts take about 9% off the bench at tt; the
+CI run's 531 s at tt would read about 485 s. What changed:
 
 - The detector run ends on an ngspice stop condition where amp_hi falls after the turn, so the
   second run to the end of the ramp is gone too. The trip reads the same to the last digit.
 - The PFD's late lags follow the seven equal-phase cycles of the pump charge run, from a second
   source in series with fb's clock. The pulse source now stops after seven pulses, so the first
   63 ns are those of the former run and the charge reads the same. The reset pulse is taken
-  from the same cycles, less half the pins' skew.
+  from the same cycles, less half the pins' skew. The run stops where late rises, and the cycle
+  that set it is the one its last point lies in.
 - The vctrl load's pseudo-transient operating point runs 50 us instead of 200 us. cvctrl_f from
   20, 50 and 200 us agrees within 2e-5.
 - The clock path's current at 4.6 GHz is read over two tap periods from 4 ns instead of 12.8 ns.
@@ -175,9 +179,10 @@ Attempts that did not work:
 8. Keeping only the written vectors in the oscillator decks gave the same waveforms and CPU within
    the noise on 3 to 6 ns runs.
 
-What is left is the oscillator part, 391 of 695 s at tt (378 s of ngspice in 71 passes): 132 s
-in the 16 kick-started pushing runs and the two transfer runs, 92 s in the second and third
-passes of runs that did not settle on their first, and the rest in first passes. Each run starts
+What is left is the oscillator part, 391 of 695 s at tt in the run of commit 604d5af (378 s of
+ngspice in 71 passes): 132 s in the 16 kick-started pushing runs and the two transfer runs, 92 s
+in the second and third passes of runs that did not settle on their first, and the rest in first
+passes. Each run starts
 from the presets the runs before it left, so any change in which runs are made moves the
 readings within the settling rule (attempt 4), and the model's relocks and tone move with them
 by more than their printed resolution. Those runs are the shared oscillator code's: a rerun of

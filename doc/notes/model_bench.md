@@ -147,11 +147,12 @@ the cold lock at tt from 52.672 to 52.664 us and the dual-core tone at ss_hot fr
 
 ### CPU by stage
 
-The bench prints its CPU by stage at exit. On commit 604d5af it read 695.2 s at tt, 665.4 s at
-ss_hot and 709.7 s at ff_cold, on a busy machine, of which the oscillator runs took 391, 402 and
-419 s (`signoff sim signoff/aboc.toml model --corner C --samples 0`, schematic). The pump charge
-and the PFD's late flag now come from one run, the detector run stops at its falling crossing, and
-the load, rail and 4.6 GHz runs are shorter; together that is about 7% of the bench at tt. The
+The bench prints its CPU by stage at exit. On commit c22a66e it read 693.1 s at tt, 705.7 s at
+ss_hot and 768.5 s at ff_cold, on a busy machine, of which the oscillator runs took 433, 468 and
+467 s (`signoff sim signoff/aboc.toml model --corner C --samples 0`, schematic). The pump charge
+and the PFD's late flag now come from one run that stops where late rises, the detector run
+stops at its falling crossing, and the load, rail and 4.6 GHz runs are shorter; by ngspice's
+iteration counts that is about 9% of the bench at tt. The
 stages before and after, the rows that moved and the attempts are in Loop model failures, section
 Bench CPU toward 200 s a corner.
 
