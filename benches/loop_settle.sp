@@ -3,7 +3,7 @@ Loop bench: settling run with the phase-domain oscillator and divider
 .include @TOP@/loop_core.spice
 .include @BENCHES@/standin/vco_div.spice
 .include @STDCELLS@
-.param ref_delay=@REF_DELAY@ pump_at=@PUMP_AT@ release=@RELEASE@ vset=@VSET@
+.param ref_delay=@ARM@ pump_at=@ARM@ release=@ARM@ vset=@VSET@
 .include @BENCHES@/loop_drive.sp
 
 * LOOP CORE
@@ -29,11 +29,21 @@ xshift vdd vddclk 0 fb_clk fb level_up
 * transistors of the loop core. It leaves the static error about 1.5 fC of pump charge (7 ps at
 * tt) more negative than a converged step (loop failure notes).
 .options method=trap klu
-.tran 20p @STOP@ 0 40p
+.tran 20p @LIMIT@ 0 40p
 .control
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(fb) v(vctrl)
+stop when time > @PAUSE@
 run
-wrdata @OUT@.txt v(ref) v(fb) v(vctrl)
+
+* STOPS
+* As in loop_transistor.sp; the bench also lets the run go on a window at a time until settled
+repeat @PAUSES@
+  wrdata @OUT@.txt v(ref) v(fb) v(vctrl)
+  shell sh @OUT@.pause
+  delete all
+  source @OUT@.resume
+end
 .endc
 .end

@@ -5,7 +5,7 @@ Loop bench: the whole loop on transistors from its start state
 .include @TOP@/clkpath.spice
 .include @TOP@/aboc.spice
 .include @STDCELLS@
-.param ref_delay=@REF_DELAY@ pump_at=@PUMP_AT@ release=@RELEASE@ vset=@VSET@
+.param ref_delay=@ARM@ pump_at=@ARM@ release=@ARM@ vset=@VSET@
 .include @BENCHES@/loop_drive.sp
 
 * LOOP
@@ -21,12 +21,13 @@ cpin pin 0 300f
 xtap_load tap 0 0 vbench vbench tap_b sky130_fd_sc_hd__inv_1
 
 * START STATE
-* Every node is given and no operating point is solved (see the loop notes)
+* The operating point holds every node the start state gives and solves the oscillator's other
+* nodes around them (see the loop notes)
 .include loop_ic.spice
 .ic v(vctrl)=@VSET@ v(xaboc.xloop.xlpf.zero)=@VSET@ v(preset)=@VSET@
 
 .options method=trap klu
-.tran 5p @STOP@ 0 5p uic
+.tran 5p @LIMIT@ 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -34,11 +35,21 @@ save v(ref) v(xaboc.fb) v(vctrl) v(xaboc.ap) v(xaboc.an) v(vdd) i(vdd) v(xaboc.v
 + v(xaboc.xclk.clk125m) v(xaboc.xloop.xreg.damp)
 + @m.xaboc.xloop.xcp.xup.msky130_fd_pr__pfet_01v8[id] @m.xaboc.xloop.xcp.xdn.msky130_fd_pr__nfet_01v8[id]
 + @m.xaboc.xloop.xreg.xmpass.msky130_fd_pr__pfet_01v8[id] @m.xaboc.xloop.xreg.xmbleed.msky130_fd_pr__nfet_01v8[id]
+stop when time > @PAUSE@
 run
-let i_pump = @m.xaboc.xloop.xcp.xup.msky130_fd_pr__pfet_01v8[id] - @m.xaboc.xloop.xcp.xdn.msky130_fd_pr__nfet_01v8[id]
+
+* STOPS
+* At each stop the vectors so far are written and the bench gives the next commands: the
+* reference, acquire and release with the next stop, or quit
+repeat @PAUSES@
+  let i_pump = @m.xaboc.xloop.xcp.xup.msky130_fd_pr__pfet_01v8[id] - @m.xaboc.xloop.xcp.xdn.msky130_fd_pr__nfet_01v8[id]
 * i_rail is what the pass device gives beyond the regulator's own bleeder
-let i_rail = @m.xaboc.xloop.xreg.xmpass.msky130_fd_pr__pfet_01v8[id] - @m.xaboc.xloop.xreg.xmbleed.msky130_fd_pr__nfet_01v8[id]
-wrdata @OUT@.txt v(ref) v(xaboc.fb) v(vctrl) v(xaboc.ap) v(xaboc.an) v(vdd) i(vdd) v(xaboc.vddclk)
+  let i_rail = @m.xaboc.xloop.xreg.xmpass.msky130_fd_pr__pfet_01v8[id] - @m.xaboc.xloop.xreg.xmbleed.msky130_fd_pr__nfet_01v8[id]
+  wrdata @OUT@.txt v(ref) v(xaboc.fb) v(vctrl) v(xaboc.ap) v(xaboc.an) v(vdd) i(vdd) v(xaboc.vddclk)
 + v(xaboc.xclk.clk125m) i_pump i_rail v(xaboc.xloop.xreg.damp)
+  shell sh @OUT@.pause
+  delete all
+  source @OUT@.resume
+end
 .endc
 .end

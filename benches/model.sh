@@ -125,13 +125,48 @@ trip_trim() {
 
 # PRESET FOR THE LOOP
 # As the logic calibrates: the code at a middle trim, the trim ramp at that code, the code
-# again at the trim; then the tuning at that code over the lock window
+# again at the trim; then the tuning at that code over the lock window.
+# The second search starts from the first one's code, which the trim ramp has run at the new
+# trim, and interpolates in 1/f^2 with the step per code between that code and its neighbour at
+# the middle trim. Like the logic's search from 32, it ends between two adjacent codes and takes
+# the nearer, without the runs far from 4.0 GHz.
 if [ "$FORM" = loop ]; then
+  stage characterisation
   code=$(osc_find_code 1 "$TARGET_HZ" "$park" 20)
   swing=()
   trip_trim preset "$code" 1
   trim=$last_trim
-  code=$(osc_find_code 1 "$TARGET_HZ" "$park" "$trim")
+
+  # done_freq CODE TRIM: the frequency of an earlier settled run at park, if there is one
+  done_freq() {
+    local key
+    key=$(echo "osc_done_${1}_1_${park}_${2}_${OSC_STEPS}_$(osc_supply_key)" | tr -c 'A-Za-z0-9._\n-' '_')
+    [ -f "$key.settle" ] && osc_value "$(cat "$key.settle")" freq_hz
+  }
+  per_code=$(awk -v c="$code" -v a="$(done_freq $((code - 1)) 20 || true)" -v f="$(done_freq "$code" 20)" \
+    -v b="$(done_freq $((code + 1)) 20 || true)" 'BEGIN {
+      if (a != "") { print 1 / f ^ 2 - 1 / a ^ 2; exit }
+      if (b != "") { print 1 / b ^ 2 - 1 / f ^ 2; exit }
+      exit 1 }') || { echo "model: no neighbour of code $code in the first search" >&2; exit 1; }
+  declare -A code_freq=()
+  below=-1
+  above=64
+  while :; do
+    [ -n "${code_freq[$code]:-}" ] || code_freq[$code]=$(osc_freq "find_1_$code" "$code" 1 "$park" "$trim" $OSC_STEPS)
+    if awk -v f="${code_freq[$code]}" -v t="$TARGET_HZ" 'BEGIN { exit !(f > t) }'; then below=$code; else above=$code; fi
+    [ $((above - below)) -gt 1 ] || break
+    [ "$below" != 63 ] && [ "$above" != 0 ] || break
+    next=$(awk -v c="$code" -v f="${code_freq[$code]}" -v t="$TARGET_HZ" -v k="$per_code" \
+      'BEGIN { n = c + (1 / t ^ 2 - 1 / f ^ 2) / k; printf "%d\n", (n < 0) ? n - 0.5 : n + 0.5 }')
+    [ "$next" -gt "$below" ] || next=$((below + 1))
+    [ "$next" -lt "$above" ] || next=$((above - 1))
+    code=$next
+  done
+  if [ "$below" -lt 0 ]; then code=$above
+  elif [ "$above" -gt 63 ]; then code=$below
+  elif awk -v a="${code_freq[$below]}" -v b="${code_freq[$above]}" -v t="$TARGET_HZ" 'BEGIN { exit !(a - t < t - b) }'; then code=$below
+  else code=$above
+  fi
   dual_vctrls=""
   dual_freqs=""
   for point in $VCTRL_POINTS; do
