@@ -480,11 +480,16 @@ whole_run() {
     rail_early=$(rail_at 'v(xaboc.vddclk)' "$early")
     rail_drift=$(calc "$(rail_at 'v(xaboc.vddclk)' "$(calc "$hold - 1e-9")") - $rail_early")
     elapsed "hold to $hold s at vctrl $vset V, rail load $iload A: $f_early then $f_pre Hz, rail drift $rail_drift V"
-    in_tolerance "$(calc "$f_pre - $f_early")" $FREQ_AGREE && break
+    "$MEAS" crossings loop.txt --signal 'v(xaboc.fb)' --level "$half" --list loop.fb.list > /dev/null || : > loop.fb.list
+    if in_tolerance "$(calc "$f_pre - $f_early")" $FREQ_AGREE; then
+      [ "$(wc -l < loop.fb.list)" -lt 2 ] || break
+      echo "loop $SIGNOFF_CORNER: fewer than two fb edges by $hold s, so the hold goes on" >&2
+    else
+      echo "loop $SIGNOFF_CORNER: the hold's windows differ by more than $FREQ_AGREE Hz, so it goes on" >&2
+    fi
     hold=$(calc "$hold + $HOLD_WINDOW")
     awk -v s="$hold" -v l="$HOLD_LIMIT" 'BEGIN { exit !(s > l) }' &&
       { echo "loop: the whole loop's oscillator has not settled within $HOLD_LIMIT s of its start" >&2; exit 1; }
-    echo "loop $SIGNOFF_CORNER: the hold's windows differ by more than $FREQ_AGREE Hz, so it goes on to $hold s" >&2
     arm "$(calc "$hold + 1e-9")"
     paused_send loop "${armed[@]}" "stop when time > $hold" resume
   done
@@ -498,6 +503,7 @@ whole_run() {
     'BEGIN { printf "%.6g\n", i - 200e-12 * (r1 - r0) / 7e-9 - 1.8e-9 * (d1 - d0) / 7e-9 }')
   if ! in_tolerance "$(calc "$f_pre - $TARGET_HZ")" $PRESET_TOLERANCE ||
      ! in_tolerance "$rail_drift" "$(calc "$RAIL_RATE * ($hold - 1e-9 - $early)")"; then
+    stage pre-run
     paused_end loop
     whole_pid=""
     shifted=$(calc "$TARGET_HZ - ($f_pre - $(tuning "$vset" | cut -d' ' -f1))")
@@ -547,7 +553,6 @@ transistor_run() {
       exit 1
     }
     try=$((try + 1))
-    stage pre-run
     elapsed "the hold missed 4.0 GHz or drifted, so the run starts again at vctrl $vset V with rail load $iload A"
     stage "start state"
     start_state
