@@ -44,8 +44,8 @@ xcp vdd 0 ib_cp lo hi lo hi hi lo hi lo vctrl cp
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ap) v(an) v(xvco.bp) v(xvco.bn) v(vctrl) @SAVES@
+save v(ap) v(an) v(xvco.bp) v(xvco.bn) v(vctrl) i(vdivclk) @SAVES@
 run
-wrdata @OUT@.dat v(ap) v(an) v(xvco.bp) v(xvco.bn) v(vctrl) @SAVES@
+wrdata @OUT@.dat v(ap) v(an) v(xvco.bp) v(xvco.bn) v(vctrl) i(vdivclk) @SAVES@
 .endc
 .end

@@ -18,7 +18,8 @@ RAIL_RATE=2.5e5                         # rail drift in a hold, 5 mV over 20 ns
 HOLD_WINDOW=6e-9
 HOLD_FIRST=14e-9                        # past the dividers' second edge at every corner
 HOLD_LIMIT=68e-9
-SETTLE_HOLD=18e-9                       # the settling run's stop, past its stand-in's second edge
+SETTLE_HOLD=10e-9                       # the settling run's stop, past its stand-in's first edge
+FB_REGULAR=6e-9                         # fb edges from here on lie on the dividers' period
 BUFFER_GUESS=0.1e-9                     # reference source to the PFD pin, until measured
 OSC_RUN_STOP=8e-9                       # oscillator run in the loop's vctrl network, doubled
 OSC_RUN_LIMIT=32e-9                     # while it has not settled
@@ -170,14 +171,15 @@ ref_pulse() {
 # the acquire, and the reference is moved so that its third edge, the first after the release,
 # comes two fb periods after that fb edge plus the lead. Two periods keep the same parity of
 # edges, because the whole loop's fb edges alternate by about 10 ps from one cycle to the next.
-# The dividers' first edge lies off their later ones (by 0.5 ns at tt), so it is never taken.
+# The dividers' first edges lie off their later ones (at tt one at 0.5 ns, at ss_hot two by
+# 3.3 ns, at ff_cold none), so only edges from FB_REGULAR on are taken.
 fb_edges() {
-  "$MEAS" crossings "$1.txt" --signal "$2" --level "$half" --list "$1.fb.list" > /dev/null
-  [ "$(wc -l < "$1.fb.list")" -ge 2 ] || { echo "loop: $1 has fewer than two fb edges by its stop" >&2; exit 1; }
+  "$MEAS" crossings "$1.txt" --signal "$2" --level "$half" --from $FB_REGULAR --list "$1.fb.list" > /dev/null
 }
 # fb_next NAME FB AT PERIOD: the predicted edge
 fb_next() {
   fb_edges "$1" "$2"
+  [ -s "$1.fb.list" ] || { echo "loop: no fb edge in $1 from $FB_REGULAR s by its stop" >&2; exit 1; }
   tail -1 "$1.fb.list" | awk -v at="$3" -v p="$4" '{ t = $1; while (t < at + 1.5e-9) t += p; printf "%.6e\n", t }'
 }
 # ref_first NAME FB AT PERIOD LEAD: sets first_ref, acquire, release and next_stop for a first
@@ -258,6 +260,12 @@ while :; do
   echo "loop $SIGNOFF_CORNER: the oscillator in the loop's vctrl network runs again to $osc_stop s" >&2
 done
 osc_network_hz=$(osc_freq_of loop_osc)
+
+# The rail's load, a first guess for the start state: the CML divider's current in that run and
+# the rest of the clock path's, which drew 0.51 mA per volt of VDD at tt, ss_hot and ff_cold at
+# 4.0 GHz in the whole loop's holds (loop failure notes)
+divider_a=$(measure mean loop_osc.dat 'i(vdivclk)' --signals 'i(vdivclk)' --from "$(osc_settled_from loop_osc)")
+iload=$(calc "-1 * $divider_a + 0.51e-3 * $supply")
 osc_keep_preset loop_osc "$code" 1 "$vset" "$trim" "$(osc_settled_from loop_osc)" \
   "$(osc_value "$(cat loop_osc.settle)" settled_to_s)" loop_osc.preset "$osc_source"
 vset_curve=$vset
@@ -372,7 +380,6 @@ start_state() {
     }' loop_osc_start.ic loop_vco_op.txt loop_start_op.txt loop_op.txt > loop_ic.spice ||
     { echo "loop: no start state from loop_op.txt, the oscillator run and the block operating points" >&2; exit 1; }
 }
-iload=1.9e-3                             # first guess of the clock path's current on the rail at 4 GHz
 start_state
 elapsed "start state from optran $OPTRAN and the block operating points"
 
@@ -480,10 +487,11 @@ whole_run() {
     rail_early=$(rail_at 'v(xaboc.vddclk)' "$early")
     rail_drift=$(calc "$(rail_at 'v(xaboc.vddclk)' "$(calc "$hold - 1e-9")") - $rail_early")
     elapsed "hold to $hold s at vctrl $vset V, rail load $iload A: $f_early then $f_pre Hz, rail drift $rail_drift V"
-    "$MEAS" crossings loop.txt --signal 'v(xaboc.fb)' --level "$half" --list loop.fb.list > /dev/null || : > loop.fb.list
+    "$MEAS" crossings loop.txt --signal 'v(xaboc.fb)' --level "$half" --from $FB_REGULAR --list loop.fb.list \
+      > /dev/null 2>&1 || : > loop.fb.list
     if in_tolerance "$(calc "$f_pre - $f_early")" $FREQ_AGREE; then
-      [ "$(wc -l < loop.fb.list)" -lt 2 ] || break
-      echo "loop $SIGNOFF_CORNER: fewer than two fb edges by $hold s, so the hold goes on" >&2
+      [ -s loop.fb.list ] && break
+      echo "loop $SIGNOFF_CORNER: no fb edge from $FB_REGULAR s by $hold s, so the hold goes on" >&2
     else
       echo "loop $SIGNOFF_CORNER: the hold's windows differ by more than $FREQ_AGREE Hz, so it goes on" >&2
     fi
