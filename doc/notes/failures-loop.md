@@ -238,9 +238,28 @@ where the bench before the changes took 1654 s at tt. Attempts, each on the sche
    against 319 s with the bench's 40 ps limit and the default `trtol`, so the limit is not what
    sets the step count there. Not used.
 
-What is left is the loop core's cost in the settling run at its 40 ps step limit, the whole
-loop's at its 5 ps step, and the characterisation in the model script's shared sections (about
-215 s at tt). Open, best figure 878 s at tt.
+Up to here, what was left was the loop core's cost in the settling run at its 40 ps step limit,
+the whole loop's at its 5 ps step, and the characterisation in the model script's shared
+sections (about 215 s at tt), with a best figure of 878 s at tt.
+
+7. No whole-loop pre-run, and the settling run only as long as its rule needs (2026-12-24). The
+   pre-runs existed because the whole loop started about 15 MHz off and settled with a 10 ns
+   time constant, and because the oscillator bench's curve put it 2.7 MHz off (sections Whole
+   loop off the oscillator bench's frequency and Start transient of the whole loop below). With
+   both fixed, the transistor run holds vctrl for 14 ns, is checked at a stop and goes on from
+   there, so nothing is simulated twice, and the settling run ends at the first window pair
+   that agrees from 1 µs on. At tt the whole loop went from 39,720 time points to 23,738 and the
+   settling run from about 62,800 to 28,300, and the bench from 1931 s of CPU to 1039 s
+   (`signoff sim signoff/aboc.toml loop --corner tt --samples 0`, schematic, the same machine;
+   stages and the other corners in the loop notes, CPU time). ss_hot took 1093 s and ff_cold
+   1220 s, each with one whole-loop run and no pre-run, and every row is met. The figures that
+   moved are in the loop notes (Figures without pre-runs).
+
+What is left at tt: the whole loop's run, 505 s for 117.6 ns at 21 ms a 5 ps point, the
+characterisation, 251 s, of which 94 s is the preset's oscillator runs and the rest the model
+bench's shared decks, and the settling run, 243 s at 8.5 ms a 40 ps point. That is 54% of the
+CPU before, against the half asked; scaled by the 2.2 times between this machine and the
+fastest whole CI run, about 480 s.
 
 ## A count window's bound on an oscillator edge
 
@@ -270,3 +289,84 @@ the cores oscillating and failed the same way. Fix: the deck starts Newton from 
 levels (taps, slices, tail and servo nodes, bank switches) in the preset's settled oscillator run,
 one `.nodeset` each; the same operating point then came out at tt (the same start state and
 pre-run frequencies as before), and ss_hot and ff_cold ran to their ends.
+
+## Whole loop off the oscillator bench's frequency
+
+The preset's vctrl from the oscillator bench's tuning curve put the whole loop 2.7 MHz above
+4.0 GHz at tt (first pre-run of the run of 2026-12-23, 0.867 V). Side runs of the oscillator
+deck at tt (schematic, code 22, trim 8, 8 ns from the same settled start, frequency over 2 to
+8 ns) split it up:
+
+| change to the oscillator run | frequency |
+|---|---|
+| the bench's run, vctrl on an ideal source at 0.8486 V, damped trapezoidal rule (xmu 0.495) | 3997.93 MHz |
+| plain trapezoidal rule, as the loop runs use | 3996.38 MHz |
+| and vctrl through the preset gate and the filter from a 0.8456 V preset, with the pump parked (vctrl 0.8498 V) | 3999.37 MHz |
+| the whole loop, same rule and start (preset 0.8456 V, vctrl 0.8486 V) | 3999.2 MHz |
+
+So the loop's own vctrl network, where the varactors leave a ripple at twice the oscillator
+frequency, reads about 3 MHz above an ideal source, and the damping reads 1.55 MHz above the
+plain rule. The park switch pulls vctrl 2.9 mV above the preset (0.37 MHz), and the bench's short
+oscillator runs read about 0.8 MHz below the level the tail servo reaches some 30 ns later.
+Fix: the bench runs the oscillator once in the loop's vctrl network with the plain rule
+(`benches/loop_osc.sp`) at the curve's vctrl and moves the preset by what it reads over Kvco
+(2.32 MHz at tt, `network_offset_mhz`). The whole loop then held at 4000.28 and 4000.16 MHz, so
+no second start was needed.
+
+## Start transient of the whole loop
+
+The whole loop started with `uic` from every node given. ngspice keeps the kit varactor's charge
+as the current of an inductor inside its charge-defined capacitor, which `.ic` cannot set, so
+every varactor started with no charge: in the first 60 ps vctrl rose from 0.846 to 1.07 V through
+the preset gate, and the slices and taps were thrown off (tap3 35 mV low), after which they came
+back through the ladder with a time constant of about 10 ns. The oscillator ran 15 MHz high at
+first and was still 0.4 MHz off at 44 ns, which is why the pre-runs needed 44 ns (runs of the
+whole loop's deck at tt, schematic, 30 ns each). Tried: the tanks and slow nodes from the
+oscillator bench's own start (coil current of the settled swing, slow nodes less their jump),
+still with `uic`: the same transient. Fix: no `uic`. The operating point holds every node the
+start state gives and solves the rest: the varactors' charges, the coil's inner nodes and the
+oscillator's nodes other than the tanks and the slow nodes, which start as the oscillator bench
+starts a run from a settled one. The coil's inner nodes must be left out, because a coil held at
+both ends takes an absurd DC current (74 MA in the first try). The whole loop then ran between
+3999.08 and 3999.49 MHz from 1 to 20 ns at the same preset, and its windows agree from the start.
+
+## Sources altered at a stop keep their old breakpoints
+
+The first settling run that set its reference at a stop read a phase series with jumps of up to
+10 ps between single cycles, where the run before read a smooth one (tt, schematic). ngspice sets
+a source's next breakpoint from the settings it has at the time and only looks again once that
+breakpoint is passed, so a pulse set to start at 1 us and altered at 18 ns gave no breakpoints
+at its new edges, and the 40 ps steps went across the reference's 50 ps ramps. Fix: before each
+stop the reference, acquire and release sources have their first corner 1 ns past the stop, so
+the next breakpoint is set from the altered settings (checked on a small RC deck: with the old
+corner at 100 ns there is no time point at the new edge, with it just past the stop there is).
+
+## A stop in the log
+
+The bench's log check stops on "simulation interrupted", which ngspice prints at every stop the
+deck asks for. The loop runs' log is checked by the bench with exactly those lines taken out,
+three a stop, and fails when their count differs from the stops it asked for. At the first stop
+ngspice may print the message it kept from the operating point ("Too many iterations without
+convergence", where the settling deck's first Newton pass gave way to gmin stepping) in place of
+"pause requested"; that is accepted at the first stop only.
+
+## Rail load of the first start
+
+With the start state's rail load at a fixed first guess of 1.9 mA, the first hold at ss_hot and
+ff_cold drifted by +8.7 and −15 mV against the 2.75 mV the rule allows over it, so each started
+again with the load read from its hold (1.695 and 2.277 mA), at the cost of a 14 and a 20 ns hold
+(48 and 105 s of CPU; `signoff sim signoff/aboc.toml loop --corner C --samples 0`, schematic).
+The CML divider's current in the oscillator run in the loop's vctrl network, 1.036, 0.813 and
+1.305 mA at tt, ss_hot and ff_cold, leaves 0.915, 0.882 and 0.972 mA for the rest of the clock
+path, 0.51 mA per volt of VDD at every corner within 2%. Fix: the first guess is the divider's
+current plus 0.51 mA/V times VDD. Tried first: the whole clock path in that oscillator run, which
+gives the load itself (1.941 mA at tt) but took 114 s of CPU for 8 ns with 11.8 Newton
+iterations a time point; not used.
+
+## The dividers' first fb edges
+
+The runs took the reference's alignment from the last fb edge before the stop and required two,
+because the dividers' first edge lies off their later ones. The edges at the start differ by
+corner: one at 0.5 ns at tt, two at 0.36 and 3.30 ns at ss_hot, and none at ff_cold, whose first
+edge at 9.03 ns is already a regular one, so two edges held the ff_cold run 6 ns longer. Fix:
+only edges from 6 ns on are taken, and the hold goes on until there is one.
