@@ -191,3 +191,11 @@ pushing runs started from settled runs, would cut most of that, and both move th
 tuning rows (Pushing runs started from the settled run). The clock pushing's four 48 ns runs, the
 divider ramp and the pump's DC sweep are the largest of the bench's own stages, each held by
 its settling or counting rule as above.
+
+9. The oscillator runs with the shared library's resumed passes (`OSC_RESUME=1`): a run that has
+   not settled goes on by a five-cycle window instead of starting again for twice its length.
+   Two model benches at tt on the merged benches of commit abec309, started in the same minute,
+   read 868 s and 776 s (oscillator 538 s against 424 s). The resumed runs settle on another
+   trajectory: dual-core bit 0's weight moved by 5%, the LSB from 17.89 to 17.04 MHz, the
+   dual-core pushing at 50 MHz from -108.4 to -124.0 MHz/V, the dual-core tone from 36.4 to
+   38.7 ps and the cold lock from 51.9 to 52.4 us. Not used.
