@@ -4,12 +4,12 @@
 FORM_RUNS=${LOOP_FORM:-two_run}        # two_run, or whole for the full transistor settling run
 REF_PERIOD=8e-9                         # as in loop_drive.sp
 PHASE_STEP=1e-9                         # initial phase error, fb ahead of ref
-SETTLE_MIN=1.0e-6                       # release to the settling run's first check, 125 edges
+SETTLE_MIN=2.2e-6                       # release to the settling run's first check, 275 edges
 SETTLE_LIMIT=8.8e-6
 SETTLE_WINDOW=10                        # reference cycles a window
 SETTLE_AGREE=1                          # ps between the last two windows, a tenth of the lock rule
 MODEL_TIME=2.2e-6                       # the model's phase step, long enough for its static error
-AGREE_POINTS=120                        # ref edges the model comparison needs, SETTLE_MIN's less five
+AGREE_POINTS=250                        # ref edges the model comparison needs, SETTLE_MIN's less 25
 START_LEAD=20e-12                       # twice the lock rule
 PRESET_TOLERANCE=1e6                    # hold frequency against 4.0 GHz
 FREQ_AGREE=0.5e6                        # the hold's two windows, as the oscillator rule

@@ -40,7 +40,11 @@ run() {
     status=1
   fi
   awk -v label="$label" '{ printf "%s: cpu %.1f s\n", label, $1 + $2 }' "$out/$name.time" >&2
+  stages="$stages${stages:+, }$label $(awk '{ printf "%.1f", $1 + $2 }' "$out/$name.time") s"
+  cpu=$(awk -v c="$cpu" '{ printf "%.1f", c + $1 + $2 }' "$out/$name.time")
 }
+stages=""
+cpu=0
 
 # LOGIC BENCH
 run logic_bench failures build/bin/logic_bench "${corners[@]}" --base "$base"
@@ -53,4 +57,6 @@ unknowns=$result
 # FIGURES
 [ -n "$failures" ] && echo "$failures"
 [ -n "$unknowns" ] && echo "$unknowns"
+echo "logic at tt: cpu by stage: $stages" >&2
+[ "$status" = 0 ] && echo "cpu_s = $cpu"
 exit $status
