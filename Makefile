@@ -4,7 +4,7 @@ CXXFLAGS = -O2 -std=c++17 -Wall -Wextra -Werror
 MEAS_SOURCES = model/meas/waveform.cpp model/meas/measure.cpp
 MEAS_HEADERS = $(wildcard model/meas/*.hpp)
 
-.PHONY: all meas test test-meas test-dr10 test-cpu-table signoff loop loop-whole tables plots clean
+.PHONY: all meas test test-meas test-dr10 test-vdev test-cpu-table signoff loop loop-whole tables plots clean
 
 all: meas model logic-bench
 
@@ -24,6 +24,10 @@ test-meas: build/bin/test_meas build/bin/aboc_meas
 
 test-dr10: build/bin/aboc_meas
 	tests/meas/dr10.sh build/bin/aboc_meas
+
+# The oscillator bench's device list and device-voltage reading
+test-vdev:
+	tests/meas/vdev_test.sh
 
 # The README's CPU tables come from doc/cpu_table.sh
 test-cpu-table:
@@ -149,7 +153,7 @@ signoff: meas model logic-bench
 	cat signoff/pending; \
 	exit $$status
 
-test: test-meas test-dr10 test-cpu-table test-model rtl-lint rtl-synth test-reset signoff
+test: test-meas test-dr10 test-vdev test-cpu-table test-model rtl-lint rtl-synth test-reset signoff
 
 # LOOP
 # The main job: the transistor loop at the typical corner, printing its figures

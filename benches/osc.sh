@@ -26,9 +26,11 @@ calc() {
 }
 
 # DEVICE VOLTAGE
-# Largest difference over the terminal pairs that one oscillator device spans, over the run's
-# settled windows. Every node named must be in the run's record.
-vdev_pairs() {
+# Largest difference over the terminal pairs of every MOSFET and varactor of the oscillator
+# level and over the listed node pairs across its tanks and MIM couplings, in a run's settled
+# windows. The runs read here keep every device terminal (OSC_DEVICES=1). vdev_of prints the
+# figure, the device and the pair.
+vdev_listed() {
   local tank core
   for tank in "v(ap) v(an)" "v(xvco.bp) v(xvco.bn)"; do
     set -- $tank
@@ -53,20 +55,10 @@ vdev_pairs() {
   echo "v(xvco.xbank_a.xp0) 0"; echo "v(xvco.xbank_a.xp0) v(vdd)"
 }
 vdev_of() {
-  vdev_pairs | awk -v from="$(osc_settled_from "$1")" -v record="$1.dat" '
-    FILENAME == "-" { a[++pairs] = $1; b[pairs] = $2; next }
-    FNR == 1 {
-      for (i = 1; i <= NF; i++) col[$i] = i
-      for (k = 1; k <= pairs; k++)
-        if ((a[k] != "0" && !(a[k] in col)) || (b[k] != "0" && !(b[k] in col))) {
-          print "no " a[k] " or " b[k] " in " record > "/dev/stderr"; exit 1 }
-      next
-    }
-    $1 < from { next }
-    function v(name) { return name == "0" ? 0 : $(col[name]) }
-    { rows++; for (k = 1; k <= pairs; k++) { d = v(a[k]) - v(b[k]); if (d < 0) d = -d; if (d > worst) worst = d } }
-    END { if (rows < 10 || worst == "") exit 1; printf "%.4f\n", worst }
-  ' - "$1.dat"
+  osc_devices
+  osc_device_pairs < osc_devices.txt > osc_device_pairs.txt
+  { vdev_listed | awk '{ print $1, $2, "listed" }'; cat osc_device_pairs.txt; } |
+    osc_vdev "$1.dat" "$(osc_settled_from "$1")"
 }
 
 vdev_max=0
@@ -191,7 +183,7 @@ for dual in 1 0; do
     [ "$2" = low ] || vctrl=$vctrl_high
     [ -z "${reach[$1]:-}" ] || return 0
     [ "$1" = "$code" ] || estimate=$(end_at "$1" "$2")
-    reach[$1]=$(OSC_RESUME=$([ "$1" = "$code" ] && echo 0 || echo 1) \
+    reach[$1]=$(OSC_RESUME=$([ "$1" = "$code" ] && echo 0 || echo 1) OSC_DEVICES=$([ "$1" = "$code" ] && echo 1 || echo 0) \
       osc_freq "range_${mode}_${1}_$2" "$1" "$dual" "$vctrl" "$trim" 200)
     echo "$mode code $1 $2 end: ${reach[$1]} Hz at 200 steps${estimate:+, estimated $estimate Hz}" >&2
   }
@@ -275,11 +267,15 @@ for dual in 1 0; do
   # DEVICE VOLTAGE AT THE HIGHEST CODE THE RAMP APPLIES (R3-4)
   # At the first code that trips the detector, at park, and at the final code over the range
   stage "device voltage"
-  OSC_RESUME=1 osc_run "vdev_${mode}_$code" "$code" "$dual" "$park" "$highest" 200
+  OSC_DEVICES=1 OSC_RESUME=1 osc_run "vdev_${mode}_$code" "$code" "$dual" "$park" "$highest" 200
+  vdev_mode=0
   for name in "vdev_${mode}_$code" "range_${mode}_${code}_low" "range_${mode}_${code}_high"; do
-    vdev=$(vdev_of "$name") || { echo "no device voltage from $name" >&2; exit 1; }
-    vdev_max=$(calc "($vdev > $vdev_max) ? $vdev : $vdev_max")
+    read vdev device pair < <(vdev_of "$name") && [ -n "$pair" ] ||
+      { echo "no device voltage from $name" >&2; exit 1; }
+    echo "$mode device voltage in $name: $vdev V, $device, $pair" >&2
+    vdev_mode=$(calc "($vdev > $vdev_mode) ? $vdev : $vdev_mode")
   done
+  vdev_max=$(calc "($vdev_mode > $vdev_max) ? $vdev_mode : $vdev_max")
 
   # TRAP STEP CHECK (DR-10)
   if [ "$dual" = 1 ]; then
@@ -292,6 +288,7 @@ for dual in 1 0; do
   eval "${mode}_low=\$low_ghz ${mode}_high=\$high_ghz ${mode}_overlap=\$overlap"
   eval "${mode}_kvco=\$kvco_park ${mode}_kvco_low=\$kvco_low ${mode}_kvco_high=\$kvco_high ${mode}_push=\$push"
   eval "${mode}_kvco_spread=\$kvco_spread ${mode}_trim_step=\$trim_step"
+  eval "${mode}_vdev=\$vdev_mode"
 done
 
 # MODE STEP (DR-1)
@@ -314,6 +311,8 @@ figure single_low_ghz "$single_low"
 figure single_high_ghz "$single_high"
 figure single_overlap_mhz "$single_overlap"
 figure vdev_max_v "$vdev_max"
+figure vdev_dual_v "$dual_vdev"
+figure vdev_single_v "$single_vdev"
 figure mode_step_pct "$mode_step"
 figure kvco_dual_mhz_v "$dual_kvco"
 figure kvco_dual_low_mhz_v "$dual_kvco_low"

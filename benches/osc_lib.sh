@@ -14,6 +14,7 @@ OSC_TONE=${OSC_TONE:-}                   # "FREQUENCY AMPLITUDE" of a sine on ev
 OSC_SAVE_WRITTEN=${OSC_SAVE_WRITTEN:-0}  # 1: keep only the vectors that the run's record holds
 OSC_RUN_FILE=${OSC_RUN_FILE:-}           # control lines that take the place of the deck's run
 OSC_RESUME=${OSC_RESUME:-0}              # 1: an unsettled run goes on by a window, see osc_run
+OSC_DEVICES=${OSC_DEVICES:-0}            # 1: the record holds every terminal of every device
 
 # SUPPLY PATHS (R3-6)
 # The bench's copy of vco_core takes the vdd connections of these devices from pins of their
@@ -140,6 +141,122 @@ osc_split_netlist() {
   ' "$ROOT/top/vco.spice" > osc_vco.spice || { rm -f osc_vco.spice; exit 1; }
 }
 
+# osc_devices: osc_devices.txt, every MOSFET and varactor of the oscillator level, from
+# osc_device_list on the bench's cells, the kit cells and the deck's xvco
+osc_devices() {
+  [ -s osc_devices.txt ] && return 0
+  osc_split_netlist
+  osc_device_list osc_cells.spice osc_vco.spice "$OSC_KIT_CELLS" "$ROOT/benches/osc_run.sp" > osc_devices.txt.new ||
+    { echo "cannot list the oscillator's devices" >&2; exit 1; }
+  mv osc_devices.txt.new osc_devices.txt
+}
+
+# osc_device_list NETLIST... DECK: one line for each MOSFET and varactor under the deck's xvco,
+# as its instance path and its terminals as record vectors (d g s b for a MOSFET, gate, well and
+# substrate for a varactor, 0 for ground). A cell that is neither a kit device nor a subcircuit
+# found in the files stops the caller, so a new device cannot drop out of the figure unseen.
+osc_device_list() {
+  awk '
+    function clean(line) { sub(/[ \t]\$.*/, "", line); sub(/^[ \t]+/, "", line); return tolower(line) }
+    function take(line, deck,   parts, n) {
+      n = split(line, parts, " ")
+      if (parts[1] == ".subckt") { cell = parts[2]; ports[cell] = line; lines[cell] = 0; return }
+      if (parts[1] == ".ends") { cell = ""; return }
+      if (cell != "" && parts[1] ~ /^x/) body[cell, ++lines[cell]] = line
+      if (deck && cell == "" && parts[1] == "xvco") top = line
+    }
+    # net(NODE, MAP, PREFIX): the record name of a node inside the instance PREFIX
+    function net(node, map, prefix) {
+      if (node in map) return map[node]
+      if (node == "0" || node == "gnd") return "0"
+      return prefix "." node
+    }
+    function vector(name) { return name == "0" ? "0" : "v(" name ")" }
+    function walk(line, prefix, outer,   parts, n, k, nodes, model, inner, header, h, path, terms, count) {
+      n = split(line, parts, " ")
+      nodes = 0
+      for (k = 2; k <= n && parts[k] !~ /=/; k++) nodes++
+      model = parts[nodes + 1]
+      nodes--
+      path = (prefix == "" ? "" : prefix ".") parts[1]
+      count = 0
+      if (model ~ /^sky130_fd_pr__(nfet|pfet)_/) count = 4
+      else if (model ~ /^sky130_fd_pr__cap_var/) count = 3
+      else if (model ~ /^sky130_fd_pr__(cap_mim|res_)/) return
+      if (count > 0) {
+        if (nodes != count) { print path ": " nodes " terminals on " model > "/dev/stderr"; bad = 1; return }
+        terms = path
+        for (k = 2; k <= count + 1; k++) terms = terms " " vector(net(parts[k], outer, prefix))
+        print terms
+        found++
+        return
+      }
+      if (!(model in ports)) { print path ": no cell " model > "/dev/stderr"; bad = 1; return }
+      h = split(ports[model], header, " ")
+      if (h - 2 != nodes) { print path ": " nodes " nodes on " model > "/dev/stderr"; bad = 1; return }
+      for (k = 3; k <= h; k++) inner[header[k]] = net(parts[k - 1], outer, prefix)
+      for (k = 1; k <= lines[model]; k++) walk(body[model, k], path, inner)
+    }
+    # A continued line (+) joins the line before it in the same file
+    FNR == 1 && held != "" { take(held, held_deck); held = "" }
+    /^\+/ { held = held " " substr(clean($0), 2); next }
+    { if (held != "") take(held, held_deck); held = clean($0); held_deck = (FILENAME == ARGV[ARGC - 1]) }
+    END {
+      if (held != "") take(held, held_deck)
+      if (top == "") { print "no xvco in " ARGV[ARGC - 1] > "/dev/stderr"; exit 1 }
+      n = split(top, parts, " ")
+      for (k = 2; k < n; k++) if (parts[k] != "0") deck[parts[k]] = parts[k]
+      walk(top, "", deck)
+      if (!found) { print "no devices under xvco" > "/dev/stderr"; exit 1 }
+      exit bad
+    }' "$@"
+}
+
+# osc_device_pairs: the terminal pairs of the devices listed on standard input, as "VECTOR
+# VECTOR DEVICE". A MOSFET gives all six. A varactor gives gate to well, across its oxide, and
+# well to substrate, across its junction: the kit model has no element from gate to substrate,
+# whose voltage lies across the two in series.
+osc_device_pairs() {
+  awk 'NF == 5 { for (i = 2; i <= NF; i++) for (j = i + 1; j <= NF; j++) if ($i != $j) print $i, $j, $1; next }
+    NF == 4 { if ($2 != $3) print $2, $3, $1; if ($3 != $4) print $3, $4, $1; next }
+    { print "garbled device line: " $0 > "/dev/stderr"; exit 1 }'
+}
+
+# osc_vdev RECORD FROM: the largest difference over the pairs on standard input ("VECTOR VECTOR
+# LABEL", 0 for ground) in the rows of RECORD from time FROM on, as "VOLTS LABEL VECTOR-VECTOR".
+# A pair named twice counts once. A vector missing from the record, an empty pair list or fewer
+# than ten rows is a failure.
+osc_vdev() {
+  awk -v from="$2" -v record="$1" '
+    FILENAME == "-" { key = ($1 < $2) ? $1 " " $2 : $2 " " $1
+      if (NF == 3 && !(key in seen)) { seen[key] = 1; a[++pairs] = $1; b[pairs] = $2; label[pairs] = $3 }
+      if (NF != 3) { print "garbled pair: " $0 > "/dev/stderr"; bad = 1; exit 1 }
+      next }
+    FNR == 1 {
+      for (i = 1; i <= NF; i++) col[$i] = i
+      for (k = 1; k <= pairs; k++)
+        if ((a[k] != "0" && !(a[k] in col)) || (b[k] != "0" && !(b[k] in col))) {
+          print "no " a[k] " or " b[k] " in " record > "/dev/stderr"; bad = 1; exit 1 }
+      next
+    }
+    $1 < from { next }
+    (NF != width && width != "") || /[^-+0-9.eE \t]/ { print "garbled row in " record " at " $1 > "/dev/stderr"; bad = 1; exit 1 }
+    { width = NF }
+    function v(name) { return name == "0" ? 0 : $(col[name]) }
+    { rows++; for (k = 1; k <= pairs; k++) { d = v(a[k]) - v(b[k]); if (d < 0) d = -d; if (at == "" || d > worst) { worst = d; at = k } } }
+    END { if (bad || pairs == 0 || rows < 10) exit 1; printf "%.4f %s %s-%s\n", worst, label[at], a[at], b[at] }
+  ' - "$1"
+}
+
+# osc_device_nodes SAVED: the device terminals that the fixed vectors of the record and SAVED
+# do not hold already
+osc_device_nodes() {
+  osc_devices
+  awk -v saved="$1 v(ap) v(an) v(xvco.bp) v(xvco.bn) v(vdd) v(vctrl) v(amp_hi)" '
+    BEGIN { n = split(saved, list, " "); for (k = 1; k <= n; k++) seen[list[k]] = 1 }
+    { for (k = 2; k <= NF; k++) if ($k != "0" && !($k in seen)) { seen[$k] = 1; printf "%s ", $k } }' osc_devices.txt
+}
+
 # osc_supply PATH: the source value of one supply path in this run's settings
 osc_supply() {
   local value="vdd+$OSC_VDD_OFFSET"
@@ -201,6 +318,7 @@ osc_deck() {
   # Keeping every vector of a 50 ns run costs about 10% of its CPU time. A bench that adds a
   # signal to the record after the deck is written leaves OSC_SAVE_WRITTEN at 0.
   saves="$OSC_COIL $(osc_slow_nodes | awk '{ printf "%s ", $2 }')"
+  [ "$OSC_DEVICES" != 1 ] || saves="$saves $(osc_device_nodes "$saves")"
   save_line="* every vector kept"
   if [ "$OSC_SAVE_WRITTEN" = 1 ]; then
     save_line=".save v(ap) v(an) v(xvco.bp) v(xvco.bn) i(vsup) i(vtail) i(vladder) v(vdd) v(vctrl) v(amp_hi) i(v.xvco.xcore_a.vsense_tail) $saves"
@@ -528,6 +646,7 @@ osc_run() {
   local name=$1 code=$2 dual=$3 vctrl=$4 trim=$5 steps=$6
   local key presets stop end status=0 kicks run_file deck_stop
   key=$(echo "osc_done_${code}_${dual}_${vctrl}_${trim}_${steps}_$(osc_supply_key)" | tr -c 'A-Za-z0-9._\n-' '_')
+  [ "$OSC_DEVICES" != 1 ] || key=${key}_devices
   rm -f "$name.dat" "$name.settle"
   if [ -f "$key.settle" ]; then
     ln "$key.dat" "$name.dat"

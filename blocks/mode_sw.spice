@@ -13,6 +13,13 @@ xtpn na onb nb vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 
 xsb pb short_b nb vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ 24 um: 20 ohm with core B idle, well below the winding reactance
 xsa pa vss na vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=3.48 pd=24.29 ps=24.29 $ never on, matches xsb on core A
 
+* GATE LINE BYPASS
+* The tanks' common-mode swing reaches on and onb through the gates of the transmission gates,
+* about 0.15 and 0.2 pF at twice the oscillation frequency, and the decode cells cannot hold
+* the lines against it. A MIM on each line to vss keeps them at their levels.
+xcbon on vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, ten times the gate load, so on moves by a tenth of the common mode
+xcbonb onb vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, the same for the PMOS gates on onb
+
 * IDLE TANK CLAMPS
 * With core B's tail off its tank has no DC level of its own and the operating point fails
 * to converge, so short_b also ties pb and nb to vss. Core A gets the same devices, always off.
