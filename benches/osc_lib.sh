@@ -616,9 +616,14 @@ osc_cpu_report() {
 osc_spice() {
   local name=$1 stop=$2 failed
   if osc_ngspice "$name.sp" "$name.log"; then
-    # From a kick, an operating point that threw the kit varactor's cosh out of range on its way
-    # is a failed start even where ngspice went on: the next kick is tried
-    if [ ! -f "$name.ic" ] && grep -q 'out of range for cosh' "$name.log"; then
+    # An operating point that threw the kit varactor's cosh out of range on its way is a failed
+    # start even where ngspice went on: from the presets the run starts again from the kick, and
+    # from a kick the next kick is tried
+    if grep -q 'out of range for cosh' "$name.log"; then
+      if [ -f "$name.ic" ]; then
+        echo "$name: the operating point from the presets threw the varactor's cosh out of range, see $SIGNOFF_DIR/$name.log" >&2
+        return 2
+      fi
       echo "$name: the operating point from the kick threw the varactor's cosh out of range, see $SIGNOFF_DIR/$name.log" >&2
       return 3
     fi
