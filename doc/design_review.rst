@@ -444,3 +444,21 @@ through the rows they name.
        lock position at tt, ss_hot and ff_cold, where the settling run's and the whole loop's
        lock positions differ by 2.2, 1.7 and 4.2 ps; ``correction_ok`` is 1 at every corner
        (schematic).
+
+Findings after the reviews
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F-1
+     - Temperature drift after one calibration takes 4.0 GHz beyond the varactor's reach.
+     - low
+     - None in the circuit: loss of lock recalibrates. Datasheet and logic note say so.
+     - Words only; no run yet.

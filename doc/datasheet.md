@@ -23,6 +23,15 @@ extracted yet. Random jitter is not estimated yet, because the model's noise sta
 | division | 32 (CML ÷2, four TSPC ÷2) |
 | output | 1.0 GHz, rail to rail, into 300 fF |
 | corners signed off | tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, R and C high), ff_cold (ff, 1.89 V, -40 °C, R and C low) |
+| temperature after calibration | bank code and trim held while locked; not the whole -40 to 125 °C range (below) |
+
+The calibration chooses the bank code and trim at the temperature the part runs at, and the
+logic holds them for as long as the loop stays locked. One calibration does not cover the
+whole temperature range: with the codes that a calibration at 27 °C leaves, 4.0 GHz lies beyond
+the varactor's reach over the lock window at -40 °C and at 125 °C. When the tank drifts that
+far, the logic sees the loss of lock, clears `lock` and calibrates again, so the clock is not
+clean until the new lock. A system that lets the die heat or cool across the range after a
+single calibration at power-up must expect that drop-out.
 
 ## Oscillator, both modes
 
@@ -90,6 +99,10 @@ table gives the bandwidth nearest a bound and the least margin. The tone is the 
 as the model bench forms it from the supply paths. The model carries the pump's charge at equal
 phase read with the loop's own PFD edges at the lock point. Lock and relock times run to a phase
 error under 10 ps with lock asserted and no restart after.
+
+The bandwidth and phase margin hold for a loop calibrated at the corner it runs at. After the
+temperature moves without a new calibration, vctrl sits nearer the ends of the varactor
+window, where Kvco is lower, and the loop is slower and its margin differs from the table.
 
 | figure (model) | dual tt | dual ss_hot | dual ff_cold | fallback tt | fallback ss_hot | fallback ff_cold | limit |
 |---|---|---|---|---|---|---|---|

@@ -164,6 +164,9 @@ fast.
   fails that mode. Lock clears the timeout count.
 - In LOCKED, two windows in a row off by more than 2 counts, or two windows in a row with `late`,
   clear the lock and restart the calibration at COARSE_TRIM.
+- The bank code and trim stay as calibrated while locked. A temperature change after
+  calibration can move the tank beyond the varactor's reach, and that is then handled as a loss
+  of lock, with a new calibration.
 
 Because a loop held off frequency at the pump's limit keeps its count within one but has `late`
 in every window, it is never called locked (design review R2-2). The first window after pump-on
