@@ -233,6 +233,17 @@ for mode in $modes; do
   final_trim=$last_trim
   swing_at "${mode}_ref" "$ref_code" "$dual" 12
   swing_at "${mode}_ref" "$ref_code" "$dual" 24
+
+  # SWING AGAINST FREQUENCY BETWEEN CODE 32 AND THE REFERENCE CODE
+  # The exponent p of amplitude ~ f^p at the search trim, which the model applies at every code
+  # away from the reference code
+  swing_at "${mode}_ref" "$ref_code" "$dual" "$search_trim"
+  amp_exponent=2
+  if [ "$ref_code" != 32 ]; then
+    amp_exponent=$(awk -v a="$(osc_amp "${mode}_c32_t$search_trim")" -v fa="$base" -v b="${swing[$search_trim]}" \
+      -v fb="$(osc_freq_of "${mode}_ref_t$search_trim")" 'BEGIN { printf "%.4f", log(a / b) / log(fa / fb) }')
+  fi
+  echo "model: $mode amplitude goes as f^$amp_exponent between code 32 and code $ref_code at trim $search_trim" >&2
   trims=$(printf '%s\n' "${!swing[@]}" | sort -n | tr '\n' ' ')
   amps=""
   for trim in $trims; do amps="$amps ${swing[$trim]}"; done
@@ -260,6 +271,7 @@ for mode in $modes; do
   push=$(awk '{ m = sqrt($2 ^ 2 + $3 ^ 2); printf "%.6g ", ($2 < 0) ? -m : m }' "${mode}_push.tones")
 
   eval "${mode}_ref_code=\$ref_code ${mode}_inv2=\$inv2 ${mode}_trims=\$trims ${mode}_amps=\$amps"
+  eval "${mode}_amp_exponent=\$amp_exponent"
   eval "${mode}_vctrls=\$vctrls ${mode}_freqs=\$freqs ${mode}_push=\$push"
 done
 
@@ -664,6 +676,7 @@ fi
 head_rows
 for mode in dual single; do
   eval "ref_code=\$${mode}_ref_code inv2=\$${mode}_inv2 trims=\$${mode}_trims amps=\$${mode}_amps"
+  eval "amp_exponent=\$${mode}_amp_exponent"
   eval "vctrls=\$${mode}_vctrls freqs=\$${mode}_freqs push=\$${mode}_push"
   row "${mode}_ref_code" "$ref_code"
   row "${mode}_vctrl_v" $vctrls
@@ -671,6 +684,7 @@ for mode in dual single; do
   row "${mode}_bit_inv2" $inv2
   row "${mode}_trim" $trims
   row "${mode}_amp_v" $amps
+  row "${mode}_amp_exponent" "$amp_exponent"
   row "${mode}_push_hz_v" $push
 done
 row amp_trip_v "$trip"

@@ -69,6 +69,7 @@ Tank::Tank(const ModeTable& table)
       reference_(table.vctrl_v, table.freq_hz),
       amplitude_(table.trim.empty() ? std::nullopt
                                      : std::optional<Curve>(Curve(table.trim, table.amp_v))),
+      amp_exponent_(table.amp_exponent),
       bit_inv2_(table.bit_inv2),
       kinks_(table.vctrl_v.begin() + 1, table.vctrl_v.end() - 1)
 {
@@ -100,14 +101,15 @@ double Tank::gain(int code, double vctrl) const
     return ratio * ratio * ratio * reference_.slope(vctrl);
 }
 
-// The tail current into R_p sets the swing. R_p of the coil, which has a fixed series loss,
-// grows as f^2, so a code away from the one the trim curve was read at scales it by (f/f_ref)^2.
+// The tail current into R_p sets the swing. R_p of the coil alone, with its fixed series loss,
+// would grow as f^2; the bank's and the varactors' losses make it grow more slowly, so the table
+// gives the exponent that the model bench reads between code 32 and the reference code.
 double Tank::amplitude(int code, int trim, double vctrl) const
 {
     const double ratio = frequency(code, vctrl) / frequency(ref_code_, vctrl);
     if (!amplitude_)
         throw std::runtime_error("the table holds no amplitude against trim");
-    return std::max(0.0, amplitude_->value(trim)) * ratio * ratio;
+    return std::max(0.0, amplitude_->value(trim)) * std::pow(ratio, amp_exponent_);
 }
 
 bool Tank::vctrl_for(int code, double frequency, double from, double to, double& vctrl) const

@@ -45,6 +45,7 @@ private:
     int ref_code_;
     Curve reference_;
     std::optional<Curve> amplitude_;  // absent in a table for the phase step alone
+    double amp_exponent_;
     std::array<double, 6> bit_inv2_;
     std::vector<double> kinks_;
 };

@@ -74,6 +74,7 @@ std::vector<KeySpec> key_specs()
         specs.push_back({mode + "_bit_inv2", Kind::number, 6});
         specs.push_back({mode + "_trim", Kind::number, 2, true});
         specs.push_back({mode + "_amp_v", Kind::number, 1, true});
+        specs.push_back({mode + "_amp_exponent", Kind::number, 1, false, false, true});
         specs.push_back({mode + "_push_hz_v", Kind::number, 1, true});
     }
     return specs;
@@ -163,6 +164,8 @@ ModeTable read_mode(const Reader& reader, const std::string& mode)
         table.trim = reader.numbers(mode + "_trim");
     if (reader.has(mode + "_amp_v"))
         table.amp_v = reader.numbers(mode + "_amp_v");
+    if (reader.has(mode + "_amp_exponent"))
+        table.amp_exponent = reader.numbers(mode + "_amp_exponent")[0];
     if (reader.has(mode + "_push_hz_v"))
         table.push_hz_v = reader.numbers(mode + "_push_hz_v");
     return table;
@@ -282,6 +285,8 @@ void validate_mode(const ModeTable& mode, const std::string& name, const Table& 
         for (double amplitude : mode.amp_v)
             non_negative(amplitude, name + "_amp_v");
     }
+    require(mode.amp_exponent >= 0 && mode.amp_exponent <= 4, name + "_amp_exponent",
+            "must be 0 to 4");
     if (checked_key(table, given, name + "_push_hz_v"))
         same_count(mode.push_hz_v.size(), table.tone_hz.size(), name + "_push_hz_v", "tone_hz");
 }

@@ -20,6 +20,7 @@ struct ModeTable {
     std::array<double, 6> bit_inv2{};
     std::vector<double> trim;
     std::vector<double> amp_v;
+    double amp_exponent = 2;  // amplitude against f at another code; 2 where the table has none
     std::vector<double> push_hz_v;
 };
 

@@ -138,6 +138,12 @@ void test_table_reader()
                       "key tone_hz: has 9 values, needs at least 10");
     CHECK_TABLE_FAILS(parse(edited("rail_gain", "rail_gain 0.1 0.1")), "key rail_gain");
     CHECK_TABLE_FAILS(parse(edited("corner", "corner")), "key corner");
+    CHECK_TABLE_FAILS(parse(table_text + "dual_amp_exponent -0.5\n"),
+                      "key dual_amp_exponent: must be 0 to 4");
+    CHECK_TABLE_FAILS(parse(table_text + "single_amp_exponent 2x\n"), "key single_amp_exponent");
+    CHECK_TABLE_FAILS(parse(table_text + "dual_amp_exponent 1 2\n"), "key dual_amp_exponent");
+    CHECK_NEAR(parse(table_text + "single_amp_exponent 1.25\n").single.amp_exponent, 1.25, 1e-12);
+    CHECK_NEAR(table.single.amp_exponent, 2, 1e-12);
 
     // not ascending
     CHECK_TABLE_FAILS(parse(edited("dual_vctrl_v", "dual_vctrl_v 0.3 0.5 0.9 0.7 1.1 1.3 1.5")),
@@ -260,11 +266,20 @@ void test_tank()
     CHECK_NEAR(tank.gain(40, 1.0),
                (tank.frequency(40, 1.0 + h) - tank.frequency(40, 1.0 - h)) / (2 * h), 1e3);
 
-    // amplitude: the trim curve at the reference code, (f / f_ref)^2 elsewhere
+    // amplitude: the trim curve at the reference code, (f / f_ref)^2 elsewhere in a table
+    // without an exponent
     CHECK_NEAR(tank.amplitude(27, 20, 0.9), 1.275, 1e-12);
     const double ratio = tank.frequency(32, 0.9) / tank.frequency(27, 0.9);
     CHECK_NEAR(tank.amplitude(32, 20, 0.9), 1.275 * ratio * ratio, 1e-12);
     CHECK(tank.amplitude(32, 20, 0.9) < tank.amplitude(27, 20, 0.9));
+
+    // with the table's exponent: 0.9 keeps more of the swing at code 32 than 2 does, and the
+    // reference code is unchanged
+    const Tank measured(parse(table_text + "dual_amp_exponent 0.9\n").dual);
+    CHECK_NEAR(measured.amplitude(27, 20, 0.9), 1.275, 1e-12);
+    CHECK_NEAR(measured.amplitude(32, 20, 0.9), 1.275 * std::pow(ratio, 0.9), 1e-12);
+    CHECK(measured.amplitude(32, 20, 0.9) > tank.amplitude(32, 20, 0.9));
+    CHECK(measured.amplitude(32, 20, 0.9) < measured.amplitude(27, 20, 0.9));
 
     double v = 0;
     CHECK(tank.vctrl_for(27, 4.0175e9, 0.9, 1.5, v));
