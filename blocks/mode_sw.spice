@@ -16,8 +16,9 @@ xsa pa vss na vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=3.48 pd=24
 * GATE LINE BYPASS
 * The tanks' common-mode swing reaches on and onb through the gates of the transmission gates,
 * about 0.15 and 0.2 pF at twice the oscillation frequency, and the decode cells cannot hold
-* the lines against it. A MIM on each line to vss keeps them at their levels.
-xcbon on vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, ten times the gate load, so on moves by a tenth of the common mode
+* the lines against it. Each line has a MIM to the rail it sits at in dual-core mode, so on
+* still follows vdd, as the buffer ties it there, and onb follows vss.
+xcbon on vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, ten times the gate load, so on moves by a tenth of the common mode
 xcbonb onb vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, the same for the PMOS gates on onb
 
 * IDLE TANK CLAMPS

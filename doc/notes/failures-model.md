@@ -199,3 +199,16 @@ its settling or counting rule as above.
    trajectory: dual-core bit 0's weight moved by 5%, the LSB from 17.89 to 17.04 MHz, the
    dual-core pushing at 50 MHz from -108.4 to -124.0 MHz/V, the dual-core tone from 36.4 to
    38.7 ps and the cold lock from 51.9 to 52.4 us. Not used.
+
+## Swing at code 32 taken as f^2
+
+The model scaled the swing at a code away from the reference code by (f/f_ref)^2, the law of the
+coil's fixed series loss. At ss_hot the model bench read 1.249 V at code 32 and trim 14 on
+transistors, where the trim curve at the reference code and f^2 gave 1.14 V. With the mode
+switches' gate-line capacitors the dual-core frequency fell by a few MHz and the reference code
+at ss_hot moved from 15 to 14; the model's swing at code 32 then stayed under the trip up to
+trim 31, the coarse trim gave up dual-core mode at once, and the cold lock ended in the fallback
+with no dual-core calibration for the bandwidth, margin, tone and relock rows (model bench at
+ss_hot on commit 4ffc220). The transistor oscillator trips there at trim 15. The bench now reads
+the exponent between code 32 and the reference code at the search trim, and the model applies
+it: about 0.9 at ss_hot, with which the same table locks dual-core at code 15 and trim 8.

@@ -20,6 +20,38 @@ With core B's tail off and its tank shorted, pb and nb had no DC level, and the 
 
 The first transmission gates (24 um NMOS, 36 um PMOS, both standard threshold) read 84 ohm at a 0.7 V tank common mode, where neither device has much gate drive. That is 0.58 of the tank half. Both devices moved to lvt (48 um NMOS, 64/0.35 PMOS), which gives 30 ohm, and the fixed tank cap was reduced to make up for their capacitance.
 
+## Mode switch gate lines below ground
+
+The device-voltage figure first read a hand-listed set of node pairs on the tanks, the core
+tops, the varactor slices, pbias and two bank nodes, and none on the mode switches. Read over
+every terminal pair of every MOSFET and varactor of the oscillator level, the bench gave 2.104 to
+2.113 V at ff_cold in dual-core mode (osc bench of commit 8d2e3e4 run on the former `mode_sw`,
+code 26, final trim plus one at park and final trim at both ends of vctrl), from the gate of
+`xtpp` to its well. `onb`, driven by one `inv_2` with 2 fF of wire, swung from -0.22 to
++0.19 V, and `on`, driven by one `buf_2`, rose to 1.92 V. The transmission gates present about
+0.2 pF (`onb`) and 0.15 pF (`on`) of gate capacitance at twice the oscillation frequency, which
+couples the tanks' common-mode swing onto the lines, and the decode cells cannot hold them
+against it.
+
+A 2 pF MIM on each line now holds `onb` within -0.03 to +0.03 V and `on` within 1.887 to
+1.892 V at ff_cold. Holding the lines also lowers the dual-core frequency by about 7 MHz at the
+4.0 GHz code, because the gates' channel charge no longer moves with the common mode. The bank
+absorbs it: the 4.0 GHz code moved from 26 to 25 at ff_cold.
+
+Both capacitors first went to vss. The osc bench then read -131.8 MHz/V of dual-core pushing at
+ff_cold against -105.8 MHz/V, but the 10 MHz tone transient read -54.2 against -54.7 MHz/V, and
+the error of the pushing sum against it rose from 5.9% to 22.4%. The static path readings
+behind the sum are differences of about 1 MHz between two runs of 13 cycles, each settled to
+0.5 MHz. Run to 16 ns, the same path decks gave -10.4, -10.3 and -10.4 MHz/V (bias, ladder,
+tail) against -10.7, -10.5 and -10.8 MHz/V before, so the circuit's pushing had not grown and
+the bench's short static runs had moved by their own error. With both capacitors to vss, four
+fallback runs at ff_cold from the presets of neighbouring codes failed at their first
+transient steps on core B's varactor expression, and each cost up to 230 s before it started
+again from the kick. Replayed from the same presets, the start of code 48 at vctrl 1.4 V ran
+without the capacitors, with either one alone, and with `on`'s capacitor to vdd. `on`'s
+capacitor now goes to vdd, the rail the buffer holds it at in dual-core mode, so the line
+follows the supply as it did before.
+
 ## Operating point errors on the idle core
 
 Even with the clamps, a plain Newton pass at ff_cold sometimes threw the varactor expression on core B out of range before gmin stepping converged. ngspice logs that as an error and the bench stops. The decks now use `noopiter`, which goes straight to gmin stepping.
@@ -71,6 +103,16 @@ collapsed. The kick start that the runs used before presets existed had passed t
 whose start from presets fails before its stop now starts again from the kick, and that start
 is judged by the settling rule as every other run is. The rerun at ff_cold passed, and its band
 ends lie within 3 MHz of those of the previous revision, which read before the slow nodes settled.
+
+## Preset start whose operating point overflows the varactor
+
+With the mode switches' gate-line capacitors, two runs that start from the presets of earlier
+runs threw the kit varactor's cosh out of range in the operating point: the trim search's run
+at trim 6 at ss_hot, where ngspice went on after dynamic gmin stepping, and the fallback's walk
+at code 41 and vctrl 0.4 V at ff_cold, whose time step then collapsed at 50 fs while ngspice
+still exited 0. The bench stopped on the logged errors. Such a run now counts as a failed start
+from the presets and starts again from the kick, as a run from a kick with the same message
+already tried the next kick.
 
 ## Stack mirror in triode
 

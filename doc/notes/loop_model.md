@@ -23,6 +23,7 @@ outside 0 to 63, a non-positive resistor, `pump_vmax_v` under `pump_vmin_v`, and
 | `ref_hz`, `ratio` | reference edges, fb and TAP division, the output at the oscillator over 4 |
 | `MODE_ref_code`, `MODE_vctrl_v`, `MODE_freq_hz`, `MODE_bit_inv2` | f(code, mode, vctrl) |
 | `MODE_trim`, `MODE_amp_v`, `amp_trip_v` | `amp_hi` |
+| `MODE_amp_exponent` (optional, 2 when left out) | the swing at another code than the reference |
 | `icp_up_a`, `icp_dn_a`, `pump_vmin_v`, `pump_vmax_v` | pump currents and compliance |
 | `pfd_reset_s`, `late_s` | PFD reset and the late flag |
 | `pump_q_zero_c` (optional, 0 when left out) | the pump's net charge a cycle at equal phase beyond the current mismatch over the reset, added on vctrl at each PFD reset |
@@ -106,9 +107,11 @@ Against closed forms and a fine Simpson integral the phase is within 1e-9 cycles
 4 GHz) over intervals up to 40 ns, which is ten times the longest interval the reference allows.
 
 The differential amplitude is the table's amplitude at the trim code, read at the reference code,
-times (f / f_ref)^2 at another code. The tail current sets the swing across R_p, and the coil's
-R_p grows as f^2 because its series loss is fixed. `amp_hi` is the amplitude above `amp_trip_v`,
-without delay (the logic synchronises it).
+times (f / f_ref)^p at another code, with p from `MODE_amp_exponent`. The tail current sets the
+swing across R_p. The coil's R_p alone would grow as f^2, because its series loss is fixed, but
+the bank's and the varactors' losses slow it, and the model bench reads p between code 32 and
+the reference code (0.9 at ss_hot in dual-core mode). A table without the key keeps p = 2.
+`amp_hi` is the amplitude above `amp_trip_v`, without delay (the logic synchronises it).
 
 ## Dividers and TAP
 

@@ -22,7 +22,8 @@ and any failed run or measurement stops the bench.
 | `amp_trip_v` | peak ramped from 0.68 to 0.80 of VDD and back at 1.35 mV/ns (the peak bench's rate) through 500 ohm a side; mean of the peaks at the rising and falling crossing of `amp_hi`. A stop condition ends the run at the falling crossing | `model_peak.sp` |
 | `MODE_bit_inv2` | code 32 and code 32 with each bit toggled, at park and at the search trim | oscillator |
 | `MODE_ref_code` | the code the bit model puts nearest 4.0 GHz | none |
-| `MODE_trim`, `MODE_amp_v` | differential peak at the reference code at park: the trims the trip search reads, and 12 and 24 | oscillator |
+| `MODE_trim`, `MODE_amp_v` | differential peak at the reference code at park: the trims the trip search reads, the search trim, and 12 and 24 | oscillator |
+| `MODE_amp_exponent` | ln(a32/a_ref)/ln(f32/f_ref) from the differential peak and frequency at code 32 and at the reference code, both at the search trim at park | oscillator |
 | `MODE_vctrl_v`, `MODE_freq_hz` | reference code at the final trim, vctrl 0.4, 0.65, park, 1.15 and 1.4 V | oscillator |
 | `MODE_push_hz_v` | reference code, final trim, park, vdd moved 50 mV either way (bias included) | oscillator |
 | `icp_up_a`, `icp_dn_a`, `pump_vmin_v`, `pump_vmax_v` | DC sweep of vctrl through 0.5 kohm at each isel, up held on in one copy and dn in another | `model_pump_dc.sp` |

@@ -119,6 +119,12 @@ one gate reads 30 ohm, 0.21 of the 145 ohm single-ended half of the tank, and it
 pa-na are 24/0.15 NMOS. Two minimum NMOS clamps on pb and nb close with the short, because an
 idle core B otherwise has no DC level.
 
+The gates of the transmission gates couple the tanks' common-mode swing onto their lines, about
+0.2 pF on `onb` and 0.15 pF on `on` at twice the oscillation frequency, and the decode cells that
+drive the lines cannot hold them at that frequency. Each line therefore carries a 2 pF MIM to
+the rail it sits at in dual-core mode, `on` to vdd and `onb` to vss, which keeps `onb` within
+0.03 V of vss and `on` within 5 mV of VDD at ff_cold.
+
 ## Results
 
 The figures below come from the final runs of this revision, the `osc` bench of commit c35ca09
