@@ -462,3 +462,8 @@ Findings after the reviews
      - low
      - None in the circuit: loss of lock recalibrates. Datasheet and logic note say so.
      - Words only; no run yet.
+   * - F-2
+     - Mode switch gate line ``onb`` rang to −0.22 V, 2.11 V gate to well, unread by the bench.
+     - high
+     - 2 pF MIM on each gate line; device voltage read over every device.
+     - ``osc`` bench, ``device_voltage_dual``.
