@@ -1,5 +1,6 @@
-# Sourced by the bench scripts. Each bench runs in $SIGNOFF_DIR, one ngspice
-# job at a time with one thread, because signoff runs benches side by side.
+# Sourced by the bench scripts. Each bench runs in $SIGNOFF_DIR, each ngspice job with one
+# thread, because signoff runs benches side by side. A bench runs one job at a time, or one in
+# each of its lanes (below).
 
 set -eu
 
@@ -22,10 +23,11 @@ bench_start=$SECONDS
 stage_name="set-up"
 stage_mark=0
 : > bench_stages.txt
+lane_name=""
 cpu_now() {
-  times > bench_times.txt
+  times > "bench_times${lane_name:+_$lane_name}.txt"
   cpu=$(awk '{ for (k = 1; k <= NF; k++) { split($k, part, "m"); sub(/s$/, "", part[2])
-               total += part[1] * 60 + part[2] } } END { printf "%.1f", total }' bench_times.txt)
+               total += part[1] * 60 + part[2] } } END { printf "%.1f", total }' "bench_times${lane_name:+_$lane_name}.txt")
 }
 stage() {
   cpu_now
@@ -46,6 +48,64 @@ bench_times() {
   fi
 }
 trap bench_times EXIT
+
+# LANES
+# Parts of a bench that share no run and no file run side by side, each in a lane: a background
+# subshell that keeps its own CPU by stage (a subshell's times start from zero) and hands its
+# results back as shell assignments in lane_NAME.vars. The script starts its lanes with lane,
+# then does nothing but wait in lanes_wait, so its own stages hold none of the lanes' CPU, which
+# its total takes in as each lane ends. A lane that fails stops the others and the bench.
+lane_pids=""
+# lane NAME VARIABLES FUNCTION [ARGS...]: FUNCTION in a lane; VARIABLES (one word, comma
+# separated) are the results it hands back. Its own names start with lane_, because a shell
+# function sees its caller's locals, and the lane's functions set names such as name.
+lane() {
+  local lane_label=$1 lane_results=$2 lane_result
+  shift 2
+  stage ""
+  (
+    trap - EXIT
+    lane_name=$lane_label
+    stage_name=""
+    stage_mark=0
+    "$@"
+    stage ""
+    for lane_result in ${lane_results//,/ }; do
+      printf '%s=%q\n' "$lane_result" "${!lane_result}"
+    done > "lane_$lane_label.vars.new"
+    mv "lane_$lane_label.vars.new" "lane_$lane_label.vars"
+  ) &
+  lane_pids="$lane_pids $!:$lane_label"
+}
+# lane_kill PID: a process and everything under it
+lane_kill() {
+  local child
+  for child in $(pgrep -P "$1" || true); do lane_kill "$child"; done
+  kill "$1" 2> /dev/null || true
+}
+# lanes_wait: waits for every lane, in the order they end; the caller then sources each
+# lane_NAME.vars at its top level
+lanes_wait() {
+  local entry pids="" ended status failed=""
+  for entry in $lane_pids; do pids="$pids ${entry%%:*}"; done
+  while [ -n "${pids// /}" ]; do
+    status=0
+    wait -n -p ended $pids || status=$?
+    pids=$(echo " $pids " | sed "s/ $ended / /")
+    [ "$status" = 0 ] && continue
+    for entry in $lane_pids; do
+      if [ "${entry%%:*}" = "$ended" ]; then failed=${entry#*:}; fi
+    done
+    for entry in $pids; do lane_kill "$entry"; done
+    for entry in $pids; do wait "$entry" 2> /dev/null || true; done
+    break
+  done
+  lane_pids=""
+  if [ -n "$failed" ]; then
+    echo "$BENCH: lane $failed failed" >&2
+    exit 1
+  fi
+}
 
 # Same front-end settings signoff gives its own decks
 cat > .spiceinit <<'INIT'

@@ -59,6 +59,7 @@ run_to_stop() {
 
 supply=$SIGNOFF_VDD
 park=$(calc "$supply / 2")
+half=$(calc "$supply / 2")
 rm -f "$TABLE.new"
 tones=$(awk -v n=$TONE_COUNT 'BEGIN { for (k = 0; k < n; k++) printf "%.4g ", 1e5 * 500 ^ (k / (n - 1)) }')
 
@@ -191,9 +192,9 @@ if [ "$FORM" = loop ]; then
   echo "model: loop preset code $code, trim $trim" >&2
 fi
 
-modes="dual single"
-[ "$FORM" = model ] || modes=""
-for mode in $modes; do
+# osc_mode MODE: the oscillator part of the table in one mode, left in MODE_* variables
+osc_mode() {
+  local mode=$1
   dual=$([ "$mode" = dual ] && echo 1 || echo 0)
   stage "osc_$mode"
 
@@ -273,173 +274,30 @@ for mode in $modes; do
   eval "${mode}_ref_code=\$ref_code ${mode}_inv2=\$inv2 ${mode}_trims=\$trims ${mode}_amps=\$amps"
   eval "${mode}_amp_exponent=\$amp_exponent"
   eval "${mode}_vctrls=\$vctrls ${mode}_freqs=\$freqs ${mode}_push=\$push"
-done
-
-# LOCK POINT
-# The loop locks where the dual-core tuning at the reference code crosses 4.0 GHz, so the pump's
-# currents and its charge at equal phase are read there
-lock_v=$(awk -v vs="$dual_vctrls" -v fs="$dual_freqs" -v t=$TARGET_HZ 'BEGIN {
-  n = split(vs, v, " "); split(fs, f, " ")
-  for (k = 1; k < n; k++)
-    if ((f[k] - t) * (f[k + 1] - t) <= 0 && f[k] != f[k + 1]) {
-      printf "%.4f\n", v[k] + (v[k + 1] - v[k]) * (t - f[k]) / (f[k + 1] - f[k]); exit }
-  exit 1 }') || {
-  echo "model: the dual-core tuning at the reference code does not cross 4.0 GHz over $dual_vctrls V" >&2
-  exit 1
 }
-echo "model: lock point at vctrl $lock_v V" >&2
 
-# PUMP CURRENTS AND COMPLIANCE
-stage pump_dc
-# One DC sweep of vctrl at each current setting. Each current is read at the lock point; the
-# compliance ends are where a current falls to half its value at park, the narrowest over the
-# settings.
-fill model_pump_dc.sp model_pump_dc.sp VDD="$supply" STEP="$(calc "$supply / 20")" SWEEP_END="$(calc "$supply * 1.025")"
-run_spice model_pump_dc.sp
-pump_currents=""
-for isel in 0 1 2 3; do
-  pump_currents="$pump_currents $(awk -v park="$park" -v lock="$lock_v" '
-    NR == 1 { for (k = 1; k <= NF; k++) column[$k] = k; next }
-    { n++; vu[n] = $(column["v(vctrl_u)"]); iu[n] = -$(column["i(vmeas_u)"])
-      vd[n] = $(column["v(vctrl_d)"]); id[n] = $(column["i(vmeas_d)"]) }
-    function at(v, x, y,   k) {
-      for (k = 1; k < n; k++)
-        if ((x[k] - v) * (x[k + 1] - v) <= 0 && x[k] != x[k + 1])
-          return y[k] + (y[k + 1] - y[k]) * (v - x[k]) / (x[k + 1] - x[k])
-      return "none"
-    }
-    # first point past park, going up for up and down for dn, where the current drops to half
-    function edge(x, y, half, step,   k, start) {
-      for (k = 1; k <= n; k++) if ((step > 0 && x[k] >= park) || (step < 0 && x[k] <= park)) { start = k; if (step > 0) break }
-      for (k = start; k >= 1 && k <= n; k += step)
-        if (y[k] < half) return x[k - step] + (x[k] - x[k - step]) * (half - y[k - step]) / (y[k] - y[k - step])
-      return "none"
-    }
-    END {
-      if (n < 10 || !("v(vctrl_u)" in column) || !("i(vmeas_d)" in column)) { print "short or garbled sweep" > "/dev/stderr"; exit 1 }
-      up = at(park, vu, iu); dn = at(park, vd, id)
-      if (up == "none" || dn == "none" || up <= 0 || dn <= 0) { print "no pump current at park" > "/dev/stderr"; exit 1 }
-      top = edge(vu, iu, up / 2, 1); bottom = edge(vd, id, dn / 2, -1)
-      up = at(lock, vu, iu); dn = at(lock, vd, id)
-      if (up == "none" || dn == "none" || up <= 0 || dn <= 0) { print "no pump current at the lock point" > "/dev/stderr"; exit 1 }
-      if (top == "none" || bottom == "none") { print "no compliance end in the sweep" > "/dev/stderr"; exit 1 }
-      printf "%.6e:%.6e:%.4f:%.4f", up, dn, bottom, top
-    }' model_pump_dc_$isel.txt)" || { echo "pump sweep at isel $isel failed" >&2; exit 1; }
-done
-read icp_up icp_dn pump_vmin pump_vmax < <(printf '%s\n' $pump_currents | awk -F: '
-  { up = up " " $1; dn = dn " " $2; if (NR == 1 || $3 > low) low = $3; if (NR == 1 || $4 < high) high = $4 }
-  END { gsub(/^ /, "", up); gsub(/^ /, "", dn); gsub(/ /, ",", up); gsub(/ /, ",", dn); print up, dn, low, high }')
-icp_up=${icp_up//,/ }
-icp_dn=${icp_dn//,/ }
-
-# FILTER, VCTRL LOAD AND PARK
-stage loads
-fill model_loads.sp model_loads.sp
-run_spice model_loads.sp
-fill model_park.sp model_park.sp
-run_spice model_park.sp
-filter_r=$(printed model_park_filter.txt filter_r_ohm)
-filter_c1=$(printed model_park_filter.txt filter_c1_f)
-filter_c2=$(printed model_park_filter.txt filter_c2_f)
-cvctrl=$(printed model_loads_cv.txt cvctrl_f)
-park_v=$(printed model_park_op.txt park_v)
-park_r=$(printed model_park_r.txt park_r_ohm)
-
-# PUMP CHARGE, RESET PULSE AND LATE FLAG
-stage pfd_and_zero
-# One run with ref and fb driven as in the loop, so the PFD's pins see the loop's own edges.
-# Seven reference cycles at equal phase come first. The charge of the last is referred to equal
-# phase at the pins through Icp times the pins' skew, and the model takes what the current
-# mismatch over the reset pulse does not already give. The last two cycles must agree within 5%
-# or 0.2 fC. The reset pulse is the mean up and dn width over the last four, less half the pins'
-# skew, by which one of the two starts early.
-# With the late output in the PFD, fb then lags by 0.5 to 1.7 ns in 0.1 ns steps, and late_s is
-# the reset pulse plus the lag at the pins half way between the last that leaves late clear and
-# the first that sets it. The run stops where late rises. The lags first end at 1.1 ns, past the
-# late lag of every corner, and the whole sweep runs only when late is still clear there. The
-# short run is the start of the whole one, with the same edges, so it reads the same figures.
-pfd_ports=$(awk 'tolower($1) == ".subckt" && $2 == "pfd" { print NF - 2 }' cells_and_corner.spice)
-if [ "$pfd_ports" = 9 ]; then
-  last_lags="1.1 1.7"
-  late_fields=(LATE=late LATE_LOAD="xlate lo late hi 0 0 vdd vdd late_q sky130_fd_sc_hd__dfrtp_1" \
-    LATE_VECTOR="v(late)" LATE_STOP="stop when v(late) > $(calc "$supply / 2") when time > 66n")
-elif [ "$pfd_ports" = 8 ]; then
-  last_lags=none
-  late_fields=(LATE= LATE_LOAD= LATE_VECTOR= LATE_STOP=)
-else
-  echo "pfd has $pfd_ports ports, expected 8 or 9" >&2
-  exit 1
-fi
-half=$(calc "$supply / 2")
-late_note="late_s from the PFD's late output, to within 50 ps"
-for last_lag in $last_lags; do
-  lags="0 0 0 0 0 0 0"
-  fb_lags="0 0"
-  if [ "$last_lag" != none ]; then
-    lags="$lags $(awk -v last="$last_lag" 'BEGIN { for (k = 0; 0.5 + 0.1 * k <= last + 0.01; k++) printf "%.3f ", 0.5 + 0.1 * k }')"
-    fb_lags=$(awk -v lags="$lags" 'BEGIN {
-      n = split(lags, lag, " ")
-      printf "0 0"
-      for (k = 8; k <= n; k++) {
-        t = 10 + 8 * (k - 1) + lag[k]
-        printf " %.4fn 0 %.4fn {0.85 * vdd} %.4fn {0.85 * vdd} %.4fn 0", t, t + 0.03, t + 4, t + 4.03
-      }
-    }')
-  fi
-  cycles=$(echo $lags | wc -w)
-  fill model_pump_zero.sp model_pump_zero.sp VSET="$lock_v" \
-    CORES_SIDE="$(awk -v c="$cvctrl" 'BEGIN { printf "%.3f", sqrt(c / 2e-15) }')" \
-    FB_LAGS="$fb_lags" STOP="$((cycles > 7 ? 8 * cycles + 8 : 63))n" "${late_fields[@]}"
-  run_to_stop model_pump_zero.sp
-  [ "$last_lag" != none ] || break
-
-  # The PFD sees reference edge k at 10 + 8k ns and late samples about 1 ns later. The run stops
-  # where late rises, so the cycle that set it is the one the last point lies in.
-  late_lag=""
-  if grep -q 'condition met: stop' model_pump_zero.log; then
-    k=$(awk 'NR > 1 { t = $1 } END { print int((t - 10e-9) / 8e-9) }' model_pump_zero.txt)
-    [ "$k" -gt 7 ] || { echo "late is already set at the shortest lag" >&2; exit 1; }
-    late_lag=$(echo $lags | awk -v k="$k" '{ print ($k + $(k + 1)) / 2 }')
-    break
-  fi
-  echo "model: late is still clear at an fb lag of $last_lag ns" >&2
-done
-
-zero_last=$(measure mean model_pump_zero.txt i_net --signals i_net --from 55e-9 --to 63e-9)
-zero_before=$(measure mean model_pump_zero.txt i_net --signals i_net --from 47e-9 --to 55e-9)
-awk -v a="$zero_before" -v b="$zero_last" 'BEGIN {
-  d = (a - b) * 8e-9; if (d < 0) d = -d; m = b * 8e-9; if (m < 0) m = -m
-  exit !(d <= 0.2e-15 || d <= 0.05 * m) }' || {
-  echo "model: the pump's charge at equal phase is not settled: $zero_before then $zero_last A" >&2
-  exit 1
+# PUMP SWEEP AND LOADS
+# The runs alone; they are read after the lock point is known
+pump_dc_runs() {
+  stage pump_dc
+  # One DC sweep of vctrl at each current setting. Each current is read at the lock point; the
+  # compliance ends are where a current falls to half its value at park, the narrowest over the
+  # settings.
+  fill model_pump_dc.sp model_pump_dc.sp VDD="$supply" STEP="$(calc "$supply / 20")" SWEEP_END="$(calc "$supply * 1.025")"
+  run_spice model_pump_dc.sp
 }
-pin_skew=$(measure delay model_pump_zero.txt delay_s --from-signal 'v(ref)' --to-signal 'v(fb)' \
-  --level "$half" --from 47e-9 --to 63e-9)
-widths=""
-for pulse in up dn; do
-  edges=$("$MEAS" edges model_pump_zero.txt --signal "v($pulse)" --level "$half" --from 29e-9 --to 61e-9)
-  widths="$widths $(calc "$(osc_value "$edges" duty) * $(osc_value "$edges" period_s)")"
-done
-pfd_reset=$(echo $widths | awk -v skew="$pin_skew" '{ if (skew < 0) skew = -skew; printf "%.6e", ($1 + $2 - skew) / 2 }')
-if [ "$pfd_ports" = 9 ]; then
-  if [ -z "$late_lag" ]; then
-    echo "late never sets for fb lags up to 1.7 ns" >&2
-    exit 1
-  fi
-  late_s=$(calc "$late_lag * 1e-9 + $pin_skew + $pfd_reset")
-else
-  late_s=$LATE_FALLBACK
-  late_note="late_s is a stand-in of 1 ns: the PFD in this netlist has no late output"
-fi
+load_runs() {
+  stage loads
+  fill model_loads.sp model_loads.sp
+  run_spice model_loads.sp
+  fill model_park.sp model_park.sp
+  run_spice model_park.sp
+}
 
-# The model adds the mismatch over the reset pulse itself
-pump_q_zero=$(awk -v i="$zero_last" -v skew="$pin_skew" -v up="$(echo $icp_up | awk '{ print $3 }')" \
-  -v dn="$(echo $icp_dn | awk '{ print $3 }')" -v t="$pfd_reset" 'BEGIN {
-  q = i * 8e-9 - (up + dn) / 2 * skew; printf "%.4e", q - (up - dn) * t }')
-echo "model: pump charge at equal phase $pump_q_zero C beyond the mismatch (pins $pin_skew s apart)" >&2
-
-# The loop form stops its characterisation here
-if [ "$FORM" = model ]; then
+# DIVIDER CHAIN, CLOCK RAIL AND DELAY PUSHING (model form)
+blocks() {
+  pump_dc_runs
+  load_runs
 
 # DIVIDER CHAIN
 stage divider
@@ -622,7 +480,181 @@ read fb_vddclk fb_vdd < model_push_fb.txt
 larger() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.6e\n", ((a < 0 ? -a : a) >= (b < 0 ? -b : b)) ? a : b }'; }
 out_vddclk=$(larger "$rise_vddclk" "$fall_vddclk")
 out_vdd=$(larger "$rise_vdd" "$fall_vdd")
+}
+
+# The model form runs three lanes: the oscillator in each mode, and the pump sweep, loads,
+# divider, rail and clock pushing. They share no run, no preset and no file, so each run is
+# the one the bench ran in order; the netlists that both oscillator lanes read are written
+# first. The loop form runs the pump sweep and loads alone.
+if [ "$FORM" = model ]; then
+  osc_split_netlist
+  osc_held_netlist
+  for mode in dual single; do
+    lane "$mode" "$(printf "${mode}_%s," ref_code inv2 trims amps amp_exponent vctrls freqs push)" osc_mode "$mode"
+  done
+  lane blocks div_max,div_note,rail_settle,rail_slow,rail_gains,out_vddclk,out_vdd,fb_vddclk,fb_vdd blocks
+  lanes_wait
+  . ./lane_dual.vars
+  . ./lane_single.vars
+  . ./lane_blocks.vars
+else
+  pump_dc_runs
+  load_runs
 fi
+
+# LOCK POINT
+# The loop locks where the dual-core tuning at the reference code crosses 4.0 GHz, so the pump's
+# currents and its charge at equal phase are read there
+lock_v=$(awk -v vs="$dual_vctrls" -v fs="$dual_freqs" -v t=$TARGET_HZ 'BEGIN {
+  n = split(vs, v, " "); split(fs, f, " ")
+  for (k = 1; k < n; k++)
+    if ((f[k] - t) * (f[k + 1] - t) <= 0 && f[k] != f[k + 1]) {
+      printf "%.4f\n", v[k] + (v[k + 1] - v[k]) * (t - f[k]) / (f[k + 1] - f[k]); exit }
+  exit 1 }') || {
+  echo "model: the dual-core tuning at the reference code does not cross 4.0 GHz over $dual_vctrls V" >&2
+  exit 1
+}
+echo "model: lock point at vctrl $lock_v V" >&2
+
+# PUMP CURRENTS AND COMPLIANCE
+stage pump_dc
+pump_currents=""
+for isel in 0 1 2 3; do
+  pump_currents="$pump_currents $(awk -v park="$park" -v lock="$lock_v" '
+    NR == 1 { for (k = 1; k <= NF; k++) column[$k] = k; next }
+    { n++; vu[n] = $(column["v(vctrl_u)"]); iu[n] = -$(column["i(vmeas_u)"])
+      vd[n] = $(column["v(vctrl_d)"]); id[n] = $(column["i(vmeas_d)"]) }
+    function at(v, x, y,   k) {
+      for (k = 1; k < n; k++)
+        if ((x[k] - v) * (x[k + 1] - v) <= 0 && x[k] != x[k + 1])
+          return y[k] + (y[k + 1] - y[k]) * (v - x[k]) / (x[k + 1] - x[k])
+      return "none"
+    }
+    # first point past park, going up for up and down for dn, where the current drops to half
+    function edge(x, y, half, step,   k, start) {
+      for (k = 1; k <= n; k++) if ((step > 0 && x[k] >= park) || (step < 0 && x[k] <= park)) { start = k; if (step > 0) break }
+      for (k = start; k >= 1 && k <= n; k += step)
+        if (y[k] < half) return x[k - step] + (x[k] - x[k - step]) * (half - y[k - step]) / (y[k] - y[k - step])
+      return "none"
+    }
+    END {
+      if (n < 10 || !("v(vctrl_u)" in column) || !("i(vmeas_d)" in column)) { print "short or garbled sweep" > "/dev/stderr"; exit 1 }
+      up = at(park, vu, iu); dn = at(park, vd, id)
+      if (up == "none" || dn == "none" || up <= 0 || dn <= 0) { print "no pump current at park" > "/dev/stderr"; exit 1 }
+      top = edge(vu, iu, up / 2, 1); bottom = edge(vd, id, dn / 2, -1)
+      up = at(lock, vu, iu); dn = at(lock, vd, id)
+      if (up == "none" || dn == "none" || up <= 0 || dn <= 0) { print "no pump current at the lock point" > "/dev/stderr"; exit 1 }
+      if (top == "none" || bottom == "none") { print "no compliance end in the sweep" > "/dev/stderr"; exit 1 }
+      printf "%.6e:%.6e:%.4f:%.4f", up, dn, bottom, top
+    }' model_pump_dc_$isel.txt)" || { echo "pump sweep at isel $isel failed" >&2; exit 1; }
+done
+read icp_up icp_dn pump_vmin pump_vmax < <(printf '%s\n' $pump_currents | awk -F: '
+  { up = up " " $1; dn = dn " " $2; if (NR == 1 || $3 > low) low = $3; if (NR == 1 || $4 < high) high = $4 }
+  END { gsub(/^ /, "", up); gsub(/^ /, "", dn); gsub(/ /, ",", up); gsub(/ /, ",", dn); print up, dn, low, high }')
+icp_up=${icp_up//,/ }
+icp_dn=${icp_dn//,/ }
+
+# FILTER, VCTRL LOAD AND PARK
+stage loads
+filter_r=$(printed model_park_filter.txt filter_r_ohm)
+filter_c1=$(printed model_park_filter.txt filter_c1_f)
+filter_c2=$(printed model_park_filter.txt filter_c2_f)
+cvctrl=$(printed model_loads_cv.txt cvctrl_f)
+park_v=$(printed model_park_op.txt park_v)
+park_r=$(printed model_park_r.txt park_r_ohm)
+
+# PUMP CHARGE, RESET PULSE AND LATE FLAG
+stage pfd_and_zero
+# One run with ref and fb driven as in the loop, so the PFD's pins see the loop's own edges.
+# Seven reference cycles at equal phase come first. The charge of the last is referred to equal
+# phase at the pins through Icp times the pins' skew, and the model takes what the current
+# mismatch over the reset pulse does not already give. The last two cycles must agree within 5%
+# or 0.2 fC. The reset pulse is the mean up and dn width over the last four, less half the pins'
+# skew, by which one of the two starts early.
+# With the late output in the PFD, fb then lags by 0.5 to 1.7 ns in 0.1 ns steps, and late_s is
+# the reset pulse plus the lag at the pins half way between the last that leaves late clear and
+# the first that sets it. The run stops where late rises. The lags first end at 1.1 ns, past the
+# late lag of every corner, and the whole sweep runs only when late is still clear there. The
+# short run is the start of the whole one, with the same edges, so it reads the same figures.
+pfd_ports=$(awk 'tolower($1) == ".subckt" && $2 == "pfd" { print NF - 2 }' cells_and_corner.spice)
+if [ "$pfd_ports" = 9 ]; then
+  last_lags="1.1 1.7"
+  late_fields=(LATE=late LATE_LOAD="xlate lo late hi 0 0 vdd vdd late_q sky130_fd_sc_hd__dfrtp_1" \
+    LATE_VECTOR="v(late)" LATE_STOP="stop when v(late) > $(calc "$supply / 2") when time > 66n")
+elif [ "$pfd_ports" = 8 ]; then
+  last_lags=none
+  late_fields=(LATE= LATE_LOAD= LATE_VECTOR= LATE_STOP=)
+else
+  echo "pfd has $pfd_ports ports, expected 8 or 9" >&2
+  exit 1
+fi
+late_note="late_s from the PFD's late output, to within 50 ps"
+for last_lag in $last_lags; do
+  lags="0 0 0 0 0 0 0"
+  fb_lags="0 0"
+  if [ "$last_lag" != none ]; then
+    lags="$lags $(awk -v last="$last_lag" 'BEGIN { for (k = 0; 0.5 + 0.1 * k <= last + 0.01; k++) printf "%.3f ", 0.5 + 0.1 * k }')"
+    fb_lags=$(awk -v lags="$lags" 'BEGIN {
+      n = split(lags, lag, " ")
+      printf "0 0"
+      for (k = 8; k <= n; k++) {
+        t = 10 + 8 * (k - 1) + lag[k]
+        printf " %.4fn 0 %.4fn {0.85 * vdd} %.4fn {0.85 * vdd} %.4fn 0", t, t + 0.03, t + 4, t + 4.03
+      }
+    }')
+  fi
+  cycles=$(echo $lags | wc -w)
+  fill model_pump_zero.sp model_pump_zero.sp VSET="$lock_v" \
+    CORES_SIDE="$(awk -v c="$cvctrl" 'BEGIN { printf "%.3f", sqrt(c / 2e-15) }')" \
+    FB_LAGS="$fb_lags" STOP="$((cycles > 7 ? 8 * cycles + 8 : 63))n" "${late_fields[@]}"
+  run_to_stop model_pump_zero.sp
+  [ "$last_lag" != none ] || break
+
+  # The PFD sees reference edge k at 10 + 8k ns and late samples about 1 ns later. The run stops
+  # where late rises, so the cycle that set it is the one the last point lies in.
+  late_lag=""
+  if grep -q 'condition met: stop' model_pump_zero.log; then
+    k=$(awk 'NR > 1 { t = $1 } END { print int((t - 10e-9) / 8e-9) }' model_pump_zero.txt)
+    [ "$k" -gt 7 ] || { echo "late is already set at the shortest lag" >&2; exit 1; }
+    late_lag=$(echo $lags | awk -v k="$k" '{ print ($k + $(k + 1)) / 2 }')
+    break
+  fi
+  echo "model: late is still clear at an fb lag of $last_lag ns" >&2
+done
+
+zero_last=$(measure mean model_pump_zero.txt i_net --signals i_net --from 55e-9 --to 63e-9)
+zero_before=$(measure mean model_pump_zero.txt i_net --signals i_net --from 47e-9 --to 55e-9)
+awk -v a="$zero_before" -v b="$zero_last" 'BEGIN {
+  d = (a - b) * 8e-9; if (d < 0) d = -d; m = b * 8e-9; if (m < 0) m = -m
+  exit !(d <= 0.2e-15 || d <= 0.05 * m) }' || {
+  echo "model: the pump's charge at equal phase is not settled: $zero_before then $zero_last A" >&2
+  exit 1
+}
+pin_skew=$(measure delay model_pump_zero.txt delay_s --from-signal 'v(ref)' --to-signal 'v(fb)' \
+  --level "$half" --from 47e-9 --to 63e-9)
+widths=""
+for pulse in up dn; do
+  edges=$("$MEAS" edges model_pump_zero.txt --signal "v($pulse)" --level "$half" --from 29e-9 --to 61e-9)
+  widths="$widths $(calc "$(osc_value "$edges" duty) * $(osc_value "$edges" period_s)")"
+done
+pfd_reset=$(echo $widths | awk -v skew="$pin_skew" '{ if (skew < 0) skew = -skew; printf "%.6e", ($1 + $2 - skew) / 2 }')
+if [ "$pfd_ports" = 9 ]; then
+  if [ -z "$late_lag" ]; then
+    echo "late never sets for fb lags up to 1.7 ns" >&2
+    exit 1
+  fi
+  late_s=$(calc "$late_lag * 1e-9 + $pin_skew + $pfd_reset")
+else
+  late_s=$LATE_FALLBACK
+  late_note="late_s is a stand-in of 1 ns: the PFD in this netlist has no late output"
+fi
+
+# The model adds the mismatch over the reset pulse itself
+pump_q_zero=$(awk -v i="$zero_last" -v skew="$pin_skew" -v up="$(echo $icp_up | awk '{ print $3 }')" \
+  -v dn="$(echo $icp_dn | awk '{ print $3 }')" -v t="$pfd_reset" 'BEGIN {
+  q = i * 8e-9 - (up + dn) / 2 * skew; printf "%.4e", q - (up - dn) * t }')
+echo "model: pump charge at equal phase $pump_q_zero C beyond the mismatch (pins $pin_skew s apart)" >&2
+
 
 # TABLE
 stage table

@@ -55,14 +55,14 @@ vdev_listed() {
   echo "v(xvco.xbank_a.xp0) 0"; echo "v(xvco.xbank_a.xp0) v(vdd)"
 }
 vdev_of() {
-  osc_devices
-  osc_device_pairs < osc_devices.txt > osc_device_pairs.txt
   { vdev_listed | awk '{ print $1, $2, "listed" }'; cat osc_device_pairs.txt; } |
     osc_vdev "$1.dat" "$(osc_settled_from "$1")"
 }
 
-vdev_max=0
-for dual in 1 0; do
+# mode_bench DUAL: every figure of one mode, left in MODE_* variables and, for dual-core, in
+# the variables of the figures read in that mode alone
+mode_bench() {
+  local dual=$1 mode
   mode=$([ "$dual" = 1 ] && echo dual || echo single)
 
   # CODE AND TRIM AT PARK
@@ -98,7 +98,7 @@ for dual in 1 0; do
   trim_step=$(calc "($freq_above - $freq_park) / 1e6")
   echo "$mode: code $code trim $trim amplitude $amplitude V at $freq_park Hz" >&2
   printf '| %s | %s | %s | %s | %s | %s |\n' "$SIGNOFF_CORNER" "$mode" "$code" "$trim" "$amplitude" \
-    "$amplitude_above" >> osc_trim.md
+    "$amplitude_above" > "osc_trim_$mode.md"
 
   # POWER OF THE CORES
   if [ "$dual" = 1 ]; then
@@ -275,7 +275,6 @@ for dual in 1 0; do
     echo "$mode device voltage in $name: $vdev V, $device, $pair" >&2
     vdev_mode=$(calc "($vdev > $vdev_mode) ? $vdev : $vdev_mode")
   done
-  vdev_max=$(calc "($vdev_mode > $vdev_max) ? $vdev_mode : $vdev_max")
 
   # TRAP STEP CHECK (DR-10)
   if [ "$dual" = 1 ]; then
@@ -289,7 +288,30 @@ for dual in 1 0; do
   eval "${mode}_kvco=\$kvco_park ${mode}_kvco_low=\$kvco_low ${mode}_kvco_high=\$kvco_high ${mode}_push=\$push"
   eval "${mode}_kvco_spread=\$kvco_spread ${mode}_trim_step=\$trim_step"
   eval "${mode}_vdev=\$vdev_mode"
-done
+}
+
+# The two modes run side by side, each in a lane: they share no run, no preset and no file, so
+# each run is the one the bench ran in order. The device list and the netlist with the tails
+# brought out are written first, because both lanes read them.
+osc_devices
+osc_device_pairs < osc_devices.txt > osc_device_pairs.txt
+osc_held_netlist
+mode_vars() {
+  local mode=$1 name
+  for name in code trim amp low high overlap kvco kvco_low kvco_high push kvco_spread trim_step vdev; do
+    printf '%s_%s,' "$mode" "$name"
+  done
+  for name in $OSC_PATHS; do printf '%s_static_%s,' "$mode" "$name"; done
+}
+dual_only="dual_park,power_dual,margin,tone,tone_ratio,tone_error,ppm"
+for node in $OSC_LADDER_TAPS; do dual_only="$dual_only,tap_$node"; done
+lane dual "$(mode_vars dual)$dual_only" mode_bench 1
+lane single "$(mode_vars single)" mode_bench 0
+lanes_wait
+. ./lane_dual.vars
+. ./lane_single.vars
+cat osc_trim_dual.md osc_trim_single.md >> osc_trim.md
+vdev_max=$(calc "($dual_vdev > $single_vdev) ? $dual_vdev : $single_vdev")
 
 # MODE STEP (DR-1)
 # Fallback at the dual-core code, core B shorted, same trim as dual-core

@@ -520,9 +520,11 @@ osc_check_log() {
 
 # osc_verdict_script: osc_verdict.sh in the run folder, called as KIND NAME TIME [PERIOD] at a
 # pause at TIME. "settle" judges NAME.part by the settling rule, and "tone" the two periods of
-# the tone before TIME as osc_push_tone does.
+# the tone before TIME as osc_push_tone does. Each shell writes its own copy and renames it, so
+# lanes that write it at once leave the same whole file.
 osc_verdict_script() {
-  cat > osc_verdict.sh.new <<SCRIPT
+  local copy=osc_verdict.sh.$BASHPID
+  cat > "$copy" <<SCRIPT
 #!/bin/bash
 set -u
 verdict=-1
@@ -551,7 +553,7 @@ case \$1 in
 esac
 printf 'Title: verdict\nDate: none\nPlotname: verdict\nFlags: real\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tsettled\tvoltage\nValues:\n0\t%s\n' "\$verdict" > "\$2.verdict"
 SCRIPT
-  mv osc_verdict.sh.new osc_verdict.sh
+  mv "$copy" osc_verdict.sh
 }
 
 # osc_paused_commands NAME KIND FIRST STEP COUNT [ARGUMENT]: control lines in place of a run

@@ -48,9 +48,13 @@ the bench's short static runs had moved by their own error. With both capacitors
 fallback runs at ff_cold from the presets of neighbouring codes failed at their first
 transient steps on core B's varactor expression, and each cost up to 230 s before it started
 again from the kick. Replayed from the same presets, the start of code 48 at vctrl 1.4 V ran
-without the capacitors, with either one alone, and with `on`'s capacitor to vdd. `on`'s
-capacitor now goes to vdd, the rail the buffer holds it at in dual-core mode, so the line
-follows the supply as it did before.
+without the capacitors, with either one alone, and with `on`'s capacitor to vdd, so `on`'s
+capacitor now goes to vdd, the rail the buffer holds it at in dual-core mode. That did not cure
+the starts in general: in the whole CI run of commit 65b7509 five runs threw the cosh out of
+range from their presets (three at ff_cold, one at ss_hot, one at tt) and started again from
+the kick, where the CI runs of commit 611292c, which stopped on that message, met it at no
+corner. Each costs the failed attempt, 70 to 270 s on that machine, and a run from the kick.
+The figures are those of runs that settled by the rule.
 
 ## Operating point errors on the idle core
 

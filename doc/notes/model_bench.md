@@ -15,7 +15,12 @@ alone. The default path always runs the model.
 
 Every run is a committed deck (`benches/model_*.sp`, with `@NAME@` fields the script fills) or
 an oscillator deck written by `benches/osc_lib.sh`. Each run is one ngspice job with one thread,
-and any failed run or measurement stops the bench.
+and any failed run or measurement stops the bench. After the detector the bench runs three lanes
+side by side, each a background shell with its own CPU by stage: the dual-core oscillator, the
+fallback oscillator, and the pump sweep, loads, divider chain, rail and clock pushing. They
+share no run, no preset and no file, so each lane runs the decks it ran in order before, from
+the same starts. The lock point, the pump's readings, the charge and PFD run, the table and the
+loop model follow once all three have ended. A lane that fails stops the others and the bench.
 
 | table keys | how | deck |
 |---|---|---|

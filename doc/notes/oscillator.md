@@ -238,7 +238,11 @@ Trim 22 still moves at 50 ns, so 22 to 18 are held 100 ns, and the reading walks
 
 ### CPU time of the bench
 
-The bench prints its CPU time by stage, and the CPU time and time points of every ngspice run
+The two modes run side by side, each in a lane of its own (a background shell with its own CPU
+by stage); they share no run, no preset and no file, so each runs the decks it ran in order
+before. The device list and the netlist copies that both read are written first, and the mode
+step, which starts from the fallback's presets at the dual-core code, follows once both end.
+The bench prints its CPU time by stage, summed over the lanes, and the CPU time and time points of every ngspice run
 with their sums by kind of run. The time points are the better measure of the work, because the
 CPU time of one and the same run moves by up to a third on a shared machine. The final runs, in
 s with the time points in thousands:
