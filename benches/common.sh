@@ -66,6 +66,7 @@ lane() {
   (
     trap - EXIT
     lane_name=$lane_label
+    lane_pids=""
     stage_name=""
     stage_mark=0
     "$@"

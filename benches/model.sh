@@ -63,34 +63,76 @@ half=$(calc "$supply / 2")
 rm -f "$TABLE.new"
 tones=$(awk -v n=$TONE_COUNT 'BEGIN { for (k = 0; k < n; k++) printf "%.4g ", 1e5 * 500 ^ (k / (n - 1)) }')
 
+# PUMP SWEEP AND LOADS
+# The runs alone; they are read after the lock point is known
+pump_dc_runs() {
+  stage pump_dc
+  # One DC sweep of vctrl at each current setting. Each current is read at the lock point; the
+  # compliance ends are where a current falls to half its value at park, the narrowest over the
+  # settings.
+  fill model_pump_dc.sp model_pump_dc.sp VDD="$supply" STEP="$(calc "$supply / 20")" SWEEP_END="$(calc "$supply * 1.025")"
+  run_spice model_pump_dc.sp
+}
+load_runs() {
+  stage loads
+  fill model_loads.sp model_loads.sp
+  run_spice model_loads.sp
+  fill model_park.sp model_park.sp
+  run_spice model_park.sp
+}
+
 # AMPLITUDE DETECTOR
-stage detector
 # The peak ramps from 0.68 to 0.80 of VDD and back at 1.35 mV/ns, the rate of the peak bench,
 # and the trip is the mean of the peaks at the rising and the falling crossing of amp_hi, which
 # cancels the detector's delay. The run stops at the falling crossing.
-ramp_ns=$(calc "0.12 * $supply / 1.35e-3")
-turn=$(calc "(20 + $ramp_ns) * 1e-9")
-peak_crossing() {
-  awk -v rising="$1" -v from="$2" -v to="$3" -v level="$(calc "$supply / 2")" '
-    NR == 1 { for (k = 1; k <= NF; k++) if ($k == "v(amp_hi)") column = k; next }
-    $1 < from || $1 > to { last = ""; next }
-    last != "" && ((rising && last < level && $column >= level) || (!rising && last >= level && $column < level)) {
-      printf "%.6e\n", time + (level - last) * ($1 - time) / ($column - last); found = 1; exit }
-    { last = $column; time = $1 }
-    END { if (!found) exit 1 }' model_peak.txt
+detector_part() {
+  stage detector
+  ramp_ns=$(calc "0.12 * $supply / 1.35e-3")
+  turn=$(calc "(20 + $ramp_ns) * 1e-9")
+  peak_crossing() {
+    awk -v rising="$1" -v from="$2" -v to="$3" -v level="$(calc "$supply / 2")" '
+      NR == 1 { for (k = 1; k <= NF; k++) if ($k == "v(amp_hi)") column = k; next }
+      $1 < from || $1 > to { last = ""; next }
+      last != "" && ((rising && last < level && $column >= level) || (!rising && last >= level && $column < level)) {
+        printf "%.6e\n", time + (level - last) * ($1 - time) / ($column - last); found = 1; exit }
+      { last = $column; time = $1 }
+      END { if (!found) exit 1 }' model_peak.txt
+  }
+  fill model_peak.sp model_peak.sp LOW=0.68 HIGH=0.80 RAMP="$ramp_ns ns" HALF="$(calc "$supply / 2")" \
+    TURN="$(calc "20 + $ramp_ns")n" STOP="$(calc "20 + 2 * $ramp_ns")n"
+  run_to_stop model_peak.sp
+  trip_rise=$(peak_crossing 1 5e-9 "$turn") || { echo "amp_hi does not rise on the ramp" >&2; exit 1; }
+  trip_fall=$(peak_crossing 0 "$turn" 1) || trip_fall=""
+  [ -n "$trip_fall" ] || { echo "amp_hi does not fall on the ramp" >&2; exit 1; }
+  peak_rise=$(measure amp model_peak.txt amp_pk --signal 'v(p)' --minus 'v(n)' \
+    --from "$(calc "$trip_rise - 2e-9")" --to "$trip_rise")
+  peak_fall=$(measure amp model_peak.txt amp_pk --signal 'v(p)' --minus 'v(n)' \
+    --from "$(calc "$trip_fall - 2e-9")" --to "$trip_fall")
+  trip=$(calc "($peak_rise + $peak_fall) / 2")
+  echo "model: detector trip $trip V (rising $peak_rise V, falling $peak_fall V)" >&2
 }
-fill model_peak.sp model_peak.sp LOW=0.68 HIGH=0.80 RAMP="$ramp_ns ns" HALF="$(calc "$supply / 2")" \
-  TURN="$(calc "20 + $ramp_ns")n" STOP="$(calc "20 + 2 * $ramp_ns")n"
-run_to_stop model_peak.sp
-trip_rise=$(peak_crossing 1 5e-9 "$turn") || { echo "amp_hi does not rise on the ramp" >&2; exit 1; }
-trip_fall=$(peak_crossing 0 "$turn" 1) || trip_fall=""
-[ -n "$trip_fall" ] || { echo "amp_hi does not fall on the ramp" >&2; exit 1; }
-peak_rise=$(measure amp model_peak.txt amp_pk --signal 'v(p)' --minus 'v(n)' \
-  --from "$(calc "$trip_rise - 2e-9")" --to "$trip_rise")
-peak_fall=$(measure amp model_peak.txt amp_pk --signal 'v(p)' --minus 'v(n)' \
-  --from "$(calc "$trip_fall - 2e-9")" --to "$trip_fall")
-trip=$(calc "($peak_rise + $peak_fall) / 2")
-echo "model: detector trip $trip V (rising $peak_rise V, falling $peak_fall V)" >&2
+
+# The loop form runs the detector, the first code search and the pump sweep and loads as
+# lanes, because none of them uses another's runs or presets; the model form runs the detector
+# alone and its lanes after it
+if [ "$FORM" = loop ]; then
+  loop_find_code() {
+    stage characterisation
+    code=$(osc_find_code 1 "$TARGET_HZ" "$park" 20)
+  }
+  loop_blocks() {
+    pump_dc_runs
+    load_runs
+  }
+  lane detector trip detector_part
+  lane find code loop_find_code
+  lane loads "" loop_blocks
+  lanes_wait
+  . ./lane_detector.vars
+  . ./lane_find.vars
+else
+  detector_part
+fi
 
 # OSCILLATOR
 # swing_at NAME CODE DUAL TRIM: the differential peak at park, kept in swing[TRIM]
@@ -145,7 +187,6 @@ trip_trim() {
 # the nearer, without the runs far from 4.0 GHz.
 if [ "$FORM" = loop ]; then
   stage characterisation
-  code=$(osc_find_code 1 "$TARGET_HZ" "$park" 20)
   swing=()
   trip_trim preset "$code" 1
   trim=$last_trim
@@ -274,24 +315,6 @@ osc_mode() {
   eval "${mode}_ref_code=\$ref_code ${mode}_inv2=\$inv2 ${mode}_trims=\$trims ${mode}_amps=\$amps"
   eval "${mode}_amp_exponent=\$amp_exponent"
   eval "${mode}_vctrls=\$vctrls ${mode}_freqs=\$freqs ${mode}_push=\$push"
-}
-
-# PUMP SWEEP AND LOADS
-# The runs alone; they are read after the lock point is known
-pump_dc_runs() {
-  stage pump_dc
-  # One DC sweep of vctrl at each current setting. Each current is read at the lock point; the
-  # compliance ends are where a current falls to half its value at park, the narrowest over the
-  # settings.
-  fill model_pump_dc.sp model_pump_dc.sp VDD="$supply" STEP="$(calc "$supply / 20")" SWEEP_END="$(calc "$supply * 1.025")"
-  run_spice model_pump_dc.sp
-}
-load_runs() {
-  stage loads
-  fill model_loads.sp model_loads.sp
-  run_spice model_loads.sp
-  fill model_park.sp model_park.sp
-  run_spice model_park.sp
 }
 
 # DIVIDER CHAIN, CLOCK RAIL AND DELAY PUSHING (model form)
@@ -485,7 +508,7 @@ out_vdd=$(larger "$rise_vdd" "$fall_vdd")
 # The model form runs three lanes: the oscillator in each mode, and the pump sweep, loads,
 # divider, rail and clock pushing. They share no run, no preset and no file, so each run is
 # the one the bench ran in order; the netlists that both oscillator lanes read are written
-# first. The loop form runs the pump sweep and loads alone.
+# first. The loop form has run the pump sweep and loads in its own lanes above.
 if [ "$FORM" = model ]; then
   osc_split_netlist
   osc_held_netlist
@@ -497,9 +520,6 @@ if [ "$FORM" = model ]; then
   . ./lane_dual.vars
   . ./lane_single.vars
   . ./lane_blocks.vars
-else
-  pump_dc_runs
-  load_runs
 fi
 
 # LOCK POINT

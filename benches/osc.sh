@@ -59,65 +59,8 @@ vdev_of() {
     osc_vdev "$1.dat" "$(osc_settled_from "$1")"
 }
 
-# mode_bench DUAL: every figure of one mode, left in MODE_* variables and, for dual-core, in
-# the variables of the figures read in that mode alone
-mode_bench() {
-  local dual=$1 mode
-  mode=$([ "$dual" = 1 ] && echo dual || echo single)
-
-  # CODE AND TRIM AT PARK
-  # Trim again after the search, because R_p of the tank follows the code (DR-8), then
-  # check the neighbouring code at the new trim, and trim again if it moves. The ideal trip
-  # only guides the trim search, so the detector's ramp below starts next to its answer.
-  stage "code and trim"
-  code=$(osc_find_code "$dual" 4.0e9 "$park" "$trim_start")
-  trim=$(osc_trim_search "$dual" "$code" "$park" "$trip" "$trim_start")
-  freq_park=$(osc_freq "park_${mode}_$code" "$code" "$dual" "$park" "$trim" 50)
-  neighbour=$(awk -v f="$freq_park" -v c="$code" 'BEGIN { print (f > 4.0e9) ? c + 1 : c - 1 }')
-  if [ "$neighbour" -ge 0 ] && [ "$neighbour" -le 63 ]; then
-    freq_next=$(osc_freq "park_${mode}_$neighbour" "$neighbour" "$dual" "$park" "$trim" 50)
-    if awk -v a="$freq_next" -v b="$freq_park" 'BEGIN { d = a - 4.0e9; e = b - 4.0e9; exit !(d * d < e * e) }'; then
-      code=$neighbour
-      trim=$(osc_trim_search "$dual" "$code" "$park" "$trip" "$trim")
-    fi
-  fi
-
-  # TRIM AS THE DETECTOR DECIDES IT (R3-4)
-  # In dual-core mode the detector trips at or above the ideal trip at every corner, so the
-  # ramp starts one code above the search's answer, where it reads the final trim or the one
-  # above it. In fallback it trips up to 40 mV lower (ss_hot), and the ramp starts at the answer.
-  stage detector
-  ramp_start=$trim
-  [ "$dual" != 1 ] || ramp_start=$((trim < 31 ? trim + 1 : 31))
-  trim=$(osc_trim_ramp "ramp_$mode" "$code" "$dual" "$park" "$ramp_start" "$supply")
-  highest=$((trim < 31 ? trim + 1 : 31))
-  freq_park=$(osc_freq "park_${mode}_$code" "$code" "$dual" "$park" "$trim" 50)
-  amplitude=$(osc_amp "park_${mode}_$code")
-  freq_above=$(osc_freq "above_${mode}_$code" "$code" "$dual" "$park" "$highest" 50)
-  amplitude_above=$(osc_amp "above_${mode}_$code")
-  trim_step=$(calc "($freq_above - $freq_park) / 1e6")
-  echo "$mode: code $code trim $trim amplitude $amplitude V at $freq_park Hz" >&2
-  printf '| %s | %s | %s | %s | %s | %s |\n' "$SIGNOFF_CORNER" "$mode" "$code" "$trim" "$amplitude" \
-    "$amplitude_above" > "osc_trim_$mode.md"
-
-  # POWER OF THE CORES
-  if [ "$dual" = 1 ]; then
-    output=$("$MEAS" power "park_${mode}_$code.dat" --voltage 'v(vdd)' --current 'i_osc' \
-      --from "$(osc_settled_from "park_${mode}_$code")")
-    power_dual=$(calc "$(osc_value "$output" power_w) * 1000")
-  fi
-
-  # GAIN AT PARK AND AT THE WINDOW ENDS
-  # Slopes over 0.25 V: the lower end, around park, and the upper end
-  stage gain
-  for point in 0.4 0.65 1.15 1.4; do
-    gain_freq[$point]=$(osc_freq "gain_${mode}_$point" "$code" "$dual" "$point" "$trim" 50)
-  done
-  kvco_park=$(calc "(${gain_freq[1.15]} - ${gain_freq[0.65]}) / 0.5 / 1e6")
-  kvco_low=$(calc "(${gain_freq[0.65]} - ${gain_freq[0.4]}) / 0.25 / 1e6")
-  kvco_high=$(calc "(${gain_freq[1.4]} - ${gain_freq[1.15]}) / 0.25 / 1e6")
-  kvco_spread=$(calc "$(printf '%s\n' "$kvco_park" "$kvco_low" "$kvco_high" | sort -g | tail -1) / $(printf '%s\n' "$kvco_park" "$kvco_low" "$kvco_high" | sort -g | head -1)")
-
+# mode_pushing: the supply paths of the mode that mode_bench runs, as one of its lanes
+mode_pushing() {
   # SUPPLY PUSHING BY PATH AND TONE FREQUENCY (R3-6, R3-13)
   # Each path's static figure is the sum's own value at 1 Hz
   stage pushing
@@ -134,36 +77,30 @@ mode_bench() {
   cat "push_${mode}.tones" >&2
   eval "$(awk -v m="$mode" -v paths="$OSC_PATHS" '{ n = split(paths, p, " ")
     for (k = 1; k <= n; k++) printf "%s_static_%s=%.6g\n", m, p[k], $(2 + 2 * k) / 1e6 }' "push_${mode}.dc")"
+}
 
-  # One transient with the tone on every path confirms the sum at the tone's frequency. It
-  # runs in dual-core mode only, because it is the bench's longest run. It starts from the end
-  # of the detector's hold at the final trim, because from a short run the servo's settling at
-  # ss_hot moved the carrier by 0.5 MHz over a period and the first two periods disagreed.
-  if [ "$dual" = 1 ]; then
-    stage "tone check"
-    osc_push_tone "tone_$mode" "$code" "$dual" "$park" "$trim" "ramp_${mode}_hold_$trim.held" > "tone_$mode.fm"
-    read tone_re tone_im < "tone_$mode.fm"
-    read tone_hz sum_re sum_im rest < "push_${mode}.check"
-    echo "$mode tone check at $OSC_TONE_HZ Hz: transient $tone_re $tone_im, sum of the paths $sum_re $sum_im (Hz/V)" >&2
-    tone=$(calc "($tone_re < 0 ? -1 : 1) * sqrt(($tone_re) ^ 2 + ($tone_im) ^ 2) / 1e6")
-    tone_ratio=$(calc "sqrt(($tone_re) ^ 2 + ($tone_im) ^ 2) / sqrt(($sum_re) ^ 2 + ($sum_im) ^ 2)")
-    tone_error=$(calc "100 * sqrt(($sum_re - ($tone_re)) ^ 2 + ($sum_im - ($tone_im)) ^ 2) / sqrt(($tone_re) ^ 2 + ($tone_im) ^ 2)")
-  fi
+# mode_tone: the tone check's transient, in dual-core mode
+# One transient with the tone on every path confirms the sum at the tone's frequency. It
+# runs in dual-core mode only, because it is the bench's longest run. It starts from the end
+# of the detector's hold at the final trim, because from a short run the servo's settling at
+# ss_hot moved the carrier by 0.5 MHz over a period and the first two periods disagreed.
+mode_tone() {
+  stage "tone check"
+  osc_push_tone "tone_$mode" "$code" "$dual" "$park" "$trim" "ramp_${mode}_hold_$trim.held" > "tone_$mode.fm"
+}
 
-  # LADDER TAPS AND THEIR MIRROR (R3-2)
-  # Settled levels at the 4.0 GHz code, and the top tap's mirror: V_DS less its saturation
-  # voltage at the operating point
-  if [ "$dual" = 1 ]; then
-    for node in $OSC_LADDER_TAPS; do
-      output=$("$MEAS" mean "park_${mode}_$code.dat" --signals "v(xvco.xcore_a.$node)" \
-        --from "$(osc_settled_from "park_${mode}_$code")")
-      eval "tap_$node=\$(osc_value \"\$output\" 'v(xvco.xcore_a.$node)')"
-    done
-    eval "top_tap=\$tap_${OSC_LADDER_TAPS##* }"
-    margin=$(awk -v v="$supply" -v t="$top_tap" '$1 == "mirror_vdsat" { m = v - t - $2; found = 1 }
-      END { if (!found) exit 1; printf "%.4f\n", m }' "transfer_$mode.mirror") ||
-      { echo "no mirror reading in transfer_$mode.mirror" >&2; exit 1; }
-  fi
+# mode_tuning: gain, range and device voltage of the mode
+mode_tuning() {
+  # GAIN AT PARK AND AT THE WINDOW ENDS
+  # Slopes over 0.25 V: the lower end, around park, and the upper end
+  stage gain
+  for point in 0.4 0.65 1.15 1.4; do
+    gain_freq[$point]=$(osc_freq "gain_${mode}_$point" "$code" "$dual" "$point" "$trim" 50)
+  done
+  kvco_park=$(calc "(${gain_freq[1.15]} - ${gain_freq[0.65]}) / 0.5 / 1e6")
+  kvco_low=$(calc "(${gain_freq[0.65]} - ${gain_freq[0.4]}) / 0.25 / 1e6")
+  kvco_high=$(calc "(${gain_freq[1.4]} - ${gain_freq[1.15]}) / 0.25 / 1e6")
+  kvco_spread=$(calc "$(printf '%s\n' "$kvco_park" "$kvco_low" "$kvco_high" | sort -g | tail -1) / $(printf '%s\n' "$kvco_park" "$kvco_low" "$kvco_high" | sort -g | head -1)")
 
   # RANGE AT 200 STEPS A CYCLE (DR-10)
   # The code's own ends run first at 200 steps. The other codes are walked at 50 steps, down
@@ -279,6 +216,91 @@ mode_bench() {
   # TRAP STEP CHECK (DR-10)
   if [ "$dual" = 1 ]; then
     ppm=$(calc "(${gain_freq[0.4]} - ${reach_low[$code]}) / ${reach_low[$code]} * 1e6")
+  fi
+}
+
+# mode_bench DUAL: every figure of one mode, left in MODE_* variables and, for dual-core, in
+# the variables of the figures read in that mode alone
+mode_bench() {
+  local dual=$1 mode
+  mode=$([ "$dual" = 1 ] && echo dual || echo single)
+
+  # CODE AND TRIM AT PARK
+  # Trim again after the search, because R_p of the tank follows the code (DR-8), then
+  # check the neighbouring code at the new trim, and trim again if it moves. The ideal trip
+  # only guides the trim search, so the detector's ramp below starts next to its answer.
+  stage "code and trim"
+  code=$(osc_find_code "$dual" 4.0e9 "$park" "$trim_start")
+  trim=$(osc_trim_search "$dual" "$code" "$park" "$trip" "$trim_start")
+  freq_park=$(osc_freq "park_${mode}_$code" "$code" "$dual" "$park" "$trim" 50)
+  neighbour=$(awk -v f="$freq_park" -v c="$code" 'BEGIN { print (f > 4.0e9) ? c + 1 : c - 1 }')
+  if [ "$neighbour" -ge 0 ] && [ "$neighbour" -le 63 ]; then
+    freq_next=$(osc_freq "park_${mode}_$neighbour" "$neighbour" "$dual" "$park" "$trim" 50)
+    if awk -v a="$freq_next" -v b="$freq_park" 'BEGIN { d = a - 4.0e9; e = b - 4.0e9; exit !(d * d < e * e) }'; then
+      code=$neighbour
+      trim=$(osc_trim_search "$dual" "$code" "$park" "$trip" "$trim")
+    fi
+  fi
+
+  # TRIM AS THE DETECTOR DECIDES IT (R3-4)
+  # In dual-core mode the detector trips at or above the ideal trip at every corner, so the
+  # ramp starts one code above the search's answer, where it reads the final trim or the one
+  # above it. In fallback it trips up to 40 mV lower (ss_hot), and the ramp starts at the answer.
+  stage detector
+  ramp_start=$trim
+  [ "$dual" != 1 ] || ramp_start=$((trim < 31 ? trim + 1 : 31))
+  trim=$(osc_trim_ramp "ramp_$mode" "$code" "$dual" "$park" "$ramp_start" "$supply")
+  highest=$((trim < 31 ? trim + 1 : 31))
+  freq_park=$(osc_freq "park_${mode}_$code" "$code" "$dual" "$park" "$trim" 50)
+  amplitude=$(osc_amp "park_${mode}_$code")
+  freq_above=$(osc_freq "above_${mode}_$code" "$code" "$dual" "$park" "$highest" 50)
+  amplitude_above=$(osc_amp "above_${mode}_$code")
+  trim_step=$(calc "($freq_above - $freq_park) / 1e6")
+  echo "$mode: code $code trim $trim amplitude $amplitude V at $freq_park Hz" >&2
+  printf '| %s | %s | %s | %s | %s | %s |\n' "$SIGNOFF_CORNER" "$mode" "$code" "$trim" "$amplitude" \
+    "$amplitude_above" > "osc_trim_$mode.md"
+
+  # POWER OF THE CORES
+  if [ "$dual" = 1 ]; then
+    output=$("$MEAS" power "park_${mode}_$code.dat" --voltage 'v(vdd)' --current 'i_osc' \
+      --from "$(osc_settled_from "park_${mode}_$code")")
+    power_dual=$(calc "$(osc_value "$output" power_w) * 1000")
+  fi
+
+  # LANES OF THE MODE
+  # The supply-path runs keep presets of their own and the tone check starts from the
+  # detector's hold, so neither shares a preset with the tuning runs
+  lane "${mode}_push" "push,$(for path in $OSC_PATHS; do printf '%s_static_%s,' "$mode" "$path"; done)" mode_pushing
+  [ "$dual" != 1 ] || lane "${mode}_tone" "" mode_tone
+  lane "${mode}_tuning" "kvco_park,kvco_low,kvco_high,kvco_spread,low_ghz,high_ghz,overlap,vdev_mode$([ "$dual" != 1 ] || echo ,ppm)" mode_tuning
+  lanes_wait
+  . "./lane_${mode}_push.vars"
+  . "./lane_${mode}_tuning.vars"
+
+  # TONE CHECK AGAINST THE SUM
+  stage pushing
+  if [ "$dual" = 1 ]; then
+    read tone_re tone_im < "tone_$mode.fm"
+    read tone_hz sum_re sum_im rest < "push_${mode}.check"
+    echo "$mode tone check at $OSC_TONE_HZ Hz: transient $tone_re $tone_im, sum of the paths $sum_re $sum_im (Hz/V)" >&2
+    tone=$(calc "($tone_re < 0 ? -1 : 1) * sqrt(($tone_re) ^ 2 + ($tone_im) ^ 2) / 1e6")
+    tone_ratio=$(calc "sqrt(($tone_re) ^ 2 + ($tone_im) ^ 2) / sqrt(($sum_re) ^ 2 + ($sum_im) ^ 2)")
+    tone_error=$(calc "100 * sqrt(($sum_re - ($tone_re)) ^ 2 + ($sum_im - ($tone_im)) ^ 2) / sqrt(($tone_re) ^ 2 + ($tone_im) ^ 2)")
+  fi
+
+  # LADDER TAPS AND THEIR MIRROR (R3-2)
+  # Settled levels at the 4.0 GHz code, and the top tap's mirror: V_DS less its saturation
+  # voltage at the operating point
+  if [ "$dual" = 1 ]; then
+    for node in $OSC_LADDER_TAPS; do
+      output=$("$MEAS" mean "park_${mode}_$code.dat" --signals "v(xvco.xcore_a.$node)" \
+        --from "$(osc_settled_from "park_${mode}_$code")")
+      eval "tap_$node=\$(osc_value \"\$output\" 'v(xvco.xcore_a.$node)')"
+    done
+    eval "top_tap=\$tap_${OSC_LADDER_TAPS##* }"
+    margin=$(awk -v v="$supply" -v t="$top_tap" '$1 == "mirror_vdsat" { m = v - t - $2; found = 1 }
+      END { if (!found) exit 1; printf "%.4f\n", m }' "transfer_$mode.mirror") ||
+      { echo "no mirror reading in transfer_$mode.mirror" >&2; exit 1; }
     dual_code=$code
     dual_park=$freq_park
   fi
@@ -290,9 +312,9 @@ mode_bench() {
   eval "${mode}_vdev=\$vdev_mode"
 }
 
-# The two modes run side by side, each in a lane: they share no run, no preset and no file, so
-# each run is the one the bench ran in order. The device list and the netlist with the tails
-# brought out are written first, because both lanes read them.
+# The two modes run side by side, each in a lane with lanes of its own: they share no run, no
+# preset and no file, so each run is the one the bench ran in order. The device list and the
+# netlist with the tails brought out are written first, because every lane reads them.
 osc_devices
 osc_device_pairs < osc_devices.txt > osc_device_pairs.txt
 osc_held_netlist

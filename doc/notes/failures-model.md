@@ -211,4 +211,5 @@ trim 31, the coarse trim gave up dual-core mode at once, and the cold lock ended
 with no dual-core calibration for the bandwidth, margin, tone and relock rows (model bench at
 ss_hot on commit 4ffc220). The transistor oscillator trips there at trim 15. The bench now reads
 the exponent between code 32 and the reference code at the search trim, and the model applies
-it: about 0.9 at ss_hot, with which the same table locks dual-core at code 15 and trim 8.
+it: 0.94 in dual-core mode at ss_hot (the CI run of commit 65b7509), with which the same table
+locks dual-core at code 15 and trim 8.

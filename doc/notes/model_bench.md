@@ -21,6 +21,8 @@ fallback oscillator, and the pump sweep, loads, divider chain, rail and clock pu
 share no run, no preset and no file, so each lane runs the decks it ran in order before, from
 the same starts. The lock point, the pump's readings, the charge and PFD run, the table and the
 loop model follow once all three have ended. A lane that fails stops the others and the bench.
+The loop form runs the detector, its first code search and the pump sweep and loads as three
+lanes, then the rest of its characterisation in order.
 
 | table keys | how | deck |
 |---|---|---|

@@ -239,8 +239,10 @@ Trim 22 still moves at 50 ns, so 22 to 18 are held 100 ns, and the reading walks
 ### CPU time of the bench
 
 The two modes run side by side, each in a lane of its own (a background shell with its own CPU
-by stage); they share no run, no preset and no file, so each runs the decks it ran in order
-before. The device list and the netlist copies that both read are written first, and the mode
+by stage), and after its detector stage each mode runs three lanes: the supply-path runs, the
+tone check's transient (dual-core only) and the tuning runs (gain, range, device voltage). The
+path runs keep presets of their own and the tone check starts from the detector's hold, so no
+lane takes a preset from another, and each runs the decks it ran in order before. The device list and the netlist copies that both read are written first, and the mode
 step, which starts from the fallback's presets at the dual-core code, follows once both end.
 The bench prints its CPU time by stage, summed over the lanes, and the CPU time and time points of every ngspice run
 with their sums by kind of run. The time points are the better measure of the work, because the
