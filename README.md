@@ -64,8 +64,8 @@ rows.
 
 ## Results
 
-Every figure is from the whole CI run of 2026-12-23 on commit 8444381 (`.ci/run` on a clean
-clone, `signoff run` at the corner named); the run on commit 2c209ee printed the same figures. Circuit figures are from schematic runs, with
+Every figure is from the whole CI run of 2026-12-25 on commit c1d3891 (`.ci/run` on a clean
+clone, `signoff run` at the corner named). Circuit figures are from schematic runs, with
 estimated wire loads and junction areas; nothing is drawn or extracted yet. Rows marked model
 come from the loop model around the Verilated logic, on the table that the `model` bench measured
 from the schematics at that corner. Random jitter is not estimated yet (the model's noise stage
@@ -74,25 +74,25 @@ side by side.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lock, peak-to-peak phase error over the last 10 reference cycles (ps) | 0.471 | 0.332 | 0.073 | 10 | loop bench, settling run, 2.2 µs after a 1 ns step |
+| lock, peak-to-peak phase error over the last 10 reference cycles (ps) | 0.460 | 0.398 | 0.046 | 10 | loop bench, settling run, 2.2 µs after a 1 ns step |
 | oscillator cycles over 10 reference cycles, minus 320; worst single cycle | 0; 0 | 0; 0 | 0; 0 | 0 | loop bench, transistor run started ahead of lock |
-| correction sign (pump charge over the first two cycles, fC) | right (-12.4) | right (-9.6) | right (-14.4) | right | loop bench, transistor run |
-| model against the settling run, rms error over rms error (%) | 7.7 | 8.8 | 5.9 | 20 | loop bench, model from its own table |
-| supply power, dual-core, in lock (mW) | 23.5 | 21.8 | 26.9 | 45 (tt) | loop bench, transistor run |
-| open-loop unity-gain frequency, dual-core / fallback (MHz) | 2.06 / 1.92 | 2.49 / 2.34 | 1.70 / 1.49 | 1 to 3 | model, nearest bound over the Kvco window |
-| phase margin, dual-core / fallback (°) | 61.6 / 62.2 | 60.0 / 60.9 | 60.3 / 60.1 | 50 | model, least over the Kvco window |
-| 10 mV supply tone, worst peak-to-peak, dual-core / fallback (ps) | 36.4 / 37.6 | 23.9 / 55.2 | 57.4 / 56.3 | 10 | model, twelve tones 100 kHz to 50 MHz with pushing per tone, missed |
-| cold lock, dual-core (µs) | 51.9 | 55.3 | 51.9 | 100 | model, whole sequence |
-| relock into single-core / back into dual-core (µs) | 50.9 / 49.5 | 55.3 / 44.7 | 50.4 / 49.7 | 100 | model, new bank search each |
-| dual-core band around 4.0 GHz (GHz) | 3.8933 to 4.1169 | 3.8987 to 4.1083 | 3.8896 to 4.1007 | 3.9 to 4.1 | osc bench, 200 steps a cycle |
-| fallback band (GHz) | 3.8943 to 4.1175 | 3.8870 to 4.1157 | 3.8943 to 4.1133 | 3.9 to 4.1 | osc bench |
-| largest oscillator device voltage (V) | 1.854 | 1.778 | 1.926 | 1.95 | osc bench, final trim plus one, detector in the deck |
-| oscillator supply pushing, worst tone, dual-core / fallback (MHz/V) | -118 / -130 | -203 / -221 | -106 / -97 | 5 (plan) | osc bench, sum of the supply paths, missed |
-| reference spur, dual-core / fallback (dBc) | -65.1 / -65.4 | -58.7 / -59.1 | -68.0 / -68.5 | -42 | pump bench, worst over vctrl 0.45, 0.9, 1.35 V and the four settings |
-| reference spur, ten mismatch samples at tt, dual-core (dBc) | -55.1 to -66.9 | | | -42 | pump bench on the spur's own decks, every sample |
-| pump charge at equal phase, lowest to highest (fC) | -1.77 to 0.72 | -2.02 to 2.31 | -1.61 to 0.33 | ±1 (own row) | pump bench, same window, missed at 1.35 V |
+| correction sign (pump charge over the first two cycles, fC) | right (-6.5) | right (-3.0) | right (-11.9) | right | loop bench, transistor run |
+| model against the settling run, rms error over rms error (%) | 9.1 | 9.5 | 15.0 | 20 | loop bench, model from its own table |
+| supply power, dual-core, in lock (mW) | 23.0 | 20.4 | 26.9 | 45 (tt) | loop bench, transistor run |
+| open-loop unity-gain frequency, dual-core / fallback (MHz) | 2.08 / 1.92 | 2.47 / 2.33 | 1.66 / 1.49 | 1 to 3 | model, nearest bound over the Kvco window |
+| phase margin, dual-core / fallback (°) | 61.5 / 62.2 | 60.1 / 61.0 | 60.2 / 60.1 | 50 | model, least over the Kvco window |
+| 10 mV supply tone, worst peak-to-peak, dual-core / fallback (ps) | 35.2 / 37.6 | 24.1 / 55.3 | 55.0 / 56.3 | 10 | model, twelve tones 100 kHz to 50 MHz with pushing per tone, missed |
+| cold lock, dual-core (µs) | 43.0 | 42.8 | 51.3 | 100 | model, whole sequence |
+| relock into single-core / back into dual-core (µs) | 51.0 / 40.9 | 54.8 / 41.4 | 50.9 / 49.1 | 100 | model, new bank search each |
+| dual-core band around 4.0 GHz (GHz) | 3.8871 to 4.1089 | 3.8907 to 4.1007 | 3.8960 to 4.1055 | 3.9 to 4.1 | osc bench, 200 steps a cycle |
+| fallback band (GHz) | 3.8942 to 4.1210 | 3.8855 to 4.1141 | 3.8957 to 4.1177 | 3.9 to 4.1 | osc bench |
+| largest oscillator device voltage, dual-core / fallback (V) | 1.823 / 1.855 | 1.732 / 1.779 | 1.920 / 1.927 | 1.95 | osc bench, every terminal pair of every MOSFET and varactor, final trim plus one at park and final trim at both ends of vctrl, 200 steps a cycle |
+| oscillator supply pushing, worst tone, dual-core / fallback (MHz/V) | -128 / -130 | -188 / -222 | -132 / -97 | 5 (plan) | osc bench, sum of the supply paths, missed |
+| reference spur, dual-core / fallback (dBc) | -65.1 / -65.4 | -58.7 / -59.0 | -68.2 / -68.2 | -42 | pump bench, worst over vctrl 0.45, 0.9, 1.35 V and the four settings |
+| reference spur, ten mismatch samples at tt, dual-core (dBc) | -55.1 to -66.8 | | | -42 | pump bench on the spur's own decks, every sample |
+| pump charge at equal phase, lowest to highest (fC) | -1.77 to 0.72 | -2.02 to 2.30 | -1.61 to 0.33 | ±1 (own row) | pump bench, same window, missed at every corner, worst at 1.35 V |
 | PFD reset pulse (ps) | 254.9 | 362.2 | 187.5 | 150 to 250 | pump bench, missed at tt and ss_hot |
-| pump current within 5% after acquire, park exit, isel change, enable (ns) | 0.80 | 1.07 | 0.66 | 20 | pump bench, start stage, real filter and vctrl load |
+| pump current within 5% after acquire, park exit, isel change, enable (ns) | 0.80 | 1.08 | 0.66 | 20 | pump bench, start stage, real filter and vctrl load |
 | first cycle's charge after acquire against the settled cycle (%) | 3.0 | 3.7 | 2.6 | 5 | pump bench, start stage, error alternating in sign |
 | `vddclk` rejection at the worse load, 100 kHz to 50 MHz (dB) | 24.5 | 22.1 | 26.1 | 20 | rail bench, idle clock path and its current at 4.6 GHz |
 | `vddclk` settling after power-up (µs) | 1.78 | 1.97 | 1.57 | 2 | rail bench, the worse of the two loads |
@@ -112,7 +112,7 @@ the whole loop on transistors, started from block operating points within 1 MHz 
 prints the settling run's and the whole loop's lock positions and checks that the start lies
 beyond their difference. It gives the count per cycle and over ten, the sign of the correction and the power, with the
 output buffer driving 300 fF behind an estimated 150 µm of met3. `model_err_pct` compares the
-model with the settling run over its 275 reference edges (`doc/notes/loop.md`).
+model with the settling run over its 274 reference edges (`doc/notes/loop.md`).
 
 ## Sign-off
 

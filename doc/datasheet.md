@@ -6,9 +6,8 @@ CMOS clock into 300 fF. This datasheet covers the loop with the repaired oscilla
 (replica-servoed tail, flat tap references, MIM-coupled varactor slices), the pump over its lock
 window, the clock path on `vddclk`, the calibration logic and the loop model. Every circuit figure
 below is from a schematic run, with estimated wire loads and junction areas, and names its bench
-and corner. Unless a line says otherwise, the figures come from the whole CI run of 2026-12-23
-(`.ci/run` on a clean clone of commit 8444381, `signoff run` at tt, ss_hot and ff_cold; the run
-on commit 2c209ee printed the same figures). The
+and corner. Unless a line says otherwise, the figures come from the whole CI run of 2026-12-25
+(`.ci/run` on a clean clone of commit c1d3891, `signoff run` at tt, ss_hot and ff_cold). The
 model's figures come from the event-driven model around the Verilated logic, run on the table
 that the `model` bench measured from the schematics at that corner. Nothing is drawn or
 extracted yet. Random jitter is not estimated yet, because the model's noise stage is not built.
@@ -42,25 +41,25 @@ path's static reading times its .ac transfer from VDD, at twelve tone frequencie
 
 | figure | dual-core tt | dual-core ss_hot | dual-core ff_cold | fallback tt | fallback ss_hot | fallback ff_cold | limit |
 |---|---|---|---|---|---|---|---|
-| band around 4.0 GHz, low end (GHz) | 3.8933 | 3.8987 | 3.8896 | 3.8943 | 3.8870 | 3.8943 | 3.9 or lower |
-| band, high end (GHz) | 4.1169 | 4.1083 | 4.1007 | 4.1175 | 4.1157 | 4.1133 | 4.1 or higher |
-| least overlap of adjacent codes (MHz) | 85.7 | 71.1 | 91.8 | 79.1 | 66.7 | 81.6 | 1 or more |
-| code for 4.0 GHz at park | 22 | 16 | 26 | 38 | 30 | 46 | |
-| trim code (detector in the deck) | 10 | 9 | 10 | 16 | 18 | 16 | |
-| Kvco at park (MHz/V) | 124.1 | 107.9 | 131.5 | 115.6 | 102.4 | 115.2 | |
-| Kvco spread over the lock window | 1.48 | 1.81 | 1.96 | 1.55 | 1.73 | 2.03 | 1.5 (plan) |
-| supply pushing, worst tone (MHz/V) | -117.9 | -203.3 | -105.8 | -129.9 | -221.4 | -96.6 | 5 (plan) |
-| static pushing by path: tail / ladder / cores / bias (MHz/V) | -5.4 / -7.9 / -1.0 / -7.1 | -7.1 / -9.9 / -0.7 / -5.6 | -8.4 / -9.8 / +1.2 / -9.9 | -3.3 / -7.6 / -2.2 / -6.8 | -11.9 / -8.6 / +0.4 / -4.8 | -7.0 / -8.2 / -1.1 / -8.3 | |
-| frequency step of one trim code at the 4.0 GHz code (MHz) | -6.52 | -1.81 | -8.88 | -4.77 | -1.26 | -6.41 | 7.8 (one fine count) |
-| trimmed amplitude, differential peak (V) | 1.350 | 1.262 | 1.398 | 1.322 | 1.220 | 1.388 | |
-| largest device voltage (V), final trim plus one, either mode | 1.854 | 1.778 | 1.926 | | | | 1.95 |
-| two cores' supply power (mW) | 16.5 | 14.8 | 18.5 | | | | 13 (plan) |
+| band around 4.0 GHz, low end (GHz) | 3.8871 | 3.8907 | 3.8960 | 3.8942 | 3.8855 | 3.8957 | 3.9 or lower |
+| band, high end (GHz) | 4.1089 | 4.1007 | 4.1055 | 4.1210 | 4.1141 | 4.1177 | 4.1 or higher |
+| least overlap of adjacent codes (MHz) | 85.2 | 71.6 | 91.9 | 79.1 | 66.6 | 81.5 | 1 or more |
+| code for 4.0 GHz at park | 22 | 16 | 25 | 38 | 30 | 46 | |
+| trim code (detector in the deck) | 10 | 10 | 10 | 16 | 18 | 16 | |
+| Kvco at park (MHz/V) | 122.8 | 104.8 | 131.1 | 115.6 | 102.2 | 115.2 | |
+| Kvco spread over the lock window | 1.48 | 1.75 | 1.88 | 1.55 | 1.72 | 2.03 | 1.5 (plan) |
+| supply pushing, worst tone (MHz/V) | -128.0 | -188.4 | -131.8 | -129.8 | -222.0 | -96.7 | 5 (plan) |
+| static pushing by path: tail / ladder / cores / bias (MHz/V) | -3.5 / -8.4 / -1.1 / -7.5 | -27.6 / -8.3 / -0.8 / -4.2 | -10.4 / -11.7 / +1.7 / -11.9 | -3.3 / -7.6 / -2.2 / -6.8 | -15.0 / -8.5 / +0.5 / -4.8 | -7.0 / -8.2 / -1.1 / -8.3 | |
+| frequency step of one trim code at the 4.0 GHz code (MHz) | -6.38 | -3.16 | -8.73 | -4.76 | -1.17 | -6.42 | 7.8 (one fine count) |
+| trimmed amplitude, differential peak (V) | 1.348 | 1.267 | 1.397 | 1.322 | 1.229 | 1.388 | |
+| largest device voltage (V), every terminal pair of every MOSFET and varactor and the listed tank and MIM pairs, final trim plus one at park and final trim at vctrl 0.4 and 1.4 V, 200 steps a cycle | 1.823 | 1.732 | 1.920 | 1.855 | 1.779 | 1.927 | 1.95 |
+| two cores' supply power (mW) | 16.6 | 14.9 | 18.6 | | | | 13 (plan) |
 
-The taps of the varactor ladder read 0.691 / 1.024 / 1.360 V at tt, 0.677 / 1.015 / 1.352 V at
-ss_hot (1.71 V, 125 °C) and 0.704 / 1.034 / 1.367 V at ff_cold; the top tap's mirror keeps 0.245,
-0.119 and 0.353 V of V_DS beyond saturation. The fallback runs 7.61 to 7.72% above dual-core mode
-at the same code (DR-1). A 10 mV, 10 MHz tone transient in dual-core mode reads -70.3, -163.8 and
--54.7 MHz/V, and the sum of the paths agrees with it within 4.7%, 3.2% and 5.9% at tt, ss_hot and
+The taps of the varactor ladder read 0.692 / 1.026 / 1.362 V at tt, 0.678 / 1.016 / 1.353 V at
+ss_hot (1.71 V, 125 °C) and 0.704 / 1.034 / 1.367 V at ff_cold; the top tap's mirror keeps 0.243,
+0.119 and 0.353 V of V_DS beyond saturation. The fallback runs 7.79 to 7.92% above dual-core mode
+at the same code (DR-1). A 10 mV, 10 MHz tone transient in dual-core mode reads -69.4, -183.9 and
+-55.0 MHz/V, and the sum of the paths differs from it by 9.9%, 14.5% and 24.7% at tt, ss_hot and
 ff_cold. Pushing misses its 5 MHz/V at every corner: above the tail servo's bandwidth the
 tail's output conductance lets its current follow VDD (Supply pushing by path, section What
 limits it).
@@ -71,20 +70,21 @@ From the `loop` bench (`benches/model.sh loop`), schematic.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| lock, peak-to-peak phase error over the last 10 reference cycles (ps), settling run | 0.471 | 0.332 | 0.073 | 10 |
-| lock position (ps): settling run / whole loop / model | 3.0 / 0.8 / -2.5 | -5.0 / -3.4 / 1.2 | 3.1 / 7.3 / -1.8 | |
-| overshoot of a 1 ns step, settling run / model (%) | 12.8 / 13.6 | 12.3 / 11.0 | 18.7 / 18.0 | |
-| first zero crossing, settling run / model (µs) | 0.152 / 0.148 | 0.130 / 0.125 | 0.171 / 0.170 | |
-| model against the settling run (%) | 7.7 | 8.8 | 5.9 | 20 |
-| transistor run: start ahead of the settling run's lock position (ps) | 38.5 | 27.8 | 26.3 | more than the lock positions' difference |
+| lock, peak-to-peak phase error over the last 10 reference cycles (ps), settling run | 0.460 | 0.398 | 0.046 | 10 |
+| lock position (ps): settling run / whole loop / model | 3.1 / 0.6 / -2.0 | -6.3 / -4.1 / 0.6 | 3.0 / 4.3 / -3.0 | |
+| overshoot of a 1 ns step, settling run / model (%) | 12.4 / 13.7 | 11.6 / 11.1 | 16.5 / 18.1 | |
+| first zero crossing, settling run / model (µs) | 0.146 / 0.144 | 0.122 / 0.120 | 0.146 / 0.163 | |
+| model against the settling run (%) | 9.1 | 9.5 | 15.0 | 20 |
+| transistor run: start ahead of the settling run's lock position (ps) | 22.6 | 10.7 | 23.3 | more than the lock positions' difference |
 | transistor run: cycles over 10 minus 320; worst single cycle | 0; 0 | 0; 0 | 0; 0 | 0 |
-| transistor run: pump charge over the first two cycles (fC) | -12.4 | -9.6 | -14.4 | negative |
-| supply power, dual-core, in lock (mW), transistor run | 23.5 | 21.8 | 26.9 | 45 at tt |
-| preset: bank code, trim code, vctrl (V) | 22, 8, 0.846 | 16, 8, 0.783 | 26, 9, 0.908 | |
+| transistor run: pump charge over the first two cycles (fC) | -6.5 | -3.0 | -11.9 | negative |
+| supply power, dual-core, in lock (mW), transistor run | 23.0 | 20.4 | 26.9 | 45 at tt |
+| preset: bank code, trim code, vctrl (V) | 22, 7, 0.842 | 17, 5, 0.835 | 26, 9, 0.965 | |
 
 The settling run has the phase-domain oscillator and divider of the two-run form, running at
-4.0 GHz at the pre-runs' vctrl. The transistor run starts 20 ps ahead of the model's lock
-position. The count of the transistor run is taken in windows that start at the reference edges
+4.0 GHz at the pre-runs' vctrl. The transistor run is aimed 20 ps ahead of the model's lock
+position, and its first phase error reads -19.5, -17.0 and -20.2 ps at tt, ss_hot and ff_cold.
+The count of the transistor run is taken in windows that start at the reference edges
 moved by less than half an oscillator period, so that their bounds fall between oscillator edges
 (Loop failures, section A count window's bound on an oscillator edge).
 
@@ -106,29 +106,29 @@ window, where Kvco is lower, and the loop is slower and its margin differs from 
 
 | figure (model) | dual tt | dual ss_hot | dual ff_cold | fallback tt | fallback ss_hot | fallback ff_cold | limit |
 |---|---|---|---|---|---|---|---|
-| bank code / trim code chosen | 22 / 10 | 16 / 8 | 25 / 10 | 37 / 16 | 29 / 23 | 42 / 16 | |
+| bank code / trim code chosen | 21 / 9 | 15 / 8 | 25 / 10 | 37 / 16 | 29 / 23 | 42 / 16 | |
 | pump setting (isel) | 2 | 2 | 2 | 2 | 2 | 2 | |
-| bank LSB at the code (MHz) | 17.9 | 22.1 | 15.4 | 15.5 | 18.8 | 13.3 | |
-| lock window, vctrl (V) | 0.77 to 1.04 | 0.71 to 1.05 | 0.83 to 1.06 | 0.77 to 1.04 | 0.71 to 1.04 | 0.82 to 1.06 | |
-| Kvco at the window ends (MHz/V) | 131 / 120 | 125 / 100 | 130 / 133 | 121 / 111 | 116 / 93 | 113 / 125 | |
-| bandwidth (MHz) | 2.06 | 2.49 | 1.70 | 1.92 | 2.34 | 1.49 | 1 to 3 |
-| phase margin (°) | 61.6 | 60.0 | 60.3 | 62.2 | 60.9 | 60.1 | 50 or more |
-| supply tone, worst, peak-to-peak (ps) | 36.4 | 23.9 | 57.4 | 37.6 | 55.2 | 56.3 | 10 |
+| bank LSB at the code (MHz) | 17.5 | 22.4 | 14.4 | 15.5 | 18.8 | 13.3 | |
+| lock window, vctrl (V) | 0.78 to 1.04 | 0.70 to 1.05 | 0.83 to 1.06 | 0.77 to 1.04 | 0.71 to 1.04 | 0.82 to 1.06 | |
+| Kvco at the window ends (MHz/V) | 132 / 119 | 124 / 97 | 127 / 136 | 121 / 111 | 116 / 93 | 113 / 125 | |
+| bandwidth (MHz) | 2.08 | 2.47 | 1.66 | 1.92 | 2.33 | 1.49 | 1 to 3 |
+| phase margin (°) | 61.5 | 60.1 | 60.2 | 62.2 | 61.0 | 60.1 | 50 or more |
+| supply tone, worst, peak-to-peak (ps) | 35.2 | 24.1 | 55.0 | 37.6 | 55.3 | 56.3 | 10 |
 | worst tone frequency (MHz) | 0.96 | 0.96 | 0.96 | 0.96 | 1.69 | 0.96 | |
 
 | figure (model) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| cold lock, dual-core (µs) | 51.9 | 55.3 | 51.9 | 100 |
-| relock into single-core, new bank search (µs) | 50.9 | 55.3 | 50.4 | 100 |
-| relock into dual-core, new bank search (µs) | 49.5 | 44.7 | 49.7 | 100 |
-| pump charge at equal phase at the lock point, loop's own edges (fC) | 0.56 | 0.46 | 0.15 | |
-| PFD late flag threshold (ns) | 1.20 | 1.11 | 0.84 | 1 (plan) |
-| 1 ns phase step, overshoot (%) | 13.0 | 11.4 | 18.2 | |
-| 1 ns phase step, first zero crossing (µs) | 0.142 | 0.131 | 0.165 | |
+| cold lock, dual-core (µs) | 43.0 | 42.8 | 51.3 | 100 |
+| relock into single-core, new bank search (µs) | 51.0 | 54.8 | 50.9 | 100 |
+| relock into dual-core, new bank search (µs) | 40.9 | 41.4 | 49.1 | 100 |
+| pump charge at equal phase at the lock point, loop's own edges (fC) | 0.57 | 1.26 | 0.09 | |
+| PFD late flag threshold (ns) | 1.11 | 1.12 | 0.84 | 1 (plan) |
+| 1 ns phase step, overshoot (%) | 14.0 | 11.3 | 17.6 | |
+| 1 ns phase step, first zero crossing (µs) | 0.147 | 0.129 | 0.164 | |
 
-The tone rows still miss by a factor of two and a half to six, from the oscillator's pushing above the
-tail servo's bandwidth. With the pump's charge at equal phase now near 0.5 fC at the lock point,
-the cold-lock and relock rows are met at every corner.
+The tone rows still miss, at 24.1 to 56.3 ps against 10 ps, from the oscillator's pushing above
+the tail servo's bandwidth. With the pump's charge at equal phase between 0.09 and 1.26 fC at the
+lock point, the cold-lock and relock rows are met at every corner.
 
 ## Blocks
 
@@ -136,16 +136,16 @@ the cold-lock and relock rows are met at every corner.
 |---|---|---|---|---|---|
 | pump current, isel 10 (uA) | pump | 201.0 | 224.6 | 189.7 | |
 | up/dn mismatch over vctrl 0.4 to 1.4 V (%) | pump | 0.47 | 1.63 | 0.80 | under 3 |
-| charge at equal phase over vctrl 0.45 to 1.35 V and the settings (fC) | pump | -1.77 to 0.72 | -2.02 to 2.31 | -1.61 to 0.33 | within 1 |
+| charge at equal phase over vctrl 0.45 to 1.35 V and the settings (fC) | pump | -1.77 to 0.72 | -2.02 to 2.30 | -1.61 to 0.33 | within 1 |
 | PFD reset pulse (ps) | pump | 254.9 | 362.2 | 187.5 | 150 to 250 |
 | PFD up/dn skew (ps) | pump | -0.61 | -0.95 | -0.40 | within 10 |
 | charge against Icp times the error at 0.1 ns, worst (%) | pump | 23.7 | 24.5 | 29.5 | about 10 |
 | Icp·R (V) | pump | 3.41 | 4.45 | 2.76 | within 1.75x |
 | reference current times the filter's own resistor (V) | bias | 0.171 | 0.223 | 0.138 | 0.1293 to 0.2262 (own row) |
 | C1/(C2 + C_vctrl) | pump | 19.5 | 24.5 | 15.3 | 20 or more |
-| reference spur, dual-core, worst over the window (dBc) | pump | -65.1 | -58.7 | -68.0 | -42 or lower |
-| reference spur, fallback (dBc) | pump | -65.4 | -59.1 | -68.5 | -42 or lower |
-| pump current settling after acquire, park exit, isel change, enable (ns) | pump | 0.80 | 1.07 | 0.66 | under 20 |
+| reference spur, dual-core, worst over the window (dBc) | pump | -65.1 | -58.7 | -68.2 | -42 or lower |
+| reference spur, fallback (dBc) | pump | -65.4 | -59.0 | -68.2 | -42 or lower |
+| pump current settling after acquire, park exit, isel change, enable (ns) | pump | 0.80 | 1.08 | 0.66 | under 20 |
 | first cycle against settled cycle after acquire (%) | pump | 3.0 | 3.7 | 2.6 | under 5 |
 | `vddclk` (V) | rail | 1.534 | 1.457 | 1.610 | about 0.85 VDD |
 | clock path's current on `vddclk`, idle / at 4.6 GHz (mA) | rail | 0.099 / 2.15 | 0.146 / 1.83 | 0.089 / 2.43 | |

@@ -143,7 +143,7 @@ failures, section Bench CPU time).
 | dual-core least overlap (MHz) | 85.7 | 71.4 | 91.7 | 1 or more |
 | fallback band (GHz) | 3.8942 to 4.1170 | 3.8868 to 4.1155 | 3.8942 to 4.1132 | 3.9 to 4.1 |
 | fallback least overlap (MHz) | 79.1 | 66.7 | 81.5 | 1 or more |
-| largest device voltage (V) | 1.854 | 1.778 | 1.926 | 1.95 |
+| largest device voltage (V), the node pairs then listed | 1.854 | 1.778 | 1.926 | 1.95 |
 | mode step at the dual-core code (%) | 7.61 | 7.67 | 7.72 | trim added above 8 |
 | Kvco dual-core, 0.4 / park / 1.4 V end (MHz/V) | 86.3 / 124.1 / 83.7 | 103.4 / 107.9 / 59.8 | 67.0 / 131.5 / 112.0 | within 1.5x |
 | Kvco dual-core spread | 1.48 | 1.81 | 1.96 | 1.5 |
@@ -166,6 +166,28 @@ the spread is the largest of the three over the smallest. The trim is the one th
 `amp_hi` gives at park (see below), and device voltage is read at one code above it at park and
 at the trim over both ends of the range. Pushing is read by path and tone frequency; the
 pushing note has the method, the paths and the tone check.
+
+### Device voltage
+
+The bench reads device voltage over every terminal pair of every MOSFET of the oscillator level
+(gate to bulk included, the mode switches and bank switches among them) and over each varactor
+from gate to well and from well to substrate, besides the node pairs across the tanks and MIM
+couplings that it listed before. The devices are found by walking the deck's `xvco` down through
+the cells, so a device added to a cell enters the figure without a change to the bench. The
+largest voltage over the settled windows is taken in three runs of each mode at 200 steps a
+cycle: one trim code above the final trim at park, and the final trim at vctrl 0.4 and 1.4 V.
+The figures are from the whole CI run of commit c1d3891 on the schematic.
+
+| mode | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| dual-core (V) | 1.823 | 1.732 | 1.920 | 1.95 |
+| fallback (V) | 1.855 | 1.779 | 1.927 | 1.95 |
+
+In dual-core mode the largest voltage is from the gate of the mode switch's PMOS (`xtpp`) to its
+well, with `onb` near vss and the well at VDD, at tt and ff_cold, and from the gate of bank
+switch 4 (its code line `ca4`, at VDD) to its bulk at ss_hot. In the fallback it is across the core-B short (`xsb`), from its gate line
+to `bn`. The `device_voltage_dual` row holds the dual-core figure and `device_voltage` the
+larger of the two modes.
 
 ### Range at 200 steps a cycle
 
