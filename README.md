@@ -137,23 +137,42 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 | `make tables` | the gm/ID and delay tables |
 | `make plots` | the tuning and lock plots in `doc/plots/`, from the run folders of `make loop` and the osc bench at tt (needs matplotlib) |
 
-`.ci/run` installs what the project uses and calls `make test`. Two whole runs were made on
-2026-12-23, each on a clean clone with an empty HOME and nothing else running on an 8-core
-machine. Both ended in `SIGNOFF OPEN`: every failing item is in `signoff/pending`, and the three
-planted faults were caught. The run on commit 8444381 took 26.1 minutes of wall time and 167
-core-minutes of CPU (9757 s user, 250 s system). The run on commit 2c209ee, which changed only
-how the bias bench reads one of its values, printed the same figures but took 30.9 minutes and
-196 core-minutes (11467 s user, 283 s system). Every bench took 7 to 27% more CPU for the same
-work, so the machine, not the project, moved between the two. CPU time a bench at tt / ss_hot /
-ff_cold in the run on 8444381 (the run on 2c209ee in brackets), as each bench prints it: `osc`
-881 / 1242 / 825 s (985 / 1412 / 946), `loop` 894 / 867 / 1019 s (1138 / 1158 / 1291), `model`
-531 / 545 / 616 s (604 / 615 / 688), `pump` 314 / 311 / 350 s (355 / 355 / 392) and 51 to 74 s
-(57 to 86 s) for each of the ten mismatch samples at tt, `clkpath` 155 / 160 / 166 s (169 / 176 /
-186), `peak` 75 / 74 / 76 s (85 / 85 / 80), `rail` 24 / 36 / 26 s (26 / 37 / 27), `bias` under 2 s
-and the logic bench with the reset test under 4 s. The oscillator and loop benches take 57 to 59%
-of it. Both runs are above the 150 core-minutes the run is held to until the layout, coupling,
-noise and flow benches come (open in `signoff/pending`); on a 2-core machine the slower run would
-take about 100 minutes, inside CI's 120.
+`.ci/run` installs what the project uses and calls `make test`. The whole run on commit c1d3891
+(2026-12-25) was made on a clean clone with an empty HOME on an 8-core machine, with the faults check of
+the run before it still running beside its first 16 minutes. It ended in `SIGNOFF OPEN`: every failing item is in `signoff/pending`, and the three
+planted faults were caught. It took 113.6 minutes of wall time and 700 core-minutes of CPU
+(41481 s user, 530 s system): 88.5 minutes for the spec check and 23.1 for the faults
+check. The sign-off runs the benches eight at a time in the order their figures first appear in
+the specification's rows (osc, model, pump with its samples, loop, then the short benches), and
+the filter fault's reruns of the model bench two at a time, so the osc and model benches run
+their independent parts side by side (Loop model failures, section CI past its 120 minutes).
+CPU time a bench, as each bench prints it (`doc/cpu_table.sh` writes these tables from the
+run's logs):
+
+| bench | tt | ss_hot | ff_cold | mismatch samples at tt |
+|---|---|---|---|---|
+| `bias` | 3 | 4 | 3 | |
+| `clkpath` | 497 | 603 | 647 | |
+| `logic` | 7 | | | |
+| `loop` | 2890 | 2805 | 3217 | |
+| `model` | 2041 | 2281 | 2305 | |
+| `osc` | 3808 | 4568 | 3477 | |
+| `peak` | 191 | 183 | 179 | |
+| `pump` | 1136 | 1051 | 1349 | 10 samples, 255 to 296 each, 2755 in all |
+| `rail` | 88 | 148 | 107 | |
+
+All benches: 36343 s (605.7 core-minutes).
+
+| largest stages, summed over corners and samples | CPU (s) |
+|---|---|
+| `loop`, settling run | 3620 |
+| `osc`, range | 3550 |
+| `osc`, detector | 3069 |
+| `loop`, transistor run | 2809 |
+| `pump`, phase | 2649 |
+
+The run is far above the 150 core-minutes it is held to until the layout, coupling, noise and
+flow benches come, and close to CI's 120 minutes (open in `signoff/pending`).
 
 ## Tools
 

@@ -213,3 +213,43 @@ ss_hot on commit 4ffc220). The transistor oscillator trips there at trim 15. The
 the exponent between code 32 and the reference code at the search trim, and the model applies
 it: 0.94 in dual-core mode at ss_hot (the CI run of commit 65b7509), with which the same table
 locks dual-core at code 15 and trim 8.
+
+## CI past its 120 minutes
+
+The CI run of commit 040ecfe did not end within CI's 120 minutes: the sign-off's spec check
+ended, and the run was cut off in the faults check. Two things made the run long, and both show
+in the folders' birth times of the later runs on an 8-core machine of the same kind.
+
+- The sign-off runs the spec check's benches eight at a time, in the order their figures first
+  appear in the specification's rows: osc, model, pump with its ten samples, loop, logic, bias,
+  rail, peak and clkpath. The loop benches, the longest chain after the oscillator, therefore
+  start only when the pump's samples have left a slot free.
+- The faults check reruns the model bench at the three corners for the filter fault, two at a
+  time (tt and ss_hot, then ff_cold), beside the rail and logic faults. With the model bench in
+  order, 1851 to 2194 s of wall time a corner in the partial CI run of commit 040ecfe, that alone
+  is about 70 minutes.
+
+The benches now run their independent parts side by side in lanes (benches/common.sh): the osc
+bench its two modes and, within each mode after the detector, the supply paths, the tone check
+and the tuning; the model bench its two oscillator modes beside the pump, loads, divider, rail
+and clock pushing; the loop bench its detector, first code search and pump runs. Every figure
+is the same to the last digit (osc at ff_cold, model at ff_cold, the loop's step table at
+ff_cold, each against the CI runs of commits 65b7509 and 660ee02).
+
+| CI run | spec check (min) | faults check (min) | whole run (min) | core-minutes |
+|---|---|---|---|---|
+| commit 660ee02, lanes in the osc modes and the model bench | 93 | 34 | 127.8 | 725 |
+| commit c1d3891, lanes within the osc modes and in the loop form too | 88.5 | 23.1 | 113.6 | 700 |
+
+The run of commit 660ee02 is an upper bound: two bench runs of ours (osc and loop at ff_cold)
+ran beside it from its 74th minute, and the next CI run from its 112th, whose first 16 minutes
+it shared in turn. In it the model bench's
+fault reruns took 791, 919 and 1272 s of wall time against 1827 to 2120 s for the same bench in
+the spec check, where up to 24 ngspice jobs shared the eight cores.
+
+What is left is the CPU itself: the benches took 37090 s of CPU in the run of commit 660ee02
+(618 core-minutes), so eight cores need at least 77 minutes for the spec check, and more
+ngspice jobs than cores cost each job 10 to 20% more CPU than in the run of commit 040ecfe. The
+model bench's dual-core lane (its code and trim searches, bit weights, tuning and supply paths)
+is the longest part of each fault rerun; its supply-path runs could take a lane of their own as
+in the osc bench. The ci_time row in signoff/pending holds the figures.
