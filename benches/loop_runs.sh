@@ -169,7 +169,7 @@ ref_pulse() {
 # ref edge is set there; the pump is acquired half a nanosecond after it and released one
 # reference cycle later. The run then stops just past that fb edge and that ref edge, before
 # the acquire, and the reference is moved so that its third edge, the first after the release,
-# comes two fb periods after that fb edge plus the lead. Two periods keep the same parity of
+# comes two fb periods after that fb edge plus the head start. Two periods keep the parity of
 # edges, because the whole loop's fb edges alternate by about 10 ps from one cycle to the next.
 # The dividers' first edges lie off their later ones (at tt one at 0.5 ns, at ss_hot two by
 # 3.3 ns, at ff_cold none), so only edges from FB_REGULAR on are taken.

@@ -428,11 +428,13 @@ through the rows they name.
      - The whole CI run of 2026-12-23 on commit 12a1244 took 65.5 minutes on 8 cores and 282
        core-minutes. The oscillator bench then took its tone check from the detector's hold and
        paired its transfers, the model bench stopped its detector and PFD runs early, the pump
-       bench dropped repeated decks, the loop bench's pre-runs start at 44 ns, and the filter
-       fault is caught by the bias bench's Icp·R row on the filter's own resistor. The whole CI
+       bench dropped repeated decks and the loop bench's pre-runs start at 44 ns. The whole CI
        run on commit 8444381 took 26.1 minutes and 167 core-minutes, and the run on commit 2c209ee
        took 30.9 minutes and 196 core-minutes for the same figures on a slower machine state,
-       both above the 150 (open in ``signoff/pending``); CPU by bench in the README.
+       both above the 150 (open in ``signoff/pending``); CPU by bench in the README. The filter
+       fault is judged on the model bench's phase_margin_dual row, rerun at three corners two at
+       a time, and the osc, model and loop benches run their independent parts side by side:
+       the whole CI run on commit c1d3891 took 113.6 minutes and 700 core-minutes, still open.
    * - R4-7
      - At ss_hot the transistor run started 4.7 ps ahead of the settling run's lock position,
        inside the two runs' difference, so the sign of the first charge said nothing.
